@@ -1,6 +1,10 @@
 // Ebcor library
 
-pub mod table;
+pub mod cells;
+pub mod deck;
+pub mod kit;
+pub mod liberty;
 pub mod lookup;
 pub mod pod;
-pub mod liberty;
+pub mod pool;
+pub mod table;

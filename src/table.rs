@@ -1,6 +1,5 @@
 // NLDM tables and lookup
 
-use anyhow::{Result, bail};
 use serde::{Deserialize, Serialize};
 
 /// Slew axis (index_1, ns) and load axis (index_2, pF) of one cell.

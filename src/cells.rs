@@ -1,0 +1,264 @@
+// Cell analysis from truth tables
+
+use crate::deck::{Point, Stimulus};
+use crate::pool::Measures;
+use crate::table::Entry;
+use anyhow::{Context, Result, bail};
+use serde::{Deserialize, Serialize};
+use std::collections::BTreeMap;
+
+/// Input and output pins of a cell, in LEF order.
+pub fn lef_pins(lef: &str, cell: &str) -> Result<(Vec<String>, Vec<String>)> {
+    let mut inside = false;
+    let mut pin: Option<String> = None;
+    let (mut inputs, mut outputs) = (Vec::new(), Vec::new());
+    for line in lef.lines() {
+        let words: Vec<&str> = line.split_whitespace().collect();
+        match words.as_slice() {
+            ["MACRO", name, ..] if *name == cell => inside = true,
+            ["END", name] if inside && *name == cell => {
+                if inputs.is_empty() || outputs.is_empty() {
+                    bail!("LEF macro {cell} has no signal input or output");
+                }
+                return Ok((inputs, outputs));
+            }
+            ["PIN", name, ..] if inside => pin = Some(name.to_string()),
+            ["DIRECTION", direction, ..] if inside => {
+                let name = pin.clone().context("DIRECTION outside a PIN")?;
+                let supply = name == "VDD" || name == "VSS";
+                match *direction {
+                    "INPUT" if !supply => inputs.push(name),
+                    "OUTPUT" if !supply => outputs.push(name),
+                    _ => {}
+                }
+            }
+            _ => {}
+        }
+    }
+    bail!("LEF macro {cell} not found")
+}
+
+/// Output value of every input vector, read from the truth-table run.
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
+pub struct TruthTable {
+    pub inputs: Vec<String>,
+    pub output: String,
+    pub rows: Vec<bool>,
+}
+
+impl TruthTable {
+    pub fn from_run(inputs: &[String], output: &str, measures: &Measures, vdd: f64) -> Result<TruthTable> {
+        let mut rows = Vec::new();
+        for vector in 0..(1usize << inputs.len()) {
+            let name = format!("{}_{vector}", output.to_ascii_lowercase());
+            let value = *measures.get(&name).with_context(|| format!("truth table value {name} is missing"))?;
+            rows.push(if value > 0.9 * vdd {
+                true
+            } else if value < 0.1 * vdd {
+                false
+            } else {
+                bail!("output {output} at vector {vector} sits at {value:.3} V, between the rails");
+            });
+        }
+        Ok(TruthTable { inputs: inputs.to_vec(), output: output.to_string(), rows })
+    }
+
+    fn bit(&self, vector: usize, input: usize) -> bool {
+        vector >> (self.inputs.len() - 1 - input) & 1 == 1
+    }
+
+    /// Sum of products, merged into prime implicants and covered greedily.
+    pub fn function(&self) -> String {
+        let n = self.inputs.len();
+        let ones: Vec<usize> = (0..self.rows.len()).filter(|v| self.rows[*v]).collect();
+        if ones.is_empty() {
+            return "0".to_string();
+        }
+        if ones.len() == self.rows.len() {
+            return "1".to_string();
+        }
+        // implicants as (value, mask of free inputs)
+        let mut current: Vec<(usize, usize)> = ones.iter().map(|v| (*v, 0)).collect();
+        let mut primes: Vec<(usize, usize)> = Vec::new();
+        while !current.is_empty() {
+            let mut next = Vec::new();
+            let mut used = vec![false; current.len()];
+            for i in 0..current.len() {
+                for j in i + 1..current.len() {
+                    let (a, b) = (current[i], current[j]);
+                    let differ = a.0 ^ b.0;
+                    if a.1 == b.1 && differ.count_ones() == 1 {
+                        used[i] = true;
+                        used[j] = true;
+                        let merged = (a.0 & !differ, a.1 | differ);
+                        if !next.contains(&merged) {
+                            next.push(merged);
+                        }
+                    }
+                }
+            }
+            for (i, implicant) in current.iter().enumerate() {
+                if !used[i] && !primes.contains(implicant) {
+                    primes.push(*implicant);
+                }
+            }
+            current = next;
+        }
+        let covers = |p: (usize, usize), v: usize| (v & !p.1) == p.0;
+        let mut left: Vec<usize> = ones.clone();
+        let mut chosen = Vec::new();
+        while !left.is_empty() {
+            let best = *primes.iter().max_by_key(|p| (left.iter().filter(|v| covers(**p, **v)).count(), p.1.count_ones())).unwrap();
+            left.retain(|v| !covers(best, *v));
+            chosen.push(best);
+        }
+        let mut terms: Vec<String> = chosen
+            .iter()
+            .map(|(value, mask)| {
+                let literals: Vec<String> = (0..n)
+                    .filter(|i| mask >> (n - 1 - i) & 1 == 0)
+                    .map(|i| if value >> (n - 1 - i) & 1 == 1 { self.inputs[i].clone() } else { format!("!{}", self.inputs[i]) })
+                    .collect();
+                literals.join("&")
+            })
+            .collect();
+        terms.sort();
+        if terms.len() == 1 {
+            return terms[0].clone();
+        }
+        terms.iter().map(|t| if t.contains('&') { format!("({t})") } else { t.clone() }).collect::<Vec<_>>().join("|")
+    }
+
+    /// Every side state under which a related pin toggles the output.
+    pub fn stimuli(&self, cell: &str) -> Vec<Stimulus> {
+        let mut out = Vec::new();
+        for (pin, name) in self.inputs.iter().enumerate() {
+            for vector in 0..self.rows.len() {
+                if self.bit(vector, pin) {
+                    continue;
+                }
+                let raised = vector | 1 << (self.inputs.len() - 1 - pin);
+                if self.rows[vector] == self.rows[raised] {
+                    continue;
+                }
+                let side: BTreeMap<String, bool> =
+                    (0..self.inputs.len()).filter(|i| *i != pin).map(|i| (self.inputs[i].clone(), self.bit(vector, i))).collect();
+                out.push(Stimulus { cell: cell.to_string(), output: self.output.clone(), related: name.clone(), side, positive: self.rows[raised] });
+            }
+        }
+        out
+    }
+}
+
+/// Default arc value at one entry: each edge from the slowest side state, with that state's transition.
+pub fn slowest(entries: &[Entry]) -> Result<Entry> {
+    let first = *entries.first().context("no side states to merge")?;
+    let mut out = first;
+    for entry in &entries[1..] {
+        if entry.cell_rise > out.cell_rise {
+            out.cell_rise = entry.cell_rise;
+            out.rise_transition = entry.rise_transition;
+        }
+        if entry.cell_fall > out.cell_fall {
+            out.cell_fall = entry.cell_fall;
+            out.fall_transition = entry.fall_transition;
+        }
+    }
+    Ok(out)
+}
+
+/// Liberty timing_sense of a set of stimuli of one related pin.
+pub fn timing_sense(stimuli: &[&Stimulus]) -> &'static str {
+    if stimuli.iter().all(|s| s.positive) {
+        "positive_unate"
+    } else if stimuli.iter().all(|s| !s.positive) {
+        "negative_unate"
+    } else {
+        "non_unate"
+    }
+}
+
+/// The point at which truth tables are run.
+pub fn truth_point() -> Point {
+    Point { process: "tt".into(), vdd: 1.2, temp: 25.0 }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn table(inputs: &[&str], rows: &[u8]) -> TruthTable {
+        TruthTable { inputs: inputs.iter().map(|s| s.to_string()).collect(), output: "Y".into(), rows: rows.iter().map(|r| *r == 1).collect() }
+    }
+
+    #[test]
+    fn functions_of_the_sample_cells() {
+        assert_eq!(table(&["A"], &[1, 0]).function(), "!A");
+        assert_eq!(table(&["A"], &[0, 1]).function(), "A");
+        assert_eq!(table(&["A", "B"], &[1, 1, 1, 0]).function(), "!A|!B");
+        assert_eq!(table(&["A", "B", "C"], &[1, 1, 1, 1, 1, 1, 1, 0]).function(), "!A|!B|!C");
+    }
+
+    #[test]
+    fn function_of_a21oi_and_xnor() {
+        let a21oi = table(&["A1", "A2", "B1"], &[1, 0, 1, 0, 1, 0, 0, 0]);
+        assert_eq!(a21oi.function(), "(!A1&!B1)|(!A2&!B1)");
+        let xnor = table(&["A", "B"], &[1, 0, 0, 1]);
+        assert_eq!(xnor.function(), "(!A&!B)|(A&B)");
+    }
+
+    #[test]
+    fn nand2_has_one_negative_state_each() {
+        let stimuli = table(&["A", "B"], &[1, 1, 1, 0]).stimuli("sg13g2_nand2_1");
+        assert_eq!(stimuli.len(), 2);
+        assert_eq!(stimuli[0].related, "A");
+        assert_eq!(stimuli[0].side["B"], true);
+        assert!(!stimuli[0].positive);
+        assert_eq!(stimuli[1].related, "B");
+        assert_eq!(stimuli[1].side["A"], true);
+    }
+
+    #[test]
+    fn xnor_has_both_senses() {
+        let stimuli = table(&["A", "B"], &[1, 0, 0, 1]).stimuli("sg13g2_xnor2_1");
+        let a: Vec<&Stimulus> = stimuli.iter().filter(|s| s.related == "A").collect();
+        assert_eq!(a.len(), 2);
+        assert_eq!(timing_sense(&a), "non_unate");
+        assert!(a.iter().any(|s| s.positive && s.side["B"]));
+        assert!(a.iter().any(|s| !s.positive && !s.side["B"]));
+    }
+
+    #[test]
+    fn between_rails_fails() {
+        let mut measures = Measures::new();
+        measures.insert("y_0".into(), 1.2);
+        measures.insert("y_1".into(), 0.5);
+        let err = TruthTable::from_run(&["A".into()], "Y", &measures, 1.2).unwrap_err();
+        assert!(err.to_string().contains("between the rails"));
+        measures.remove("y_1");
+        assert!(TruthTable::from_run(&["A".into()], "Y", &measures, 1.2).is_err());
+    }
+
+    #[test]
+    fn slowest_state_wins_in_both_orders() {
+        let fast = Entry { cell_rise: 0.10, cell_fall: 0.30, rise_transition: 0.05, fall_transition: 0.07 };
+        let slow = Entry { cell_rise: 0.20, cell_fall: 0.25, rise_transition: 0.09, fall_transition: 0.03 };
+        for order in [[fast, slow], [slow, fast]] {
+            let merged = slowest(&order).unwrap();
+            assert_eq!(merged.cell_rise, 0.20);
+            assert_eq!(merged.rise_transition, 0.09);
+            assert_eq!(merged.cell_fall, 0.30);
+            assert_eq!(merged.fall_transition, 0.07);
+        }
+        assert!(slowest(&[]).is_err());
+    }
+
+    #[test]
+    fn lef_pins_of_inv_2() {
+        let lef = std::fs::read_to_string(crate::kit::Kit::open("ihp-sg13g2").unwrap().lef_path()).unwrap();
+        let (inputs, outputs) = lef_pins(&lef, "sg13g2_inv_2").unwrap();
+        assert_eq!(inputs, ["A"]);
+        assert_eq!(outputs, ["Y"]);
+        assert!(lef_pins(&lef, "sg13g2_nosuch").is_err());
+    }
+}

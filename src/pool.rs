@@ -1,0 +1,278 @@
+// ngspice job pool and result cache
+
+use anyhow::{Context, Result, anyhow, bail};
+use rayon::prelude::*;
+use sha2::{Digest, Sha256};
+use std::collections::BTreeMap;
+use std::path::{Path, PathBuf};
+use std::process::Command;
+use std::sync::Mutex;
+use std::sync::atomic::{AtomicUsize, Ordering};
+
+pub type Measures = BTreeMap<String, f64>;
+
+/// A measured value that must lie near a rail before the run counts.
+#[derive(Clone, Debug)]
+pub struct Settle {
+    pub name: String,
+    pub target: f64,
+    pub tolerance: f64,
+}
+
+/// One point to simulate, as deck texts for each attempt.
+#[derive(Clone, Debug)]
+pub struct Job {
+    pub label: String,
+    pub attempts: Vec<String>,
+    pub settle: Vec<Settle>,
+}
+
+pub struct Pool {
+    pub build: PathBuf,
+    pub spiceinit: PathBuf,
+    pub jobs: usize,
+    pub use_cache: bool,
+    threads: rayon::ThreadPool,
+    pub runs: AtomicUsize,
+    pub hits: AtomicUsize,
+    pub failures: AtomicUsize,
+}
+
+pub fn deck_key(text: &str) -> String {
+    crate::kit::hex(&Sha256::digest(text.as_bytes()))
+}
+
+/// Names of the .meas lines of a deck.
+pub fn measure_names(deck: &str) -> Vec<String> {
+    deck.lines()
+        .filter_map(|line| {
+            let words: Vec<&str> = line.split_whitespace().collect();
+            (words.len() >= 3 && words[0].eq_ignore_ascii_case(".meas")).then(|| words[2].to_ascii_lowercase())
+        })
+        .collect()
+}
+
+/// Reads every requested measurement from an ngspice log.
+pub fn parse_log(log: &str, names: &[String]) -> Result<Measures> {
+    for line in log.lines() {
+        let lower = line.to_ascii_lowercase();
+        if lower.contains("error") || lower.contains("fatal") || lower.contains("aborted") {
+            bail!("ngspice reported: {}", line.trim());
+        }
+    }
+    let mut found = Measures::new();
+    for line in log.lines() {
+        let mut parts = line.splitn(2, '=');
+        let (Some(left), Some(right)) = (parts.next(), parts.next()) else { continue };
+        let name = left.trim().to_ascii_lowercase();
+        if !names.contains(&name) || found.contains_key(&name) {
+            continue;
+        }
+        let word = right.split_whitespace().next().unwrap_or("");
+        let value: f64 = word.parse().map_err(|_| anyhow!("measurement {name} is unset ({})", right.trim()))?;
+        if !value.is_finite() {
+            bail!("measurement {name} is not finite");
+        }
+        found.insert(name, value);
+    }
+    for name in names {
+        if !found.contains_key(name) {
+            bail!("measurement {name} is missing from the log");
+        }
+    }
+    Ok(found)
+}
+
+impl Pool {
+    pub fn new(build: &Path, spiceinit: &Path, jobs: usize, use_cache: bool) -> Result<Pool> {
+        let jobs = jobs.max(1);
+        let threads = rayon::ThreadPoolBuilder::new().num_threads(jobs).build()?;
+        std::fs::create_dir_all(build.join("cache"))?;
+        Ok(Pool {
+            build: build.to_path_buf(),
+            spiceinit: spiceinit.to_path_buf(),
+            jobs,
+            use_cache,
+            threads,
+            runs: AtomicUsize::new(0),
+            hits: AtomicUsize::new(0),
+            failures: AtomicUsize::new(0),
+        })
+    }
+
+    fn cache_path(&self, key: &str) -> PathBuf {
+        self.build.join("cache").join(&key[..2]).join(format!("{key}.json"))
+    }
+
+    pub fn lookup(&self, deck: &str) -> Option<Measures> {
+        if !self.use_cache {
+            return None;
+        }
+        let text = std::fs::read_to_string(self.cache_path(&deck_key(deck))).ok()?;
+        serde_json::from_str(&text).ok()
+    }
+
+    fn store(&self, deck: &str, measures: &Measures) -> Result<()> {
+        let path = self.cache_path(&deck_key(deck));
+        std::fs::create_dir_all(path.parent().unwrap())?;
+        let temporary = path.with_extension(format!("tmp{}", std::process::id()));
+        std::fs::write(&temporary, serde_json::to_string(measures)?)?;
+        std::fs::rename(&temporary, &path)?;
+        Ok(())
+    }
+
+    /// Runs one deck text in this worker's folder, or takes it from the cache.
+    pub fn run_deck(&self, deck: &str, label: &str) -> Result<Measures> {
+        if let Some(measures) = self.lookup(deck) {
+            self.hits.fetch_add(1, Ordering::Relaxed);
+            return Ok(measures);
+        }
+        let worker = rayon::current_thread_index().unwrap_or(0);
+        let folder = self.build.join("runs").join(format!("w{worker}"));
+        std::fs::create_dir_all(&folder)?;
+        std::fs::copy(&self.spiceinit, folder.join(".spiceinit")).context("copying .spiceinit")?;
+        std::fs::write(folder.join("deck.sp"), deck)?;
+
+        let output = Command::new("ngspice")
+            .arg("-b")
+            .arg("deck.sp")
+            .current_dir(&folder)
+            .env("PDK", "ihp-sg13g2")
+            .env("OMP_NUM_THREADS", "1")
+            .output()
+            .context("starting ngspice")?;
+        self.runs.fetch_add(1, Ordering::Relaxed);
+        let log = format!("{}\n{}", String::from_utf8_lossy(&output.stdout), String::from_utf8_lossy(&output.stderr));
+
+        let parsed = if output.status.success() {
+            parse_log(&log, &measure_names(deck))
+        } else {
+            Err(anyhow!("ngspice exited with {}", output.status))
+        };
+        match parsed {
+            Ok(measures) => {
+                self.store(deck, &measures)?;
+                Ok(measures)
+            }
+            Err(err) => {
+                let kept = self.keep_failed(deck, &log, label)?;
+                Err(err.context(format!("{label}: run failed, deck kept as {}", kept.display())))
+            }
+        }
+    }
+
+    fn keep_failed(&self, deck: &str, log: &str, label: &str) -> Result<PathBuf> {
+        let folder = self.build.join("failed");
+        std::fs::create_dir_all(&folder)?;
+        let name: String = label.chars().map(|c| if c.is_ascii_alphanumeric() { c } else { '_' }).collect();
+        let path = folder.join(format!("{name}_{}.sp", &deck_key(deck)[..8]));
+        std::fs::write(&path, deck)?;
+        std::fs::write(path.with_extension("out"), log)?;
+        Ok(path)
+    }
+
+    /// Runs a job, writing it again with a longer window while the output has not settled.
+    pub fn run_job(&self, job: &Job) -> Result<Measures> {
+        let mut last = String::new();
+        for (attempt, deck) in job.attempts.iter().enumerate() {
+            let measures = self.run_deck(deck, &job.label)?;
+            let unsettled: Vec<String> = job
+                .settle
+                .iter()
+                .filter(|s| (measures[&s.name.to_ascii_lowercase()] - s.target).abs() > s.tolerance)
+                .map(|s| format!("{} = {:.4} V", s.name, measures[&s.name.to_ascii_lowercase()]))
+                .collect();
+            if unsettled.is_empty() {
+                return Ok(measures);
+            }
+            last = format!("attempt {}: {}", attempt + 1, unsettled.join(", "));
+        }
+        let kept = self.keep_failed(job.attempts.last().context("job has no deck")?, &last, &job.label)?;
+        bail!("{}: output did not settle within 2% of its rail after {} attempts ({last}), deck kept as {}", job.label, job.attempts.len(), kept.display())
+    }
+
+    /// Runs every job in parallel and prints progress.
+    pub fn run_all(&self, stage: &str, jobs: &[Job]) -> Vec<Result<Measures>> {
+        let total = jobs.len();
+        let done = AtomicUsize::new(0);
+        let failed = AtomicUsize::new(0);
+        let hits_before = self.hits.load(Ordering::Relaxed);
+        let step = (total / 10).max(1);
+        let printed = Mutex::new(0usize);
+        let results = self.threads.install(|| {
+            jobs.par_iter()
+                .map(|job| {
+                    let result = self.run_job(job);
+                    if result.is_err() {
+                        failed.fetch_add(1, Ordering::Relaxed);
+                        self.failures.fetch_add(1, Ordering::Relaxed);
+                    }
+                    let count = done.fetch_add(1, Ordering::Relaxed) + 1;
+                    let mut last = printed.lock().unwrap();
+                    if count == total || count >= *last + step {
+                        *last = count;
+                        eprintln!(
+                            "{stage}: {count}/{total} done, {} cached, {} failed",
+                            self.hits.load(Ordering::Relaxed) - hits_before,
+                            failed.load(Ordering::Relaxed)
+                        );
+                    }
+                    result
+                })
+                .collect()
+        });
+        results
+    }
+
+    /// Runs every job and fails on the first failed run, naming every failure.
+    pub fn run_all_ok(&self, stage: &str, jobs: &[Job]) -> Result<Vec<Measures>> {
+        let results = self.run_all(stage, jobs);
+        let errors: Vec<String> = results.iter().filter_map(|r| r.as_ref().err().map(|e| format!("{e:#}"))).collect();
+        if !errors.is_empty() {
+            bail!("{stage}: {} of {} runs failed:\n  {}", errors.len(), jobs.len(), errors.join("\n  "));
+        }
+        Ok(results.into_iter().map(|r| r.unwrap()).collect())
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn names(list: &[&str]) -> Vec<String> {
+        list.iter().map(|s| s.to_string()).collect()
+    }
+
+    #[test]
+    fn log_values_are_read() {
+        let log = "delay_first         =  1.421882e-10 targ=  1.297188e-09 trig=  1.155000e-09\nsettle_second = 1.2\n";
+        let measures = parse_log(log, &names(&["delay_first", "settle_second"])).unwrap();
+        assert_eq!(measures["delay_first"], 1.421882e-10);
+        assert_eq!(measures["settle_second"], 1.2);
+    }
+
+    #[test]
+    fn unset_measurement_fails() {
+        let log = "delay_first = failed\n";
+        assert!(parse_log(log, &names(&["delay_first"])).is_err());
+    }
+
+    #[test]
+    fn missing_measurement_fails() {
+        let log = "delay_first = 1e-10\n";
+        assert!(parse_log(log, &names(&["delay_first", "delay_second"])).is_err());
+    }
+
+    #[test]
+    fn garbled_log_fails() {
+        assert!(parse_log("delay_first = 1.2.3e-10x\n", &names(&["delay_first"])).is_err());
+        assert!(parse_log("Error: no such vector v(y)\ndelay_first = 1e-10\n", &names(&["delay_first"])).is_err());
+        assert!(parse_log("", &names(&["delay_first"])).is_err());
+    }
+
+    #[test]
+    fn measure_names_come_from_the_deck() {
+        let deck = "title\n.meas tran Delay_First trig v(a) val=0.6 rise=1 targ v(y) val=0.6 fall=1\n.tran 1p 1n\n";
+        assert_eq!(measure_names(deck), ["delay_first"]);
+    }
+}
