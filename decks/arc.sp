@@ -16,5 +16,5 @@ cload {output} 0 {load}p
 .meas tran transition_first trig v({output}) val={first_from} {first}=1 targ v({output}) val={first_to} {first}=1
 .meas tran transition_second trig v({output}) val={second_from} {second}=1 targ v({output}) val={second_to} {second}=1
 .meas tran settle_first find v({output}) at={second_edge}n
-.meas tran settle_second find v({output}) at={tstop}n
+.meas tran settle_second find v({output}) at={settle_end}n
 .end

@@ -88,6 +88,11 @@ pub fn fill(template: &str, fields: &BTreeMap<&str, String>) -> Result<String> {
     Ok(out)
 }
 
+/// Time scale of an output settling into a load, generous for weak cells at cold low supply.
+fn settle_scale(load: f64) -> f64 {
+    0.05 + 8.0 * load
+}
+
 /// Formats a number for a deck, never as an expression.
 pub fn number(value: f64) -> String {
     let text = format!("{value:.6}");
@@ -165,7 +170,7 @@ impl Decks {
 
         let mut attempts = Vec::new();
         for attempt in 0..ATTEMPTS {
-            let window = (ramp + 0.1 + 4.0 * edge) * 2f64.powi(attempt as i32);
+            let window = (ramp + 0.1 + 4.0 * settle_scale(load)) * 2f64.powi(attempt as i32);
             let start = 0.05;
             let second_edge = start + ramp + window;
             let tstop = second_edge + ramp + window;
@@ -192,6 +197,7 @@ impl Decks {
             fields.insert("tmax", format!("{:.6e}", tmax));
             fields.insert("tstop", number(tstop));
             fields.insert("second_edge", number(second_edge));
+            fields.insert("settle_end", number(tstop - 0.01 * window));
             fields.insert("input_rise", level(header.input_threshold_pct_rise));
             fields.insert("input_fall", level(header.input_threshold_pct_fall));
             fields.insert("output_first", output_level(first));
@@ -222,7 +228,7 @@ impl Decks {
         let tmax = edge.max(ramp / 8.0) / self.step.steps_per_edge;
         let mut attempts = Vec::new();
         for attempt in 0..ATTEMPTS {
-            let window = (ramp + 0.1 + 4.0 * edge) * 2f64.powi(attempt as i32);
+            let window = (ramp + 0.1 + 4.0 * settle_scale(load)) * 2f64.powi(attempt as i32);
             let start = 0.05;
             let second_edge = start + ramp + window;
             let tstop = second_edge + ramp + window;

@@ -52,13 +52,31 @@ pub fn measure_names(deck: &str) -> Vec<String> {
         .collect()
 }
 
+/// A requested measurement that the run left unset, such as an edge that never crossed.
+#[derive(Debug)]
+pub struct Unset(pub String);
+
+impl std::fmt::Display for Unset {
+    fn fmt(&self, f: &mut std::fmt::Formatter) -> std::fmt::Result {
+        write!(f, "{}", self.0)
+    }
+}
+
+impl std::error::Error for Unset {}
+
 /// Reads every requested measurement from an ngspice log.
 pub fn parse_log(log: &str, names: &[String]) -> Result<Measures> {
+    let mut unset = Vec::new();
     for line in log.lines() {
         let lower = line.to_ascii_lowercase();
-        if lower.contains("error") || lower.contains("fatal") || lower.contains("aborted") {
+        if lower.starts_with("error: measure") {
+            unset.push(line.trim().to_string());
+        } else if lower.contains("error") || lower.contains("fatal") || lower.contains("aborted") {
             bail!("ngspice reported: {}", line.trim());
         }
+    }
+    if !unset.is_empty() {
+        return Err(Unset(format!("ngspice left measurements unset: {}", unset.join("; "))).into());
     }
     let mut found = Measures::new();
     for line in log.lines() {
@@ -175,7 +193,15 @@ impl Pool {
     pub fn run_job(&self, job: &Job) -> Result<Measures> {
         let mut last = String::new();
         for (attempt, deck) in job.attempts.iter().enumerate() {
-            let measures = self.run_deck(deck, &job.label)?;
+            let last_attempt = attempt + 1 == job.attempts.len();
+            let measures = match self.run_deck(deck, &job.label) {
+                Ok(measures) => measures,
+                Err(err) if !last_attempt && err.downcast_ref::<Unset>().is_some() => {
+                    last = format!("attempt {}: {err:#}", attempt + 1);
+                    continue;
+                }
+                Err(err) => return Err(err),
+            };
             let unsettled: Vec<String> = job
                 .settle
                 .iter()
@@ -255,6 +281,13 @@ mod tests {
     fn unset_measurement_fails() {
         let log = "delay_first = failed\n";
         assert!(parse_log(log, &names(&["delay_first"])).is_err());
+    }
+
+    #[test]
+    fn failed_measure_is_unset() {
+        let log = "Error: measure  delay_first  trig(TARG) : out of interval\ndelay_first = failed\n";
+        let err = parse_log(log, &names(&["delay_first"])).unwrap_err();
+        assert!(err.downcast_ref::<Unset>().is_some());
     }
 
     #[test]

@@ -1,0 +1,249 @@
+// Flow file and run context
+
+use crate::deck::{Decks, Point, StepRule};
+use crate::kit::Kit;
+use crate::liberty::{KitHeader, check_units, read_header};
+use crate::pool::Pool;
+use anyhow::{Context, Result, bail};
+use serde::{Deserialize, Serialize};
+use sha2::{Digest, Sha256};
+use std::collections::BTreeMap;
+use std::path::{Path, PathBuf};
+
+#[derive(Clone, Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct FlowFile {
+    pub name: String,
+    pub kit: String,
+    pub process: String,
+    pub cells: Vec<String>,
+    pub targets: String,
+    pub verify: Vec<String>,
+    pub training: Training,
+    pub grid: GridSettings,
+    pub model: ModelSettings,
+    pub step: StepRule,
+    pub capacitance: CapacitanceSettings,
+}
+
+#[derive(Clone, Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Training {
+    pub vdd: Vec<f64>,
+    pub temp: Vec<f64>,
+}
+
+#[derive(Clone, Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct GridSettings {
+    pub budget: usize,
+    pub rounds: usize,
+}
+
+#[derive(Clone, Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct ModelSettings {
+    pub max_order: usize,
+}
+
+#[derive(Clone, Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct CapacitanceSettings {
+    pub slew: f64,
+    pub load: f64,
+}
+
+/// One point at which a Liberty file is predicted.
+#[derive(Clone, Debug, Serialize, Deserialize)]
+pub struct Target {
+    pub name: String,
+    pub point: Point,
+}
+
+#[derive(Deserialize)]
+struct LimitsFile {
+    #[serde(default)]
+    corner: Vec<LimitsCorner>,
+}
+
+#[derive(Deserialize)]
+struct LimitsCorner {
+    name: String,
+    process: String,
+    vdd: f64,
+    temp: f64,
+}
+
+/// Everything a stage needs: flow, kit, decks, pool and the run's name.
+pub struct Run {
+    pub flow: FlowFile,
+    pub kit: Kit,
+    pub header: KitHeader,
+    pub decks: Decks,
+    pub pool: Pool,
+    pub out: PathBuf,
+    pub run_id: String,
+    pub digest: String,
+    pub targets: Vec<Target>,
+}
+
+pub const TEMP_LOW: f64 = -40.0;
+pub const TEMP_HIGH: f64 = 125.0;
+
+pub fn extrapolated(temp: f64) -> bool {
+    !(TEMP_LOW..=TEMP_HIGH).contains(&temp)
+}
+
+pub fn load_flow(path: &Path) -> Result<(FlowFile, String)> {
+    let text = std::fs::read_to_string(path).with_context(|| format!("reading flow file {}", path.display()))?;
+    let flow: FlowFile = toml::from_str(&text).with_context(|| format!("parsing flow file {}", path.display()))?;
+    if flow.cells.is_empty() {
+        bail!("flow {} names no cells", flow.name);
+    }
+    if flow.training.vdd.len() < 3 || flow.training.temp.len() < 3 {
+        bail!("flow {} needs at least three training supplies and temperatures, so that one column is interior", flow.name);
+    }
+    for axis in [&flow.training.vdd, &flow.training.temp] {
+        if axis.windows(2).any(|w| w[1] <= w[0]) {
+            bail!("training axes must be strictly increasing");
+        }
+    }
+    if flow.step.steps_per_edge < 1.0 || flow.step.reltol <= 0.0 {
+        bail!("step rule must have at least one step per edge and a positive reltol");
+    }
+    let hash = crate::kit::hex(&Sha256::digest(text.as_bytes()))[..12].to_string();
+    Ok((flow, hash))
+}
+
+pub fn read_targets(path: &Path, verify: &[String]) -> Result<Vec<Target>> {
+    let text = std::fs::read_to_string(path).with_context(|| format!("reading corners from {}", path.display()))?;
+    let limits: LimitsFile = toml::from_str(&text).with_context(|| format!("parsing {}", path.display()))?;
+    if limits.corner.is_empty() {
+        bail!("{} holds no corners", path.display());
+    }
+    let targets: Vec<Target> = limits
+        .corner
+        .into_iter()
+        .map(|c| Target { name: c.name, point: Point { process: c.process, vdd: c.vdd, temp: c.temp } })
+        .collect();
+    for name in verify {
+        if !targets.iter().any(|t| &t.name == name) {
+            bail!("verification point {name} is not a corner of {}", path.display());
+        }
+    }
+    Ok(targets)
+}
+
+pub fn commit() -> String {
+    std::process::Command::new("git")
+        .args(["rev-parse", "--short=12", "HEAD"])
+        .output()
+        .ok()
+        .filter(|o| o.status.success())
+        .map(|o| String::from_utf8_lossy(&o.stdout).trim().to_string())
+        .unwrap_or_else(|| "uncommitted".to_string())
+}
+
+impl Run {
+    pub fn open(flow_path: &Path, jobs: usize, use_cache: bool) -> Result<Run> {
+        let (flow, hash) = load_flow(flow_path)?;
+        let kit = Kit::open(&flow.kit)?;
+        let kit_liberty = std::fs::read_to_string(kit.liberty_path("typ_1p20V_25C")).context("reading the kit's Liberty")?;
+        let header = read_header(&kit_liberty)?;
+        check_units(&header)?;
+        let digest = kit.digest()?;
+
+        let mut subckts = BTreeMap::new();
+        for cell in &flow.cells {
+            subckts.insert(cell.clone(), kit.subckt(cell)?);
+        }
+        let root = flow_path.parent().and_then(|p| p.parent()).unwrap_or(Path::new("."));
+        let decks = Decks::load(&root.join("decks"), digest.clone(), header.clone(), subckts, flow.step)?;
+        let targets = read_targets(&root.join(&flow.targets), &flow.verify)?;
+        for target in &targets {
+            if target.point.process != flow.process {
+                bail!("target {} is at process {}, but the flow trains {}", target.name, target.point.process, flow.process);
+            }
+            for vdd in &flow.training.vdd {
+                for temp in &flow.training.temp {
+                    if (vdd - target.point.vdd).abs() < 1e-9 && (temp - target.point.temp).abs() < 1e-9 {
+                        bail!("training point {vdd} V, {temp} C is the target {}", target.name);
+                    }
+                }
+            }
+        }
+
+        let build = root.join("build");
+        let out = build.join(&flow.name);
+        std::fs::create_dir_all(&out)?;
+        let pool = Pool::new(&build, &kit.spiceinit_path(), jobs, use_cache)?;
+        let run_id = format!("{} flow {} commit {}", flow.name, hash, commit());
+        eprintln!("run: {run_id}");
+        eprintln!("kit digest: {digest}");
+        Ok(Run { flow, kit, header, decks, pool, out, run_id, digest, targets })
+    }
+
+    pub fn training_points(&self) -> Vec<Point> {
+        let mut points = Vec::new();
+        for vdd in &self.flow.training.vdd {
+            for temp in &self.flow.training.temp {
+                points.push(Point { process: self.flow.process.clone(), vdd: *vdd, temp: *temp });
+            }
+        }
+        points
+    }
+
+    /// Lowest supply at the coldest temperature, and highest at the hottest.
+    pub fn refinement_points(&self) -> Vec<Point> {
+        let t = &self.flow.training;
+        vec![
+            Point { process: self.flow.process.clone(), vdd: t.vdd[0], temp: t.temp[0] },
+            Point { process: self.flow.process.clone(), vdd: *t.vdd.last().unwrap(), temp: *t.temp.last().unwrap() },
+        ]
+    }
+
+    pub fn save<T: Serialize>(&self, name: &str, value: &T) -> Result<()> {
+        let path = self.out.join(name);
+        let temporary = path.with_extension("tmp");
+        std::fs::write(&temporary, serde_json::to_string_pretty(value)?)?;
+        std::fs::rename(&temporary, &path)?;
+        Ok(())
+    }
+
+    pub fn load<T: for<'a> Deserialize<'a>>(&self, name: &str) -> Result<T> {
+        let path = self.out.join(name);
+        let text = std::fs::read_to_string(&path).with_context(|| format!("reading {} (run the stage that writes it first)", path.display()))?;
+        serde_json::from_str(&text).with_context(|| format!("parsing {}", path.display()))
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn extrapolation_limits() {
+        assert!(extrapolated(-40.001));
+        assert!(!extrapolated(-40.0));
+        assert!(!extrapolated(125.0));
+        assert!(extrapolated(125.001));
+    }
+
+    #[test]
+    fn garbled_flow_fails() {
+        let folder = tempfile::tempdir().unwrap();
+        let path = folder.path().join("bad.toml");
+        std::fs::write(&path, "name = \"x\"\nkit = ").unwrap();
+        assert!(load_flow(&path).is_err());
+        assert!(load_flow(&folder.path().join("missing.toml")).is_err());
+    }
+
+    #[test]
+    fn unknown_verification_point_fails() {
+        let folder = tempfile::tempdir().unwrap();
+        let path = folder.path().join("limits.toml");
+        std::fs::write(&path, "[[corner]]\nname = \"a\"\nprocess = \"tt\"\nvdd = 1.2\ntemp = 25\n").unwrap();
+        assert_eq!(read_targets(&path, &["a".into()]).unwrap().len(), 1);
+        assert!(read_targets(&path, &["b".into()]).is_err());
+    }
+}

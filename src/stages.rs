@@ -1,0 +1,755 @@
+// Flow stages
+
+use crate::cells::{TruthTable, lef_pins, slowest, timing_sense, truth_point};
+use crate::deck::{Point, StepRule, Stimulus, arc_entry, capacitance, number};
+use crate::flow::{Run, Target, extrapolated};
+use crate::liberty::{LibArc, LibCell, LibPin, Library, lef_area, read_cell_grid, write_liberty};
+use crate::lookup::bilinear;
+use crate::pod;
+use crate::pool::Job;
+use crate::table::{Entry, Grid, KINDS, Table, error_in_bounds};
+use anyhow::{Context, Result, bail};
+use nalgebra::DMatrix;
+use serde::{Deserialize, Serialize};
+use std::collections::{BTreeMap, BTreeSet};
+use std::fmt::Write;
+
+/// Share of the bound given to DEIM and to bilinear interpolation.
+pub const SHARE: f64 = 0.4;
+
+#[derive(Clone, Debug, Serialize, Deserialize)]
+pub struct CellInfo {
+    pub name: String,
+    pub inputs: Vec<String>,
+    pub output: String,
+    pub function: String,
+    pub area: f64,
+    pub kit_grid: Grid,
+    pub stimuli: Vec<Stimulus>,
+}
+
+// cell analysis
+
+pub fn cells(run: &Run) -> Result<Vec<CellInfo>> {
+    let lef = std::fs::read_to_string(run.kit.lef_path())?;
+    let kit_liberty = std::fs::read_to_string(run.kit.liberty_path("typ_1p20V_25C"))?;
+    let point = truth_point();
+    let mut jobs = Vec::new();
+    let mut pins = Vec::new();
+    for cell in &run.flow.cells {
+        let (inputs, outputs) = lef_pins(&lef, cell)?;
+        if outputs.len() != 1 {
+            bail!("{cell} has {} outputs; only single-output cells are characterised", outputs.len());
+        }
+        jobs.push(run.decks.truth_job(cell, &inputs, &outputs, &point)?);
+        pins.push((inputs, outputs[0].clone()));
+    }
+    let results = run.pool.run_all_ok("truth tables", &jobs)?;
+
+    let mut infos = Vec::new();
+    for ((cell, (inputs, output)), measures) in run.flow.cells.iter().zip(pins).zip(results) {
+        let truth = TruthTable::from_run(&inputs, &output, &measures, point.vdd)?;
+        let stimuli = truth.stimuli(cell);
+        if stimuli.is_empty() {
+            bail!("{cell}: no input toggles the output");
+        }
+        let info = CellInfo {
+            name: cell.clone(),
+            function: truth.function(),
+            area: lef_area(&lef, cell)?,
+            kit_grid: read_cell_grid(&kit_liberty, cell)?,
+            inputs,
+            output,
+            stimuli,
+        };
+        eprintln!("{cell}: {} = {}, {} stimuli, area {:.4} um2", info.output, info.function, info.stimuli.len(), info.area);
+        infos.push(info);
+    }
+    run.save("cells.json", &infos)?;
+    Ok(infos)
+}
+
+// simulation of entries
+
+/// Simulates every (stimulus, slew, load) request at one point.
+pub fn simulate(run: &Run, stage: &str, point: &Point, requests: &[(Stimulus, f64, f64)], step: StepRule) -> Result<Vec<Entry>> {
+    let jobs: Vec<Job> = requests.iter().map(|(s, slew, load)| run.decks.arc_job_with(s, point, *slew, *load, step)).collect::<Result<_>>()?;
+    let results = run.pool.run_all_ok(stage, &jobs)?;
+    requests.iter().zip(results).map(|((s, _, _), m)| arc_entry(s, &m)).collect()
+}
+
+fn full_requests(stimulus: &Stimulus, grid: &Grid) -> Vec<(Stimulus, f64, f64)> {
+    let mut out = Vec::new();
+    for slew in &grid.slews {
+        for load in &grid.loads {
+            out.push((stimulus.clone(), *slew, *load));
+        }
+    }
+    out
+}
+
+/// Worst of the four quantities in units of the bound.
+pub fn entry_error(value: &Entry, reference: &Entry) -> f64 {
+    (0..4).map(|k| error_in_bounds(value.get(k), reference.get(k))).fold(0.0, f64::max)
+}
+
+fn mix(a: &Entry, b: &Entry, weight: f64) -> Entry {
+    let f = |x: f64, y: f64| x + (y - x) * weight;
+    Entry {
+        cell_rise: f(a.cell_rise, b.cell_rise),
+        cell_fall: f(a.cell_fall, b.cell_fall),
+        rise_transition: f(a.rise_transition, b.rise_transition),
+        fall_transition: f(a.fall_transition, b.fall_transition),
+    }
+}
+
+// time-step study
+
+#[derive(Clone, Debug, Serialize, Deserialize)]
+pub struct StepStudy {
+    pub rule: StepRule,
+    pub rounds: Vec<StepRound>,
+}
+
+#[derive(Clone, Debug, Serialize, Deserialize)]
+pub struct StepRound {
+    pub rule: StepRule,
+    pub entries: usize,
+    pub worst_change_pct: f64,
+    pub worst_at: String,
+}
+
+/// Change between two runs as a share of the larger of the value and 2 ps.
+pub fn step_change_pct(coarse: &Entry, fine: &Entry) -> f64 {
+    (0..4).map(|k| (coarse.get(k) - fine.get(k)).abs() / fine.get(k).abs().max(0.002) * 100.0).fold(0.0, f64::max)
+}
+
+pub const STEP_LIMIT_PCT: f64 = 0.3;
+pub const STEP_ROUNDS: usize = 3;
+
+pub fn step_study(run: &Run, infos: &[CellInfo]) -> Result<StepStudy> {
+    let mut requests = Vec::new();
+    for info in infos {
+        let grid = &info.kit_grid;
+        for stimulus in &info.stimuli {
+            for slew in &grid.slews {
+                requests.push((stimulus.clone(), *slew, grid.loads[0]));
+            }
+            requests.push((stimulus.clone(), *grid.slews.last().unwrap(), *grid.loads.last().unwrap()));
+            requests.push((stimulus.clone(), grid.slews[0], *grid.loads.last().unwrap()));
+        }
+    }
+    let mut rule = run.flow.step;
+    let mut rounds = Vec::new();
+    for round in 0..=STEP_ROUNDS {
+        let mut worst = (0.0, String::new());
+        for point in run.refinement_points() {
+            let coarse = simulate(run, "time-step study", &point, &requests, rule)?;
+            let fine = simulate(run, "time-step study (halved)", &point, &requests, rule.refined())?;
+            for ((request, c), f) in requests.iter().zip(&coarse).zip(&fine) {
+                let change = step_change_pct(c, f);
+                if change > worst.0 {
+                    worst = (change, format!("{} at {} slew {} load {}", request.0.label(), point.label(), number(request.1), number(request.2)));
+                }
+            }
+        }
+        eprintln!("time-step study: {} steps per edge, reltol {:e}: worst change {:.3}% at {}", rule.steps_per_edge, rule.reltol, worst.0, worst.1);
+        rounds.push(StepRound { rule, entries: requests.len() * 2, worst_change_pct: worst.0, worst_at: worst.1 });
+        if worst.0 < STEP_LIMIT_PCT {
+            let study = StepStudy { rule, rounds };
+            run.save("step.json", &study)?;
+            return Ok(study);
+        }
+        if round == STEP_ROUNDS {
+            break;
+        }
+        rule = rule.refined();
+    }
+    bail!("time-step study did not converge to {STEP_LIMIT_PCT}% after {STEP_ROUNDS} halvings")
+}
+
+// index grids
+
+#[derive(Clone, Debug, Serialize, Deserialize)]
+pub struct GridResult {
+    pub cell: String,
+    pub grid: Grid,
+    pub rounds: usize,
+    pub worst_centre: f64,
+    pub worst_centre_at: String,
+    pub within_budget: bool,
+}
+
+/// Intervals of an axis whose midpoint misses the share, worst first.
+fn failing_intervals(errors: &[f64]) -> Vec<usize> {
+    let mut failing: Vec<usize> = (0..errors.len()).filter(|i| errors[*i] > SHARE).collect();
+    failing.sort_by(|a, b| errors[*b].total_cmp(&errors[*a]).then(a.cmp(b)));
+    failing
+}
+
+/// Inserts the midpoints of the chosen intervals within the budget of points.
+pub fn split_axis(axis: &[f64], errors: &[f64], budget: usize) -> (Vec<f64>, bool) {
+    let failing = failing_intervals(errors);
+    let room = budget.saturating_sub(axis.len());
+    let chosen: BTreeSet<usize> = failing.iter().take(room).copied().collect();
+    let mut out = Vec::new();
+    for i in 0..axis.len() {
+        out.push(axis[i]);
+        if chosen.contains(&i) {
+            out.push((axis[i] + axis[i + 1]) / 2.0);
+        }
+    }
+    (out, failing.len() <= room)
+}
+
+pub fn grids(run: &Run, infos: &[CellInfo], step: StepRule) -> Result<Vec<GridResult>> {
+    let mut results = Vec::new();
+    for info in infos {
+        let mut grid = info.kit_grid.clone();
+        let mut within_budget = true;
+        let mut rounds = 0;
+        for round in 1..=run.flow.grid.rounds {
+            rounds = round;
+            let mut slew_errors = vec![0.0f64; grid.slews.len() - 1];
+            let mut load_errors = vec![0.0f64; grid.loads.len() - 1];
+            for point in run.refinement_points() {
+                for stimulus in &info.stimuli {
+                    let mut requests = full_requests(stimulus, &grid);
+                    let base = requests.len();
+                    for i in 0..grid.slews.len() - 1 {
+                        for load in &grid.loads {
+                            requests.push((stimulus.clone(), (grid.slews[i] + grid.slews[i + 1]) / 2.0, *load));
+                        }
+                    }
+                    for slew in &grid.slews {
+                        for j in 0..grid.loads.len() - 1 {
+                            requests.push((stimulus.clone(), *slew, (grid.loads[j] + grid.loads[j + 1]) / 2.0));
+                        }
+                    }
+                    let stage = format!("grid {} round {round}", info.name);
+                    let values = simulate(run, &stage, &point, &requests, step)?;
+                    let nl = grid.loads.len();
+                    let at = |i: usize, j: usize| &values[i * nl + j];
+                    let mut index = base;
+                    for (i, error) in slew_errors.iter_mut().enumerate() {
+                        for j in 0..nl {
+                            let linear = mix(at(i, j), at(i + 1, j), 0.5);
+                            *error = error.max(entry_error(&linear, &values[index]));
+                            index += 1;
+                        }
+                    }
+                    for i in 0..grid.slews.len() {
+                        for (j, error) in load_errors.iter_mut().enumerate() {
+                            let linear = mix(at(i, j), at(i, j + 1), 0.5);
+                            *error = error.max(entry_error(&linear, &values[index]));
+                            index += 1;
+                        }
+                    }
+                }
+            }
+            let worst_slew = slew_errors.iter().cloned().fold(0.0, f64::max);
+            let worst_load = load_errors.iter().cloned().fold(0.0, f64::max);
+            eprintln!("grid {} round {round}: {}x{}, worst slew midpoint {:.2}, load midpoint {:.2} of the bound", info.name, grid.slews.len(), grid.loads.len(), worst_slew, worst_load);
+            if worst_slew <= SHARE && worst_load <= SHARE {
+                break;
+            }
+            let (slews, slews_fit) = split_axis(&grid.slews, &slew_errors, run.flow.grid.budget);
+            let (loads, loads_fit) = split_axis(&grid.loads, &load_errors, run.flow.grid.budget);
+            within_budget = slews_fit && loads_fit;
+            let unchanged = slews.len() == grid.slews.len() && loads.len() == grid.loads.len();
+            grid = Grid { slews, loads };
+            if unchanged {
+                break;
+            }
+        }
+
+        // cell-centre acceptance
+        let mut worst = (0.0, String::new());
+        for point in run.refinement_points() {
+            for stimulus in &info.stimuli {
+                let (table_values, centres) = centre_check(run, stimulus, &grid, &point, step)?;
+                for (request, direct, looked) in centres.iter().map(|(r, d)| (r, d, lookup_entry(&table_values, r.1, r.2))) {
+                    let error = entry_error(&looked?, direct);
+                    if error > worst.0 {
+                        worst = (error, format!("{} at {} slew {} load {}", stimulus.label(), point.label(), number(request.1), number(request.2)));
+                    }
+                }
+            }
+        }
+        eprintln!("grid {}: {}x{} after {rounds} rounds, worst cell centre {:.2} of the bound at {}", info.name, grid.slews.len(), grid.loads.len(), worst.0, worst.1);
+        results.push(GridResult { cell: info.name.clone(), grid, rounds, worst_centre: worst.0, worst_centre_at: worst.1, within_budget });
+    }
+    run.save("grids.json", &results)?;
+    Ok(results)
+}
+
+/// Four tables of one stimulus on a grid.
+pub fn tables_of(grid: &Grid, values: &[Entry]) -> Vec<Table> {
+    let nl = grid.loads.len();
+    (0..4)
+        .map(|k| Table { grid: grid.clone(), values: (0..grid.slews.len()).map(|i| (0..nl).map(|j| values[i * nl + j].get(k)).collect()).collect() })
+        .collect()
+}
+
+pub fn lookup_entry(tables: &[Table], slew: f64, load: f64) -> Result<Entry> {
+    Ok(Entry {
+        cell_rise: bilinear(&tables[0], slew, load)?,
+        cell_fall: bilinear(&tables[1], slew, load)?,
+        rise_transition: bilinear(&tables[2], slew, load)?,
+        fall_transition: bilinear(&tables[3], slew, load)?,
+    })
+}
+
+fn centre_requests(stimulus: &Stimulus, grid: &Grid) -> Vec<(Stimulus, f64, f64)> {
+    let mut out = Vec::new();
+    for i in 0..grid.slews.len() - 1 {
+        for j in 0..grid.loads.len() - 1 {
+            out.push((stimulus.clone(), (grid.slews[i] + grid.slews[i + 1]) / 2.0, (grid.loads[j] + grid.loads[j + 1]) / 2.0));
+        }
+    }
+    out
+}
+
+type Centres = Vec<((Stimulus, f64, f64), Entry)>;
+
+fn centre_check(run: &Run, stimulus: &Stimulus, grid: &Grid, point: &Point, step: StepRule) -> Result<(Vec<Table>, Centres)> {
+    let values = simulate(run, &format!("grid check {}", stimulus.cell), point, &full_requests(stimulus, grid), step)?;
+    let requests = centre_requests(stimulus, grid);
+    let direct = simulate(run, &format!("grid centres {}", stimulus.cell), point, &requests, step)?;
+    Ok((tables_of(grid, &values), requests.into_iter().zip(direct).collect()))
+}
+
+// training, POD and DEIM
+
+#[derive(Clone, Debug, Serialize, Deserialize)]
+pub struct Row {
+    pub stimulus: usize,
+    pub slew: usize,
+    pub load: usize,
+}
+
+#[derive(Clone, Debug, Serialize, Deserialize)]
+pub struct Family {
+    pub kind: String,
+    pub k: usize,
+    pub met: bool,
+    pub worst_by_k: Vec<f64>,
+    pub energy: f64,
+    pub amplification: f64,
+    pub tolerances: Vec<f64>,
+    pub basis: Vec<Vec<f64>>,
+    pub indices: Vec<usize>,
+}
+
+#[derive(Clone, Debug, Serialize, Deserialize)]
+pub struct Model {
+    pub run: String,
+    pub digest: String,
+    pub step: StepRule,
+    pub stimuli: Vec<Stimulus>,
+    pub grids: Vec<Grid>,
+    pub rows: Vec<Row>,
+    pub training: Vec<Point>,
+    pub reference: usize,
+    pub interior: Vec<usize>,
+    pub families: Vec<Family>,
+}
+
+pub fn rows_of(grids: &[Grid]) -> Vec<Row> {
+    let mut rows = Vec::new();
+    for (stimulus, grid) in grids.iter().enumerate() {
+        for slew in 0..grid.slews.len() {
+            for load in 0..grid.loads.len() {
+                rows.push(Row { stimulus, slew, load });
+            }
+        }
+    }
+    rows
+}
+
+fn requests_of(rows: &[Row], stimuli: &[Stimulus], grids: &[Grid]) -> Vec<(Stimulus, f64, f64)> {
+    rows.iter().map(|r| (stimuli[r.stimulus].clone(), grids[r.stimulus].slews[r.slew], grids[r.stimulus].loads[r.load])).collect()
+}
+
+pub fn train(run: &Run, infos: &[CellInfo], grid_results: &[GridResult], step: StepRule) -> Result<Model> {
+    let mut stimuli = Vec::new();
+    let mut grids = Vec::new();
+    for info in infos {
+        let grid = &grid_results.iter().find(|g| g.cell == info.name).context("cell has no grid")?.grid;
+        for stimulus in &info.stimuli {
+            stimuli.push(stimulus.clone());
+            grids.push(grid.clone());
+        }
+    }
+    let rows = rows_of(&grids);
+    let requests = requests_of(&rows, &stimuli, &grids);
+    let training = run.training_points();
+    let mut columns = Vec::new();
+    for (n, point) in training.iter().enumerate() {
+        eprintln!("training point {}/{}: {}", n + 1, training.len(), point.label());
+        columns.push(simulate(run, &format!("training {}", point.label()), point, &requests, step)?);
+    }
+
+    let t = &run.flow.training;
+    let at = |vdd: usize, temp: usize| vdd * t.temp.len() + temp;
+    let reference = at(t.vdd.len() / 2, t.temp.len() / 2);
+    let interior: Vec<usize> = (1..t.vdd.len() - 1).flat_map(|v| (1..t.temp.len() - 1).map(move |c| (v, c))).map(|(v, c)| at(v, c)).collect();
+
+    let mut families = Vec::new();
+    for (kind, name) in KINDS.iter().enumerate() {
+        let x = DMatrix::from_fn(rows.len(), training.len(), |r, c| columns[c][r].get(kind));
+        let tolerances = pod::tolerances(&x, reference);
+        let max_k = run.flow.model.max_order.min(training.len() - 1);
+        let choice = pod::choose_order(&x, &tolerances, &interior, max_k, SHARE)?;
+        let svd = pod::svd(&pod::scale_rows(&x, &tolerances))?;
+        let basis = svd.u.columns(0, choice.k).into_owned();
+        let indices = pod::deim(&basis)?;
+        let amplification = pod::amplification(&basis, &indices)?;
+        let energy = pod::energy_kept(&svd.singular, choice.k)?;
+        eprintln!(
+            "{name}: k = {}, energy kept {:.6}, amplification {:.2}, leave-one-out worst {:.3} of the bound{}",
+            choice.k,
+            energy,
+            amplification,
+            choice.worst_by_k[choice.k - 1],
+            if choice.met { "" } else { " (share not met at any order)" }
+        );
+        families.push(Family {
+            kind: name.to_string(),
+            k: choice.k,
+            met: choice.met,
+            worst_by_k: choice.worst_by_k,
+            energy,
+            amplification,
+            tolerances,
+            basis: (0..basis.nrows()).map(|r| basis.row(r).iter().copied().collect()).collect(),
+            indices,
+        });
+    }
+    let model = Model { run: run.run_id.clone(), digest: run.digest.clone(), step, stimuli, grids, rows, training, reference, interior, families };
+    run.save("model.json", &model)?;
+    Ok(model)
+}
+
+// prediction
+
+#[derive(Clone, Debug, Serialize, Deserialize)]
+pub struct Prediction {
+    pub target: Target,
+    pub entries: Vec<Entry>,
+    pub simulated: Vec<usize>,
+    pub capacitances: BTreeMap<String, (f64, f64)>,
+    pub runs: usize,
+}
+
+/// Rebuilds every entry from the simulated DEIM rows, keeping those rows as measured.
+pub fn rebuild(model: &Model, measured: &BTreeMap<usize, Entry>) -> Result<Vec<Entry>> {
+    let mut values = vec![[0.0f64; 4]; model.rows.len()];
+    for (kind, family) in model.families.iter().enumerate() {
+        let basis = DMatrix::from_fn(family.basis.len(), family.k, |r, c| family.basis[r][c]);
+        let sampled: Vec<f64> = family.indices.iter().map(|i| measured[i].get(kind) / family.tolerances[*i]).collect();
+        let scaled = pod::reconstruct(&basis, &family.indices, &sampled)?;
+        for row in 0..model.rows.len() {
+            values[row][kind] = scaled[row] * family.tolerances[row];
+        }
+    }
+    Ok(values
+        .iter()
+        .enumerate()
+        .map(|(row, v)| measured.get(&row).copied().unwrap_or(Entry { cell_rise: v[0], cell_fall: v[1], rise_transition: v[2], fall_transition: v[3] }))
+        .collect())
+}
+
+pub fn deim_rows(model: &Model) -> Vec<usize> {
+    model.families.iter().flat_map(|f| f.indices.iter().copied()).collect::<BTreeSet<_>>().into_iter().collect()
+}
+
+pub fn predict(run: &Run, model: &Model, infos: &[CellInfo], target: &Target) -> Result<Prediction> {
+    if extrapolated(target.point.temp) {
+        eprintln!("warning: {} at {} C is outside -40 C to 125 C, the models' validated range (model extrapolation)", target.name, target.point.temp);
+    }
+    let runs_before = run.pool.runs.load(std::sync::atomic::Ordering::Relaxed) + run.pool.hits.load(std::sync::atomic::Ordering::Relaxed);
+    let rows = deim_rows(model);
+    let picked: Vec<Row> = rows.iter().map(|r| model.rows[*r].clone()).collect();
+    let requests = requests_of(&picked, &model.stimuli, &model.grids);
+    let values = simulate(run, &format!("predict {}", target.name), &target.point, &requests, model.step)?;
+    let measured: BTreeMap<usize, Entry> = rows.iter().copied().zip(values).collect();
+    let entries = rebuild(model, &measured)?;
+
+    let mut jobs = Vec::new();
+    let mut names = Vec::new();
+    for info in infos {
+        for pin in &info.inputs {
+            let stimulus = info.stimuli.iter().find(|s| &s.related == pin).with_context(|| format!("{} pin {pin} toggles nothing", info.name))?;
+            jobs.push(run.decks.capacitance_job(stimulus, &target.point, run.flow.capacitance.slew, run.flow.capacitance.load)?);
+            names.push(format!("{}/{pin}", info.name));
+        }
+    }
+    let results = run.pool.run_all_ok(&format!("capacitance {}", target.name), &jobs)?;
+    let mut capacitances = BTreeMap::new();
+    for (name, measures) in names.into_iter().zip(results) {
+        capacitances.insert(name, capacitance(&measures, target.point.vdd)?);
+    }
+    let runs = run.pool.runs.load(std::sync::atomic::Ordering::Relaxed) + run.pool.hits.load(std::sync::atomic::Ordering::Relaxed) - runs_before;
+    eprintln!("{}: {} arc decks and {} capacitance decks", target.name, requests.len(), jobs.len());
+    let prediction = Prediction { target: target.clone(), entries, simulated: rows, capacitances, runs };
+    run.save(&format!("predict_{}.json", target.name), &prediction)?;
+    Ok(prediction)
+}
+
+/// Liberty `when` string of a side state.
+pub fn when_of(stimulus: &Stimulus) -> String {
+    stimulus.side.iter().map(|(pin, high)| if *high { pin.clone() } else { format!("!{pin}") }).collect::<Vec<_>>().join("&")
+}
+
+pub fn liberty(run: &Run, model: &Model, infos: &[CellInfo], prediction: &Prediction, omitted: &[String]) -> Result<String> {
+    let target = &prediction.target;
+    let mut comment = vec![
+        format!("Written by ebcor {} (DEIM prediction from the project's own ngspice runs)", env!("CARGO_PKG_VERSION")),
+        format!("Run: {}", run.run_id),
+        format!("Kit digest: {}", run.digest),
+        format!("Point: {} V, {} C, process {}", number(target.point.vdd), number(target.point.temp), target.point.process),
+    ];
+    if extrapolated(target.point.temp) {
+        comment.push(format!("Model extrapolation: {} C lies outside the models' validated range of -40 C to 125 C", number(target.point.temp)));
+    }
+    let mut cells = Vec::new();
+    for info in infos {
+        if omitted.contains(&info.name) {
+            continue;
+        }
+        let mut pins = Vec::new();
+        for pin in &info.inputs {
+            let (rise, fall) = prediction.capacitances[&format!("{}/{pin}", info.name)];
+            pins.push(LibPin { name: pin.clone(), direction: "input".into(), function: None, rise_capacitance: Some(rise), fall_capacitance: Some(fall), arcs: Vec::new() });
+        }
+        let mut arcs = Vec::new();
+        for pin in &info.inputs {
+            let members: Vec<usize> = (0..model.stimuli.len()).filter(|s| model.stimuli[*s].cell == info.name && &model.stimuli[*s].related == pin).collect();
+            let stimuli: Vec<&Stimulus> = members.iter().map(|s| &model.stimuli[*s]).collect();
+            let tables_for = |stimulus: usize| -> Vec<Table> {
+                let values: Vec<Entry> = (0..model.rows.len()).filter(|r| model.rows[*r].stimulus == stimulus).map(|r| prediction.entries[r]).collect();
+                tables_of(&model.grids[stimulus], &values)
+            };
+            if members.len() == 1 {
+                arcs.push(LibArc { related_pin: pin.clone(), timing_sense: timing_sense(&stimuli).into(), when: None, sdf_cond: None, tables: tables_for(members[0]) });
+                continue;
+            }
+            for (member, stimulus) in members.iter().zip(&stimuli) {
+                let when = when_of(stimulus);
+                arcs.push(LibArc {
+                    related_pin: pin.clone(),
+                    timing_sense: timing_sense(&[stimulus]).into(),
+                    when: Some(when.clone()),
+                    sdf_cond: Some(when),
+                    tables: tables_for(*member),
+                });
+            }
+            let per_state: Vec<Vec<Entry>> = members
+                .iter()
+                .map(|m| (0..model.rows.len()).filter(|r| model.rows[*r].stimulus == *m).map(|r| prediction.entries[r]).collect())
+                .collect();
+            let merged: Vec<Entry> = (0..per_state[0].len()).map(|e| slowest(&per_state.iter().map(|s| s[e]).collect::<Vec<_>>())).collect::<Result<_>>()?;
+            arcs.push(LibArc { related_pin: pin.clone(), timing_sense: timing_sense(&stimuli).into(), when: None, sdf_cond: None, tables: tables_of(&model.grids[members[0]], &merged) });
+        }
+        pins.push(LibPin { name: info.output.clone(), direction: "output".into(), function: Some(info.function.clone()), rise_capacitance: None, fall_capacitance: None, arcs });
+        cells.push(LibCell { name: info.name.clone(), area: info.area, pins });
+    }
+    let library = Library {
+        name: format!("ebcor_{}", target.name),
+        comment,
+        header: run.header.clone(),
+        process: 1.0,
+        voltage: target.point.vdd,
+        temperature: target.point.temp,
+        cells,
+    };
+    let text = write_liberty(&library)?;
+    let path = run.out.join(format!("ebcor_{}.lib", target.name));
+    std::fs::write(&path, &text)?;
+    eprintln!("wrote {}", path.display());
+    Ok(text)
+}
+
+// verification
+
+#[derive(Clone, Debug, Serialize, Deserialize)]
+pub struct Verification {
+    pub target: String,
+    pub unseen: usize,
+    pub worst_on_grid: f64,
+    pub worst_on_grid_at: String,
+    pub centres: usize,
+    pub worst_off_grid: f64,
+    pub worst_off_grid_at: String,
+    pub full_point_runs: usize,
+}
+
+/// Worst error in units of the bound, with its position; ties keep the first.
+pub fn worst_of(errors: &[(f64, String)]) -> (f64, String) {
+    errors.iter().fold((0.0, String::from("none")), |best, (e, at)| if *e > best.0 { (*e, at.clone()) } else { best })
+}
+
+pub fn verify(run: &Run, model: &Model, prediction: &Prediction) -> Result<Verification> {
+    let target = &prediction.target;
+    let all: Vec<usize> = (0..model.rows.len()).collect();
+    let picked: Vec<Row> = all.iter().map(|r| model.rows[*r].clone()).collect();
+    let requests = requests_of(&picked, &model.stimuli, &model.grids);
+    let direct = simulate(run, &format!("direct tables {}", target.name), &target.point, &requests, model.step)?;
+    let simulated: BTreeSet<usize> = prediction.simulated.iter().copied().collect();
+
+    let mut on_grid = Vec::new();
+    for (row, (predicted, truth)) in prediction.entries.iter().zip(&direct).enumerate() {
+        if simulated.contains(&row) {
+            continue;
+        }
+        for kind in 0..4 {
+            let r = &model.rows[row];
+            let at = format!(
+                "{} {} slew {} load {}",
+                model.stimuli[r.stimulus].label(),
+                KINDS[kind],
+                number(model.grids[r.stimulus].slews[r.slew]),
+                number(model.grids[r.stimulus].loads[r.load])
+            );
+            on_grid.push((error_in_bounds(predicted.get(kind), truth.get(kind)), at));
+        }
+    }
+
+    let mut off_grid = Vec::new();
+    let mut centres = 0;
+    for (index, stimulus) in model.stimuli.iter().enumerate() {
+        let grid = &model.grids[index];
+        let values: Vec<Entry> = (0..model.rows.len()).filter(|r| model.rows[*r].stimulus == index).map(|r| prediction.entries[r]).collect();
+        let tables = tables_of(grid, &values);
+        let centre = centre_requests(stimulus, grid);
+        let truth = simulate(run, &format!("direct centres {}", target.name), &target.point, &centre, model.step)?;
+        centres += centre.len();
+        for (request, direct) in centre.iter().zip(truth) {
+            let looked = lookup_entry(&tables, request.1, request.2)?;
+            for kind in 0..4 {
+                let at = format!("{} {} slew {} load {}", stimulus.label(), KINDS[kind], number(request.1), number(request.2));
+                off_grid.push((error_in_bounds(looked.get(kind), direct.get(kind)), at));
+            }
+        }
+    }
+    let (worst_on, on_at) = worst_of(&on_grid);
+    let (worst_off, off_at) = worst_of(&off_grid);
+    eprintln!("{}: worst unseen entry {:.3} of the bound at {}", target.name, worst_on, on_at);
+    eprintln!("{}: worst cell centre {:.3} of the bound at {}", target.name, worst_off, off_at);
+    let verification = Verification {
+        target: target.name.clone(),
+        unseen: on_grid.len() / 4,
+        worst_on_grid: worst_on,
+        worst_on_grid_at: on_at,
+        centres,
+        worst_off_grid: worst_off,
+        worst_off_grid_at: off_at,
+        full_point_runs: requests.len(),
+    };
+    run.save(&format!("verify_{}.json", target.name), &verification)?;
+    Ok(verification)
+}
+
+// report
+
+pub fn report(run: &Run, model: &Model, grids: &[GridResult], step: &StepStudy, predictions: &[Prediction], verifications: &[Verification]) -> Result<String> {
+    let mut text = String::new();
+    writeln!(text, "# Ebcor {} flow", run.flow.name)?;
+    writeln!(text)?;
+    writeln!(text, "Run: {}. Kit digest: {}.", run.run_id, run.digest)?;
+    writeln!(text)?;
+    writeln!(text, "## Time step")?;
+    writeln!(text)?;
+    writeln!(text, "| steps per edge | reltol | entries | worst change (%) | at |")?;
+    writeln!(text, "|---|---|---|---|---|")?;
+    for round in &step.rounds {
+        writeln!(text, "| {} | {:e} | {} | {:.3} | {} |", round.rule.steps_per_edge, round.rule.reltol, round.entries, round.worst_change_pct, round.worst_at)?;
+    }
+    writeln!(text)?;
+    writeln!(text, "## Index grids")?;
+    writeln!(text)?;
+    writeln!(text, "| cell | slews | loads | rounds | worst cell centre (bound) | within budget |")?;
+    writeln!(text, "|---|---|---|---|---|---|")?;
+    for g in grids {
+        writeln!(text, "| {} | {} | {} | {} | {:.3} | {} |", g.cell, g.grid.slews.len(), g.grid.loads.len(), g.rounds, g.worst_centre, g.within_budget)?;
+    }
+    writeln!(text)?;
+    writeln!(text, "## Families")?;
+    writeln!(text)?;
+    writeln!(text, "{} training points, {} entries for each family.", model.training.len(), model.rows.len())?;
+    writeln!(text)?;
+    writeln!(text, "| family | k | energy kept | amplification | leave-one-out worst (bound) | share met |")?;
+    writeln!(text, "|---|---|---|---|---|---|")?;
+    for f in &model.families {
+        writeln!(text, "| {} | {} | {:.8} | {:.2} | {:.3} | {} |", f.kind, f.k, f.energy, f.amplification, f.worst_by_k[f.k - 1], f.met)?;
+    }
+    writeln!(text)?;
+    writeln!(text, "## Predictions")?;
+    writeln!(text)?;
+    writeln!(text, "| target | V | C | arc and capacitance decks | extrapolation |")?;
+    writeln!(text, "|---|---|---|---|---|")?;
+    for p in predictions {
+        let flag = if extrapolated(p.target.point.temp) { "yes, outside -40 C to 125 C" } else { "no" };
+        writeln!(text, "| {} | {} | {} | {} | {} |", p.target.name, number(p.target.point.vdd), number(p.target.point.temp), p.runs, flag)?;
+    }
+    writeln!(text)?;
+    writeln!(text, "## Unseen points")?;
+    writeln!(text)?;
+    writeln!(text, "| target | unseen entries | worst on grid (bound) | at | cell centres | worst off grid (bound) | at | decks for a full point |")?;
+    writeln!(text, "|---|---|---|---|---|---|---|---|")?;
+    for v in verifications {
+        writeln!(text, "| {} | {} | {:.3} | {} | {} | {:.3} | {} | {} |", v.target, v.unseen, v.worst_on_grid, v.worst_on_grid_at, v.centres, v.worst_off_grid, v.worst_off_grid_at, v.full_point_runs)?;
+    }
+    std::fs::write(run.out.join("report.md"), &text)?;
+    Ok(text)
+}
+
+/// Runs every stage in order and fails when a gate is missed.
+pub fn flow(run: &Run) -> Result<()> {
+    let infos = cells(run)?;
+    let step = step_study(run, &infos)?;
+    let grids = grids(run, &infos, step.rule)?;
+    let model = train(run, &infos, &grids, step.rule)?;
+    let mut predictions = Vec::new();
+    for target in &run.targets {
+        let prediction = predict(run, &model, &infos, target)?;
+        liberty(run, &model, &infos, &prediction, &[])?;
+        predictions.push(prediction);
+    }
+    let mut verifications = Vec::new();
+    for name in &run.flow.verify {
+        let prediction = predictions.iter().find(|p| &p.target.name == name).context("verification point has no prediction")?;
+        verifications.push(verify(run, &model, prediction)?);
+    }
+    let text = report(run, &model, &grids, &step, &predictions, &verifications)?;
+    println!("{text}");
+    eprintln!(
+        "decks: {} run, {} from the cache, {} failed",
+        run.pool.runs.load(std::sync::atomic::Ordering::Relaxed),
+        run.pool.hits.load(std::sync::atomic::Ordering::Relaxed),
+        run.pool.failures.load(std::sync::atomic::Ordering::Relaxed)
+    );
+    gate(&verifications)
+}
+
+/// The unseen-point gate on and off the grid.
+pub fn gate(verifications: &[Verification]) -> Result<()> {
+    if verifications.is_empty() {
+        bail!("no verification point was run, so the unseen-point gate is undecided");
+    }
+    let mut misses = Vec::new();
+    for v in verifications {
+        if !(v.worst_on_grid <= 1.0) {
+            misses.push(format!("{}: unseen entry {:.3} of the bound at {}", v.target, v.worst_on_grid, v.worst_on_grid_at));
+        }
+        if !(v.worst_off_grid <= 1.0) {
+            misses.push(format!("{}: cell centre {:.3} of the bound at {}", v.target, v.worst_off_grid, v.worst_off_grid_at));
+        }
+    }
+    if !misses.is_empty() {
+        bail!("unseen-point gate missed:\n  {}", misses.join("\n  "));
+    }
+    eprintln!("unseen-point gate met at {} point(s)", verifications.len());
+    Ok(())
+}

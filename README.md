@@ -1,0 +1,49 @@
+# Ebcor
+
+Ebcor predicts the timing of sg13g2_stdcell cells at the supply and temperature points that a mission flies, and checks each prediction against transistor-level runs. It writes SPICE decks, runs ngspice in batch, measures NLDM tables and reduces them with POD and DEIM, so that a new operating point needs only a few ngspice runs. Every number in a written Liberty file comes from the project's own ngspice runs on the kit's transistor netlists and models.
+
+## Running
+
+You run the sample flow from the top of the repository:
+
+    cargo run --release -- flow flows/sample.toml
+
+It characterises sg13g2_inv_2, sg13g2_nand2_1 and sg13g2_buf_8, writes one Liberty file for each sample corner under build/sample/, and exits non-zero when a prediction at the verification point misses its bound. You run the tests with:
+
+    cargo test --release
+
+The library is then judged by `signoff`, a tool that the project needs on the machine:
+
+    signoff run signoff/sample.toml
+
+Only a last line of `SIGNOFF PASS` is signed off. Rows that are not met or not built yet stand in signoff/pending with their reasons. .ci/run performs every step above on an empty cache and prints the time of each.
+
+## Stage commands
+
+`ebcor flow` runs every stage in order, and you can also run each stage on its own. A stage reads what the stages before it wrote under build/NAME/, where NAME is the flow's name (sample for flows/sample.toml).
+
+| Command | Reads | Writes under build/NAME/ |
+|---|---|---|
+| `ebcor flow FLOW` | the flow file and the kit | everything below, report.md and one Liberty file for each corner |
+| `ebcor cells FLOW` | kit netlists and LEF | cells.json (truth tables, functions, arcs, side states, area) |
+| `ebcor step FLOW` | cells.json | step.json (the time-step rule and its convergence study) |
+| `ebcor grid FLOW` | cells.json, step.json, kit Liberty grids | grids.json (refined index_1 and index_2 for each cell) |
+| `ebcor train FLOW` | cells.json, step.json, grids.json | model.json (POD basis, order and DEIM indices of each family) |
+| `ebcor predict FLOW --vdd V --temp T [--name NAME]` | model.json, cells.json | predict_NAME.json and ebcor_NAME.lib |
+| `ebcor verify FLOW` | model.json, cells.json | predict_NAME.json and verify_NAME.json for each verification point |
+
+FLOW defaults to flows/sample.toml. `--jobs N` sets the number of ngspice workers (the default is the number of cores), and `--no-cache` runs every deck again. Results are cached in build/cache, keyed by the SHA-256 of the full deck text, and each worker runs in its own folder under build/runs.
+
+## What the machine needs
+
+| Tool | Use |
+|---|---|
+| ngspice 45 | every simulation |
+| OpenSTA (`sta`) | reading the written Liberty |
+| Yosys | reading the written Liberty and mapping |
+| signoff | sign-off of the written libraries |
+| Rust with cargo | building Ebcor |
+
+The ihp-sg13g2 kit must be installed under `$PDK_ROOT` (/opt/pdk when it is not set). You do not need to set `PDK`, because Ebcor sets PDK=ihp-sg13g2 for every ngspice run it starts.
+
+The crate uses rayon, clap, nalgebra, sha2, serde, toml, serde_json and anyhow, and its tests use tempfile. Every one of these is the crate that the design names, and none was replaced by a substitute.
