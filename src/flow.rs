@@ -81,6 +81,7 @@ pub struct Run {
     pub header: KitHeader,
     pub decks: Decks,
     pub pool: Pool,
+    pub root: PathBuf,
     pub out: PathBuf,
     pub run_id: String,
     pub digest: String,
@@ -180,7 +181,7 @@ impl Run {
         let run_id = format!("{} flow {} commit {}", flow.name, hash, commit());
         eprintln!("run: {run_id}");
         eprintln!("kit digest: {digest}");
-        Ok(Run { flow, kit, header, decks, pool, out, run_id, digest, targets })
+        Ok(Run { flow, kit, header, decks, pool, root: root.to_path_buf(), out, run_id, digest, targets })
     }
 
     pub fn training_points(&self) -> Vec<Point> {

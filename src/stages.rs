@@ -78,7 +78,7 @@ pub fn simulate(run: &Run, stage: &str, point: &Point, requests: &[(Stimulus, f6
     requests.iter().zip(results).map(|((s, _, _), m)| arc_entry(s, &m)).collect()
 }
 
-fn full_requests(stimulus: &Stimulus, grid: &Grid) -> Vec<(Stimulus, f64, f64)> {
+pub fn full_requests(stimulus: &Stimulus, grid: &Grid) -> Vec<(Stimulus, f64, f64)> {
     let mut out = Vec::new();
     for slew in &grid.slews {
         for load in &grid.loads {
@@ -90,10 +90,15 @@ fn full_requests(stimulus: &Stimulus, grid: &Grid) -> Vec<(Stimulus, f64, f64)> 
 
 /// Worst of the four quantities in units of the bound.
 pub fn entry_error(value: &Entry, reference: &Entry) -> f64 {
-    (0..4).map(|k| error_in_bounds(value.get(k), reference.get(k))).fold(0.0, f64::max)
+    greatest((0..4).map(|k| error_in_bounds(value.get(k), reference.get(k))))
 }
 
-fn mix(a: &Entry, b: &Entry, weight: f64) -> Entry {
+/// Largest of a set of errors, NaN when any is NaN, so that a garbled value never reads as met.
+pub fn greatest(values: impl IntoIterator<Item = f64>) -> f64 {
+    values.into_iter().fold(0.0, |worst, value| if value.is_nan() || worst.is_nan() { f64::NAN } else { worst.max(value) })
+}
+
+pub fn mix(a: &Entry, b: &Entry, weight: f64) -> Entry {
     let f = |x: f64, y: f64| x + (y - x) * weight;
     Entry {
         cell_rise: f(a.cell_rise, b.cell_rise),
@@ -121,7 +126,7 @@ pub struct StepRound {
 
 /// Change between two runs as a share of the larger of the value and 2 ps.
 pub fn step_change_pct(coarse: &Entry, fine: &Entry) -> f64 {
-    (0..4).map(|k| (coarse.get(k) - fine.get(k)).abs() / fine.get(k).abs().max(0.002) * 100.0).fold(0.0, f64::max)
+    greatest((0..4).map(|k| (coarse.get(k) - fine.get(k)).abs() / fine.get(k).abs().max(0.002) * 100.0))
 }
 
 pub const STEP_LIMIT_PCT: f64 = 0.3;
@@ -178,6 +183,7 @@ pub struct GridResult {
     pub worst_centre: f64,
     pub worst_centre_at: String,
     pub within_budget: bool,
+    pub accepted: bool,
 }
 
 /// Intervals of an axis whose midpoint misses the share, worst first.
@@ -187,8 +193,19 @@ fn failing_intervals(errors: &[f64]) -> Vec<usize> {
     failing
 }
 
-/// Inserts the midpoints of the chosen intervals within the budget of points.
+/// Point at which a failing interval is split.
+///
+/// Under a slow input ramp the delay grows roughly with the square root of the load, so the
+/// interpolation error of an interval follows the ratio of its ends more than its width. Split
+/// at the geometric mean, because halving inv_2's first load interval (1 fF to 46.8 fF) three
+/// times still left a midpoint error of 1.33 of the bound.
+pub fn split_point(low: f64, high: f64) -> f64 {
+    if low > 0.0 { (low * high).sqrt() } else { (low + high) / 2.0 }
+}
+
+/// Splits the failing intervals, worst first, within the budget of points.
 pub fn split_axis(axis: &[f64], errors: &[f64], budget: usize) -> (Vec<f64>, bool) {
+    assert_eq!(errors.len() + 1, axis.len(), "one midpoint error is needed for every interval");
     let failing = failing_intervals(errors);
     let room = budget.saturating_sub(axis.len());
     let chosen: BTreeSet<usize> = failing.iter().take(room).copied().collect();
@@ -196,7 +213,7 @@ pub fn split_axis(axis: &[f64], errors: &[f64], budget: usize) -> (Vec<f64>, boo
     for i in 0..axis.len() {
         out.push(axis[i]);
         if chosen.contains(&i) {
-            out.push((axis[i] + axis[i + 1]) / 2.0);
+            out.push(split_point(axis[i], axis[i + 1]));
         }
     }
     (out, failing.len() <= room)
@@ -234,22 +251,25 @@ pub fn grids(run: &Run, infos: &[CellInfo], step: StepRule) -> Result<Vec<GridRe
                     for (i, error) in slew_errors.iter_mut().enumerate() {
                         for j in 0..nl {
                             let linear = mix(at(i, j), at(i + 1, j), 0.5);
-                            *error = error.max(entry_error(&linear, &values[index]));
+                            *error = greatest([*error, entry_error(&linear, &values[index])]);
                             index += 1;
                         }
                     }
                     for i in 0..grid.slews.len() {
                         for (j, error) in load_errors.iter_mut().enumerate() {
                             let linear = mix(at(i, j), at(i, j + 1), 0.5);
-                            *error = error.max(entry_error(&linear, &values[index]));
+                            *error = greatest([*error, entry_error(&linear, &values[index])]);
                             index += 1;
                         }
                     }
                 }
             }
-            let worst_slew = slew_errors.iter().cloned().fold(0.0, f64::max);
-            let worst_load = load_errors.iter().cloned().fold(0.0, f64::max);
+            let worst_slew = greatest(slew_errors.iter().copied());
+            let worst_load = greatest(load_errors.iter().copied());
             eprintln!("grid {} round {round}: {}x{}, worst slew midpoint {:.2}, load midpoint {:.2} of the bound", info.name, grid.slews.len(), grid.loads.len(), worst_slew, worst_load);
+            if worst_slew.is_nan() || worst_load.is_nan() {
+                bail!("grid {}: a midpoint error is not a number", info.name);
+            }
             if worst_slew <= SHARE && worst_load <= SHARE {
                 break;
             }
@@ -270,14 +290,23 @@ pub fn grids(run: &Run, infos: &[CellInfo], step: StepRule) -> Result<Vec<GridRe
                 let (table_values, centres) = centre_check(run, stimulus, &grid, &point, step)?;
                 for (request, direct, looked) in centres.iter().map(|(r, d)| (r, d, lookup_entry(&table_values, r.1, r.2))) {
                     let error = entry_error(&looked?, direct);
-                    if error > worst.0 {
+                    if error.is_nan() || error > worst.0 {
                         worst = (error, format!("{} at {} slew {} load {}", stimulus.label(), point.label(), number(request.1), number(request.2)));
                     }
                 }
             }
         }
-        eprintln!("grid {}: {}x{} after {rounds} rounds, worst cell centre {:.2} of the bound at {}", info.name, grid.slews.len(), grid.loads.len(), worst.0, worst.1);
-        results.push(GridResult { cell: info.name.clone(), grid, rounds, worst_centre: worst.0, worst_centre_at: worst.1, within_budget });
+        let accepted = worst.0 <= SHARE;
+        eprintln!(
+            "grid {}: {}x{} after {rounds} rounds, worst cell centre {:.2} of the bound at {}{}",
+            info.name,
+            grid.slews.len(),
+            grid.loads.len(),
+            worst.0,
+            worst.1,
+            if accepted { "" } else { " (misses the interpolation share)" }
+        );
+        results.push(GridResult { cell: info.name.clone(), grid, rounds, worst_centre: worst.0, worst_centre_at: worst.1, within_budget, accepted });
     }
     run.save("grids.json", &results)?;
     Ok(results)
@@ -285,6 +314,7 @@ pub fn grids(run: &Run, infos: &[CellInfo], step: StepRule) -> Result<Vec<GridRe
 
 /// Four tables of one stimulus on a grid.
 pub fn tables_of(grid: &Grid, values: &[Entry]) -> Vec<Table> {
+    assert_eq!(values.len(), grid.entries(), "one entry is needed for every grid point");
     let nl = grid.loads.len();
     (0..4)
         .map(|k| Table { grid: grid.clone(), values: (0..grid.slews.len()).map(|i| (0..nl).map(|j| values[i * nl + j].get(k)).collect()).collect() })
@@ -300,7 +330,7 @@ pub fn lookup_entry(tables: &[Table], slew: f64, load: f64) -> Result<Entry> {
     })
 }
 
-fn centre_requests(stimulus: &Stimulus, grid: &Grid) -> Vec<(Stimulus, f64, f64)> {
+pub fn centre_requests(stimulus: &Stimulus, grid: &Grid) -> Vec<(Stimulus, f64, f64)> {
     let mut out = Vec::new();
     for i in 0..grid.slews.len() - 1 {
         for j in 0..grid.loads.len() - 1 {
@@ -367,7 +397,7 @@ pub fn rows_of(grids: &[Grid]) -> Vec<Row> {
     rows
 }
 
-fn requests_of(rows: &[Row], stimuli: &[Stimulus], grids: &[Grid]) -> Vec<(Stimulus, f64, f64)> {
+pub fn requests_of(rows: &[Row], stimuli: &[Stimulus], grids: &[Grid]) -> Vec<(Stimulus, f64, f64)> {
     rows.iter().map(|r| (stimuli[r.stimulus].clone(), grids[r.stimulus].slews[r.slew], grids[r.stimulus].loads[r.load])).collect()
 }
 
@@ -585,9 +615,18 @@ pub struct Verification {
     pub full_point_runs: usize,
 }
 
-/// Worst error in units of the bound, with its position; ties keep the first.
+/// Worst error in units of the bound, with its position. Ties keep the first, and a NaN wins.
 pub fn worst_of(errors: &[(f64, String)]) -> (f64, String) {
-    errors.iter().fold((0.0, String::from("none")), |best, (e, at)| if *e > best.0 { (*e, at.clone()) } else { best })
+    let mut worst = (0.0_f64, String::from("none"));
+    for (error, at) in errors {
+        if worst.0.is_nan() {
+            break;
+        }
+        if error.is_nan() || *error > worst.0 {
+            worst = (*error, at.clone());
+        }
+    }
+    worst
 }
 
 pub fn verify(run: &Run, model: &Model, prediction: &Prediction) -> Result<Verification> {
@@ -669,10 +708,21 @@ pub fn report(run: &Run, model: &Model, grids: &[GridResult], step: &StepStudy, 
     writeln!(text)?;
     writeln!(text, "## Index grids")?;
     writeln!(text)?;
-    writeln!(text, "| cell | slews | loads | rounds | worst cell centre (bound) | within budget |")?;
-    writeln!(text, "|---|---|---|---|---|---|")?;
+    writeln!(text, "| cell | slews | loads | rounds | worst cell centre (bound) | at | within budget | share met |")?;
+    writeln!(text, "|---|---|---|---|---|---|---|---|")?;
     for g in grids {
-        writeln!(text, "| {} | {} | {} | {} | {:.3} | {} |", g.cell, g.grid.slews.len(), g.grid.loads.len(), g.rounds, g.worst_centre, g.within_budget)?;
+        writeln!(
+            text,
+            "| {} | {} | {} | {} | {:.3} | {} | {} | {} |",
+            g.cell,
+            g.grid.slews.len(),
+            g.grid.loads.len(),
+            g.rounds,
+            g.worst_centre,
+            g.worst_centre_at,
+            g.within_budget,
+            g.accepted
+        )?;
     }
     writeln!(text)?;
     writeln!(text, "## Families")?;
@@ -705,6 +755,43 @@ pub fn report(run: &Run, model: &Model, grids: &[GridResult], step: &StepStudy, 
     Ok(text)
 }
 
+// unmet shares
+
+/// Grids and families that miss their share of the bound, as pending keys with reasons.
+pub fn misses(grids: &[GridResult], model: &Model) -> Vec<(String, String)> {
+    let mut out = Vec::new();
+    for g in grids.iter().filter(|g| !g.accepted) {
+        out.push((
+            format!("ebcor:grid:{}", g.cell),
+            format!(
+                "bilinear interpolation at the cell centres reaches {:.2} of the bound (share {SHARE:.2}) at {} with a {}x{} grid",
+                g.worst_centre,
+                g.worst_centre_at,
+                g.grid.slews.len(),
+                g.grid.loads.len()
+            ),
+        ));
+    }
+    for f in model.families.iter().filter(|f| !f.met) {
+        out.push((
+            format!("ebcor:family:{}", f.kind),
+            format!("leave-one-out error {:.2} of the bound (share {SHARE:.2}) at k = {}", f.worst_by_k[f.k - 1], f.k),
+        ));
+    }
+    out
+}
+
+/// Keys of a pending list, one row a line, the key first.
+pub fn pending_keys(text: &str) -> Vec<String> {
+    text.lines().filter_map(|line| line.split_whitespace().next()).filter(|key| !key.starts_with('#')).map(str::to_string).collect()
+}
+
+/// Misses whose key the pending list does not hold.
+pub fn unlisted(misses: &[(String, String)], pending: &str) -> Vec<String> {
+    let keys = pending_keys(pending);
+    misses.iter().filter(|(key, _)| !keys.contains(key)).map(|(key, _)| key.clone()).collect()
+}
+
 /// Runs every stage in order and fails when a gate is missed.
 pub fn flow(run: &Run) -> Result<()> {
     let infos = cells(run)?;
@@ -730,7 +817,30 @@ pub fn flow(run: &Run) -> Result<()> {
         run.pool.hits.load(std::sync::atomic::Ordering::Relaxed),
         run.pool.failures.load(std::sync::atomic::Ordering::Relaxed)
     );
-    gate(&verifications)
+    let listed = check_misses(run, &grids, &model);
+    let gated = gate(&verifications);
+    match (gated, listed) {
+        (Ok(()), Ok(())) => Ok(()),
+        (Err(a), Ok(())) | (Ok(()), Err(a)) => Err(a),
+        (Err(a), Err(b)) => bail!("{a:#}\n{b:#}"),
+    }
+}
+
+/// Writes the share misses beside the report and fails on any that signoff/pending does not list.
+fn check_misses(run: &Run, grids: &[GridResult], model: &Model) -> Result<()> {
+    let found = misses(grids, model);
+    let text: String = found.iter().map(|(key, reason)| format!("{key}  {reason}\n")).collect();
+    std::fs::write(run.out.join("misses.txt"), &text)?;
+    for (key, reason) in &found {
+        eprintln!("share missed: {key}  {reason}");
+    }
+    let path = run.root.join("signoff/pending");
+    let pending = std::fs::read_to_string(&path).with_context(|| format!("reading {}", path.display()))?;
+    let missing = unlisted(&found, &pending);
+    if !missing.is_empty() {
+        bail!("{} does not list these misses: {}", path.display(), missing.join(", "));
+    }
+    Ok(())
 }
 
 /// The unseen-point gate on and off the grid.
