@@ -67,7 +67,7 @@ impl TruthTable {
         vector >> (self.inputs.len() - 1 - input) & 1 == 1
     }
 
-    /// Sum of products, merged into prime implicants and covered greedily.
+    /// Sum of products from the prime implicants, the essential ones first and the rest covered greedily.
     pub fn function(&self) -> String {
         let n = self.inputs.len();
         let ones: Vec<usize> = (0..self.rows.len()).filter(|v| self.rows[*v]).collect();
@@ -105,8 +105,18 @@ impl TruthTable {
             current = next;
         }
         let covers = |p: (usize, usize), v: usize| (v & !p.1) == p.0;
-        let mut left: Vec<usize> = ones.clone();
-        let mut chosen = Vec::new();
+
+        // Take the essential prime implicants
+        let mut chosen: Vec<(usize, usize)> = Vec::new();
+        for v in &ones {
+            let covering: Vec<&(usize, usize)> = primes.iter().filter(|p| covers(**p, *v)).collect();
+            if covering.len() == 1 && !chosen.contains(covering[0]) {
+                chosen.push(*covering[0]);
+            }
+        }
+
+        // Cover the rest greedily
+        let mut left: Vec<usize> = ones.iter().copied().filter(|v| !chosen.iter().any(|p| covers(*p, *v))).collect();
         while !left.is_empty() {
             let best = *primes.iter().max_by_key(|p| (left.iter().filter(|v| covers(**p, **v)).count(), p.1.count_ones())).unwrap();
             left.retain(|v| !covers(best, *v));
@@ -205,6 +215,22 @@ mod tests {
         assert_eq!(a21oi.function(), "(!A1&!B1)|(!A2&!B1)");
         let xnor = table(&["A", "B"], &[1, 0, 0, 1]);
         assert_eq!(xnor.function(), "(!A&!B)|(A&B)");
+    }
+
+    #[test]
+    fn function_of_mux_drops_the_consensus_term() {
+        // X = S ? A1 : A0 is high at A0 A1 S = 011, 100, 110 and 111
+        let mux = table(&["A0", "A1", "S"], &[0, 0, 0, 1, 1, 0, 1, 1]);
+        assert_eq!(mux.function(), "(A0&!S)|(A1&S)");
+    }
+
+    #[test]
+    fn supply_pins_are_not_signals() {
+        let lef = "MACRO cell_a\n  PIN A\n    DIRECTION INPUT ;\n  END A\n  PIN VDD\n    DIRECTION INPUT ;\n    USE POWER ;\n  END VDD\n  \
+                   PIN VSS\n    DIRECTION OUTPUT ;\n    USE GROUND ;\n  END VSS\n  PIN Y\n    DIRECTION OUTPUT ;\n  END Y\nEND cell_a\n";
+        let (inputs, outputs) = lef_pins(lef, "cell_a").unwrap();
+        assert_eq!(inputs, ["A"]);
+        assert_eq!(outputs, ["Y"]);
     }
 
     #[test]

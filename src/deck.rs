@@ -316,3 +316,214 @@ pub fn capacitance(measures: &Measures, vdd: f64) -> Result<(f64, f64)> {
     }
     Ok((rise, fall))
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::cells::{TruthTable, truth_point};
+    use crate::kit::Kit;
+    use crate::liberty::read_header;
+    use crate::pool::Pool;
+    use std::sync::atomic::Ordering;
+
+    fn kit_decks(cells: &[&str]) -> Decks {
+        let kit = Kit::open("ihp-sg13g2").unwrap();
+        let header = read_header(&std::fs::read_to_string(kit.liberty_path("typ_1p20V_25C")).unwrap()).unwrap();
+        let subckts = cells.iter().map(|cell| (cell.to_string(), kit.subckt(cell).unwrap())).collect();
+        let folder = Path::new(env!("CARGO_MANIFEST_DIR")).join("decks");
+        Decks::load(&folder, "test".into(), header, subckts, StepRule { steps_per_edge: 40.0, reltol: 1e-4 }).unwrap()
+    }
+
+    fn typical() -> Point {
+        Point { process: "tt".into(), vdd: 1.2, temp: 25.0 }
+    }
+
+    /// Falling output of a NAND under a rising related pin, every other input high.
+    fn nand(cell: &str, related: &str, others: &[&str]) -> Stimulus {
+        let side = others.iter().map(|pin| (pin.to_string(), true)).collect();
+        Stimulus { cell: cell.into(), output: "Y".into(), related: related.into(), side, positive: false }
+    }
+
+    /// The one line of a deck that starts with a prefix.
+    fn line<'a>(deck: &'a str, prefix: &str) -> &'a str {
+        let found: Vec<&str> = deck.lines().filter(|l| l.starts_with(prefix)).collect();
+        assert_eq!(found.len(), 1, "one line starting '{prefix}' expected in\n{deck}");
+        found[0]
+    }
+
+    /// Corners of a pwl source as (ns, V).
+    fn corners(deck: &str, prefix: &str) -> Vec<(f64, f64)> {
+        let text = line(deck, prefix);
+        let inner = text.split("pwl(").nth(1).unwrap().trim_end_matches(')');
+        let words: Vec<&str> = inner.split_whitespace().collect();
+        words.chunks(2).map(|pair| (pair[0].trim_end_matches('n').parse().unwrap(), pair[1].parse().unwrap())).collect()
+    }
+
+    fn close(a: f64, b: f64) -> bool {
+        (a - b).abs() < 1e-9
+    }
+
+    #[test]
+    fn arc_deck_reads_back() {
+        let decks = kit_decks(&["sg13g2_nand2_1"]);
+        let job = decks.arc_job(&nand("sg13g2_nand2_1", "A", &["B"]), &typical(), 0.3, 0.01).unwrap();
+        assert_eq!(job.attempts.len(), ATTEMPTS);
+        let deck = &job.attempts[0];
+
+        // Check levels: 50% of 1.2 V is 0.6 V, 80% is 0.96 V and 20% is 0.24 V
+        assert_eq!(line(deck, ".meas tran delay_first"), ".meas tran delay_first trig v(A) val=0.6 rise=1 targ v(Y) val=0.6 fall=1");
+        assert_eq!(line(deck, ".meas tran delay_second"), ".meas tran delay_second trig v(A) val=0.6 fall=1 targ v(Y) val=0.6 rise=1");
+        assert_eq!(line(deck, ".meas tran transition_first"), ".meas tran transition_first trig v(Y) val=0.96 fall=1 targ v(Y) val=0.24 fall=1");
+        assert_eq!(line(deck, ".meas tran transition_second"), ".meas tran transition_second trig v(Y) val=0.24 rise=1 targ v(Y) val=0.96 rise=1");
+
+        // Check stimulus: a 0.3 ns slew at 20-80% is a 0.5 ns ramp, and the window is 0.5 + 0.1 + 4 * (0.05 + 8 * 0.01) = 1.12 ns
+        assert_eq!(line(deck, "vA "), "vA A 0 pwl(0 0 0.05n 0 0.55n 1.2 1.67n 1.2 2.17n 0)");
+        assert_eq!(line(deck, "vB "), "vB B 0 1.2");
+
+        // Check settling: second edge at 0.05 + 0.5 + 1.12 = 1.67 ns, stop at 1.67 + 0.5 + 1.12 = 3.29 ns, end 1% of the window earlier
+        assert_eq!(line(deck, ".meas tran settle_first"), ".meas tran settle_first find v(Y) at=1.67n");
+        assert_eq!(line(deck, ".meas tran settle_second"), ".meas tran settle_second find v(Y) at=3.2788n");
+        assert_eq!((job.settle[0].target, job.settle[1].target), (0.0, 1.2));
+        assert!(close(job.settle[0].tolerance, 0.024) && close(job.settle[1].tolerance, 0.024));
+
+        // Check step: ramp / 8 = 0.0625 ns is above 0.02 + 2 * 0.01 = 0.04 ns, over 40 steps
+        assert_eq!(line(deck, ".tran"), ".tran 1.562500e-3n 3.29n 0 1.562500e-3n");
+    }
+
+    #[test]
+    fn arc_window_doubles_on_each_attempt() {
+        let decks = kit_decks(&["sg13g2_nand2_1"]);
+        let job = decks.arc_job(&nand("sg13g2_nand2_1", "A", &["B"]), &typical(), 0.3, 0.01).unwrap();
+        for (attempt, deck) in job.attempts.iter().enumerate() {
+            // Window of 1.12 ns doubled, ramp of 0.5 ns from 0.05 ns
+            let window = 1.12 * f64::from(1 << attempt);
+            let times: Vec<f64> = corners(deck, "vA ").iter().map(|c| c.0).collect();
+            assert!(times.windows(2).all(|pair| pair[0] < pair[1]), "attempt {}: {times:?}", attempt + 1);
+            assert!(close(times[3], 0.55 + window) && close(times[4], 1.05 + window), "attempt {}: {times:?}", attempt + 1);
+            let stop = line(deck, ".tran").split_whitespace().nth(2).unwrap().trim_end_matches('n').parse::<f64>().unwrap();
+            assert!(close(stop, 1.05 + 2.0 * window), "attempt {}: stop {stop}", attempt + 1);
+        }
+    }
+
+    #[test]
+    fn arc_step_follows_a_large_load() {
+        let decks = kit_decks(&["sg13g2_nand2_1"]);
+        let job = decks.arc_job(&nand("sg13g2_nand2_1", "A", &["B"]), &typical(), 0.0186, 0.6).unwrap();
+
+        // Edge of 0.02 + 2 * 0.6 = 1.22 ns is above ramp / 8 = 0.031 / 8 ns, over 40 steps
+        assert!(line(&job.attempts[0], ".tran").starts_with(".tran 3.050000e-2n "));
+    }
+
+    #[test]
+    fn capacitance_deck_reads_back() {
+        let decks = kit_decks(&["sg13g2_nand2_1"]);
+        let job = decks.capacitance_job(&nand("sg13g2_nand2_1", "A", &["B"]), &typical(), 0.3, 0.01).unwrap();
+        assert!(job.settle.is_empty());
+        let deck = &job.attempts[0];
+
+        // Same ramp and window as the arc deck
+        assert_eq!(line(deck, "vin "), "vin A 0 pwl(0 0 0.05n 0 0.55n 1.2 1.67n 1.2 2.17n 0)");
+        assert_eq!(line(deck, "vB "), "vB B 0 1.2");
+
+        // Integrate from half the start to 1% of the window before the second edge, then from 0.5% before it to the stop
+        assert_eq!(line(deck, ".meas tran charge_rise"), ".meas tran charge_rise integ i(vin) from=0.025n to=1.6588n");
+        assert_eq!(line(deck, ".meas tran charge_fall"), ".meas tran charge_fall integ i(vin) from=1.6644n to=3.29n");
+
+        // Step of 0.0625 ns over 40
+        assert_eq!(line(deck, ".tran"), ".tran 1.562500e-3n 3.29n 0 1.562500e-3n");
+    }
+
+    #[test]
+    fn truth_vectors_put_the_first_input_highest() {
+        let cell = "sg13g2_a21oi_1";
+        let decks = kit_decks(&[cell]);
+        let inputs: Vec<String> = ["A1", "A2", "B1"].iter().map(|s| s.to_string()).collect();
+        let job = decks.truth_job(cell, &inputs, &["Y".to_string()], &truth_point()).unwrap();
+        let deck = &job.attempts[0];
+
+        // Vector 4 is A1 high, vector 2 is A2 high, vector 1 is B1 high
+        for (vector, levels) in [(1, ["0", "0", "1.2"]), (2, ["0", "1.2", "0"]), (4, ["1.2", "0", "0"]), (6, ["1.2", "1.2", "0"])] {
+            for (pin, level) in inputs.iter().zip(levels) {
+                assert_eq!(line(deck, &format!("v{pin}_{vector} ")), format!("v{pin}_{vector} {pin}_{vector} 0 {level}"));
+            }
+        }
+        assert_eq!(line(deck, "x6 "), "x6 Y_6 A1_6 A2_6 B1_6 vdd vss sg13g2_a21oi_1");
+        assert_eq!(line(deck, ".meas tran Y_6 "), ".meas tran Y_6 find v(Y_6) at=1n");
+
+        // Run it: !((A1&A2)|B1) is high at vectors 0, 2 and 4 only
+        let kit = Kit::open("ihp-sg13g2").unwrap();
+        let build = tempfile::tempdir().unwrap();
+        let pool = Pool::new(build.path(), &kit.spiceinit_path(), 1, false).unwrap();
+        eprintln!("simulating {}", job.label);
+        let measures = pool.run_job(&job).unwrap();
+        let table = TruthTable::from_run(&inputs, "Y", &measures, 1.2).unwrap();
+        assert_eq!(table.rows, [true, false, true, false, true, false, false, false]);
+        assert_eq!(table.function(), "(!A1&!B1)|(!A2&!B1)");
+    }
+
+    fn arc_measures(transition_first: f64, transition_second: f64) -> Measures {
+        let values = [("delay_first", 1e-10), ("delay_second", 2e-10), ("transition_first", transition_first), ("transition_second", transition_second)];
+        values.iter().map(|(name, value)| (name.to_string(), *value)).collect()
+    }
+
+    #[test]
+    fn transition_limit_is_zero() {
+        let stimulus = nand("sg13g2_nand2_1", "A", &["B"]);
+        assert!(arc_entry(&stimulus, &arc_measures(0.0, 3e-11)).is_err());
+        assert!(arc_entry(&stimulus, &arc_measures(3e-11, 0.0)).is_err());
+
+        // One femtosecond is 1e-6 ns and counts
+        let entry = arc_entry(&stimulus, &arc_measures(1e-15, 3e-11)).unwrap();
+        assert!(close(entry.fall_transition, 1e-6) && close(entry.rise_transition, 0.03));
+        assert!(close(entry.cell_fall, 0.1) && close(entry.cell_rise, 0.2));
+        let entry = arc_entry(&stimulus, &arc_measures(3e-11, 1e-15)).unwrap();
+        assert!(close(entry.rise_transition, 1e-6));
+    }
+
+    #[test]
+    fn capacitance_is_charge_over_swing() {
+        // 3.6 fC and 2.4 fC over 1.2 V are 3 fF and 2 fF
+        let measures: Measures = [("charge_rise".to_string(), 3.6e-15), ("charge_fall".to_string(), -2.4e-15)].into_iter().collect();
+        let (rise, fall) = capacitance(&measures, 1.2).unwrap();
+        assert!((rise - 0.003).abs() < 1e-12 && (fall - 0.002).abs() < 1e-12, "{rise} pF, {fall} pF");
+
+        let zero: Measures = [("charge_rise".to_string(), 3.6e-15), ("charge_fall".to_string(), 0.0)].into_iter().collect();
+        assert!(capacitance(&zero, 1.2).is_err());
+        let missing: Measures = [("charge_rise".to_string(), 3.6e-15)].into_iter().collect();
+        assert!(capacitance(&missing, 1.2).is_err());
+    }
+
+    #[test]
+    fn unsettled_first_edge_is_run_again() {
+        // nand3_1 from A with B and C high, 18.6 ps slew into 0.6 pF at 0.9 V and -55 C
+        let cell = "sg13g2_nand3_1";
+        let decks = kit_decks(&[cell]);
+        let point = Point { process: "tt".into(), vdd: 0.9, temp: -55.0 };
+        let job = decks.arc_job(&nand(cell, "A", &["B", "C"]), &point, 0.0186, 0.6).unwrap();
+        let kit = Kit::open("ihp-sg13g2").unwrap();
+        let build = tempfile::tempdir().unwrap();
+        let pool = Pool::new(build.path(), &kit.spiceinit_path(), 1, false).unwrap();
+
+        // Window is 0.031 + 0.1 + 4 * (0.05 + 8 * 0.6) = 19.531 ns, so the second edge is at 19.612 ns, then 39.143 ns
+        assert!(close(corners(&job.attempts[0], "vA ")[3].0, 19.612));
+        assert!(close(corners(&job.attempts[1], "vA ")[3].0, 39.143));
+
+        // Run attempt 1 alone: 2% of 0.9 V is 18 mV
+        eprintln!("simulating {} attempt 1", job.label);
+        let first = pool.run_deck(&job.attempts[0], &job.label).unwrap();
+        eprintln!("attempt 1: settle_first {:.4} V, settle_second {:.4} V, delay_second {:.4} ns", first["settle_first"], first["settle_second"], first["delay_second"] * 1e9);
+        assert!(first["settle_first"] > 0.018);
+
+        // Run the job: attempt 1 again, then attempt 2
+        eprintln!("simulating {} as a job", job.label);
+        let runs = pool.runs.load(Ordering::Relaxed);
+        let settled = pool.run_job(&job).unwrap();
+        eprintln!("job: settle_first {:.6} V, settle_second {:.4} V, delay_second {:.4} ns", settled["settle_first"], settled["settle_second"], settled["delay_second"] * 1e9);
+        assert_eq!(pool.runs.load(Ordering::Relaxed) - runs, 2);
+        assert!(settled["settle_first"].abs() <= 0.018);
+        assert!((settled["settle_second"] - 0.9).abs() <= 0.018);
+
+        // Check that the second edge from a partly discharged output came out early
+        assert!(settled["delay_second"] > first["delay_second"]);
+    }
+}

@@ -17,7 +17,7 @@ pub struct Kit {
 impl Kit {
     /// Opens a kit below PDK_ROOT by name.
     pub fn open(name: &str) -> Result<Kit> {
-        let pdk_root = std::env::var("PDK_ROOT").context("PDK_ROOT is not set")?;
+        let pdk_root = std::env::var("PDK_ROOT").unwrap_or_else(|_| "/opt/pdk".to_string());
         Kit::open_at(name, Path::new(&pdk_root))
     }
 

@@ -1014,6 +1014,24 @@ mod tests {
     }
 
     #[test]
+    fn text_that_ends_early() {
+        // End inside a word and after a backslash
+        let message = error_of(read_header("library (x) { time_unit"));
+        assert!(message.contains("unexpected end of input"), "{message}");
+        let message = error_of(read_header("library (x) { time_unit : \"1ns\"; } \\"));
+        assert!(message.contains("backslash"), "{message}");
+        let message = error_of(read_header("library (x) { time_unit : \"1ns\"; } \\  "));
+        assert!(message.contains("backslash"), "{message}");
+    }
+
+    #[test]
+    fn lines_counted_through_a_comment() {
+        // The comment opens on line 3 and closes on line 5, so the stray ':' is on line 6
+        let message = error_of(read_header("\n\n/* one\n two\n*/\nlibrary (x) { : }"));
+        assert!(message.starts_with("line 6:"), "{message}");
+    }
+
+    #[test]
     fn picosecond_units() {
         let mut header = read_header(&case_text("small.lib")).unwrap();
         header.time_unit = "1ps".to_string();
@@ -1153,6 +1171,24 @@ mod tests {
         assert_eq!(grid, sample_table(0.0, 0.0, 0.0).grid);
         assert!(text.contains("lu_table_template (delay_template_3x3)"));
         assert!(text.contains("capacitance : 0.00274;"));
+    }
+
+    #[test]
+    fn one_template_for_each_grid_size() {
+        // Twelve 3x3 tables share one template
+        let mut library = sample_library();
+        let text = write_liberty(&library).unwrap();
+        assert_eq!(text.matches("lu_table_template (").count(), 1);
+
+        // A 2x3 arc adds a second
+        for table in &mut library.cells[1].pins[2].arcs[1].tables {
+            table.grid.slews.truncate(2);
+            table.values.truncate(2);
+        }
+        let text = write_liberty(&library).unwrap();
+        assert_eq!(text.matches("lu_table_template (delay_template_3x3)").count(), 1);
+        assert_eq!(text.matches("lu_table_template (delay_template_2x3)").count(), 1);
+        assert_eq!(text.matches("lu_table_template (").count(), 2);
     }
 
     type Change = fn(&mut Library);

@@ -474,6 +474,14 @@ mod tests {
     }
 
     #[test]
+    fn deim_residual_floor_scales_with_the_vector() {
+        // Second vector 1e6 times the first plus a step at row 2, floor 1e-10 * 2e6 = 2e-4
+        let basis = |step: f64| DMatrix::from_row_slice(3, 2, &[2.0, 2e6, 1.0, 1e6, 0.0, step]);
+        assert!(deim(&basis(1e-4)).is_err());
+        assert_eq!(deim(&basis(4e-4)).unwrap(), vec![0, 2]);
+    }
+
+    #[test]
     fn reconstruct_solves_sampled_basis() {
         // [[2, 1], [0, 3]] c = (5, 6) gives c = (1.5, 2)
         let u = DMatrix::from_row_slice(4, 2, &[1.0, 0.0, 2.0, 1.0, 0.0, 3.0, 1.0, 1.0]);
@@ -556,6 +564,28 @@ mod tests {
         assert_eq!(choice.k, 2, "{:?}", choice.worst_by_k);
         assert!(choice.met);
         assert!(choice.worst_by_k[0] > 0.01);
+    }
+
+    // Column 1 left out is rebuilt from row 0 as (2, 0) against (2, 0.001), an error of 0.001 / 0.002 = 0.5 bounds
+    fn two_columns() -> DMatrix<f64> {
+        DMatrix::from_row_slice(2, 2, &[1.0, 2.0, 0.0, 0.001])
+    }
+
+    #[test]
+    fn choose_order_meets_share_exactly() {
+        let choice = choose_order(&two_columns(), &[1.0, 1.0], &[1], 1, 0.5).unwrap();
+        assert_eq!(choice.worst_by_k, [0.5]);
+        assert!(choice.met);
+        let choice = choose_order(&two_columns(), &[1.0, 1.0], &[1], 1, 0.5 - 1e-9).unwrap();
+        assert!(!choice.met);
+    }
+
+    #[test]
+    fn choose_order_needs_two_columns() {
+        assert!(choose_order(&two_columns(), &[1.0, 1.0], &[1], 1, 0.5).is_ok());
+        let one = DMatrix::from_row_slice(2, 1, &[1.0, 0.0]);
+        let message = choose_order(&one, &[1.0, 1.0], &[0], 1, 0.5).unwrap_err().to_string();
+        assert!(message.contains("at least 2 columns"), "{message}");
     }
 
     #[test]

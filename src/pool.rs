@@ -219,6 +219,11 @@ impl Pool {
 
     /// Runs every job in parallel and prints progress.
     pub fn run_all(&self, stage: &str, jobs: &[Job]) -> Vec<Result<Measures>> {
+        self.run_all_reporting(stage, jobs, &|line| eprintln!("{line}"))
+    }
+
+    /// Runs every job in parallel and hands each progress line to report.
+    fn run_all_reporting(&self, stage: &str, jobs: &[Job], report: &(dyn Fn(String) + Sync)) -> Vec<Result<Measures>> {
         let total = jobs.len();
         let done = AtomicUsize::new(0);
         let failed = AtomicUsize::new(0);
@@ -237,11 +242,11 @@ impl Pool {
                     let mut last = printed.lock().unwrap();
                     if count == total || count >= *last + step {
                         *last = count;
-                        eprintln!(
+                        report(format!(
                             "{stage}: {count}/{total} done, {} cached, {} failed",
                             self.hits.load(Ordering::Relaxed) - hits_before,
                             failed.load(Ordering::Relaxed)
-                        );
+                        ));
                     }
                     result
                 })
@@ -301,6 +306,67 @@ mod tests {
         assert!(parse_log("delay_first = 1.2.3e-10x\n", &names(&["delay_first"])).is_err());
         assert!(parse_log("Error: no such vector v(y)\ndelay_first = 1e-10\n", &names(&["delay_first"])).is_err());
         assert!(parse_log("", &names(&["delay_first"])).is_err());
+    }
+
+    /// Pool on an empty folder whose cache holds each deck with its measures.
+    fn cached_pool(entries: &[(&str, &[(&str, f64)])]) -> (tempfile::TempDir, Pool) {
+        let build = tempfile::tempdir().unwrap();
+        let pool = Pool::new(build.path(), Path::new("unused.spiceinit"), 1, true).unwrap();
+        for (deck, values) in entries {
+            let measures: Measures = values.iter().map(|(name, value)| (name.to_string(), *value)).collect();
+            pool.store(deck, &measures).unwrap();
+        }
+        (build, pool)
+    }
+
+    fn settle_first(target: f64) -> Vec<Settle> {
+        vec![Settle { name: "settle_first".into(), target, tolerance: 0.02 * 1.2 }]
+    }
+
+    #[test]
+    fn settling_limit_at_each_rail() {
+        // 2% of 1.2 V is 24 mV on either side of the rail
+        let cases = [(0.0, 0.0235, true), (0.0, 0.0245, false), (0.0, -0.0245, false), (1.2, 1.1765, true), (1.2, 1.1755, false), (1.2, 1.2245, false)];
+        for (target, value, settled) in cases {
+            let deck = format!("settle at {value} V\n");
+            let (_build, pool) = cached_pool(&[(&deck, &[("settle_first", value)])]);
+            let job = Job { label: format!("rail {target} V"), attempts: vec![deck.clone()], settle: settle_first(target) };
+            let result = pool.run_job(&job);
+            println!("rail {target} V, settle_first {value} V: {:?}", result.as_ref().map_err(|e| e.to_string()));
+            assert_eq!(result.is_ok(), settled, "rail {target} V, settle_first {value} V");
+        }
+    }
+
+    #[test]
+    fn unsettled_attempt_is_run_again() {
+        let (first, second) = ("attempt 1\n", "attempt 2\n");
+        let (_build, pool) = cached_pool(&[(first, &[("settle_first", 0.3), ("delay_first", 1.0)]), (second, &[("settle_first", 0.001), ("delay_first", 2.0)])]);
+
+        // Take the second attempt's values
+        let job = Job { label: "retried".into(), attempts: vec![first.into(), second.into()], settle: settle_first(0.0) };
+        assert_eq!(pool.run_job(&job).unwrap()["delay_first"], 2.0);
+
+        // Fail when the last attempt is still unsettled
+        let job = Job { label: "unsettled".into(), attempts: vec![first.into(), first.into()], settle: settle_first(0.0) };
+        let message = pool.run_job(&job).unwrap_err().to_string();
+        assert!(message.contains("attempt 2: settle_first = 0.3000 V"), "{message}");
+    }
+
+    #[test]
+    fn progress_counts_every_job() {
+        let build = tempfile::tempdir().unwrap();
+        let pool = Pool::new(build.path(), Path::new("unused.spiceinit"), 1, false).unwrap();
+        let jobs: Vec<Job> = (0..25).map(|i| Job { label: format!("empty {i}"), attempts: Vec::new(), settle: Vec::new() }).collect();
+        let lines = Mutex::new(Vec::new());
+        let results = pool.run_all_reporting("check", &jobs, &|line| lines.lock().unwrap().push(line));
+        assert!(results.iter().all(|r| r.is_err()));
+
+        // Report every 25 / 10 = 2 jobs and at the last, so at 2, 4 ... 24 and 25
+        let lines = lines.into_inner().unwrap();
+        println!("{lines:#?}");
+        assert_eq!(lines.len(), 13);
+        assert_eq!(lines[0], "check: 2/25 done, 0 cached, 2 failed");
+        assert_eq!(lines[12], "check: 25/25 done, 0 cached, 25 failed");
     }
 
     #[test]
