@@ -3,6 +3,8 @@ Ebcor input capacitance {cell} {pin} {state}
 .lib cornerMOSlv.lib mos_{process}
 {subckt}
 .temp {temp}
+* Keep ngspice to one thread, because its own default of two overrides OMP_NUM_THREADS
+.options num_threads=1
 .options method=gear reltol={reltol} trtol=0.15
 vdd vdd 0 {vdd}
 vss vss 0 0

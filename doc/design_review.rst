@@ -34,7 +34,7 @@ Findings
      - Refinement splits both axes of every failing grid cell, so grids grow far past the budget.
      - high
      - Each axis is split only at its own failing intervals, with a 13 by 13 entry budget and a final cell-centre check.
-     - The refinement stage of ``ebcor grid``, whose grid sizes are given in build/sample/report.md.
+     - The refinement stage of ``ebcor grid``, whose grid sizes and cell-centre errors are given in reports/sample.md. A grid that misses the share at its cell centres is listed by the flow and must stand in signoff/pending (rows ``ebcor:grid:CELL``).
    * - 5
      - The sample training grid, the order rule and the error shares do not close.
      - high
@@ -44,12 +44,12 @@ Findings
      - The CI budget left out most stages.
      - high
      - The budget is rebuilt with every stage, and the baseline and full inversion run only in the flight flow.
-     - .ci/run prints the time of each step. It is timed on 2 cores with ``taskset -c 0,1``, and the time is given in the closing note of the sample flow.
+     - .ci/run prints the time of each step. Its time on 2 cores (``taskset -c 0,1``) and on 8 cores is given in the closing note of the sample flow.
    * - 7
      - The temperature-sign fault is not caught at the sample's flight point.
      - high
      - The fault's test reads the ``.temp`` line back and runs a pair at 0.90 V.
-     - The fault ``temperature_sign_flipped``, with a deck test that reads ``.temp`` back and a pair of runs at 0.90 V.
+     - The fault ``temperature_sign_flipped`` (tests/faults.rs). Its ngspice pair gave 185.7 ps at -55 C against 165.4 ps at +55 C for inv_2 cell_fall at 96.6 ps and 46.8 fF, a ratio of 1.12.
    * - 8
      - The first DEIM index ignores the sign of u1.
      - medium
@@ -64,7 +64,7 @@ Findings
      - The cache-key fault test can pass on the faulted copy when its pair runs in parallel.
      - medium
      - The pair runs in sequence, and the second lookup must miss.
-     - The fault ``cache_key_drops_temp``, whose pair runs in sequence.
+     - The fault ``cache_key_drops_temp`` (tests/faults.rs). Its pair runs in one worker, and the 125 C lookup must miss before the deck runs. inv_2 cell_fall at 1.0 V, 2507 ps and 1 fF gave 300.2 ps at -55 C and 163.9 ps at 125 C.
    * - 11
      - The linear-scaling baseline has no temperature spread.
      - medium
@@ -74,24 +74,45 @@ Findings
 Cases from a second review
 --------------------------
 
-A second review of the plan, made by reading the plan and the specification, gave four cases. Their status in this project is as follows.
+A second review of the plan, made by reading the plan and the specification without simulating, gave four cases. Each was held against the plan and the code, and the shortest simulation that bears on it was run where the part is built.
 
 .. list-table::
    :header-rows: 1
-   :widths: 4 36 60
+   :widths: 4 26 8 62
 
    * - #
      - Case
-     - Status
-   * - 1
+     - Severity
+     - Status and the run that covers it
+   * - 12
      - Off-grid accuracy is checked on one stimulus per cell, so other arcs can be wrong between grid points and still pass.
-     - Handled in the sample flow. Cell centres are simulated for every stimulus and both edges at the verification point. The flight flow is pending (``ebcor:stage:flight_cell_centres``).
-   * - 2
+     - high
+     - Fixed in the sample flow. ``ebcor verify`` simulates the centre of every grid cell of every stimulus, both edges, and holds each to max(5%, 2 ps) against bilinear lookup in the DEIM tables. At verify_1p15V_35C this was 402 centres, worst 0.66 of the bound (reports/sample.md). The flight flow's centres are not built yet (pending row ``ebcor:stage:flight_cell_centres``).
+   * - 13
      - The time-step study leaves out the small-load entries that a coarse step harms most.
-     - The time-step study runs at the smallest load for every slew on every stimulus at both refinement points. Its nand3_1 entry is added once that cell is built (pending row ``ebcor:cell:sg13g2_nand3_1``).
-   * - 3
+     - high
+     - Fixed for the sample. The study runs the smallest load at every slew of every stimulus, and each stimulus's slowest entry, at both refinement points. Its worst change at 40 steps per edge was 0.25%, at inv_2 with 2507 ps and 1 fF (reports/sample.md). The named nand3_1 entry joins the study with that cell (pending row ``ebcor:cell:sg13g2_nand3_1``).
+   * - 14
      - Settling is checked only at the end of the run, so the second edge can start from a partly switched output.
-     - Settling is checked before the second input edge as well as at the end. On a miss both windows are doubled, at most three times.
-   * - 4
+     - high
+     - Already handled in the arc deck, and now shown by ngspice. The output is measured just before the second input edge and near the end, and a miss doubles the pulse width and the stop time, at most three times. The test ``unsettled_first_edge_is_run_again`` in the deck module runs nand3_1 (A, with B and C high) at 18.6 ps and 0.6 pF, 0.90 V and -55 C. The first attempt leaves the output at 63.7 mV (limit 18 mV) at the second edge, and its second delay reads 2.761 ns. The retry settles to 0.15 mV and reads 3.175 ns, so the unsettled delay was 13% short.
+   * - 15
      - The adder's worst OpenSTA path can be false.
-     - The paths stage is not built yet. The rule is recorded in its pending row (``ebcor:rule:adder_false_paths``).
+     - medium
+     - Not built yet. The rule (paths in falling delay order up to 50, each false path listed with its enumeration result, the first five true paths simulated, fewer than five fails) stands in the pending row ``ebcor:rule:adder_false_paths``.
+
+Changes made while building the sample flow
+-------------------------------------------
+
+Two rules were settled in the code where the plan left a detail open. Neither loosens a limit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Rule
+     - Reason and run
+   * - A failing interval is split at the geometric mean of its ends.
+     - Under a slow input ramp the delay grows roughly with the square root of the load, so the midpoint error of an interval follows the ratio of its ends. In the first sample run, three arithmetic splits of inv_2's first load interval (1 fF to 46.8 fF) left its midpoint error at 1.33 of the bound and a cell-centre error of 1.00. With geometric splits the same three rounds gave 0.61 and 0.62.
+   * - A grid or family that misses its share must stand in signoff/pending.
+     - ``ebcor flow`` writes every cell-centre miss and every family whose leave-one-out error misses the share to build/NAME/misses.txt, and fails when signoff/pending holds no row with that key. The unseen-point gate at the full bound still fails the flow when it is missed.

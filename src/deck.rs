@@ -364,6 +364,19 @@ mod tests {
     }
 
     #[test]
+    fn every_deck_runs_one_thread() {
+        let decks = kit_decks(&["sg13g2_nand2_1"]);
+        let stimulus = nand("sg13g2_nand2_1", "A", &["B"]);
+        let arc = decks.arc_job(&stimulus, &typical(), 0.3, 0.01).unwrap();
+        let capacitance = decks.capacitance_job(&stimulus, &typical(), 0.3, 0.01).unwrap();
+        let inputs = ["A".to_string(), "B".to_string()];
+        let truth = decks.truth_job("sg13g2_nand2_1", &inputs, &["Y".to_string()], &typical()).unwrap();
+        for deck in arc.attempts.iter().chain(&capacitance.attempts).chain(&truth.attempts) {
+            assert_eq!(line(deck, ".options num_threads"), ".options num_threads=1");
+        }
+    }
+
+    #[test]
     fn arc_deck_reads_back() {
         let decks = kit_decks(&["sg13g2_nand2_1"]);
         let job = decks.arc_job(&nand("sg13g2_nand2_1", "A", &["B"]), &typical(), 0.3, 0.01).unwrap();

@@ -30,6 +30,7 @@ pub struct Job {
 pub struct Pool {
     pub build: PathBuf,
     pub spiceinit: PathBuf,
+    pub pdk_root: Option<PathBuf>,
     pub jobs: usize,
     pub use_cache: bool,
     threads: rayon::ThreadPool,
@@ -105,10 +106,14 @@ impl Pool {
     pub fn new(build: &Path, spiceinit: &Path, jobs: usize, use_cache: bool) -> Result<Pool> {
         let jobs = jobs.max(1);
         let threads = rayon::ThreadPoolBuilder::new().num_threads(jobs).build()?;
+
+        // Take PDK_ROOT from the kit's PDK_ROOT/NAME/libs.tech/ngspice/.spiceinit, which its OSDI lines need
+        let pdk_root = spiceinit.ancestors().nth(4).filter(|root| !root.as_os_str().is_empty()).map(Path::to_path_buf);
         std::fs::create_dir_all(build.join("cache"))?;
         Ok(Pool {
             build: build.to_path_buf(),
             spiceinit: spiceinit.to_path_buf(),
+            pdk_root,
             jobs,
             use_cache,
             threads,
@@ -150,12 +155,14 @@ impl Pool {
         std::fs::create_dir_all(&folder)?;
         std::fs::copy(&self.spiceinit, folder.join(".spiceinit")).context("copying .spiceinit")?;
         std::fs::write(folder.join("deck.sp"), deck)?;
+        let pdk_root = self.pdk_root.as_ref().with_context(|| format!("{} is not PDK_ROOT/NAME/libs.tech/ngspice/.spiceinit", self.spiceinit.display()))?;
 
         let output = Command::new("ngspice")
             .arg("-b")
             .arg("deck.sp")
             .current_dir(&folder)
             .env("PDK", "ihp-sg13g2")
+            .env("PDK_ROOT", pdk_root)
             .env("OMP_NUM_THREADS", "1")
             .output()
             .context("starting ngspice")?;

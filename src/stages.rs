@@ -186,9 +186,14 @@ pub struct GridResult {
     pub accepted: bool,
 }
 
+/// Whether an interpolation error, in units of the bound, meets the share. NaN never does.
+pub fn within_share(error: f64) -> bool {
+    error <= SHARE
+}
+
 /// Intervals of an axis whose midpoint misses the share, worst first.
 fn failing_intervals(errors: &[f64]) -> Vec<usize> {
-    let mut failing: Vec<usize> = (0..errors.len()).filter(|i| errors[*i] > SHARE).collect();
+    let mut failing: Vec<usize> = (0..errors.len()).filter(|i| !within_share(errors[*i])).collect();
     failing.sort_by(|a, b| errors[*b].total_cmp(&errors[*a]).then(a.cmp(b)));
     failing
 }
@@ -296,7 +301,7 @@ pub fn grids(run: &Run, infos: &[CellInfo], step: StepRule) -> Result<Vec<GridRe
                 }
             }
         }
-        let accepted = worst.0 <= SHARE;
+        let accepted = within_share(worst.0);
         eprintln!(
             "grid {}: {}x{} after {rounds} rounds, worst cell centre {:.2} of the bound at {}{}",
             info.name,
@@ -692,9 +697,11 @@ pub fn verify(run: &Run, model: &Model, prediction: &Prediction) -> Result<Verif
 
 // report
 
-pub fn report(run: &Run, model: &Model, grids: &[GridResult], step: &StepStudy, predictions: &[Prediction], verifications: &[Verification]) -> Result<String> {
+pub fn report(run: &Run, model: &Model, grids: &[GridResult], step: &StepStudy, predictions: &[Prediction], verifications: &[Verification], missed: &[(String, String)]) -> Result<String> {
     let mut text = String::new();
     writeln!(text, "# Ebcor {} flow", run.flow.name)?;
+    writeln!(text)?;
+    writeln!(text, "Written by `ebcor flow` (ebcor {}). Every figure below comes from this run's own ngspice decks.", env!("CARGO_PKG_VERSION"))?;
     writeln!(text)?;
     writeln!(text, "Run: {}. Kit digest: {}.", run.run_id, run.digest)?;
     writeln!(text)?;
@@ -751,6 +758,26 @@ pub fn report(run: &Run, model: &Model, grids: &[GridResult], step: &StepStudy, 
     for v in verifications {
         writeln!(text, "| {} | {} | {:.3} | {} | {} | {:.3} | {} | {} |", v.target, v.unseen, v.worst_on_grid, v.worst_on_grid_at, v.centres, v.worst_off_grid, v.worst_off_grid_at, v.full_point_runs)?;
     }
+    writeln!(text)?;
+    writeln!(text, "## Shares not met")?;
+    writeln!(text)?;
+    if missed.is_empty() {
+        writeln!(text, "Every grid and family met its share of the bound.")?;
+    } else {
+        writeln!(text, "| pending key | reason |")?;
+        writeln!(text, "|---|---|")?;
+        for (key, reason) in missed {
+            writeln!(text, "| {key} | {reason} |")?;
+        }
+    }
+    writeln!(text)?;
+    writeln!(
+        text,
+        "Decks: {} run, {} from the cache, {} failed.",
+        run.pool.runs.load(std::sync::atomic::Ordering::Relaxed),
+        run.pool.hits.load(std::sync::atomic::Ordering::Relaxed),
+        run.pool.failures.load(std::sync::atomic::Ordering::Relaxed)
+    )?;
     std::fs::write(run.out.join("report.md"), &text)?;
     Ok(text)
 }
@@ -809,7 +836,8 @@ pub fn flow(run: &Run) -> Result<()> {
         let prediction = predictions.iter().find(|p| &p.target.name == name).context("verification point has no prediction")?;
         verifications.push(verify(run, &model, prediction)?);
     }
-    let text = report(run, &model, &grids, &step, &predictions, &verifications)?;
+    let missed = misses(&grids, &model);
+    let text = report(run, &model, &grids, &step, &predictions, &verifications, &missed)?;
     println!("{text}");
     eprintln!(
         "decks: {} run, {} from the cache, {} failed",
@@ -817,7 +845,7 @@ pub fn flow(run: &Run) -> Result<()> {
         run.pool.hits.load(std::sync::atomic::Ordering::Relaxed),
         run.pool.failures.load(std::sync::atomic::Ordering::Relaxed)
     );
-    let listed = check_misses(run, &grids, &model);
+    let listed = check_misses(run, &missed);
     let gated = gate(&verifications);
     match (gated, listed) {
         (Ok(()), Ok(())) => Ok(()),
@@ -827,16 +855,15 @@ pub fn flow(run: &Run) -> Result<()> {
 }
 
 /// Writes the share misses beside the report and fails on any that signoff/pending does not list.
-fn check_misses(run: &Run, grids: &[GridResult], model: &Model) -> Result<()> {
-    let found = misses(grids, model);
+fn check_misses(run: &Run, found: &[(String, String)]) -> Result<()> {
     let text: String = found.iter().map(|(key, reason)| format!("{key}  {reason}\n")).collect();
     std::fs::write(run.out.join("misses.txt"), &text)?;
-    for (key, reason) in &found {
+    for (key, reason) in found {
         eprintln!("share missed: {key}  {reason}");
     }
     let path = run.root.join("signoff/pending");
     let pending = std::fs::read_to_string(&path).with_context(|| format!("reading {}", path.display()))?;
-    let missing = unlisted(&found, &pending);
+    let missing = unlisted(found, &pending);
     if !missing.is_empty() {
         bail!("{} does not list these misses: {}", path.display(), missing.join(", "));
     }

@@ -2,8 +2,8 @@
 
 use ebcor::deck::{StepRule, Stimulus};
 use ebcor::stages::{
-    Family, Model, Verification, deim_rows, entry_error, gate, lookup_entry, rebuild, rows_of, split_axis, split_point, step_change_pct,
-    tables_of, when_of, worst_of,
+    Family, GridResult, Model, Verification, centre_requests, deim_rows, entry_error, full_requests, gate, lookup_entry, misses, mix,
+    pending_keys, rebuild, rows_of, split_axis, split_point, step_change_pct, tables_of, unlisted, when_of, within_share, worst_of,
 };
 use ebcor::table::{Entry, Grid};
 use std::collections::BTreeMap;
@@ -537,4 +537,93 @@ fn tables_of_refuses_too_many_entries() {
     // Catch the panic, because a panic is also a refusal.
     let outcome = catch_unwind(|| tables_of(&lookup_grid(), &values));
     assert!(outcome.is_err(), "tables_of built tables from 10 entries");
+}
+
+// Shares not met
+
+fn grid_result(cell: &str, worst_centre: f64) -> GridResult {
+    GridResult {
+        cell: cell.to_string(),
+        grid: Grid { slews: vec![0.0186, 2.5074], loads: vec![0.001, 0.6] },
+        rounds: 3,
+        worst_centre,
+        worst_centre_at: "centre".to_string(),
+        within_budget: true,
+        accepted: within_share(worst_centre),
+    }
+}
+
+#[test]
+fn within_share_at_and_past_the_limit() {
+    eprintln!("within_share: 0.4 meets the share, 0.4 + 1e-9 and NaN do not");
+    assert!(within_share(0.4));
+    assert!(!within_share(0.4 + 1e-9));
+    assert!(!within_share(f64::NAN));
+}
+
+#[test]
+fn misses_name_each_grid_and_family_past_its_share() {
+    eprintln!("misses: one grid past the share and one family unmet give two keys");
+    let grids = vec![grid_result("sg13g2_inv_2", 0.4), grid_result("sg13g2_buf_8", 0.405)];
+    let mut unmet = family("cell_fall", [0.002; 4], [0, 2]);
+    unmet.met = false;
+
+    // worst_by_k of the test family is (0.9, 0.3), so k = 2 reads 0.30
+    let found = misses(&grids, &model(vec![family("cell_rise", [0.002; 4], [0, 2]), unmet]));
+    let keys: Vec<&str> = found.iter().map(|(key, _)| key.as_str()).collect();
+    assert_eq!(keys, ["ebcor:grid:sg13g2_buf_8", "ebcor:family:cell_fall"]);
+    assert!(found[0].1.contains("0.41 of the bound"), "{}", found[0].1);
+    assert!(found[1].1.contains("0.30 of the bound") && found[1].1.contains("k = 2"), "{}", found[1].1);
+}
+
+#[test]
+fn unlisted_misses_need_their_exact_key() {
+    eprintln!("unlisted: a key must be the first word of a row, not a prefix or a comment");
+    let found = vec![
+        ("ebcor:grid:sg13g2_inv_2".to_string(), "reason".to_string()),
+        ("ebcor:family:cell_fall".to_string(), "reason".to_string()),
+    ];
+    let pending = "ebcor:grid:sg13g2_inv_2  reason\n# ebcor:family:cell_fall\nebcor:family:cell_fall_x  reason\n\n";
+    assert_eq!(pending_keys(pending), ["ebcor:grid:sg13g2_inv_2", "ebcor:family:cell_fall_x"]);
+    assert_eq!(unlisted(&found, pending), ["ebcor:family:cell_fall"]);
+    assert!(unlisted(&found, "ebcor:family:cell_fall  r\nebcor:grid:sg13g2_inv_2  r\n").is_empty());
+    assert_eq!(unlisted(&found, "").len(), 2);
+}
+
+// Request order
+
+#[test]
+fn mix_weights_each_quantity_on_its_own() {
+    eprintln!("mix: a quarter of the way from a to b, for each of the four quantities");
+
+    // 0.1 + 0.25 * (0.5 - 0.1) = 0.2, 0.2 + 0.25 * (0.6 - 0.2) = 0.3, and so on
+    let value = mix(&entry(0.1, 0.2, 0.3, 0.4), &entry(0.5, 0.6, 0.9, 0.0), 0.25);
+    close(value.cell_rise, 0.2, 1e-12);
+    close(value.cell_fall, 0.3, 1e-12);
+    close(value.rise_transition, 0.45, 1e-12);
+    close(value.fall_transition, 0.3, 1e-12);
+}
+
+#[test]
+fn full_requests_run_slew_outer_as_tables_of_reads_them() {
+    eprintln!("full_requests: slew outer and load inner, the layout of tables_of");
+    let grid = Grid { slews: vec![0.0186, 0.0966], loads: vec![0.001, 0.0468, 0.078] };
+    let requests = full_requests(&inverter(), &grid);
+    let points: Vec<(f64, f64)> = requests.iter().map(|(_, slew, load)| (*slew, *load)).collect();
+    assert_eq!(points, [(0.0186, 0.001), (0.0186, 0.0468), (0.0186, 0.078), (0.0966, 0.001), (0.0966, 0.0468), (0.0966, 0.078)]);
+}
+
+#[test]
+fn centre_requests_sit_at_each_cell_centre() {
+    eprintln!("centre_requests: one request at the arithmetic centre of each grid cell");
+    let grid = Grid { slews: vec![0.0186, 0.0966, 0.174], loads: vec![0.001, 0.0468] };
+    let requests = centre_requests(&inverter(), &grid);
+    let points: Vec<(f64, f64)> = requests.iter().map(|(_, slew, load)| (*slew, *load)).collect();
+
+    // (0.0186 + 0.0966) / 2 = 0.0576, (0.0966 + 0.174) / 2 = 0.1353, (0.001 + 0.0468) / 2 = 0.0239
+    assert_eq!(points.len(), 2);
+    close(points[0].0, 0.0576, 1e-12);
+    close(points[1].0, 0.1353, 1e-12);
+    close(points[0].1, 0.0239, 1e-12);
+    close(points[1].1, 0.0239, 1e-12);
 }
