@@ -101,18 +101,48 @@ A second review of the plan, made by reading the plan and the specification with
      - medium
      - Not built yet. The rule (paths in falling delay order up to 50, each false path listed with its enumeration result, the first five true paths simulated, fewer than five fails) stands in the pending row ``ebcor:rule:adder_false_paths``.
 
-Changes made while building the sample flow
--------------------------------------------
+Rules settled while building the sample flow
+--------------------------------------------
 
-Two rules were settled in the code where the plan left a detail open. Neither loosens a limit.
+Three rules were settled in the code where the plan left a detail open. None loosens a limit. They were given to a reviewer with the issue and the plan, who hunted faults with failing cases on the cached runs of the sample flow and with 25 short ngspice runs. Every finding below was accepted.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 70
+   :widths: 20 30 8 42
 
    * - Rule
-     - Reason and run
+     - Finding and failing case
+     - Severity
+     - Fix and the run or test that covers it
    * - A failing interval is split at the geometric mean of its ends.
-     - Under a slow input ramp the delay grows roughly with the square root of the load, so the midpoint error of an interval follows the ratio of its ends. In the first sample run, three arithmetic splits of inv_2's first load interval (1 fF to 46.8 fF) left its midpoint error at 1.33 of the bound and a cell-centre error of 1.00. With geometric splits the same three rounds gave 0.61 and 0.62.
+     - The geometric split is worse on the slew axis and where a table curves up. On buf_8's slew interval from 18.6 ps to 96.6 ps the midpoint error after a geometric split was 0.34 of the bound, against 0.19 after a midpoint split.
+     - medium
+     - Load axes keep the geometric split, because under a slow input ramp the delay grows roughly with the square root of the load (inv_2's first load interval, 1 fF to 46.8 fF, reached 0.61 of the bound after three geometric splits and 1.33 after three midpoint splits). Slew axes are split at the midpoint. Tests ``slews_split_at_the_midpoint_and_loads_at_the_geometric_mean`` and ``split_point_is_geometric_mean_for_positive_ends``.
+   * - (same rule)
+     - A geometric split never lands on a column that was already simulated as a midpoint, so the grid stage ran 26% to 42% more decks than with midpoint splits.
+     - low
+     - Accepted as the cost of the load rule. The grid stage is part of the timed CI run.
+   * - (plan) Each axis is tested against the full interpolation share.
+     - The two axis errors add at the cell centre, so a grid can pass every axis test and still miss at its centres. nand2_1: load 0.36 and slew 0.38 of the bound give 0.66 at slew 0.9519 ns and 17 fF.
+     - medium
+     - Not changed here, because testing each axis at half the share does not fit the 13 by 13 budget (inv_2's slew axis already has 13 points). Each such grid stands in signoff/pending as ``ebcor:grid:CELL`` with its measured centre error, and the unseen-point gate at the full bound still runs on every cell centre.
    * - A grid or family that misses its share must stand in signoff/pending.
-     - ``ebcor flow`` writes every cell-centre miss and every family whose leave-one-out error misses the share to build/NAME/misses.txt, and fails when signoff/pending holds no row with that key. The unseen-point gate at the full bound still fails the flow when it is missed.
+     - The flow checked only that each miss had a row. A row whose miss was gone, or that quoted a figure the run did not measure, passed.
+     - medium
+     - ``ebcor flow`` writes every miss to build/NAME/misses.txt and fails when a miss has no row, when its row does not quote the measured figure to three decimals, or when an ``ebcor:grid:`` or ``ebcor:family:`` row stands for no miss of the run. Tests ``pending_list_in_step_with_the_misses`` and ``pending_list_out_of_step_fails``.
+   * - (same rule)
+     - Figures printed to two decimals let 0.4046 read as 0.40 against a share of 0.40.
+     - low
+     - Figures in misses.txt and the report carry three decimals.
+   * - (same rule)
+     - The run name held the commit but not whether the work tree differed from it, so two runs of different code could carry one name.
+     - low
+     - The run name adds "with local changes" when a tracked file differs from the commit.
+   * - Every deck runs ngspice on one thread (``.options num_threads=1``), and the pool sets PDK_ROOT for each run.
+     - ngspice 45 starts two OpenMP threads by default, whatever OMP_NUM_THREADS says. Two workers on two cores then spin against each other: six runs took 94.2 s without the line and 0.73 s with it, with the same measured values.
+     - (fix)
+     - The line is in every deck template. Test ``every_deck_runs_one_thread``.
+   * - (same rule)
+     - PDK_ROOT taken from a relative kit path points nowhere from inside a worker folder, so every run fails to load the OSDI models (seen with PDK_ROOT=pdk).
+     - low
+     - The kit root is made absolute when the kit is opened. Test ``relative_root_is_made_absolute``, and ``changed_model_byte_misses_the_cache``, which runs ngspice on a copy of the kit.

@@ -135,14 +135,24 @@ pub fn read_targets(path: &Path, verify: &[String]) -> Result<Vec<Target>> {
     Ok(targets)
 }
 
+/// Commit of the work tree, marked when a tracked file differs from it.
 pub fn commit() -> String {
-    std::process::Command::new("git")
-        .args(["rev-parse", "--short=12", "HEAD"])
-        .output()
-        .ok()
-        .filter(|o| o.status.success())
-        .map(|o| String::from_utf8_lossy(&o.stdout).trim().to_string())
-        .unwrap_or_else(|| "uncommitted".to_string())
+    let git = |args: &[&str]| {
+        std::process::Command::new("git")
+            .args(args)
+            .output()
+            .ok()
+            .filter(|o| o.status.success())
+            .map(|o| String::from_utf8_lossy(&o.stdout).trim().to_string())
+    };
+    let Some(head) = git(&["rev-parse", "--short=12", "HEAD"]) else {
+        return "uncommitted".to_string();
+    };
+    match git(&["status", "--porcelain", "--untracked-files=no"]) {
+        Some(changes) if changes.is_empty() => head,
+        Some(_) => format!("{head} with local changes"),
+        None => format!("{head} with an unknown work tree"),
+    }
 }
 
 impl Run {

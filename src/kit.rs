@@ -33,7 +33,10 @@ impl Kit {
                 bail!("kit {name} is incomplete: {} is missing", path.display());
             }
         }
-        Ok(kit)
+
+        // Make the root absolute, because ngspice runs in a worker folder and reads PDK_ROOT there
+        let root = kit.root.canonicalize().with_context(|| format!("resolving {}", kit.root.display()))?;
+        Ok(Kit { root, ..kit })
     }
 
     pub fn models_dir(&self) -> PathBuf {
@@ -174,6 +177,20 @@ mod tests {
     fn wrong_kit_name_fails() {
         let err = Kit::open("nokit").unwrap_err().to_string();
         assert!(err.contains("nokit"), "{err}");
+    }
+
+    #[test]
+    fn relative_root_is_made_absolute() {
+        // Climb from the test's folder to / and down to the kit's PDK_ROOT
+        let here = std::env::current_dir().unwrap();
+        let pdk_root = Kit::open("ihp-sg13g2").unwrap().root.parent().unwrap().to_path_buf();
+        let climb: PathBuf = here.components().skip(1).map(|_| "..").collect();
+        let relative = climb.join(pdk_root.strip_prefix("/").unwrap());
+        assert!(relative.is_relative());
+
+        let kit = Kit::open_at("ihp-sg13g2", &relative).unwrap();
+        assert!(kit.root.is_absolute(), "{}", kit.root.display());
+        assert_eq!(kit.root, pdk_root.join("ihp-sg13g2"));
     }
 
     #[test]

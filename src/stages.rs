@@ -198,18 +198,35 @@ fn failing_intervals(errors: &[f64]) -> Vec<usize> {
     failing
 }
 
-/// Point at which a failing interval is split.
-///
-/// Under a slow input ramp the delay grows roughly with the square root of the load, so the
-/// interpolation error of an interval follows the ratio of its ends more than its width. Split
-/// at the geometric mean, because halving inv_2's first load interval (1 fF to 46.8 fF) three
-/// times still left a midpoint error of 1.33 of the bound.
-pub fn split_point(low: f64, high: f64) -> f64 {
-    if low > 0.0 { (low * high).sqrt() } else { (low + high) / 2.0 }
+/// Where a failing interval is split.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub enum Split {
+    Arithmetic,
+    Geometric,
 }
 
+impl Split {
+    /// Split point of an interval, the arithmetic mean where the lower end is not positive.
+    pub fn point(self, low: f64, high: f64) -> f64 {
+        match self {
+            Split::Geometric if low > 0.0 => (low * high).sqrt(),
+            _ => (low + high) / 2.0,
+        }
+    }
+}
+
+/// Load axes are split at the geometric mean and slew axes at the midpoint.
+///
+/// Under a slow input ramp the delay grows roughly with the square root of the load, so the
+/// error of a load interval follows the ratio of its ends more than its width. Halving inv_2's
+/// first load interval (1 fF to 46.8 fF) three times still left a midpoint error of 1.33 of the
+/// bound, against 0.61 with geometric splits. No such case was found on the slew axis, where
+/// midpoint splits did better on buf_8.
+pub const SLEW_SPLIT: Split = Split::Arithmetic;
+pub const LOAD_SPLIT: Split = Split::Geometric;
+
 /// Splits the failing intervals, worst first, within the budget of points.
-pub fn split_axis(axis: &[f64], errors: &[f64], budget: usize) -> (Vec<f64>, bool) {
+pub fn split_axis(axis: &[f64], errors: &[f64], budget: usize, split: Split) -> (Vec<f64>, bool) {
     assert_eq!(errors.len() + 1, axis.len(), "one midpoint error is needed for every interval");
     let failing = failing_intervals(errors);
     let room = budget.saturating_sub(axis.len());
@@ -218,7 +235,7 @@ pub fn split_axis(axis: &[f64], errors: &[f64], budget: usize) -> (Vec<f64>, boo
     for i in 0..axis.len() {
         out.push(axis[i]);
         if chosen.contains(&i) {
-            out.push(split_point(axis[i], axis[i + 1]));
+            out.push(split.point(axis[i], axis[i + 1]));
         }
     }
     (out, failing.len() <= room)
@@ -278,8 +295,8 @@ pub fn grids(run: &Run, infos: &[CellInfo], step: StepRule) -> Result<Vec<GridRe
             if worst_slew <= SHARE && worst_load <= SHARE {
                 break;
             }
-            let (slews, slews_fit) = split_axis(&grid.slews, &slew_errors, run.flow.grid.budget);
-            let (loads, loads_fit) = split_axis(&grid.loads, &load_errors, run.flow.grid.budget);
+            let (slews, slews_fit) = split_axis(&grid.slews, &slew_errors, run.flow.grid.budget, SLEW_SPLIT);
+            let (loads, loads_fit) = split_axis(&grid.loads, &load_errors, run.flow.grid.budget, LOAD_SPLIT);
             within_budget = slews_fit && loads_fit;
             let unchanged = slews.len() == grid.slews.len() && loads.len() == grid.loads.len();
             grid = Grid { slews, loads };
@@ -697,7 +714,7 @@ pub fn verify(run: &Run, model: &Model, prediction: &Prediction) -> Result<Verif
 
 // report
 
-pub fn report(run: &Run, model: &Model, grids: &[GridResult], step: &StepStudy, predictions: &[Prediction], verifications: &[Verification], missed: &[(String, String)]) -> Result<String> {
+pub fn report(run: &Run, model: &Model, grids: &[GridResult], step: &StepStudy, predictions: &[Prediction], verifications: &[Verification], missed: &[Miss]) -> Result<String> {
     let mut text = String::new();
     writeln!(text, "# Ebcor {} flow", run.flow.name)?;
     writeln!(text)?;
@@ -766,8 +783,8 @@ pub fn report(run: &Run, model: &Model, grids: &[GridResult], step: &StepStudy, 
     } else {
         writeln!(text, "| pending key | reason |")?;
         writeln!(text, "|---|---|")?;
-        for (key, reason) in missed {
-            writeln!(text, "| {key} | {reason} |")?;
+        for miss in missed {
+            writeln!(text, "| {} | {} |", miss.key, miss.reason)?;
         }
     }
     writeln!(text)?;
@@ -784,39 +801,73 @@ pub fn report(run: &Run, model: &Model, grids: &[GridResult], step: &StepStudy, 
 
 // unmet shares
 
-/// Grids and families that miss their share of the bound, as pending keys with reasons.
-pub fn misses(grids: &[GridResult], model: &Model) -> Vec<(String, String)> {
+/// A grid or family that misses its share, with its figure in units of the bound.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Miss {
+    pub key: String,
+    pub figure: f64,
+    pub reason: String,
+}
+
+/// Keys of the rows that the flow owns. Each must stand for a miss of the run and quote its figure.
+pub const OWN_KEYS: [&str; 2] = ["ebcor:grid:", "ebcor:family:"];
+
+/// Grids and families that miss their share of the bound.
+pub fn misses(grids: &[GridResult], model: &Model) -> Vec<Miss> {
     let mut out = Vec::new();
     for g in grids.iter().filter(|g| !g.accepted) {
-        out.push((
-            format!("ebcor:grid:{}", g.cell),
-            format!(
-                "bilinear interpolation at the cell centres reaches {:.2} of the bound (share {SHARE:.2}) at {} with a {}x{} grid",
+        out.push(Miss {
+            key: format!("ebcor:grid:{}", g.cell),
+            figure: g.worst_centre,
+            reason: format!(
+                "bilinear interpolation at the cell centres reaches {:.3} of the bound (share {SHARE:.2}) at {} with a {}x{} grid",
                 g.worst_centre,
                 g.worst_centre_at,
                 g.grid.slews.len(),
                 g.grid.loads.len()
             ),
-        ));
+        });
     }
     for f in model.families.iter().filter(|f| !f.met) {
-        out.push((
-            format!("ebcor:family:{}", f.kind),
-            format!("leave-one-out error {:.2} of the bound (share {SHARE:.2}) at k = {}", f.worst_by_k[f.k - 1], f.k),
-        ));
+        let figure = f.worst_by_k[f.k - 1];
+        out.push(Miss {
+            key: format!("ebcor:family:{}", f.kind),
+            figure,
+            reason: format!("leave-one-out error {figure:.3} of the bound (share {SHARE:.2}) at k = {}", f.k),
+        });
     }
     out
 }
 
-/// Keys of a pending list, one row a line, the key first.
-pub fn pending_keys(text: &str) -> Vec<String> {
-    text.lines().filter_map(|line| line.split_whitespace().next()).filter(|key| !key.starts_with('#')).map(str::to_string).collect()
+/// Rows of a pending list as (key, reason), comments and blank lines left out.
+pub fn pending_rows(text: &str) -> Vec<(&str, &str)> {
+    text.lines()
+        .map(str::trim)
+        .filter(|line| !line.is_empty() && !line.starts_with('#'))
+        .map(|line| line.split_once(char::is_whitespace).map_or((line, ""), |(key, reason)| (key, reason.trim())))
+        .collect()
 }
 
-/// Misses whose key the pending list does not hold.
-pub fn unlisted(misses: &[(String, String)], pending: &str) -> Vec<String> {
-    let keys = pending_keys(pending);
-    misses.iter().filter(|(key, _)| !keys.contains(key)).map(|(key, _)| key.clone()).collect()
+/// Faults of a pending list against the misses of one run: a miss with no row, a row that
+/// does not quote its figure to three decimals, and an own row that stands for no miss.
+pub fn pending_faults(misses: &[Miss], pending: &str) -> Vec<String> {
+    let rows = pending_rows(pending);
+    let mut faults = Vec::new();
+    for miss in misses {
+        let figure = format!("{:.3}", miss.figure);
+        let quoted = |reason: &str| reason.split(|c: char| c.is_whitespace() || "(),;".contains(c)).any(|word| word == figure);
+        match rows.iter().find(|(key, _)| *key == miss.key) {
+            None => faults.push(format!("{} is not listed", miss.key)),
+            Some((_, reason)) if !quoted(reason) => faults.push(format!("{} does not quote its figure {figure}", miss.key)),
+            Some(_) => {}
+        }
+    }
+    for (key, _) in &rows {
+        if OWN_KEYS.iter().any(|own| key.starts_with(own)) && !misses.iter().any(|miss| miss.key == *key) {
+            faults.push(format!("{key} stands for no miss of this run"));
+        }
+    }
+    faults
 }
 
 /// Runs every stage in order and fails when a gate is missed.
@@ -854,18 +905,18 @@ pub fn flow(run: &Run) -> Result<()> {
     }
 }
 
-/// Writes the share misses beside the report and fails on any that signoff/pending does not list.
-fn check_misses(run: &Run, found: &[(String, String)]) -> Result<()> {
-    let text: String = found.iter().map(|(key, reason)| format!("{key}  {reason}\n")).collect();
+/// Writes the share misses beside the report and fails when signoff/pending is out of step with them.
+fn check_misses(run: &Run, found: &[Miss]) -> Result<()> {
+    let text: String = found.iter().map(|miss| format!("{}  {}\n", miss.key, miss.reason)).collect();
     std::fs::write(run.out.join("misses.txt"), &text)?;
-    for (key, reason) in found {
-        eprintln!("share missed: {key}  {reason}");
+    for miss in found {
+        eprintln!("share missed: {}  {}", miss.key, miss.reason);
     }
     let path = run.root.join("signoff/pending");
     let pending = std::fs::read_to_string(&path).with_context(|| format!("reading {}", path.display()))?;
-    let missing = unlisted(found, &pending);
-    if !missing.is_empty() {
-        bail!("{} does not list these misses: {}", path.display(), missing.join(", "));
+    let faults = pending_faults(found, &pending);
+    if !faults.is_empty() {
+        bail!("{} is out of step with this run:\n  {}", path.display(), faults.join("\n  "));
     }
     Ok(())
 }

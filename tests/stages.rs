@@ -3,7 +3,7 @@
 use ebcor::deck::{StepRule, Stimulus};
 use ebcor::stages::{
     Family, GridResult, Model, Verification, centre_requests, deim_rows, entry_error, full_requests, gate, lookup_entry, misses, mix,
-    pending_keys, rebuild, rows_of, split_axis, split_point, step_change_pct, tables_of, unlisted, when_of, within_share, worst_of,
+    Miss, Split, pending_faults, pending_rows, rebuild, rows_of, split_axis, step_change_pct, tables_of, when_of, within_share, worst_of,
 };
 use ebcor::table::{Entry, Grid};
 use std::collections::BTreeMap;
@@ -31,10 +31,22 @@ fn split_point_is_geometric_mean_for_positive_ends() {
     eprintln!("split_point: geometric mean of 1 fF and 46.8 fF, arithmetic mean from 0");
 
     // sqrt(0.001 * 0.0468) = sqrt(4.68e-5) = 0.0068410525
-    close(split_point(0.001, 0.0468), 0.0068410525, 1e-10);
+    close(Split::Geometric.point(0.001, 0.0468), 0.0068410525, 1e-10);
 
     // (0 + 0.0468) / 2 = 0.0234
-    close(split_point(0.0, 0.0468), 0.0234, 1e-15);
+    close(Split::Geometric.point(0.0, 0.0468), 0.0234, 1e-15);
+}
+
+#[test]
+fn slews_split_at_the_midpoint_and_loads_at_the_geometric_mean() {
+    eprintln!("split: slew axis at (a + b) / 2, load axis at sqrt(a * b)");
+
+    // (0.0186 + 0.0966) / 2 = 0.0576, against sqrt(0.0186 * 0.0966) = 0.0423882
+    close(Split::Arithmetic.point(0.0186, 0.0966), 0.0576, 1e-12);
+    assert_eq!(ebcor::stages::SLEW_SPLIT, Split::Arithmetic);
+    assert_eq!(ebcor::stages::LOAD_SPLIT, Split::Geometric);
+    let (axis, _) = split_axis(&[0.0186, 0.0966, 0.174], &[0.5, 0.1], 13, Split::Arithmetic);
+    close_axis(&axis, &[0.0186, 0.0576, 0.0966, 0.174]);
 }
 
 // axis splitting
@@ -46,12 +58,12 @@ fn split_axis_splits_only_past_the_share() {
     eprintln!("split_axis: an interval at exactly 0.4 stays, one at 0.4 + 1e-9 is split");
 
     // 0.4 is not above SHARE, so nothing is split
-    let (axis, fits) = split_axis(&LOADS, &[0.4, 0.4], 13);
+    let (axis, fits) = split_axis(&LOADS, &[0.4, 0.4], 13, Split::Geometric);
     assert_eq!(axis, LOADS.to_vec());
     assert!(fits);
 
     // sqrt(0.0468 * 0.1872) = 2 * 0.0468 = 0.0936
-    let (axis, fits) = split_axis(&LOADS, &[0.4, 0.4 + 1e-9], 13);
+    let (axis, fits) = split_axis(&LOADS, &[0.4, 0.4 + 1e-9], 13, Split::Geometric);
     close_axis(&axis, &[0.001, 0.0468, 0.0936, 0.1872]);
     assert!(fits);
 }
@@ -61,12 +73,12 @@ fn split_axis_splits_the_worse_interval_in_both_orders() {
     eprintln!("split_axis: room for one point goes to the worse interval whichever comes first");
 
     // budget 4 - 3 points = room 1, worse first: sqrt(0.001 * 0.0468) = 0.0068410525
-    let (axis, fits) = split_axis(&LOADS, &[0.9, 0.5], 4);
+    let (axis, fits) = split_axis(&LOADS, &[0.9, 0.5], 4, Split::Geometric);
     close_axis(&axis, &[0.001, 0.0068410525, 0.0468, 0.1872]);
     assert!(!fits);
 
     // worse last: sqrt(0.0468 * 0.1872) = 0.0936
-    let (axis, fits) = split_axis(&LOADS, &[0.5, 0.9], 4);
+    let (axis, fits) = split_axis(&LOADS, &[0.5, 0.9], 4, Split::Geometric);
     close_axis(&axis, &[0.001, 0.0468, 0.0936, 0.1872]);
     assert!(!fits);
 }
@@ -76,19 +88,19 @@ fn split_axis_reports_whether_the_room_sufficed() {
     eprintln!("split_axis: fits at exactly the room, not past it");
 
     // 2 failing, room 5 - 3 = 2: both split
-    let (axis, fits) = split_axis(&LOADS, &[0.9, 0.5], 5);
+    let (axis, fits) = split_axis(&LOADS, &[0.9, 0.5], 5, Split::Geometric);
     assert_eq!(axis.len(), 5);
     close(axis[1], 0.0068410525, 1e-10);
     close(axis[3], 0.0936, 1e-12);
     assert!(fits);
 
     // 2 failing, room 4 - 3 = 1
-    let (axis, fits) = split_axis(&LOADS, &[0.9, 0.5], 4);
+    let (axis, fits) = split_axis(&LOADS, &[0.9, 0.5], 4, Split::Geometric);
     assert_eq!(axis.len(), 4);
     assert!(!fits);
 
     // 1 failing, room 0 because the budget is below the axis length
-    let (axis, fits) = split_axis(&LOADS, &[0.5, 0.1], 2);
+    let (axis, fits) = split_axis(&LOADS, &[0.5, 0.1], 2, Split::Geometric);
     assert_eq!(axis, LOADS.to_vec());
     assert!(!fits);
 }
@@ -98,7 +110,7 @@ fn split_axis_uses_arithmetic_mean_from_zero() {
     eprintln!("split_axis: an interval that starts at 0 is split at its midpoint");
 
     // (0 + 0.01) / 2 = 0.005
-    let (axis, fits) = split_axis(&[0.0, 0.01, 0.05], &[0.5, 0.1], 13);
+    let (axis, fits) = split_axis(&[0.0, 0.01, 0.05], &[0.5, 0.1], 13, Split::Geometric);
     close_axis(&axis, &[0.0, 0.005, 0.01, 0.05]);
     assert!(fits);
 }
@@ -108,7 +120,7 @@ fn split_axis_rejects_short_errors() {
     eprintln!("split_axis: one error for a three-point axis must not give a result");
 
     // Catch the panic, because a panic is also a refusal.
-    let outcome = catch_unwind(|| split_axis(&LOADS, &[0.9], 13));
+    let outcome = catch_unwind(|| split_axis(&LOADS, &[0.9], 13, Split::Geometric));
     assert!(outcome.is_err(), "split_axis returned {:?} for 1 error on 2 intervals", outcome.unwrap());
 }
 
@@ -568,26 +580,50 @@ fn misses_name_each_grid_and_family_past_its_share() {
     let mut unmet = family("cell_fall", [0.002; 4], [0, 2]);
     unmet.met = false;
 
-    // worst_by_k of the test family is (0.9, 0.3), so k = 2 reads 0.30
+    // worst_by_k of the test family is (0.9, 0.3), so k = 2 reads 0.300
     let found = misses(&grids, &model(vec![family("cell_rise", [0.002; 4], [0, 2]), unmet]));
-    let keys: Vec<&str> = found.iter().map(|(key, _)| key.as_str()).collect();
+    let keys: Vec<&str> = found.iter().map(|miss| miss.key.as_str()).collect();
     assert_eq!(keys, ["ebcor:grid:sg13g2_buf_8", "ebcor:family:cell_fall"]);
-    assert!(found[0].1.contains("0.41 of the bound"), "{}", found[0].1);
-    assert!(found[1].1.contains("0.30 of the bound") && found[1].1.contains("k = 2"), "{}", found[1].1);
+    assert_eq!(found[0].figure, 0.405);
+    assert_eq!(found[1].figure, 0.3);
+    assert!(found[0].reason.contains("0.405 of the bound"), "{}", found[0].reason);
+    assert!(found[1].reason.contains("0.300 of the bound") && found[1].reason.contains("k = 2"), "{}", found[1].reason);
+}
+
+fn miss(key: &str, figure: f64) -> Miss {
+    Miss { key: key.to_string(), figure, reason: String::new() }
 }
 
 #[test]
-fn unlisted_misses_need_their_exact_key() {
-    eprintln!("unlisted: a key must be the first word of a row, not a prefix or a comment");
-    let found = vec![
-        ("ebcor:grid:sg13g2_inv_2".to_string(), "reason".to_string()),
-        ("ebcor:family:cell_fall".to_string(), "reason".to_string()),
-    ];
-    let pending = "ebcor:grid:sg13g2_inv_2  reason\n# ebcor:family:cell_fall\nebcor:family:cell_fall_x  reason\n\n";
-    assert_eq!(pending_keys(pending), ["ebcor:grid:sg13g2_inv_2", "ebcor:family:cell_fall_x"]);
-    assert_eq!(unlisted(&found, pending), ["ebcor:family:cell_fall"]);
-    assert!(unlisted(&found, "ebcor:family:cell_fall  r\nebcor:grid:sg13g2_inv_2  r\n").is_empty());
-    assert_eq!(unlisted(&found, "").len(), 2);
+fn pending_rows_skip_comments_and_blank_lines() {
+    eprintln!("pending_rows: key first, reason after the first space");
+    let rows = pending_rows("ebcor:grid:sg13g2_inv_2  reaches 0.625\n# ebcor:family:cell_fall\n\nlone_key\n");
+    assert_eq!(rows, [("ebcor:grid:sg13g2_inv_2", "reaches 0.625"), ("lone_key", "")]);
+}
+
+#[test]
+fn pending_list_in_step_with_the_misses() {
+    eprintln!("pending_faults: every miss listed with its figure, and no own row left over");
+    let found = vec![miss("ebcor:grid:sg13g2_inv_2", 0.6249), miss("ebcor:family:cell_fall", 0.584)];
+    let pending = "ebcor:family:cell_fall  leave-one-out 0.584 of the bound\nebcor:grid:sg13g2_inv_2  reaches 0.625 (share 0.40)\nebcor:stage:paths  not built yet\n";
+    assert!(pending_faults(&found, pending).is_empty(), "{:?}", pending_faults(&found, pending));
+}
+
+#[test]
+fn pending_list_out_of_step_fails() {
+    eprintln!("pending_faults: a missing row, a wrong figure, a prefix key and a stale own row each fail");
+    let found = vec![miss("ebcor:grid:sg13g2_inv_2", 0.625)];
+
+    // 0.62 is not 0.625 to three decimals, and 10.625 is not 0.625
+    assert_eq!(pending_faults(&found, "").len(), 1);
+    assert_eq!(pending_faults(&found, "ebcor:grid:sg13g2_inv_2  reaches 0.62\n"), ["ebcor:grid:sg13g2_inv_2 does not quote its figure 0.625"]);
+    assert_eq!(pending_faults(&found, "ebcor:grid:sg13g2_inv_2  reaches 10.625\n").len(), 1);
+    assert_eq!(pending_faults(&found, "ebcor:grid:sg13g2_inv_2x  reaches 0.625\n").len(), 2);
+
+    // An own row whose miss is gone stands for nothing
+    let stale = "ebcor:grid:sg13g2_inv_2  reaches 0.625\nebcor:family:rise_transition  0.910\n";
+    assert_eq!(pending_faults(&found, stale), ["ebcor:family:rise_transition stands for no miss of this run"]);
+    assert_eq!(pending_faults(&[], "ebcor:grid:sg13g2_buf_8  0.405\n").len(), 1);
 }
 
 // Request order

@@ -18,7 +18,7 @@ The library is then judged by `signoff`, a tool that the project needs on the ma
 
 Only a last line of `SIGNOFF PASS` is signed off. Rows that are not met or not built yet stand in signoff/pending with their reasons. .ci/run performs every step above on an empty cache, prints the pending list and the time of each step, and fails when an accuracy gate stands on the list.
 
-The flow writes build/sample/report.md with the time-step study, the grid sizes and their cell-centre errors, the order, energy kept and error amplification of each table family, the decks that each prediction ran, and the unseen-point errors on and off the grid. reports/sample.md is a committed copy from one named run. A grid whose cell-centre interpolation misses its share (2% or 0.8 ps), or a family whose leave-one-out error misses its share, is written to build/sample/misses.txt, and the flow fails unless signoff/pending holds a row with the same key.
+The flow writes build/sample/report.md with the time-step study, the grid sizes and their cell-centre errors, the order, energy kept and error amplification of each table family, the decks that each prediction ran, and the unseen-point errors on and off the grid. reports/sample.md is a committed copy from one named run. A grid whose cell-centre interpolation misses its share (2% or 0.8 ps), or a family whose leave-one-out error misses its share, is written to build/sample/misses.txt. The flow fails unless signoff/pending holds a row with the same key that quotes the measured figure to three decimals, and it also fails on an `ebcor:grid:` or `ebcor:family:` row that stands for no miss of the run.
 
 ## Stage commands
 
