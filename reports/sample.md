@@ -2,7 +2,7 @@
 
 Written by `ebcor flow` (ebcor 0.1.0). Every figure below comes from this run's own ngspice decks.
 
-Run: sample flow 608805a6756c commit bc11d99842f1. Kit digest: 47f31b0c8a8da935f97dbbc575fc770b8605407a05a3e1a7c1a85ac0f0ba449c.
+Run: sample flow 608805a6756c commit 2a5dc26ccae2. Kit digest: 47f31b0c8a8da935f97dbbc575fc770b8605407a05a3e1a7c1a85ac0f0ba449c.
 
 ## Time step
 
@@ -24,10 +24,10 @@ Run: sample flow 608805a6756c commit bc11d99842f1. Kit digest: 47f31b0c8a8da935f
 
 | family | k | energy kept | amplification | leave-one-out worst (bound) | share met |
 |---|---|---|---|---|---|
-| cell_rise | 6 | 0.99999901 | 11.26 | 0.260 | true |
-| cell_fall | 8 | 0.99999994 | 14.70 | 0.584 | false |
-| rise_transition | 3 | 0.99994853 | 15.41 | 0.270 | true |
-| fall_transition | 4 | 0.99998684 | 17.52 | 0.341 | true |
+| cell_rise | 6 | 0.99999900 | 11.83 | 0.256 | true |
+| cell_fall | 8 | 0.99999994 | 14.65 | 0.584 | false |
+| rise_transition | 3 | 0.99994781 | 15.40 | 0.269 | true |
+| fall_transition | 4 | 0.99998692 | 17.50 | 0.338 | true |
 
 ## Predictions
 
@@ -41,15 +41,15 @@ Run: sample flow 608805a6756c commit bc11d99842f1. Kit digest: 47f31b0c8a8da935f
 
 | target | unseen entries | worst on grid (bound) | at | cell centres | worst off grid (bound) | at | decks for a full point |
 |---|---|---|---|---|---|---|---|
-| verify_1p15V_35C | 470 | 0.491 | sg13g2_nand2_1/A->Y [B=1] rise_transition slew 0.0966 load 0.004837 | 402 | 0.657 | sg13g2_nand2_1/A->Y [B=1] cell_rise slew 0.4851 load 0.01702 | 486 |
+| verify_1p15V_35C | 470 | 0.497 | sg13g2_nand2_1/A->Y [B=1] rise_transition slew 0.0966 load 0.004837 | 402 | 0.662 | sg13g2_nand2_1/A->Y [B=1] rise_transition slew 0.0771 load 0.007738 | 486 |
 
 ## Shares not met
 
 | pending key | reason |
 |---|---|
-| ebcor:grid:sg13g2_inv_2 | bilinear interpolation at the cell centres reaches 0.62 of the bound (share 0.40) at sg13g2_inv_2/A->Y [none] at tt_0p90V_m55C slew 1.8852 load 0.1728 with a 13x12 grid |
-| ebcor:grid:sg13g2_nand2_1 | bilinear interpolation at the cell centres reaches 0.66 of the bound (share 0.40) at sg13g2_nand2_1/A->Y [B=1] at tt_1p25V_70C slew 0.9519 load 0.01702 with a 12x10 grid |
-| ebcor:grid:sg13g2_buf_8 | bilinear interpolation at the cell centres reaches 0.40 of the bound (share 0.40) at sg13g2_buf_8/A->X [none] at tt_1p25V_70C slew 0.4851 load 0.032146 with a 9x10 grid |
-| ebcor:family:cell_fall | leave-one-out error 0.58 of the bound (share 0.40) at k = 8 |
+| ebcor:grid:sg13g2_inv_2 | bilinear interpolation at the cell centres reaches 0.625 of the bound (share 0.40) at sg13g2_inv_2/A->Y [none] at tt_0p90V_m55C slew 1.8852 load 0.1728 with a 13x12 grid |
+| ebcor:grid:sg13g2_nand2_1 | bilinear interpolation at the cell centres reaches 0.656 of the bound (share 0.40) at sg13g2_nand2_1/A->Y [B=1] at tt_1p25V_70C slew 0.9519 load 0.01702 with a 12x10 grid |
+| ebcor:grid:sg13g2_buf_8 | bilinear interpolation at the cell centres reaches 0.405 of the bound (share 0.40) at sg13g2_buf_8/A->X [none] at tt_1p25V_70C slew 0.4851 load 0.032146 with a 9x10 grid |
+| ebcor:family:cell_fall | leave-one-out error 0.584 of the bound (share 0.40) at k = 8 |
 
-Decks: 8117 run, 4284 from the cache, 0 failed.
+Decks: 7839 run, 4562 from the cache, 0 failed.
