@@ -93,6 +93,41 @@ fn settle_scale(load: f64) -> f64 {
     0.05 + 8.0 * load
 }
 
+/// Input pulse of one attempt: a ramp up, a window, a ramp down and another window, in ns.
+struct Pulse {
+    start: f64,
+    ramp: f64,
+    window: f64,
+}
+
+impl Pulse {
+    /// Pulse of an attempt, whose window doubles on each attempt after the first.
+    fn new(ramp: f64, load: f64, attempt: usize) -> Pulse {
+        Pulse { start: 0.05, ramp, window: (ramp + 0.1 + 4.0 * settle_scale(load)) * 2f64.powi(attempt as i32) }
+    }
+
+    fn second_edge(&self) -> f64 {
+        self.start + self.ramp + self.window
+    }
+
+    fn tstop(&self) -> f64 {
+        self.second_edge() + self.ramp + self.window
+    }
+
+    /// PWL source line that drives a node through the pulse.
+    fn source(&self, name: &str, node: &str, vdd: f64) -> String {
+        format!(
+            "{name} {node} 0 pwl(0 0 {}n 0 {}n {} {}n {} {}n 0)",
+            number(self.start),
+            number(self.start + self.ramp),
+            number(vdd),
+            number(self.second_edge()),
+            number(vdd),
+            number(self.second_edge() + self.ramp)
+        )
+    }
+}
+
 /// Formats a number for a deck, never as an expression.
 pub fn number(value: f64) -> String {
     let text = format!("{value:.6}");
@@ -170,20 +205,10 @@ impl Decks {
 
         let mut attempts = Vec::new();
         for attempt in 0..ATTEMPTS {
-            let window = (ramp + 0.1 + 4.0 * settle_scale(load)) * 2f64.powi(attempt as i32);
-            let start = 0.05;
-            let second_edge = start + ramp + window;
-            let tstop = second_edge + ramp + window;
+            let pulse = Pulse::new(ramp, load, attempt);
+            let (window, second_edge, tstop) = (pulse.window, pulse.second_edge(), pulse.tstop());
             let related = &stimulus.related;
-            let mut sources = vec![format!(
-                "v{related} {related} 0 pwl(0 0 {}n 0 {}n {} {}n {} {}n 0)",
-                number(start),
-                number(start + ramp),
-                number(vdd),
-                number(second_edge),
-                number(vdd),
-                number(second_edge + ramp)
-            )];
+            let mut sources = vec![pulse.source(&format!("v{related}"), related, vdd)];
             sources.extend(Self::side_sources(stimulus, vdd));
 
             let mut fields = self.common(&stimulus.cell, point)?;
@@ -228,20 +253,10 @@ impl Decks {
         let tmax = edge.max(ramp / 8.0) / self.step.steps_per_edge;
         let mut attempts = Vec::new();
         for attempt in 0..ATTEMPTS {
-            let window = (ramp + 0.1 + 4.0 * settle_scale(load)) * 2f64.powi(attempt as i32);
-            let start = 0.05;
-            let second_edge = start + ramp + window;
-            let tstop = second_edge + ramp + window;
+            let pulse = Pulse::new(ramp, load, attempt);
+            let (window, second_edge, tstop) = (pulse.window, pulse.second_edge(), pulse.tstop());
             let related = &stimulus.related;
-            let mut sources = vec![format!(
-                "vin {related} 0 pwl(0 0 {}n 0 {}n {} {}n {} {}n 0)",
-                number(start),
-                number(start + ramp),
-                number(vdd),
-                number(second_edge),
-                number(vdd),
-                number(second_edge + ramp)
-            )];
+            let mut sources = vec![pulse.source("vin", related, vdd)];
             sources.extend(Self::side_sources(stimulus, vdd));
             let mut fields = self.common(&stimulus.cell, point)?;
             fields.insert("pin", related.clone());
@@ -253,7 +268,7 @@ impl Decks {
             fields.insert("load", number(load));
             fields.insert("tmax", format!("{:.6e}", tmax));
             fields.insert("tstop", number(tstop));
-            fields.insert("rise_from", number(start * 0.5));
+            fields.insert("rise_from", number(pulse.start * 0.5));
             fields.insert("rise_to", number(second_edge - 0.01 * window));
             fields.insert("fall_from", number(second_edge - 0.005 * window));
             fields.insert("fall_to", number(tstop));

@@ -890,12 +890,6 @@ pub fn flow(run: &Run) -> Result<()> {
     let missed = misses(&grids, &model);
     let text = report(run, &model, &grids, &step, &predictions, &verifications, &missed)?;
     println!("{text}");
-    eprintln!(
-        "decks: {} run, {} from the cache, {} failed",
-        run.pool.runs.load(std::sync::atomic::Ordering::Relaxed),
-        run.pool.hits.load(std::sync::atomic::Ordering::Relaxed),
-        run.pool.failures.load(std::sync::atomic::Ordering::Relaxed)
-    );
     let listed = check_misses(run, &missed);
     let gated = gate(&verifications);
     match (gated, listed) {
