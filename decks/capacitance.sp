@@ -5,7 +5,7 @@ Ebcor input capacitance {cell} {pin} {state}
 .temp {temp}
 * Keep ngspice to one thread, because its own default of two overrides OMP_NUM_THREADS
 .options num_threads=1
-.options method=gear reltol={reltol} trtol=0.15
+.options method=gear reltol={reltol} trtol={trtol}
 vdd vdd 0 {vdd}
 vss vss 0 0
 {sources}

@@ -34,7 +34,7 @@ Findings
      - Refinement splits both axes of every failing grid cell, so grids grow far past the budget.
      - high
      - Each axis is split only at its own failing intervals, with a 13 by 13 entry budget and a final cell-centre check.
-     - The refinement stage of ``ebcor grid``, whose grid sizes and cell-centre errors are given in reports/sample.md. A grid that misses the share at its cell centres is listed by the flow and must stand in signoff/pending (rows ``ebcor:grid:CELL``).
+     - The refinement stage of ``ebcor grid``, whose grid sizes and cell-centre errors are given in reports/sample.md. A grid that misses the share at its cell centres is listed by the flow and must stand in signoff/pending (rows ``ebcor:FLOW:grid:CELL``).
    * - 5
      - The sample training grid, the order rule and the error shares do not close.
      - high
@@ -125,11 +125,11 @@ Three rules were settled in the code where the plan left a detail open. None loo
    * - (plan) Each axis is tested against the full interpolation share.
      - The two axis errors add at the cell centre, so a grid can pass every axis test and still miss at its centres. nand2_1: load 0.36 and slew 0.38 of the bound give 0.66 at slew 0.9519 ns and 17 fF.
      - medium
-     - Not changed here, because testing each axis at half the share does not fit the 13 by 13 budget (inv_2's slew axis already has 13 points). Each such grid stands in signoff/pending as ``ebcor:grid:CELL`` with its measured centre error, and the unseen-point gate at the full bound still runs on every cell centre.
+     - Not changed here, because testing each axis at half the share does not fit the 13 by 13 budget (inv_2's slew axis already has 13 points). Each such grid stands in signoff/pending as ``ebcor:FLOW:grid:CELL`` with its measured centre error, and the unseen-point gate at the full bound still runs on every cell centre.
    * - A grid or family that misses its share must stand in signoff/pending.
      - The flow checked only that each miss had a row. A row whose miss was gone, or that quoted a figure the run did not measure, passed.
      - medium
-     - ``ebcor flow`` writes every miss to build/NAME/misses.txt and fails when a miss has no row, when its row does not quote the measured figure to three decimals, or when an ``ebcor:grid:`` or ``ebcor:family:`` row stands for no miss of the run. Tests ``pending_list_in_step_with_the_misses`` and ``pending_list_out_of_step_fails``.
+     - ``ebcor flow`` writes every miss to build/NAME/misses.txt and fails when a miss has no row, when its row does not quote the measured figure to three decimals, or when an ``ebcor:FLOW:grid:`` or ``ebcor:FLOW:family:`` row stands for no miss of the run. Tests ``pending_list_in_step_with_the_misses`` and ``pending_list_out_of_step_fails``.
    * - (same rule)
      - Figures printed to two decimals let 0.4046 read as 0.40 against a share of 0.40.
      - low
@@ -146,3 +146,47 @@ Three rules were settled in the code where the plan left a detail open. None loo
      - PDK_ROOT taken from a relative kit path points nowhere from inside a worker folder, so every run fails to load the OSDI models (seen with PDK_ROOT=pdk).
      - low
      - The kit root is made absolute when the kit is opened. Test ``relative_root_is_made_absolute``, and ``changed_model_byte_misses_the_cache``, which runs ngspice on a copy of the kit.
+
+Review of the seven-cell flight flow
+------------------------------------
+
+Before the flight flow was built, its plan (ten decisions on the flow file, the ss and ff corners, the time-step study, the off-grid check, the uniform subsample, the histograms, the per-cell study, the leaving out of missed parts, the flight sign-off configuration and the default arcs) was given with the issue and the design to a reviewer who had no part in it. The reviewer read the design, the plan and the kit's typ Liberty and netlists, ran about 150 short ngspice decks of its own, and reported seven faults with failing cases. The reviewer did not read the project's code. The figures in the second column are the reviewer's runs, not the project's deck writer's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 38 8 32
+
+   * - Decision
+     - Failing case
+     - Severity
+     - What was done
+   * - Default arcs take the slowest side state at every grid entry, and only stimuli were checked.
+     - sg13g2_xnor2_1 A non_unate default, fall_transition, at 1.15 V and 35 C: in the cell from 329.4 ps to 640.8 ps and 1 fF to 23.4 fF, three corners take B=1 and one takes B=0. At the centre the direct default is 96.4 ps (B=1), and bilinear lookup in the default table gives 116.6 ps, 4.2 times the bound.
+     - high
+     - Accepted. Every written arc is now scored on and off the grid, defaults included. A default's direct value is the slowest member of the direct runs at that entry or cell centre, with that member's transition. Test ``default_arc_is_scored_against_the_slowest_state_at_the_centre``. Default arcs do not take part in grid refinement (pending row ``ebcor:rule:default_arcs_in_refinement``).
+   * - The flight flow keeps the sample's step rule.
+     - sg13g2_nand3_1 A at 1.05 V, 60 C, 174 ps, 1 fF: the rise transition moves 0.86% on one halving, past the study's 0.3%.
+     - medium
+     - Accepted. The flight flow runs the whole study before training (all 22 stimuli at 0.90 V and -55 C and at 1.65 V and 150 C, the slowest entry of each stimulus and the named nand3_1 entry) and fails when it does not converge. The study was then found to need 320 steps per edge with trtol 0.15 (0.230% on mux2_1 S at 1.65 V, 150 C, 2.5 ns, 1 fF), four to five times the run time of the sample's rule. The flight rule therefore sets trtol to 0.005, at which the study converged at 80 steps per edge and reltol 5e-5 (0.105%). The sample keeps trtol 0.15, so its decks are unchanged.
+   * - A cell that misses at any verified point is left out of every library.
+     - The xnor2_1 default above would take out all of xnor2_1, its passing when arcs and its B arcs with it, and rows at the kit corners would quote an error that was measured at 1.15 V.
+     - medium
+     - Accepted. An arc, not a cell, is left out, of every library of the run, and its row ``ebcor:FLOW:arc:CELL/PIN/WHEN`` names the verified point and the figure where it missed. A cell whose every arc misses is still written (pending row ``ebcor:rule:omit_cells_without_arcs``).
+   * - The run is named by its commit, and a run with a kept cache is timed.
+     - A flow run from changed sources and then committed names the parent commit. A restarted run prints only the time of its uncached remainder.
+     - medium
+     - The run name already adds "with local changes" for a changed tree, and the committed flight libraries and report come from a run on a clean commit. The report gives the time of its own start with the decks run and taken from the cache. Time summed over restarts is not recorded (pending row ``ebcor:report:time_over_restarts``).
+   * - The uniform subsample was scored over other entries than DEIM.
+     - With equal k in two families, uniform simulates 12 rows where DEIM may simulate up to 48, and each side's extra rows count as exact.
+     - low
+     - Accepted. Both histograms count the same entries, those that neither selection simulated, and the report gives the rows that each simulated.
+   * - Histogram edges and the gate.
+     - A prediction exactly 5% off (0.315 ns against 0.300 ns) gives a ratio of 1.0000000000000009.
+     - low
+     - The gate and the histograms use one ratio, ``error_in_bounds``. Bins are closed at their upper edge. The histogram test feeds exact ratios, one on an edge and one just past it. The rounding of the ratio itself is left as it is, because it errs toward a miss.
+   * - The plan left out the issue's tests and the report's contents.
+     - A row ``flight:liberty:slow_1p08V_125C/present`` with the reason "TODO" passed the planned check.
+     - low
+     - Accepted. The corner rows must say "no ss training" or "no ff training". The four tests of the issue are in tests/arcs.rs and src/verify.rs, with the three states of a21oi_1 B1.
+
+One more fault was found while the flight flow first ran. Two flows started in one build folder shared the worker folders build/runs/wN, so one run's .spiceinit was rewritten under the other's ngspice and a nand3_1 deck failed with "Could not find library file cornerMOSlv.lib". Each process now runs in folders of its own (build/runs/pPID-wN).

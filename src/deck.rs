@@ -47,16 +47,17 @@ impl Stimulus {
     }
 }
 
-/// Maximum time step and reltol of every transient.
+/// Maximum time step, reltol and truncation-error factor of every transient.
 #[derive(Clone, Copy, Debug, PartialEq, Serialize, Deserialize)]
 pub struct StepRule {
     pub steps_per_edge: f64,
     pub reltol: f64,
+    pub trtol: f64,
 }
 
 impl StepRule {
     pub fn refined(&self) -> StepRule {
-        StepRule { steps_per_edge: self.steps_per_edge * 2.0, reltol: self.reltol / 2.0 }
+        StepRule { steps_per_edge: self.steps_per_edge * 2.0, reltol: self.reltol / 2.0, trtol: self.trtol }
     }
 }
 
@@ -216,6 +217,7 @@ impl Decks {
             fields.insert("output", stimulus.output.clone());
             fields.insert("state", stimulus.state());
             fields.insert("reltol", format!("{:e}", step.reltol));
+            fields.insert("trtol", number(step.trtol));
             fields.insert("sources", sources.join("\n"));
             fields.insert("ports", self.ports(&stimulus.cell)?);
             fields.insert("load", number(load));
@@ -263,6 +265,7 @@ impl Decks {
             fields.insert("output", stimulus.output.clone());
             fields.insert("state", stimulus.state());
             fields.insert("reltol", format!("{:e}", self.step.reltol));
+            fields.insert("trtol", number(self.step.trtol));
             fields.insert("sources", sources.join("\n"));
             fields.insert("ports", self.ports(&stimulus.cell)?);
             fields.insert("load", number(load));
@@ -346,7 +349,7 @@ mod tests {
         let header = read_header(&std::fs::read_to_string(kit.liberty_path("typ_1p20V_25C")).unwrap()).unwrap();
         let subckts = cells.iter().map(|cell| (cell.to_string(), kit.subckt(cell).unwrap())).collect();
         let folder = Path::new(env!("CARGO_MANIFEST_DIR")).join("decks");
-        Decks::load(&folder, "test".into(), header, subckts, StepRule { steps_per_edge: 40.0, reltol: 1e-4 }).unwrap()
+        Decks::load(&folder, "test".into(), header, subckts, StepRule { steps_per_edge: 40.0, reltol: 1e-4, trtol: 0.15 }).unwrap()
     }
 
     fn typical() -> Point {

@@ -23,7 +23,20 @@ pub struct FlowFile {
     pub grid: GridSettings,
     pub model: ModelSettings,
     pub step: StepRule,
+    #[serde(default)]
+    pub step_check: Vec<StepCheck>,
     pub capacitance: CapacitanceSettings,
+}
+
+/// An entry added to the time-step study at its own point, for every stimulus of its cell.
+#[derive(Clone, Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct StepCheck {
+    pub cell: String,
+    pub vdd: f64,
+    pub temp: f64,
+    pub slew: f64,
+    pub load: f64,
 }
 
 #[derive(Clone, Debug, Deserialize)]
@@ -44,6 +57,9 @@ pub struct GridSettings {
 #[serde(deny_unknown_fields)]
 pub struct ModelSettings {
     pub max_order: usize,
+    /// Also train one family for each cell and kind, and report it beside the library-wide ones
+    #[serde(default)]
+    pub per_cell_study: bool,
 }
 
 #[derive(Clone, Debug, Deserialize)]
@@ -86,6 +102,7 @@ pub struct Run {
     pub run_id: String,
     pub digest: String,
     pub targets: Vec<Target>,
+    pub other_process: Vec<Target>,
 }
 
 pub const TEMP_LOW: f64 = -40.0;
@@ -109,8 +126,13 @@ pub fn load_flow(path: &Path) -> Result<(FlowFile, String)> {
             bail!("training axes must be strictly increasing");
         }
     }
-    if flow.step.steps_per_edge < 1.0 || flow.step.reltol <= 0.0 {
-        bail!("step rule must have at least one step per edge and a positive reltol");
+    if !(flow.step.steps_per_edge >= 1.0 && flow.step.reltol > 0.0 && flow.step.trtol > 0.0) {
+        bail!("step rule must have at least one step per edge, a positive reltol and a positive trtol");
+    }
+    for check in &flow.step_check {
+        if !flow.cells.contains(&check.cell) {
+            bail!("time-step check names {}, which is not a cell of the flow", check.cell);
+        }
     }
     let hash = crate::kit::hex(&Sha256::digest(text.as_bytes()))[..12].to_string();
     Ok((flow, hash))
@@ -133,6 +155,15 @@ pub fn read_targets(path: &Path, verify: &[String]) -> Result<Vec<Target>> {
         }
     }
     Ok(targets)
+}
+
+/// Targets at the flow's process, and the others, which are not predicted. A verification point must be at the flow's process.
+pub fn split_targets(targets: Vec<Target>, flow: &FlowFile) -> Result<(Vec<Target>, Vec<Target>)> {
+    let (own, other): (Vec<Target>, Vec<Target>) = targets.into_iter().partition(|t| t.point.process == flow.process);
+    if let Some(target) = other.iter().find(|t| flow.verify.contains(&t.name)) {
+        bail!("verification point {} is at process {}, but the flow trains {}", target.name, target.point.process, flow.process);
+    }
+    Ok((own, other))
 }
 
 /// Commit of the work tree, marked when a tracked file differs from it.
@@ -170,11 +201,11 @@ impl Run {
         }
         let root = flow_path.parent().and_then(|p| p.parent()).unwrap_or(Path::new("."));
         let decks = Decks::load(&root.join("decks"), digest.clone(), header.clone(), subckts, flow.step)?;
-        let targets = read_targets(&root.join(&flow.targets), &flow.verify)?;
+        let (targets, other_process) = split_targets(read_targets(&root.join(&flow.targets), &flow.verify)?, &flow)?;
+        for target in &other_process {
+            eprintln!("not predicted: {} is at process {}, and the flow trains only {}", target.name, target.point.process, flow.process);
+        }
         for target in &targets {
-            if target.point.process != flow.process {
-                bail!("target {} is at process {}, but the flow trains {}", target.name, target.point.process, flow.process);
-            }
             for vdd in &flow.training.vdd {
                 for temp in &flow.training.temp {
                     if (vdd - target.point.vdd).abs() < 1e-9 && (temp - target.point.temp).abs() < 1e-9 {
@@ -191,7 +222,7 @@ impl Run {
         let run_id = format!("{} flow {} commit {}", flow.name, hash, commit());
         eprintln!("run: {run_id}");
         eprintln!("kit digest: {digest}");
-        Ok(Run { flow, kit, header, decks, pool, root: root.to_path_buf(), out, run_id, digest, targets })
+        Ok(Run { flow, kit, header, decks, pool, root: root.to_path_buf(), out, run_id, digest, targets, other_process })
     }
 
     pub fn training_points(&self) -> Vec<Point> {
@@ -247,6 +278,52 @@ mod tests {
         std::fs::write(&path, "name = \"x\"\nkit = ").unwrap();
         assert!(load_flow(&path).is_err());
         assert!(load_flow(&folder.path().join("missing.toml")).is_err());
+    }
+
+    fn flow_text(step: &str, check: &str) -> String {
+        format!(
+            "name = \"t\"\nkit = \"ihp-sg13g2\"\nprocess = \"tt\"\ncells = [\"sg13g2_inv_2\"]\ntargets = \"l.toml\"\nverify = [\"a\"]\n\
+             [training]\nvdd = [0.9, 1.0, 1.1]\ntemp = [0.0, 25.0, 50.0]\n[grid]\nbudget = 13\nrounds = 3\n[model]\nmax_order = 16\n\
+             [step]\n{step}\n{check}[capacitance]\nslew = 0.1\nload = 0.02\n"
+        )
+    }
+
+    #[test]
+    fn step_rule_needs_a_positive_trtol() {
+        let folder = tempfile::tempdir().unwrap();
+        let path = folder.path().join("f.toml");
+        std::fs::write(&path, flow_text("steps_per_edge = 40\nreltol = 1e-4\ntrtol = 0.005", "")).unwrap();
+        assert_eq!(load_flow(&path).unwrap().0.step.trtol, 0.005);
+        std::fs::write(&path, flow_text("steps_per_edge = 40\nreltol = 1e-4\ntrtol = 0", "")).unwrap();
+        assert!(load_flow(&path).is_err());
+        std::fs::write(&path, flow_text("steps_per_edge = 40\nreltol = 1e-4", "")).unwrap();
+        assert!(load_flow(&path).is_err());
+    }
+
+    #[test]
+    fn step_check_must_name_a_cell_of_the_flow() {
+        let folder = tempfile::tempdir().unwrap();
+        let path = folder.path().join("f.toml");
+        let rule = "steps_per_edge = 40\nreltol = 1e-4\ntrtol = 0.15";
+        let check = |cell: &str| format!("[[step_check]]\ncell = \"{cell}\"\nvdd = 1.05\ntemp = 60.0\nslew = 0.174\nload = 0.001\n");
+        assert!(load_flow(&path).is_err(), "a missing flow file must fail");
+        std::fs::write(&path, flow_text(rule, &check("sg13g2_inv_2"))).unwrap();
+        assert_eq!(load_flow(&path).unwrap().0.step_check[0].temp, 60.0);
+        std::fs::write(&path, flow_text(rule, &check("sg13g2_nand3_1"))).unwrap();
+        assert!(load_flow(&path).is_err());
+    }
+
+    #[test]
+    fn other_process_targets_are_set_apart() {
+        let folder = tempfile::tempdir().unwrap();
+        let path = folder.path().join("f.toml");
+        std::fs::write(&path, flow_text("steps_per_edge = 40\nreltol = 1e-4\ntrtol = 0.15", "")).unwrap();
+        let (flow, _) = load_flow(&path).unwrap();
+        let target = |name: &str, process: &str| Target { name: name.into(), point: Point { process: process.into(), vdd: 1.2, temp: 25.0 } };
+        let (own, other) = split_targets(vec![target("a", "tt"), target("s", "ss"), target("b", "tt")], &flow).unwrap();
+        assert_eq!(own.iter().map(|t| t.name.as_str()).collect::<Vec<_>>(), ["a", "b"]);
+        assert_eq!(other.iter().map(|t| t.name.as_str()).collect::<Vec<_>>(), ["s"]);
+        assert!(split_targets(vec![target("a", "ff")], &flow).is_err());
     }
 
     #[test]

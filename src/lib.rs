@@ -10,3 +10,4 @@ pub mod pod;
 pub mod pool;
 pub mod stages;
 pub mod table;
+pub mod verify;

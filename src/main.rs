@@ -93,6 +93,7 @@ fn run() -> Result<()> {
                 let prediction = stages::predict(&run, &model, &infos, &target)?;
                 verifications.push(stages::verify(&run, &model, &prediction)?);
             }
+            println!("{}", stages::comparison_text(&model, &verifications)?);
             stages::gate(&verifications)
         }
     }

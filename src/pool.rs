@@ -151,7 +151,8 @@ impl Pool {
             return Ok(measures);
         }
         let worker = rayon::current_thread_index().unwrap_or(0);
-        let folder = self.build.join("runs").join(format!("w{worker}"));
+        // Keep each process to its own folders, so that two flows on one build never share a worker's deck
+        let folder = self.build.join("runs").join(format!("p{}-w{worker}", std::process::id()));
         std::fs::create_dir_all(&folder)?;
         std::fs::copy(&self.spiceinit, folder.join(".spiceinit")).context("copying .spiceinit")?;
         std::fs::write(folder.join("deck.sp"), deck)?;

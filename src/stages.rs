@@ -8,6 +8,7 @@ use crate::lookup::bilinear;
 use crate::pod;
 use crate::pool::Job;
 use crate::table::{Entry, Grid, KINDS, Table, error_in_bounds};
+use crate::verify::{Baseline, CellFamily, HistogramPair, Part, Rebuilt, Scored, Worst, WrittenArc, written_arcs};
 use anyhow::{Context, Result, bail};
 use nalgebra::DMatrix;
 use serde::{Deserialize, Serialize};
@@ -144,22 +145,32 @@ pub fn step_study(run: &Run, infos: &[CellInfo]) -> Result<StepStudy> {
             requests.push((stimulus.clone(), grid.slews[0], *grid.loads.last().unwrap()));
         }
     }
+    let mut sets: Vec<(Point, Vec<(Stimulus, f64, f64)>)> = run.refinement_points().into_iter().map(|p| (p, requests.clone())).collect();
+
+    // Add the named entries at their own points
+    for check in &run.flow.step_check {
+        let info = infos.iter().find(|i| i.name == check.cell).with_context(|| format!("time-step check names {}, which has no cell analysis", check.cell))?;
+        let point = Point { process: run.flow.process.clone(), vdd: check.vdd, temp: check.temp };
+        sets.push((point, info.stimuli.iter().map(|s| (s.clone(), check.slew, check.load)).collect()));
+    }
+
     let mut rule = run.flow.step;
     let mut rounds = Vec::new();
     for round in 0..=STEP_ROUNDS {
         let mut worst = (0.0, String::new());
-        for point in run.refinement_points() {
-            let coarse = simulate(run, "time-step study", &point, &requests, rule)?;
-            let fine = simulate(run, "time-step study (halved)", &point, &requests, rule.refined())?;
+        for (point, requests) in &sets {
+            let coarse = simulate(run, "time-step study", point, requests, rule)?;
+            let fine = simulate(run, "time-step study (halved)", point, requests, rule.refined())?;
             for ((request, c), f) in requests.iter().zip(&coarse).zip(&fine) {
                 let change = step_change_pct(c, f);
-                if change > worst.0 {
+                if change.is_nan() || change > worst.0 {
                     worst = (change, format!("{} at {} slew {} load {}", request.0.label(), point.label(), number(request.1), number(request.2)));
                 }
             }
         }
         eprintln!("time-step study: {} steps per edge, reltol {:e}: worst change {:.3}% at {}", rule.steps_per_edge, rule.reltol, worst.0, worst.1);
-        rounds.push(StepRound { rule, entries: requests.len() * 2, worst_change_pct: worst.0, worst_at: worst.1 });
+        let entries = sets.iter().map(|(_, r)| r.len()).sum();
+        rounds.push(StepRound { rule, entries, worst_change_pct: worst.0, worst_at: worst.1 });
         if worst.0 < STEP_LIMIT_PCT {
             let study = StepStudy { rule, rounds };
             run.save("step.json", &study)?;
@@ -362,8 +373,6 @@ pub fn centre_requests(stimulus: &Stimulus, grid: &Grid) -> Vec<(Stimulus, f64, 
     out
 }
 
-type Centres = Vec<((Stimulus, f64, f64), Entry)>;
-
 fn centre_check(run: &Run, stimulus: &Stimulus, grid: &Grid, point: &Point, step: StepRule) -> Result<(Vec<Table>, Centres)> {
     let values = simulate(run, &format!("grid check {}", stimulus.cell), point, &full_requests(stimulus, grid), step)?;
     let requests = centre_requests(stimulus, grid);
@@ -405,6 +414,8 @@ pub struct Model {
     pub reference: usize,
     pub interior: Vec<usize>,
     pub families: Vec<Family>,
+    #[serde(default)]
+    pub cell_families: Vec<CellFamily>,
 }
 
 pub fn rows_of(grids: &[Grid]) -> Vec<Row> {
@@ -478,7 +489,21 @@ pub fn train(run: &Run, infos: &[CellInfo], grid_results: &[GridResult], step: S
             indices,
         });
     }
-    let model = Model { run: run.run_id.clone(), digest: run.digest.clone(), step, stimuli, grids, rows, training, reference, interior, families };
+
+    // Per-cell study on the same snapshots, reported beside the library-wide families
+    let mut cell_families = Vec::new();
+    if run.flow.model.per_cell_study {
+        for info in infos {
+            let cell_rows: Vec<usize> = (0..rows.len()).filter(|r| stimuli[rows[*r].stimulus].cell == info.name).collect();
+            for (kind, family) in families.iter().enumerate() {
+                let x = DMatrix::from_fn(rows.len(), training.len(), |r, c| columns[c][r].get(kind));
+                let f = crate::verify::cell_family(&info.name, kind, cell_rows.clone(), &x, &family.tolerances, &interior, run.flow.model.max_order, SHARE)?;
+                eprintln!("per-cell {} {}: k = {}, amplification {:.2}, leave-one-out worst {:.3} of the bound", f.cell, f.kind, f.k, f.amplification, f.worst_by_k[f.k - 1]);
+                cell_families.push(f);
+            }
+        }
+    }
+    let model = Model { run: run.run_id.clone(), digest: run.digest.clone(), step, stimuli, grids, rows, training, reference, interior, families, cell_families };
     run.save("model.json", &model)?;
     Ok(model)
 }
@@ -549,11 +574,20 @@ pub fn predict(run: &Run, model: &Model, infos: &[CellInfo], target: &Target) ->
     Ok(prediction)
 }
 
-/// Liberty `when` string of a side state.
-pub fn when_of(stimulus: &Stimulus) -> String {
-    stimulus.side.iter().map(|(pin, high)| if *high { pin.clone() } else { format!("!{pin}") }).collect::<Vec<_>>().join("&")
+pub use crate::verify::when_of;
+
+/// Model rows of one stimulus, in table order.
+pub fn stimulus_rows(model: &Model, stimulus: usize) -> Vec<usize> {
+    (0..model.rows.len()).filter(|r| model.rows[*r].stimulus == stimulus).collect()
 }
 
+/// Values of an arc at every entry: its own stimulus, or the slowest member with that member's transition.
+pub fn arc_values(model: &Model, arc: &WrittenArc, entries: &[Entry]) -> Result<Vec<Entry>> {
+    let rows: Vec<Vec<usize>> = arc.members.iter().map(|m| stimulus_rows(model, *m)).collect();
+    (0..rows[0].len()).map(|e| slowest(&rows.iter().map(|r| entries[r[e]]).collect::<Vec<_>>())).collect()
+}
+
+/// Writes the Liberty file of one prediction, leaving out the arcs named by key.
 pub fn liberty(run: &Run, model: &Model, infos: &[CellInfo], prediction: &Prediction, omitted: &[String]) -> Result<String> {
     let target = &prediction.target;
     let mut comment = vec![
@@ -576,34 +610,23 @@ pub fn liberty(run: &Run, model: &Model, infos: &[CellInfo], prediction: &Predic
             pins.push(LibPin { name: pin.clone(), direction: "input".into(), function: None, rise_capacitance: Some(rise), fall_capacitance: Some(fall), arcs: Vec::new() });
         }
         let mut arcs = Vec::new();
-        for pin in &info.inputs {
-            let members: Vec<usize> = (0..model.stimuli.len()).filter(|s| model.stimuli[*s].cell == info.name && &model.stimuli[*s].related == pin).collect();
-            let stimuli: Vec<&Stimulus> = members.iter().map(|s| &model.stimuli[*s]).collect();
-            let tables_for = |stimulus: usize| -> Vec<Table> {
-                let values: Vec<Entry> = (0..model.rows.len()).filter(|r| model.rows[*r].stimulus == stimulus).map(|r| prediction.entries[r]).collect();
-                tables_of(&model.grids[stimulus], &values)
-            };
-            if members.len() == 1 {
-                arcs.push(LibArc { related_pin: pin.clone(), timing_sense: timing_sense(&stimuli).into(), when: None, sdf_cond: None, tables: tables_for(members[0]) });
+        for arc in written_arcs(&model.stimuli).iter().filter(|a| a.cell == info.name) {
+            if omitted.contains(&arc.key()) {
+                eprintln!("{}: left out of {}", arc.key(), target.name);
                 continue;
             }
-            for (member, stimulus) in members.iter().zip(&stimuli) {
-                let when = when_of(stimulus);
-                arcs.push(LibArc {
-                    related_pin: pin.clone(),
-                    timing_sense: timing_sense(&[stimulus]).into(),
-                    when: Some(when.clone()),
-                    sdf_cond: Some(when),
-                    tables: tables_for(*member),
-                });
-            }
-            let per_state: Vec<Vec<Entry>> = members
-                .iter()
-                .map(|m| (0..model.rows.len()).filter(|r| model.rows[*r].stimulus == *m).map(|r| prediction.entries[r]).collect())
-                .collect();
-            let merged: Vec<Entry> = (0..per_state[0].len()).map(|e| slowest(&per_state.iter().map(|s| s[e]).collect::<Vec<_>>())).collect::<Result<_>>()?;
-            arcs.push(LibArc { related_pin: pin.clone(), timing_sense: timing_sense(&stimuli).into(), when: None, sdf_cond: None, tables: tables_of(&model.grids[members[0]], &merged) });
+            let stimuli: Vec<&Stimulus> = arc.members.iter().map(|m| &model.stimuli[*m]).collect();
+            let values = arc_values(model, arc, &prediction.entries)?;
+            arcs.push(LibArc {
+                related_pin: arc.pin.clone(),
+                timing_sense: timing_sense(&stimuli).into(),
+                when: arc.when.clone(),
+                sdf_cond: arc.sdf_cond.clone(),
+                tables: tables_of(&model.grids[arc.members[0]], &values),
+            });
         }
+        // Keep pin order: arcs of each input in the order of the cell's inputs
+        arcs.sort_by_key(|a| info.inputs.iter().position(|p| *p == a.related_pin));
         pins.push(LibPin { name: info.output.clone(), direction: "output".into(), function: Some(info.function.clone()), rise_capacitance: None, fall_capacitance: None, arcs });
         cells.push(LibCell { name: info.name.clone(), area: info.area, pins });
     }
@@ -635,6 +658,18 @@ pub struct Verification {
     pub worst_off_grid: f64,
     pub worst_off_grid_at: String,
     pub full_point_runs: usize,
+    #[serde(default)]
+    pub prediction_runs: usize,
+    #[serde(default)]
+    pub arcs: Vec<Worst>,
+    #[serde(default)]
+    pub compared: usize,
+    #[serde(default)]
+    pub histograms: Vec<HistogramPair>,
+    #[serde(default)]
+    pub uniform: Option<Baseline>,
+    #[serde(default)]
+    pub per_cell: Option<Baseline>,
 }
 
 /// Worst error in units of the bound, with its position. Ties keep the first, and a NaN wins.
@@ -651,62 +686,168 @@ pub fn worst_of(errors: &[(f64, String)]) -> (f64, String) {
     worst
 }
 
-pub fn verify(run: &Run, model: &Model, prediction: &Prediction) -> Result<Verification> {
-    let target = &prediction.target;
-    let all: Vec<usize> = (0..model.rows.len()).collect();
-    let picked: Vec<Row> = all.iter().map(|r| model.rows[*r].clone()).collect();
-    let requests = requests_of(&picked, &model.stimuli, &model.grids);
-    let direct = simulate(run, &format!("direct tables {}", target.name), &target.point, &requests, model.step)?;
-    let simulated: BTreeSet<usize> = prediction.simulated.iter().copied().collect();
+/// Direct values at the cell centres of one stimulus, in the order of `centre_requests`.
+pub type Centres = Vec<((Stimulus, f64, f64), Entry)>;
 
-    let mut on_grid = Vec::new();
-    for (row, (predicted, truth)) in prediction.entries.iter().zip(&direct).enumerate() {
-        if simulated.contains(&row) {
-            continue;
-        }
-        for kind in 0..4 {
-            let r = &model.rows[row];
-            let at = format!(
-                "{} {} slew {} load {}",
-                model.stimuli[r.stimulus].label(),
-                KINDS[kind],
-                number(model.grids[r.stimulus].slews[r.slew]),
-                number(model.grids[r.stimulus].loads[r.load])
-            );
-            on_grid.push((error_in_bounds(predicted.get(kind), truth.get(kind)), at));
-        }
-    }
-
-    let mut off_grid = Vec::new();
-    let mut centres = 0;
-    for (index, stimulus) in model.stimuli.iter().enumerate() {
-        let grid = &model.grids[index];
-        let values: Vec<Entry> = (0..model.rows.len()).filter(|r| model.rows[*r].stimulus == index).map(|r| prediction.entries[r]).collect();
-        let tables = tables_of(grid, &values);
-        let centre = centre_requests(stimulus, grid);
-        let truth = simulate(run, &format!("direct centres {}", target.name), &target.point, &centre, model.step)?;
-        centres += centre.len();
-        for (request, direct) in centre.iter().zip(truth) {
-            let looked = lookup_entry(&tables, request.1, request.2)?;
+/// Errors of rebuilt entries against direct runs for every written arc: on the grid at every
+/// entry where some member row was not simulated, and at every cell centre by bilinear lookup.
+pub fn score(model: &Model, arcs: &[WrittenArc], entries: &[Entry], simulated: &BTreeSet<usize>, direct: &[Entry], centres: &[Centres]) -> Result<(Vec<Scored>, Vec<Scored>)> {
+    let (mut on, mut off) = (Vec::new(), Vec::new());
+    for (a, arc) in arcs.iter().enumerate() {
+        let first = arc.members[0];
+        let grid = &model.grids[first];
+        let rows: Vec<Vec<usize>> = arc.members.iter().map(|m| stimulus_rows(model, *m)).collect();
+        let label = if arc.members.len() == 1 { model.stimuli[first].label() } else { format!("{} [default]", arc.key()) };
+        let written = arc_values(model, arc, entries)?;
+        let truth = arc_values(model, arc, direct)?;
+        for e in 0..written.len() {
+            if rows.iter().all(|r| simulated.contains(&r[e])) {
+                continue;
+            }
+            let row = &model.rows[rows[0][e]];
             for kind in 0..4 {
-                let at = format!("{} {} slew {} load {}", stimulus.label(), KINDS[kind], number(request.1), number(request.2));
-                off_grid.push((error_in_bounds(looked.get(kind), direct.get(kind)), at));
+                let at = format!("{label} {} slew {} load {}", KINDS[kind], number(grid.slews[row.slew]), number(grid.loads[row.load]));
+                let error = error_in_bounds(written[e].get(kind), truth[e].get(kind));
+                on.push(Scored { arc: a, row: (rows.len() == 1).then_some(rows[0][e]), kind, error, at });
+            }
+        }
+
+        // Off the grid, the default's direct value is the slowest member at the centre
+        let tables = tables_of(grid, &written);
+        for c in 0..centres[first].len() {
+            let (_, slew, load) = centres[first][c].0;
+            let direct_centre = slowest(&arc.members.iter().map(|m| centres[*m][c].1).collect::<Vec<_>>())?;
+            let looked = lookup_entry(&tables, slew, load)?;
+            for kind in 0..4 {
+                let at = format!("{label} {} slew {} load {}", KINDS[kind], number(slew), number(load));
+                off.push(Scored { arc: a, row: None, kind, error: error_in_bounds(looked.get(kind), direct_centre.get(kind)), at });
             }
         }
     }
-    let (worst_on, on_at) = worst_of(&on_grid);
-    let (worst_off, off_at) = worst_of(&off_grid);
+    Ok((on, off))
+}
+
+/// Summary of a rebuild scheme: its runs and its worst errors over every arc and every cell.
+fn baseline(name: &str, model: &Model, cells: &[String], arcs: &[WrittenArc], rebuilt: &Rebuilt, direct: &[Entry], centres: &[Centres]) -> Result<(Baseline, Vec<Scored>)> {
+    let (on, off) = score(model, arcs, &rebuilt.entries, &rebuilt.simulated, direct, centres)?;
+    let whole = Worst::of(name.to_string(), on.iter(), off.iter());
+    let summary = Baseline {
+        name: name.to_string(),
+        runs: rebuilt.simulated.len(),
+        unseen: on.iter().filter(|s| s.row.is_some()).count() / 4,
+        worst_on_grid: whole.on_grid,
+        worst_on_grid_at: whole.on_grid_at,
+        worst_off_grid: whole.off_grid,
+        worst_off_grid_at: whole.off_grid_at,
+        cells: crate::verify::cell_worst(cells, arcs, &on, &off),
+        singular: rebuilt.singular.clone(),
+    };
+    Ok((summary, on))
+}
+
+/// Library-wide families with their rows placed uniformly instead of by DEIM.
+pub fn uniform_parts(model: &Model) -> Result<Vec<Part>> {
+    model
+        .families
+        .iter()
+        .enumerate()
+        .map(|(kind, f)| {
+            Ok(Part {
+                kind,
+                rows: (0..model.rows.len()).collect(),
+                basis: crate::verify::matrix(&f.basis),
+                tolerances: f.tolerances.clone(),
+                indices: crate::verify::uniform_indices(model.rows.len(), f.k)?,
+            })
+        })
+        .collect()
+}
+
+/// One family for each cell and kind, as the per-cell study trained them.
+pub fn cell_parts(model: &Model) -> Result<Vec<Part>> {
+    model
+        .cell_families
+        .iter()
+        .map(|f| {
+            let kind = KINDS.iter().position(|k| *k == f.kind).with_context(|| format!("{} is no table kind", f.kind))?;
+            Ok(Part {
+                kind,
+                rows: f.rows.clone(),
+                basis: crate::verify::matrix(&f.basis),
+                tolerances: f.rows.iter().map(|r| model.families[kind].tolerances[*r]).collect(),
+                indices: f.indices.clone(),
+            })
+        })
+        .collect()
+}
+
+pub fn verify(run: &Run, model: &Model, prediction: &Prediction) -> Result<Verification> {
+    let target = &prediction.target;
+    let requests = requests_of(&model.rows, &model.stimuli, &model.grids);
+    let direct = simulate(run, &format!("direct tables {}", target.name), &target.point, &requests, model.step)?;
+
+    // Direct cell centres of every stimulus, in one batch
+    let centre_lists: Vec<Vec<(Stimulus, f64, f64)>> = model.stimuli.iter().zip(&model.grids).map(|(s, g)| centre_requests(s, g)).collect();
+    let all_centres: Vec<(Stimulus, f64, f64)> = centre_lists.iter().flatten().cloned().collect();
+    let mut truth = simulate(run, &format!("direct centres {}", target.name), &target.point, &all_centres, model.step)?.into_iter();
+    let centres: Vec<Centres> = centre_lists.into_iter().map(|list| list.into_iter().map(|r| (r, truth.next().unwrap())).collect()).collect();
+
+    // DEIM, as written
+    let cells: Vec<String> = model.stimuli.iter().map(|s| s.cell.clone()).fold(Vec::new(), |mut out, c| {
+        if !out.contains(&c) {
+            out.push(c);
+        }
+        out
+    });
+    let arcs = written_arcs(&model.stimuli);
+    let simulated: BTreeSet<usize> = prediction.simulated.iter().copied().collect();
+    let (on, off) = score(model, &arcs, &prediction.entries, &simulated, &direct, &centres)?;
+    let (worst_on, on_at) = crate::verify::worst_scored(&on);
+    let (worst_off, off_at) = crate::verify::worst_scored(&off);
     eprintln!("{}: worst unseen entry {:.3} of the bound at {}", target.name, worst_on, on_at);
     eprintln!("{}: worst cell centre {:.3} of the bound at {}", target.name, worst_off, off_at);
+
+    // Uniform subsample on the same basis, scored with DEIM over the entries that neither simulated
+    let uniform = crate::verify::rebuild_parts(&uniform_parts(model)?, &direct)?;
+    let (uniform_summary, uniform_on) = baseline("uniform", model, &cells, &arcs, &uniform, &direct, &centres)?;
+    let common = |s: &&Scored| s.row.is_some_and(|r| !simulated.contains(&r) && !uniform.simulated.contains(&r));
+    let deim_common: Vec<Scored> = on.iter().filter(common).cloned().collect();
+    let uniform_common: Vec<Scored> = uniform_on.iter().filter(common).cloned().collect();
+    let histograms = crate::verify::histogram_pairs(&cells, &arcs, &deim_common, &uniform_common)?;
+    eprintln!(
+        "{}: uniform subsample of {} rows, worst {:.3} on the grid and {:.3} off it{}",
+        target.name,
+        uniform_summary.runs,
+        uniform_summary.worst_on_grid,
+        uniform_summary.worst_off_grid,
+        if uniform_summary.singular.is_empty() { String::new() } else { format!(", singular: {}", uniform_summary.singular.join("; ")) }
+    );
+
+    // Per-cell families, rebuilt from the direct values at their own rows
+    let per_cell = if model.cell_families.is_empty() {
+        None
+    } else {
+        let rebuilt = crate::verify::rebuild_parts(&cell_parts(model)?, &direct)?;
+        let (summary, _) = baseline("per-cell", model, &cells, &arcs, &rebuilt, &direct, &centres)?;
+        eprintln!("{}: per-cell families with {} rows, worst {:.3} on the grid and {:.3} off it", target.name, summary.runs, summary.worst_on_grid, summary.worst_off_grid);
+        Some(summary)
+    };
+
     let verification = Verification {
         target: target.name.clone(),
-        unseen: on_grid.len() / 4,
+        unseen: on.iter().filter(|s| s.row.is_some()).count() / 4,
         worst_on_grid: worst_on,
         worst_on_grid_at: on_at,
-        centres,
+        centres: all_centres.len(),
         worst_off_grid: worst_off,
         worst_off_grid_at: off_at,
         full_point_runs: requests.len(),
+        prediction_runs: simulated.len(),
+        arcs: crate::verify::arc_worst(&arcs, &on, &off),
+        compared: deim_common.len() / 4,
+        histograms,
+        uniform: Some(uniform_summary),
+        per_cell,
     };
     run.save(&format!("verify_{}.json", target.name), &verification)?;
     Ok(verification)
@@ -714,7 +855,8 @@ pub fn verify(run: &Run, model: &Model, prediction: &Prediction) -> Result<Verif
 
 // report
 
-pub fn report(run: &Run, model: &Model, grids: &[GridResult], step: &StepStudy, predictions: &[Prediction], verifications: &[Verification], missed: &[Miss]) -> Result<String> {
+#[allow(clippy::too_many_arguments)]
+pub fn report(run: &Run, model: &Model, grids: &[GridResult], step: &StepStudy, predictions: &[Prediction], verifications: &[Verification], missed: &[Miss], seconds: f64) -> Result<String> {
     let mut text = String::new();
     writeln!(text, "# Ebcor {} flow", run.flow.name)?;
     writeln!(text)?;
@@ -776,7 +918,25 @@ pub fn report(run: &Run, model: &Model, grids: &[GridResult], step: &StepStudy, 
         writeln!(text, "| {} | {} | {:.3} | {} | {} | {:.3} | {} | {} |", v.target, v.unseen, v.worst_on_grid, v.worst_on_grid_at, v.centres, v.worst_off_grid, v.worst_off_grid_at, v.full_point_runs)?;
     }
     writeln!(text)?;
-    writeln!(text, "## Shares not met")?;
+    writeln!(text, "## Written arcs")?;
+    writeln!(text)?;
+    writeln!(text, "Worst unseen-point error of each arc over the verified points, in units of the bound. A default arc is checked against the slowest side state of the direct runs, with that state's transition.")?;
+    writeln!(text)?;
+    writeln!(text, "| arc | worst on grid | at | worst off grid | at | written |")?;
+    writeln!(text, "|---|---|---|---|---|---|")?;
+    let omitted = omitted_arcs(&run.flow.name, missed);
+    if let Some(first) = verifications.first() {
+        for arc in &first.arcs {
+            let over: Vec<&crate::verify::Worst> = verifications.iter().flat_map(|v| v.arcs.iter().filter(|a| a.name == arc.name)).collect();
+            let on = worst_of(&over.iter().map(|a| (a.on_grid, a.on_grid_at.clone())).collect::<Vec<_>>());
+            let off = worst_of(&over.iter().map(|a| (a.off_grid, a.off_grid_at.clone())).collect::<Vec<_>>());
+            let written = if omitted.contains(&arc.name) { "left out" } else { "yes" };
+            writeln!(text, "| {} | {:.3} | {} | {:.3} | {} | {written} |", arc.name, on.0, on.1, off.0, off.1)?;
+        }
+    }
+    writeln!(text)?;
+    text += &comparison_text(model, verifications)?;
+        writeln!(text, "## Shares not met")?;
     writeln!(text)?;
     if missed.is_empty() {
         writeln!(text, "Every grid and family met its share of the bound.")?;
@@ -790,12 +950,62 @@ pub fn report(run: &Run, model: &Model, grids: &[GridResult], step: &StepStudy, 
     writeln!(text)?;
     writeln!(
         text,
-        "Decks: {} run, {} from the cache, {} failed.",
+        "Decks: {} run, {} from the cache, {} failed. The flow took {:.0} s with {} ngspice workers.",
         run.pool.runs.load(std::sync::atomic::Ordering::Relaxed),
         run.pool.hits.load(std::sync::atomic::Ordering::Relaxed),
-        run.pool.failures.load(std::sync::atomic::Ordering::Relaxed)
+        run.pool.failures.load(std::sync::atomic::Ordering::Relaxed),
+        seconds,
+        run.pool.jobs
     )?;
     std::fs::write(run.out.join("report.md"), &text)?;
+    Ok(text)
+}
+
+/// DEIM against the uniform subsample and the per-cell families, with the histograms summed over the verified points.
+pub fn comparison_text(model: &Model, verifications: &[Verification]) -> Result<String> {
+    let mut text = String::new();
+    writeln!(text, "## DEIM against a uniform subsample")?;
+    writeln!(text)?;
+    writeln!(text, "The uniform subsample places each family's k rows at the centres of k equal blocks of the row order and rebuilds with the same basis, from the direct values at those rows. Both are scored against the direct tables, in units of the bound.")?;
+    writeln!(text)?;
+    writeln!(text, "| target | DEIM rows | DEIM worst on grid | DEIM worst off grid | uniform rows | uniform worst on grid | at | uniform worst off grid | singular |")?;
+    writeln!(text, "|---|---|---|---|---|---|---|---|---|")?;
+    for v in verifications {
+        let u = v.uniform.as_ref().context("verification has no uniform subsample")?;
+        let singular = if u.singular.is_empty() { "none".to_string() } else { u.singular.join("; ") };
+        writeln!(text, "| {} | {} | {:.3} | {:.3} | {} | {:.3} | {} | {:.3} | {singular} |", v.target, v.prediction_runs, v.worst_on_grid, v.worst_off_grid, u.runs, u.worst_on_grid, u.worst_on_grid_at, u.worst_off_grid)?;
+    }
+    writeln!(text)?;
+    let mut sum = Vec::new();
+    for v in verifications {
+        crate::verify::add_pairs(&mut sum, &v.histograms)?;
+    }
+    let compared: usize = verifications.iter().map(|v| v.compared).sum();
+    writeln!(text, "### Histograms")?;
+    writeln!(text)?;
+    writeln!(text, "Unseen-entry errors on the grid, in units of the bound, summed over {} verified point(s). Both selections are counted over the same {compared} entries, those that neither simulated, each entry once for every kind. Bins are closed at their upper edge.", verifications.len())?;
+    writeln!(text)?;
+    text += &crate::verify::histogram_table(&sum);
+    writeln!(text)?;
+    if !model.cell_families.is_empty() {
+        writeln!(text, "## Per-cell families")?;
+        writeln!(text)?;
+        writeln!(text, "One family for each cell and kind, trained on the same snapshots and rebuilt at each verified point from the direct values at its own DEIM rows.")?;
+        writeln!(text)?;
+        writeln!(text, "| cell | kind | k | energy kept | amplification | leave-one-out worst (bound) |")?;
+        writeln!(text, "|---|---|---|---|---|---|")?;
+        for f in &model.cell_families {
+            writeln!(text, "| {} | {} | {} | {:.8} | {:.2} | {:.3} |", f.cell, f.kind, f.k, f.energy, f.amplification, f.worst_by_k[f.k - 1])?;
+        }
+        writeln!(text)?;
+        writeln!(text, "| target | library-wide rows | worst on grid | worst off grid | per-cell rows | worst on grid | at | worst off grid | at |")?;
+        writeln!(text, "|---|---|---|---|---|---|---|---|---|")?;
+        for v in verifications {
+            let c = v.per_cell.as_ref().context("verification has no per-cell study")?;
+            writeln!(text, "| {} | {} | {:.3} | {:.3} | {} | {:.3} | {} | {:.3} | {} |", v.target, v.prediction_runs, v.worst_on_grid, v.worst_off_grid, c.runs, c.worst_on_grid, c.worst_on_grid_at, c.worst_off_grid, c.worst_off_grid_at)?;
+        }
+        writeln!(text)?;
+    }
     Ok(text)
 }
 
@@ -809,15 +1019,17 @@ pub struct Miss {
     pub reason: String,
 }
 
-/// Keys of the rows that the flow owns. Each must stand for a miss of the run and quote its figure.
-pub const OWN_KEYS: [&str; 2] = ["ebcor:grid:", "ebcor:family:"];
+/// Key prefixes of the rows that a flow owns. Each such row must stand for a miss of the run and quote its figure.
+pub fn own_keys(flow: &str) -> Vec<String> {
+    ["grid", "family", "arc"].iter().map(|kind| format!("ebcor:{flow}:{kind}:")).collect()
+}
 
-/// Grids and families that miss their share of the bound.
-pub fn misses(grids: &[GridResult], model: &Model) -> Vec<Miss> {
+/// Grids and families that miss their share of the bound, and arcs that miss the bound at a verified point.
+pub fn misses(flow: &str, grids: &[GridResult], model: &Model, verifications: &[Verification]) -> Vec<Miss> {
     let mut out = Vec::new();
     for g in grids.iter().filter(|g| !g.accepted) {
         out.push(Miss {
-            key: format!("ebcor:grid:{}", g.cell),
+            key: format!("ebcor:{flow}:grid:{}", g.cell),
             figure: g.worst_centre,
             reason: format!(
                 "bilinear interpolation at the cell centres reaches {:.3} of the bound (share {SHARE:.2}) at {} with a {}x{} grid",
@@ -831,12 +1043,61 @@ pub fn misses(grids: &[GridResult], model: &Model) -> Vec<Miss> {
     for f in model.families.iter().filter(|f| !f.met) {
         let figure = f.worst_by_k[f.k - 1];
         out.push(Miss {
-            key: format!("ebcor:family:{}", f.kind),
+            key: format!("ebcor:{flow}:family:{}", f.kind),
             figure,
             reason: format!("leave-one-out error {figure:.3} of the bound (share {SHARE:.2}) at k = {}", f.k),
         });
     }
+
+    // An arc past the bound at any verified point is left out of every library of the run
+    let names: Vec<String> = verifications.iter().flat_map(|v| v.arcs.iter().map(|a| a.name.clone())).collect::<BTreeSet<_>>().into_iter().collect();
+    for name in names {
+        let mut worst: Option<(f64, String)> = None;
+        for v in verifications {
+            for arc in v.arcs.iter().filter(|a| a.name == name) {
+                let error = arc.worst();
+                if worst.as_ref().is_none_or(|(w, _)| !w.is_nan() && (error.is_nan() || error > *w)) {
+                    worst = Some((error, format!("{} ({})", v.target, arc.worst_at())));
+                }
+            }
+        }
+        if let Some((figure, at)) = worst.filter(|(w, _)| !(*w <= 1.0)) {
+            out.push(Miss {
+                key: format!("ebcor:{flow}:arc:{name}"),
+                figure,
+                reason: format!("left out of every library of the run: unseen-point error {figure:.3} of the bound at {at}"),
+            });
+        }
+    }
     out
+}
+
+/// Keys of the arcs that a run leaves out.
+pub fn omitted_arcs(flow: &str, missed: &[Miss]) -> Vec<String> {
+    let prefix = format!("ebcor:{flow}:arc:");
+    missed.iter().filter_map(|m| m.key.strip_prefix(&prefix).map(str::to_string)).collect()
+}
+
+/// Faults of the corner rows of a pending list: a corner of another process needs a row that
+/// says that no training at its process exists, and a corner that the run writes has no row.
+pub fn corner_faults(flow: &str, written: &[Target], other: &[Target], pending: &str) -> Vec<String> {
+    let rows = pending_rows(pending);
+    let key = |t: &Target| format!("{flow}:liberty:{}/present", t.name);
+    let mut faults = Vec::new();
+    for target in other {
+        let needed = format!("no {} training", target.point.process);
+        match rows.iter().find(|(k, _)| *k == key(target)) {
+            None => faults.push(format!("{} is not listed, and no {} training exists", key(target), target.point.process)),
+            Some((_, reason)) if !reason.contains(&needed) => faults.push(format!("{} does not say \"{needed}\"", key(target))),
+            Some(_) => {}
+        }
+    }
+    for target in written {
+        if rows.iter().any(|(k, _)| *k == key(target)) {
+            faults.push(format!("{} stands for a corner that this run writes", key(target)));
+        }
+    }
+    faults
 }
 
 /// Rows of a pending list as (key, reason), comments and blank lines left out.
@@ -850,7 +1111,7 @@ pub fn pending_rows(text: &str) -> Vec<(&str, &str)> {
 
 /// Faults of a pending list against the misses of one run: a miss with no row, a row that
 /// does not quote its figure to three decimals, and an own row that stands for no miss.
-pub fn pending_faults(misses: &[Miss], pending: &str) -> Vec<String> {
+pub fn pending_faults(misses: &[Miss], pending: &str, own: &[String]) -> Vec<String> {
     let rows = pending_rows(pending);
     let mut faults = Vec::new();
     for miss in misses {
@@ -863,7 +1124,7 @@ pub fn pending_faults(misses: &[Miss], pending: &str) -> Vec<String> {
         }
     }
     for (key, _) in &rows {
-        if OWN_KEYS.iter().any(|own| key.starts_with(own)) && !misses.iter().any(|miss| miss.key == *key) {
+        if own.iter().any(|prefix| key.starts_with(prefix.as_str())) && !misses.iter().any(|miss| miss.key == *key) {
             faults.push(format!("{key} stands for no miss of this run"));
         }
     }
@@ -872,23 +1133,28 @@ pub fn pending_faults(misses: &[Miss], pending: &str) -> Vec<String> {
 
 /// Runs every stage in order and fails when a gate is missed.
 pub fn flow(run: &Run) -> Result<()> {
+    let started = std::time::Instant::now();
     let infos = cells(run)?;
     let step = step_study(run, &infos)?;
     let grids = grids(run, &infos, step.rule)?;
     let model = train(run, &infos, &grids, step.rule)?;
     let mut predictions = Vec::new();
     for target in &run.targets {
-        let prediction = predict(run, &model, &infos, target)?;
-        liberty(run, &model, &infos, &prediction, &[])?;
-        predictions.push(prediction);
+        predictions.push(predict(run, &model, &infos, target)?);
     }
     let mut verifications = Vec::new();
     for name in &run.flow.verify {
         let prediction = predictions.iter().find(|p| &p.target.name == name).context("verification point has no prediction")?;
         verifications.push(verify(run, &model, prediction)?);
     }
-    let missed = misses(&grids, &model);
-    let text = report(run, &model, &grids, &step, &predictions, &verifications, &missed)?;
+
+    // Write every library without the arcs that missed
+    let missed = misses(&run.flow.name, &grids, &model, &verifications);
+    let omitted = omitted_arcs(&run.flow.name, &missed);
+    for prediction in &predictions {
+        liberty(run, &model, &infos, prediction, &omitted)?;
+    }
+    let text = report(run, &model, &grids, &step, &predictions, &verifications, &missed, started.elapsed().as_secs_f64())?;
     println!("{text}");
     let listed = check_misses(run, &missed);
     let gated = gate(&verifications);
@@ -908,7 +1174,8 @@ fn check_misses(run: &Run, found: &[Miss]) -> Result<()> {
     }
     let path = run.root.join("signoff/pending");
     let pending = std::fs::read_to_string(&path).with_context(|| format!("reading {}", path.display()))?;
-    let faults = pending_faults(found, &pending);
+    let mut faults = pending_faults(found, &pending, &own_keys(&run.flow.name));
+    faults.extend(corner_faults(&run.flow.name, &run.targets, &run.other_process, &pending));
     if !faults.is_empty() {
         bail!("{} is out of step with this run:\n  {}", path.display(), faults.join("\n  "));
     }

@@ -31,7 +31,7 @@ fn arc_deck(kit: &Kit) -> String {
     let header = read_header(&std::fs::read_to_string(original.liberty_path("typ_1p20V_25C")).unwrap()).unwrap();
     let mut subckts = BTreeMap::new();
     subckts.insert(CELL.to_string(), kit.subckt(CELL).unwrap());
-    let step = StepRule { steps_per_edge: 40.0, reltol: 1e-4 };
+    let step = StepRule { steps_per_edge: 40.0, reltol: 1e-4, trtol: 0.15 };
     let decks = Decks::load(Path::new("decks"), kit.digest().unwrap(), header, subckts, step).unwrap();
     let stimulus = Stimulus { cell: CELL.to_string(), output: "Y".to_string(), related: "A".to_string(), side: BTreeMap::new(), positive: false };
     let point = Point { process: "tt".to_string(), vdd: 1.2, temp: 25.0 };

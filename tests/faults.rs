@@ -28,7 +28,7 @@ fn open_decks() -> (Kit, Decks) {
     let digest = kit.digest().expect("computing the kit digest");
     let mut subckts = BTreeMap::new();
     subckts.insert(CELL.to_string(), kit.subckt(CELL).expect("reading the inv_2 subcircuit"));
-    let step = StepRule { steps_per_edge: 40.0, reltol: 1e-4 };
+    let step = StepRule { steps_per_edge: 40.0, reltol: 1e-4, trtol: 0.15 };
     let decks = Decks::load(Path::new("decks"), digest, header, subckts, step).expect("loading the deck templates");
     (kit, decks)
 }

@@ -3,7 +3,7 @@
 use ebcor::deck::{StepRule, Stimulus};
 use ebcor::stages::{
     Family, GridResult, Model, Verification, centre_requests, deim_rows, entry_error, full_requests, gate, lookup_entry, misses, mix,
-    Miss, Split, pending_faults, pending_rows, rebuild, rows_of, split_axis, step_change_pct, tables_of, when_of, within_share, worst_of,
+    Miss, Split, own_keys, pending_faults, pending_rows, rebuild, rows_of, split_axis, step_change_pct, tables_of, when_of, within_share, worst_of,
 };
 use ebcor::table::{Entry, Grid};
 use std::collections::BTreeMap;
@@ -263,6 +263,12 @@ fn verification(target: &str, on_grid: f64, off_grid: f64) -> Verification {
         worst_off_grid: off_grid,
         worst_off_grid_at: "cell centre".to_string(),
         full_point_runs: 49,
+        prediction_runs: 9,
+        arcs: Vec::new(),
+        compared: 40,
+        histograms: Vec::new(),
+        uniform: None,
+        per_cell: None,
     }
 }
 
@@ -337,7 +343,7 @@ fn model(families: Vec<Family>) -> Model {
     Model {
         run: "stages-test".to_string(),
         digest: "none".to_string(),
-        step: StepRule { steps_per_edge: 40.0, reltol: 1e-4 },
+        step: StepRule { steps_per_edge: 40.0, reltol: 1e-4, trtol: 0.15 },
         stimuli: vec![inverter()],
         rows: rows_of(&grids),
         grids,
@@ -345,6 +351,7 @@ fn model(families: Vec<Family>) -> Model {
         reference: 0,
         interior: Vec::new(),
         families,
+        cell_families: Vec::new(),
     }
 }
 
@@ -581,9 +588,9 @@ fn misses_name_each_grid_and_family_past_its_share() {
     unmet.met = false;
 
     // worst_by_k of the test family is (0.9, 0.3), so k = 2 reads 0.300
-    let found = misses(&grids, &model(vec![family("cell_rise", [0.002; 4], [0, 2]), unmet]));
+    let found = misses("sample", &grids, &model(vec![family("cell_rise", [0.002; 4], [0, 2]), unmet]), &[]);
     let keys: Vec<&str> = found.iter().map(|miss| miss.key.as_str()).collect();
-    assert_eq!(keys, ["ebcor:grid:sg13g2_buf_8", "ebcor:family:cell_fall"]);
+    assert_eq!(keys, ["ebcor:sample:grid:sg13g2_buf_8", "ebcor:sample:family:cell_fall"]);
     assert_eq!(found[0].figure, 0.405);
     assert_eq!(found[1].figure, 0.3);
     assert!(found[0].reason.contains("0.405 of the bound"), "{}", found[0].reason);
@@ -597,33 +604,33 @@ fn miss(key: &str, figure: f64) -> Miss {
 #[test]
 fn pending_rows_skip_comments_and_blank_lines() {
     eprintln!("pending_rows: key first, reason after the first space");
-    let rows = pending_rows("ebcor:grid:sg13g2_inv_2  reaches 0.625\n# ebcor:family:cell_fall\n\nlone_key\n");
-    assert_eq!(rows, [("ebcor:grid:sg13g2_inv_2", "reaches 0.625"), ("lone_key", "")]);
+    let rows = pending_rows("ebcor:sample:grid:sg13g2_inv_2  reaches 0.625\n# ebcor:sample:family:cell_fall\n\nlone_key\n");
+    assert_eq!(rows, [("ebcor:sample:grid:sg13g2_inv_2", "reaches 0.625"), ("lone_key", "")]);
 }
 
 #[test]
 fn pending_list_in_step_with_the_misses() {
     eprintln!("pending_faults: every miss listed with its figure, and no own row left over");
-    let found = vec![miss("ebcor:grid:sg13g2_inv_2", 0.6249), miss("ebcor:family:cell_fall", 0.584)];
-    let pending = "ebcor:family:cell_fall  leave-one-out 0.584 of the bound\nebcor:grid:sg13g2_inv_2  reaches 0.625 (share 0.40)\nebcor:stage:paths  not built yet\n";
-    assert!(pending_faults(&found, pending).is_empty(), "{:?}", pending_faults(&found, pending));
+    let found = vec![miss("ebcor:sample:grid:sg13g2_inv_2", 0.6249), miss("ebcor:sample:family:cell_fall", 0.584)];
+    let pending = "ebcor:sample:family:cell_fall  leave-one-out 0.584 of the bound\nebcor:sample:grid:sg13g2_inv_2  reaches 0.625 (share 0.40)\nebcor:stage:paths  not built yet\n";
+    assert!(pending_faults(&found, pending, &own_keys("sample")).is_empty(), "{:?}", pending_faults(&found, pending, &own_keys("sample")));
 }
 
 #[test]
 fn pending_list_out_of_step_fails() {
     eprintln!("pending_faults: a missing row, a wrong figure, a prefix key and a stale own row each fail");
-    let found = vec![miss("ebcor:grid:sg13g2_inv_2", 0.625)];
+    let found = vec![miss("ebcor:sample:grid:sg13g2_inv_2", 0.625)];
 
     // 0.62 is not 0.625 to three decimals, and 10.625 is not 0.625
-    assert_eq!(pending_faults(&found, "").len(), 1);
-    assert_eq!(pending_faults(&found, "ebcor:grid:sg13g2_inv_2  reaches 0.62\n"), ["ebcor:grid:sg13g2_inv_2 does not quote its figure 0.625"]);
-    assert_eq!(pending_faults(&found, "ebcor:grid:sg13g2_inv_2  reaches 10.625\n").len(), 1);
-    assert_eq!(pending_faults(&found, "ebcor:grid:sg13g2_inv_2x  reaches 0.625\n").len(), 2);
+    assert_eq!(pending_faults(&found, "", &own_keys("sample")).len(), 1);
+    assert_eq!(pending_faults(&found, "ebcor:sample:grid:sg13g2_inv_2  reaches 0.62\n", &own_keys("sample")), ["ebcor:sample:grid:sg13g2_inv_2 does not quote its figure 0.625"]);
+    assert_eq!(pending_faults(&found, "ebcor:sample:grid:sg13g2_inv_2  reaches 10.625\n", &own_keys("sample")).len(), 1);
+    assert_eq!(pending_faults(&found, "ebcor:sample:grid:sg13g2_inv_2x  reaches 0.625\n", &own_keys("sample")).len(), 2);
 
     // An own row whose miss is gone stands for nothing
-    let stale = "ebcor:grid:sg13g2_inv_2  reaches 0.625\nebcor:family:rise_transition  0.910\n";
-    assert_eq!(pending_faults(&found, stale), ["ebcor:family:rise_transition stands for no miss of this run"]);
-    assert_eq!(pending_faults(&[], "ebcor:grid:sg13g2_buf_8  0.405\n").len(), 1);
+    let stale = "ebcor:sample:grid:sg13g2_inv_2  reaches 0.625\nebcor:sample:family:rise_transition  0.910\n";
+    assert_eq!(pending_faults(&found, stale, &own_keys("sample")), ["ebcor:sample:family:rise_transition stands for no miss of this run"]);
+    assert_eq!(pending_faults(&[], "ebcor:sample:grid:sg13g2_buf_8  0.405\n", &own_keys("sample")).len(), 1);
 }
 
 // Request order
