@@ -167,7 +167,7 @@ Before the flight flow was built, its plan (ten decisions on the flow file, the 
    * - The flight flow keeps the sample's step rule.
      - sg13g2_nand3_1 A at 1.05 V, 60 C, 174 ps, 1 fF: the rise transition moves 0.86% on one halving, past the study's 0.3%.
      - medium
-     - Accepted. The flight flow runs the whole study before training (all 22 stimuli at 0.90 V and -55 C and at 1.65 V and 150 C, the slowest entry of each stimulus and the named nand3_1 entry) and fails when it does not converge. The study was then found to need 320 steps per edge with trtol 0.15 (0.230% on mux2_1 S at 1.65 V, 150 C, 2.5 ns, 1 fF), four to five times the run time of the sample's rule. The flight rule therefore sets trtol to 0.005, at which the study converged at 80 steps per edge and reltol 5e-5 (0.105%). The sample keeps trtol 0.15, so its decks are unchanged.
+     - Accepted. The flight flow runs the whole study before training (all 22 stimuli at 0.90 V and -55 C and at 1.65 V and 150 C, the slowest entry of each stimulus and the named nand3_1 entry) and fails when it does not converge. The study was then found to need 320 steps per edge with trtol 0.15 (0.230% on mux2_1 S at 1.65 V, 150 C, 2.5 ns, 1 fF), two to six times the CPU time of the sample's rule on four decks that were timed (inv_2, xnor2_1, mux2_1 and buf_8). The flight rule therefore sets trtol to 0.005, at which the study converged at 80 steps per edge and reltol 5e-5 (0.105%). The sample keeps trtol 0.15, so its decks are unchanged.
    * - A cell that misses at any verified point is left out of every library.
      - The xnor2_1 default above would take out all of xnor2_1, its passing when arcs and its B arcs with it, and rows at the kit corners would quote an error that was measured at 1.15 V.
      - medium

@@ -537,4 +537,28 @@ mod tests {
         assert_eq!(family.kind, "cell_fall");
         assert!(cell_family("b", 1, Vec::new(), &x, &tolerances, &[1], 3, 0.4).is_err());
     }
+
+    #[test]
+    fn histogram_table_gives_deim_and_uniform_rows() {
+        let pair = HistogramPair { group: "family cell_rise".into(), deim: Histogram::of([0.05, 0.3]).unwrap(), uniform: Histogram::of([1.5]).unwrap() };
+        let text = histogram_table(&[pair]);
+        let lines: Vec<&str> = text.lines().collect();
+        assert_eq!(lines.len(), 4);
+        assert!(lines[0].starts_with("| group | selection | 0-0.1 | 0.1-0.2 |") && lines[0].ends_with("| NaN | total |"), "{}", lines[0]);
+        assert_eq!(lines[2], "| family cell_rise | DEIM | 1 | 0 | 1 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 2 |");
+        assert_eq!(lines[3], "| family cell_rise | uniform | 0 | 0 | 0 | 0 | 0 | 0 | 1 | 0 | 0 | 0 | 0 | 1 |");
+    }
+
+    #[test]
+    fn arc_worst_follows_the_arc_list() {
+        let arcs = written_arcs(&[stimulus("c1"), stimulus("c2")]);
+        let on = vec![scored(1, 0, 0.8), scored(0, 2, 0.3)];
+        let off = vec![scored(1, 1, 1.2)];
+        let worst = arc_worst(&arcs, &on, &off);
+        assert_eq!(worst[0].name, "c1/A");
+        assert_eq!((worst[0].on_grid, worst[0].off_grid), (0.3, 0.0));
+        assert_eq!((worst[1].on_grid, worst[1].off_grid), (0.8, 1.2));
+        assert_eq!(worst[1].worst_at(), "1/1/1.2");
+        assert_eq!(worst[0].worst_at(), "0/2/0.3");
+    }
 }

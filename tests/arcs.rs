@@ -5,7 +5,7 @@ use ebcor::deck::{Point, StepRule, Stimulus};
 use ebcor::flow::Target;
 use ebcor::stages::{Family, Model, Verification, arc_values, cell_parts, corner_faults, misses, omitted_arcs, rows_of, score, uniform_parts};
 use ebcor::table::{Entry, Grid};
-use ebcor::verify::{Worst, when_of, written_arcs};
+use ebcor::verify::{CellFamily, Worst, when_of, written_arcs};
 use std::collections::{BTreeMap, BTreeSet};
 
 fn close(actual: f64, expected: f64) {
@@ -219,4 +219,25 @@ fn uniform_parts_use_each_family_order() {
     assert_eq!(indices, [vec![4], vec![2, 6], vec![1, 4, 6], vec![1, 3, 5, 7]]);
     assert!(parts.iter().all(|p| p.rows.len() == 8));
     assert!(cell_parts(&model).unwrap().is_empty());
+
+    // A per-cell family takes its rows' tolerances from the library-wide family of its kind
+    model.families[3].tolerances = (0..8).map(|r| 0.001 * (r + 1) as f64).collect();
+    model.cell_families = vec![CellFamily {
+        cell: "sg13g2_xnor2_1".into(),
+        kind: "fall_transition".into(),
+        rows: vec![4, 5, 6, 7],
+        k: 1,
+        met: true,
+        worst_by_k: vec![0.1],
+        energy: 1.0,
+        amplification: 1.0,
+        basis: vec![vec![1.0]; 4],
+        indices: vec![2],
+    }];
+    let parts = cell_parts(&model).unwrap();
+    assert_eq!(parts[0].kind, 3);
+    assert_eq!(parts[0].tolerances, [0.005, 0.006, 0.007, 0.008]);
+    assert_eq!(parts[0].sampled().collect::<Vec<_>>(), [6]);
+    model.cell_families[0].kind = "cell_slew".into();
+    assert!(cell_parts(&model).is_err());
 }
