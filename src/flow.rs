@@ -294,6 +294,10 @@ mod tests {
         let path = folder.path().join("f.toml");
         std::fs::write(&path, flow_text("steps_per_edge = 40\nreltol = 1e-4\ntrtol = 0.005", "")).unwrap();
         assert_eq!(load_flow(&path).unwrap().0.step.trtol, 0.005);
+        std::fs::write(&path, flow_text("steps_per_edge = 1\nreltol = 1e-4\ntrtol = 0.005", "")).unwrap();
+        assert_eq!(load_flow(&path).unwrap().0.step.steps_per_edge, 1.0);
+        std::fs::write(&path, flow_text("steps_per_edge = 0.9\nreltol = 1e-4\ntrtol = 0.005", "")).unwrap();
+        assert!(load_flow(&path).is_err());
         std::fs::write(&path, flow_text("steps_per_edge = 40\nreltol = 1e-4\ntrtol = 0", "")).unwrap();
         assert!(load_flow(&path).is_err());
         std::fs::write(&path, flow_text("steps_per_edge = 40\nreltol = 1e-4", "")).unwrap();

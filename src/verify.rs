@@ -458,6 +458,27 @@ mod tests {
     }
 
     #[test]
+    fn rebuilt_parts_scale_by_each_row_tolerance() {
+        // Tolerances (1, 2, 4): row 1's 4 is 2 scaled, so the coefficient is 1 and row 2 is 3 x 4 = 12
+        let direct = vec![entry(1.0), entry(4.0), entry(9.0)];
+        let mut parts: Vec<Part> = (0..4).map(|k| part(k, vec![0, 1, 2], &[1.0, 2.0, 3.0], vec![1])).collect();
+        for p in &mut parts {
+            p.tolerances = vec![1.0, 2.0, 4.0];
+        }
+        let rebuilt = rebuild_parts(&parts, &direct).unwrap();
+        assert!((rebuilt.entries[2].cell_rise - 12.0).abs() < 1e-12);
+        assert!((rebuilt.entries[0].cell_rise - 1.0).abs() < 1e-12);
+    }
+
+    #[test]
+    fn rebuilt_parts_refuse_a_row_covered_twice() {
+        let direct = vec![entry(1.0), entry(4.0)];
+        let mut parts: Vec<Part> = (0..4).map(|k| part(k, vec![0, 1], &[1.0, 2.0], vec![1])).collect();
+        parts.push(part(0, vec![0, 1], &[1.0, 2.0], vec![1]));
+        assert!(rebuild_parts(&parts, &direct).is_err());
+    }
+
+    #[test]
     fn rebuilt_parts_refuse_uncovered_rows() {
         let direct = vec![entry(1.0), entry(4.0)];
         let parts: Vec<Part> = (0..3).map(|k| part(k, vec![0, 1], &[1.0, 2.0], vec![1])).collect();
@@ -560,5 +581,9 @@ mod tests {
         assert_eq!((worst[1].on_grid, worst[1].off_grid), (0.8, 1.2));
         assert_eq!(worst[1].worst_at(), "1/1/1.2");
         assert_eq!(worst[0].worst_at(), "0/2/0.3");
+
+        // A tie keeps the position on the grid
+        let tie = Worst { name: "tie".into(), on_grid: 0.5, on_grid_at: "on".into(), off_grid: 0.5, off_grid_at: "off".into() };
+        assert_eq!(tie.worst_at(), "on");
     }
 }

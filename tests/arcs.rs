@@ -3,7 +3,7 @@
 use ebcor::cells::{TruthTable, timing_sense};
 use ebcor::deck::{Point, StepRule, Stimulus};
 use ebcor::flow::Target;
-use ebcor::stages::{Family, Model, Verification, arc_values, cell_parts, corner_faults, misses, omitted_arcs, rows_of, score, uniform_parts};
+use ebcor::stages::{Family, Model, Verification, arc_values, cell_parts, corner_faults, misses, omitted_arcs, own_keys, pending_faults, rows_of, score, uniform_parts};
 use ebcor::table::{Entry, Grid};
 use ebcor::verify::{CellFamily, Worst, when_of, written_arcs};
 use std::collections::{BTreeMap, BTreeSet};
@@ -115,6 +115,37 @@ fn default_arc_is_scored_against_the_slowest_state_at_the_centre() {
     assert!((0..4).all(|k| at(0, k) < 1e-9));
     close(at(1, 0), 0.03 / 0.007);
     close(at(1, 2), 0.005 / 0.005);
+}
+
+#[test]
+fn default_entry_counts_unless_every_member_was_simulated() {
+    eprintln!("score: with only B=0's row 0 simulated, the default's entry 0 is still unseen and has no row of its own");
+    let model = xnor_model();
+    let arcs = written_arcs(&model.stimuli);
+    let direct = xnor_direct();
+    let centres = vec![vec![((model.stimuli[0].clone(), 0.2, 0.02), direct[0])], vec![((model.stimuli[1].clone(), 0.2, 0.02), direct[4])]];
+    let (on, _) = score(&model, &arcs, &direct, &BTreeSet::from([0]), &direct, &centres).unwrap();
+    assert_eq!(on.iter().filter(|s| s.arc == 2).count(), 4 * 4);
+    assert_eq!(on.iter().filter(|s| s.arc == 0).count(), 3 * 4);
+    assert!(on.iter().filter(|s| s.arc == 2).all(|s| s.row.is_none()));
+    assert!(on.iter().filter(|s| s.arc < 2).all(|s| s.row.is_some()));
+}
+
+#[test]
+fn pin_with_one_state_has_one_arc() {
+    eprintln!("written_arcs: a single stimulus gives one arc and no default");
+    let inverter = Stimulus { cell: "sg13g2_inv_2".into(), output: "Y".into(), related: "A".into(), side: BTreeMap::new(), positive: false };
+    let arcs = written_arcs(&[inverter]);
+    assert_eq!(arcs.len(), 1);
+    assert_eq!(arcs[0].key(), "sg13g2_inv_2/A");
+    assert_eq!((arcs[0].when.clone(), arcs[0].sdf_cond.clone()), (None, None));
+}
+
+#[test]
+fn stale_arc_row_is_a_fault() {
+    eprintln!("pending_faults: an arc row with no miss of the run stands for nothing");
+    assert_eq!(pending_faults(&[], "ebcor:sample:arc:c/A/default  1.001\n", &own_keys("sample")).len(), 1);
+    assert!(pending_faults(&[], "ebcor:flight:arc:c/A/default  1.001\n", &own_keys("sample")).is_empty());
 }
 
 #[test]
@@ -238,6 +269,10 @@ fn uniform_parts_use_each_family_order() {
     assert_eq!(parts[0].kind, 3);
     assert_eq!(parts[0].tolerances, [0.005, 0.006, 0.007, 0.008]);
     assert_eq!(parts[0].sampled().collect::<Vec<_>>(), [6]);
+    // A cell_rise family takes cell_rise's tolerances
+    model.families[0].tolerances = (0..8).map(|r| (r + 1) as f64 / 10000.0).collect();
+    model.cell_families[0].kind = "cell_rise".into();
+    assert_eq!(cell_parts(&model).unwrap()[0].tolerances, [0.0005, 0.0006, 0.0007, 0.0008]);
     model.cell_families[0].kind = "cell_slew".into();
     assert!(cell_parts(&model).is_err());
 }
