@@ -935,6 +935,17 @@ pub fn report(run: &Run, model: &Model, grids: &[GridResult], step: &StepStudy, 
         }
     }
     writeln!(text)?;
+    writeln!(text, "Worst unseen-point error of the arcs that the libraries hold, in units of the bound:")?;
+    writeln!(text)?;
+    writeln!(text, "| target | arcs written | worst on grid | at | worst off grid | at |")?;
+    writeln!(text, "|---|---|---|---|---|---|")?;
+    for v in verifications {
+        let kept: Vec<&crate::verify::Worst> = v.arcs.iter().filter(|a| !omitted.contains(&a.name)).collect();
+        let on = worst_of(&kept.iter().map(|a| (a.on_grid, a.on_grid_at.clone())).collect::<Vec<_>>());
+        let off = worst_of(&kept.iter().map(|a| (a.off_grid, a.off_grid_at.clone())).collect::<Vec<_>>());
+        writeln!(text, "| {} | {} of {} | {:.3} | {} | {:.3} | {} |", v.target, kept.len(), v.arcs.len(), on.0, on.1, off.0, off.1)?;
+    }
+    writeln!(text)?;
     text += &comparison_text(model, verifications)?;
         writeln!(text, "## Shares not met")?;
     writeln!(text)?;
