@@ -190,3 +190,5 @@ Before the flight flow was built, its plan (ten decisions on the flow file, the 
      - Accepted. The corner rows must say "no ss training" or "no ff training". The four tests of the issue are in tests/arcs.rs and src/verify.rs, with the three states of a21oi_1 B1.
 
 One more fault was found while the flight flow first ran. Two flows started in one build folder shared the worker folders build/runs/wN, so one run's .spiceinit was rewritten under the other's ngspice and a nand3_1 deck failed with "Could not find library file cornerMOSlv.lib". Each process now runs in folders of its own (build/runs/pPID-wN).
+
+The flight flow run at commit aa01323 bore out the first finding. Every one of the 22 stimulus arcs met the bound at all seven verified points, and all six default arcs (a21oi_1 B1, xnor2_1 A and B, mux2_1 A0, A1 and S) missed, on the grid as well as off it. On the grid the cause is the choice itself. Where two side states have almost the same delay but different transitions, a DEIM error far inside the bound can change which state is the slower, and the written transition then comes from the other state (a21oi_1 B1 default fall_transition at 2.5074 ns and 1 fF, 4.581 of the bound at verify_1p15V_35C). The same flip on the grid gave the largest figure, xnor2_1 B default rise_transition at 0.3294 ns and 7.174 fF, 35.425 of the bound at flight_1p20V_m55C. Off the grid the table cannot follow the jump of the transition between states (the same arc, 28.029 of the bound at a cell centre at that point). No grid refinement removes a jump, so the six arcs are left out of every flight library and stand in signoff/pending by name, and each such pin keeps its `when` arcs.

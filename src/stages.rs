@@ -860,7 +860,7 @@ pub fn report(run: &Run, model: &Model, grids: &[GridResult], step: &StepStudy, 
     let mut text = String::new();
     writeln!(text, "# Ebcor {} flow", run.flow.name)?;
     writeln!(text)?;
-    writeln!(text, "Written by `ebcor flow` (ebcor {}). Every figure below comes from this run's own ngspice decks.", env!("CARGO_PKG_VERSION"))?;
+    writeln!(text, "Written by `ebcor flow` (ebcor {}). Every figure below comes from the project's own ngspice decks, run by this flow or taken from its cache (counts at the end).", env!("CARGO_PKG_VERSION"))?;
     writeln!(text)?;
     writeln!(text, "Run: {}. Kit digest: {}.", run.run_id, run.digest)?;
     writeln!(text)?;
