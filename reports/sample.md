@@ -1,8 +1,8 @@
 # Ebcor sample flow
 
-Written by `ebcor flow` (ebcor 0.1.0). Every figure below comes from this run's own ngspice decks.
+Written by `ebcor flow` (ebcor 0.1.0). Every figure below comes from the project's own ngspice decks, run by this flow or taken from its cache (counts at the end).
 
-Run: sample flow e58d8207f25c commit aa013235e157. Kit digest: 47f31b0c8a8da935f97dbbc575fc770b8605407a05a3e1a7c1a85ac0f0ba449c.
+Run: sample flow e58d8207f25c commit df11beb9c016. Kit digest: 47f31b0c8a8da935f97dbbc575fc770b8605407a05a3e1a7c1a85ac0f0ba449c.
 
 ## Time step
 
@@ -54,6 +54,12 @@ Worst unseen-point error of each arc over the verified points, in units of the b
 | sg13g2_nand2_1/B | 0.425 | sg13g2_nand2_1/B->Y [A=1] rise_transition slew 0.174 load 0.010639 | 0.628 | sg13g2_nand2_1/B->Y [A=1] rise_transition slew 0.9519 load 0.01702 | yes |
 | sg13g2_buf_8/A | 0.298 | sg13g2_buf_8/A->X [none] fall_transition slew 0.0576 load 0.097335 | 0.577 | sg13g2_buf_8/A->X [none] rise_transition slew 0.9519 load 0.032146 | yes |
 
+Worst unseen-point error of the arcs that the libraries hold, in units of the bound:
+
+| target | arcs written | worst on grid | at | worst off grid | at |
+|---|---|---|---|---|---|
+| verify_1p15V_35C | 4 of 4 | 0.497 | sg13g2_nand2_1/A->Y [B=1] rise_transition slew 0.0966 load 0.004837 | 0.662 | sg13g2_nand2_1/A->Y [B=1] rise_transition slew 0.0771 load 0.007738 |
+
 ## DEIM against a uniform subsample
 
 The uniform subsample places each family's k rows at the centres of k equal blocks of the row order and rebuilds with the same basis, from the direct values at those rows. Both are scored against the direct tables, in units of the bound.
@@ -92,4 +98,4 @@ Unseen-entry errors on the grid, in units of the bound, summed over 1 verified p
 | ebcor:sample:grid:sg13g2_buf_8 | bilinear interpolation at the cell centres reaches 0.405 of the bound (share 0.40) at sg13g2_buf_8/A->X [none] at tt_1p25V_70C slew 0.4851 load 0.032146 with a 9x10 grid |
 | ebcor:sample:family:cell_fall | leave-one-out error 0.584 of the bound (share 0.40) at k = 8 |
 
-Decks: 0 run, 12407 from the cache, 0 failed. The flow took 2 s with 1 ngspice workers.
+Decks: 0 run, 12407 from the cache, 0 failed. The flow took 2 s with 2 ngspice workers.
