@@ -93,7 +93,14 @@ fn run() -> Result<()> {
                 let prediction = stages::predict(&run, &model, &infos, &target)?;
                 verifications.push(stages::verify(&run, &model, &prediction)?);
             }
-            println!("{}", stages::comparison_text(&model, &verifications)?);
+            // Arcs past the bound are left out of the written libraries, so compare over the others
+            let omitted: Vec<String> = verifications
+                .iter()
+                .flat_map(|v| v.arcs.iter().filter(|a| !(a.worst() <= 1.0)).map(|a| a.name.clone()))
+                .collect::<std::collections::BTreeSet<_>>()
+                .into_iter()
+                .collect();
+            println!("{}", stages::comparison_text(&model, &verifications, &omitted)?);
             stages::gate(&verifications)
         }
     }

@@ -741,6 +741,7 @@ fn baseline(name: &str, model: &Model, cells: &[String], arcs: &[WrittenArc], re
         worst_off_grid_at: whole.off_grid_at,
         cells: crate::verify::cell_worst(cells, arcs, &on, &off),
         singular: rebuilt.singular.clone(),
+        arcs: crate::verify::arc_worst(arcs, &on, &off),
     };
     Ok((summary, on))
 }
@@ -940,13 +941,11 @@ pub fn report(run: &Run, model: &Model, grids: &[GridResult], step: &StepStudy, 
     writeln!(text, "| target | arcs written | worst on grid | at | worst off grid | at |")?;
     writeln!(text, "|---|---|---|---|---|---|")?;
     for v in verifications {
-        let kept: Vec<&crate::verify::Worst> = v.arcs.iter().filter(|a| !omitted.contains(&a.name)).collect();
-        let on = worst_of(&kept.iter().map(|a| (a.on_grid, a.on_grid_at.clone())).collect::<Vec<_>>());
-        let off = worst_of(&kept.iter().map(|a| (a.off_grid, a.off_grid_at.clone())).collect::<Vec<_>>());
-        writeln!(text, "| {} | {} of {} | {:.3} | {} | {:.3} | {} |", v.target, kept.len(), v.arcs.len(), on.0, on.1, off.0, off.1)?;
+        let kept = crate::verify::worst_kept(&v.arcs, &omitted);
+        writeln!(text, "| {} | {} | {:.3} | {} | {:.3} | {} |", v.target, kept.name, kept.on_grid, kept.on_grid_at, kept.off_grid, kept.off_grid_at)?;
     }
     writeln!(text)?;
-    text += &comparison_text(model, verifications)?;
+    text += &comparison_text(model, verifications, &omitted)?;
         writeln!(text, "## Shares not met")?;
     writeln!(text)?;
     if missed.is_empty() {
@@ -973,18 +972,19 @@ pub fn report(run: &Run, model: &Model, grids: &[GridResult], step: &StepStudy, 
 }
 
 /// DEIM against the uniform subsample and the per-cell families, with the histograms summed over the verified points.
-pub fn comparison_text(model: &Model, verifications: &[Verification]) -> Result<String> {
+pub fn comparison_text(model: &Model, verifications: &[Verification], omitted: &[String]) -> Result<String> {
     let mut text = String::new();
     writeln!(text, "## DEIM against a uniform subsample")?;
     writeln!(text)?;
-    writeln!(text, "The uniform subsample places each family's k rows at the centres of k equal blocks of the row order and rebuilds with the same basis, from the direct values at those rows. Both are scored against the direct tables, in units of the bound.")?;
+    writeln!(text, "The uniform subsample places each family's k rows at the centres of k equal blocks of the row order and rebuilds with the same basis, from the direct values at those rows. Both are scored against the direct tables, in units of the bound, over the arcs that the libraries hold ({} left out).", omitted.len())?;
     writeln!(text)?;
     writeln!(text, "| target | DEIM rows | DEIM worst on grid | DEIM worst off grid | uniform rows | uniform worst on grid | at | uniform worst off grid | singular |")?;
     writeln!(text, "|---|---|---|---|---|---|---|---|---|")?;
     for v in verifications {
         let u = v.uniform.as_ref().context("verification has no uniform subsample")?;
         let singular = if u.singular.is_empty() { "none".to_string() } else { u.singular.join("; ") };
-        writeln!(text, "| {} | {} | {:.3} | {:.3} | {} | {:.3} | {} | {:.3} | {singular} |", v.target, v.prediction_runs, v.worst_on_grid, v.worst_off_grid, u.runs, u.worst_on_grid, u.worst_on_grid_at, u.worst_off_grid)?;
+        let (d, w) = (crate::verify::worst_kept(&v.arcs, omitted), crate::verify::worst_kept(&u.arcs, omitted));
+        writeln!(text, "| {} | {} | {:.3} | {:.3} | {} | {:.3} | {} | {:.3} | {singular} |", v.target, v.prediction_runs, d.on_grid, d.off_grid, u.runs, w.on_grid, w.on_grid_at, w.off_grid)?;
     }
     writeln!(text)?;
     let mut sum = Vec::new();
@@ -1009,11 +1009,14 @@ pub fn comparison_text(model: &Model, verifications: &[Verification]) -> Result<
             writeln!(text, "| {} | {} | {} | {:.8} | {:.2} | {:.3} |", f.cell, f.kind, f.k, f.energy, f.amplification, f.worst_by_k[f.k - 1])?;
         }
         writeln!(text)?;
+        writeln!(text, "Worst errors over the arcs that the libraries hold, in units of the bound:")?;
+        writeln!(text)?;
         writeln!(text, "| target | library-wide rows | worst on grid | worst off grid | per-cell rows | worst on grid | at | worst off grid | at |")?;
         writeln!(text, "|---|---|---|---|---|---|---|---|---|")?;
         for v in verifications {
             let c = v.per_cell.as_ref().context("verification has no per-cell study")?;
-            writeln!(text, "| {} | {} | {:.3} | {:.3} | {} | {:.3} | {} | {:.3} | {} |", v.target, v.prediction_runs, v.worst_on_grid, v.worst_off_grid, c.runs, c.worst_on_grid, c.worst_on_grid_at, c.worst_off_grid, c.worst_off_grid_at)?;
+            let (d, p) = (crate::verify::worst_kept(&v.arcs, omitted), crate::verify::worst_kept(&c.arcs, omitted));
+            writeln!(text, "| {} | {} | {:.3} | {:.3} | {} | {:.3} | {} | {:.3} | {} |", v.target, v.prediction_runs, d.on_grid, d.off_grid, c.runs, p.on_grid, p.on_grid_at, p.off_grid, p.off_grid_at)?;
         }
         writeln!(text)?;
     }

@@ -320,6 +320,16 @@ pub struct Baseline {
     pub worst_off_grid_at: String,
     pub cells: Vec<Worst>,
     pub singular: Vec<String>,
+    #[serde(default)]
+    pub arcs: Vec<Worst>,
+}
+
+/// Worst on and off the grid over the arcs that are not left out.
+pub fn worst_kept(arcs: &[Worst], omitted: &[String]) -> Worst {
+    let kept: Vec<&Worst> = arcs.iter().filter(|a| !omitted.contains(&a.name)).collect();
+    let on = crate::stages::worst_of(&kept.iter().map(|a| (a.on_grid, a.on_grid_at.clone())).collect::<Vec<_>>());
+    let off = crate::stages::worst_of(&kept.iter().map(|a| (a.off_grid, a.off_grid_at.clone())).collect::<Vec<_>>());
+    Worst { name: format!("{} of {} arcs", kept.len(), arcs.len()), on_grid: on.0, on_grid_at: on.1, off_grid: off.0, off_grid_at: off.1 }
 }
 
 /// One table kind of one cell, reduced on the cell's rows only.
@@ -568,6 +578,19 @@ mod tests {
         assert!(lines[0].starts_with("| group | selection | 0-0.1 | 0.1-0.2 |") && lines[0].ends_with("| NaN | total |"), "{}", lines[0]);
         assert_eq!(lines[2], "| family cell_rise | DEIM | 1 | 0 | 1 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 2 |");
         assert_eq!(lines[3], "| family cell_rise | uniform | 0 | 0 | 0 | 0 | 0 | 0 | 1 | 0 | 0 | 0 | 0 | 1 |");
+    }
+
+    #[test]
+    fn worst_kept_leaves_out_the_named_arcs() {
+        let arcs = vec![
+            Worst { name: "c/A".into(), on_grid: 0.4, on_grid_at: "a-on".into(), off_grid: 0.7, off_grid_at: "a-off".into() },
+            Worst { name: "c/A/default".into(), on_grid: 4.6, on_grid_at: "d-on".into(), off_grid: 20.9, off_grid_at: "d-off".into() },
+            Worst { name: "c/B".into(), on_grid: 0.5, on_grid_at: "b-on".into(), off_grid: 0.2, off_grid_at: "b-off".into() },
+        ];
+        let kept = worst_kept(&arcs, &["c/A/default".to_string()]);
+        assert_eq!((kept.on_grid, kept.on_grid_at.as_str(), kept.off_grid, kept.off_grid_at.as_str()), (0.5, "b-on", 0.7, "a-off"));
+        assert_eq!(kept.name, "2 of 3 arcs");
+        assert_eq!(worst_kept(&arcs, &[]).on_grid, 4.6);
     }
 
     #[test]
