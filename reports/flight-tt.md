@@ -2,7 +2,7 @@
 
 Written by `ebcor flow` (ebcor 0.1.0). Every figure below comes from the project's own ngspice decks, run by this flow or taken from its cache (counts at the end).
 
-Run: flight flow e2bd0527f3c1 commit df11beb9c016. Kit digest: 47f31b0c8a8da935f97dbbc575fc770b8605407a05a3e1a7c1a85ac0f0ba449c.
+Run: flight flow e2bd0527f3c1 commit 14000068c3a4. Kit digest: 47f31b0c8a8da935f97dbbc575fc770b8605407a05a3e1a7c1a85ac0f0ba449c.
 
 ## Time step
 
@@ -99,27 +99,27 @@ Worst unseen-point error of the arcs that the libraries hold, in units of the bo
 
 | target | arcs written | worst on grid | at | worst off grid | at |
 |---|---|---|---|---|---|
-| verify_1p15V_35C | 22 of 28 | 0.295 | sg13g2_a21oi_1/B1->Y [A1=1,A2=0] rise_transition slew 0.1353 load 0.001 | 0.770 | sg13g2_a21oi_1/B1->Y [A1=0,A2=0] rise_transition slew 0.0381 load 0.0016 |
-| verify_0p95V_m30C | 22 of 28 | 0.491 | sg13g2_mux2_1/A1->X [A0=1,S=1] fall_transition slew 0.3294 load 0.001 | 0.684 | sg13g2_inv_2/A->Y [none] cell_rise slew 1.8852 load 0.004728 |
-| verify_1p55V_110C | 22 of 28 | 0.432 | sg13g2_mux2_1/A0->X [A1=1,S=0] rise_transition slew 2.5074 load 0.001 | 0.655 | sg13g2_inv_2/A->Y [none] cell_fall slew 1.8852 load 0.004728 |
-| flight_1p00V_m55C | 22 of 28 | 0.516 | sg13g2_a21oi_1/B1->Y [A1=0,A2=1] rise_transition slew 0.1353 load 0.001 | 0.689 | sg13g2_inv_2/A->Y [none] cell_rise slew 1.8852 load 0.004728 |
-| flight_1p00V_125C | 22 of 28 | 0.194 | sg13g2_a21oi_1/B1->Y [A1=1,A2=0] fall_transition slew 0.0966 load 0.002199 | 0.743 | sg13g2_a21oi_1/B1->Y [A1=0,A2=0] fall_transition slew 0.0381 load 0.0016 |
-| flight_1p20V_m55C | 22 of 28 | 0.440 | sg13g2_a21oi_1/B1->Y [A1=0,A2=1] rise_transition slew 0.0966 load 0.001 | 0.743 | sg13g2_a21oi_1/B1->Y [A1=0,A2=1] rise_transition slew 0.0381 load 0.0016 |
-| flight_1p20V_125C | 22 of 28 | 0.294 | sg13g2_a21oi_1/B1->Y [A1=0,A2=1] rise_transition slew 0.0966 load 0.001 | 0.823 | sg13g2_a21oi_1/B1->Y [A1=0,A2=1] rise_transition slew 0.0381 load 0.0016 |
+| verify_1p15V_35C | 22 of 28 arcs | 0.295 | sg13g2_a21oi_1/B1->Y [A1=1,A2=0] rise_transition slew 0.1353 load 0.001 | 0.770 | sg13g2_a21oi_1/B1->Y [A1=0,A2=0] rise_transition slew 0.0381 load 0.0016 |
+| verify_0p95V_m30C | 22 of 28 arcs | 0.491 | sg13g2_mux2_1/A1->X [A0=1,S=1] fall_transition slew 0.3294 load 0.001 | 0.684 | sg13g2_inv_2/A->Y [none] cell_rise slew 1.8852 load 0.004728 |
+| verify_1p55V_110C | 22 of 28 arcs | 0.432 | sg13g2_mux2_1/A0->X [A1=1,S=0] rise_transition slew 2.5074 load 0.001 | 0.655 | sg13g2_inv_2/A->Y [none] cell_fall slew 1.8852 load 0.004728 |
+| flight_1p00V_m55C | 22 of 28 arcs | 0.516 | sg13g2_a21oi_1/B1->Y [A1=0,A2=1] rise_transition slew 0.1353 load 0.001 | 0.689 | sg13g2_inv_2/A->Y [none] cell_rise slew 1.8852 load 0.004728 |
+| flight_1p00V_125C | 22 of 28 arcs | 0.194 | sg13g2_a21oi_1/B1->Y [A1=1,A2=0] fall_transition slew 0.0966 load 0.002199 | 0.743 | sg13g2_a21oi_1/B1->Y [A1=0,A2=0] fall_transition slew 0.0381 load 0.0016 |
+| flight_1p20V_m55C | 22 of 28 arcs | 0.440 | sg13g2_a21oi_1/B1->Y [A1=0,A2=1] rise_transition slew 0.0966 load 0.001 | 0.743 | sg13g2_a21oi_1/B1->Y [A1=0,A2=1] rise_transition slew 0.0381 load 0.0016 |
+| flight_1p20V_125C | 22 of 28 arcs | 0.294 | sg13g2_a21oi_1/B1->Y [A1=0,A2=1] rise_transition slew 0.0966 load 0.001 | 0.823 | sg13g2_a21oi_1/B1->Y [A1=0,A2=1] rise_transition slew 0.0381 load 0.0016 |
 
 ## DEIM against a uniform subsample
 
-The uniform subsample places each family's k rows at the centres of k equal blocks of the row order and rebuilds with the same basis, from the direct values at those rows. Both are scored against the direct tables, in units of the bound.
+The uniform subsample places each family's k rows at the centres of k equal blocks of the row order and rebuilds with the same basis, from the direct values at those rows. Both are scored against the direct tables, in units of the bound, over the arcs that the libraries hold (6 left out).
 
 | target | DEIM rows | DEIM worst on grid | DEIM worst off grid | uniform rows | uniform worst on grid | at | uniform worst off grid | singular |
 |---|---|---|---|---|---|---|---|---|
-| verify_1p15V_35C | 46 | 4.581 | 20.944 | 47 | 4.776 | sg13g2_a21oi_1/B1/default [default] fall_transition slew 2.5074 load 0.002199 | 20.815 | none |
-| verify_0p95V_m30C | 46 | 1.341 | 26.132 | 47 | 14.247 | sg13g2_xnor2_1/A/default [default] rise_transition slew 2.5074 load 0.010639 | 19.817 | none |
-| verify_1p55V_110C | 46 | 2.887 | 24.531 | 47 | 2.844 | sg13g2_a21oi_1/B1/default [default] fall_transition slew 0.9519 load 0.004837 | 24.669 | none |
-| flight_1p00V_m55C | 46 | 2.298 | 26.948 | 47 | 14.027 | sg13g2_xnor2_1/A/default [default] rise_transition slew 1.8852 load 0.010639 | 21.635 | none |
-| flight_1p00V_125C | 46 | 3.297 | 21.444 | 47 | 13.484 | sg13g2_xnor2_1/A/default [default] rise_transition slew 1.263 load 0.010639 | 21.601 | none |
-| flight_1p20V_m55C | 46 | 35.425 | 28.029 | 47 | 36.915 | sg13g2_xnor2_1/B/default [default] rise_transition slew 0.3294 load 0.007174 | 27.259 | none |
-| flight_1p20V_125C | 46 | 25.530 | 19.519 | 47 | 25.432 | sg13g2_xnor2_1/A/default [default] fall_transition slew 0.9519 load 0.010639 | 19.530 | none |
+| verify_1p15V_35C | 46 | 0.295 | 0.770 | 47 | 0.913 | sg13g2_inv_2/A->Y [none] cell_rise slew 2.5074 load 0.001 | 0.907 | none |
+| verify_0p95V_m30C | 46 | 0.491 | 0.684 | 47 | 1.443 | sg13g2_inv_2/A->Y [none] cell_rise slew 2.5074 load 0.001 | 0.900 | none |
+| verify_1p55V_110C | 46 | 0.432 | 0.655 | 47 | 1.740 | sg13g2_a21oi_1/B1->Y [A1=1,A2=0] cell_fall slew 2.5074 load 0.001 | 1.850 | none |
+| flight_1p00V_m55C | 46 | 0.516 | 0.689 | 47 | 1.613 | sg13g2_mux2_1/S->X [A0=0,A1=1] rise_transition slew 2.5074 load 0.001 | 1.393 | none |
+| flight_1p00V_125C | 46 | 0.194 | 0.743 | 47 | 1.266 | sg13g2_inv_2/A->Y [none] cell_fall slew 2.5074 load 0.001 | 0.944 | none |
+| flight_1p20V_m55C | 46 | 0.440 | 0.743 | 47 | 1.522 | sg13g2_mux2_1/S->X [A0=0,A1=1] rise_transition slew 2.5074 load 0.001 | 1.443 | none |
+| flight_1p20V_125C | 46 | 0.294 | 0.823 | 47 | 0.410 | sg13g2_inv_2/A->Y [none] cell_fall slew 2.5074 load 0.001 | 0.818 | none |
 
 ### Histograms
 
@@ -185,15 +185,17 @@ One family for each cell and kind, trained on the same snapshots and rebuilt at 
 | sg13g2_buf_8 | rise_transition | 5 | 0.99999424 | 7.97 | 0.265 |
 | sg13g2_buf_8 | fall_transition | 5 | 0.99999600 | 6.73 | 0.224 |
 
+Worst errors over the arcs that the libraries hold, in units of the bound:
+
 | target | library-wide rows | worst on grid | worst off grid | per-cell rows | worst on grid | at | worst off grid | at |
 |---|---|---|---|---|---|---|---|---|
-| verify_1p15V_35C | 46 | 4.581 | 20.944 | 142 | 7.417 | sg13g2_mux2_1/S/default [default] fall_transition slew 1.8852 load 0.010639 | 21.090 | sg13g2_xnor2_1/B/default [default] fall_transition slew 2.1963 load 0.006006 |
-| verify_0p95V_m30C | 46 | 1.341 | 26.132 | 142 | 22.359 | sg13g2_xnor2_1/A/default [default] fall_transition slew 1.263 load 0.004837 | 26.369 | sg13g2_xnor2_1/A/default [default] rise_transition slew 2.1963 load 0.008907 |
-| verify_1p55V_110C | 46 | 2.887 | 24.531 | 142 | 36.561 | sg13g2_xnor2_1/B/default [default] rise_transition slew 0.4851 load 0.002199 | 24.445 | sg13g2_xnor2_1/A/default [default] fall_transition slew 2.1963 load 0.019589 |
-| flight_1p00V_m55C | 46 | 2.298 | 26.948 | 142 | 21.543 | sg13g2_xnor2_1/B/default [default] fall_transition slew 1.263 load 0.004837 | 27.359 | sg13g2_xnor2_1/A/default [default] rise_transition slew 2.1963 load 0.008907 |
-| flight_1p00V_125C | 46 | 3.297 | 21.444 | 142 | 10.149 | sg13g2_xnor2_1/A/default [default] rise_transition slew 0.0966 load 0.010639 | 21.584 | sg13g2_xnor2_1/A/default [default] fall_transition slew 2.1963 load 0.003518 |
-| flight_1p20V_m55C | 46 | 35.425 | 28.029 | 142 | 59.000 | sg13g2_xnor2_1/B/default [default] rise_transition slew 1.8852 load 0.007174 | 29.636 | sg13g2_xnor2_1/B/default [default] rise_transition slew 1.5741 load 0.006006 |
-| flight_1p20V_125C | 46 | 25.530 | 19.519 | 142 | 25.654 | sg13g2_xnor2_1/A/default [default] fall_transition slew 0.9519 load 0.010639 | 19.411 | sg13g2_xnor2_1/B/default [default] rise_transition slew 0.40725 load 0.006006 |
+| verify_1p15V_35C | 46 | 0.295 | 0.770 | 142 | 0.318 | sg13g2_nand2_1/B->Y [A=1] cell_rise slew 2.5074 load 0.108 | 0.809 | sg13g2_a21oi_1/B1->Y [A1=0,A2=0] rise_transition slew 0.0381 load 0.0016 |
+| verify_0p95V_m30C | 46 | 0.491 | 0.684 | 142 | 0.879 | sg13g2_nand2_1/B->Y [A=1] fall_transition slew 1.8852 load 0.001 | 0.752 | sg13g2_inv_2/A->Y [none] cell_rise slew 1.8852 load 0.004728 |
+| verify_1p55V_110C | 46 | 0.432 | 0.655 | 142 | 0.285 | sg13g2_buf_8/A->X [none] cell_fall slew 2.5074 load 1.44 | 0.663 | sg13g2_nand3_1/A->Y [B=1,C=1] fall_transition slew 0.0381 load 0.003518 |
+| flight_1p00V_m55C | 46 | 0.516 | 0.689 | 142 | 1.070 | sg13g2_nand2_1/B->Y [A=1] fall_transition slew 1.8852 load 0.001 | 0.765 | sg13g2_inv_2/A->Y [none] fall_transition slew 1.8852 load 0.004728 |
+| flight_1p00V_125C | 46 | 0.194 | 0.743 | 142 | 0.402 | sg13g2_nand3_1/C->Y [A=1,B=1] cell_rise slew 0.0186 load 0.0234 | 0.770 | sg13g2_a21oi_1/B1->Y [A1=0,A2=0] fall_transition slew 0.0381 load 0.0016 |
+| flight_1p20V_m55C | 46 | 0.440 | 0.743 | 142 | 0.487 | sg13g2_a21oi_1/B1->Y [A1=0,A2=1] rise_transition slew 0.0966 load 0.001 | 0.742 | sg13g2_inv_2/A->Y [none] rise_transition slew 1.8852 load 0.037869 |
+| flight_1p20V_125C | 46 | 0.294 | 0.823 | 142 | 0.422 | sg13g2_a21oi_1/A1->Y [A2=1,B1=0] cell_rise slew 1.263 load 0.001 | 0.816 | sg13g2_a21oi_1/B1->Y [A1=0,A2=1] rise_transition slew 0.0381 load 0.0016 |
 
 ## Shares not met
 
@@ -211,4 +213,4 @@ One family for each cell and kind, trained on the same snapshots and rebuilt at 
 | ebcor:flight:arc:sg13g2_xnor2_1/A/default | left out of every library of the run: unseen-point error 26.948 of the bound at flight_1p00V_m55C (sg13g2_xnor2_1/A/default [default] rise_transition slew 2.1963 load 0.008907) |
 | ebcor:flight:arc:sg13g2_xnor2_1/B/default | left out of every library of the run: unseen-point error 35.425 of the bound at flight_1p20V_m55C (sg13g2_xnor2_1/B/default [default] rise_transition slew 0.3294 load 0.007174) |
 
-Decks: 0 run, 150407 from the cache, 0 failed. The flow took 22 s with 2 ngspice workers.
+Decks: 0 run, 150407 from the cache, 0 failed. The flow took 20 s with 2 ngspice workers.
