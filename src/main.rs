@@ -94,12 +94,7 @@ fn run() -> Result<()> {
                 verifications.push(stages::verify(&run, &model, &prediction)?);
             }
             // Arcs past the bound are left out of the written libraries, so compare over the others
-            let omitted: Vec<String> = verifications
-                .iter()
-                .flat_map(|v| v.arcs.iter().filter(|a| !(a.worst() <= 1.0)).map(|a| a.name.clone()))
-                .collect::<std::collections::BTreeSet<_>>()
-                .into_iter()
-                .collect();
+            let omitted: Vec<String> = stages::missed_arcs(&verifications).into_iter().map(|(name, _, _)| name).collect();
             println!("{}", stages::comparison_text(&model, &verifications, &omitted)?);
             stages::gate(&verifications)
         }

@@ -928,11 +928,9 @@ pub fn report(run: &Run, model: &Model, grids: &[GridResult], step: &StepStudy, 
     let omitted = omitted_arcs(&run.flow.name, missed);
     if let Some(first) = verifications.first() {
         for arc in &first.arcs {
-            let over: Vec<&crate::verify::Worst> = verifications.iter().flat_map(|v| v.arcs.iter().filter(|a| a.name == arc.name)).collect();
-            let on = worst_of(&over.iter().map(|a| (a.on_grid, a.on_grid_at.clone())).collect::<Vec<_>>());
-            let off = worst_of(&over.iter().map(|a| (a.off_grid, a.off_grid_at.clone())).collect::<Vec<_>>());
+            let over = Worst::over(arc.name.clone(), verifications.iter().flat_map(|v| v.arcs.iter().filter(|a| a.name == arc.name)));
             let written = if omitted.contains(&arc.name) { "left out" } else { "yes" };
-            writeln!(text, "| {} | {:.3} | {} | {:.3} | {} | {written} |", arc.name, on.0, on.1, off.0, off.1)?;
+            writeln!(text, "| {} | {:.3} | {} | {:.3} | {} | {written} |", over.name, over.on_grid, over.on_grid_at, over.off_grid, over.off_grid_at)?;
         }
     }
     writeln!(text)?;
@@ -1063,8 +1061,21 @@ pub fn misses(flow: &str, grids: &[GridResult], model: &Model, verifications: &[
         });
     }
 
-    // An arc past the bound at any verified point is left out of every library of the run
-    let names: Vec<String> = verifications.iter().flat_map(|v| v.arcs.iter().map(|a| a.name.clone())).collect::<BTreeSet<_>>().into_iter().collect();
+    for (name, figure, at) in missed_arcs(verifications) {
+        out.push(Miss {
+            key: format!("ebcor:{flow}:arc:{name}"),
+            figure,
+            reason: format!("left out of every library of the run: unseen-point error {figure:.3} of the bound at {at}"),
+        });
+    }
+    out
+}
+
+/// Arcs past the bound at any verified point, each with its worst figure and where it was measured.
+/// Such an arc is left out of every library of the run.
+pub fn missed_arcs(verifications: &[Verification]) -> Vec<(String, f64, String)> {
+    let names: BTreeSet<String> = verifications.iter().flat_map(|v| v.arcs.iter().map(|a| a.name.clone())).collect();
+    let mut out = Vec::new();
     for name in names {
         let mut worst: Option<(f64, String)> = None;
         for v in verifications {
@@ -1076,11 +1087,7 @@ pub fn misses(flow: &str, grids: &[GridResult], model: &Model, verifications: &[
             }
         }
         if let Some((figure, at)) = worst.filter(|(w, _)| !(*w <= 1.0)) {
-            out.push(Miss {
-                key: format!("ebcor:{flow}:arc:{name}"),
-                figure,
-                reason: format!("left out of every library of the run: unseen-point error {figure:.3} of the bound at {at}"),
-            });
+            out.push((name, figure, at));
         }
     }
     out

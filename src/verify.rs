@@ -233,6 +233,14 @@ impl Worst {
         Worst { name, on_grid, on_grid_at, off_grid, off_grid_at }
     }
 
+    /// Worst on and off the grid over several, each side with its own position.
+    pub fn over<'a>(name: String, items: impl IntoIterator<Item = &'a Worst>) -> Worst {
+        let items: Vec<&Worst> = items.into_iter().collect();
+        let (on_grid, on_grid_at) = crate::stages::worst_of(&items.iter().map(|w| (w.on_grid, w.on_grid_at.clone())).collect::<Vec<_>>());
+        let (off_grid, off_grid_at) = crate::stages::worst_of(&items.iter().map(|w| (w.off_grid, w.off_grid_at.clone())).collect::<Vec<_>>());
+        Worst { name, on_grid, on_grid_at, off_grid, off_grid_at }
+    }
+
     pub fn worst(&self) -> f64 {
         crate::stages::greatest([self.on_grid, self.off_grid])
     }
@@ -327,9 +335,7 @@ pub struct Baseline {
 /// Worst on and off the grid over the arcs that are not left out.
 pub fn worst_kept(arcs: &[Worst], omitted: &[String]) -> Worst {
     let kept: Vec<&Worst> = arcs.iter().filter(|a| !omitted.contains(&a.name)).collect();
-    let on = crate::stages::worst_of(&kept.iter().map(|a| (a.on_grid, a.on_grid_at.clone())).collect::<Vec<_>>());
-    let off = crate::stages::worst_of(&kept.iter().map(|a| (a.off_grid, a.off_grid_at.clone())).collect::<Vec<_>>());
-    Worst { name: format!("{} of {} arcs", kept.len(), arcs.len()), on_grid: on.0, on_grid_at: on.1, off_grid: off.0, off_grid_at: off.1 }
+    Worst::over(format!("{} of {} arcs", kept.len(), arcs.len()), kept)
 }
 
 /// One table kind of one cell, reduced on the cell's rows only.
