@@ -19,7 +19,7 @@ Findings
      - ABC cannot map an adder with the first sample cells.
      - high
      - Sample cells are inv_2, nand2_1 and buf_8. A library must hold an inverter, a two-input NAND and a buffer before it goes to ABC.
-     - The sample cells are fixed in the locked sample limits. The library check and the adder are not built yet (pending row ``ebcor:stage:paths``).
+     - The sample cells are fixed in the locked sample limits. Before Yosys runs, the paths stage checks each written library for an inverter, a two-input NAND and a buffer, each timed from every input (``check_mappable``, tests in tests/mapping.rs). A library without them is not mapped and needs a row ``ebcor:FLOW:adder:POINT``. CI maps the adder to the sample libraries at verify_1p15V_35C and flight_1p00V_m55C.
    * - 2
      - DEIM predictions are too coarse to place the inversion supply.
      - high
@@ -99,7 +99,7 @@ A second review of the plan, made by reading the plan and the specification with
    * - 15
      - The adder's worst OpenSTA path can be false.
      - medium
-     - Not built yet. The rule (paths in falling delay order up to 50, each false path listed with its enumeration result, the first five true paths simulated, fewer than five fails) stands in the pending row ``ebcor:rule:adder_false_paths``.
+     - Built as planned. OpenSTA's adder paths are taken in falling arrival order (up to 50). A path is true when a vector of the other primary inputs switches every net of the path in its reported direction and keeps every side input of its cells steady. Each false path is listed with its enumeration result, the first five true paths are simulated, and fewer than five fails. On the sample libraries, which map the adder to 20 inv_2 and 28 nand2_1, the first four or six paths are false in exactly this way (256 vectors tried, none switches the path). Tests ``xor_path_through_both_inputs_of_a_nand_is_false`` and ``side_path_needs_b_high_c_high_and_d_low`` in tests/netlist.rs.
 
 Rules settled while building the sample flow
 --------------------------------------------
@@ -192,3 +192,13 @@ Before the flight flow was built, its plan (ten decisions on the flow file, the 
 One more fault was found while the flight flow first ran. Two flows started in one build folder shared the worker folders build/runs/wN, so one run's .spiceinit was rewritten under the other's ngspice and a nand3_1 deck failed with "Could not find library file cornerMOSlv.lib". Each process now runs in folders of its own (build/runs/pPID-wN).
 
 The flight flow run at commit aa01323 bore out the first finding. Every one of the 22 stimulus arcs met the bound at all seven verified points, and all six default arcs (a21oi_1 B1, xnor2_1 A and B, mux2_1 A0, A1 and S) missed, on the grid as well as off it. On the grid the cause is the choice itself. Where two side states have almost the same delay but different transitions, a DEIM error far inside the bound can change which state is the slower, and the written transition then comes from the other state (a21oi_1 B1 default fall_transition at 2.5074 ns and 1 fF, 4.581 of the bound at verify_1p15V_35C). The same flip on the grid gave the largest figure, xnor2_1 B default rise_transition at 0.3294 ns and 7.174 fF, 35.425 of the bound at flight_1p20V_m55C. Off the grid the table cannot follow the jump of the transition between states (the same arc, 28.029 of the bound at a cell centre at that point). No grid refinement removes a jump, so the six arcs are left out of every flight library and stand in signoff/pending by name, and each such pin keeps its `when` arcs.
+
+Faults found while building the paths stage
+-------------------------------------------
+
+Two faults were found while the paths stage first ran on the flight libraries, before it was committed. No reviewer took part.
+
+OpenSTA 3.1.0 lists an edge whose ``when`` condition is false under a tied input as disabled by constant and does not time paths through it, but it still takes the slew at the edge's output from it. In the chain of sg13g2_xnor2_1 through A with B tied high, each rising output therefore took the rise transition of the arc with B low (74.5 ps instead of 36.5 ps at flight_1p20V_m55C), and the rising chain read +10.8% to +12.4% against ngspice at six of the seven flight points. tcl/time_paths.tcl now disables every edge that report_disabled_edges lists with a false condition, so that the slew comes from the arc that can switch. The same chain then reads -1.19% at flight_1p20V_m55C. The test ``tied_side_input_gives_the_slew_of_its_own_arc`` times a hand-made xnor chain whose two arcs have different transitions. Paths whose side inputs are not tied, such as those of the adder, keep OpenSTA's merged slew, so the adder's figures include that pessimism.
+
+The path decks first took the step rule of the flow file rather than the rule that the time-step study settled on. For the flight flow that is 40 steps per edge and reltol 1e-4 instead of 80 and 5e-5. They now take the studied rule. The sample's rule is the same either way.
+

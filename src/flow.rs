@@ -26,6 +26,16 @@ pub struct FlowFile {
     #[serde(default)]
     pub step_check: Vec<StepCheck>,
     pub capacitance: CapacitanceSettings,
+    pub paths: PathSettings,
+}
+
+/// Input transition (ns) and output load (pF) of the timed paths, and the points where they are timed.
+#[derive(Clone, Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct PathSettings {
+    pub slew: f64,
+    pub load: f64,
+    pub points: Vec<String>,
 }
 
 /// An entry added to the time-step study at its own point, for every stimulus of its cell.
@@ -134,6 +144,12 @@ pub fn load_flow(path: &Path) -> Result<(FlowFile, String)> {
             bail!("time-step check names {}, which is not a cell of the flow", check.cell);
         }
     }
+    if !(flow.paths.slew > 0.0 && flow.paths.load > 0.0) {
+        bail!("paths need a positive input transition and output load ({} ns, {} pF)", flow.paths.slew, flow.paths.load);
+    }
+    if flow.paths.points.is_empty() {
+        bail!("flow {} names no points where paths are timed", flow.name);
+    }
     let hash = crate::kit::hex(&Sha256::digest(text.as_bytes()))[..12].to_string();
     Ok((flow, hash))
 }
@@ -215,6 +231,12 @@ impl Run {
             }
         }
 
+        for name in &flow.paths.points {
+            if !targets.iter().any(|t| &t.name == name) {
+                bail!("paths point {name} is no corner that the flow writes (a {} corner of {})", flow.process, flow.targets);
+            }
+        }
+
         let build = root.join("build");
         let out = build.join(&flow.name);
         std::fs::create_dir_all(&out)?;
@@ -284,7 +306,7 @@ mod tests {
         format!(
             "name = \"t\"\nkit = \"ihp-sg13g2\"\nprocess = \"tt\"\ncells = [\"sg13g2_inv_2\"]\ntargets = \"l.toml\"\nverify = [\"a\"]\n\
              [training]\nvdd = [0.9, 1.0, 1.1]\ntemp = [0.0, 25.0, 50.0]\n[grid]\nbudget = 13\nrounds = 3\n[model]\nmax_order = 16\n\
-             [step]\n{step}\n{check}[capacitance]\nslew = 0.1\nload = 0.02\n"
+             [step]\n{step}\n{check}[capacitance]\nslew = 0.1\nload = 0.02\n[paths]\nslew = 0.1\nload = 0.01\npoints = [\"a\"]\n"
         )
     }
 

@@ -42,6 +42,8 @@ enum Command {
         #[arg(long)]
         name: Option<String>,
     },
+    /// Chains and the adder timed by OpenSTA and ngspice on the written libraries, with the path gate
+    Paths { #[arg(default_value = "flows/sample.toml")] flow: PathBuf },
     /// Direct tables at the verification points and the unseen-point gate
     Verify { #[arg(default_value = "flows/sample.toml")] flow: PathBuf },
 }
@@ -82,6 +84,19 @@ fn run() -> Result<()> {
             let target = ebcor::flow::Target { name: name.clone().unwrap_or_else(|| point.label()), point };
             let prediction = stages::predict(&run, &model, &infos, &target)?;
             stages::liberty(&run, &model, &infos, &prediction, &[]).map(|_| ())
+        }
+        Command::Paths { flow } => {
+            let run = open(flow)?;
+            let infos: Vec<stages::CellInfo> = run.load("cells.json")?;
+            let step: stages::StepStudy = run.load("step.json")?;
+            let (results, misses) = ebcor::paths::paths(&run, &infos, step.rule)?;
+            let text = ebcor::paths::report(&run.run_id, &results, &run.flow.paths, 1);
+            std::fs::write(run.out.join("paths.md"), &text)?;
+            println!("{text}");
+            for miss in &misses {
+                eprintln!("miss: {}  {}", miss.key, miss.reason);
+            }
+            ebcor::paths::path_gate(&results)
         }
         Command::Verify { flow } => {
             let run = open(flow)?;

@@ -857,7 +857,7 @@ pub fn verify(run: &Run, model: &Model, prediction: &Prediction) -> Result<Verif
 // report
 
 #[allow(clippy::too_many_arguments)]
-pub fn report(run: &Run, model: &Model, grids: &[GridResult], step: &StepStudy, predictions: &[Prediction], verifications: &[Verification], missed: &[Miss], seconds: f64) -> Result<String> {
+pub fn report(run: &Run, model: &Model, grids: &[GridResult], step: &StepStudy, predictions: &[Prediction], verifications: &[Verification], missed: &[Miss], paths: &str, seconds: f64) -> Result<String> {
     let mut text = String::new();
     writeln!(text, "# Ebcor {} flow", run.flow.name)?;
     writeln!(text)?;
@@ -956,6 +956,8 @@ pub fn report(run: &Run, model: &Model, grids: &[GridResult], step: &StepStudy, 
         }
     }
     writeln!(text)?;
+    text += paths;
+    writeln!(text)?;
     writeln!(
         text,
         "Decks: {} run, {} from the cache, {} failed. The flow took {:.0} s with {} ngspice workers.",
@@ -1033,7 +1035,7 @@ pub struct Miss {
 
 /// Key prefixes of the rows that a flow owns. Each such row must stand for a miss of the run and quote its figure.
 pub fn own_keys(flow: &str) -> Vec<String> {
-    ["grid", "family", "arc"].iter().map(|kind| format!("ebcor:{flow}:{kind}:")).collect()
+    ["grid", "family", "arc", "adder"].iter().map(|kind| format!("ebcor:{flow}:{kind}:")).collect()
 }
 
 /// Grids and families that miss their share of the bound, and arcs that miss the bound at a verified point.
@@ -1136,7 +1138,15 @@ pub fn pending_faults(misses: &[Miss], pending: &str, own: &[String]) -> Vec<Str
     let rows = pending_rows(pending);
     let mut faults = Vec::new();
     for miss in misses {
+        // Take a miss with no figure, such as an adder that was not mapped, by its key alone
         let figure = format!("{:.3}", miss.figure);
+        if miss.figure.is_nan() && !rows.iter().any(|(key, _)| *key == miss.key) {
+            faults.push(format!("{} is not listed", miss.key));
+            continue;
+        }
+        if miss.figure.is_nan() {
+            continue;
+        }
         let quoted = |reason: &str| reason.split(|c: char| c.is_whitespace() || "(),;".contains(c)).any(|word| word == figure);
         match rows.iter().find(|(key, _)| *key == miss.key) {
             None => faults.push(format!("{} is not listed", miss.key)),
@@ -1170,20 +1180,44 @@ pub fn flow(run: &Run) -> Result<()> {
     }
 
     // Write every library without the arcs that missed
-    let missed = misses(&run.flow.name, &grids, &model, &verifications);
+    let mut missed = misses(&run.flow.name, &grids, &model, &verifications);
     let omitted = omitted_arcs(&run.flow.name, &missed);
     for prediction in &predictions {
         liberty(run, &model, &infos, prediction, &omitted)?;
     }
-    let text = report(run, &model, &grids, &step, &predictions, &verifications, &missed, started.elapsed().as_secs_f64())?;
-    println!("{text}");
-    let listed = check_misses(run, &missed);
-    let gated = gate(&verifications);
-    match (gated, listed) {
-        (Ok(()), Ok(())) => Ok(()),
-        (Err(a), Ok(())) | (Ok(()), Err(a)) => Err(a),
-        (Err(a), Err(b)) => bail!("{a:#}\n{b:#}"),
+
+    // Time the paths on the written libraries
+    let timed = crate::paths::paths(run, &infos, step.rule);
+    let paths_text = |depth: usize| match &timed {
+        Ok((results, _)) => crate::paths::report(&run.run_id, results, &run.flow.paths, depth),
+        Err(err) => format!("{} Timed paths\n\nThe path stage failed: {err:#}\n", "#".repeat(depth)),
+    };
+    std::fs::write(run.out.join("paths.md"), paths_text(1))?;
+    if let Ok((_, adder_misses)) = &timed {
+        missed.extend(adder_misses.iter().cloned());
     }
+
+    let text = report(run, &model, &grids, &step, &predictions, &verifications, &missed, &paths_text(2), started.elapsed().as_secs_f64())?;
+    println!("{text}");
+    let mut failures = Vec::new();
+    if let Err(err) = check_misses(run, &missed) {
+        failures.push(format!("{err:#}"));
+    }
+    if let Err(err) = gate(&verifications) {
+        failures.push(format!("{err:#}"));
+    }
+    match &timed {
+        Ok((results, _)) => {
+            if let Err(err) = crate::paths::path_gate(results) {
+                failures.push(format!("{err:#}"));
+            }
+        }
+        Err(err) => failures.push(format!("path stage: {err:#}")),
+    }
+    if !failures.is_empty() {
+        bail!("{}", failures.join("\n"));
+    }
+    Ok(())
 }
 
 /// Writes the share misses beside the report and fails when signoff/pending is out of step with them.

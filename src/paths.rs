@@ -1,0 +1,527 @@
+// Path correlation
+
+use crate::cells::TruthTable;
+use crate::deck::{PathCircuit, Point, StepRule, Stimulus, number};
+use crate::flow::Run;
+use crate::mapping::{check_mappable, evaluate, read_cells};
+use crate::netlist::{Instance, Netlist, PathPin, parse_verilog, sensitise, spice_node};
+use crate::pool::Measures;
+use crate::sta::{Timing, TimedPath, time};
+use crate::stages::{CellInfo, Miss};
+use anyhow::{Context, Result, bail};
+use serde::{Deserialize, Serialize};
+use std::collections::BTreeMap;
+use std::fmt::Write;
+use std::path::{Path, PathBuf};
+use std::process::Command;
+
+/// Bound on the error of a timed path against ngspice at the same point.
+pub const PATH_BOUND: f64 = 0.10;
+
+/// Adder paths taken from OpenSTA, in falling delay order.
+pub const CANDIDATES: usize = 50;
+
+/// True adder paths simulated at each point.
+pub const TRUE_PATHS: usize = 5;
+
+/// Stages of every chain.
+pub const STAGES: usize = 8;
+
+// chains
+
+/// An eight-stage chain of one cell through one pin, with the side inputs tied.
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
+pub struct Chain {
+    pub name: String,
+    pub stimulus: Stimulus,
+}
+
+/// Chains of every cell: its first stimulus, and both senses of the first pin that has two.
+pub fn chains(infos: &[CellInfo]) -> Vec<Chain> {
+    let mut out = Vec::new();
+    for info in infos {
+        let mut picked: Vec<&Stimulus> = info.stimuli.iter().take(1).collect();
+        let both = info.inputs.iter().find(|pin| {
+            let senses: Vec<bool> = info.stimuli.iter().filter(|s| &s.related == *pin).map(|s| s.positive).collect();
+            senses.contains(&true) && senses.contains(&false)
+        });
+        if let Some(pin) = both {
+            for positive in [false, true] {
+                let stimulus = info.stimuli.iter().find(|s| &s.related == pin && s.positive == positive).unwrap();
+                if !picked.contains(&stimulus) {
+                    picked.push(stimulus);
+                }
+            }
+        }
+        for stimulus in picked {
+            out.push(Chain { name: chain_name(stimulus), stimulus: stimulus.clone() });
+        }
+    }
+    out
+}
+
+/// Name of a chain, such as nand2_1_A_Bh for pin A with B high.
+pub fn chain_name(stimulus: &Stimulus) -> String {
+    let short = stimulus.cell.strip_prefix("sg13g2_").unwrap_or(&stimulus.cell);
+    let mut name = format!("{short}_{}", stimulus.related);
+    for (pin, high) in &stimulus.side {
+        write!(name, "_{pin}{}", if *high { "h" } else { "l" }).unwrap();
+    }
+    name
+}
+
+/// Netlist of one chain: stages s1, s2 and on between ports in_NAME and out_NAME.
+pub fn chain_netlist(chain: &Chain, stages: usize) -> Netlist {
+    let stimulus = &chain.stimulus;
+    let input = format!("in_{}", chain.name);
+    let output = format!("out_{}", chain.name);
+    let net = |k: usize| match k {
+        0 => input.clone(),
+        k if k == stages => output.clone(),
+        k => format!("{}_n{k}", chain.name),
+    };
+    let mut instances = Vec::new();
+    for k in 1..=stages {
+        let mut pins = BTreeMap::new();
+        pins.insert(stimulus.related.clone(), net(k - 1));
+        pins.insert(stimulus.output.clone(), net(k));
+        for (pin, high) in &stimulus.side {
+            pins.insert(pin.clone(), if *high { "1'b1".to_string() } else { "1'b0".to_string() });
+        }
+        instances.push(Instance { name: format!("{}_s{k}", chain.name), cell: stimulus.cell.clone(), pins });
+    }
+    let nets = (0..=stages).map(|k| (net(k), net(k))).collect();
+    Netlist { module: format!("chain_{}", chain.name), inputs: vec![input], outputs: vec![output], nets, instances }
+}
+
+/// One module that holds every netlist side by side, for OpenSTA.
+pub fn verilog(module: &str, netlists: &[Netlist]) -> String {
+    let inputs: Vec<&String> = netlists.iter().flat_map(|n| &n.inputs).collect();
+    let outputs: Vec<&String> = netlists.iter().flat_map(|n| &n.outputs).collect();
+    let ports: Vec<&str> = inputs.iter().chain(&outputs).map(|p| p.as_str()).collect();
+    let mut text = format!("// Written by ebcor {}\n\nmodule {module} ({});\n", env!("CARGO_PKG_VERSION"), ports.join(", "));
+    for port in &inputs {
+        writeln!(text, "  input {port};").unwrap();
+    }
+    for port in &outputs {
+        writeln!(text, "  output {port};").unwrap();
+    }
+    let mut wires: Vec<&String> = netlists.iter().flat_map(|n| n.instances.iter().flat_map(|i| i.pins.values())).collect();
+    wires.sort();
+    wires.dedup();
+    for wire in wires {
+        if !wire.starts_with("1'b") && !inputs.contains(&wire) && !outputs.contains(&wire) {
+            writeln!(text, "  wire {wire};").unwrap();
+        }
+    }
+    for instance in netlists.iter().flat_map(|n| &n.instances) {
+        let pins: Vec<String> = instance.pins.iter().map(|(pin, net)| format!(".{pin}({net})")).collect();
+        writeln!(text, "  {} {} ({});", instance.cell, instance.name, pins.join(", ")).unwrap();
+    }
+    text.push_str("endmodule\n");
+    text
+}
+
+// adder mapping
+
+/// Maps the adder to one Liberty with Yosys and ABC, and returns the mapped netlist's path.
+pub fn map_adder(root: &Path, liberty: &Path, folder: &Path) -> Result<PathBuf> {
+    let netlist = folder.join("adder4.v");
+    let log = folder.join("yosys.log");
+    let output = Command::new("yosys")
+        .arg("-q")
+        .arg("-l")
+        .arg(&log)
+        .arg("-c")
+        .arg(root.join("yosys/map_adder.tcl"))
+        .env("EBCOR_LIBERTY", liberty)
+        .env("EBCOR_RTL", root.join("yosys/adder4.v"))
+        .env("EBCOR_NETLIST", &netlist)
+        .env("TMPDIR", "/tmp")
+        .output()
+        .context("starting yosys")?;
+    let text = std::fs::read_to_string(&log).unwrap_or_default();
+    let printed = String::from_utf8_lossy(&output.stdout);
+    if !output.status.success() || !printed.contains("ebcor map_adder done") {
+        bail!("yosys did not map the adder to {} ({}; log {})", liberty.display(), output.status, log.display());
+    }
+    check_yosys_log(&text).with_context(|| format!("mapping the adder to {} (log {})", liberty.display(), log.display()))?;
+    Ok(netlist)
+}
+
+/// Fails on any warning or error of Yosys or ABC but ABC's note that the network has no latches.
+pub fn check_yosys_log(text: &str) -> Result<()> {
+    for (number, line) in text.lines().enumerate() {
+        let lower = line.to_ascii_lowercase();
+        if line.contains("ABC: Warning: The network is combinational") {
+            continue;
+        }
+        if lower.contains("warning") || lower.contains("error") {
+            bail!("line {}: \"{}\"", number + 1, line.trim());
+        }
+    }
+    Ok(())
+}
+
+/// Truth tables of the Liberty's cells, from their functions.
+pub fn liberty_logic(text: &str) -> Result<BTreeMap<String, TruthTable>> {
+    let mut logic = BTreeMap::new();
+    for cell in read_cells(text)? {
+        let [(output, function)] = cell.outputs.as_slice() else { bail!("{} has {} outputs", cell.name, cell.outputs.len()) };
+        let n = cell.inputs.len();
+        let mut rows = Vec::new();
+        for vector in 0..(1usize << n) {
+            let values: BTreeMap<String, bool> = cell.inputs.iter().enumerate().map(|(i, pin)| (pin.clone(), vector >> (n - 1 - i) & 1 == 1)).collect();
+            rows.push(evaluate(function, &values).with_context(|| format!("{}/{output}", cell.name))?);
+        }
+        logic.insert(cell.name.clone(), TruthTable { inputs: cell.inputs.clone(), output: output.clone(), rows });
+    }
+    Ok(logic)
+}
+
+// simulation
+
+/// SPICE instance lines of a netlist, with constants on the rails.
+pub fn spice_instances(run: &Run, netlist: &Netlist) -> Result<Vec<String>> {
+    netlist
+        .instances
+        .iter()
+        .map(|instance| {
+            let nodes = instance.pins.iter().map(|(pin, net)| (pin.clone(), spice_node(net))).collect();
+            run.decks.instance(&instance.name, &instance.cell, &nodes)
+        })
+        .collect()
+}
+
+/// Nets of a timed path with their edges: the start port and every cell output after it.
+pub fn path_nets(netlist: &Netlist, path: &TimedPath) -> Result<Vec<(String, bool)>> {
+    let mut nets = Vec::new();
+    for point in &path.points {
+        let net = match point.pin.split_once('/') {
+            None => netlist.net(&point.pin)?.to_string(),
+            Some((name, pin)) => {
+                let instance = netlist.instances.iter().find(|i| i.name == name).with_context(|| format!("path pin {} names no instance", point.pin))?;
+                instance.pins.get(pin).with_context(|| format!("path pin {} is not a pin of {}", point.pin, instance.cell))?.clone()
+            }
+        };
+        if nets.last().map(|(last, rise): &(String, bool)| *last != net || *rise != point.rise).unwrap_or(true) {
+            nets.push((net, point.rise));
+        }
+    }
+    Ok(nets)
+}
+
+/// A path compared at one point, with OpenSTA's and ngspice's delay in ns.
+#[derive(Clone, Debug, Serialize, Deserialize)]
+pub struct Compared {
+    pub point: String,
+    pub design: String,
+    pub path: String,
+    pub side: String,
+    pub sta: f64,
+    pub spice: f64,
+}
+
+impl Compared {
+    /// Signed error of OpenSTA against ngspice.
+    pub fn error(&self) -> f64 {
+        (self.sta - self.spice) / self.spice
+    }
+}
+
+/// The compared path with the largest error in size, the first of equals.
+pub fn worst_path(compared: &[Compared]) -> Option<&Compared> {
+    compared.iter().fold(None, |worst: Option<&Compared>, c| match worst {
+        Some(w) if !(c.error().abs() > w.error().abs()) => Some(w),
+        _ => Some(c),
+    })
+}
+
+/// An adder path that no vector of the other inputs sensitises with its side inputs steady.
+#[derive(Clone, Debug, Serialize, Deserialize)]
+pub struct FalsePath {
+    pub point: String,
+    pub path: String,
+    pub arrival: f64,
+    pub result: String,
+}
+
+/// Paths of one point.
+#[derive(Clone, Debug, Default, Serialize, Deserialize)]
+pub struct PointPaths {
+    pub point: String,
+    pub compared: Vec<Compared>,
+    pub false_paths: Vec<FalsePath>,
+    pub candidates: usize,
+    pub adder_cells: BTreeMap<String, usize>,
+    pub sdf_arrival: Option<f64>,
+    pub unmapped: Option<String>,
+}
+
+fn side_text(values: &BTreeMap<String, bool>) -> String {
+    values.iter().map(|(pin, high)| format!("{pin}={}", *high as u8)).collect::<Vec<_>>().join(" ")
+}
+
+fn point_of(run: &Run, name: &str) -> Result<Point> {
+    let target = run.targets.iter().find(|t| t.name == name).with_context(|| format!("paths point {name} is no corner that the flow writes"))?;
+    Ok(target.point.clone())
+}
+
+fn delay(measures: &Measures, name: &str) -> Result<f64> {
+    let value = measures.get(name).copied().with_context(|| format!("measurement {name} is missing"))? * 1e9;
+    if !(value > 0.0) {
+        bail!("path delay {name} is not positive ({value} ns)");
+    }
+    Ok(value)
+}
+
+/// Times the chains and the adder at one point with OpenSTA and simulates them with ngspice.
+pub fn point_paths(run: &Run, infos: &[CellInfo], step: StepRule, name: &str) -> Result<PointPaths> {
+    let settings = &run.flow.paths;
+    let point = point_of(run, name)?;
+    let liberty = run.out.join(format!("ebcor_{name}.lib"));
+    if !liberty.is_file() {
+        bail!("no Liberty was written at paths point {name} ({} is missing)", liberty.display());
+    }
+    let folder = run.out.join("paths").join(name);
+    std::fs::create_dir_all(&folder)?;
+    let script = run.root.join("tcl/time_paths.tcl");
+    let mut result = PointPaths { point: name.to_string(), ..Default::default() };
+
+    // Time the chains
+    let chain_list = chains(infos);
+    let netlists: Vec<Netlist> = chain_list.iter().map(|c| chain_netlist(c, STAGES)).collect();
+    let chains_file = folder.join("chains.v");
+    std::fs::write(&chains_file, verilog("chains", &netlists))?;
+    let timing = Timing { liberty: &liberty, netlist: &chains_file, top: "chains", mode: "chains", slew: settings.slew, load: settings.load, paths: 1, sdf: None };
+    let reports = time(&script, &timing, &folder.join("sta_chains.log"))?;
+
+    // Simulate each chain with both edges in one deck
+    let mut jobs = Vec::new();
+    let mut timed = Vec::new();
+    for (chain, netlist) in chain_list.iter().zip(&netlists) {
+        let first = only_path(&reports, &format!("{} rise", chain.name))?;
+        let second = only_path(&reports, &format!("{} fall", chain.name))?;
+        let nets = path_nets(netlist, &first)?;
+        let circuit = PathCircuit {
+            name: format!("chain {}", chain.name),
+            path: first.text(),
+            cells: vec![chain.stimulus.cell.clone()],
+            instances: spice_instances(run, netlist)?,
+            levels: Vec::new(),
+            loads: vec![(spice_node(&netlist.outputs[0]), settings.load)],
+            nets: nets.iter().map(|(n, r)| (spice_node(n), *r)).collect(),
+            both_edges: true,
+        };
+        let fastest = first.points.iter().chain(&second.points).map(|p| p.slew).fold(f64::INFINITY, f64::min);
+        jobs.push(run.decks.path_job(&circuit, &point, settings.slew, first.arrival.max(second.arrival), fastest, step)?);
+        timed.push((chain, first, second));
+    }
+
+    // Time the adder where the library can be mapped
+    let mut adder = None;
+    match check_mappable(&liberty) {
+        Err(err) => {
+            eprintln!("paths at {name}: the adder is not mapped: {err:#}");
+            result.unmapped = Some(format!("{err:#}"));
+        }
+        Ok(_) => {
+            let mapped = map_adder(&run.root, &liberty, &folder)?;
+            let text = std::fs::read_to_string(&mapped)?;
+            let netlist = parse_verilog(&text).with_context(|| format!("reading {}", mapped.display()))?;
+            let sdf = folder.join("adder4.sdf");
+            let timing = Timing { liberty: &liberty, netlist: &mapped, top: "adder4", mode: "adder", slew: settings.slew, load: settings.load, paths: CANDIDATES, sdf: Some(&sdf) };
+            let reports = time(&script, &timing, &folder.join("sta_adder.log"))?;
+            let mut paths = reports.get("adder").context("OpenSTA gave no adder report")?.clone();
+            let sdf_path = only_path(&reports, "adder sdf")?;
+            paths.sort_by(|a, b| b.arrival.total_cmp(&a.arrival));
+            check_sdf(&paths[0], &sdf_path)?;
+            result.sdf_arrival = Some(sdf_path.arrival);
+            result.candidates = paths.len();
+            for instance in &netlist.instances {
+                *result.adder_cells.entry(instance.cell.clone()).or_default() += 1;
+            }
+            adder = Some((netlist, paths, liberty_logic(&std::fs::read_to_string(&liberty)?)?));
+        }
+    }
+
+    // Sensitise the adder paths in falling delay order
+    let mut adder_timed = Vec::new();
+    if let Some((netlist, paths, logic)) = &adder {
+        for path in paths {
+            if adder_timed.len() == TRUE_PATHS {
+                break;
+            }
+            let pins: Vec<PathPin> = path.points.iter().map(|p| PathPin { pin: p.pin.clone(), rise: p.rise }).collect();
+            let found = sensitise(netlist, logic, &pins).with_context(|| format!("sensitising {}", path.text()))?;
+            let Some(vector) = found.vector.clone() else {
+                result.false_paths.push(FalsePath { point: name.to_string(), path: path.text(), arrival: path.arrival, result: found.summary() });
+                continue;
+            };
+            let nets = path_nets(netlist, path)?;
+            let mut cells: Vec<String> = netlist.instances.iter().map(|i| i.cell.clone()).collect();
+            cells.dedup();
+            let circuit = PathCircuit {
+                name: format!("adder {} to {}", path.start, path.end),
+                path: format!("{} with {}", path.text(), side_text(&vector)),
+                cells,
+                instances: spice_instances(run, netlist)?,
+                levels: vector.iter().map(|(input, high)| (spice_node(input), *high)).collect(),
+                loads: netlist.outputs.iter().map(|o| (spice_node(o), settings.load)).collect(),
+                nets: nets.iter().map(|(n, r)| (spice_node(n), *r)).collect(),
+                both_edges: false,
+            };
+            let fastest = path.points.iter().map(|p| p.slew).fold(f64::INFINITY, f64::min);
+            jobs.push(run.decks.path_job(&circuit, &point, settings.slew, path.arrival, fastest, step)?);
+            adder_timed.push((path.clone(), side_text(&vector)));
+        }
+        if adder_timed.len() < TRUE_PATHS {
+            bail!(
+                "paths at {name}: only {} of the {} adder paths from OpenSTA are true, fewer than the {TRUE_PATHS} that must be simulated (false: {})",
+                adder_timed.len(),
+                paths.len(),
+                result.false_paths.iter().map(|f| format!("{} ({})", f.path, f.result)).collect::<Vec<_>>().join("; ")
+            );
+        }
+    }
+
+    // Simulate and compare
+    let results = run.pool.run_all_ok(&format!("paths at {name}"), &jobs)?;
+
+    // Keep each deck and its measurements beside the netlists, so that a path can be run again by hand
+    for (i, (job, measures)) in jobs.iter().zip(&results).enumerate() {
+        std::fs::write(folder.join(format!("path{i}.sp")), &job.attempts[0])?;
+        std::fs::write(folder.join(format!("path{i}.json")), serde_json::to_string_pretty(measures)?)?;
+    }
+    let mut results = results.iter();
+    for (chain, first, second) in &timed {
+        let measures = results.next().unwrap();
+        let side = if chain.stimulus.side.is_empty() { "none".to_string() } else { chain.stimulus.state().replace(',', " ") };
+        for (path, measure) in [(first, "delay_first"), (second, "delay_second")] {
+            result.compared.push(Compared { point: name.to_string(), design: format!("chain {}", chain.name), path: path.ends(), side: side.clone(), sta: path.arrival, spice: delay(measures, measure)? });
+        }
+    }
+    for (path, side) in &adder_timed {
+        let measures = results.next().unwrap();
+        result.compared.push(Compared { point: name.to_string(), design: "adder4".into(), path: path.text(), side: side.clone(), sta: path.arrival, spice: delay(measures, "delay_first")? });
+    }
+    for c in &result.compared {
+        eprintln!("paths at {name}: {}: OpenSTA {:.5} ns, ngspice {:.5} ns, {:+.2}%", c.design, c.sta, c.spice, 100.0 * c.error());
+    }
+    Ok(result)
+}
+
+fn only_path(reports: &BTreeMap<String, Vec<TimedPath>>, name: &str) -> Result<TimedPath> {
+    let paths = reports.get(name).with_context(|| format!("OpenSTA gave no report {name}"))?;
+    match paths.as_slice() {
+        [path] => Ok(path.clone()),
+        _ => bail!("report {name} holds {} paths where one was asked for", paths.len()),
+    }
+}
+
+/// Checks that the worst path timed from the read-back SDF is the worst path timed from Liberty.
+///
+/// Each written delay is rounded to five decimals, so the two may differ by half a unit of the
+/// last decimal for each delay on the path.
+pub fn check_sdf(worst: &TimedPath, from_sdf: &TimedPath) -> Result<()> {
+    let allowed = 0.5e-5 * worst.points.len() as f64;
+    if from_sdf.text() != worst.text() || (from_sdf.arrival - worst.arrival).abs() > allowed {
+        bail!(
+            "the SDF read back gives worst path {} at {} ns, where Liberty gave {} at {} ns",
+            from_sdf.text(),
+            from_sdf.arrival,
+            worst.text(),
+            worst.arrival
+        );
+    }
+    Ok(())
+}
+
+/// Runs every paths point of the flow, and returns the results and the mapping misses.
+pub fn paths(run: &Run, infos: &[CellInfo], step: StepRule) -> Result<(Vec<PointPaths>, Vec<Miss>)> {
+    let mut all = Vec::new();
+    let mut misses = Vec::new();
+    for name in &run.flow.paths.points {
+        let result = point_paths(run, infos, step, name)?;
+        if let Some(reason) = &result.unmapped {
+            misses.push(Miss { key: format!("ebcor:{}:adder:{name}", run.flow.name), figure: f64::NAN, reason: format!("the adder is not mapped at {name}: {reason}") });
+        }
+        all.push(result);
+    }
+    run.save("paths.json", &all)?;
+    Ok((all, misses))
+}
+
+/// The path gate: the worst path error at every point within the bound.
+pub fn path_gate(results: &[PointPaths]) -> Result<()> {
+    if results.is_empty() {
+        bail!("no paths point was run, so the path gate is undecided");
+    }
+    let mut misses = Vec::new();
+    for point in results {
+        let Some(worst) = worst_path(&point.compared) else { bail!("no path was compared at {}", point.point) };
+        if !(worst.error().abs() <= PATH_BOUND) {
+            misses.push(format!("{}: {} {} is {:+.2}% (OpenSTA {:.5} ns, ngspice {:.5} ns)", point.point, worst.design, worst.path, 100.0 * worst.error(), worst.sta, worst.spice));
+        }
+    }
+    if !misses.is_empty() {
+        bail!("path gate missed (bound {}%):\n  {}", 100.0 * PATH_BOUND, misses.join("\n  "));
+    }
+    eprintln!("path gate met at {} point(s)", results.len());
+    Ok(())
+}
+
+/// The paths report: every path with its OpenSTA and ngspice delay and error.
+pub fn report(run_id: &str, results: &[PointPaths], settings: &crate::flow::PathSettings, depth: usize) -> String {
+    let (title, section) = ("#".repeat(depth), "#".repeat(depth + 1));
+    let mut text = String::new();
+    writeln!(text, "{title} Timed paths\n").unwrap();
+    writeln!(text, "Run: {run_id}\n").unwrap();
+    writeln!(
+        text,
+        "OpenSTA times each path with tcl/time_paths.tcl on the written Liberty, with an input transition of {} ns and a load of {} pF on every output, \
+         and ngspice simulates the same netlist with the kit's subcircuits at the same point. The error is OpenSTA's delay against ngspice's, and the bound is {}%.\n",
+        number(settings.slew),
+        number(settings.load),
+        100.0 * PATH_BOUND
+    )
+    .unwrap();
+    writeln!(text, "| point | paths | worst error | worst path |\n|---|---|---|---|").unwrap();
+    for point in results {
+        match worst_path(&point.compared) {
+            Some(w) => writeln!(text, "| {} | {} | {:+.2}% | {} {} |", point.point, point.compared.len(), 100.0 * w.error(), w.design, w.path).unwrap(),
+            None => writeln!(text, "| {} | 0 | none | none |", point.point).unwrap(),
+        }
+    }
+    for point in results {
+        writeln!(text, "\n{section} {}\n", point.point).unwrap();
+        match &point.unmapped {
+            Some(reason) => writeln!(text, "The adder was not mapped: {reason}\n").unwrap(),
+            None => {
+                let cells: Vec<String> = point.adder_cells.iter().map(|(cell, count)| format!("{count} {cell}")).collect();
+                writeln!(
+                    text,
+                    "ABC mapped the adder to {}. OpenSTA gave {} adder paths, and the first {} that are true were simulated. \
+                     The worst path timed again from the SDF that OpenSTA wrote arrives at {} ns.\n",
+                    cells.join(", "),
+                    point.candidates,
+                    point.compared.iter().filter(|c| c.design == "adder4").count(),
+                    point.sdf_arrival.map(number).unwrap_or_else(|| "none".into())
+                )
+                .unwrap();
+            }
+        }
+        writeln!(text, "| design | side inputs | OpenSTA (ns) | ngspice (ns) | error | path |\n|---|---|---|---|---|---|").unwrap();
+        for c in &point.compared {
+            writeln!(text, "| {} | {} | {:.5} | {:.5} | {:+.2}% | {} |", c.design, c.side, c.sta, c.spice, 100.0 * c.error(), c.path).unwrap();
+        }
+        if !point.false_paths.is_empty() {
+            writeln!(text, "\nFalse adder paths, passed over in falling delay order:\n").unwrap();
+            writeln!(text, "| OpenSTA (ns) | enumeration | path |\n|---|---|---|").unwrap();
+            for f in &point.false_paths {
+                writeln!(text, "| {:.5} | {} | {} |", f.arrival, f.result, f.path).unwrap();
+            }
+        }
+    }
+    text
+}

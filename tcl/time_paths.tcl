@@ -1,0 +1,70 @@
+# Time the chains and the adder of one point
+#
+# Run as: sta -no_init -no_splash -exit tcl/time_paths.tcl
+# with the environment variables below set. Ebcor reads the paths from
+# standard output between the "ebcor report" lines.
+
+foreach name {EBCOR_LIBERTY EBCOR_NETLIST EBCOR_TOP EBCOR_SLEW EBCOR_LOAD EBCOR_MODE} {
+  if {![info exists ::env($name)]} {
+    error "time_paths.tcl: $name is not set"
+  }
+}
+set mode $::env(EBCOR_MODE)
+set digits 5
+
+# Design and constraints
+read_liberty $::env(EBCOR_LIBERTY)
+read_verilog $::env(EBCOR_NETLIST)
+link_design $::env(EBCOR_TOP)
+
+# Use a virtual clock so that each path from an input to an output is timed
+create_clock -name virtual -period 1000
+set_input_delay 0 -clock virtual [all_inputs]
+set_output_delay 0 -clock virtual [all_outputs]
+set_input_transition $::env(EBCOR_SLEW) [all_inputs]
+set_load $::env(EBCOR_LOAD) [all_outputs]
+
+# Disable every edge whose when condition the tied inputs make false. OpenSTA
+# lists such edges as disabled by constant, but still takes the slew at their
+# output from them, which gives a chain stage the slew of the other side state.
+with_output_to_variable disabled { report_disabled_edges }
+foreach line [split $disabled "\n"] {
+  if {[regexp {^(\S+) (\S+) (\S+) when: (\S+) constant} $line -> instance from to cond]} {
+    foreach edge [get_timing_edges -from [get_pins $instance/$from] -to [get_pins $instance/$to]] {
+      if {[lindex [get_property $edge full_name] end] == $cond} {
+        set_disable_timing $edge
+      }
+    }
+  }
+}
+
+proc report_one {name args} {
+  puts "ebcor report begin $name"
+  report_checks -path_delay max -format full -fields {slew cap input_pins} -digits $::digits {*}$args
+  puts "ebcor report end $name"
+}
+
+if {$mode == "chains"} {
+  # Both edges of every chain, from its input port to its output port
+  foreach port [get_ports -quiet in_*] {
+    set chain [string range [get_name $port] 3 end]
+    report_one "$chain rise" -rise_from [get_ports in_$chain] -to [get_ports out_$chain]
+    report_one "$chain fall" -fall_from [get_ports in_$chain] -to [get_ports out_$chain]
+  }
+} elseif {$mode == "adder"} {
+  foreach name {EBCOR_PATHS EBCOR_SDF} {
+    if {![info exists ::env($name)]} {
+      error "time_paths.tcl: $name is not set"
+    }
+  }
+  set count $::env(EBCOR_PATHS)
+  report_one "adder" -group_path_count $count -endpoint_path_count $count
+
+  # Write the SDF, read it back and time the worst path again
+  write_sdf -digits $digits $::env(EBCOR_SDF)
+  read_sdf $::env(EBCOR_SDF)
+  report_one "adder sdf" -group_path_count 1
+} else {
+  error "time_paths.tcl: unknown mode $mode"
+}
+puts "ebcor time_paths done"

@@ -1,0 +1,274 @@
+// Chains, timed paths and the path gate
+
+use ebcor::cells::TruthTable;
+use ebcor::kit::Kit;
+use ebcor::liberty::{LibArc, LibCell, LibPin, Library, read_header, write_liberty};
+use ebcor::paths::{Chain, Compared, PointPaths, chain_netlist, chains, check_sdf, path_gate, path_nets, verilog, worst_path};
+use ebcor::sta::{PathPoint, TimedPath, Timing, time};
+use ebcor::stages::CellInfo;
+use ebcor::table::{Grid, Table};
+use std::path::Path;
+
+fn close(actual: f64, expected: f64, tolerance: f64) {
+    assert!((actual - expected).abs() <= tolerance, "got {actual}, expected {expected}");
+}
+
+/// A table linear in slew and load, which bilinear lookup gives exactly anywhere.
+fn linear(base: f64, per_slew: f64, per_load: f64) -> Table {
+    let grid = Grid { slews: vec![0.05, 0.2, 0.8], loads: vec![0.001, 0.02, 0.1] };
+    let values = grid.slews.iter().map(|s| grid.loads.iter().map(|c| base + per_slew * s + per_load * c).collect()).collect();
+    Table { grid, values }
+}
+
+/// An inverter whose four tables and two input capacitances all differ.
+fn inverter_library() -> String {
+    let kit = Kit::open("ihp-sg13g2").unwrap();
+    let header = read_header(&std::fs::read_to_string(kit.liberty_path("typ_1p20V_25C")).unwrap()).unwrap();
+    let tables = vec![linear(0.020, 0.30, 4.0), linear(0.010, 0.20, 3.0), linear(0.010, 0.10, 6.0), linear(0.005, 0.05, 5.0)];
+    let arc = LibArc { related_pin: "A".into(), timing_sense: "negative_unate".into(), when: None, sdf_cond: None, tables };
+    let input = LibPin { name: "A".into(), direction: "input".into(), function: None, rise_capacitance: Some(0.002), fall_capacitance: Some(0.003), arcs: Vec::new() };
+    let output = LibPin { name: "Y".into(), direction: "output".into(), function: Some("!A".into()), rise_capacitance: None, fall_capacitance: None, arcs: vec![arc] };
+    let cell = LibCell { name: "sg13g2_inv_2".into(), area: 7.2576, pins: vec![input, output] };
+    let library = Library { name: "ebcor_hand".into(), comment: vec!["Written by tests/paths.rs".into()], header, process: 1.0, voltage: 1.2, temperature: 25.0, cells: vec![cell] };
+    write_liberty(&library).unwrap()
+}
+
+fn inverter_info() -> CellInfo {
+    let truth = TruthTable { inputs: vec!["A".into()], output: "Y".into(), rows: vec![true, false] };
+    CellInfo {
+        name: "sg13g2_inv_2".into(),
+        inputs: truth.inputs.clone(),
+        output: "Y".into(),
+        function: "!A".into(),
+        area: 7.2576,
+        kit_grid: Grid { slews: vec![0.1], loads: vec![0.01] },
+        stimuli: truth.stimuli("sg13g2_inv_2"),
+    }
+}
+
+#[test]
+fn two_stage_chain_matches_the_table_lookups() {
+    println!("OpenSTA on a two-stage inverter chain against lookups by hand");
+    let folder = tempfile::tempdir().unwrap();
+    let liberty = folder.path().join("ebcor_hand.lib");
+    std::fs::write(&liberty, inverter_library()).unwrap();
+    let chain = chains(&[inverter_info()]).remove(0);
+    let netlist = folder.path().join("chains.v");
+    std::fs::write(&netlist, verilog("chains", &[chain_netlist(&chain, 2)])).unwrap();
+    let script = Path::new(env!("CARGO_MANIFEST_DIR")).join("tcl/time_paths.tcl");
+    let timing = Timing { liberty: &liberty, netlist: &netlist, top: "chains", mode: "chains", slew: 0.1, load: 0.01, paths: 1, sdf: None };
+    let reports = time(&script, &timing, &folder.path().join("sta.log")).unwrap();
+
+    // Rising input: stage 1 falls into the fall capacitance of stage 2, which rises into 0.01 pF
+    //   cell_fall = 0.010 + 0.20 * 0.1 + 3.0 * 0.003 = 0.039, fall_transition = 0.005 + 0.05 * 0.1 + 5.0 * 0.003 = 0.025
+    //   cell_rise = 0.020 + 0.30 * 0.025 + 4.0 * 0.01 = 0.0675, arrival 0.1065 ns
+    let rise = &reports["inv_2_A rise"][0];
+    assert_eq!(rise.text(), "in_inv_2_A ^ inv_2_A_s1/A ^ inv_2_A_s1/Y v inv_2_A_s2/A v inv_2_A_s2/Y ^ out_inv_2_A ^");
+    close(rise.points[2].arrival, 0.039, 1e-5);
+    close(rise.points[2].slew, 0.025, 1e-5);
+    close(rise.arrival, 0.1065, 1e-5);
+
+    // Falling input: stage 1 rises into the rise capacitance, stage 2 falls
+    //   cell_rise = 0.020 + 0.30 * 0.1 + 4.0 * 0.002 = 0.058, rise_transition = 0.010 + 0.10 * 0.1 + 6.0 * 0.002 = 0.032
+    //   cell_fall = 0.010 + 0.20 * 0.032 + 3.0 * 0.01 = 0.0464, arrival 0.1044 ns
+    let fall = &reports["inv_2_A fall"][0];
+    close(fall.points[2].arrival, 0.058, 1e-5);
+    close(fall.arrival, 0.1044, 1e-5);
+}
+
+/// An xnor whose arc with B low has much slower output edges than its arc with B high.
+fn xnor_library() -> String {
+    let kit = Kit::open("ihp-sg13g2").unwrap();
+    let header = read_header(&std::fs::read_to_string(kit.liberty_path("typ_1p20V_25C")).unwrap()).unwrap();
+    let high = vec![linear(0.020, 0.30, 4.0), linear(0.010, 0.20, 3.0), linear(0.010, 0.10, 6.0), linear(0.005, 0.05, 5.0)];
+    let low = vec![linear(0.030, 0.30, 4.0), linear(0.020, 0.20, 3.0), linear(0.050, 0.20, 10.0), linear(0.040, 0.20, 10.0)];
+    let arc = |sense: &str, when: &str, cond: &str, tables: Vec<Table>| LibArc { related_pin: "A".into(), timing_sense: sense.into(), when: Some(when.into()), sdf_cond: Some(cond.into()), tables };
+    let input = |name: &str| LibPin { name: name.into(), direction: "input".into(), function: None, rise_capacitance: Some(0.002), fall_capacitance: Some(0.003), arcs: Vec::new() };
+    let arcs = vec![arc("negative_unate", "!B", "B == 1'b0", low), arc("positive_unate", "B", "B == 1'b1", high)];
+    let output = LibPin { name: "Y".into(), direction: "output".into(), function: Some("(!A&!B)|(A&B)".into()), rise_capacitance: None, fall_capacitance: None, arcs };
+    let cell = LibCell { name: "sg13g2_xnor2_1".into(), area: 1.0, pins: vec![input("A"), input("B"), output] };
+    let library = Library { name: "ebcor_hand".into(), comment: vec!["Written by tests/paths.rs".into()], header, process: 1.0, voltage: 1.2, temperature: 25.0, cells: vec![cell] };
+    write_liberty(&library).unwrap()
+}
+
+#[test]
+fn tied_side_input_gives_the_slew_of_its_own_arc() {
+    println!("OpenSTA on a two-stage xnor chain with B tied high against lookups by hand");
+    let folder = tempfile::tempdir().unwrap();
+    let liberty = folder.path().join("ebcor_hand.lib");
+    std::fs::write(&liberty, xnor_library()).unwrap();
+    let stimulus = ebcor::deck::Stimulus {
+        cell: "sg13g2_xnor2_1".into(),
+        output: "Y".into(),
+        related: "A".into(),
+        side: std::collections::BTreeMap::from([("B".to_string(), true)]),
+        positive: true,
+    };
+    let chain = Chain { name: "xnor2_1_A_Bh".into(), stimulus };
+    let netlist = folder.path().join("chains.v");
+    std::fs::write(&netlist, verilog("chains", &[chain_netlist(&chain, 2)])).unwrap();
+    let script = Path::new(env!("CARGO_MANIFEST_DIR")).join("tcl/time_paths.tcl");
+    let timing = Timing { liberty: &liberty, netlist: &netlist, top: "chains", mode: "chains", slew: 0.1, load: 0.01, paths: 1, sdf: None };
+    let reports = time(&script, &timing, &folder.path().join("sta.log")).unwrap();
+
+    // Rising input, B high: stage 1 rises into the rise capacitance of stage 2
+    //   cell_rise = 0.020 + 0.30 * 0.1 + 4.0 * 0.002 = 0.058, rise_transition = 0.010 + 0.10 * 0.1 + 6.0 * 0.002 = 0.032
+    //   stage 2: cell_rise = 0.020 + 0.30 * 0.032 + 4.0 * 0.01 = 0.0696, arrival 0.1276 ns
+    // The arc with B low would give a slew of 0.050 + 0.20 * 0.1 + 10.0 * 0.002 = 0.09 and an arrival of 0.145 ns
+    let rise = &reports["xnor2_1_A_Bh rise"][0];
+    assert_eq!(rise.text(), "in_xnor2_1_A_Bh ^ xnor2_1_A_Bh_s1/A ^ xnor2_1_A_Bh_s1/Y ^ xnor2_1_A_Bh_s2/A ^ xnor2_1_A_Bh_s2/Y ^ out_xnor2_1_A_Bh ^");
+    close(rise.points[2].arrival, 0.058, 1e-5);
+    close(rise.points[2].slew, 0.032, 1e-5);
+    close(rise.arrival, 0.1276, 1e-5);
+}
+
+#[test]
+fn missing_liberty_fails_clearly() {
+    println!("a chain timed on a Liberty that is not there");
+    let folder = tempfile::tempdir().unwrap();
+    let netlist = folder.path().join("chains.v");
+    std::fs::write(&netlist, verilog("chains", &[chain_netlist(&chains(&[inverter_info()])[0], 2)])).unwrap();
+    let liberty = folder.path().join("ebcor_missing.lib");
+    let script = Path::new(env!("CARGO_MANIFEST_DIR")).join("tcl/time_paths.tcl");
+    let timing = Timing { liberty: &liberty, netlist: &netlist, top: "chains", mode: "chains", slew: 0.1, load: 0.01, paths: 1, sdf: None };
+    let error = format!("{:#}", time(&script, &timing, &folder.path().join("sta.log")).unwrap_err());
+    assert!(error.contains("ebcor_missing.lib does not exist"), "{error}");
+}
+
+#[test]
+fn chains_take_both_senses_where_a_pin_has_two() {
+    println!("xnor2: pin A with B low (inverting) and B high");
+    let xnor = TruthTable { inputs: vec!["A".into(), "B".into()], output: "Y".into(), rows: vec![true, false, false, true] };
+    let info = CellInfo { name: "sg13g2_xnor2_1".into(), function: "x".into(), area: 1.0, kit_grid: Grid { slews: vec![], loads: vec![] }, inputs: xnor.inputs.clone(), output: "Y".into(), stimuli: xnor.stimuli("sg13g2_xnor2_1") };
+    let found: Vec<(String, bool)> = chains(&[info]).iter().map(|c| (c.name.clone(), c.stimulus.positive)).collect();
+    assert_eq!(found, [("xnor2_1_A_Bl".to_string(), false), ("xnor2_1_A_Bh".to_string(), true)]);
+
+    println!("mux2: A0 with S low and A1 low, then S both ways");
+    // inputs A0 A1 S, Y = S ? A1 : A0, rows in order of the vector A0 A1 S
+    let rows = (0..8).map(|v: usize| if v & 1 == 1 { v >> 1 & 1 == 1 } else { v >> 2 & 1 == 1 }).collect();
+    let mux = TruthTable { inputs: vec!["A0".into(), "A1".into(), "S".into()], output: "X".into(), rows };
+    let info = CellInfo { name: "sg13g2_mux2_1".into(), function: "x".into(), area: 1.0, kit_grid: Grid { slews: vec![], loads: vec![] }, inputs: mux.inputs.clone(), output: "X".into(), stimuli: mux.stimuli("sg13g2_mux2_1") };
+    let found: Vec<(String, bool)> = chains(&[info]).iter().map(|c| (c.name.clone(), c.stimulus.positive)).collect();
+    assert_eq!(found, [("mux2_1_A0_A1l_Sl".to_string(), true), ("mux2_1_S_A0h_A1l".to_string(), false), ("mux2_1_S_A0l_A1h".to_string(), true)]);
+
+    println!("an inverter: one chain");
+    assert_eq!(chains(&[inverter_info()]).len(), 1);
+}
+
+#[test]
+fn chain_stages_load_each_other_with_sides_tied() {
+    println!("three stages of nand2 through A with B tied high");
+    let nand = TruthTable { inputs: vec!["A".into(), "B".into()], output: "Y".into(), rows: vec![true, true, true, false] };
+    let stimulus = nand.stimuli("sg13g2_nand2_1").remove(0);
+    let chain = Chain { name: "nand2_1_A_Bh".into(), stimulus };
+    let netlist = chain_netlist(&chain, 3);
+    assert_eq!(netlist.inputs, ["in_nand2_1_A_Bh"]);
+    assert_eq!(netlist.outputs, ["out_nand2_1_A_Bh"]);
+    let connections: Vec<(String, String, String)> = netlist.instances.iter().map(|i| (i.pins["A"].clone(), i.pins["B"].clone(), i.pins["Y"].clone())).collect();
+    assert_eq!(
+        connections,
+        [
+            ("in_nand2_1_A_Bh".to_string(), "1'b1".to_string(), "nand2_1_A_Bh_n1".to_string()),
+            ("nand2_1_A_Bh_n1".to_string(), "1'b1".to_string(), "nand2_1_A_Bh_n2".to_string()),
+            ("nand2_1_A_Bh_n2".to_string(), "1'b1".to_string(), "out_nand2_1_A_Bh".to_string()),
+        ]
+    );
+    let text = verilog("chains", &[netlist]);
+    assert!(text.contains("  sg13g2_nand2_1 nand2_1_A_Bh_s2 (.A(nand2_1_A_Bh_n1), .B(1'b1), .Y(nand2_1_A_Bh_n2));"), "{text}");
+    assert!(!text.contains("wire 1'b1"), "{text}");
+}
+
+fn point(pin: &str, cell: &str, rise: bool, arrival: f64) -> PathPoint {
+    PathPoint { pin: pin.into(), cell: cell.into(), rise, slew: 0.05, arrival }
+}
+
+fn two_inverters() -> TimedPath {
+    let points = vec![
+        point("in_inv_2_A", "in", true, 0.0),
+        point("inv_2_A_s1/A", "sg13g2_inv_2", true, 0.0),
+        point("inv_2_A_s1/Y", "sg13g2_inv_2", false, 0.039),
+        point("inv_2_A_s2/A", "sg13g2_inv_2", false, 0.039),
+        point("inv_2_A_s2/Y", "sg13g2_inv_2", true, 0.1065),
+        point("out_inv_2_A", "out", true, 0.1065),
+    ];
+    TimedPath { start: "in_inv_2_A".into(), end: "out_inv_2_A".into(), points, arrival: 0.1065 }
+}
+
+#[test]
+fn path_nets_follow_the_cells() {
+    println!("nets of a two-inverter path with their edges");
+    let netlist = chain_netlist(&chains(&[inverter_info()])[0], 2);
+    let nets = path_nets(&netlist, &two_inverters()).unwrap();
+    assert_eq!(nets, [("in_inv_2_A".to_string(), true), ("inv_2_A_n1".to_string(), false), ("out_inv_2_A".to_string(), true)]);
+
+    println!("a path pin on no instance fails");
+    let mut wrong = two_inverters();
+    wrong.points[2].pin = "inv_2_A_s9/Y".into();
+    assert!(path_nets(&netlist, &wrong).is_err());
+}
+
+#[test]
+fn sdf_read_back_must_give_the_same_worst_path() {
+    println!("SDF arrival within rounding, then just past it, then a different path");
+    let worst = two_inverters();
+    let mut read = worst.clone();
+    // Six points allow 6 * 0.5e-5 = 3e-5 ns
+    read.arrival = worst.arrival + 2.9e-5;
+    assert!(check_sdf(&worst, &read).is_ok());
+    read.arrival = worst.arrival + 3.1e-5;
+    assert!(check_sdf(&worst, &read).is_err());
+    read.arrival = worst.arrival;
+    read.points[2].rise = true;
+    assert!(check_sdf(&worst, &read).is_err());
+}
+
+fn compared(design: &str, sta: f64, spice: f64) -> Compared {
+    Compared { point: "p".into(), design: design.into(), path: "x".into(), side: "none".into(), sta, spice }
+}
+
+#[test]
+fn worst_path_is_the_largest_error_in_size() {
+    println!("errors of -8% and +6% in both orders");
+    // (0.92 - 1.0) / 1.0 = -8%, (1.06 - 1.0) / 1.0 = +6%
+    let slow = compared("a", 0.92, 1.0);
+    let fast = compared("b", 1.06, 1.0);
+    assert_eq!(worst_path(&[slow.clone(), fast.clone()]).unwrap().design, "a");
+    assert_eq!(worst_path(&[fast.clone(), slow.clone()]).unwrap().design, "a");
+
+    println!("+9% and -7% in both orders");
+    let high = compared("c", 1.09, 1.0);
+    let low = compared("d", 0.93, 1.0);
+    assert_eq!(worst_path(&[high.clone(), low.clone()]).unwrap().design, "c");
+    assert_eq!(worst_path(&[low, high]).unwrap().design, "c");
+    assert!(worst_path(&[]).is_none());
+}
+
+#[test]
+fn path_gate_holds_the_ten_percent_bound() {
+    let at = |errors: &[(f64, f64)]| PointPaths { point: "p".into(), compared: errors.iter().map(|(s, n)| compared("a", *s, *n)).collect(), ..Default::default() };
+
+    println!("9.9% meets the bound and 10.1% misses it, either sign");
+    assert!(path_gate(&[at(&[(1.099, 1.0), (0.95, 1.0)])]).is_ok());
+    assert!(path_gate(&[at(&[(0.95, 1.0), (1.101, 1.0)])]).is_err());
+    assert!(path_gate(&[at(&[(0.899, 1.0)])]).is_err());
+
+    println!("a point with no compared path, no point at all, and a NaN delay fail");
+    assert!(path_gate(&[at(&[])]).is_err());
+    assert!(path_gate(&[]).is_err());
+    assert!(path_gate(&[at(&[(f64::NAN, 1.0)])]).is_err());
+}
+
+#[test]
+fn unmapped_adder_needs_its_row() {
+    use ebcor::stages::{Miss, own_keys, pending_faults};
+    println!("an adder miss has no figure, so its row is matched by key alone");
+    let miss = Miss { key: "ebcor:sample:adder:verify_1p15V_35C".into(), figure: f64::NAN, reason: "no buffer".into() };
+    let own = own_keys("sample");
+    assert!(own.contains(&"ebcor:sample:adder:".to_string()));
+    let listed = "ebcor:sample:adder:verify_1p15V_35C  the library holds no buffer with timing arcs\n";
+    assert!(pending_faults(&[miss.clone()], listed, &own).is_empty());
+    assert_eq!(pending_faults(&[miss], "", &own), ["ebcor:sample:adder:verify_1p15V_35C is not listed"]);
+
+    println!("a row for an adder that was mapped stands for no miss");
+    assert_eq!(pending_faults(&[], listed, &own), ["ebcor:sample:adder:verify_1p15V_35C stands for no miss of this run"]);
+}

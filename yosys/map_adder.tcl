@@ -1,0 +1,24 @@
+# Map the 4-bit ripple adder to one written Liberty
+#
+# Run as: yosys -c yosys/map_adder.tcl, with EBCOR_LIBERTY, EBCOR_RTL and
+# EBCOR_NETLIST set. Keep TMPDIR short, because ABC can hang on a long one.
+
+yosys -import
+foreach name {EBCOR_LIBERTY EBCOR_RTL EBCOR_NETLIST} {
+  if {![info exists ::env($name)]} {
+    error "map_adder.tcl: $name is not set"
+  }
+}
+set liberty $::env(EBCOR_LIBERTY)
+
+# Synthesis and mapping
+read_verilog $::env(EBCOR_RTL)
+synth -top adder4 -flatten
+abc -liberty $liberty
+opt_clean -purge
+
+# Every cell must come from the Liberty
+stat -liberty $liberty
+select -assert-none t:\$_*
+write_verilog -noattr -noexpr $::env(EBCOR_NETLIST)
+puts "ebcor map_adder done"

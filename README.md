@@ -8,7 +8,7 @@ You run the sample flow from the top of the repository:
 
     cargo run --release -- flow flows/sample.toml
 
-It characterises sg13g2_inv_2, sg13g2_nand2_1 and sg13g2_buf_8, writes one Liberty file for each sample corner under build/sample/, and exits non-zero when a prediction at the verification point misses its bound. You run the tests with:
+It characterises sg13g2_inv_2, sg13g2_nand2_1 and sg13g2_buf_8, writes one Liberty file for each sample corner under build/sample/, times chains and a mapped adder on two of them, and exits non-zero when a prediction at the verification point misses its bound or a timed path misses the path bound. You run the tests with:
 
     cargo test --release
 
@@ -32,6 +32,27 @@ It runs on a developer's machine with its cache kept, because it needs over 100,
 
 The flight flow also trains one family for each cell and kind (`per_cell_study = true` under `[model]`) and reports it beside the library-wide families, rebuilt from the direct tables at its own DEIM rows. `[[step_check]]` entries add a named entry to the time-step study at its own point, for every stimulus of its cell.
 
+## Timed paths
+
+After it writes the libraries, the flow times whole paths with OpenSTA on the written Liberty and simulates the same netlists with ngspice at the same point. It does this at every point listed under `[paths]` in the flow file, with the input transition and output load given there:
+
+| Key | Meaning |
+|---|---|
+| `slew` | input transition of every primary input, in ns |
+| `load` | load on every primary output, in pF |
+| `points` | corners of the run where paths are timed |
+
+Two kinds of netlist are timed:
+
+- A chain of eight stages for each cell, through its first pin with the side inputs tied so that every stage passes the edge. A pin that can pass an edge either way (sg13g2_xnor2_1 A, sg13g2_mux2_1 S) gets a chain for each sense. Each chain is simulated with both input edges in one deck.
+- A 4-bit ripple adder (yosys/adder4.v), synthesised by Yosys and mapped by ABC to the point's Liberty with yosys/map_adder.tcl. The library must hold an inverter, a two-input NAND and a buffer, each with timing arcs from every input. A library without them is not mapped, and the miss must stand in signoff/pending as `ebcor:NAME:adder:POINT`.
+
+tcl/time_paths.tcl reads the Liberty and the netlist, sets the constraints and reports each chain and up to 50 adder paths with their pins, edges and arrival. For the adder it also writes the SDF and reads it back, and the worst path timed from the SDF must be the one timed from the Liberty. The adder paths are taken in falling arrival order. For each one, every vector of the other primary inputs is evaluated on the mapped netlist's logic, and the first vector that switches every net of the path in its reported direction and keeps every side input of the path's cells steady is simulated. A path with no such vector is false and is listed with its enumeration result. The first five true paths are simulated, and fewer than five fails the flow.
+
+ngspice measures each path from its start pin to its end pin at the library's thresholds (decks/path.sp), with the kit's subcircuits and one instance line for each cell of the netlist. The error of a path is OpenSTA's delay against ngspice's, and the flow fails when the worst error at a point is over 10%. The flow writes build/NAME/paths.md with every path, and the same section is part of report.md. reports/paths.md is a committed copy from one named flight run.
+
+You can run the paths on libraries already written with `ebcor paths FLOW`.
+
 ## Stage commands
 
 `ebcor flow` runs every stage in order, and you can also run each stage on its own. A stage reads what the stages before it wrote under build/NAME/, where NAME is the flow's name (sample for flows/sample.toml).
@@ -45,6 +66,7 @@ The flight flow also trains one family for each cell and kind (`per_cell_study =
 | `ebcor train FLOW` | cells.json, step.json, grids.json | model.json (POD basis, order and DEIM indices of each family) |
 | `ebcor predict FLOW --vdd V --temp T [--name NAME]` | model.json, cells.json | predict_NAME.json and ebcor_NAME.lib |
 | `ebcor verify FLOW` | model.json, cells.json | predict_NAME.json and verify_NAME.json for each verification point |
+| `ebcor paths FLOW` | cells.json, ebcor_POINT.lib at each paths point | paths/POINT/ (netlists, SDF, OpenSTA and Yosys logs), paths.json and paths.md |
 
 FLOW defaults to flows/sample.toml. `--jobs N` sets the number of ngspice workers (the default is the number of cores), and `--no-cache` runs every deck again. Results are cached in build/cache, keyed by the SHA-256 of the full deck text, and each worker runs in its own folder under build/runs, named by its process and worker number, so two flows can share one build folder. `ebcor verify` also prints the uniform-subsample comparison and the histograms.
 
@@ -55,8 +77,8 @@ The step rule of a flow (`[step]`) gives the steps per input edge, reltol and tr
 | Tool | Use |
 |---|---|
 | ngspice 45 | every simulation |
-| OpenSTA (`sta`) | reading the written Liberty |
-| Yosys | reading the written Liberty and mapping |
+| OpenSTA (`sta`) | reading the written Liberty, timing the paths and writing SDF |
+| Yosys with ABC | reading the written Liberty and mapping the adder |
 | signoff | sign-off of the written libraries |
 | Rust with cargo | building Ebcor |
 
