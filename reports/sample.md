@@ -2,7 +2,7 @@
 
 Written by `ebcor flow` (ebcor 0.1.0). Every figure below comes from the project's own ngspice decks, run by this flow or taken from its cache (counts at the end).
 
-Run: sample flow e58d8207f25c commit 14000068c3a4. Kit digest: 47f31b0c8a8da935f97dbbc575fc770b8605407a05a3e1a7c1a85ac0f0ba449c.
+Run: sample flow eb8d2257b72a commit fafa362440aa. Kit digest: 47f31b0c8a8da935f97dbbc575fc770b8605407a05a3e1a7c1a85ac0f0ba449c.
 
 ## Time step
 
@@ -98,4 +98,71 @@ Unseen-entry errors on the grid, in units of the bound, summed over 1 verified p
 | ebcor:sample:grid:sg13g2_buf_8 | bilinear interpolation at the cell centres reaches 0.405 of the bound (share 0.40) at sg13g2_buf_8/A->X [none] at tt_1p25V_70C slew 0.4851 load 0.032146 with a 9x10 grid |
 | ebcor:sample:family:cell_fall | leave-one-out error 0.584 of the bound (share 0.40) at k = 8 |
 
-Decks: 0 run, 12407 from the cache, 0 failed. The flow took 2 s with 2 ngspice workers.
+## Timed paths
+
+Run: sample flow eb8d2257b72a commit fafa362440aa
+
+OpenSTA times each path with tcl/time_paths.tcl on the written Liberty, with an input transition of 0.1 ns and a load of 0.01 pF on every output, and ngspice simulates the same netlist with the kit's subcircuits at the same point. The error is OpenSTA's delay against ngspice's, and the bound is 10%.
+
+| point | paths | worst error | worst path |
+|---|---|---|---|
+| verify_1p15V_35C | 11 | -3.33% | chain buf_8_A in_buf_8_A ^ to out_buf_8_A ^ through 8 cells |
+| flight_1p00V_m55C | 11 | -3.43% | chain buf_8_A in_buf_8_A ^ to out_buf_8_A ^ through 8 cells |
+
+### verify_1p15V_35C
+
+ABC mapped the adder to 20 sg13g2_inv_2, 28 sg13g2_nand2_1. OpenSTA gave 50 adder paths, and the first 5 that are true were simulated. The worst path timed again from the SDF that OpenSTA wrote arrives at 0.8586 ns.
+
+| design | side inputs | OpenSTA (ns) | ngspice (ns) | error | path |
+|---|---|---|---|---|---|
+| chain inv_2_A | none | 0.23727 | 0.23266 | +1.98% | in_inv_2_A ^ to out_inv_2_A ^ through 8 cells |
+| chain inv_2_A | none | 0.23852 | 0.23472 | +1.62% | in_inv_2_A v to out_inv_2_A v through 8 cells |
+| chain nand2_1_A_Bh | B=1 | 0.40554 | 0.39789 | +1.92% | in_nand2_1_A_Bh ^ to out_nand2_1_A_Bh ^ through 8 cells |
+| chain nand2_1_A_Bh | B=1 | 0.41204 | 0.40498 | +1.74% | in_nand2_1_A_Bh v to out_nand2_1_A_Bh v through 8 cells |
+| chain buf_8_A | none | 0.45340 | 0.46903 | -3.33% | in_buf_8_A ^ to out_buf_8_A ^ through 8 cells |
+| chain buf_8_A | none | 0.52210 | 0.52540 | -0.63% | in_buf_8_A v to out_buf_8_A v through 8 cells |
+| adder4 | a[0]=0 a[1]=0 a[2]=0 a[3]=0 b[1]=1 b[2]=1 b[3]=1 cin=1 | 0.85196 | 0.83642 | +1.86% | b[0] v _48_/A v _48_/Y ^ _55_/B ^ _55_/Y v _56_/B v _56_/Y ^ _57_/A ^ _57_/Y v _58_/B v _58_/Y ^ _59_/B ^ _59_/Y v _64_/A v _64_/Y ^ _65_/B ^ _65_/Y v _70_/A v _70_/Y ^ _71_/B ^ _71_/Y v _77_/A v _77_/Y ^ _79_/A ^ _79_/Y v _80_/A v _80_/Y ^ s[3] ^ |
+| adder4 | a[0]=0 a[1]=0 a[2]=0 a[3]=0 b[1]=1 b[2]=1 b[3]=0 cin=1 | 0.84907 | 0.82450 | +2.98% | b[0] ^ _48_/A ^ _48_/Y v _55_/B v _55_/Y ^ _56_/B ^ _56_/Y v _57_/A v _57_/Y ^ _58_/B ^ _58_/Y v _59_/B v _59_/Y ^ _64_/A ^ _64_/Y v _65_/B v _65_/Y ^ _70_/A ^ _70_/Y v _71_/B v _71_/Y ^ _72_/A ^ _72_/Y v _78_/A v _78_/Y ^ _79_/B ^ _79_/Y v _80_/A v _80_/Y ^ s[3] ^ |
+| adder4 | a[0]=0 a[1]=0 a[2]=0 a[3]=0 b[1]=1 b[2]=1 b[3]=0 cin=1 | 0.84677 | 0.82022 | +3.24% | b[0] v _48_/A v _48_/Y ^ _55_/B ^ _55_/Y v _56_/B v _56_/Y ^ _57_/A ^ _57_/Y v _58_/B v _58_/Y ^ _59_/B ^ _59_/Y v _64_/A v _64_/Y ^ _65_/B ^ _65_/Y v _70_/A v _70_/Y ^ _71_/B ^ _71_/Y v _72_/A v _72_/Y ^ _78_/A ^ _78_/Y v _79_/B v _79_/Y ^ _80_/A ^ _80_/Y v s[3] v |
+| adder4 | a[1]=0 a[2]=0 a[3]=0 b[0]=0 b[1]=1 b[2]=1 b[3]=1 cin=1 | 0.84567 | 0.82820 | +2.11% | a[0] v _47_/A v _47_/Y ^ _55_/A ^ _55_/Y v _56_/B v _56_/Y ^ _57_/A ^ _57_/Y v _58_/B v _58_/Y ^ _59_/B ^ _59_/Y v _64_/A v _64_/Y ^ _65_/B ^ _65_/Y v _70_/A v _70_/Y ^ _71_/B ^ _71_/Y v _77_/A v _77_/Y ^ _79_/A ^ _79_/Y v _80_/A v _80_/Y ^ s[3] ^ |
+| adder4 | a[1]=0 a[2]=0 a[3]=0 b[0]=0 b[1]=1 b[2]=1 b[3]=0 cin=1 | 0.84530 | 0.81913 | +3.19% | a[0] ^ _47_/A ^ _47_/Y v _55_/A v _55_/Y ^ _56_/B ^ _56_/Y v _57_/A v _57_/Y ^ _58_/B ^ _58_/Y v _59_/B v _59_/Y ^ _64_/A ^ _64_/Y v _65_/B v _65_/Y ^ _70_/A ^ _70_/Y v _71_/B v _71_/Y ^ _72_/A ^ _72_/Y v _78_/A v _78_/Y ^ _79_/B ^ _79_/Y v _80_/A v _80_/Y ^ s[3] ^ |
+
+False adder paths, passed over in falling delay order:
+
+| OpenSTA (ns) | enumeration | path |
+|---|---|---|
+| 0.85859 | 256 vectors tried, 0 switch the path, 0 keep its side inputs steady | b[0] ^ _54_/B ^ _54_/Y v _56_/A v _56_/Y ^ _57_/A ^ _57_/Y v _58_/B v _58_/Y ^ _59_/B ^ _59_/Y v _64_/A v _64_/Y ^ _65_/B ^ _65_/Y v _70_/A v _70_/Y ^ _71_/B ^ _71_/Y v _77_/A v _77_/Y ^ _79_/A ^ _79_/Y v _80_/A v _80_/Y ^ s[3] ^ |
+| 0.85339 | 256 vectors tried, 0 switch the path, 0 keep its side inputs steady | b[0] ^ _54_/B ^ _54_/Y v _56_/A v _56_/Y ^ _57_/A ^ _57_/Y v _58_/B v _58_/Y ^ _59_/B ^ _59_/Y v _64_/A v _64_/Y ^ _65_/B ^ _65_/Y v _70_/A v _70_/Y ^ _71_/B ^ _71_/Y v _72_/A v _72_/Y ^ _78_/A ^ _78_/Y v _79_/B v _79_/Y ^ _80_/A ^ _80_/Y v s[3] v |
+| 0.85305 | 256 vectors tried, 0 switch the path, 0 keep its side inputs steady | a[0] ^ _54_/A ^ _54_/Y v _56_/A v _56_/Y ^ _57_/A ^ _57_/Y v _58_/B v _58_/Y ^ _59_/B ^ _59_/Y v _64_/A v _64_/Y ^ _65_/B ^ _65_/Y v _70_/A v _70_/Y ^ _71_/B ^ _71_/Y v _77_/A v _77_/Y ^ _79_/A ^ _79_/Y v _80_/A v _80_/Y ^ s[3] ^ |
+| 0.85169 | 256 vectors tried, 0 switch the path, 0 keep its side inputs steady | b[0] v _54_/B v _54_/Y ^ _56_/A ^ _56_/Y v _57_/A v _57_/Y ^ _58_/B ^ _58_/Y v _59_/B v _59_/Y ^ _64_/A ^ _64_/Y v _65_/B v _65_/Y ^ _70_/A ^ _70_/Y v _71_/B v _71_/Y ^ _72_/A ^ _72_/Y v _78_/A v _78_/Y ^ _79_/B ^ _79_/Y v _80_/A v _80_/Y ^ s[3] ^ |
+| 0.84785 | 256 vectors tried, 0 switch the path, 0 keep its side inputs steady | a[0] ^ _54_/A ^ _54_/Y v _56_/A v _56_/Y ^ _57_/A ^ _57_/Y v _58_/B v _58_/Y ^ _59_/B ^ _59_/Y v _64_/A v _64_/Y ^ _65_/B ^ _65_/Y v _70_/A v _70_/Y ^ _71_/B ^ _71_/Y v _72_/A v _72_/Y ^ _78_/A ^ _78_/Y v _79_/B v _79_/Y ^ _80_/A ^ _80_/Y v s[3] v |
+| 0.84637 | 256 vectors tried, 0 switch the path, 0 keep its side inputs steady | a[0] v _54_/A v _54_/Y ^ _56_/A ^ _56_/Y v _57_/A v _57_/Y ^ _58_/B ^ _58_/Y v _59_/B v _59_/Y ^ _64_/A ^ _64_/Y v _65_/B v _65_/Y ^ _70_/A ^ _70_/Y v _71_/B v _71_/Y ^ _72_/A ^ _72_/Y v _78_/A v _78_/Y ^ _79_/B ^ _79_/Y v _80_/A v _80_/Y ^ s[3] ^ |
+
+### flight_1p00V_m55C
+
+ABC mapped the adder to 20 sg13g2_inv_2, 28 sg13g2_nand2_1. OpenSTA gave 50 adder paths, and the first 5 that are true were simulated. The worst path timed again from the SDF that OpenSTA wrote arrives at 1.25862 ns.
+
+| design | side inputs | OpenSTA (ns) | ngspice (ns) | error | path |
+|---|---|---|---|---|---|
+| chain inv_2_A | none | 0.32711 | 0.32857 | -0.44% | in_inv_2_A ^ to out_inv_2_A ^ through 8 cells |
+| chain inv_2_A | none | 0.32650 | 0.33027 | -1.14% | in_inv_2_A v to out_inv_2_A v through 8 cells |
+| chain nand2_1_A_Bh | B=1 | 0.58172 | 0.57908 | +0.46% | in_nand2_1_A_Bh ^ to out_nand2_1_A_Bh ^ through 8 cells |
+| chain nand2_1_A_Bh | B=1 | 0.59355 | 0.59258 | +0.16% | in_nand2_1_A_Bh v to out_nand2_1_A_Bh v through 8 cells |
+| chain buf_8_A | none | 0.65675 | 0.68009 | -3.43% | in_buf_8_A ^ to out_buf_8_A ^ through 8 cells |
+| chain buf_8_A | none | 0.73580 | 0.74323 | -1.00% | in_buf_8_A v to out_buf_8_A v through 8 cells |
+| adder4 | a[0]=0 a[1]=0 a[2]=0 a[3]=0 b[1]=1 b[2]=1 b[3]=1 cin=1 | 1.24674 | 1.24613 | +0.05% | b[0] v _48_/A v _48_/Y ^ _55_/B ^ _55_/Y v _56_/B v _56_/Y ^ _57_/A ^ _57_/Y v _58_/B v _58_/Y ^ _59_/B ^ _59_/Y v _64_/A v _64_/Y ^ _65_/B ^ _65_/Y v _70_/A v _70_/Y ^ _71_/B ^ _71_/Y v _77_/A v _77_/Y ^ _79_/A ^ _79_/Y v _80_/A v _80_/Y ^ s[3] ^ |
+| adder4 | a[0]=0 a[1]=0 a[2]=0 a[3]=0 b[1]=1 b[2]=1 b[3]=0 cin=1 | 1.23854 | 1.22184 | +1.37% | b[0] v _48_/A v _48_/Y ^ _55_/B ^ _55_/Y v _56_/B v _56_/Y ^ _57_/A ^ _57_/Y v _58_/B v _58_/Y ^ _59_/B ^ _59_/Y v _64_/A v _64_/Y ^ _65_/B ^ _65_/Y v _70_/A v _70_/Y ^ _71_/B ^ _71_/Y v _72_/A v _72_/Y ^ _78_/A ^ _78_/Y v _79_/B v _79_/Y ^ _80_/A ^ _80_/Y v s[3] v |
+| adder4 | a[1]=0 a[2]=0 a[3]=0 b[0]=0 b[1]=1 b[2]=1 b[3]=1 cin=1 | 1.23804 | 1.23439 | +0.30% | a[0] v _47_/A v _47_/Y ^ _55_/A ^ _55_/Y v _56_/B v _56_/Y ^ _57_/A ^ _57_/Y v _58_/B v _58_/Y ^ _59_/B ^ _59_/Y v _64_/A v _64_/Y ^ _65_/B ^ _65_/Y v _70_/A v _70_/Y ^ _71_/B ^ _71_/Y v _77_/A v _77_/Y ^ _79_/A ^ _79_/Y v _80_/A v _80_/Y ^ s[3] ^ |
+| adder4 | a[0]=0 a[1]=0 a[2]=0 a[3]=0 b[1]=1 b[2]=1 b[3]=0 cin=1 | 1.23669 | 1.21829 | +1.51% | b[0] ^ _48_/A ^ _48_/Y v _55_/B v _55_/Y ^ _56_/B ^ _56_/Y v _57_/A v _57_/Y ^ _58_/B ^ _58_/Y v _59_/B v _59_/Y ^ _64_/A ^ _64_/Y v _65_/B v _65_/Y ^ _70_/A ^ _70_/Y v _71_/B v _71_/Y ^ _72_/A ^ _72_/Y v _78_/A v _78_/Y ^ _79_/B ^ _79_/Y v _80_/A v _80_/Y ^ s[3] ^ |
+| adder4 | a[1]=0 a[2]=0 a[3]=0 b[0]=0 b[1]=1 b[2]=1 b[3]=0 cin=1 | 1.23261 | 1.21222 | +1.68% | a[0] ^ _47_/A ^ _47_/Y v _55_/A v _55_/Y ^ _56_/B ^ _56_/Y v _57_/A v _57_/Y ^ _58_/B ^ _58_/Y v _59_/B v _59_/Y ^ _64_/A ^ _64_/Y v _65_/B v _65_/Y ^ _70_/A ^ _70_/Y v _71_/B v _71_/Y ^ _72_/A ^ _72_/Y v _78_/A v _78_/Y ^ _79_/B ^ _79_/Y v _80_/A v _80_/Y ^ s[3] ^ |
+
+False adder paths, passed over in falling delay order:
+
+| OpenSTA (ns) | enumeration | path |
+|---|---|---|
+| 1.25861 | 256 vectors tried, 0 switch the path, 0 keep its side inputs steady | b[0] ^ _54_/B ^ _54_/Y v _56_/A v _56_/Y ^ _57_/A ^ _57_/Y v _58_/B v _58_/Y ^ _59_/B ^ _59_/Y v _64_/A v _64_/Y ^ _65_/B ^ _65_/Y v _70_/A v _70_/Y ^ _71_/B ^ _71_/Y v _77_/A v _77_/Y ^ _79_/A ^ _79_/Y v _80_/A v _80_/Y ^ s[3] ^ |
+| 1.25041 | 256 vectors tried, 0 switch the path, 0 keep its side inputs steady | b[0] ^ _54_/B ^ _54_/Y v _56_/A v _56_/Y ^ _57_/A ^ _57_/Y v _58_/B v _58_/Y ^ _59_/B ^ _59_/Y v _64_/A v _64_/Y ^ _65_/B ^ _65_/Y v _70_/A v _70_/Y ^ _71_/B ^ _71_/Y v _72_/A v _72_/Y ^ _78_/A ^ _78_/Y v _79_/B v _79_/Y ^ _80_/A ^ _80_/Y v s[3] v |
+| 1.24735 | 256 vectors tried, 0 switch the path, 0 keep its side inputs steady | a[0] ^ _54_/A ^ _54_/Y v _56_/A v _56_/Y ^ _57_/A ^ _57_/Y v _58_/B v _58_/Y ^ _59_/B ^ _59_/Y v _64_/A v _64_/Y ^ _65_/B ^ _65_/Y v _70_/A v _70_/Y ^ _71_/B ^ _71_/Y v _77_/A v _77_/Y ^ _79_/A ^ _79_/Y v _80_/A v _80_/Y ^ s[3] ^ |
+| 1.23915 | 256 vectors tried, 0 switch the path, 0 keep its side inputs steady | a[0] ^ _54_/A ^ _54_/Y v _56_/A v _56_/Y ^ _57_/A ^ _57_/Y v _58_/B v _58_/Y ^ _59_/B ^ _59_/Y v _64_/A v _64_/Y ^ _65_/B ^ _65_/Y v _70_/A v _70_/Y ^ _71_/B ^ _71_/Y v _72_/A v _72_/Y ^ _78_/A ^ _78_/Y v _79_/B v _79_/Y ^ _80_/A ^ _80_/Y v s[3] v |
+
+Decks: 0 run, 12423 from the cache, 0 failed. The flow took 2 s with 3 ngspice workers.
