@@ -738,6 +738,10 @@ mod tests {
         assert_eq!(line(deck, "cload0 "), "cload0 out 0 0.01p");
         assert_eq!(deck.matches(".subckt sg13g2_nand2_1").count(), 1);
 
+        // Check that each cell is an instance of its own, never one subcircuit with m=
+        let instances: Vec<&str> = deck.lines().filter(|l| l.starts_with("xu")).collect();
+        assert_eq!(instances, ["xu1 n1 in vdd vdd vss sg13g2_nand2_1", "xu2 out n1 vdd vdd vss sg13g2_nand2_1"]);
+
         // Check the step: the fastest 0.06 ns slew is a 0.1 ns edge, over 40 steps
         assert_eq!(line(deck, ".tran"), ".tran 2.500000e-3n 3.85n 0 2.500000e-3n");
 

@@ -96,7 +96,12 @@ fn run() -> Result<()> {
             for miss in &misses {
                 eprintln!("miss: {}  {}", miss.key, miss.reason);
             }
-            ebcor::paths::path_gate(&results)
+            let listed = ebcor::paths::check_adder_rows(&run, &misses);
+            match (ebcor::paths::path_gate(&results), listed) {
+                (Ok(()), Ok(())) => Ok(()),
+                (Err(a), Ok(())) | (Ok(()), Err(a)) => Err(a),
+                (Err(a), Err(b)) => anyhow::bail!("{a:#}\n{b:#}"),
+            }
         }
         Command::Verify { flow } => {
             let run = open(flow)?;

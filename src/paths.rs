@@ -7,7 +7,7 @@ use crate::mapping::{check_mappable, evaluate, read_cells};
 use crate::netlist::{Instance, Netlist, PathPin, parse_verilog, sensitise, spice_node};
 use crate::pool::Measures;
 use crate::sta::{Timing, TimedPath, time};
-use crate::stages::{CellInfo, Miss};
+use crate::stages::{CellInfo, Miss, pending_faults};
 use anyhow::{Context, Result, bail};
 use serde::{Deserialize, Serialize};
 use std::collections::BTreeMap;
@@ -36,28 +36,9 @@ pub struct Chain {
     pub stimulus: Stimulus,
 }
 
-/// Chains of every cell: its first stimulus, and both senses of the first pin that has two.
+/// Chains of every cell, one for each stimulus, so that every arc that a tied side state selects lies on a path.
 pub fn chains(infos: &[CellInfo]) -> Vec<Chain> {
-    let mut out = Vec::new();
-    for info in infos {
-        let mut picked: Vec<&Stimulus> = info.stimuli.iter().take(1).collect();
-        let both = info.inputs.iter().find(|pin| {
-            let senses: Vec<bool> = info.stimuli.iter().filter(|s| &s.related == *pin).map(|s| s.positive).collect();
-            senses.contains(&true) && senses.contains(&false)
-        });
-        if let Some(pin) = both {
-            for positive in [false, true] {
-                let stimulus = info.stimuli.iter().find(|s| &s.related == pin && s.positive == positive).unwrap();
-                if !picked.contains(&stimulus) {
-                    picked.push(stimulus);
-                }
-            }
-        }
-        for stimulus in picked {
-            out.push(Chain { name: chain_name(stimulus), stimulus: stimulus.clone() });
-        }
-    }
-    out
+    infos.iter().flat_map(|info| &info.stimuli).map(|stimulus| Chain { name: chain_name(stimulus), stimulus: stimulus.clone() }).collect()
 }
 
 /// Name of a chain, such as nand2_1_A_Bh for pin A with B high.
@@ -450,6 +431,17 @@ pub fn paths(run: &Run, infos: &[CellInfo], step: StepRule) -> Result<(Vec<Point
     }
     run.save("paths.json", &all)?;
     Ok((all, misses))
+}
+
+/// Fails when signoff/pending is out of step with the adders that were not mapped.
+pub fn check_adder_rows(run: &Run, misses: &[Miss]) -> Result<()> {
+    let path = run.root.join("signoff/pending");
+    let pending = std::fs::read_to_string(&path).with_context(|| format!("reading {}", path.display()))?;
+    let faults = pending_faults(misses, &pending, &[format!("ebcor:{}:adder:", run.flow.name)]);
+    if !faults.is_empty() {
+        bail!("{} is out of step with the adder mapping:\n  {}", path.display(), faults.join("\n  "));
+    }
+    Ok(())
 }
 
 /// The path gate: the worst path error at every point within the bound.

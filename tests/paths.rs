@@ -136,20 +136,29 @@ fn missing_liberty_fails_clearly() {
 }
 
 #[test]
-fn chains_take_both_senses_where_a_pin_has_two() {
-    println!("xnor2: pin A with B low (inverting) and B high");
+fn chains_take_every_stimulus() {
+    println!("xnor2: A with B low (inverting) and B high, then B with A low and A high");
     let xnor = TruthTable { inputs: vec!["A".into(), "B".into()], output: "Y".into(), rows: vec![true, false, false, true] };
     let info = CellInfo { name: "sg13g2_xnor2_1".into(), function: "x".into(), area: 1.0, kit_grid: Grid { slews: vec![], loads: vec![] }, inputs: xnor.inputs.clone(), output: "Y".into(), stimuli: xnor.stimuli("sg13g2_xnor2_1") };
     let found: Vec<(String, bool)> = chains(&[info]).iter().map(|c| (c.name.clone(), c.stimulus.positive)).collect();
-    assert_eq!(found, [("xnor2_1_A_Bl".to_string(), false), ("xnor2_1_A_Bh".to_string(), true)]);
+    let expected = [("xnor2_1_A_Bl", false), ("xnor2_1_A_Bh", true), ("xnor2_1_B_Al", false), ("xnor2_1_B_Ah", true)];
+    assert_eq!(found, expected.map(|(n, p)| (n.to_string(), p)));
 
-    println!("mux2: A0 with S low and A1 low, then S both ways");
-    // inputs A0 A1 S, Y = S ? A1 : A0, rows in order of the vector A0 A1 S
+    println!("mux2: A0 and A1 under both states of the other data input, then S both ways");
+    // inputs A0 A1 S, X = S ? A1 : A0, rows in order of the vector A0 A1 S
     let rows = (0..8).map(|v: usize| if v & 1 == 1 { v >> 1 & 1 == 1 } else { v >> 2 & 1 == 1 }).collect();
     let mux = TruthTable { inputs: vec!["A0".into(), "A1".into(), "S".into()], output: "X".into(), rows };
     let info = CellInfo { name: "sg13g2_mux2_1".into(), function: "x".into(), area: 1.0, kit_grid: Grid { slews: vec![], loads: vec![] }, inputs: mux.inputs.clone(), output: "X".into(), stimuli: mux.stimuli("sg13g2_mux2_1") };
     let found: Vec<(String, bool)> = chains(&[info]).iter().map(|c| (c.name.clone(), c.stimulus.positive)).collect();
-    assert_eq!(found, [("mux2_1_A0_A1l_Sl".to_string(), true), ("mux2_1_S_A0h_A1l".to_string(), false), ("mux2_1_S_A0l_A1h".to_string(), true)]);
+    let expected = [
+        ("mux2_1_A0_A1l_Sl", true),
+        ("mux2_1_A0_A1h_Sl", true),
+        ("mux2_1_A1_A0l_Sh", true),
+        ("mux2_1_A1_A0h_Sh", true),
+        ("mux2_1_S_A0l_A1h", true),
+        ("mux2_1_S_A0h_A1l", false),
+    ];
+    assert_eq!(found, expected.map(|(n, p)| (n.to_string(), p)));
 
     println!("an inverter: one chain");
     assert_eq!(chains(&[inverter_info()]).len(), 1);

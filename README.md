@@ -44,14 +44,14 @@ After it writes the libraries, the flow times whole paths with OpenSTA on the wr
 
 Two kinds of netlist are timed:
 
-- A chain of eight stages for each cell, through its first pin with the side inputs tied so that every stage passes the edge. A pin that can pass an edge either way (sg13g2_xnor2_1 A, sg13g2_mux2_1 S) gets a chain for each sense. Each chain is simulated with both input edges in one deck.
+- A chain of eight stages for every stimulus of every cell, that is for each input pin under each side state that passes an edge, with the side inputs tied to that state. The chain nand2_1_A_Bh, for example, runs through pin A with B tied high, and xnor2_1 and mux2_1 S get a chain for each sense. Each stage loads the next, and each chain is simulated with both input edges in one deck. OpenSTA still takes the slew at a cell's output from arcs whose `when` condition the tied inputs make false, so tcl/time_paths.tcl disables those arcs.
 - A 4-bit ripple adder (yosys/adder4.v), synthesised by Yosys and mapped by ABC to the point's Liberty with yosys/map_adder.tcl. The library must hold an inverter, a two-input NAND and a buffer, each with timing arcs from every input. A library without them is not mapped, and the miss must stand in signoff/pending as `ebcor:NAME:adder:POINT`.
 
 tcl/time_paths.tcl reads the Liberty and the netlist, sets the constraints and reports each chain and up to 50 adder paths with their pins, edges and arrival. For the adder it also writes the SDF and reads it back, and the worst path timed from the SDF must be the one timed from the Liberty. The adder paths are taken in falling arrival order. For each one, every vector of the other primary inputs is evaluated on the mapped netlist's logic, and the first vector that switches every net of the path in its reported direction and keeps every side input of the path's cells steady is simulated. A path with no such vector is false and is listed with its enumeration result. The first five true paths are simulated, and fewer than five fails the flow.
 
 ngspice measures each path from its start pin to its end pin at the library's thresholds (decks/path.sp), with the kit's subcircuits and one instance line for each cell of the netlist. The error of a path is OpenSTA's delay against ngspice's, and the flow fails when the worst error at a point is over 10%. The flow writes build/NAME/paths.md with every path, and the same section is part of report.md. reports/paths.md is a committed copy from one named flight run.
 
-You can run the paths on libraries already written with `ebcor paths FLOW`.
+You can run the paths on libraries already written with `ebcor paths FLOW`, which applies the same gate and the same check of signoff/pending.
 
 ## Stage commands
 
