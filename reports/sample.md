@@ -2,7 +2,7 @@
 
 Written by `ebcor flow` (ebcor 0.1.0). Every figure below comes from the project's own ngspice decks, run by this flow or taken from its cache (counts at the end).
 
-Run: sample flow eb8d2257b72a commit fafa362440aa. Kit digest: 47f31b0c8a8da935f97dbbc575fc770b8605407a05a3e1a7c1a85ac0f0ba449c.
+Run: sample flow eb8d2257b72a commit a4756fcb1e9b. Kit digest: 47f31b0c8a8da935f97dbbc575fc770b8605407a05a3e1a7c1a85ac0f0ba449c.
 
 ## Time step
 
@@ -100,14 +100,14 @@ Unseen-entry errors on the grid, in units of the bound, summed over 1 verified p
 
 ## Timed paths
 
-Run: sample flow eb8d2257b72a commit fafa362440aa
+Run: sample flow eb8d2257b72a commit a4756fcb1e9b
 
 OpenSTA times each path with tcl/time_paths.tcl on the written Liberty, with an input transition of 0.1 ns and a load of 0.01 pF on every output, and ngspice simulates the same netlist with the kit's subcircuits at the same point. The error is OpenSTA's delay against ngspice's, and the bound is 10%.
 
 | point | paths | worst error | worst path |
 |---|---|---|---|
-| verify_1p15V_35C | 11 | -3.33% | chain buf_8_A in_buf_8_A ^ to out_buf_8_A ^ through 8 cells |
-| flight_1p00V_m55C | 11 | -3.43% | chain buf_8_A in_buf_8_A ^ to out_buf_8_A ^ through 8 cells |
+| verify_1p15V_35C | 13 | -3.33% | chain buf_8_A in_buf_8_A ^ to out_buf_8_A ^ through 8 cells |
+| flight_1p00V_m55C | 13 | -3.43% | chain buf_8_A in_buf_8_A ^ to out_buf_8_A ^ through 8 cells |
 
 ### verify_1p15V_35C
 
@@ -119,6 +119,8 @@ ABC mapped the adder to 20 sg13g2_inv_2, 28 sg13g2_nand2_1. OpenSTA gave 50 adde
 | chain inv_2_A | none | 0.23852 | 0.23472 | +1.62% | in_inv_2_A v to out_inv_2_A v through 8 cells |
 | chain nand2_1_A_Bh | B=1 | 0.40554 | 0.39789 | +1.92% | in_nand2_1_A_Bh ^ to out_nand2_1_A_Bh ^ through 8 cells |
 | chain nand2_1_A_Bh | B=1 | 0.41204 | 0.40498 | +1.74% | in_nand2_1_A_Bh v to out_nand2_1_A_Bh v through 8 cells |
+| chain nand2_1_B_Ah | A=1 | 0.44534 | 0.44551 | -0.04% | in_nand2_1_B_Ah ^ to out_nand2_1_B_Ah ^ through 8 cells |
+| chain nand2_1_B_Ah | A=1 | 0.45787 | 0.44995 | +1.76% | in_nand2_1_B_Ah v to out_nand2_1_B_Ah v through 8 cells |
 | chain buf_8_A | none | 0.45340 | 0.46903 | -3.33% | in_buf_8_A ^ to out_buf_8_A ^ through 8 cells |
 | chain buf_8_A | none | 0.52210 | 0.52540 | -0.63% | in_buf_8_A v to out_buf_8_A v through 8 cells |
 | adder4 | a[0]=0 a[1]=0 a[2]=0 a[3]=0 b[1]=1 b[2]=1 b[3]=1 cin=1 | 0.85196 | 0.83642 | +1.86% | b[0] v _48_/A v _48_/Y ^ _55_/B ^ _55_/Y v _56_/B v _56_/Y ^ _57_/A ^ _57_/Y v _58_/B v _58_/Y ^ _59_/B ^ _59_/Y v _64_/A v _64_/Y ^ _65_/B ^ _65_/Y v _70_/A v _70_/Y ^ _71_/B ^ _71_/Y v _77_/A v _77_/Y ^ _79_/A ^ _79_/Y v _80_/A v _80_/Y ^ s[3] ^ |
@@ -148,6 +150,8 @@ ABC mapped the adder to 20 sg13g2_inv_2, 28 sg13g2_nand2_1. OpenSTA gave 50 adde
 | chain inv_2_A | none | 0.32650 | 0.33027 | -1.14% | in_inv_2_A v to out_inv_2_A v through 8 cells |
 | chain nand2_1_A_Bh | B=1 | 0.58172 | 0.57908 | +0.46% | in_nand2_1_A_Bh ^ to out_nand2_1_A_Bh ^ through 8 cells |
 | chain nand2_1_A_Bh | B=1 | 0.59355 | 0.59258 | +0.16% | in_nand2_1_A_Bh v to out_nand2_1_A_Bh v through 8 cells |
+| chain nand2_1_B_Ah | A=1 | 0.63622 | 0.64521 | -1.39% | in_nand2_1_B_Ah ^ to out_nand2_1_B_Ah ^ through 8 cells |
+| chain nand2_1_B_Ah | A=1 | 0.65058 | 0.64562 | +0.77% | in_nand2_1_B_Ah v to out_nand2_1_B_Ah v through 8 cells |
 | chain buf_8_A | none | 0.65675 | 0.68009 | -3.43% | in_buf_8_A ^ to out_buf_8_A ^ through 8 cells |
 | chain buf_8_A | none | 0.73580 | 0.74323 | -1.00% | in_buf_8_A v to out_buf_8_A v through 8 cells |
 | adder4 | a[0]=0 a[1]=0 a[2]=0 a[3]=0 b[1]=1 b[2]=1 b[3]=1 cin=1 | 1.24674 | 1.24613 | +0.05% | b[0] v _48_/A v _48_/Y ^ _55_/B ^ _55_/Y v _56_/B v _56_/Y ^ _57_/A ^ _57_/Y v _58_/B v _58_/Y ^ _59_/B ^ _59_/Y v _64_/A v _64_/Y ^ _65_/B ^ _65_/Y v _70_/A v _70_/Y ^ _71_/B ^ _71_/Y v _77_/A v _77_/Y ^ _79_/A ^ _79_/Y v _80_/A v _80_/Y ^ s[3] ^ |
@@ -165,4 +169,4 @@ False adder paths, passed over in falling delay order:
 | 1.24735 | 256 vectors tried, 0 switch the path, 0 keep its side inputs steady | a[0] ^ _54_/A ^ _54_/Y v _56_/A v _56_/Y ^ _57_/A ^ _57_/Y v _58_/B v _58_/Y ^ _59_/B ^ _59_/Y v _64_/A v _64_/Y ^ _65_/B ^ _65_/Y v _70_/A v _70_/Y ^ _71_/B ^ _71_/Y v _77_/A v _77_/Y ^ _79_/A ^ _79_/Y v _80_/A v _80_/Y ^ s[3] ^ |
 | 1.23915 | 256 vectors tried, 0 switch the path, 0 keep its side inputs steady | a[0] ^ _54_/A ^ _54_/Y v _56_/A v _56_/Y ^ _57_/A ^ _57_/Y v _58_/B v _58_/Y ^ _59_/B ^ _59_/Y v _64_/A v _64_/Y ^ _65_/B ^ _65_/Y v _70_/A v _70_/Y ^ _71_/B ^ _71_/Y v _72_/A v _72_/Y ^ _78_/A ^ _78_/Y v _79_/B v _79_/Y ^ _80_/A ^ _80_/Y v s[3] v |
 
-Decks: 0 run, 12423 from the cache, 0 failed. The flow took 2 s with 3 ngspice workers.
+Decks: 2 run, 12423 from the cache, 0 failed. The flow took 6 s with 3 ngspice workers.
