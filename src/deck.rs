@@ -396,7 +396,7 @@ impl Decks {
             let time = |t: f64| if t == 0.0 { "0".to_string() } else { format!("{}n", number(t)) };
             let pwl: Vec<String> = corners.iter().map(|(t, v)| format!("{} {}", time(*t), number(*v))).collect();
             let mut sources = vec![format!("vstart {start} 0 pwl({})", pwl.join(" "))];
-            sources.extend(circuit.levels.iter().map(|(node, high)| format!("v{node} {node} 0 {}", number(rail(*high)))));
+            sources.extend(circuit.levels.iter().map(|(node, high)| format!("vlevel_{node} {node} 0 {}", number(rail(*high)))));
 
             // Measurements
             let last = if circuit.both_edges { "1" } else { "last" };
@@ -419,6 +419,9 @@ impl Decks {
                     output_level(!end_rise),
                     sense(!end_rise)
                 ));
+                for (i, (net, rise)) in circuit.nets.iter().enumerate().skip(1) {
+                    measures.push(format!(".meas tran net{i}_second when v({net})={} {}=1", output_level(!*rise), sense(!*rise)));
+                }
                 measures.push(format!(".meas tran settle_second find v({end}) at={}n", number(tstop - 0.01 * window)));
             }
 
@@ -734,7 +737,7 @@ mod tests {
 
         // Check the drive: a 0.3 ns slew is a 0.5 ns ramp, and the window is 0.5 + 0.1 + 4 * 0.2 = 1.4 ns
         assert_eq!(line(deck, "vstart "), "vstart in 0 pwl(0 0 0.05n 0 0.55n 1.2 1.95n 1.2 2.45n 0)");
-        assert_eq!(line(deck, "vside "), "vside side 0 0");
+        assert_eq!(line(deck, "vlevel_side "), "vlevel_side side 0 0");
         assert_eq!(line(deck, "cload0 "), "cload0 out 0 0.01p");
         assert_eq!(deck.matches(".subckt sg13g2_nand2_1").count(), 1);
 
@@ -747,10 +750,12 @@ mod tests {
 
         // Check the measurements at 50% of 1.2 V, each net in its own direction
         assert_eq!(line(deck, ".meas tran delay_first"), ".meas tran delay_first trig v(in) val=0.6 rise=1 targ v(out) val=0.6 rise=1");
-        assert_eq!(line(deck, ".meas tran net1"), ".meas tran net1 when v(n1)=0.6 fall=1");
-        assert_eq!(line(deck, ".meas tran net2"), ".meas tran net2 when v(out)=0.6 rise=1");
+        assert_eq!(line(deck, ".meas tran net1 "), ".meas tran net1 when v(n1)=0.6 fall=1");
+        assert_eq!(line(deck, ".meas tran net2 "), ".meas tran net2 when v(out)=0.6 rise=1");
         assert_eq!(line(deck, ".meas tran settle_first"), ".meas tran settle_first find v(out) at=1.936n");
         assert_eq!(line(deck, ".meas tran delay_second"), ".meas tran delay_second trig v(in) val=0.6 fall=1 targ v(out) val=0.6 fall=1");
+        assert_eq!(line(deck, ".meas tran net1_second"), ".meas tran net1_second when v(n1)=0.6 rise=1");
+        assert_eq!(line(deck, ".meas tran net2_second"), ".meas tran net2_second when v(out)=0.6 fall=1");
         assert_eq!(line(deck, ".meas tran settle_second"), ".meas tran settle_second find v(out) at=3.836n");
         assert_eq!((job.settle[0].target, job.settle[1].target), (1.2, 0.0));
 
@@ -759,13 +764,70 @@ mod tests {
         let deck = &job.attempts[0];
         assert_eq!(line(deck, "vstart "), "vstart in 0 pwl(0 1.2 0.05n 1.2 0.55n 0)");
         assert_eq!(line(deck, ".meas tran delay_first"), ".meas tran delay_first trig v(in) val=0.6 fall=1 targ v(out) val=0.6 fall=last");
-        assert_eq!(line(deck, ".meas tran net1"), ".meas tran net1 when v(n1)=0.6 rise=last");
-        assert!(!deck.contains("delay_second"));
+        assert_eq!(line(deck, ".meas tran net1 "), ".meas tran net1 when v(n1)=0.6 rise=last");
+        assert!(!deck.contains("delay_second") && !deck.contains("_second when"));
         assert_eq!(job.settle.len(), 1);
         assert_eq!(job.settle[0].target, 0.0);
 
         // Check the second attempt's window doubles to 2.8 ns, so one edge stops at 0.05 + 0.5 + 2.8 = 3.35 ns
         assert!(job.attempts[1].contains(".tran 2.500000e-3n 3.35n "), "{}", job.attempts[1]);
         assert!(decks.path_job(&path_circuit(false, false), &typical(), 0.0, 0.2, 0.06, decks.step).is_err());
+    }
+
+    #[test]
+    fn path_deck_needs_two_nets() {
+        println!("path_job refuses a path of one net");
+        let decks = kit_decks(&["sg13g2_nand2_1"]);
+        let mut circuit = path_circuit(false, true);
+        circuit.nets.truncate(1);
+        assert!(decks.path_job(&circuit, &typical(), 0.3, 0.2, 0.06, decks.step).is_err());
+    }
+
+    #[test]
+    fn path_levels_come_from_their_own_thresholds() {
+        println!("path_job with input thresholds of 40% rising and 60% falling, output thresholds of 30% and 70%");
+        let mut decks = kit_decks(&["sg13g2_nand2_1"]);
+        decks.header.input_threshold_pct_rise = 40.0;
+        decks.header.input_threshold_pct_fall = 60.0;
+        decks.header.output_threshold_pct_rise = 30.0;
+        decks.header.output_threshold_pct_fall = 70.0;
+        let job = decks.path_job(&path_circuit(true, true), &typical(), 0.3, 0.2, 0.06, decks.step).unwrap();
+        let deck = &job.attempts[0];
+
+        // Of 1.2 V, 40% is 0.48 V, 60% is 0.72 V, 30% is 0.36 V and 70% is 0.84 V
+        assert_eq!(line(deck, ".meas tran delay_first"), ".meas tran delay_first trig v(in) val=0.48 rise=1 targ v(out) val=0.36 rise=1");
+        assert_eq!(line(deck, ".meas tran net1 "), ".meas tran net1 when v(n1)=0.84 fall=1");
+        assert_eq!(line(deck, ".meas tran delay_second"), ".meas tran delay_second trig v(in) val=0.72 fall=1 targ v(out) val=0.84 fall=1");
+    }
+
+    #[test]
+    fn path_step_has_a_floor_of_twenty_picoseconds() {
+        println!("path_job with a fastest slew of 6 ps, whose 10 ps edge is raised to 20 ps");
+        let decks = kit_decks(&["sg13g2_nand2_1"]);
+        let job = decks.path_job(&path_circuit(false, true), &typical(), 0.3, 0.2, 0.006, decks.step).unwrap();
+
+        // 0.006 / 0.6 = 0.01 ns is below 0.02 ns, and 0.02 / 40 = 5e-4 ns
+        assert!(line(&job.attempts[0], ".tran").starts_with(".tran 5.000000e-4n "), "{}", job.attempts[0]);
+    }
+
+    #[test]
+    fn path_deck_holds_each_subcircuit_once() {
+        println!("path_job with cells nand2, inv and nand2 writes one subcircuit of each");
+        let decks = kit_decks(&["sg13g2_nand2_1", "sg13g2_inv_2"]);
+        let mut circuit = path_circuit(false, true);
+        circuit.cells = vec!["sg13g2_nand2_1".into(), "sg13g2_inv_2".into(), "sg13g2_nand2_1".into()];
+        let job = decks.path_job(&circuit, &typical(), 0.3, 0.2, 0.06, decks.step).unwrap();
+        assert_eq!(job.attempts[0].matches(".subckt sg13g2_nand2_1").count(), 1);
+        assert_eq!(job.attempts[0].matches(".subckt sg13g2_inv_2").count(), 1);
+    }
+
+    #[test]
+    fn path_settles_within_two_percent_of_the_supply() {
+        println!("path_job settles both edges within 2% of 1.2 V");
+        let decks = kit_decks(&["sg13g2_nand2_1"]);
+        let job = decks.path_job(&path_circuit(true, true), &typical(), 0.3, 0.2, 0.06, decks.step).unwrap();
+
+        // 0.02 * 1.2 = 0.024 V
+        assert!(close(job.settle[0].tolerance, 0.024) && close(job.settle[1].tolerance, 0.024));
     }
 }

@@ -551,6 +551,19 @@ pub fn check_units(h: &KitHeader) -> Result<()> {
         *scale == 1.0 && unit.eq_ignore_ascii_case("pf"),
         "capacitive_load_unit is ({scale}, {unit}), Ebcor needs (1, pf)"
     );
+
+    // Drive both edges with one ramp, which needs one slew span for rise and fall
+    ensure!(
+        h.slew_lower_threshold_pct_rise == h.slew_lower_threshold_pct_fall && h.slew_upper_threshold_pct_rise == h.slew_upper_threshold_pct_fall,
+        "slew thresholds differ between rise ({}/{}) and fall ({}/{}), and Ebcor drives both edges with one ramp",
+        h.slew_lower_threshold_pct_rise,
+        h.slew_upper_threshold_pct_rise,
+        h.slew_lower_threshold_pct_fall,
+        h.slew_upper_threshold_pct_fall
+    );
+
+    // Write table slews as measured, which needs no derate
+    ensure!(h.slew_derate_from_library == 1.0, "slew_derate_from_library is {}, Ebcor needs 1", h.slew_derate_from_library);
     Ok(())
 }
 
@@ -939,7 +952,7 @@ mod tests {
         assert_eq!(header.capacitive_load_unit, (1.0, "pF".to_string()));
         assert_eq!(header.input_threshold_pct_rise, 60.0);
         assert_eq!(header.slew_derate_from_library, 0.5);
-        check_units(&header).unwrap();
+        assert!(error_of(check_units(&header)).contains("rise (30/70) and fall (10/90)"));
 
         // grid with continuation and template
         let grid = read_cell_grid(&text, "tiny_inv").unwrap();
@@ -1038,6 +1051,26 @@ mod tests {
         let message = error_of(check_units(&header));
         println!("picoseconds: {message}");
         assert!(message.contains("1ps"), "{message}");
+    }
+
+    #[test]
+    fn slew_thresholds_must_agree_between_edges() {
+        let mut header = read_header(&case_text("small.lib")).unwrap();
+        (header.slew_lower_threshold_pct_rise, header.slew_upper_threshold_pct_rise) = (20.0, 80.0);
+        (header.slew_lower_threshold_pct_fall, header.slew_upper_threshold_pct_fall) = (20.0, 80.0);
+        header.slew_derate_from_library = 1.0;
+        check_units(&header).unwrap();
+
+        header.slew_upper_threshold_pct_fall = 70.0;
+        let message = error_of(check_units(&header));
+        println!("fall slew threshold of 70%: {message}");
+        assert!(message.contains("rise (20/80) and fall (20/70)"), "{message}");
+
+        header.slew_upper_threshold_pct_fall = 80.0;
+        header.slew_derate_from_library = 0.5;
+        let message = error_of(check_units(&header));
+        println!("slew derate of 0.5: {message}");
+        assert!(message.contains("slew_derate_from_library is 0.5"), "{message}");
     }
 
     // Writing

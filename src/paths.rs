@@ -133,11 +133,10 @@ pub fn map_adder(root: &Path, liberty: &Path, folder: &Path) -> Result<PathBuf> 
 /// Fails on any warning or error of Yosys or ABC but ABC's note that the network has no latches.
 pub fn check_yosys_log(text: &str) -> Result<()> {
     for (number, line) in text.lines().enumerate() {
-        let lower = line.to_ascii_lowercase();
         if line.contains("ABC: Warning: The network is combinational") {
             continue;
         }
-        if lower.contains("warning") || lower.contains("error") {
+        if crate::sta::is_message(line.trim_start().trim_start_matches("ABC:")) {
             bail!("line {}: \"{}\"", number + 1, line.trim());
         }
     }
@@ -210,10 +209,11 @@ impl Compared {
     }
 }
 
-/// The compared path with the largest error in size, the first of equals.
+/// The compared path with the largest error in size, the first of equals. An error that is not a number is the worst.
 pub fn worst_path(compared: &[Compared]) -> Option<&Compared> {
+    let size = |c: &Compared| if c.error().is_nan() { f64::INFINITY } else { c.error().abs() };
     compared.iter().fold(None, |worst: Option<&Compared>, c| match worst {
-        Some(w) if !(c.error().abs() > w.error().abs()) => Some(w),
+        Some(w) if !(size(c) > size(w)) => Some(w),
         _ => Some(c),
     })
 }
@@ -340,8 +340,7 @@ pub fn point_paths(run: &Run, infos: &[CellInfo], step: StepRule, name: &str) ->
                 continue;
             };
             let nets = path_nets(netlist, path)?;
-            let mut cells: Vec<String> = netlist.instances.iter().map(|i| i.cell.clone()).collect();
-            cells.dedup();
+            let cells: Vec<String> = netlist.instances.iter().map(|i| i.cell.clone()).collect();
             let circuit = PathCircuit {
                 name: format!("adder {} to {}", path.start, path.end),
                 path: format!("{} with {}", path.text(), side_text(&vector)),
@@ -377,7 +376,7 @@ pub fn point_paths(run: &Run, infos: &[CellInfo], step: StepRule, name: &str) ->
     let mut results = results.iter();
     for (chain, first, second) in &timed {
         let measures = results.next().unwrap();
-        let side = if chain.stimulus.side.is_empty() { "none".to_string() } else { chain.stimulus.state().replace(',', " ") };
+        let side = chain.stimulus.state().replace(',', " ");
         for (path, measure) in [(first, "delay_first"), (second, "delay_second")] {
             result.compared.push(Compared { point: name.to_string(), design: format!("chain {}", chain.name), path: path.ends(), side: side.clone(), sta: path.arrival, spice: delay(measures, measure)? });
         }

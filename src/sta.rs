@@ -79,11 +79,18 @@ pub fn time(script: &Path, timing: &Timing, log: &Path) -> Result<BTreeMap<Strin
     parse_output(&text).with_context(|| format!("reading the OpenSTA output of {} (log {})", timing.netlist.display(), log.display()))
 }
 
+/// Whether a line is a tool's warning or error, such as "Warning: ..." or "Error 2201: ...".
+///
+/// Only the first word counts, so that a net or instance whose name holds the word is no message.
+pub fn is_message(line: &str) -> bool {
+    let first = line.split_whitespace().next().unwrap_or("").trim_end_matches(':').to_ascii_lowercase();
+    first == "warning" || first == "error"
+}
+
 /// Splits the script's output into named reports and fails on any warning or error.
 pub fn parse_output(text: &str) -> Result<BTreeMap<String, Vec<TimedPath>>> {
     for (number, line) in text.lines().enumerate() {
-        let lower = line.to_ascii_lowercase();
-        if lower.contains("warning") || lower.contains("error") {
+        if is_message(line) {
             bail!("line {}: OpenSTA reported \"{}\"", number + 1, line.trim());
         }
     }
@@ -287,6 +294,18 @@ Path Type: max
     }
 
     #[test]
+    fn messages_are_told_by_their_first_word() {
+        println!("warnings and errors of OpenSTA and Yosys, and rows that only name the word");
+        assert!(is_message("Warning: ebcor_x.lib line 4, unknown attribute."));
+        assert!(is_message("Error 2201: x.tcl line 1, get_property failed."));
+        assert!(is_message("ERROR: Can't open the liberty file."));
+        assert!(!is_message("   0.00583    0.07613    0.12169    0.12169 ^ error_s1/Y (sg13g2_xnor2_1)"));
+        assert!(!is_message("Endpoint: warning_out (output port clocked by virtual)"));
+        let named = wrapped(&PATH.replace("s1/", "error_s1/"));
+        assert_eq!(parse_output(&named).unwrap()["a rise"][0].points[2].pin, "error_s1/Y");
+    }
+
+    #[test]
     fn missing_liberty_fails_before_sta_runs() {
         println!("a Liberty file that does not exist");
         let folder = tempfile::tempdir().unwrap();
@@ -294,5 +313,38 @@ Path Type: max
         let timing = Timing { liberty: &missing, netlist: &missing, top: "t", mode: "chains", slew: 0.1, load: 0.01, paths: 1, sdf: None };
         let error = format!("{:#}", time(Path::new("tcl/time_paths.tcl"), &timing, &folder.path().join("sta.log")).unwrap_err());
         assert!(error.contains("ebcor_none.lib does not exist"), "{error}");
+    }
+
+    #[test]
+    fn error_line_fails() {
+        println!("an Error line before the reports fails at line 1");
+        let failed = format!("Error: cannot read ebcor_x.v.\n{}", wrapped(PATH));
+        let error = format!("{:#}", parse_output(&failed).unwrap_err());
+        assert!(error.contains("line 1"), "{error}");
+    }
+
+    #[test]
+    fn unpaired_report_lines_fail() {
+        println!("a report that begins inside another");
+        let nested = format!("ebcor report begin a rise\n{PATH}\nebcor report begin b rise\n{PATH}\nebcor report end b rise\nebcor time_paths done\n");
+        let error = format!("{:#}", parse_output(&nested).unwrap_err());
+        assert!(error.contains("report a rise has no end line"), "{error}");
+
+        println!("a report that ends under another name");
+        let renamed = format!("ebcor report begin a rise\n{PATH}\nebcor report end a fall\nebcor time_paths done\n");
+        let error = format!("{:#}", parse_output(&renamed).unwrap_err());
+        assert!(error.contains("report a rise ends as a fall"), "{error}");
+    }
+
+    #[test]
+    fn path_must_start_at_an_input_port_and_pass_a_cell() {
+        println!("a path of its two ports alone");
+        let ports: String = PATH.lines().filter(|l| !l.contains("(sg13g2_inv_2)")).map(|l| format!("{l}\n")).collect();
+        let error = format!("{:#}", parse_output(&wrapped(&ports)).unwrap_err());
+        assert!(error.contains("2 pin rows, too few"), "{error}");
+
+        println!("a path whose first row is no input port");
+        let error = format!("{:#}", parse_output(&wrapped(&PATH.replace("^ in_a (in)", "^ in_a (inout)"))).unwrap_err());
+        assert!(error.contains("is not the startpoint in_a as an input port"), "{error}");
     }
 }

@@ -153,6 +153,30 @@ fn reader_failures() {
     assert!(message.contains("cell inv pin Y") && message.contains("related to Z"), "{message}");
 }
 
+#[test]
+fn open_groups_stop_at_the_library() {
+    println!("read_cells names the cell and then the library when a text ends inside a cell");
+    let whole = library(&[inverter()]);
+    let cut = &whole[..whole.find("    pin (A)").unwrap()];
+    let message = error_of(read_cells(cut));
+    assert!(message.ends_with("inside cell (inv) at line 5, within library (hand) at line 2"), "{message}");
+}
+
+#[test]
+fn text_without_a_library_fails() {
+    println!("read_cells refuses a text of one comment");
+    let message = error_of(read_cells("/* nothing */\n"));
+    assert!(message.contains("holds no library group"), "{message}");
+}
+
+#[test]
+fn pin_declared_twice_fails() {
+    println!("read_cells refuses an inverter that declares pin A again at line 11");
+    let twice = inverter().replace("    pin (Y)", "    pin (A) {\n      direction : input;\n    }\n    pin (Y)");
+    let message = error_of(read_cells(&library(&[twice])));
+    assert!(message.contains("cell inv declares pin A twice, again at line 11"), "{message}");
+}
+
 // Functions
 
 #[test]
@@ -191,6 +215,13 @@ fn operators() {
     assert!(value("A&1", &[("A", true)]));
     assert!(!value("A|0", &[("A", false)]));
     assert!(value("A|1", &[("A", false)]));
+}
+
+#[test]
+fn side_by_side_term_may_be_negated() {
+    println!("evaluate reads A !B as A & !B, true at A=1 B=0 and false at A=1 B=1");
+    assert!(value("A !B", &[("A", true), ("B", false)]));
+    assert!(!value("A !B", &[("A", true), ("B", true)]));
 }
 
 #[test]

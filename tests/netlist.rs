@@ -532,6 +532,16 @@ fn structural_faults_fail_on_evaluation() {
     assert!(message.contains("instance u1 connects pin Z, which cell nand2 does not have"), "{message}");
 }
 
+#[test]
+fn truth_table_of_the_wrong_size_fails() {
+    println!("evaluate refuses a nand2 table of 3 rows for 2 inputs");
+    let netlist = parse_verilog(CHAIN).unwrap();
+    let mut short = logic();
+    short.get_mut("nand2").unwrap().rows.pop();
+    let message = error_of(netlist.evaluate(&short, &BTreeMap::from([("x".to_string(), true)])));
+    assert!(message.contains("the truth table of cell nand2 has 3 rows for 2 inputs"), "{message}");
+}
+
 // SPICE node names
 
 #[test]

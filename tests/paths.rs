@@ -3,7 +3,7 @@
 use ebcor::cells::TruthTable;
 use ebcor::kit::Kit;
 use ebcor::liberty::{LibArc, LibCell, LibPin, Library, read_header, write_liberty};
-use ebcor::paths::{Chain, Compared, PointPaths, chain_netlist, chains, check_sdf, path_gate, path_nets, verilog, worst_path};
+use ebcor::paths::{Chain, Compared, PointPaths, chain_netlist, chains, check_sdf, check_yosys_log, liberty_logic, path_gate, path_nets, verilog, worst_path};
 use ebcor::sta::{PathPoint, TimedPath, Timing, time};
 use ebcor::stages::CellInfo;
 use ebcor::table::{Grid, Table};
@@ -217,6 +217,26 @@ fn path_nets_follow_the_cells() {
 }
 
 #[test]
+fn path_nets_keep_a_net_whose_edge_does_not_change() {
+    println!("nets of a two-stage xnor chain with B high, where every point rises");
+    let stimulus = ebcor::deck::Stimulus {
+        cell: "sg13g2_xnor2_1".into(),
+        output: "Y".into(),
+        related: "A".into(),
+        side: std::collections::BTreeMap::from([("B".to_string(), true)]),
+        positive: true,
+    };
+    let netlist = chain_netlist(&Chain { name: "x".into(), stimulus }, 2);
+    let cells = [("in_x", "in"), ("x_s1/A", "sg13g2_xnor2_1"), ("x_s1/Y", "sg13g2_xnor2_1"), ("x_s2/A", "sg13g2_xnor2_1"), ("x_s2/Y", "sg13g2_xnor2_1"), ("out_x", "out")];
+    let points = cells.iter().map(|(pin, cell)| point(pin, cell, true, 0.0)).collect();
+    let path = TimedPath { start: "in_x".into(), end: "out_x".into(), points, arrival: 0.1 };
+
+    // One net for the start and one after each stage, all rising
+    let nets = path_nets(&netlist, &path).unwrap();
+    assert_eq!(nets, [("in_x".to_string(), true), ("x_n1".to_string(), true), ("out_x".to_string(), true)]);
+}
+
+#[test]
 fn sdf_read_back_must_give_the_same_worst_path() {
     println!("SDF arrival within rounding, then just past it, then a different path");
     let worst = two_inverters();
@@ -253,6 +273,26 @@ fn worst_path_is_the_largest_error_in_size() {
 }
 
 #[test]
+fn an_error_that_is_no_number_is_the_worst() {
+    println!("a path of +2% then one with no OpenSTA delay, in both orders");
+    let good = compared("a", 1.02, 1.0);
+    let broken = compared("b", f64::NAN, 1.0);
+    assert_eq!(worst_path(&[good.clone(), broken.clone()]).unwrap().design, "b");
+    assert_eq!(worst_path(&[broken.clone(), good.clone()]).unwrap().design, "b");
+    let at = PointPaths { point: "p".into(), compared: vec![good, broken], ..Default::default() };
+    assert!(path_gate(&[at]).is_err());
+}
+
+#[test]
+fn worst_path_keeps_the_first_of_equal_errors() {
+    println!("two paths both at +5%, and the first is the worst");
+    // (1.05 - 1.0) / 1.0 = +5% for both
+    let first = compared("a", 1.05, 1.0);
+    let second = compared("b", 1.05, 1.0);
+    assert_eq!(worst_path(&[first, second]).unwrap().design, "a");
+}
+
+#[test]
 fn path_gate_holds_the_ten_percent_bound() {
     let at = |errors: &[(f64, f64)]| PointPaths { point: "p".into(), compared: errors.iter().map(|(s, n)| compared("a", *s, *n)).collect(), ..Default::default() };
 
@@ -265,6 +305,33 @@ fn path_gate_holds_the_ten_percent_bound() {
     assert!(path_gate(&[at(&[])]).is_err());
     assert!(path_gate(&[]).is_err());
     assert!(path_gate(&[at(&[(f64::NAN, 1.0)])]).is_err());
+}
+
+#[test]
+fn path_gate_meets_an_error_of_exactly_ten_percent() {
+    println!("errors of exactly +10% and -10% meet the bound");
+    // (11 - 10) / 10 = 0.1 and (9 - 10) / 10 = -0.1, both rounded to the double of PATH_BOUND
+    let at = PointPaths { point: "p".into(), compared: vec![compared("a", 11.0, 10.0), compared("b", 9.0, 10.0)], ..Default::default() };
+    assert!(path_gate(&[at]).is_ok());
+}
+
+#[test]
+fn liberty_logic_puts_the_first_input_highest() {
+    println!("liberty_logic gives Y = A&!B over inputs A B as true at row 2 alone");
+    let text = "library (hand) {\n  cell (andnot) {\n    pin (A) { direction : input; }\n    pin (B) { direction : input; }\n    pin (Y) { direction : output; function : \"A&!B\"; }\n  }\n}\n";
+
+    // Row 2 is A = 1 and B = 0, the one row where A & !B holds
+    let logic = liberty_logic(text).unwrap();
+    assert_eq!(logic["andnot"].rows, [false, false, true, false]);
+}
+
+#[test]
+fn yosys_log_fails_on_errors_and_warnings() {
+    println!("a Yosys log with ABC's note on latches passes, and an error or a warning fails with its line");
+    assert!(check_yosys_log("ABC: Warning: The network is combinational.\nEnd of script.\n").is_ok());
+    let error = format!("{:#}", check_yosys_log("Executing ABC.\nERROR: Can't open the liberty file.\n").unwrap_err());
+    assert!(error.contains("line 2"), "{error}");
+    assert!(check_yosys_log("Warning: wire x is used but has no driver.\n").is_err());
 }
 
 #[test]
