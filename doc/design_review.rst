@@ -202,3 +202,14 @@ OpenSTA 3.1.0 lists an edge whose ``when`` condition is false under a tied input
 
 The path decks first took the step rule of the flow file rather than the rule that the time-step study settled on. For the flight flow that is 40 steps per edge and reltol 1e-4 instead of 80 and 5e-5. They now take the studied rule. The sample's rule is the same either way.
 
+
+The built stage was then probed by a reviewer who had no part in it. The reviewer read the stage's code and the saved decks, netlists and logs of the sample and flight runs, and made short OpenSTA and ngspice runs of its own. Two faults were shown with failing cases, and both were accepted.
+
+- The chains ran only through each cell's first pin, with both senses of xnor2_1 A and mux2_1 S, and the flight adder maps to inv_2, nand2_1 and xnor2_1 only. Ten of the 22 timing groups of a flight library therefore lay on no simulated path. With every cell_rise and cell_fall row of a21oi_1 B1 and nand3_1 A doubled, all 20 chain and 51 adder arrivals were unchanged. The stage now builds a chain for every stimulus (22 chains and 44 chain paths at each flight point).
+- ``ebcor paths`` printed a missing adder row and still passed. It now checks the adder rows of signoff/pending as the flow does.
+
+The reviewer also found the cause of the largest chain error. An inv_2 stage at verify_1p55V_110C takes 31.79 ps into a lumped 6.87 fF, the Liberty pin capacitance, but 28.10 ps into a real inv_2 input, which matches a lumped 5.0 fF. The first stage of the inv_2 chain is therefore 13% slow in OpenSTA, and the chain reads +6.02%. The capacitance is charge over swing and holds the Miller charge that the receiver draws late in its own switching. A capacitance for delay is not built (pending row ``ebcor:rule:input_capacitance_for_delay``).
+
+The reviewer checked and found sound the thresholds, edges and time origin of the measurements, the ramp against set_input_transition, the loads, the chain wiring and tied inputs, the crossing order of the nets in all 121 saved decks, single switching in the waveforms of all 20 adder decks, the falseness of all 62 listed false paths, and the SDF round trip (an SDF with every IOPATH doubled doubles the read-back arrival). Path decks run at half the maximum step moved by at most 0.005%.
+
+A mutant probe of the stage's code (45 hand-made mutants in src/paths.rs, src/sta.rs, src/netlist.rs, src/mapping.rs and the path deck writer) left 22 survivors and one equivalent mutant. Nineteen tests were added from hand calculations, and they kill every survivor. The probe also pointed at five weaknesses in the code, which were fixed: a path error that is not a number could hide behind a finite one, the nets of a chain's second edge were not checked, a level source could take the name of another source, a net named with the word "error" would have failed a log, and the deck writer drove both edges with the rise slew span and no derate. The kit's header must now give one slew span for both edges and a slew derate of 1.
