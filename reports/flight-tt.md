@@ -2,7 +2,7 @@
 
 Written by `ebcor flow` (ebcor 0.1.0). Every figure below comes from the project's own ngspice decks, run by this flow or taken from its cache (counts at the end).
 
-Run: flight flow 5a0db3f92b7b commit a4756fcb1e9b. Kit digest: 47f31b0c8a8da935f97dbbc575fc770b8605407a05a3e1a7c1a85ac0f0ba449c.
+Run: flight flow 5a0db3f92b7b commit 72eb773fbfb0. Kit digest: 47f31b0c8a8da935f97dbbc575fc770b8605407a05a3e1a7c1a85ac0f0ba449c.
 
 ## Time step
 
@@ -215,7 +215,7 @@ Worst errors over the arcs that the libraries hold, in units of the bound:
 
 ## Timed paths
 
-Run: flight flow 5a0db3f92b7b commit a4756fcb1e9b
+Run: flight flow 5a0db3f92b7b commit 72eb773fbfb0
 
 OpenSTA times each path with tcl/time_paths.tcl on the written Liberty, with an input transition of 0.1 ns and a load of 0.01 pF on every output, and ngspice simulates the same netlist with the kit's subcircuits at the same point. The error is OpenSTA's delay against ngspice's, and the bound is 10%.
 
@@ -677,4 +677,4 @@ False adder paths, passed over in falling delay order:
 | 0.46285 | 256 vectors tried, 0 switch the path, 0 keep its side inputs steady | a[0] ^ _21_/A ^ _21_/Y v _27_/A v _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _41_/A v _41_/Y ^ _43_/B ^ _43_/Y v cout v |
 | 0.46104 | 256 vectors tried, 0 switch the path, 0 keep its side inputs steady | a[0] ^ _21_/A ^ _21_/Y v _27_/A v _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y ^ s[3] ^ |
 
-Decks: 0 run, 150596 from the cache, 0 failed. The flow took 28 s with 4 ngspice workers.
+Decks: 0 run, 150596 from the cache, 0 failed. The flow took 23 s with 6 ngspice workers.
