@@ -213,7 +213,7 @@ impl Compared {
 pub fn worst_path(compared: &[Compared]) -> Option<&Compared> {
     let size = |c: &Compared| if c.error().is_nan() { f64::INFINITY } else { c.error().abs() };
     compared.iter().fold(None, |worst: Option<&Compared>, c| match worst {
-        Some(w) if !(size(c) > size(w)) => Some(w),
+        Some(w) if size(c) <= size(w) => Some(w),
         _ => Some(c),
     })
 }

@@ -7,6 +7,7 @@ use ebcor::paths::{Chain, Compared, PointPaths, chain_netlist, chains, check_sdf
 use ebcor::sta::{PathPoint, TimedPath, Timing, time};
 use ebcor::stages::CellInfo;
 use ebcor::table::{Grid, Table};
+use std::collections::BTreeMap;
 use std::path::Path;
 
 fn close(actual: f64, expected: f64, tolerance: f64) {
@@ -46,18 +47,22 @@ fn inverter_info() -> CellInfo {
     }
 }
 
+/// OpenSTA's reports of a two-stage chain on a Liberty text, at 0.1 ns and 0.01 pF.
+fn time_chain(library: &str, chain: &Chain) -> BTreeMap<String, Vec<TimedPath>> {
+    let folder = tempfile::tempdir().unwrap();
+    let liberty = folder.path().join("ebcor_hand.lib");
+    std::fs::write(&liberty, library).unwrap();
+    let netlist = folder.path().join("chains.v");
+    std::fs::write(&netlist, verilog("chains", &[chain_netlist(chain, 2)])).unwrap();
+    let script = Path::new(env!("CARGO_MANIFEST_DIR")).join("tcl/time_paths.tcl");
+    let timing = Timing { liberty: &liberty, netlist: &netlist, top: "chains", mode: "chains", slew: 0.1, load: 0.01, paths: 1, sdf: None };
+    time(&script, &timing, &folder.path().join("sta.log")).unwrap()
+}
+
 #[test]
 fn two_stage_chain_matches_the_table_lookups() {
     println!("OpenSTA on a two-stage inverter chain against lookups by hand");
-    let folder = tempfile::tempdir().unwrap();
-    let liberty = folder.path().join("ebcor_hand.lib");
-    std::fs::write(&liberty, inverter_library()).unwrap();
-    let chain = chains(&[inverter_info()]).remove(0);
-    let netlist = folder.path().join("chains.v");
-    std::fs::write(&netlist, verilog("chains", &[chain_netlist(&chain, 2)])).unwrap();
-    let script = Path::new(env!("CARGO_MANIFEST_DIR")).join("tcl/time_paths.tcl");
-    let timing = Timing { liberty: &liberty, netlist: &netlist, top: "chains", mode: "chains", slew: 0.1, load: 0.01, paths: 1, sdf: None };
-    let reports = time(&script, &timing, &folder.path().join("sta.log")).unwrap();
+    let reports = time_chain(&inverter_library(), &chains(&[inverter_info()])[0]);
 
     // Rising input: stage 1 falls into the fall capacitance of stage 2, which rises into 0.01 pF
     //   cell_fall = 0.010 + 0.20 * 0.1 + 3.0 * 0.003 = 0.039, fall_transition = 0.005 + 0.05 * 0.1 + 5.0 * 0.003 = 0.025
@@ -94,22 +99,14 @@ fn xnor_library() -> String {
 #[test]
 fn tied_side_input_gives_the_slew_of_its_own_arc() {
     println!("OpenSTA on a two-stage xnor chain with B tied high against lookups by hand");
-    let folder = tempfile::tempdir().unwrap();
-    let liberty = folder.path().join("ebcor_hand.lib");
-    std::fs::write(&liberty, xnor_library()).unwrap();
     let stimulus = ebcor::deck::Stimulus {
         cell: "sg13g2_xnor2_1".into(),
         output: "Y".into(),
         related: "A".into(),
-        side: std::collections::BTreeMap::from([("B".to_string(), true)]),
+        side: BTreeMap::from([("B".to_string(), true)]),
         positive: true,
     };
-    let chain = Chain { name: "xnor2_1_A_Bh".into(), stimulus };
-    let netlist = folder.path().join("chains.v");
-    std::fs::write(&netlist, verilog("chains", &[chain_netlist(&chain, 2)])).unwrap();
-    let script = Path::new(env!("CARGO_MANIFEST_DIR")).join("tcl/time_paths.tcl");
-    let timing = Timing { liberty: &liberty, netlist: &netlist, top: "chains", mode: "chains", slew: 0.1, load: 0.01, paths: 1, sdf: None };
-    let reports = time(&script, &timing, &folder.path().join("sta.log")).unwrap();
+    let reports = time_chain(&xnor_library(), &Chain { name: "xnor2_1_A_Bh".into(), stimulus });
 
     // Rising input, B high: stage 1 rises into the rise capacitance of stage 2
     //   cell_rise = 0.020 + 0.30 * 0.1 + 4.0 * 0.002 = 0.058, rise_transition = 0.010 + 0.10 * 0.1 + 6.0 * 0.002 = 0.032
@@ -223,7 +220,7 @@ fn path_nets_keep_a_net_whose_edge_does_not_change() {
         cell: "sg13g2_xnor2_1".into(),
         output: "Y".into(),
         related: "A".into(),
-        side: std::collections::BTreeMap::from([("B".to_string(), true)]),
+        side: BTreeMap::from([("B".to_string(), true)]),
         positive: true,
     };
     let netlist = chain_netlist(&Chain { name: "x".into(), stimulus }, 2);
@@ -342,7 +339,7 @@ fn unmapped_adder_needs_its_row() {
     let own = own_keys("sample");
     assert!(own.contains(&"ebcor:sample:adder:".to_string()));
     let listed = "ebcor:sample:adder:verify_1p15V_35C  the library holds no buffer with timing arcs\n";
-    assert!(pending_faults(&[miss.clone()], listed, &own).is_empty());
+    assert!(pending_faults(std::slice::from_ref(&miss), listed, &own).is_empty());
     assert_eq!(pending_faults(&[miss], "", &own), ["ebcor:sample:adder:verify_1p15V_35C is not listed"]);
 
     println!("a row for an adder that was mapped stands for no miss");
