@@ -99,7 +99,7 @@ A second review of the plan, made by reading the plan and the specification with
    * - 15
      - The adder's worst OpenSTA path can be false.
      - medium
-     - Built as planned. OpenSTA's adder paths are taken in falling arrival order (up to 50). A path is true when a vector of the other primary inputs switches every net of the path in its reported direction and keeps every side input of its cells steady. Each false path is listed with its enumeration result, the first five true paths are simulated, and fewer than five fails. On the sample libraries, which map the adder to 20 inv_2 and 28 nand2_1, the first four or six paths are false in exactly this way (256 vectors tried, none switches the path). Tests ``xor_path_through_both_inputs_of_a_nand_is_false`` and ``side_path_needs_b_high_c_high_and_d_low`` in tests/netlist.rs.
+     - Built as planned. OpenSTA's adder paths are taken in falling arrival order (up to 50). A path is true when a vector of the other primary inputs switches every net of the path in its reported direction and keeps every side input of its cells steady. Each false path is listed with its enumeration result, the first five true paths are simulated, and fewer than five fails. On the sample libraries, which map the adder to 20 inv_2 and 28 nand2_1, OpenSTA's slowest path is false at both points, and six of the first eleven paths at verify_1p15V_35C and four of the first nine at flight_1p00V_m55C are false in exactly this way (256 vectors tried, none switches the path). Tests ``xor_path_through_both_inputs_of_a_nand_is_false`` and ``side_path_needs_b_high_c_high_and_d_low`` in tests/netlist.rs.
 
 Rules settled while building the sample flow
 --------------------------------------------
