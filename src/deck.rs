@@ -365,8 +365,7 @@ impl Decks {
         let sense = |rise: bool| if rise { "rise" } else { "fall" };
         let rail = |high: bool| if high { vdd } else { 0.0 };
         let ramp = self.ramp(slew);
-        let span = (header.slew_upper_threshold_pct_rise - header.slew_lower_threshold_pct_rise) / 100.0;
-        let tmax = (fastest / span).max(0.02) / step.steps_per_edge;
+        let tmax = self.ramp(fastest).max(0.02) / step.steps_per_edge;
         let (start, start_rise) = circuit.nets[0].clone();
         let (end, end_rise) = circuit.nets.last().unwrap().clone();
 
@@ -425,6 +424,7 @@ impl Decks {
                 measures.push(format!(".meas tran settle_second find v({end}) at={}n", number(tstop - 0.01 * window)));
             }
 
+            // Take the point's fields as the arc decks do, and list every subcircuit in place of one
             let mut fields = self.common(&cells[0], point)?;
             fields.insert("name", circuit.name.clone());
             fields.insert("path", circuit.path.clone());

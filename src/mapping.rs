@@ -650,12 +650,19 @@ pub fn check_mappable(path: &Path) -> Result<Readiness> {
     let cells = read_cells(&text).with_context(|| format!("reading the cells of {}", path.display()))?;
     let found = readiness(&cells).with_context(|| format!("finding the cell roles of {}", path.display()))?;
 
-    // Name every missing role
+    match refusal(&found) {
+        None => Ok(found),
+        Some(why) => Err(anyhow!("{} cannot be mapped by ABC because it {why}", path.display())),
+    }
+}
+
+/// Why ABC would refuse a library with these roles, naming every missing role, or None when none is missing.
+pub fn refusal(found: &Readiness) -> Option<String> {
     let absent: Vec<String> = found.missing().into_iter().map(|name| format!("no {name}")).collect();
     let list = match absent.as_slice() {
-        [] => return Ok(found),
+        [] => return None,
         [only] => only.clone(),
         [rest @ .., last] => format!("{} and {last}", rest.join(", ")),
     };
-    Err(anyhow!("{} cannot be mapped by ABC because it holds {list} with timing arcs", path.display()))
+    Some(format!("holds {list} with timing arcs"))
 }

@@ -3,11 +3,11 @@
 use crate::cells::TruthTable;
 use crate::deck::{PathCircuit, Point, StepRule, Stimulus, number};
 use crate::flow::Run;
-use crate::mapping::{check_mappable, evaluate, read_cells};
+use crate::mapping::{LibertyCell, evaluate, read_cells, readiness, refusal};
 use crate::netlist::{Instance, Netlist, PathPin, parse_verilog, sensitise, spice_node};
 use crate::pool::Measures;
 use crate::sta::{Timing, TimedPath, time};
-use crate::stages::{CellInfo, Miss, pending_faults};
+use crate::stages::{CellInfo, Miss, listed_faults};
 use anyhow::{Context, Result, bail};
 use serde::{Deserialize, Serialize};
 use std::collections::BTreeMap;
@@ -121,11 +121,11 @@ pub fn map_adder(root: &Path, liberty: &Path, folder: &Path) -> Result<PathBuf> 
         .env("TMPDIR", "/tmp")
         .output()
         .context("starting yosys")?;
-    let text = std::fs::read_to_string(&log).unwrap_or_default();
     let printed = String::from_utf8_lossy(&output.stdout);
     if !output.status.success() || !printed.contains("ebcor map_adder done") {
         bail!("yosys did not map the adder to {} ({}; log {})", liberty.display(), output.status, log.display());
     }
+    let text = std::fs::read_to_string(&log).with_context(|| format!("reading the Yosys log {}", log.display()))?;
     check_yosys_log(&text).with_context(|| format!("mapping the adder to {} (log {})", liberty.display(), log.display()))?;
     Ok(netlist)
 }
@@ -143,10 +143,19 @@ pub fn check_yosys_log(text: &str) -> Result<()> {
     Ok(())
 }
 
+/// Cells of a written Liberty and, when ABC would refuse it, the reason. A file that cannot be read fails.
+pub fn adder_library(liberty: &Path) -> Result<(Vec<LibertyCell>, Option<String>)> {
+    let text = std::fs::read_to_string(liberty).with_context(|| format!("reading {}", liberty.display()))?;
+    let cells = read_cells(&text).with_context(|| format!("reading the cells of {}", liberty.display()))?;
+    let found = readiness(&cells).with_context(|| format!("finding the cell roles of {}", liberty.display()))?;
+    let refused = refusal(&found).map(|why| format!("{} cannot be mapped by ABC because it {why}", liberty.display()));
+    Ok((cells, refused))
+}
+
 /// Truth tables of the Liberty's cells, from their functions.
-pub fn liberty_logic(text: &str) -> Result<BTreeMap<String, TruthTable>> {
+pub fn liberty_logic(cells: &[LibertyCell]) -> Result<BTreeMap<String, TruthTable>> {
     let mut logic = BTreeMap::new();
-    for cell in read_cells(text)? {
+    for cell in cells {
         let [(output, function)] = cell.outputs.as_slice() else { bail!("{} has {} outputs", cell.name, cell.outputs.len()) };
         let n = cell.inputs.len();
         let mut rows = Vec::new();
@@ -301,12 +310,13 @@ pub fn point_paths(run: &Run, infos: &[CellInfo], step: StepRule, name: &str) ->
 
     // Time the adder where the library can be mapped
     let mut adder = None;
-    match check_mappable(&liberty) {
-        Err(err) => {
-            eprintln!("paths at {name}: the adder is not mapped: {err:#}");
-            result.unmapped = Some(format!("{err:#}"));
+    let (cells, refused) = adder_library(&liberty)?;
+    match refused {
+        Some(reason) => {
+            eprintln!("paths at {name}: the adder is not mapped: {reason}");
+            result.unmapped = Some(reason);
         }
-        Ok(_) => {
+        None => {
             let mapped = map_adder(&run.root, &liberty, &folder)?;
             let text = std::fs::read_to_string(&mapped)?;
             let netlist = parse_verilog(&text).with_context(|| format!("reading {}", mapped.display()))?;
@@ -322,13 +332,14 @@ pub fn point_paths(run: &Run, infos: &[CellInfo], step: StepRule, name: &str) ->
             for instance in &netlist.instances {
                 *result.adder_cells.entry(instance.cell.clone()).or_default() += 1;
             }
-            adder = Some((netlist, paths, liberty_logic(&std::fs::read_to_string(&liberty)?)?));
+            let instances = spice_instances(run, &netlist)?;
+            adder = Some((netlist, instances, paths, liberty_logic(&cells)?));
         }
     }
 
     // Sensitise the adder paths in falling delay order
     let mut adder_timed = Vec::new();
-    if let Some((netlist, paths, logic)) = &adder {
+    if let Some((netlist, instances, paths, logic)) = &adder {
         for path in paths {
             if adder_timed.len() == TRUE_PATHS {
                 break;
@@ -345,7 +356,7 @@ pub fn point_paths(run: &Run, infos: &[CellInfo], step: StepRule, name: &str) ->
                 name: format!("adder {} to {}", path.start, path.end),
                 path: format!("{} with {}", path.text(), side_text(&vector)),
                 cells,
-                instances: spice_instances(run, netlist)?,
+                instances: instances.clone(),
                 levels: vector.iter().map(|(input, high)| (spice_node(input), *high)).collect(),
                 loads: netlist.outputs.iter().map(|o| (spice_node(o), settings.load)).collect(),
                 nets: nets.iter().map(|(n, r)| (spice_node(n), *r)).collect(),
@@ -368,7 +379,7 @@ pub fn point_paths(run: &Run, infos: &[CellInfo], step: StepRule, name: &str) ->
     // Simulate and compare
     let results = run.pool.run_all_ok(&format!("paths at {name}"), &jobs)?;
 
-    // Keep each deck and its measurements beside the netlists, so that a path can be run again by hand
+    // Keep each deck and its measurements beside the netlists, so that a path can be run again on its own
     for (i, (job, measures)) in jobs.iter().zip(&results).enumerate() {
         std::fs::write(folder.join(format!("path{i}.sp")), &job.attempts[0])?;
         std::fs::write(folder.join(format!("path{i}.json")), serde_json::to_string_pretty(measures)?)?;
@@ -434,11 +445,9 @@ pub fn paths(run: &Run, infos: &[CellInfo], step: StepRule) -> Result<(Vec<Point
 
 /// Fails when signoff/pending is out of step with the adders that were not mapped.
 pub fn check_adder_rows(run: &Run, misses: &[Miss]) -> Result<()> {
-    let path = run.root.join("signoff/pending");
-    let pending = std::fs::read_to_string(&path).with_context(|| format!("reading {}", path.display()))?;
-    let faults = pending_faults(misses, &pending, &[format!("ebcor:{}:adder:", run.flow.name)]);
+    let faults = listed_faults(run, misses, &[format!("ebcor:{}:adder:", run.flow.name)])?;
     if !faults.is_empty() {
-        bail!("{} is out of step with the adder mapping:\n  {}", path.display(), faults.join("\n  "));
+        bail!("signoff/pending is out of step with the adder mapping:\n  {}", faults.join("\n  "));
     }
     Ok(())
 }

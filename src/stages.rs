@@ -1139,14 +1139,13 @@ pub fn pending_faults(misses: &[Miss], pending: &str, own: &[String]) -> Vec<Str
     let mut faults = Vec::new();
     for miss in misses {
         // Take a miss with no figure, such as an adder that was not mapped, by its key alone
-        let figure = format!("{:.3}", miss.figure);
-        if miss.figure.is_nan() && !rows.iter().any(|(key, _)| *key == miss.key) {
-            faults.push(format!("{} is not listed", miss.key));
-            continue;
-        }
         if miss.figure.is_nan() {
+            if !rows.iter().any(|(key, _)| *key == miss.key) {
+                faults.push(format!("{} is not listed", miss.key));
+            }
             continue;
         }
+        let figure = format!("{:.3}", miss.figure);
         let quoted = |reason: &str| reason.split(|c: char| c.is_whitespace() || "(),;".contains(c)).any(|word| word == figure);
         match rows.iter().find(|(key, _)| *key == miss.key) {
             None => faults.push(format!("{} is not listed", miss.key)),
@@ -1227,14 +1226,22 @@ fn check_misses(run: &Run, found: &[Miss]) -> Result<()> {
     for miss in found {
         eprintln!("share missed: {}  {}", miss.key, miss.reason);
     }
-    let path = run.root.join("signoff/pending");
-    let pending = std::fs::read_to_string(&path).with_context(|| format!("reading {}", path.display()))?;
-    let mut faults = pending_faults(found, &pending, &own_keys(&run.flow.name));
-    faults.extend(corner_faults(&run.flow.name, &run.targets, &run.other_process, &pending));
+    let mut faults = listed_faults(run, found, &own_keys(&run.flow.name))?;
+    faults.extend(corner_faults(&run.flow.name, &run.targets, &run.other_process, &read_pending(run)?));
     if !faults.is_empty() {
-        bail!("{} is out of step with this run:\n  {}", path.display(), faults.join("\n  "));
+        bail!("signoff/pending is out of step with this run:\n  {}", faults.join("\n  "));
     }
     Ok(())
+}
+
+fn read_pending(run: &Run) -> Result<String> {
+    let path = run.root.join("signoff/pending");
+    std::fs::read_to_string(&path).with_context(|| format!("reading {}", path.display()))
+}
+
+/// Faults of the project's signoff/pending against the misses of a run, over the rows with the own key prefixes.
+pub fn listed_faults(run: &Run, found: &[Miss], own: &[String]) -> Result<Vec<String>> {
+    Ok(pending_faults(found, &read_pending(run)?, own))
 }
 
 /// The unseen-point gate on and off the grid.

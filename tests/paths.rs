@@ -47,6 +47,17 @@ fn inverter_info() -> CellInfo {
     }
 }
 
+/// The xnor2_1 stimulus through A with B tied high, which passes each edge unchanged.
+fn xnor_a_with_b_high() -> ebcor::deck::Stimulus {
+    ebcor::deck::Stimulus {
+        cell: "sg13g2_xnor2_1".into(),
+        output: "Y".into(),
+        related: "A".into(),
+        side: BTreeMap::from([("B".to_string(), true)]),
+        positive: true,
+    }
+}
+
 /// OpenSTA's reports of a two-stage chain on a Liberty text, at 0.1 ns and 0.01 pF.
 fn time_chain(library: &str, chain: &Chain) -> BTreeMap<String, Vec<TimedPath>> {
     let folder = tempfile::tempdir().unwrap();
@@ -61,7 +72,7 @@ fn time_chain(library: &str, chain: &Chain) -> BTreeMap<String, Vec<TimedPath>> 
 
 #[test]
 fn two_stage_chain_matches_the_table_lookups() {
-    println!("OpenSTA on a two-stage inverter chain against lookups by hand");
+    println!("OpenSTA on a two-stage inverter chain against the table lookups worked out below");
     let reports = time_chain(&inverter_library(), &chains(&[inverter_info()])[0]);
 
     // Rising input: stage 1 falls into the fall capacitance of stage 2, which rises into 0.01 pF
@@ -98,14 +109,8 @@ fn xnor_library() -> String {
 
 #[test]
 fn tied_side_input_gives_the_slew_of_its_own_arc() {
-    println!("OpenSTA on a two-stage xnor chain with B tied high against lookups by hand");
-    let stimulus = ebcor::deck::Stimulus {
-        cell: "sg13g2_xnor2_1".into(),
-        output: "Y".into(),
-        related: "A".into(),
-        side: BTreeMap::from([("B".to_string(), true)]),
-        positive: true,
-    };
+    println!("OpenSTA on a two-stage xnor chain with B tied high against the table lookups worked out below");
+    let stimulus = xnor_a_with_b_high();
     let reports = time_chain(&xnor_library(), &Chain { name: "xnor2_1_A_Bh".into(), stimulus });
 
     // Rising input, B high: stage 1 rises into the rise capacitance of stage 2
@@ -216,13 +221,7 @@ fn path_nets_follow_the_cells() {
 #[test]
 fn path_nets_keep_a_net_whose_edge_does_not_change() {
     println!("nets of a two-stage xnor chain with B high, where every point rises");
-    let stimulus = ebcor::deck::Stimulus {
-        cell: "sg13g2_xnor2_1".into(),
-        output: "Y".into(),
-        related: "A".into(),
-        side: BTreeMap::from([("B".to_string(), true)]),
-        positive: true,
-    };
+    let stimulus = xnor_a_with_b_high();
     let netlist = chain_netlist(&Chain { name: "x".into(), stimulus }, 2);
     let cells = [("in_x", "in"), ("x_s1/A", "sg13g2_xnor2_1"), ("x_s1/Y", "sg13g2_xnor2_1"), ("x_s2/A", "sg13g2_xnor2_1"), ("x_s2/Y", "sg13g2_xnor2_1"), ("out_x", "out")];
     let points = cells.iter().map(|(pin, cell)| point(pin, cell, true, 0.0)).collect();
@@ -318,7 +317,7 @@ fn liberty_logic_puts_the_first_input_highest() {
     let text = "library (hand) {\n  cell (andnot) {\n    pin (A) { direction : input; }\n    pin (B) { direction : input; }\n    pin (Y) { direction : output; function : \"A&!B\"; }\n  }\n}\n";
 
     // Row 2 is A = 1 and B = 0, the one row where A & !B holds
-    let logic = liberty_logic(text).unwrap();
+    let logic = liberty_logic(&ebcor::mapping::read_cells(text).unwrap()).unwrap();
     assert_eq!(logic["andnot"].rows, [false, false, true, false]);
 }
 
@@ -344,4 +343,30 @@ fn unmapped_adder_needs_its_row() {
 
     println!("a row for an adder that was mapped stands for no miss");
     assert_eq!(pending_faults(&[], listed, &own), ["ebcor:sample:adder:verify_1p15V_35C stands for no miss of this run"]);
+}
+
+#[test]
+fn garbled_library_fails_where_an_unmappable_one_is_refused() {
+    use ebcor::paths::adder_library;
+    let folder = tempfile::tempdir().unwrap();
+
+    println!("a library of one inverter is read and refused with both missing roles named");
+    let inverter = folder.path().join("ebcor_inv.lib");
+    std::fs::write(&inverter, inverter_library()).unwrap();
+    let (cells, refused) = adder_library(&inverter).unwrap();
+    assert_eq!(cells.len(), 1);
+    let refused = refused.unwrap();
+    assert!(refused.ends_with("cannot be mapped by ABC because it holds no two-input NAND and no buffer with timing arcs"), "{refused}");
+
+    println!("the same library cut in the middle fails, and is no miss to list");
+    let text = inverter_library();
+    let cut = folder.path().join("ebcor_cut.lib");
+    std::fs::write(&cut, &text[..text.len() / 2]).unwrap();
+    assert!(adder_library(&cut).is_err());
+    assert!(adder_library(&folder.path().join("ebcor_none.lib")).is_err());
+
+    println!("a committed flight library is mapped");
+    let flight = Path::new(env!("CARGO_MANIFEST_DIR")).join("lib/flight/ebcor_flight_1p00V_m55C.lib");
+    let (cells, refused) = adder_library(&flight).unwrap();
+    assert_eq!((cells.len(), refused), (7, None));
 }
