@@ -311,7 +311,7 @@ impl Decks {
 }
 
 /// A netlist to simulate along one path, with the nets of its path in order.
-#[derive(Clone, Debug)]
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
 pub struct PathCircuit {
     pub name: String,
     pub path: String,

@@ -27,6 +27,54 @@ pub struct FlowFile {
     pub step_check: Vec<StepCheck>,
     pub capacitance: CapacitanceSettings,
     pub paths: PathSettings,
+    pub inversion: InversionSettings,
+    pub baseline: BaselineSettings,
+}
+
+/// Supplies of the worst-corner step, the delay tables that get direct brackets, and whether paths get them.
+#[derive(Clone, Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct InversionSettings {
+    pub flight_supplies: Vec<f64>,
+    pub brackets: Brackets,
+    pub paths: bool,
+}
+
+/// Every delay table with its lowest, middle and highest entry, or the listed ones.
+#[derive(Clone, Debug, PartialEq, Deserialize)]
+#[serde(untagged)]
+pub enum Brackets {
+    Every(String),
+    Listed(Vec<BracketChoice>),
+}
+
+/// One entry of one delay table, named by its role in the table.
+#[derive(Clone, Debug, PartialEq, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct BracketChoice {
+    pub cell: String,
+    pub pin: String,
+    #[serde(default = "no_side_state")]
+    pub state: String,
+    pub kind: String,
+    pub entry: String,
+}
+
+fn no_side_state() -> String {
+    "none".to_string()
+}
+
+/// Delay tables that the inversion stage brackets.
+pub const DELAY_KINDS: [&str; 2] = ["cell_rise", "cell_fall"];
+
+/// Roles of the bracketed entries of a delay table.
+pub const ROLES: [&str; 3] = ["lowest", "middle", "highest"];
+
+/// Reference entries at which the k-factors of the linear-scaling baseline are fitted.
+#[derive(Clone, Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct BaselineSettings {
+    pub reference: crate::scaling::References,
 }
 
 /// Input transition (ns) and output load (pF) of the timed paths, and the points where they are timed.
@@ -150,8 +198,46 @@ pub fn load_flow(path: &Path) -> Result<(FlowFile, String)> {
     if flow.paths.points.is_empty() {
         bail!("flow {} names no points where paths are timed", flow.name);
     }
+    check_inversion(&flow)?;
     let hash = crate::kit::hex(&Sha256::digest(text.as_bytes()))[..12].to_string();
     Ok((flow, hash))
+}
+
+/// Checks the inversion and baseline sections against the design's span and the flow's cells.
+fn check_inversion(flow: &FlowFile) -> Result<()> {
+    let (low, high) = crate::crossing::SPAN;
+    let inversion = &flow.inversion;
+    if inversion.flight_supplies.is_empty() {
+        bail!("flow {} names no flight supplies for the worst-corner step", flow.name);
+    }
+    if let Some(vdd) = inversion.flight_supplies.iter().find(|v| !(low..=high).contains(*v)) {
+        bail!("flight supply {vdd} V lies outside the inversion span of {low} V to {high} V");
+    }
+    match &inversion.brackets {
+        Brackets::Every(word) if word == "all" => {}
+        Brackets::Every(word) => bail!("brackets = \"{word}\" is neither \"all\" nor a list of tables"),
+        Brackets::Listed(choices) => {
+            if choices.is_empty() {
+                bail!("flow {} lists no delay table to bracket", flow.name);
+            }
+            for choice in choices {
+                if !flow.cells.contains(&choice.cell) {
+                    bail!("bracket names {}, which is not a cell of the flow", choice.cell);
+                }
+                if !DELAY_KINDS.contains(&choice.kind.as_str()) {
+                    bail!("bracket of {} names kind {}, which is no delay table ({})", choice.cell, choice.kind, DELAY_KINDS.join(", "));
+                }
+                if !ROLES.contains(&choice.entry.as_str()) {
+                    bail!("bracket of {} names entry {}, which is none of {}", choice.cell, choice.entry, ROLES.join(", "));
+                }
+            }
+        }
+    }
+    let reference = &flow.baseline.reference;
+    if reference.slews.is_empty() || reference.loads.is_empty() {
+        bail!("flow {} names no reference entries for the linear-scaling baseline", flow.name);
+    }
+    Ok(())
 }
 
 pub fn read_targets(path: &Path, verify: &[String]) -> Result<Vec<Target>> {
@@ -306,7 +392,8 @@ mod tests {
         format!(
             "name = \"t\"\nkit = \"ihp-sg13g2\"\nprocess = \"tt\"\ncells = [\"sg13g2_inv_2\"]\ntargets = \"l.toml\"\nverify = [\"a\"]\n\
              [training]\nvdd = [0.9, 1.0, 1.1]\ntemp = [0.0, 25.0, 50.0]\n[grid]\nbudget = 13\nrounds = 3\n[model]\nmax_order = 16\n\
-             [step]\n{step}\n{check}[capacitance]\nslew = 0.1\nload = 0.02\n[paths]\nslew = 0.1\nload = 0.01\npoints = [\"a\"]\n"
+             [step]\n{step}\n{check}[capacitance]\nslew = 0.1\nload = 0.02\n[paths]\nslew = 0.1\nload = 0.01\npoints = [\"a\"]\n\
+             [inversion]\nflight_supplies = [1.0]\nbrackets = \"all\"\npaths = false\n[baseline]\nreference = {{ slews = [0, 3, 6], loads = [0, 3, 6] }}\n"
         )
     }
 

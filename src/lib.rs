@@ -1,16 +1,20 @@
 // Ebcor library
 
 pub mod cells;
+pub mod crossing;
 pub mod deck;
 pub mod flow;
+pub mod inversion;
 pub mod kit;
 pub mod liberty;
 pub mod lookup;
 pub mod mapping;
 pub mod netlist;
 pub mod paths;
+pub mod pipeline;
 pub mod pod;
 pub mod pool;
+pub mod scaling;
 pub mod sta;
 pub mod stages;
 pub mod table;

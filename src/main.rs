@@ -46,6 +46,8 @@ enum Command {
     Paths { #[arg(default_value = "flows/sample.toml")] flow: PathBuf },
     /// Direct tables at the verification points and the unseen-point gate
     Verify { #[arg(default_value = "flows/sample.toml")] flow: PathBuf },
+    /// Inversion supplies by DEIM sweep and direct brackets, worst corners and the linear-scaling baseline
+    Inversion { #[arg(default_value = "flows/sample.toml")] flow: PathBuf },
 }
 
 fn main() {
@@ -60,7 +62,7 @@ fn run() -> Result<()> {
     let jobs = cli.jobs.unwrap_or_else(|| std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1));
     let open = |flow: &PathBuf| Run::open(flow, jobs, !cli.no_cache);
     match &cli.command {
-        Command::Flow { flow } => stages::flow(&open(flow)?),
+        Command::Flow { flow } => ebcor::pipeline::flow(&open(flow)?),
         Command::Cells { flow } => stages::cells(&open(flow)?).map(|_| ()),
         Command::Step { flow } => {
             let run = open(flow)?;
@@ -102,6 +104,15 @@ fn run() -> Result<()> {
                 (Err(a), Ok(())) | (Ok(()), Err(a)) => Err(a),
                 (Err(a), Err(b)) => anyhow::bail!("{a:#}\n{b:#}"),
             }
+        }
+        Command::Inversion { flow } => {
+            let run = open(flow)?;
+            let model: stages::Model = run.load("model.json")?;
+            let infos: Vec<stages::CellInfo> = run.load("cells.json")?;
+            let paths: Option<Vec<ebcor::paths::PointPaths>> = if run.flow.inversion.paths { Some(run.load("paths.json")?) } else { None };
+            let result = ebcor::inversion::inversion(&run, &model, &infos, paths.as_deref())?;
+            println!("{}", ebcor::inversion::report(&run, &result, 1));
+            Ok(())
         }
         Command::Verify { flow } => {
             let run = open(flow)?;

@@ -236,11 +236,23 @@ pub struct FalsePath {
     pub result: String,
 }
 
+/// A simulated path netlist with the OpenSTA figures that set its deck, and the compared delays that it measures.
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
+pub struct TimedCircuit {
+    pub circuit: PathCircuit,
+    pub expected: f64,
+    pub fastest: f64,
+    /// Measurement and compared path of each edge, such as ("delay_second", "chain inv_2_A in v to ...").
+    pub edges: Vec<(String, String)>,
+}
+
 /// Paths of one point.
 #[derive(Clone, Debug, Default, Serialize, Deserialize)]
 pub struct PointPaths {
     pub point: String,
     pub compared: Vec<Compared>,
+    #[serde(default)]
+    pub circuits: Vec<TimedCircuit>,
     pub false_paths: Vec<FalsePath>,
     pub candidates: usize,
     pub adder_cells: BTreeMap<String, usize>,
@@ -304,7 +316,10 @@ pub fn point_paths(run: &Run, infos: &[CellInfo], step: StepRule, name: &str) ->
             both_edges: true,
         };
         let fastest = first.points.iter().chain(&second.points).map(|p| p.slew).fold(f64::INFINITY, f64::min);
-        jobs.push(run.decks.path_job(&circuit, &point, settings.slew, first.arrival.max(second.arrival), fastest, step)?);
+        let expected = first.arrival.max(second.arrival);
+        jobs.push(run.decks.path_job(&circuit, &point, settings.slew, expected, fastest, step)?);
+        let edges = vec![("delay_first".to_string(), format!("chain {} {}", chain.name, first.ends())), ("delay_second".to_string(), format!("chain {} {}", chain.name, second.ends()))];
+        result.circuits.push(TimedCircuit { circuit, expected, fastest, edges });
         timed.push((chain, first, second));
     }
 
@@ -364,6 +379,8 @@ pub fn point_paths(run: &Run, infos: &[CellInfo], step: StepRule, name: &str) ->
             };
             let fastest = path.points.iter().map(|p| p.slew).fold(f64::INFINITY, f64::min);
             jobs.push(run.decks.path_job(&circuit, &point, settings.slew, path.arrival, fastest, step)?);
+            let edges = vec![("delay_first".to_string(), format!("adder4 {} with {}", path.text(), side_text(&vector)))];
+            result.circuits.push(TimedCircuit { circuit, expected: path.arrival, fastest, edges });
             adder_timed.push((path.clone(), side_text(&vector)));
         }
         if adder_timed.len() < TRUE_PATHS {

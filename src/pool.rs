@@ -210,12 +210,7 @@ impl Pool {
                 }
                 Err(err) => return Err(err),
             };
-            let unsettled: Vec<String> = job
-                .settle
-                .iter()
-                .filter(|s| (measures[&s.name.to_ascii_lowercase()] - s.target).abs() > s.tolerance)
-                .map(|s| format!("{} = {:.4} V", s.name, measures[&s.name.to_ascii_lowercase()]))
-                .collect();
+            let unsettled = unsettled(job, &measures);
             if unsettled.is_empty() {
                 return Ok(measures);
             }
@@ -223,6 +218,67 @@ impl Pool {
         }
         let kept = self.keep_failed(job.attempts.last().context("job has no deck")?, &last, &job.label)?;
         bail!("{}: output did not settle within 2% of its rail after {} attempts ({last}), deck kept as {}", job.label, job.attempts.len(), kept.display())
+    }
+
+    /// Runs two jobs attempt by attempt, so that both results come from decks of the same attempt.
+    ///
+    /// A pair differs only in what its two jobs differ in (such as the `.temp` line), so a
+    /// longer window that one of them needs is given to both.
+    pub fn run_pair(&self, first: &Job, second: &Job) -> Result<(Measures, Measures)> {
+        if first.attempts.len() != second.attempts.len() {
+            bail!("{} and {} have {} and {} attempts, so they cannot run as a pair", first.label, second.label, first.attempts.len(), second.attempts.len());
+        }
+        let mut last = String::new();
+        for attempt in 0..first.attempts.len() {
+            let last_attempt = attempt + 1 == first.attempts.len();
+            let mut results = Vec::new();
+            for job in [first, second] {
+                match self.run_deck(&job.attempts[attempt], &job.label) {
+                    Ok(measures) => results.push(measures),
+                    Err(err) if !last_attempt && err.downcast_ref::<Unset>().is_some() => last = format!("attempt {}: {err:#}", attempt + 1),
+                    Err(err) => return Err(err),
+                }
+            }
+            if results.len() < 2 {
+                continue;
+            }
+            let open: Vec<String> = [first, second].iter().zip(&results).flat_map(|(job, measures)| unsettled(job, measures)).collect();
+            if open.is_empty() {
+                let second_result = results.pop().unwrap();
+                return Ok((results.pop().unwrap(), second_result));
+            }
+            last = format!("attempt {}: {}", attempt + 1, open.join(", "));
+        }
+        let kept = self.keep_failed(first.attempts.last().context("job has no deck")?, &last, &first.label)?;
+        bail!("{} paired with {}: outputs did not settle within 2% of their rails after {} attempts ({last}), deck kept as {}", first.label, second.label, first.attempts.len(), kept.display())
+    }
+
+    /// Runs every pair in parallel, failing on the first failed pair and naming every failure.
+    pub fn run_pairs_ok(&self, stage: &str, pairs: &[(Job, Job)]) -> Result<Vec<(Measures, Measures)>> {
+        let total = pairs.len();
+        let done = AtomicUsize::new(0);
+        let step = (total / 10).max(1);
+        let results: Vec<Result<(Measures, Measures)>> = self.threads.install(|| {
+            pairs
+                .par_iter()
+                .map(|(first, second)| {
+                    let result = self.run_pair(first, second);
+                    if result.is_err() {
+                        self.failures.fetch_add(1, Ordering::Relaxed);
+                    }
+                    let count = done.fetch_add(1, Ordering::Relaxed) + 1;
+                    if count == total || count % step == 0 {
+                        eprintln!("{stage}: {count}/{total} pairs done");
+                    }
+                    result
+                })
+                .collect()
+        });
+        let errors: Vec<String> = results.iter().filter_map(|r| r.as_ref().err().map(|e| format!("{e:#}"))).collect();
+        if !errors.is_empty() {
+            bail!("{stage}: {} of {} pairs failed:\n  {}", errors.len(), total, errors.join("\n  "));
+        }
+        Ok(results.into_iter().map(|r| r.unwrap()).collect())
     }
 
     /// Runs every job in parallel and prints progress.
@@ -272,6 +328,17 @@ impl Pool {
         }
         Ok(results.into_iter().map(|r| r.unwrap()).collect())
     }
+}
+
+/// Settle measurements of a run that lie too far from their rails.
+fn unsettled(job: &Job, measures: &Measures) -> Vec<String> {
+    job.settle
+        .iter()
+        .filter_map(|s| {
+            let value = measures.get(&s.name.to_ascii_lowercase()).copied().unwrap_or(f64::NAN);
+            (!((value - s.target).abs() <= s.tolerance)).then(|| format!("{} = {:.4} V in {}", s.name, value, job.label))
+        })
+        .collect()
 }
 
 #[cfg(test)]

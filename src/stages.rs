@@ -857,7 +857,7 @@ pub fn verify(run: &Run, model: &Model, prediction: &Prediction) -> Result<Verif
 // report
 
 #[allow(clippy::too_many_arguments)]
-pub fn report(run: &Run, model: &Model, grids: &[GridResult], step: &StepStudy, predictions: &[Prediction], verifications: &[Verification], missed: &[Miss], paths: &str, seconds: f64) -> Result<String> {
+pub fn report(run: &Run, model: &Model, grids: &[GridResult], step: &StepStudy, predictions: &[Prediction], verifications: &[Verification], missed: &[Miss], sections: &str, seconds: f64) -> Result<String> {
     let mut text = String::new();
     writeln!(text, "# Ebcor {} flow", run.flow.name)?;
     writeln!(text)?;
@@ -956,7 +956,7 @@ pub fn report(run: &Run, model: &Model, grids: &[GridResult], step: &StepStudy, 
         }
     }
     writeln!(text)?;
-    text += paths;
+    text += sections;
     writeln!(text)?;
     writeln!(
         text,
@@ -1161,66 +1161,8 @@ pub fn pending_faults(misses: &[Miss], pending: &str, own: &[String]) -> Vec<Str
     faults
 }
 
-/// Runs every stage in order and fails when a gate is missed.
-pub fn flow(run: &Run) -> Result<()> {
-    let started = std::time::Instant::now();
-    let infos = cells(run)?;
-    let step = step_study(run, &infos)?;
-    let grids = grids(run, &infos, step.rule)?;
-    let model = train(run, &infos, &grids, step.rule)?;
-    let mut predictions = Vec::new();
-    for target in &run.targets {
-        predictions.push(predict(run, &model, &infos, target)?);
-    }
-    let mut verifications = Vec::new();
-    for name in &run.flow.verify {
-        let prediction = predictions.iter().find(|p| &p.target.name == name).context("verification point has no prediction")?;
-        verifications.push(verify(run, &model, prediction)?);
-    }
-
-    // Write every library without the arcs that missed
-    let mut missed = misses(&run.flow.name, &grids, &model, &verifications);
-    let omitted = omitted_arcs(&run.flow.name, &missed);
-    for prediction in &predictions {
-        liberty(run, &model, &infos, prediction, &omitted)?;
-    }
-
-    // Time the paths on the written libraries
-    let timed = crate::paths::paths(run, &infos, step.rule);
-    let paths_text = |depth: usize| match &timed {
-        Ok((results, _)) => crate::paths::report(&run.run_id, results, &run.flow.paths, depth),
-        Err(err) => format!("{} Timed paths\n\nThe path stage failed: {err:#}\n", "#".repeat(depth)),
-    };
-    std::fs::write(run.out.join("paths.md"), paths_text(1))?;
-    if let Ok((_, adder_misses)) = &timed {
-        missed.extend(adder_misses.iter().cloned());
-    }
-
-    let text = report(run, &model, &grids, &step, &predictions, &verifications, &missed, &paths_text(2), started.elapsed().as_secs_f64())?;
-    println!("{text}");
-    let mut failures = Vec::new();
-    if let Err(err) = check_misses(run, &missed) {
-        failures.push(format!("{err:#}"));
-    }
-    if let Err(err) = gate(&verifications) {
-        failures.push(format!("{err:#}"));
-    }
-    match &timed {
-        Ok((results, _)) => {
-            if let Err(err) = crate::paths::path_gate(results) {
-                failures.push(format!("{err:#}"));
-            }
-        }
-        Err(err) => failures.push(format!("path stage: {err:#}")),
-    }
-    if !failures.is_empty() {
-        bail!("{}", failures.join("\n"));
-    }
-    Ok(())
-}
-
 /// Writes the share misses beside the report and fails when signoff/pending is out of step with them.
-fn check_misses(run: &Run, found: &[Miss]) -> Result<()> {
+pub fn check_misses(run: &Run, found: &[Miss]) -> Result<()> {
     let text: String = found.iter().map(|miss| format!("{}  {}\n", miss.key, miss.reason)).collect();
     std::fs::write(run.out.join("misses.txt"), &text)?;
     for miss in found {

@@ -1,0 +1,125 @@
+// Linear k-factor scaling
+
+use crate::deck::Stimulus;
+use crate::table::{Entry, Grid, KINDS};
+use anyhow::{Context, Result, bail, ensure};
+use serde::{Deserialize, Serialize};
+
+/// Base point of the scaling: the kit's typical corner.
+pub const BASE_VDD: f64 = 1.2;
+pub const BASE_TEMP: f64 = 25.0;
+
+/// Supplies and temperatures beside the base at which the factors are fitted.
+pub const VOLT_POINTS: [f64; 1] = [1.5];
+pub const TEMP_POINTS: [f64; 2] = [-40.0, 125.0];
+
+/// Reference entries of the flow file: these kit-grid indices of every stimulus.
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct References {
+    pub slews: Vec<usize>,
+    pub loads: Vec<usize>,
+}
+
+/// One reference entry: a stimulus at a point of its cell's kit grid.
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
+pub struct ReferenceEntry {
+    pub stimulus: Stimulus,
+    pub slew: f64,
+    pub load: f64,
+}
+
+impl ReferenceEntry {
+    pub fn label(&self) -> String {
+        format!("{} slew {} load {}", self.stimulus.label(), crate::deck::number(self.slew), crate::deck::number(self.load))
+    }
+}
+
+fn check_indices(name: &str, indices: &[usize]) -> Result<()> {
+    ensure!(!indices.is_empty(), "the linear-scaling baseline names no reference {name}");
+    for (k, index) in indices.iter().enumerate() {
+        ensure!(!indices[..k].contains(index), "reference {name} index {index} is named twice");
+    }
+    Ok(())
+}
+
+/// Reference entries of every stimulus, at the named indices of its cell's kit grid, which every refined grid keeps.
+pub fn resolve(references: &References, stimuli: &[Stimulus], kit_grid: impl Fn(&str) -> Option<Grid>) -> Result<Vec<ReferenceEntry>> {
+    check_indices("slew", &references.slews)?;
+    check_indices("load", &references.loads)?;
+    ensure!(!stimuli.is_empty(), "there are no stimuli to take reference entries from");
+    let mut out = Vec::new();
+    for stimulus in stimuli {
+        let grid = kit_grid(&stimulus.cell).with_context(|| format!("{} has no kit grid for its reference entries", stimulus.cell))?;
+        for slew in &references.slews {
+            let value = grid.slews.get(*slew).with_context(|| format!("reference slew index {slew} is past the kit grid of {} ({} slews)", stimulus.cell, grid.slews.len()))?;
+            for load in &references.loads {
+                let at = grid.loads.get(*load).with_context(|| format!("reference load index {load} is past the kit grid of {} ({} loads)", stimulus.cell, grid.loads.len()))?;
+                out.push(ReferenceEntry { stimulus: stimulus.clone(), slew: *value, load: *at });
+            }
+        }
+    }
+    Ok(out)
+}
+
+/// Liberty's k_volt (per V) and k_temp (per C) for each table kind.
+#[derive(Clone, Copy, Debug, PartialEq, Serialize, Deserialize)]
+pub struct KFactors {
+    pub volt: [f64; 4],
+    pub temp: [f64; 4],
+}
+
+/// Values of the reference entries at the base and at each fitting point.
+#[derive(Clone, Debug, Serialize, Deserialize)]
+pub struct ReferenceRuns {
+    pub base: Vec<Entry>,
+    pub volt: Vec<(f64, Vec<Entry>)>,
+    pub temp: Vec<(f64, Vec<Entry>)>,
+}
+
+/// Least-squares slope through the origin of (value / base - 1) against the offset.
+fn slope(base: &[Entry], runs: &[(f64, Vec<Entry>)], origin: f64, kind: usize) -> Result<f64> {
+    let (mut numerator, mut denominator) = (0.0, 0.0);
+    for (at, values) in runs {
+        ensure!(values.len() == base.len(), "{} reference values at {at}, where the base has {}", values.len(), base.len());
+        let offset = at - origin;
+        for (value, reference) in values.iter().zip(base) {
+            numerator += (value.get(kind) / reference.get(kind) - 1.0) * offset;
+            denominator += offset * offset;
+        }
+    }
+    ensure!(denominator > 0.0, "no fitting point lies away from the base, so the factor is undetermined");
+    Ok(numerator / denominator)
+}
+
+/// Fits k_volt at the base temperature and k_temp at the base supply for every table kind.
+pub fn fit(runs: &ReferenceRuns, labels: &[String]) -> Result<KFactors> {
+    ensure!(!runs.base.is_empty(), "no reference entry was run at the base point");
+    ensure!(labels.len() == runs.base.len(), "{} labels for {} reference entries", labels.len(), runs.base.len());
+    for (entry, label) in runs.base.iter().zip(labels) {
+        for (kind, name) in KINDS.iter().enumerate() {
+            let value = entry.get(kind);
+            if !(value > 0.0) {
+                bail!("reference entry {label} has {name} {value} ns at the base point, so no ratio can be fitted");
+            }
+        }
+    }
+    let mut factors = KFactors { volt: [0.0; 4], temp: [0.0; 4] };
+    for kind in 0..4 {
+        factors.volt[kind] = slope(&runs.base, &runs.volt, BASE_VDD, kind)?;
+        factors.temp[kind] = slope(&runs.base, &runs.temp, BASE_TEMP, kind)?;
+        ensure!(factors.volt[kind].is_finite() && factors.temp[kind].is_finite(), "the {} factors are not numbers", KINDS[kind]);
+    }
+    Ok(factors)
+}
+
+/// A base value scaled to a supply and temperature, as Liberty's k-factors scale it.
+pub fn scale(base: f64, factors: &KFactors, kind: usize, vdd: f64, temp: f64) -> f64 {
+    base * (1.0 + factors.volt[kind] * (vdd - BASE_VDD)) * (1.0 + factors.temp[kind] * (temp - BASE_TEMP))
+}
+
+/// Every kind of a base entry scaled to a supply and temperature.
+pub fn scale_entry(base: &Entry, factors: &KFactors, vdd: f64, temp: f64) -> Entry {
+    let at = |kind: usize| scale(base.get(kind), factors, kind, vdd, temp);
+    Entry { cell_rise: at(0), cell_fall: at(1), rise_transition: at(2), fall_transition: at(3) }
+}

@@ -53,6 +53,25 @@ ngspice measures each path from its start pin to its end pin at the library's th
 
 You can run the paths on libraries already written with `ebcor paths FLOW`, which applies the same gate and the same check of signoff/pending.
 
+## Inversion supply and worst corner
+
+After the paths, the flow finds for each delay table entry the supply at which delay at 125 C minus delay at -55 C changes sign, and the worst of the two corners at each flight supply. It also shows the usual fix, linear scaling with Liberty's k-factors, beside Ebcor.
+
+The DEIM model is swept from 0.90 V in 25 mV steps as far as the flow's highest training supply (1.65 V at most), at -55 C and 125 C, and a crossing is placed by linear interpolation between the two supplies where the difference changes sign. Every entry is counted with one, none, or two or more crossings, and those with two or more are listed by name with every crossing. Chosen entries are then bracketed by paired direct runs, two arc decks that differ only in their `.temp` line. A search starts at the DEIM estimate (or, without one, at the sweep's end where the difference is smallest), steps outward in 25 mV on both sides in turn between 0.90 V and 1.65 V, and bisects the first sign change to 10 mV. Both decks of a pair always run at the same attempt, so a longer window that one of them needs is given to both. An entry or path with no sign change from 0.90 V to 1.65 V is reported as such with the difference at both ends.
+
+The worst corner of every entry and table kind at each flight supply comes from direct full tables at -55 C and 125 C. Where the two differ by less than the measurement share (1% of the larger or 0.4 ps) both are worst. Linear scaling and Ebcor's DEIM tables each name their larger corner, and a pick counts as wrong where it shares no corner with the direct one. The linear baseline scales direct tables at 1.2 V and 25 C by (1 + k_volt dV)(1 + k_temp dT), with each kind's factors fitted by least squares on the project's own runs at 1.5 V and at -40 C and 125 C.
+
+| Key | Meaning |
+|---|---|
+| `[inversion] flight_supplies` | supplies (V) of the worst-corner step |
+| `[inversion] brackets` | `"all"` for the lowest, middle and highest entry of every delay table, or a list of tables, each with `cell`, `pin`, `state` (default `none`), `kind` (cell_rise or cell_fall) and `entry` (lowest, middle or highest) |
+| `[inversion] paths` | whether every timed path of the paths stage is bracketed too |
+| `[baseline] reference` | kit-grid indices (`slews`, `loads`) at which every stimulus is run to fit the k-factors |
+
+The middle entry is the middle of the kit's 7 by 7 grid, which every refined grid keeps. A path has no DEIM model, so its search is seeded by a direct sweep in 150 mV steps. Every row of the report that uses -55 C is flagged as model extrapolation, and a temperature outside the flow's training temperatures is flagged as basis extrapolation (125 C in the sample flow, which trains up to 70 C).
+
+The sample flow brackets inv_2's cell_fall at its middle and lowest entries and runs the worst-corner step and the baseline at 1.00 V. The flight flow brackets every delay table and path at both flight supplies, and reports/inversion.md is a committed copy from one named flight run. The stage writes build/NAME/inversion.json and inversion.md, and the same section is part of report.md.
+
 ## Stage commands
 
 `ebcor flow` runs every stage in order, and you can also run each stage on its own. A stage reads what the stages before it wrote under build/NAME/, where NAME is the flow's name (sample for flows/sample.toml).
@@ -67,6 +86,7 @@ You can run the paths on libraries already written with `ebcor paths FLOW`, whic
 | `ebcor predict FLOW --vdd V --temp T [--name NAME]` | model.json, cells.json | predict_NAME.json and ebcor_NAME.lib |
 | `ebcor verify FLOW` | model.json, cells.json | predict_NAME.json and verify_NAME.json for each verification point |
 | `ebcor paths FLOW` | cells.json, ebcor_POINT.lib at each paths point | paths/POINT/ (netlists, SDF, OpenSTA and Yosys logs), paths.json and paths.md |
+| `ebcor inversion FLOW` | model.json, cells.json, paths.json when paths are bracketed | inversion.json and inversion.md |
 
 FLOW defaults to flows/sample.toml. `--jobs N` sets the number of ngspice workers (the default is the number of cores), and `--no-cache` runs every deck again. Results are cached in build/cache, keyed by the SHA-256 of the full deck text, and each worker runs in its own folder under build/runs, named by its process and worker number, so two flows can share one build folder. `ebcor verify` also prints the uniform-subsample comparison and the histograms.
 
