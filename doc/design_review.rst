@@ -24,12 +24,12 @@ Findings
      - DEIM predictions are too coarse to place the inversion supply.
      - high
      - DEIM only seeds the search. Paired direct runs that differ only in ``.temp`` bisect to 10 mV.
-     - Not built yet (pending row ``ebcor:stage:inversion``).
+     - The inversion stage (``ebcor inversion``). Pairs differ only in ``.temp`` and run at the same attempt (``Pool::run_pair``). The test ``inv_2_middle_crossing_lies_inside_its_bracket`` brackets inv_2 cell_fall at 329.4 ps and 129.6 fF at 1.2813 V to 1.2875 V, and ten runs at each temperature, 10 mV apart, cross at 1.2858 V by linear interpolation. CI brackets the same entry in the sample flow.
    * - 3
      - One inversion supply per arc picks the wrong worst corner over much of a table.
      - high
      - The worst corner is decided for every entry from direct tables at the flight points.
-     - Not built yet (pending rows ``ebcor:stage:inversion`` and ``ebcor:flow:flight``).
+     - The worst-corner step of the inversion stage decides every entry of every table kind from direct full tables at -55 C and 125 C at each flight supply. Tests ``worst_corner_in_both_orders``, ``worst_corner_at_and_past_the_share`` and ``corners_are_counted_against_the_direct_tables``. The sample runs it at 1.00 V in CI, and the flight flow at 1.00 V and 1.20 V (reports/inversion.md).
    * - 4
      - Refinement splits both axes of every failing grid cell, so grids grow far past the budget.
      - high
@@ -69,7 +69,7 @@ Findings
      - The linear-scaling baseline has no temperature spread.
      - medium
      - k-factors are fitted on the project's own tt runs at 1.2 and 1.5 V and at -40, 25 and 125 C.
-     - Not built yet (pending row ``ebcor:stage:linear_baseline``).
+     - The linear-scaling baseline of the inversion stage. Tests ``fit_returns_the_slopes_of_a_scaled_table``, ``fit_of_one_linear_entry_is_its_slope_over_its_base`` and ``missing_or_garbled_reference_values_fail`` in tests/scaling.rs, and the worst-corner counts in both orders in tests/inversion.rs.
 
 Cases from a second review
 --------------------------
@@ -213,3 +213,66 @@ The reviewer also found the cause of the largest chain error. An inv_2 stage at 
 The reviewer checked and found sound the thresholds, edges and time origin of the measurements, the ramp against set_input_transition, the loads, the chain wiring and tied inputs, the crossing order of the nets in all 121 saved decks, single switching in the waveforms of all 20 adder decks, the falseness of all 62 listed false paths, and the SDF round trip (an SDF with every IOPATH doubled doubles the read-back arrival). Path decks run at half the maximum step moved by at most 0.005%.
 
 A mutant probe of the stage's code (45 hand-made mutants in src/paths.rs, src/sta.rs, src/netlist.rs, src/mapping.rs and the path deck writer) left 22 survivors and one equivalent mutant. Nineteen tests were added from hand calculations, and they kill every survivor. The probe also pointed at five weaknesses in the code, which were fixed: a path error that is not a number could hide behind a finite one, the nets of a chain's second edge were not checked, a level source could take the name of another source, a net named with the word "error" would have failed a log, and the deck writer drove both edges with the rise slew span and no derate. The kit's header must now give one slew span for both edges and a slew derate of 1.
+
+Review of the inversion stage plan
+----------------------------------
+
+Before the inversion stage was built, its plan (twelve decisions on the unit of an arc, the DEIM sweep, the entries that get brackets, the direct search, paths, the worst-corner rule, the linear baseline, the flow file, the flags, the CI budget, failures and the report) was given with the issue and the design to a reviewer who had no part in it. The reviewer ran 122 inv_2 arc decks of its own with the sample's step rule, and reported twelve faults with failing cases. Every finding was accepted. The figures in the second column are the reviewer's runs or hand calculations.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 58
+
+   * - #
+     - Finding and failing case
+     - Severity
+     - Fix and the test or run that covers it
+   * - 1
+     - The reference entries of the baseline were left to the flow file, and one entry can decide the headline. inv_2 cell_fall fitted on single entries gives k_temp from -2.4e-3 /C (2507 ps, 1 fF) to +8.3e-4 /C (18.6 ps, 600 fF), and at 1.00 V the baseline is wrong at 4 of 4 entries or 0 of 4 depending on that choice.
+     - high
+     - The reference set is a rule of the flow file, the first, middle and last slew and load of the kit grid of every stimulus (nine entries a stimulus, 36 in the sample and 198 in the flight flow). The report gives beside each fitted k_temp the least and the most that one reference entry alone would give, with the entry. Tests ``references_are_taken_at_kit_grid_indices_of_every_stimulus`` and ``garbled_references_fail_with_their_name``.
+   * - 2
+     - A baseline that answers "both" can never be wrong. With the middle entry alone as reference, 180 C times k_temp is 0.35%, under the 1% share, so every pick would be a tie.
+     - high
+     - A model (linear scaling or Ebcor's DEIM tables) always names its larger corner, and only the direct tables use the measurement share. Tests ``a_model_names_its_larger_corner_in_both_orders`` and ``corners_are_counted_against_the_direct_tables``.
+   * - 3
+     - The sample trains up to 70 C, so its DEIM values at 125 C extrapolate the basis, and no flag said so.
+     - medium
+     - Every report row and terminal line flags a temperature outside the training temperatures as basis extrapolation, beside the model-extrapolation flag of -55 C. A 125 C training column was not added to the sample, because it changes the sample's model and its verified figures; the gap stands as ``ebcor:sample:deim_beyond_training``.
+   * - 4
+     - The one CI bracket never starts from a DEIM estimate, because the middle entry's crossing (1.2853 V) lies above the sample's sweep (up to 1.25 V).
+     - medium
+     - The sample also brackets inv_2 cell_fall at its lowest estimated crossing (18.6 ps, 600 fF), which starts from a DEIM estimate inside the sweep.
+   * - 5
+     - At a DEIM estimate the DEIM difference is zero by construction, so its sign cannot set the first direction, and searching one side to the span's end before the other does not find the crossing nearest the start (crossings at 1.10 V and 1.40 V, start at 1.30 V and a wrong slope give 1.10 V).
+     - medium
+     - The direction comes from the direct difference at the start and the DEIM slope, and the search steps both sides in turn, the nearer first, with the last step clamped to 0.90 V or 1.65 V. Tests ``the_nearer_of_two_crossings_wins_whatever_the_slope``, ``a_wrong_slope_sign_costs_one_step`` and ``steps_stop_exactly_at_the_span_ends``.
+   * - 6
+     - Two searches of one entry can meet the same direct crossing and report it twice, and a direct second crossing of an entry with one estimate is never found.
+     - medium
+     - Overlapping brackets are merged (test ``searches_that_meet_one_crossing_count_it_once``). The second gap is a property of seeding by DEIM and stands as ``ebcor:rule:direct_second_crossing``.
+   * - 7
+     - A path seed from the straight line between the direct differences at 0.90 V and 1.65 V is biased high, because the difference is convex in the supply (1.543 V against 1.285 V for the inv_2 middle entry).
+     - medium
+     - Each path is seeded by a direct sweep in 150 mV steps at both temperatures, whose sign changes also show a path's second crossing 150 mV or more apart. A DEIM seed for paths stands as ``ebcor:rule:path_inversion_seed``.
+   * - 8
+     - The plan added about 1,950 decks to CI with no time figure.
+     - medium
+     - The timed CI run on 2 cores is given in the inversion issue's closing note.
+   * - 9
+     - 0.90 + 12 x 0.025 is 1.2000000000000002 in floating point, so a lookup of the 1.20 V sweep point by value fails.
+     - low
+     - Every supply of a sweep or a search is rounded to 0.1 mV, and Ebcor's pick at a flight supply runs DEIM at that supply itself. Test ``sweep_supplies_keep_both_ends``.
+   * - 10
+     - The boundary of the share depends on floating point (10.0 ps against 10.4 ps in ns lies just under 0.4 ps).
+     - low
+     - The test at exactly the share uses 25 ns against 24.75 ns, which are exact in binary (``worst_corner_at_and_past_the_share``).
+   * - 11
+     - A pair can differ beyond ``.temp`` when only one of its decks retries with a doubled window.
+     - low
+     - Both decks of a pair run at the same attempt. Test ``a_pair_runs_both_decks_at_the_longer_window``: nand3_1 A at 18.6 ps, 0.6 pF and 0.95 V leaves 19.8 mV cold and 17.9 mV hot after the first attempt (limit 19 mV), and both results come from the second.
+   * - 12
+     - An exactly linear table in supply and temperature does not return its slopes under a fit of ratios unless the slopes are taken relative to the base.
+     - low
+     - The tests build a table scaled by (1 + k_volt dV)(1 + k_temp dT), which returns its factors, and one linear entry, which returns its slopes over its base value.
+

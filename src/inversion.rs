@@ -713,6 +713,41 @@ pub fn report(run: &Run, inversion: &Inversion, depth: usize) -> String {
         let _ = writeln!(text);
     }
 
+    // Cells
+    let _ = writeln!(text, "Crossings of each cell over its delay tables. The estimates are the DEIM sweep's single crossings; the direct range runs from the lowest to the highest end of the cell's direct brackets.\n");
+    let _ = writeln!(text, "| cell | entries | one crossing | none | two or more | estimates (V) | direct brackets (V) | flag |");
+    let _ = writeln!(text, "|---|---|---|---|---|---|---|---|");
+    let mut cells: Vec<&str> = Vec::new();
+    for t in &inversion.tables {
+        if !cells.contains(&t.cell.as_str()) {
+            cells.push(&t.cell);
+        }
+    }
+    for cell in cells {
+        let tables: Vec<&TableSweep> = inversion.tables.iter().filter(|t| t.cell == cell).collect();
+        let estimates: Vec<f64> = tables.iter().flat_map(|t| t.entries.iter().filter(|e| e.crossings.len() == 1).map(|e| e.crossings[0])).collect();
+        let ends: Vec<f64> = inversion
+            .brackets
+            .iter()
+            .filter(|b| tables.iter().any(|t| t.name == b.table))
+            .flat_map(|b| &b.found)
+            .flat_map(|f| match f {
+                Found::Bracket { low, high } => vec![low.vdd, high.vdd],
+                Found::None { .. } => Vec::new(),
+            })
+            .collect();
+        let range = |values: &[f64], digits: usize| {
+            let least = values.iter().copied().fold(f64::INFINITY, f64::min);
+            let most = values.iter().copied().fold(f64::NEG_INFINITY, f64::max);
+            if values.is_empty() { "none".to_string() } else { format!("{least:.digits$} to {most:.digits$}") }
+        };
+        let sum = |crossings: usize| tables.iter().map(|t| t.count(crossings)).sum::<usize>();
+        let several: usize = tables.iter().map(|t| t.several().count()).sum();
+        let entries: usize = tables.iter().map(|t| t.entries.len()).sum();
+        let _ = writeln!(text, "| {cell} | {entries} | {} | {} | {several} | {} | {} | {flag} |", sum(1), sum(0), range(&estimates, 3), range(&ends, 4));
+    }
+    let _ = writeln!(text);
+
     // Brackets
     let _ = writeln!(text, "{} Direct brackets\n", h(2));
     let _ = writeln!(text, "Paired decks that differ only in their `.temp` line start at the DEIM estimate (or, with no estimated crossing, at the sweep's end where the difference is smallest), step outward in {} mV and bisect to {} mV between {} V and {} V. The offset is the estimate less the bracket's middle.\n", number(STEP * 1e3), number(crate::crossing::RESOLUTION * 1e3), number(SPAN.0), number(SPAN.1));

@@ -8,7 +8,7 @@ You run the sample flow from the top of the repository:
 
     cargo run --release -- flow flows/sample.toml
 
-It characterises sg13g2_inv_2, sg13g2_nand2_1 and sg13g2_buf_8, writes one Liberty file for each sample corner under build/sample/, times chains and a mapped adder on two of them, and exits non-zero when a prediction at the verification point misses its bound or a timed path misses the path bound. You run the tests with:
+It characterises sg13g2_inv_2, sg13g2_nand2_1 and sg13g2_buf_8, writes one Liberty file for each sample corner under build/sample/, times chains and a mapped adder on two of them, brackets the inversion supply of inv_2's cell_fall and decides the worst corner of every entry at 1.00 V, and exits non-zero when a prediction at the verification point misses its bound or a timed path misses the path bound. You run the tests with:
 
     cargo test --release
 
