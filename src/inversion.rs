@@ -92,6 +92,8 @@ pub struct CornerCount {
     pub linear_hot: usize,
     pub linear_cold: usize,
     pub linear_wrong: usize,
+    pub ebcor_hot: usize,
+    pub ebcor_cold: usize,
     pub ebcor_wrong: usize,
 }
 
@@ -511,7 +513,7 @@ pub fn corner_counts(vdd: f64, cells: &[String], row_cells: &[String], direct: (
     let mut out = Vec::new();
     for cell in cells {
         for (kind, name) in KINDS.iter().enumerate() {
-            let mut count = CornerCount { vdd, cell: cell.clone(), kind: name.to_string(), entries: 0, cold: 0, hot: 0, both: 0, linear_hot: 0, linear_cold: 0, linear_wrong: 0, ebcor_wrong: 0 };
+            let mut count = CornerCount { vdd, cell: cell.clone(), kind: name.to_string(), entries: 0, cold: 0, hot: 0, both: 0, linear_hot: 0, linear_cold: 0, linear_wrong: 0, ebcor_hot: 0, ebcor_cold: 0, ebcor_wrong: 0 };
             for row in (0..rows).filter(|r| row_cells[*r] == *cell) {
                 let truth = worst_corner(direct.1[row].get(kind), direct.0[row].get(kind))?;
                 let linear_pick = larger_corner(linear.1[row].get(kind), linear.0[row].get(kind))?;
@@ -525,6 +527,11 @@ pub fn corner_counts(vdd: f64, cells: &[String], row_cells: &[String], direct: (
                 match linear_pick {
                     Worst::Hot => count.linear_hot += 1,
                     Worst::Cold => count.linear_cold += 1,
+                    Worst::Both => {}
+                }
+                match ebcor_pick {
+                    Worst::Hot => count.ebcor_hot += 1,
+                    Worst::Cold => count.ebcor_cold += 1,
                     Worst::Both => {}
                 }
                 count.linear_wrong += truth.disjoint(linear_pick) as usize;
@@ -786,16 +793,16 @@ pub fn report(run: &Run, inversion: &Inversion, depth: usize) -> String {
     // Worst corners
     let _ = writeln!(text, "{} Worst corner at the flight supplies\n", h(2));
     let _ = writeln!(text, "The direct worst corner of every entry comes from direct full tables at -55 C and 125 C. Where the two differ by less than the measurement share (1% of the larger or 0.4 ps) both are worst. Linear scaling and Ebcor's DEIM tables each name their larger corner, and a pick is wrong where it shares no corner with the direct one.\n");
-    let _ = writeln!(text, "| supply (V) | cell | kind | entries | direct cold | direct hot | direct both | linear picks | linear wrong | Ebcor wrong | flag |");
-    let _ = writeln!(text, "|---|---|---|---|---|---|---|---|---|---|---|");
+    let _ = writeln!(text, "| supply (V) | cell | kind | entries | direct cold | direct hot | direct both | linear picks | linear wrong | Ebcor picks | Ebcor wrong | flag |");
+    let _ = writeln!(text, "|---|---|---|---|---|---|---|---|---|---|---|---|");
+    let picks = |cold: usize, hot: usize, entries: usize| match (cold, hot) {
+        (_, 0) if cold == entries => "cold".to_string(),
+        (0, _) if hot == entries => "hot".to_string(),
+        (cold, hot) => format!("cold {cold}, hot {hot}, equal {}", entries - cold - hot),
+    };
     for c in &inversion.corners {
-        let picks = match (c.linear_cold, c.linear_hot) {
-            (0, 0) => "both".to_string(),
-            (_, 0) => "cold".to_string(),
-            (0, _) => "hot".to_string(),
-            (cold, hot) => format!("cold {cold}, hot {hot}"),
-        };
-        let _ = writeln!(text, "| {} | {} | {} | {} | {} | {} | {} | {picks} | {} | {} | {flag} |", number(c.vdd), c.cell, c.kind, c.entries, c.cold, c.hot, c.both, percent(c.linear_wrong, c.entries), percent(c.ebcor_wrong, c.entries));
+        let (linear, ebcor) = (picks(c.linear_cold, c.linear_hot, c.entries), picks(c.ebcor_cold, c.ebcor_hot, c.entries));
+        let _ = writeln!(text, "| {} | {} | {} | {} | {} | {} | {} | {linear} | {} | {ebcor} | {} | {flag} |", number(c.vdd), c.cell, c.kind, c.entries, c.cold, c.hot, c.both, percent(c.linear_wrong, c.entries), percent(c.ebcor_wrong, c.entries));
     }
     let _ = writeln!(text);
     let mut supplies: Vec<f64> = inversion.corners.iter().map(|c| c.vdd).collect();

@@ -196,6 +196,7 @@ fn corners_are_counted_against_the_direct_tables() {
     let fall_a = counts.iter().find(|c| c.cell == "a" && c.kind == "cell_fall").unwrap();
     assert_eq!((fall_a.entries, fall_a.cold, fall_a.hot, fall_a.both), (3, 1, 1, 1));
     assert_eq!((fall_a.linear_hot, fall_a.linear_cold, fall_a.linear_wrong, fall_a.ebcor_wrong), (3, 0, 1, 0));
+    assert_eq!((fall_a.ebcor_cold, fall_a.ebcor_hot), (2, 1));
     let fall_b = counts.iter().find(|c| c.cell == "b" && c.kind == "cell_fall").unwrap();
     assert_eq!((fall_b.entries, fall_b.cold, fall_b.linear_wrong, fall_b.ebcor_wrong), (1, 1, 1, 0));
 
