@@ -276,3 +276,11 @@ Before the inversion stage was built, its plan (twelve decisions on the unit of 
      - low
      - The tests build a table scaled by (1 + k_volt dV)(1 + k_temp dT), which returns its factors, and one linear entry, which returns its slopes over its base value.
 
+A mutant probe of the built stage (46 hand-made mutants in src/crossing.rs, src/scaling.rs, src/inversion.rs and the paired runs of src/pool.rs, drawn by a helper on a copy at commit a079b69) left 22 survivors and one equivalent mutant (``sorted[n / 2]`` against ``sorted[(n - 1) / 2]`` for an odd count). Tests from hand calculations were added for every survivor. The probe also showed three faults, each fixed with a test that fails without the fix:
+
+- An exact zero anywhere among a search's samples ended the search, so a path sweep of -2, 0, +2, +1, -1 and -2 ps from 0.90 V to 1.65 V lost its crossing at 1.425 V to the zero at 1.05 V. A search now bisects the sign change nearest its start, and a zero counts only between samples of opposite signs (``a_zero_far_away_does_not_hide_a_nearer_crossing``).
+- A difference that only touches zero (cold slower everywhere, equal at 1.2 V) was given a bracket, although the sweep's own rule gives it none (``a_touch_of_zero_is_no_crossing``).
+- A pair that did not settle kept the first job's deck even where the second one was open. It now keeps the deck of each job that did not settle (``an_open_pair_keeps_the_deck_that_did_not_settle``).
+
+The probe also pointed out that ``a_pair_runs_both_decks_at_the_longer_window`` rests on 19.8 mV cold and 17.9 mV hot around a 19 mV limit. The same pairing is now also tested on cached results with wide margins (``a_pair_retries_both_when_only_the_second_is_open``), and the ngspice case stays as the shown run.
+

@@ -153,15 +153,18 @@ impl Search {
         let Some(at_start) = self.samples.iter().find(|s| s.vdd == self.start) else { return Next::Run(self.start) };
         let sorted = self.sorted();
 
-        // Take a zero as a bracket of its own
-        if let Some(zero) = sorted.iter().filter(|s| s.difference == 0.0).min_by(|a, b| self.distance(a.vdd, a.vdd).total_cmp(&self.distance(b.vdd, b.vdd))) {
-            return Next::Done(Found::Bracket { low: *zero, high: *zero });
+        // Sign changes between neighbouring nonzero samples, a zero between them being the crossing
+        let nonzero: Vec<usize> = (0..sorted.len()).filter(|i| sorted[*i].difference != 0.0).collect();
+        let mut changes = Vec::new();
+        for pair in nonzero.windows(2) {
+            let (a, b) = (pair[0], pair[1]);
+            if sorted[a].difference.signum() != sorted[b].difference.signum() {
+                changes.push(if b == a + 1 { (sorted[a], sorted[b]) } else { (sorted[a + 1], sorted[a + 1]) });
+            }
         }
 
-        // Bisect the sign change nearest the start
-        let changes = sorted.windows(2).filter(|w| w[0].difference.signum() != w[1].difference.signum());
-        if let Some(pair) = changes.min_by(|a, b| self.distance(a[0].vdd, a[1].vdd).total_cmp(&self.distance(b[0].vdd, b[1].vdd))) {
-            let (low, high) = (pair[0], pair[1]);
+        // Bisect the one nearest the start
+        if let Some((low, high)) = changes.into_iter().min_by(|a, b| self.distance(a.0.vdd, a.1.vdd).total_cmp(&self.distance(b.0.vdd, b.1.vdd))) {
             let middle = supply((low.vdd + high.vdd) / 2.0);
             if high.vdd - low.vdd <= self.resolution + 1e-9 || middle <= low.vdd || middle >= high.vdd {
                 return Next::Done(Found::Bracket { low, high });
@@ -263,6 +266,11 @@ mod tests {
     }
 
     #[test]
+    fn a_one_point_sweep_is_its_supply() {
+        assert_eq!(sweep_supplies(1.2, 1.2, STEP).unwrap(), vec![1.2]);
+    }
+
+    #[test]
     fn one_crossing_by_linear_interpolation() {
         // -4.5 ps at 1.2 V and +0.5 ps at 1.3 V cross at 1.2 + 0.1 * 4.5 / 5 = 1.29 V
         let found = crossings(&samples(&[(1.1, -0.0080), (1.2, -0.0045), (1.3, 0.0005)])).unwrap();
@@ -288,7 +296,13 @@ mod tests {
     }
 
     #[test]
+    fn a_run_of_zeros_crosses_at_its_first() {
+        assert_eq!(crossings(&samples(&[(0.9, -0.003), (1.0, 0.0), (1.1, 0.0), (1.2, 0.002)])).unwrap(), vec![1.0]);
+    }
+
+    #[test]
     fn garbled_sweeps_fail() {
+        assert!(crossings(&samples(&[(1.0, -0.001), (1.0, 0.001)])).is_err());
         assert!(crossings(&samples(&[(0.9, -0.003), (1.0, f64::NAN)])).is_err());
         assert!(crossings(&samples(&[(1.0, -0.003), (0.9, 0.002)])).is_err());
         assert!(smallest_end(&[]).is_err());
@@ -298,6 +312,9 @@ mod tests {
     fn smallest_end_in_both_orders() {
         assert_eq!(smallest_end(&samples(&[(0.9, -0.004), (1.25, -0.001)])).unwrap().vdd, 1.25);
         assert_eq!(smallest_end(&samples(&[(0.9, -0.001), (1.25, -0.004)])).unwrap().vdd, 0.9);
+
+        // Of equal sizes the low end is taken
+        assert_eq!(smallest_end(&samples(&[(0.9, -0.002), (1.25, 0.002)])).unwrap().vdd, 0.9);
     }
 
     #[test]
@@ -306,6 +323,9 @@ mod tests {
         assert!((slope_at(&sweep, 1.15) - 0.04).abs() < 1e-12);
         assert!((slope_at(&sweep, 1.05) - 0.01).abs() < 1e-12);
         assert!((slope_at(&sweep, 1.3) - 0.04).abs() < 1e-12);
+
+        // On a sample the lower interval holds it: (-0.003 + 0.004) / 0.1 = 0.01 ns/V
+        assert!((slope_at(&sweep, 1.1) - 0.01).abs() < 1e-12);
     }
 
     /// Runs a search against a difference given as a function of the supply.
@@ -428,6 +448,51 @@ mod tests {
         search.take(1.2, -0.001).unwrap();
         search.take(1.2101, 0.001).unwrap();
         assert_eq!(search.next(), Next::Run(1.2051));
+    }
+
+    #[test]
+    fn an_estimate_past_the_span_starts_at_its_end() {
+        assert_eq!(Search::new(1.70, 0.05, SPAN).unwrap().start, 1.65);
+        assert_eq!(Search::new(0.85, 0.05, SPAN).unwrap().start, 0.9);
+    }
+
+    #[test]
+    fn a_flat_slope_steps_up_first() {
+        // 1.225 V and 1.175 V lie equally far from 1.2 V
+        let mut search = Search::new(1.2, 0.0, SPAN).unwrap();
+        search.take(1.2, -0.001).unwrap();
+        assert_eq!(search.next(), Next::Run(1.225));
+    }
+
+    #[test]
+    fn a_zero_far_away_does_not_hide_a_nearer_crossing() {
+        // A sweep of -2, 0, +2, +1, -1, -2 ps crosses at 1.05 V (the zero) and at 1.425 V
+        let sweep = samples(&[(0.9, -0.002), (1.05, 0.0), (1.2, 0.002), (1.35, 0.001), (1.5, -0.001), (1.65, -0.002)]);
+        let estimates = crossings(&sweep).unwrap();
+        assert_eq!(estimates.len(), 2);
+        assert!((estimates[1] - 1.425).abs() < 1e-12);
+        let line = |v: f64| if v <= 1.2 { 0.002 * (v - 1.05) / 0.15 } else { 0.001 - 0.002 * (v - 1.35) / 0.15 };
+        let mut search = Search::new(estimates[1], slope_at(&sweep, estimates[1]), SPAN).unwrap();
+        for s in &sweep {
+            search.take(s.vdd, s.difference).unwrap();
+        }
+        let (low, high) = bracket(&run(search, line).0);
+        assert!(low <= 1.425 && 1.425 <= high && high - low <= RESOLUTION + 1e-9, "{low} to {high}");
+
+        // From 1.06 V the zero at 1.05 V is the nearer crossing
+        let mut search = Search::new(1.06, slope_at(&sweep, 1.06), SPAN).unwrap();
+        for s in &sweep {
+            search.take(s.vdd, s.difference).unwrap();
+        }
+        assert_eq!(bracket(&run(search, line).0), (1.05, 1.05));
+    }
+
+    #[test]
+    fn a_touch_of_zero_is_no_crossing() {
+        // Cold slower everywhere and equal at exactly 1.2 V
+        let touch = |v: f64| -0.05 * (v - 1.2).abs();
+        let (found, _) = run(Search::new(1.2, 0.0, SPAN).unwrap(), touch);
+        assert!(matches!(found, Found::None { .. }), "{found:?}");
     }
 
     #[test]

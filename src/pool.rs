@@ -225,10 +225,14 @@ impl Pool {
     /// A pair differs only in what its two jobs differ in (such as the `.temp` line), so a
     /// longer window that one of them needs is given to both.
     pub fn run_pair(&self, first: &Job, second: &Job) -> Result<(Measures, Measures)> {
+        if first.attempts.is_empty() {
+            bail!("{} has no deck to run", first.label);
+        }
         if first.attempts.len() != second.attempts.len() {
             bail!("{} and {} have {} and {} attempts, so they cannot run as a pair", first.label, second.label, first.attempts.len(), second.attempts.len());
         }
         let mut last = String::new();
+        let mut open_jobs: Vec<&Job> = Vec::new();
         for attempt in 0..first.attempts.len() {
             let last_attempt = attempt + 1 == first.attempts.len();
             let mut results = Vec::new();
@@ -242,15 +246,28 @@ impl Pool {
             if results.len() < 2 {
                 continue;
             }
-            let open: Vec<String> = [first, second].iter().zip(&results).flat_map(|(job, measures)| unsettled(job, measures)).collect();
+            let mut open = Vec::new();
+            open_jobs.clear();
+            for (job, measures) in [first, second].into_iter().zip(&results) {
+                let found = unsettled(job, measures);
+                if !found.is_empty() {
+                    open_jobs.push(job);
+                    open.extend(found);
+                }
+            }
             if open.is_empty() {
                 let second_result = results.pop().unwrap();
                 return Ok((results.pop().unwrap(), second_result));
             }
             last = format!("attempt {}: {}", attempt + 1, open.join(", "));
         }
-        let kept = self.keep_failed(first.attempts.last().context("job has no deck")?, &last, &first.label)?;
-        bail!("{} paired with {}: outputs did not settle within 2% of their rails after {} attempts ({last}), deck kept as {}", first.label, second.label, first.attempts.len(), kept.display())
+
+        // Keep the last deck of each job that did not settle
+        let mut kept = Vec::new();
+        for job in open_jobs {
+            kept.push(self.keep_failed(job.attempts.last().context("job has no deck")?, &last, &job.label)?.display().to_string());
+        }
+        bail!("{} paired with {}: outputs did not settle within 2% of their rails after {} attempts ({last}), deck kept as {}", first.label, second.label, first.attempts.len(), kept.join(" and "))
     }
 
     /// Runs every pair in parallel, failing on the first failed pair and naming every failure.
@@ -396,6 +413,65 @@ mod tests {
 
     fn settle_first(target: f64) -> Vec<Settle> {
         vec![Settle { name: "settle_first".into(), target, tolerance: 0.02 * 1.2 }]
+    }
+
+    /// A cold and a hot job of two attempts each, settling to 0 V within 24 mV.
+    fn pair(tag: &str) -> (Job, Job) {
+        let job = |side: &str| Job { label: format!("{tag} {side}"), attempts: vec![format!("{tag} {side} 1\n"), format!("{tag} {side} 2\n")], settle: settle_first(0.0) };
+        (job("cold"), job("hot"))
+    }
+
+    #[test]
+    fn a_pair_retries_both_when_only_the_second_is_open() {
+        // Attempt 1: cold settles at 1 mV, hot sits at 300 mV; attempt 2: both settle, with delays 2 and 3
+        let (cold, hot) = pair("p");
+        let (_build, pool) = cached_pool(&[
+            (&cold.attempts[0], &[("settle_first", 0.001), ("delay_first", 1.0)]),
+            (&hot.attempts[0], &[("settle_first", 0.3), ("delay_first", 1.0)]),
+            (&cold.attempts[1], &[("settle_first", 0.001), ("delay_first", 2.0)]),
+            (&hot.attempts[1], &[("settle_first", 0.001), ("delay_first", 3.0)]),
+        ]);
+        let (c, h) = pool.run_pair(&cold, &hot).unwrap();
+        assert_eq!((c["delay_first"], h["delay_first"]), (2.0, 3.0));
+
+        // In the other order the first job is the open one, with the same result
+        let (c, h) = pool.run_pair(&hot, &cold).unwrap();
+        assert_eq!((c["delay_first"], h["delay_first"]), (3.0, 2.0));
+    }
+
+    #[test]
+    fn an_open_pair_keeps_the_deck_that_did_not_settle() {
+        // The hot job stays at 300 mV on both attempts, so its own last deck is kept
+        let (cold, hot) = pair("k");
+        let (build, pool) = cached_pool(&[
+            (&cold.attempts[0], &[("settle_first", 0.001)]),
+            (&hot.attempts[0], &[("settle_first", 0.3)]),
+            (&cold.attempts[1], &[("settle_first", 0.001)]),
+            (&hot.attempts[1], &[("settle_first", 0.3)]),
+        ]);
+        let message = pool.run_pair(&cold, &hot).unwrap_err().to_string();
+        assert!(message.contains("k_hot_") && !message.contains("k_cold_"), "{message}");
+        let kept: Vec<String> = std::fs::read_dir(build.path().join("failed")).unwrap().map(|e| e.unwrap().file_name().to_string_lossy().to_string()).collect();
+        assert!(kept.iter().any(|name| name.starts_with("k_hot_") && name.ends_with(".sp")), "{kept:?}");
+    }
+
+    #[test]
+    fn fewer_pairs_than_ten_report_progress() {
+        // Two pairs give a progress step of one, never zero
+        let (a, b) = (pair("a"), pair("b"));
+        let values: &[(&str, f64)] = &[("settle_first", 0.001), ("delay_first", 1.0)];
+        let (_build, pool) = cached_pool(&[(&a.0.attempts[0], values), (&a.1.attempts[0], values), (&b.0.attempts[0], values), (&b.1.attempts[0], values)]);
+        assert_eq!(pool.run_pairs_ok("two pairs", &[a, b]).unwrap().len(), 2);
+    }
+
+    #[test]
+    fn one_failed_pair_fails_the_batch() {
+        let empty = Job { label: "empty".into(), attempts: Vec::new(), settle: Vec::new() };
+        let (cold, hot) = pair("g");
+        let values: &[(&str, f64)] = &[("settle_first", 0.001)];
+        let (_build, pool) = cached_pool(&[(&cold.attempts[0], values), (&hot.attempts[0], values)]);
+        let message = pool.run_pairs_ok("one bad pair", &[(cold, hot), (empty.clone(), empty)]).unwrap_err().to_string();
+        assert!(message.contains("1 of 2 pairs failed") && message.contains("empty has no deck"), "{message}");
     }
 
     #[test]

@@ -2,7 +2,8 @@
 
 use ebcor::crossing::{Found, SPAN, Sample, Search, Worst};
 use ebcor::deck::{PathCircuit, StepRule, Stimulus};
-use ebcor::inversion::{corner_counts, distinct, distinct_circuits, entry_searches, kind_errors, median, middle_row, offset_mv, table_sweeps};
+use ebcor::inversion::{corner_counts, distinct, distinct_circuits, entry_pair, entry_searches, flags, kind_errors, median, middle_row, offset_mv, outside_training, row_flag, table_sweeps, temp_spread};
+use ebcor::scaling::{ReferenceEntry, ReferenceRuns};
 use ebcor::paths::{PointPaths, TimedCircuit};
 use ebcor::stages::{Model, rows_of};
 use ebcor::table::{Entry, Grid};
@@ -134,6 +135,10 @@ fn middle_row_is_the_kit_grids_middle() {
     assert_eq!(middle_row(&model, 0, &kit).unwrap(), 3);
     let other = Grid { slews: vec![0.0186, 0.174, 2.5074], loads: vec![0.001, 0.1296, 0.6] };
     assert!(middle_row(&model, 0, &other).is_err());
+
+    // Of an even axis the upper middle is taken: index 4 / 2 = 2 of four slews
+    let even = Grid { slews: vec![0.0186, 0.1, 0.3294, 2.5074], loads: vec![0.001, 0.1296, 0.6] };
+    assert_eq!(middle_row(&model, 0, &even).unwrap(), 3);
 }
 
 #[test]
@@ -151,6 +156,12 @@ fn search_without_an_estimate_starts_at_the_smaller_end() {
     let reversed = [Sample { vdd: 0.9, difference: 0.002 }, Sample { vdd: 1.25, difference: 0.010 }];
     assert_eq!(entry_searches(&reversed, &[]).unwrap()[0].start, 0.9);
 
+    // One estimate starts there with the slope of its interval: (-0.002 + 0.006) / 0.25 = 0.016 ns/V
+    let one = entry_searches(&samples, &[1.1]).unwrap();
+    assert_eq!(one.len(), 1);
+    assert_eq!(one[0].start, 1.1);
+    close(one[0].slope, 0.016, 1e-12);
+
     // Two estimates give two searches
     assert_eq!(entry_searches(&samples, &[1.0, 1.2]).unwrap().iter().map(|s| s.start).collect::<Vec<_>>(), vec![1.0, 1.2]);
     assert!(entry_searches(&[], &[]).is_err());
@@ -165,6 +176,10 @@ fn searches_that_meet_one_crossing_count_it_once() {
     eprintln!("distinct: two searches that end on overlapping brackets give one crossing");
     let merged = distinct(&[bracket(1.1438, 1.15), bracket(1.15, 1.1563), bracket(1.40, 1.4063)]);
     assert_eq!(merged, vec![bracket(1.1438, 1.15), bracket(1.40, 1.4063)]);
+
+    // Two searches that both reach the span's ends without a crossing give one result
+    let none = Found::None { low: Sample { vdd: 0.9, difference: -0.03 }, high: Sample { vdd: 1.65, difference: -0.01 } };
+    assert_eq!(distinct(&[none.clone(), none.clone()]), vec![none]);
 }
 
 #[test]
@@ -211,8 +226,9 @@ fn corners_are_counted_against_the_direct_tables() {
     let fall_b = counts.iter().find(|c| c.cell == "b" && c.kind == "cell_fall").unwrap();
     assert_eq!(fall_b.linear_wrong, 0);
 
-    // A short table fails
+    // A short table fails, cold or hot
     assert!(corner_counts(1.0, &cells, &row_cells, (&direct_cold[..3], &direct_hot), (&linear_cold, &linear_hot), (&direct_cold, &direct_hot)).is_err());
+    assert!(corner_counts(1.0, &cells, &row_cells, (&direct_cold, &direct_hot[..3]), (&linear_cold, &linear_hot), (&direct_cold, &direct_hot)).is_err());
     let mut garbled = direct_hot.clone();
     garbled[0].cell_rise = f64::NAN;
     assert!(corner_counts(1.0, &cells, &row_cells, (&direct_cold, &garbled), (&linear_cold, &linear_hot), (&direct_cold, &direct_hot)).is_err());
@@ -232,6 +248,12 @@ fn errors_are_in_units_of_the_bound() {
     // cell_fall: 1 ps over the 2 ps floor is 0.5, then 0 and 0
     close(errors[1].0, 0.5, 1e-9);
     close(errors[1].1, 0.0, 1e-12);
+
+    // Every kind has its own: a fall transition of 110 ps against 100 ps is 2.0, the rise transition 0
+    let errors = kind_errors(&[entry(0.1, 0.01, 0.1, 0.11)], &[entry(0.1, 0.01, 0.1, 0.1)]).unwrap();
+    assert_eq!(errors.len(), 4);
+    close(errors[3].0, 2.0, 1e-9);
+    assert_eq!(errors[2].0, 0.0);
     assert!(kind_errors(&values[..2], &direct).is_err());
 }
 
@@ -241,6 +263,7 @@ fn median_of_odd_and_even_counts() {
     assert_eq!(median(&[4.0, 1.0, 3.0, 2.0]), 2.5);
     assert!(median(&[]).is_nan());
     assert!(median(&[1.0, f64::NAN]).is_nan());
+    assert!(median(&[1.0, 2.0, f64::NAN]).is_nan());
 }
 
 fn timed(name: &str, expected: f64, fastest: f64, measure: &str) -> TimedCircuit {
@@ -267,6 +290,56 @@ fn a_circuit_timed_at_several_points_runs_once() {
     assert_eq!((circuits[0].expected, circuits[0].fastest), (1.2, 0.05));
     assert_eq!(circuits[0].edges.iter().map(|e| e.0.as_str()).collect::<Vec<_>>(), ["delay_first", "delay_second"]);
     assert_eq!(circuits[1].circuit.name, "chain b");
+
+    // The same edge timed at two points is searched once
+    let first = PointPaths { point: "p1".into(), circuits: vec![timed("chain a", 0.8, 0.05, "delay_first")], ..Default::default() };
+    let second = PointPaths { point: "p2".into(), circuits: vec![timed("chain a", 1.2, 0.05, "delay_first")], ..Default::default() };
+    assert_eq!(distinct_circuits(&[first, second])[0].edges.len(), 1);
+}
+
+#[test]
+fn spread_gives_the_least_and_most_single_entry_factor() {
+    eprintln!("temp_spread: two references scaled by k_temp 0.001 /C and 0.002 /C");
+    let references = vec![ReferenceEntry { stimulus: stimulus("sg13g2_inv_2"), slew: 0.0186, load: 0.001 }, ReferenceEntry { stimulus: stimulus("sg13g2_inv_2"), slew: 2.5074, load: 0.001 }];
+    let (base, kt) = ([0.1, 0.2], [0.001, 0.002]);
+    let at = |dv: f64, dt: f64| (0..2).map(|i| { let v = base[i] * (1.0 - 0.8 * dv) * (1.0 + kt[i] * dt); entry(v, v, v, v) }).collect::<Vec<_>>();
+    let runs = ReferenceRuns { base: at(0.0, 0.0), volt: vec![(1.5, at(0.3, 0.0))], temp: vec![(-40.0, at(0.0, -65.0)), (125.0, at(0.0, 100.0))] };
+    let spread = temp_spread(&references, &runs).unwrap();
+    close(spread[1].least, 0.001, 1e-12);
+    close(spread[1].most, 0.002, 1e-12);
+    assert_eq!((spread[1].least_at.clone(), spread[1].most_at.clone()), (references[0].label(), references[1].label()));
+
+    // In the other order the least moves to the second entry
+    let swapped = vec![references[1].clone(), references[0].clone()];
+    let runs = ReferenceRuns { base: runs.base.iter().rev().copied().collect(), volt: runs.volt.iter().map(|(v, e)| (*v, e.iter().rev().copied().collect())).collect(), temp: runs.temp.iter().map(|(t, e)| (*t, e.iter().rev().copied().collect())).collect() };
+    assert_eq!(temp_spread(&swapped, &runs).unwrap()[0].least_at, swapped[1].label());
+}
+
+fn sample_run() -> ebcor::flow::Run {
+    ebcor::flow::Run::open(std::path::Path::new("flows/sample.toml"), 1, true).expect("opening the sample flow")
+}
+
+#[test]
+fn temperatures_past_the_models_or_the_training_are_flagged() {
+    eprintln!("flags: the sample trains -55 C to 70 C; -55 C is model extrapolation, 150 C both kinds");
+    let run = sample_run();
+    assert!(!outside_training(&run, -55.0) && !outside_training(&run, 70.0));
+    assert!(outside_training(&run, -55.5) && outside_training(&run, 70.5));
+    assert_eq!(flags(&run, -55.0).len(), 1);
+    assert_eq!(flags(&run, 25.0).len(), 0);
+    assert_eq!(flags(&run, 150.0).len(), 2);
+    assert_eq!(row_flag(&run, &[-55.0, 125.0]), "model extrapolation at -55 C; basis extrapolation at 125 C");
+    assert_eq!(row_flag(&run, &[25.0]), "no");
+}
+
+#[test]
+fn a_pair_names_its_supply_to_a_tenth_of_a_millivolt() {
+    eprintln!("entry_pair: 1.00004 V and 1.0 V write the same decks");
+    let run = sample_run();
+    let step = StepRule { steps_per_edge: 40.0, reltol: 1e-4, trtol: 0.15 };
+    let (a, _) = entry_pair(&run.decks, "tt", &stimulus("sg13g2_inv_2"), 0.3294, 0.1296, 1.00004, step).unwrap();
+    let (b, _) = entry_pair(&run.decks, "tt", &stimulus("sg13g2_inv_2"), 0.3294, 0.1296, 1.0, step).unwrap();
+    assert_eq!(a.attempts, b.attempts);
 }
 
 #[test]

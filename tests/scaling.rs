@@ -82,7 +82,8 @@ fn missing_or_garbled_reference_values_fail() {
     assert!(err.contains("reference 1") && err.contains("cell_fall"), "{err}");
     let mut garbled = good.clone();
     garbled.base[0].rise_transition = f64::NAN;
-    assert!(fit(&garbled, &labels(2)).is_err());
+    let err = fit(&garbled, &labels(2)).unwrap_err().to_string();
+    assert!(err.contains("reference 0") && err.contains("rise_transition"), "{err}");
 
     // No fitting point away from the base, and no reference at all
     let mut flat = good.clone();
