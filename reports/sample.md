@@ -2,7 +2,7 @@
 
 Written by `ebcor flow` (ebcor 0.1.0). Every figure below comes from the project's own ngspice decks, run by this flow or taken from its cache (counts at the end).
 
-Run: sample flow eb8d2257b72a commit 72eb773fbfb0. Kit digest: 47f31b0c8a8da935f97dbbc575fc770b8605407a05a3e1a7c1a85ac0f0ba449c.
+Run: sample flow 5cb2f6a02357 commit ebc2d5fa1c03. Kit digest: 47f31b0c8a8da935f97dbbc575fc770b8605407a05a3e1a7c1a85ac0f0ba449c.
 
 ## Time step
 
@@ -100,7 +100,7 @@ Unseen-entry errors on the grid, in units of the bound, summed over 1 verified p
 
 ## Timed paths
 
-Run: sample flow eb8d2257b72a commit 72eb773fbfb0
+Run: sample flow 5cb2f6a02357 commit ebc2d5fa1c03
 
 OpenSTA times each path with tcl/time_paths.tcl on the written Liberty, with an input transition of 0.1 ns and a load of 0.01 pF on every output, and ngspice simulates the same netlist with the kit's subcircuits at the same point. The error is OpenSTA's delay against ngspice's, and the bound is 10%.
 
@@ -169,4 +169,96 @@ False adder paths, passed over in falling delay order:
 | 1.24735 | 256 vectors tried, 0 switch the path, 0 keep its side inputs steady | a[0] ^ _54_/A ^ _54_/Y v _56_/A v _56_/Y ^ _57_/A ^ _57_/Y v _58_/B v _58_/Y ^ _59_/B ^ _59_/Y v _64_/A v _64_/Y ^ _65_/B ^ _65_/Y v _70_/A v _70_/Y ^ _71_/B ^ _71_/Y v _77_/A v _77_/Y ^ _79_/A ^ _79_/Y v _80_/A v _80_/Y ^ s[3] ^ |
 | 1.23915 | 256 vectors tried, 0 switch the path, 0 keep its side inputs steady | a[0] ^ _54_/A ^ _54_/Y v _56_/A v _56_/Y ^ _57_/A ^ _57_/Y v _58_/B v _58_/Y ^ _59_/B ^ _59_/Y v _64_/A v _64_/Y ^ _65_/B ^ _65_/Y v _70_/A v _70_/Y ^ _71_/B ^ _71_/Y v _72_/A v _72_/Y ^ _78_/A ^ _78_/Y v _79_/B v _79_/Y ^ _80_/A ^ _80_/Y v s[3] v |
 
-Decks: 0 run, 12425 from the cache, 0 failed. The flow took 3 s with 6 ngspice workers.
+## Inversion supply and worst corner
+
+Written by `ebcor inversion` (ebcor 0.1.0). Run: sample flow 5cb2f6a02357 commit ebc2d5fa1c03. Kit digest: 47f31b0c8a8da935f97dbbc575fc770b8605407a05a3e1a7c1a85ac0f0ba449c. Every figure comes from the project's own ngspice decks.
+
+The difference is delay at 125 C minus delay at -55 C. Every row uses -55 C, which is model extrapolation, and its flag column says so.
+Flag: -55 C is outside -40 C to 125 C (model extrapolation).
+Flag: 125 C is outside the training temperatures -55 C to 70 C (basis extrapolation of the DEIM values).
+
+### DEIM sweep
+
+15 supplies from 0.9 V to 1.25 V in 25 mV steps at both temperatures, 480 arc decks. A crossing is a sign change between two supplies, placed by linear interpolation.
+
+| table | entries | one crossing | none | two or more | lowest estimate (V) | at | highest estimate (V) | at | flag |
+|---|---|---|---|---|---|---|---|---|---|
+| sg13g2_inv_2/A->Y [none] cell_rise | 156 | 61 | 95 | 0 | 0.998 | slew 0.0186 load 0.6 | 1.234 | slew 0.9519 load 0.36 | model extrapolation at -55 C; basis extrapolation at 125 C |
+| sg13g2_inv_2/A->Y [none] cell_fall | 156 | 55 | 101 | 0 | 1.022 | slew 0.0186 load 0.6 | 1.243 | slew 0.4851 load 0.216 | model extrapolation at -55 C; basis extrapolation at 125 C |
+| sg13g2_nand2_1/A->Y [B=1] cell_rise | 120 | 54 | 66 | 0 | 0.998 | slew 0.0186 load 0.3 | 1.244 | slew 0.0381 load 0.002199 | model extrapolation at -55 C; basis extrapolation at 125 C |
+| sg13g2_nand2_1/A->Y [B=1] cell_fall | 120 | 63 | 57 | 0 | 1.051 | slew 0.0186 load 0.3 | 1.241 | slew 0.3294 load 0.039 | model extrapolation at -55 C; basis extrapolation at 125 C |
+| sg13g2_nand2_1/B->Y [A=1] cell_rise | 120 | 56 | 64 | 0 | 0.999 | slew 0.0186 load 0.3 | 1.243 | slew 0.0381 load 0.001 | model extrapolation at -55 C; basis extrapolation at 125 C |
+| sg13g2_nand2_1/B->Y [A=1] cell_fall | 120 | 62 | 58 | 0 | 1.051 | slew 0.0186 load 0.3 | 1.250 | slew 1.263 load 0.18 | model extrapolation at -55 C; basis extrapolation at 125 C |
+| sg13g2_buf_8/A->X [none] cell_rise | 90 | 48 | 42 | 0 | 0.999 | slew 0.0186 load 2.4 | 1.246 | slew 0.2517 load 0.312 | model extrapolation at -55 C; basis extrapolation at 125 C |
+| sg13g2_buf_8/A->X [none] cell_fall | 90 | 46 | 44 | 0 | 1.030 | slew 0.0186 load 2.4 | 1.249 | slew 0.2517 load 0.312 | model extrapolation at -55 C; basis extrapolation at 125 C |
+
+No entry shows two or more estimated crossings.
+
+Crossings of each cell over its delay tables. The estimates are the DEIM sweep's single crossings; the direct range runs from the lowest to the highest end of the cell's direct brackets.
+
+| cell | entries | one crossing | none | two or more | estimates (V) | direct brackets (V) | flag |
+|---|---|---|---|---|---|---|---|
+| sg13g2_inv_2 | 312 | 116 | 196 | 0 | 0.998 to 1.243 | 1.0159 to 1.2875 | model extrapolation at -55 C; basis extrapolation at 125 C |
+| sg13g2_nand2_1 | 480 | 235 | 245 | 0 | 0.998 to 1.250 | none | model extrapolation at -55 C; basis extrapolation at 125 C |
+| sg13g2_buf_8 | 180 | 94 | 86 | 0 | 0.999 to 1.249 | none | model extrapolation at -55 C; basis extrapolation at 125 C |
+
+### Direct brackets
+
+Paired decks that differ only in their `.temp` line start at the DEIM estimate (or, with no estimated crossing, at the sweep's end where the difference is smallest), step outward in 25 mV and bisect to 10 mV between 0.9 V and 1.65 V. The offset is the estimate less the bracket's middle.
+
+| table | entry | slew | load | DEIM estimate (V) | start (V) | direct result | offset (mV) | pairs | flag |
+|---|---|---|---|---|---|---|---|---|---|
+| sg13g2_inv_2/A->Y [none] cell_fall | middle | 0.3294 | 0.1296 | none | 1.25 | 1.2813 V to 1.2875 V (-0.19 ps to +0.07 ps) | - | 6 | model extrapolation at -55 C; basis extrapolation at 125 C |
+| sg13g2_inv_2/A->Y [none] cell_fall | lowest | 0.0186 | 0.6 | 1.022 | 1.0221 | 1.0159 V to 1.0221 V (-5.50 ps to +0.30 ps) | +3.1 | 4 | model extrapolation at -55 C; basis extrapolation at 125 C |
+
+### Paths
+
+This flow brackets no paths.
+
+### Worst corner at the flight supplies
+
+The direct worst corner of every entry comes from direct full tables at -55 C and 125 C. Where the two differ by less than the measurement share (1% of the larger or 0.4 ps) both are worst. Linear scaling and Ebcor's DEIM tables each name their larger corner, and a pick is wrong where it shares no corner with the direct one.
+
+| supply (V) | cell | kind | entries | direct cold | direct hot | direct both | linear picks | linear wrong | Ebcor picks | Ebcor wrong | flag |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| 1 | sg13g2_inv_2 | cell_rise | 156 | 139 | 0 | 17 | cold | 0.0% | cold 153, hot 3, equal 0 | 0.0% | model extrapolation at -55 C; basis extrapolation at 125 C |
+| 1 | sg13g2_inv_2 | cell_fall | 156 | 156 | 0 | 0 | cold | 0.0% | cold | 0.0% | model extrapolation at -55 C; basis extrapolation at 125 C |
+| 1 | sg13g2_inv_2 | rise_transition | 156 | 16 | 138 | 2 | hot | 10.3% | cold 44, hot 112, equal 0 | 37.2% | model extrapolation at -55 C; basis extrapolation at 125 C |
+| 1 | sg13g2_inv_2 | fall_transition | 156 | 16 | 81 | 59 | hot | 10.3% | cold 67, hot 89, equal 0 | 0.0% | model extrapolation at -55 C; basis extrapolation at 125 C |
+| 1 | sg13g2_nand2_1 | cell_rise | 240 | 202 | 0 | 38 | cold | 0.0% | cold 235, hot 5, equal 0 | 0.0% | model extrapolation at -55 C; basis extrapolation at 125 C |
+| 1 | sg13g2_nand2_1 | cell_fall | 240 | 240 | 0 | 0 | cold | 0.0% | cold | 0.0% | model extrapolation at -55 C; basis extrapolation at 125 C |
+| 1 | sg13g2_nand2_1 | rise_transition | 240 | 13 | 222 | 5 | hot | 5.4% | cold 67, hot 173, equal 0 | 31.7% | model extrapolation at -55 C; basis extrapolation at 125 C |
+| 1 | sg13g2_nand2_1 | fall_transition | 240 | 111 | 92 | 37 | hot | 46.2% | cold 145, hot 95, equal 0 | 0.4% | model extrapolation at -55 C; basis extrapolation at 125 C |
+| 1 | sg13g2_buf_8 | cell_rise | 90 | 84 | 0 | 6 | cold | 0.0% | cold 89, hot 1, equal 0 | 0.0% | model extrapolation at -55 C; basis extrapolation at 125 C |
+| 1 | sg13g2_buf_8 | cell_fall | 90 | 90 | 0 | 0 | cold | 0.0% | cold | 0.0% | model extrapolation at -55 C; basis extrapolation at 125 C |
+| 1 | sg13g2_buf_8 | rise_transition | 90 | 2 | 88 | 0 | hot | 2.2% | cold 49, hot 41, equal 0 | 52.2% | model extrapolation at -55 C; basis extrapolation at 125 C |
+| 1 | sg13g2_buf_8 | fall_transition | 90 | 2 | 27 | 61 | hot | 2.2% | cold 61, hot 29, equal 0 | 1.1% | model extrapolation at -55 C; basis extrapolation at 125 C |
+
+At 1 V over 1944 entries and kinds: linear scaling picks a wrong corner at 8.2%, Ebcor at 9.4%; the direct tables give both corners at 11.6%.
+
+### Linear-scaling baseline
+
+Base tables are direct full tables at 1.2 V and 25 C. The factors are least-squares fits over 36 reference entries at 1.5 V and at -40 and 125 C, each value scaled as base x (1 + k_volt dV) x (1 + k_temp dT).
+
+| kind | k_volt (1/V) | k_temp (1/C) | least k_temp of one entry | at | most k_temp of one entry | at |
+|---|---|---|---|---|---|---|
+| cell_rise | -0.97801 | -0.000379 | -0.003576 | sg13g2_nand2_1/A->Y [B=1] slew 2.5074 load 0.001 | 0.000480 | sg13g2_buf_8/A->X [none] slew 0.0186 load 2.4 |
+| cell_fall | -1.07566 | -0.000141 | -0.002387 | sg13g2_inv_2/A->Y [none] slew 2.5074 load 0.001 | 0.000827 | sg13g2_inv_2/A->Y [none] slew 0.0186 load 0.6 |
+| rise_transition | -0.68164 | 0.000596 | 0.000148 | sg13g2_inv_2/A->Y [none] slew 0.3294 load 0.001 | 0.000982 | sg13g2_buf_8/A->X [none] slew 0.0186 load 0.001 |
+| fall_transition | -0.74549 | 0.000891 | 0.000166 | sg13g2_buf_8/A->X [none] slew 2.5074 load 0.001 | 0.001277 | sg13g2_nand2_1/B->Y [A=1] slew 0.3294 load 0.001 |
+
+Error against the direct tables over every entry, in units of the bound (max(5%, 2 ps)):
+
+| point | kind | linear worst | linear median | Ebcor worst | Ebcor median | flag |
+|---|---|---|---|---|---|---|
+| tt_1p00V_m55C | cell_rise | 12.140 | 2.394 | 0.246 | 0.017 | model extrapolation at -55 C |
+| tt_1p00V_m55C | cell_fall | 10.858 | 4.249 | 0.099 | 0.026 | model extrapolation at -55 C |
+| tt_1p00V_m55C | rise_transition | 4.596 | 2.997 | 1.337 | 0.236 | model extrapolation at -55 C |
+| tt_1p00V_m55C | fall_transition | 7.010 | 5.449 | 0.667 | 0.091 | model extrapolation at -55 C |
+| tt_1p00V_125C | cell_rise | 3.805 | 1.589 | 0.950 | 0.037 | basis extrapolation at 125 C |
+| tt_1p00V_125C | cell_fall | 5.046 | 2.115 | 0.240 | 0.042 | basis extrapolation at 125 C |
+| tt_1p00V_125C | rise_transition | 3.302 | 1.795 | 1.297 | 0.248 | basis extrapolation at 125 C |
+| tt_1p00V_125C | fall_transition | 4.729 | 3.146 | 0.883 | 0.394 | basis extrapolation at 125 C |
+
+
+Decks: 9804 run, 4749 from the cache, 0 failed. The flow took 1125 s with 2 ngspice workers.
