@@ -238,7 +238,7 @@ Before the inversion stage was built, its plan (twelve decisions on the unit of 
    * - 3
      - The sample trains up to 70 C, so its DEIM values at 125 C extrapolate the basis, and no flag said so.
      - medium
-     - Every report row and terminal line flags a temperature outside the training temperatures as basis extrapolation, beside the model-extrapolation flag of -55 C. A 125 C training column was not added to the sample, because it changes the sample's model and its figures at the verification point; the gap stands as ``ebcor:sample:deim_beyond_training``.
+     - Every row of the inversion report, and the stage's first lines, bracket lines and worst-corner lines on the terminal, flag a temperature outside the training temperatures as basis extrapolation, beside the model-extrapolation flag of -55 C. A 125 C training column was not added to the sample, because it changes the sample's model and its figures at the verification point; the gap stands as ``ebcor:sample:deim_beyond_training``.
    * - 4
      - The one CI bracket never starts from a DEIM estimate, because the middle entry's crossing (1.2853 V) lies above the sample's sweep (up to 1.25 V).
      - medium
