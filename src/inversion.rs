@@ -757,7 +757,7 @@ pub fn report(run: &Run, inversion: &Inversion, depth: usize) -> String {
 
     // Brackets
     let _ = writeln!(text, "{} Direct brackets\n", h(2));
-    let _ = writeln!(text, "Paired decks that differ only in their `.temp` line start at the DEIM estimate (or, with no estimated crossing, at the sweep's end where the difference is smallest), step outward in {} mV and bisect to {} mV between {} V and {} V. The offset is the estimate less the bracket's middle.\n", number(STEP * 1e3), number(crate::crossing::RESOLUTION * 1e3), number(SPAN.0), number(SPAN.1));
+    let _ = writeln!(text, "Paired decks that differ only in their `.temp` line start at the DEIM estimate (or, with no estimated crossing, at the sweep's end where the difference is smallest), step outward in {} mV and bisect to {} mV between {} V and {} V. The offset is the estimate less the bracket's middle. A search that meets the sign change on its first step keeps the estimate as one end of its bracket, so an offset of half the bracket's width (3.1 mV of a 6.25 mV bracket) means that the estimate lies inside the bracket.\n", number(STEP * 1e3), number(crate::crossing::RESOLUTION * 1e3), number(SPAN.0), number(SPAN.1));
     let _ = writeln!(text, "| table | entry | slew | load | DEIM estimate (V) | start (V) | direct result | offset (mV) | pairs | flag |");
     let _ = writeln!(text, "|---|---|---|---|---|---|---|---|---|---|");
     for b in &inversion.brackets {
