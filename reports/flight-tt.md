@@ -2,7 +2,7 @@
 
 Written by `ebcor flow` (ebcor 0.1.0). Every figure below comes from the project's own ngspice decks, run by this flow or taken from its cache (counts at the end).
 
-Run: flight flow e4d86be449f8 commit ebc2d5fa1c03. Kit digest: 47f31b0c8a8da935f97dbbc575fc770b8605407a05a3e1a7c1a85ac0f0ba449c.
+Run: flight flow e4d86be449f8 commit b9b602db980e. Kit digest: 47f31b0c8a8da935f97dbbc575fc770b8605407a05a3e1a7c1a85ac0f0ba449c.
 
 ## Time step
 
@@ -215,7 +215,7 @@ Worst errors over the arcs that the libraries hold, in units of the bound:
 
 ## Timed paths
 
-Run: flight flow e4d86be449f8 commit ebc2d5fa1c03
+Run: flight flow e4d86be449f8 commit b9b602db980e
 
 OpenSTA times each path with tcl/time_paths.tcl on the written Liberty, with an input transition of 0.1 ns and a load of 0.01 pF on every output, and ngspice simulates the same netlist with the kit's subcircuits at the same point. The error is OpenSTA's delay against ngspice's, and the bound is 10%.
 
@@ -679,7 +679,7 @@ False adder paths, passed over in falling delay order:
 
 ## Inversion supply and worst corner
 
-Written by `ebcor inversion` (ebcor 0.1.0). Run: flight flow e4d86be449f8 commit ebc2d5fa1c03. Kit digest: 47f31b0c8a8da935f97dbbc575fc770b8605407a05a3e1a7c1a85ac0f0ba449c. Every figure comes from the project's own ngspice decks.
+Written by `ebcor inversion` (ebcor 0.1.0). Run: flight flow e4d86be449f8 commit b9b602db980e. Kit digest: 47f31b0c8a8da935f97dbbc575fc770b8605407a05a3e1a7c1a85ac0f0ba449c. Every figure comes from the project's own ngspice decks.
 
 The difference is delay at 125 C minus delay at -55 C. Every row uses -55 C, which is model extrapolation, and its flag column says so.
 Flag: -55 C is outside -40 C to 125 C (model extrapolation).
@@ -751,7 +751,7 @@ Crossings of each cell over its delay tables. The estimates are the DEIM sweep's
 
 ### Direct brackets
 
-Paired decks that differ only in their `.temp` line start at the DEIM estimate (or, with no estimated crossing, at the sweep's end where the difference is smallest), step outward in 25 mV and bisect to 10 mV between 0.9 V and 1.65 V. The offset is the estimate less the bracket's middle.
+Paired decks that differ only in their `.temp` line start at the DEIM estimate (or, with no estimated crossing, at the sweep's end where the difference is smallest), step outward in 25 mV and bisect to 10 mV between 0.9 V and 1.65 V. The offset is the estimate less the bracket's middle. A search that meets the sign change on its first step keeps the estimate as one end of its bracket, so an offset of half the bracket's width (3.1 mV of a 6.25 mV bracket) means that the estimate lies inside the bracket.
 
 | table | entry | slew | load | DEIM estimate (V) | start (V) | direct result | offset (mV) | pairs | flag |
 |---|---|---|---|---|---|---|---|---|---|
@@ -1045,4 +1045,4 @@ Error against the direct tables over every entry, in units of the bound (max(5%,
 | tt_1p20V_125C | fall_transition | 2.058 | 0.447 | 0.100 | 0.014 | no |
 
 
-Decks: 776 run, 171765 from the cache, 0 failed. The flow took 1548 s with 8 ngspice workers.
+Decks: 0 run, 172541 from the cache, 0 failed. The flow took 25 s with 8 ngspice workers.

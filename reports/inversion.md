@@ -1,6 +1,6 @@
 # Inversion supply and worst corner
 
-Written by `ebcor inversion` (ebcor 0.1.0). Run: flight flow e4d86be449f8 commit ebc2d5fa1c03. Kit digest: 47f31b0c8a8da935f97dbbc575fc770b8605407a05a3e1a7c1a85ac0f0ba449c. Every figure comes from the project's own ngspice decks.
+Written by `ebcor inversion` (ebcor 0.1.0). Run: flight flow e4d86be449f8 commit b9b602db980e. Kit digest: 47f31b0c8a8da935f97dbbc575fc770b8605407a05a3e1a7c1a85ac0f0ba449c. Every figure comes from the project's own ngspice decks.
 
 The difference is delay at 125 C minus delay at -55 C. Every row uses -55 C, which is model extrapolation, and its flag column says so.
 Flag: -55 C is outside -40 C to 125 C (model extrapolation).
@@ -72,7 +72,7 @@ Crossings of each cell over its delay tables. The estimates are the DEIM sweep's
 
 ## Direct brackets
 
-Paired decks that differ only in their `.temp` line start at the DEIM estimate (or, with no estimated crossing, at the sweep's end where the difference is smallest), step outward in 25 mV and bisect to 10 mV between 0.9 V and 1.65 V. The offset is the estimate less the bracket's middle.
+Paired decks that differ only in their `.temp` line start at the DEIM estimate (or, with no estimated crossing, at the sweep's end where the difference is smallest), step outward in 25 mV and bisect to 10 mV between 0.9 V and 1.65 V. The offset is the estimate less the bracket's middle. A search that meets the sign change on its first step keeps the estimate as one end of its bracket, so an offset of half the bracket's width (3.1 mV of a 6.25 mV bracket) means that the estimate lies inside the bracket.
 
 | table | entry | slew | load | DEIM estimate (V) | start (V) | direct result | offset (mV) | pairs | flag |
 |---|---|---|---|---|---|---|---|---|---|

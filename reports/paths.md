@@ -1,6 +1,6 @@
 # Timed paths
 
-Run: flight flow e4d86be449f8 commit ebc2d5fa1c03
+Run: flight flow e4d86be449f8 commit b9b602db980e
 
 OpenSTA times each path with tcl/time_paths.tcl on the written Liberty, with an input transition of 0.1 ns and a load of 0.01 pF on every output, and ngspice simulates the same netlist with the kit's subcircuits at the same point. The error is OpenSTA's delay against ngspice's, and the bound is 10%.
 
