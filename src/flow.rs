@@ -388,13 +388,54 @@ mod tests {
         assert!(load_flow(&folder.path().join("missing.toml")).is_err());
     }
 
+    const INVERSION: &str = "[inversion]\nflight_supplies = [1.0]\nbrackets = \"all\"\npaths = false\n[baseline]\nreference = { slews = [0, 3, 6], loads = [0, 3, 6] }\n";
+
     fn flow_text(step: &str, check: &str) -> String {
+        flow_text_with(step, check, INVERSION)
+    }
+
+    fn flow_text_with(step: &str, check: &str, inversion: &str) -> String {
         format!(
             "name = \"t\"\nkit = \"ihp-sg13g2\"\nprocess = \"tt\"\ncells = [\"sg13g2_inv_2\"]\ntargets = \"l.toml\"\nverify = [\"a\"]\n\
              [training]\nvdd = [0.9, 1.0, 1.1]\ntemp = [0.0, 25.0, 50.0]\n[grid]\nbudget = 13\nrounds = 3\n[model]\nmax_order = 16\n\
-             [step]\n{step}\n{check}[capacitance]\nslew = 0.1\nload = 0.02\n[paths]\nslew = 0.1\nload = 0.01\npoints = [\"a\"]\n\
-             [inversion]\nflight_supplies = [1.0]\nbrackets = \"all\"\npaths = false\n[baseline]\nreference = {{ slews = [0, 3, 6], loads = [0, 3, 6] }}\n"
+             [step]\n{step}\n{check}[capacitance]\nslew = 0.1\nload = 0.02\n[paths]\nslew = 0.1\nload = 0.01\npoints = [\"a\"]\n{inversion}"
         )
+    }
+
+    #[test]
+    fn garbled_inversion_sections_fail() {
+        let folder = tempfile::tempdir().unwrap();
+        let path = folder.path().join("f.toml");
+        let rule = "steps_per_edge = 40\nreltol = 1e-4\ntrtol = 0.15";
+        let load = |inversion: &str| {
+            std::fs::write(&path, flow_text_with(rule, "", inversion)).unwrap();
+            load_flow(&path)
+        };
+        let listed = |cell: &str, kind: &str, entry: &str| {
+            format!("[inversion]\nflight_supplies = [1.0]\nbrackets = [{{ cell = \"{cell}\", pin = \"A\", kind = \"{kind}\", entry = \"{entry}\" }}]\npaths = false\n[baseline]\nreference = {{ slews = [0], loads = [0] }}\n")
+        };
+
+        // Good sections, with every table or one listed
+        assert_eq!(load(INVERSION).unwrap().0.inversion.brackets, Brackets::Every("all".into()));
+        let flow = load(&listed("sg13g2_inv_2", "cell_fall", "middle")).unwrap().0;
+        let Brackets::Listed(choices) = flow.inversion.brackets else { panic!("expected a list") };
+        assert_eq!((choices[0].state.as_str(), choices[0].entry.as_str()), ("none", "middle"));
+
+        // A wrong cell, kind or role
+        assert!(load(&listed("sg13g2_nand2_1", "cell_fall", "middle")).is_err());
+        assert!(load(&listed("sg13g2_inv_2", "fall_transition", "middle")).is_err());
+        assert!(load(&listed("sg13g2_inv_2", "cell_fall", "centre")).is_err());
+
+        // A word other than all, no flight supply, one just past the span, and no reference entries
+        assert!(load(&INVERSION.replace("\"all\"", "\"every\"")).is_err());
+        assert!(load(&INVERSION.replace("[1.0]", "[]")).is_err());
+        assert!(load(&INVERSION.replace("[1.0]", "[1.65]")).is_ok());
+        assert!(load(&INVERSION.replace("[1.0]", "[1.6501]")).is_err());
+        assert!(load(&INVERSION.replace("[1.0]", "[0.8999]")).is_err());
+        assert!(load(&INVERSION.replace("slews = [0, 3, 6]", "slews = []")).is_err());
+
+        // A missing section
+        assert!(load("").is_err());
     }
 
     #[test]
