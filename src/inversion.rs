@@ -210,7 +210,7 @@ pub fn table_sweeps(model: &Model, supplies: &[f64], cold: &[Vec<Entry>], hot: &
         for kind in 0..DELAY_KINDS.len() {
             let mut entries = Vec::new();
             for row in stimulus_rows(model, s) {
-                let samples: Vec<Sample> = supplies.iter().enumerate().map(|(i, vdd)| Sample { vdd: *vdd, difference: hot[i][row].get(kind) - cold[i][row].get(kind) }).collect();
+                let samples = entry_samples(supplies, cold, hot, row, kind);
                 let found = crossings(&samples).with_context(|| format!("sweep of {} {} at row {row}", stimulus.label(), KINDS[kind]))?;
                 let r = &model.rows[row];
                 entries.push(EntrySweep { row, slew: grid.slews[r.slew], load: grid.loads[r.load], crossings: found, low: samples[0], high: samples[samples.len() - 1] });

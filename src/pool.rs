@@ -291,11 +291,7 @@ impl Pool {
                 })
                 .collect()
         });
-        let errors: Vec<String> = results.iter().filter_map(|r| r.as_ref().err().map(|e| format!("{e:#}"))).collect();
-        if !errors.is_empty() {
-            bail!("{stage}: {} of {} pairs failed:\n  {}", errors.len(), total, errors.join("\n  "));
-        }
-        Ok(results.into_iter().map(|r| r.unwrap()).collect())
+        all_ok(stage, "pairs", results)
     }
 
     /// Runs every job in parallel and prints progress.
@@ -338,13 +334,17 @@ impl Pool {
 
     /// Runs every job and fails on the first failed run, naming every failure.
     pub fn run_all_ok(&self, stage: &str, jobs: &[Job]) -> Result<Vec<Measures>> {
-        let results = self.run_all(stage, jobs);
-        let errors: Vec<String> = results.iter().filter_map(|r| r.as_ref().err().map(|e| format!("{e:#}"))).collect();
-        if !errors.is_empty() {
-            bail!("{stage}: {} of {} runs failed:\n  {}", errors.len(), jobs.len(), errors.join("\n  "));
-        }
-        Ok(results.into_iter().map(|r| r.unwrap()).collect())
+        all_ok(stage, "runs", self.run_all(stage, jobs))
     }
+}
+
+/// Every result of a batch, or one error that names each failure.
+fn all_ok<T>(stage: &str, noun: &str, results: Vec<Result<T>>) -> Result<Vec<T>> {
+    let errors: Vec<String> = results.iter().filter_map(|r| r.as_ref().err().map(|e| format!("{e:#}"))).collect();
+    if !errors.is_empty() {
+        bail!("{stage}: {} of {} {noun} failed:\n  {}", errors.len(), results.len(), errors.join("\n  "));
+    }
+    Ok(results.into_iter().map(|r| r.unwrap()).collect())
 }
 
 /// Settle measurements of a run that lie too far from their rails.
