@@ -284,3 +284,92 @@ A mutant probe of the built stage (46 hand-made mutants in src/crossing.rs, src/
 
 The probe also pointed out that ``a_pair_runs_both_decks_at_the_longer_window`` rests on 19.8 mV cold and 17.9 mV hot around a 19 mV limit. The same pairing is now also tested on cached results with wide margins (``a_pair_retries_both_when_only_the_second_is_open``), and the ngspice case stays as the shown run.
 
+
+Review of the default-arc repair plan
+-------------------------------------
+
+Before the default arcs were changed to the entrywise largest value, the plan (one rule for writing, scoring, histograms and the uniform subsample, default arcs in grid refinement, cells with no arc left out, and the basis-extrapolation flag) was given with the issue and the design to a reviewer who had no part in it. The reviewer read neither the code nor any run, and reported 17 findings with hand-made cases. The figures in the second column are the reviewer's hand numbers, not measured values.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 54
+
+   * - #
+     - Finding and failing case
+     - Severity
+     - What was done
+   * - 1
+     - The plan named none of the issue's tests. A rule that compared cell_rise only and copied the winning member's transition would pass every planned test.
+     - high
+     - Each test of the issue is built from hand numbers. ``largest_takes_delay_and_transition_each_on_its_own`` and ``default_table_of_crossing_delays_keeps_the_larger_transition`` (src/cells.rs) give a state that is faster in delay and larger in transition, in both orders. ``default_error_is_no_more_than_its_worst_member_where_delays_nearly_tie`` (tests/arcs.rs) has delays 0.1% apart and transitions fourfold, where the old rule reads 59 times the bound. ``a_supply_at_or_below_zero_is_refused_before_any_deck`` (tests/predict.rs) checks that the folder stays empty.
+   * - 2
+     - A midpoint test that only finds some miss does not kill a mutant that takes the wrong neighbouring row.
+     - medium
+     - The midpoint check is now the function ``midpoint_errors``, and ``midpoints_are_compared_with_the_mean_of_their_own_rows`` asserts the error of every slew and load interval of a 3 by 2 table whose rows all differ.
+   * - 3
+     - The plan left out the closing steps of the issue (a clean commit, signoff's arcs check, the pending rows, CI).
+     - high
+     - Done as listed in the issue's closing note.
+   * - 4
+     - A NaN member must never read as met, in either order.
+     - high
+     - ``largest`` gives NaN when any member is NaN, in either order (``largest_keeps_a_nan_in_either_order``). Every worst and gate in the scoring already takes NaN as a miss. A failed deck never gives a value, because a batch with a failed deck fails.
+   * - 5
+     - The axis midpoints and cell centres see only part of the bend where two states cross. In one dimension a 2.48% peak reads 1.28% at the midpoint.
+     - medium
+     - Not built. The flight run shows the case: xnor2_1 B default reads 1.137 of the bound at a cell centre at flight_1p20V_125C, where its two states read at most 0.289 there. The arc is left out (pending rows ``ebcor:flight:arc:sg13g2_xnor2_1/B/default`` and ``ebcor:rule:default_bend_between_checks``).
+   * - 6
+     - The crossing of two states moves with supply and temperature, and refinement looks at two points only.
+     - low
+     - The same pending row. The xnor2_1 slew axis is at its budget of 13, so no split is left for it in any case.
+   * - 7
+     - The histograms and the gate counted different default entries.
+     - medium
+     - One predicate is used. A default entry is unseen by a selection unless every member row was simulated by it, and the histograms count the entries that both selections left unseen. The uniform subsample is scored with its own simulated rows. The linear-scaling baseline works on stimuli only and has no default arcs.
+   * - 8
+     - The mapping check would count a NAND2 that lost one input's arc.
+     - medium
+     - Already met. A cell plays a role only if every input has a timing arc to the output (src/mapping.rs).
+   * - 9
+     - Chains of a cell that is not written cannot be linked by OpenSTA.
+     - medium
+     - The flow builds chains only of the cells that the libraries hold.
+   * - 10
+     - Stale rows would linger.
+     - low
+     - Already met for arc rows. The flow now owns the ``NAME:liberty:CELL/`` rows of its cells too, and fails on one that stands for no miss.
+   * - 11
+     - A temperature that is no number, infinite or -0 was accepted.
+     - medium
+     - Refused before any deck, with a temperature below -273.15 C. A temperature of -0 is written as 0.
+   * - 12
+     - The ends of the span, a single training temperature and an empty training set.
+     - low
+     - The span is taken from the training points as parsed, ends inside. An empty set flags both axes. A flow needs at least three training supplies and temperatures.
+   * - 13
+     - A miss at one process would take an arc out at every process.
+     - low
+     - No other process is trained yet. It belongs to the ss and ff issue.
+   * - 14
+     - Which output edge keys a non_unate default.
+     - low
+     - Every entry is keyed by output edge (cell_rise and rise_transition are the output's rising edge), and ``non_unate_default_takes_each_quantity_from_its_largest_state`` has one positive and one negative member.
+   * - 15
+     - Omission must count the cell-centre error too.
+     - medium
+     - Already met. An arc is left out on the worse of its on-grid and cell-centre errors.
+   * - 16
+     - The on-grid claim holds, and off the grid a default of two exact crossing states can read 20 ps against 15 ps.
+     - low
+     - ``a_default_that_bends_where_its_states_cross_fails_its_midpoint`` (tests/refinement.rs) has that case, 10 times the bound at the midpoint while both states are exact.
+   * - 17
+     - A split caused by a default arc changes the cell's grid and its decks.
+     - low
+     - One grid changed. xnor2_1 keeps 13 by 12 points, with the slew 38.1 ps replaced by 407.25 ps.
+
+Two faults were found when the flight flow first ran with the default arcs written. No reviewer took part.
+
+- The chains tie their side inputs, but OpenSTA still timed each stage with the default arc beside the `when` arc that holds, so a chain took the slowest side state. The a21oi_1 B1 chain with A1 and A2 low read +15.74% at verify_1p55V_110C, and the xnor2_1 A chain with B high read +11.78% at verify_0p95V_m30C. tcl/time_paths.tcl now disables, in the chains, each edge without a condition between two pins that also have conditional edges. OpenSTA's own switch ``sta_cond_default_arcs_enabled`` was tried first, but it also dropped the plain arcs of a21oi_1 A1 and A2, whose chains then found no path. Test ``a_chain_with_tied_side_inputs_leaves_the_default_arc_out`` times a hand-made xnor chain whose default arc is 0.1 ns slower, and a chain through a pin that has only a plain arc. The adder keeps OpenSTA's default settings, so its figures hold the spread between xnor2_1 side states (pending row ``ebcor:rule:path_side_states``).
+- OpenSTA's write_sdf gives a non_unate arc one delay for each output edge, taken from one of the two input edges, so the adder's SDF round trip at flight_1p00V_m55C read 1.08894 ns against 1.08816 ns, with the other edge at the start pin. A difference on a path through a non_unate pin is now a miss that must stand in signoff/pending with its figure in ps (``ebcor:flight:sdf:POINT``), and a difference elsewhere still fails the flow. Tests ``sdf_difference_through_a_non_unate_pin_is_a_listed_miss`` and ``sdf_miss_is_found_on_either_path_and_is_unsigned``.
+
+A mutant probe of the new code (67 hand-made mutants in src/cells.rs, src/stages.rs, src/flow.rs, src/paths.rs and src/main.rs, drawn by a helper on a copy) left 24 survivors. Four are equivalent, for example taking the largest over all members rather than over the members after the first. Tests from hand calculations were added for the others: the order of the midpoint requests, the length checks of ``largest_each`` and ``default_table`` in both orders, the label of a stimulus arc, the full extrapolation flag, the own ``sdf`` and cell keys, a cell left out beside a kept one, an infinite supply, the SDF figure on either path and under a hierarchy, and -0 C on the command line, which is now written as 0 C by ``command_point``. The histogram predicate was lifted out of the verification into ``unseen_by_both`` and is tested on its own. The probe also pointed at an empty grid axis, which now fails with an error, and at an empty training set, whose flag now says so in words.

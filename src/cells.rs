@@ -2,7 +2,7 @@
 
 use crate::deck::{Point, Stimulus};
 use crate::pool::Measures;
-use crate::table::Entry;
+use crate::table::{Entry, Grid};
 use anyhow::{Context, Result, bail};
 use serde::{Deserialize, Serialize};
 use std::collections::BTreeMap;
@@ -160,21 +160,44 @@ impl TruthTable {
     }
 }
 
-/// Default arc value at one entry: each edge from the slowest side state, with that state's transition.
-pub fn slowest(entries: &[Entry]) -> Result<Entry> {
-    let first = *entries.first().context("no side states to merge")?;
-    let mut out = first;
-    for entry in &entries[1..] {
-        if entry.cell_rise > out.cell_rise {
-            out.cell_rise = entry.cell_rise;
-            out.rise_transition = entry.rise_transition;
-        }
-        if entry.cell_fall > out.cell_fall {
-            out.cell_fall = entry.cell_fall;
-            out.fall_transition = entry.fall_transition;
+/// Default arc value at one entry: each of the four quantities is the largest over the side states.
+///
+/// Delay and transition are taken on their own, so the table stays continuous where two states'
+/// delays cross. A NaN in any state gives NaN, so that a garbled member never reads as met.
+pub fn largest(entries: &[Entry]) -> Result<Entry> {
+    let first = *entries.first().context("a default arc needs at least one side state")?;
+    let pick = |a: f64, b: f64| if a.is_nan() || b.is_nan() { f64::NAN } else { a.max(b) };
+    Ok(entries[1..].iter().fold(first, |out, entry| Entry {
+        cell_rise: pick(out.cell_rise, entry.cell_rise),
+        cell_fall: pick(out.cell_fall, entry.cell_fall),
+        rise_transition: pick(out.rise_transition, entry.rise_transition),
+        fall_transition: pick(out.fall_transition, entry.fall_transition),
+    }))
+}
+
+/// `largest` at every position of the members' value lists, which must be equally long.
+pub fn largest_each(members: &[&[Entry]]) -> Result<Vec<Entry>> {
+    let first = members.first().context("a default arc needs at least one side state")?;
+    for (n, values) in members.iter().enumerate() {
+        if values.len() != first.len() {
+            bail!("side state {n} of a default arc has {} values where the first has {}", values.len(), first.len());
         }
     }
-    Ok(out)
+    (0..first.len()).map(|e| largest(&members.iter().map(|values| values[e]).collect::<Vec<_>>())).collect()
+}
+
+/// Tables of a default arc: `largest` at every entry of the members' common grid.
+pub fn default_table(members: &[(&Grid, &[Entry])]) -> Result<Vec<Entry>> {
+    let (grid, _) = members.first().context("a default arc needs at least one side state")?;
+    for (n, (other, values)) in members.iter().enumerate() {
+        if other != grid {
+            bail!("side state {n} of a default arc has a {}x{} grid where the first has {}x{}, so the tables cannot be merged", other.slews.len(), other.loads.len(), grid.slews.len(), grid.loads.len());
+        }
+        if values.len() != grid.entries() {
+            bail!("side state {n} of a default arc has {} values for {} grid entries", values.len(), grid.entries());
+        }
+    }
+    largest_each(&members.iter().map(|(_, values)| *values).collect::<Vec<_>>())
 }
 
 /// Liberty timing_sense of a set of stimuli of one related pin.
@@ -265,18 +288,88 @@ mod tests {
         assert!(TruthTable::from_run(&["A".into()], "Y", &measures, 1.2).is_err());
     }
 
+    fn entry(cell_rise: f64, cell_fall: f64, rise_transition: f64, fall_transition: f64) -> Entry {
+        Entry { cell_rise, cell_fall, rise_transition, fall_transition }
+    }
+
     #[test]
-    fn slowest_state_wins_in_both_orders() {
-        let fast = Entry { cell_rise: 0.10, cell_fall: 0.30, rise_transition: 0.05, fall_transition: 0.07 };
-        let slow = Entry { cell_rise: 0.20, cell_fall: 0.25, rise_transition: 0.09, fall_transition: 0.03 };
-        for order in [[fast, slow], [slow, fast]] {
-            let merged = slowest(&order).unwrap();
-            assert_eq!(merged.cell_rise, 0.20);
-            assert_eq!(merged.rise_transition, 0.09);
-            assert_eq!(merged.cell_fall, 0.30);
-            assert_eq!(merged.fall_transition, 0.07);
+    fn largest_takes_delay_and_transition_each_on_its_own() {
+        // State a is slower in rise delay, state b has the larger rise transition
+        let a = entry(0.20, 0.25, 0.05, 0.07);
+        let b = entry(0.19, 0.30, 0.09, 0.03);
+        for order in [[a, b], [b, a]] {
+            let merged = largest(&order).unwrap();
+            assert_eq!(merged, entry(0.20, 0.30, 0.09, 0.07));
         }
-        assert!(slowest(&[]).is_err());
+    }
+
+    #[test]
+    fn largest_of_one_state_is_that_state_and_of_none_fails() {
+        let a = entry(0.11, 0.12, 0.13, 0.14);
+        assert_eq!(largest(&[a]).unwrap(), a);
+        assert!(largest(&[]).unwrap_err().to_string().contains("at least one side state"));
+    }
+
+    #[test]
+    fn largest_keeps_a_nan_in_either_order() {
+        let a = entry(f64::NAN, 0.12, 0.13, 0.14);
+        let b = entry(0.50, 0.10, 0.10, 0.10);
+        for order in [[a, b], [b, a]] {
+            let merged = largest(&order).unwrap();
+            assert!(merged.cell_rise.is_nan());
+            assert_eq!(merged.cell_fall, 0.12);
+        }
+    }
+
+    fn grid(slews: &[f64], loads: &[f64]) -> Grid {
+        Grid { slews: slews.to_vec(), loads: loads.to_vec() }
+    }
+
+    #[test]
+    fn default_table_of_crossing_delays_keeps_the_larger_transition() {
+        // Two states on a 1x3 grid whose rise delays cross between the first and the last load.
+        // State b is faster in delay at load 0 but has the larger transition there.
+        let g = grid(&[0.1], &[0.001, 0.01, 0.1]);
+        let a = [entry(0.100, 0.30, 0.050, 0.07), entry(0.200, 0.40, 0.080, 0.08), entry(0.300, 0.50, 0.110, 0.09)];
+        let b = [entry(0.090, 0.31, 0.200, 0.06), entry(0.210, 0.39, 0.210, 0.09), entry(0.320, 0.49, 0.220, 0.10)];
+        let expected = [entry(0.100, 0.31, 0.200, 0.07), entry(0.210, 0.40, 0.210, 0.09), entry(0.320, 0.50, 0.220, 0.10)];
+        for members in [[(&g, &a[..]), (&g, &b[..])], [(&g, &b[..]), (&g, &a[..])]] {
+            assert_eq!(default_table(&members).unwrap(), expected);
+        }
+    }
+
+    #[test]
+    fn default_table_over_one_member_is_that_member() {
+        let g = grid(&[0.1, 0.2], &[0.001]);
+        let a = [entry(0.1, 0.2, 0.3, 0.4), entry(0.5, 0.6, 0.7, 0.8)];
+        assert_eq!(default_table(&[(&g, &a[..])]).unwrap(), a);
+    }
+
+    #[test]
+    fn default_table_refuses_no_members_other_grids_and_short_tables() {
+        let g = grid(&[0.1, 0.2], &[0.001]);
+        let h = grid(&[0.1, 0.3], &[0.001]);
+        let a = [entry(0.1, 0.2, 0.3, 0.4), entry(0.5, 0.6, 0.7, 0.8)];
+        assert!(default_table(&[]).is_err());
+        let err = default_table(&[(&g, &a[..]), (&h, &a[..])]).unwrap_err().to_string();
+        assert!(err.contains("grid"), "{err}");
+        let err = default_table(&[(&g, &a[..]), (&g, &a[..1])]).unwrap_err().to_string();
+        assert!(err.contains("1 values for 2 grid entries"), "{err}");
+
+        // The first member is checked too, and the member on the other grid is named
+        let err = default_table(&[(&g, &a[..1])]).unwrap_err().to_string();
+        assert!(err.contains("side state 0 of a default arc has 1 values for 2 grid entries"), "{err}");
+        let err = default_table(&[(&g, &a[..]), (&h, &a[..])]).unwrap_err().to_string();
+        assert!(err.contains("side state 1 of a default arc has a 2x1 grid"), "{err}");
+    }
+
+    #[test]
+    fn largest_each_refuses_lists_of_other_lengths_in_both_orders() {
+        let a = [entry(0.1, 0.1, 0.1, 0.1), entry(0.2, 0.2, 0.2, 0.2)];
+        let err = largest_each(&[&a[..1], &a[..]]).unwrap_err().to_string();
+        assert!(err.contains("side state 1 of a default arc has 2 values where the first has 1"), "{err}");
+        let err = largest_each(&[&a[..], &a[..1]]).unwrap_err().to_string();
+        assert!(err.contains("side state 1 of a default arc has 1 values where the first has 2"), "{err}");
     }
 
     #[test]

@@ -166,8 +166,62 @@ pub struct Run {
 pub const TEMP_LOW: f64 = -40.0;
 pub const TEMP_HIGH: f64 = 125.0;
 
+/// Lowest temperature that a deck can be given, in C.
+pub const ABSOLUTE_ZERO: f64 = -273.15;
+
 pub fn extrapolated(temp: f64) -> bool {
     !(TEMP_LOW..=TEMP_HIGH).contains(&temp)
+}
+
+/// Whether a value lies outside the lowest to highest of a list, ends included as inside.
+pub fn outside_span(values: &[f64], value: f64) -> bool {
+    let low = values.iter().copied().fold(f64::INFINITY, f64::min);
+    let high = values.iter().copied().fold(f64::NEG_INFINITY, f64::max);
+    !(low..=high).contains(&value)
+}
+
+/// Refuses a point at which no deck can run: a supply at or below zero, or a supply or temperature that is no number.
+pub fn check_point(point: &Point) -> Result<()> {
+    if !point.vdd.is_finite() || !point.temp.is_finite() {
+        bail!("point {} V, {} C is not a number on both axes", point.vdd, point.temp);
+    }
+    if point.vdd <= 0.0 {
+        bail!("supply {} V is at or below zero, so no cell can switch there", point.vdd);
+    }
+    if point.temp < ABSOLUTE_ZERO {
+        bail!("temperature {} C is below absolute zero ({ABSOLUTE_ZERO} C)", point.temp);
+    }
+    Ok(())
+}
+
+/// A point given on the command line, refused as `check_point` refuses it, with -0 C written as 0 C.
+pub fn command_point(process: &str, vdd: f64, temp: f64) -> Result<Point> {
+    let point = Point { process: process.to_string(), vdd, temp: temp + 0.0 };
+    check_point(&point)?;
+    Ok(point)
+}
+
+/// Sentences naming each axis on which a point lies outside the span of the training points,
+/// where DEIM extrapolates its basis and no unseen-point proof holds.
+pub fn basis_flags(training: &[Point], point: &Point) -> Vec<String> {
+    if training.is_empty() {
+        return vec!["the model has no training points (basis extrapolation on both axes)".to_string()];
+    }
+    let mut out = Vec::new();
+    let supplies: Vec<f64> = training.iter().map(|p| p.vdd).collect();
+    let temps: Vec<f64> = training.iter().map(|p| p.temp).collect();
+    let span = |values: &[f64], unit: &str| {
+        let low = values.iter().copied().fold(f64::INFINITY, f64::min);
+        let high = values.iter().copied().fold(f64::NEG_INFINITY, f64::max);
+        format!("{} {unit} to {} {unit}", crate::deck::number(low), crate::deck::number(high))
+    };
+    if outside_span(&supplies, point.vdd) {
+        out.push(format!("{} V is outside the training supplies {} (basis extrapolation)", crate::deck::number(point.vdd), span(&supplies, "V")));
+    }
+    if outside_span(&temps, point.temp) {
+        out.push(format!("{} C is outside the training temperatures {} (basis extrapolation)", crate::deck::number(point.temp), span(&temps, "C")));
+    }
+    out
 }
 
 pub fn load_flow(path: &Path) -> Result<(FlowFile, String)> {
@@ -377,6 +431,50 @@ mod tests {
         assert!(!extrapolated(-40.0));
         assert!(!extrapolated(125.0));
         assert!(extrapolated(125.001));
+    }
+
+    fn at(vdd: f64, temp: f64) -> Point {
+        Point { process: "tt".into(), vdd, temp }
+    }
+
+    #[test]
+    fn basis_flags_only_outside_the_training_span() {
+        // The sample's span, given out of order so that the ends are not the first and last points
+        let training = [at(1.05, 0.0), at(1.25, -55.0), at(0.90, 70.0)];
+        for inside in [at(0.90, -55.0), at(1.25, 70.0), at(1.05, 25.0)] {
+            assert!(basis_flags(&training, &inside).is_empty(), "{inside:?}");
+        }
+        for (outside, word) in [(at(0.8999, 0.0), "0.8999 V"), (at(1.2501, 0.0), "1.2501 V"), (at(1.0, -55.001), "-55.001 C"), (at(1.0, 70.001), "70.001 C")] {
+            let flags = basis_flags(&training, &outside);
+            assert_eq!(flags.len(), 1, "{outside:?}");
+            assert!(flags[0].contains(word) && flags[0].contains("basis extrapolation"), "{}", flags[0]);
+        }
+        let both = basis_flags(&training, &at(1.6, 125.0));
+        assert!(both[0].contains("0.9 V to 1.25 V") && both[1].contains("-55 C to 70 C"), "{both:?}");
+        assert_eq!(basis_flags(&[], &at(1.0, 25.0)), ["the model has no training points (basis extrapolation on both axes)"]);
+    }
+
+    #[test]
+    fn a_supply_at_or_below_zero_is_refused() {
+        assert!(check_point(&at(1e-3, 25.0)).is_ok());
+        for bad in [0.0, -0.0, -1.0] {
+            let err = check_point(&at(bad, 25.0)).unwrap_err().to_string();
+            assert!(err.contains("at or below zero"), "{err}");
+        }
+        assert!(check_point(&at(f64::NAN, 25.0)).is_err());
+        assert!(check_point(&at(1.2, f64::NAN)).is_err());
+        assert!(check_point(&at(1.2, f64::INFINITY)).is_err());
+        assert!(check_point(&at(f64::INFINITY, 25.0)).unwrap_err().to_string().contains("not a number"));
+        assert!(check_point(&at(1.2, -273.15)).is_ok());
+        assert!(check_point(&at(1.2, -273.16)).unwrap_err().to_string().contains("absolute zero"));
+    }
+
+    #[test]
+    fn a_command_point_writes_minus_zero_as_zero() {
+        // -0 C would name the deck and the library tt_1p20V_-0C and miss the cache of 0 C
+        assert_eq!(command_point("tt", 1.2, -0.0).unwrap().label(), "tt_1p20V_0C");
+        assert_eq!(command_point("tt", 1.2, -0.0).unwrap().temp.to_bits(), 0.0f64.to_bits());
+        assert!(command_point("tt", 0.0, 25.0).is_err());
     }
 
     #[test]

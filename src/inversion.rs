@@ -2,7 +2,7 @@
 
 use crate::crossing::{COLD, Found, HOT, Next, SPAN, STEP, Sample, Search, Worst, crossings, larger_corner, slope_at, smallest_end, supply, sweep_supplies, worst_corner};
 use crate::deck::{Decks, Point, StepRule, Stimulus, arc_entry, number};
-use crate::flow::{Brackets, DELAY_KINDS, ROLES, Run, extrapolated};
+use crate::flow::{Brackets, DELAY_KINDS, ROLES, Run, extrapolated, outside_span};
 use crate::paths::{PointPaths, TimedCircuit};
 use crate::pool::{Job, Measures, deck_key};
 use crate::scaling::{BASE_TEMP, BASE_VDD, KFactors, ReferenceEntry, ReferenceRuns, TEMP_POINTS, VOLT_POINTS, fit, resolve, scale_entry};
@@ -147,8 +147,7 @@ fn point(run: &Run, vdd: f64, temp: f64) -> Point {
 
 /// Whether a temperature lies outside the flow's training temperatures, where DEIM extrapolates its basis.
 pub fn outside_training(run: &Run, temp: f64) -> bool {
-    let t = &run.flow.training.temp;
-    temp < t[0] || temp > t[t.len() - 1]
+    outside_span(&run.flow.training.temp, temp)
 }
 
 /// Flags of a temperature for the terminal, in full sentences.

@@ -79,10 +79,12 @@ fn run() -> Result<()> {
             stages::train(&run, &run.load::<Vec<stages::CellInfo>>("cells.json")?, &run.load::<Vec<stages::GridResult>>("grids.json")?, step.rule).map(|_| ())
         }
         Command::Predict { flow, vdd, temp, name } => {
+            // Refuse the point before the run folder and its decks are opened
+            ebcor::flow::command_point("", *vdd, *temp)?;
             let run = open(flow)?;
             let model: stages::Model = run.load("model.json")?;
             let infos: Vec<stages::CellInfo> = run.load("cells.json")?;
-            let point = ebcor::deck::Point { process: run.flow.process.clone(), vdd: *vdd, temp: *temp };
+            let point = ebcor::flow::command_point(&run.flow.process, *vdd, *temp)?;
             let target = ebcor::flow::Target { name: name.clone().unwrap_or_else(|| point.label()), point };
             let prediction = stages::predict(&run, &model, &infos, &target)?;
             stages::liberty(&run, &model, &infos, &prediction, &[]).map(|_| ())

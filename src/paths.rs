@@ -6,11 +6,11 @@ use crate::flow::Run;
 use crate::mapping::{LibertyCell, evaluate, read_cells, readiness, refusal};
 use crate::netlist::{Instance, Netlist, PathPin, parse_verilog, sensitise, spice_node};
 use crate::pool::Measures;
-use crate::sta::{Timing, TimedPath, time};
+use crate::sta::{PathPoint, Timing, TimedPath, time};
 use crate::stages::{CellInfo, Miss, listed_faults};
 use anyhow::{Context, Result, bail};
 use serde::{Deserialize, Serialize};
-use std::collections::BTreeMap;
+use std::collections::{BTreeMap, BTreeSet};
 use std::fmt::Write;
 use std::path::{Path, PathBuf};
 use std::process::Command;
@@ -257,6 +257,9 @@ pub struct PointPaths {
     pub candidates: usize,
     pub adder_cells: BTreeMap<String, usize>,
     pub sdf_arrival: Option<f64>,
+    /// Arrival difference in ps and the reason, where the SDF round trip passes a non_unate pin and differs
+    #[serde(default)]
+    pub sdf_miss: Option<(f64, String)>,
     pub unmapped: Option<String>,
 }
 
@@ -341,7 +344,7 @@ pub fn point_paths(run: &Run, infos: &[CellInfo], step: StepRule, name: &str) ->
             let mut paths = reports.get("adder").context("OpenSTA gave no adder report")?.clone();
             let sdf_path = only_path(&reports, "adder sdf")?;
             paths.sort_by(|a, b| b.arrival.total_cmp(&a.arrival));
-            check_sdf(&paths[0], &sdf_path)?;
+            result.sdf_miss = check_sdf(&paths[0], &sdf_path, &non_unate_pins(infos))?;
             result.sdf_arrival = Some(sdf_path.arrival);
             result.candidates = paths.len();
             for instance in &netlist.instances {
@@ -427,22 +430,40 @@ fn only_path(reports: &BTreeMap<String, Vec<TimedPath>>, name: &str) -> Result<T
     }
 }
 
+/// Input pins whose arcs are non_unate, as CELL/PIN.
+pub fn non_unate_pins(infos: &[CellInfo]) -> BTreeSet<String> {
+    let mut out = BTreeSet::new();
+    for info in infos {
+        for pin in &info.inputs {
+            let senses: BTreeSet<bool> = info.stimuli.iter().filter(|s| &s.related == pin).map(|s| s.positive).collect();
+            if senses.len() > 1 {
+                out.insert(format!("{}/{pin}", info.name));
+            }
+        }
+    }
+    out
+}
+
 /// Checks that the worst path timed from the read-back SDF is the worst path timed from Liberty.
 ///
 /// Each written delay is rounded to five decimals, so the two may differ by half a unit of the
-/// last decimal for each delay on the path.
-pub fn check_sdf(worst: &TimedPath, from_sdf: &TimedPath) -> Result<()> {
+/// last decimal for each delay on the path. OpenSTA's write_sdf gives a non_unate arc one delay
+/// for each output edge, taken from one input edge only, so where either path passes a
+/// non_unate pin a difference is returned as a listed miss (arrival difference in ps) instead
+/// of an error.
+pub fn check_sdf(worst: &TimedPath, from_sdf: &TimedPath, non_unate: &BTreeSet<String>) -> Result<Option<(f64, String)>> {
     let allowed = 0.5e-5 * worst.points.len() as f64;
-    if from_sdf.text() != worst.text() || (from_sdf.arrival - worst.arrival).abs() > allowed {
-        bail!(
-            "the SDF read back gives worst path {} at {} ns, where Liberty gave {} at {} ns",
-            from_sdf.text(),
-            from_sdf.arrival,
-            worst.text(),
-            worst.arrival
-        );
+    if from_sdf.text() == worst.text() && (from_sdf.arrival - worst.arrival).abs() <= allowed {
+        return Ok(None);
     }
-    Ok(())
+    let text = format!("the SDF read back gives worst path {} at {} ns, where Liberty gave {} at {} ns", from_sdf.text(), from_sdf.arrival, worst.text(), worst.arrival);
+    let pin_of = |p: &PathPoint| p.pin.rsplit_once('/').map(|(_, pin)| format!("{}/{pin}", p.cell));
+    let passed: Vec<String> = worst.points.iter().chain(&from_sdf.points).filter_map(pin_of).filter(|pin| non_unate.contains(pin)).collect::<BTreeSet<_>>().into_iter().collect();
+    if passed.is_empty() {
+        bail!("{text}");
+    }
+    let figure = 1000.0 * (from_sdf.arrival - worst.arrival).abs();
+    Ok(Some((figure, format!("{text}, {figure:.3} ps apart; the paths pass the non_unate pins {}, and write_sdf gives each output edge of such a pin one delay for both input edges", passed.join(", ")))))
 }
 
 /// Runs every paths point of the flow, and returns the results and the mapping misses.
@@ -454,15 +475,18 @@ pub fn paths(run: &Run, infos: &[CellInfo], step: StepRule) -> Result<(Vec<Point
         if let Some(reason) = &result.unmapped {
             misses.push(Miss { key: format!("ebcor:{}:adder:{name}", run.flow.name), figure: f64::NAN, reason: format!("the adder is not mapped at {name}: {reason}") });
         }
+        if let Some((figure, reason)) = &result.sdf_miss {
+            misses.push(Miss { key: format!("ebcor:{}:sdf:{name}", run.flow.name), figure: *figure, reason: format!("at {name} {reason}") });
+        }
         all.push(result);
     }
     run.save("paths.json", &all)?;
     Ok((all, misses))
 }
 
-/// Fails when signoff/pending is out of step with the adders that were not mapped.
+/// Fails when signoff/pending is out of step with the adders that were not mapped and the SDF round trips that differ.
 pub fn check_adder_rows(run: &Run, misses: &[Miss]) -> Result<()> {
-    let faults = listed_faults(run, misses, &[format!("ebcor:{}:adder:", run.flow.name)])?;
+    let faults = listed_faults(run, misses, &[format!("ebcor:{}:adder:", run.flow.name), format!("ebcor:{}:sdf:", run.flow.name)])?;
     if !faults.is_empty() {
         bail!("signoff/pending is out of step with the adder mapping:\n  {}", faults.join("\n  "));
     }

@@ -1,7 +1,7 @@
 // Whole flow
 
 use crate::flow::Run;
-use crate::stages::{cells, check_misses, gate, grids, liberty, misses, omitted_arcs, predict, report, step_study, train, verify};
+use crate::stages::{cell_misses, cells, check_misses, gate, grids, liberty, misses, omitted_arcs, omitted_cells, predict, report, step_study, train, verify};
 use anyhow::{Context, Result, bail};
 
 /// Runs every stage in order and fails when a gate is missed or a stage fails.
@@ -23,13 +23,17 @@ pub fn flow(run: &Run) -> Result<()> {
 
     // Write every library without the arcs that missed
     let mut missed = misses(&run.flow.name, &grids, &model, &verifications);
-    let omitted = omitted_arcs(&run.flow.name, &missed);
+    let mut omitted = omitted_arcs(&run.flow.name, &missed);
+    omitted.extend(omitted_cells(&model.stimuli, &omitted));
+    missed.extend(cell_misses(&run.flow.name, &model.stimuli, &run.targets, &missed));
     for prediction in &predictions {
         liberty(run, &model, &infos, prediction, &omitted)?;
     }
 
     // Time the paths on the written libraries
-    let timed = crate::paths::paths(run, &infos, step.rule);
+    // Time only the cells that the libraries hold, since OpenSTA cannot link a chain of a left-out cell
+    let written: Vec<_> = infos.iter().filter(|info| !omitted.contains(&info.name)).cloned().collect();
+    let timed = crate::paths::paths(run, &written, step.rule);
     let paths_text = |depth: usize| match &timed {
         Ok((results, _)) => crate::paths::report(&run.run_id, results, &run.flow.paths, depth),
         Err(err) => format!("{} Timed paths\n\nThe path stage failed: {err:#}\n", "#".repeat(depth)),

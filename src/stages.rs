@@ -1,8 +1,8 @@
 // Flow stages
 
-use crate::cells::{TruthTable, lef_pins, slowest, timing_sense, truth_point};
+use crate::cells::{TruthTable, default_table, largest, largest_each, lef_pins, timing_sense, truth_point};
 use crate::deck::{Point, StepRule, Stimulus, arc_entry, capacitance, number};
-use crate::flow::{Run, Target, extrapolated};
+use crate::flow::{Run, Target, basis_flags, check_point, extrapolated};
 use crate::liberty::{LibArc, LibCell, LibPin, Library, lef_area, read_cell_grid, write_liberty};
 use crate::lookup::bilinear;
 use crate::pod;
@@ -252,6 +252,83 @@ pub fn split_axis(axis: &[f64], errors: &[f64], budget: usize, split: Split) -> 
     (out, failing.len() <= room)
 }
 
+/// Grid entries of a stimulus, then its slew midpoints at every load, then its load midpoints at every slew.
+pub fn midpoint_requests(stimulus: &Stimulus, grid: &Grid) -> Vec<(Stimulus, f64, f64)> {
+    assert!(!grid.slews.is_empty() && !grid.loads.is_empty(), "a grid needs at least one slew and one load");
+    let mut requests = full_requests(stimulus, grid);
+    for i in 0..grid.slews.len() - 1 {
+        for load in &grid.loads {
+            requests.push((stimulus.clone(), (grid.slews[i] + grid.slews[i + 1]) / 2.0, *load));
+        }
+    }
+    for slew in &grid.slews {
+        for j in 0..grid.loads.len() - 1 {
+            requests.push((stimulus.clone(), *slew, (grid.loads[j] + grid.loads[j + 1]) / 2.0));
+        }
+    }
+    requests
+}
+
+/// Worst midpoint error of every slew interval over the loads, and of every load interval over
+/// the slews, against linear interpolation along that axis, in units of the bound.
+///
+/// The values are in the order of `midpoint_requests`.
+pub fn midpoint_errors(grid: &Grid, values: &[Entry]) -> Result<(Vec<f64>, Vec<f64>)> {
+    let (ns, nl) = (grid.slews.len(), grid.loads.len());
+    if ns == 0 || nl == 0 {
+        bail!("a {ns}x{nl} grid has no entries to check");
+    }
+    let expected = ns * nl + (ns - 1) * nl + ns * (nl - 1);
+    if values.len() != expected {
+        bail!("{} midpoint values for a {ns}x{nl} grid, which needs {expected}", values.len());
+    }
+    let at = |i: usize, j: usize| &values[i * nl + j];
+    let mut index = ns * nl;
+    let mut slew_errors = vec![0.0f64; ns - 1];
+    for (i, error) in slew_errors.iter_mut().enumerate() {
+        for j in 0..nl {
+            let linear = mix(at(i, j), at(i + 1, j), 0.5);
+            *error = greatest([*error, entry_error(&linear, &values[index])]);
+            index += 1;
+        }
+    }
+    let mut load_errors = vec![0.0f64; nl - 1];
+    for i in 0..ns {
+        for (j, error) in load_errors.iter_mut().enumerate() {
+            let linear = mix(at(i, j), at(i, j + 1), 0.5);
+            *error = greatest([*error, entry_error(&linear, &values[index])]);
+            index += 1;
+        }
+    }
+    Ok((slew_errors, load_errors))
+}
+
+/// Values of every arc of a cell from the values of its stimuli, in the order of `written_arcs`.
+///
+/// A default arc takes `largest` over its members at every position, so its grid is checked where
+/// its members' values cross.
+pub fn arc_lists(stimuli: &[Stimulus], values: &[Vec<Entry>]) -> Result<Vec<(String, Vec<Entry>)>> {
+    written_arcs(stimuli)
+        .iter()
+        .map(|arc| {
+            let members: Vec<&[Entry]> = arc.members.iter().map(|m| values[*m].as_slice()).collect();
+            Ok((arc_label(stimuli, arc), largest_each(&members).with_context(|| arc.key())?))
+        })
+        .collect()
+}
+
+/// Name of an arc in reports: its stimulus, or its key marked as a default.
+pub fn arc_label(stimuli: &[Stimulus], arc: &WrittenArc) -> String {
+    if arc.members.len() == 1 { stimuli[arc.members[0]].label() } else { format!("{} [default]", arc.key()) }
+}
+
+/// Simulates the requests of every stimulus of a cell in one batch and splits the values again.
+fn simulate_each(run: &Run, stage: &str, point: &Point, lists: &[Vec<(Stimulus, f64, f64)>], step: StepRule) -> Result<Vec<Vec<Entry>>> {
+    let all: Vec<(Stimulus, f64, f64)> = lists.iter().flatten().cloned().collect();
+    let mut values = simulate(run, stage, point, &all, step)?.into_iter();
+    Ok(lists.iter().map(|list| values.by_ref().take(list.len()).collect()).collect())
+}
+
 pub fn grids(run: &Run, infos: &[CellInfo], step: StepRule) -> Result<Vec<GridResult>> {
     let mut results = Vec::new();
     for info in infos {
@@ -263,37 +340,12 @@ pub fn grids(run: &Run, infos: &[CellInfo], step: StepRule) -> Result<Vec<GridRe
             let mut slew_errors = vec![0.0f64; grid.slews.len() - 1];
             let mut load_errors = vec![0.0f64; grid.loads.len() - 1];
             for point in run.refinement_points() {
-                for stimulus in &info.stimuli {
-                    let mut requests = full_requests(stimulus, &grid);
-                    let base = requests.len();
-                    for i in 0..grid.slews.len() - 1 {
-                        for load in &grid.loads {
-                            requests.push((stimulus.clone(), (grid.slews[i] + grid.slews[i + 1]) / 2.0, *load));
-                        }
-                    }
-                    for slew in &grid.slews {
-                        for j in 0..grid.loads.len() - 1 {
-                            requests.push((stimulus.clone(), *slew, (grid.loads[j] + grid.loads[j + 1]) / 2.0));
-                        }
-                    }
-                    let stage = format!("grid {} round {round}", info.name);
-                    let values = simulate(run, &stage, &point, &requests, step)?;
-                    let nl = grid.loads.len();
-                    let at = |i: usize, j: usize| &values[i * nl + j];
-                    let mut index = base;
-                    for (i, error) in slew_errors.iter_mut().enumerate() {
-                        for j in 0..nl {
-                            let linear = mix(at(i, j), at(i + 1, j), 0.5);
-                            *error = greatest([*error, entry_error(&linear, &values[index])]);
-                            index += 1;
-                        }
-                    }
-                    for i in 0..grid.slews.len() {
-                        for (j, error) in load_errors.iter_mut().enumerate() {
-                            let linear = mix(at(i, j), at(i, j + 1), 0.5);
-                            *error = greatest([*error, entry_error(&linear, &values[index])]);
-                            index += 1;
-                        }
+                let lists: Vec<_> = info.stimuli.iter().map(|s| midpoint_requests(s, &grid)).collect();
+                let values = simulate_each(run, &format!("grid {} round {round}", info.name), &point, &lists, step)?;
+                for (label, arc_values) in arc_lists(&info.stimuli, &values)? {
+                    let (slews, loads) = midpoint_errors(&grid, &arc_values).with_context(|| label.clone())?;
+                    for (worst, error) in slew_errors.iter_mut().zip(slews).chain(load_errors.iter_mut().zip(loads)) {
+                        *worst = greatest([*worst, error]);
                     }
                 }
             }
@@ -319,12 +371,17 @@ pub fn grids(run: &Run, infos: &[CellInfo], step: StepRule) -> Result<Vec<GridRe
         // cell-centre acceptance
         let mut worst = (0.0, String::new());
         for point in run.refinement_points() {
-            for stimulus in &info.stimuli {
-                let (table_values, centres) = centre_check(run, stimulus, &grid, &point, step)?;
-                for (request, direct, looked) in centres.iter().map(|(r, d)| (r, d, lookup_entry(&table_values, r.1, r.2))) {
-                    let error = entry_error(&looked?, direct);
+            let full: Vec<_> = info.stimuli.iter().map(|s| full_requests(s, &grid)).collect();
+            let centre_lists: Vec<_> = info.stimuli.iter().map(|s| centre_requests(s, &grid)).collect();
+            let tables = simulate_each(run, &format!("grid check {}", info.name), &point, &full, step)?;
+            let centres = simulate_each(run, &format!("grid centres {}", info.name), &point, &centre_lists, step)?;
+            let requests = &centre_lists[0];
+            for ((label, arc_table), (_, arc_centres)) in arc_lists(&info.stimuli, &tables)?.into_iter().zip(arc_lists(&info.stimuli, &centres)?) {
+                let table = tables_of(&grid, &arc_table);
+                for (request, direct) in requests.iter().zip(&arc_centres) {
+                    let error = entry_error(&lookup_entry(&table, request.1, request.2)?, direct);
                     if error.is_nan() || error > worst.0 {
-                        worst = (error, format!("{} at {} slew {} load {}", stimulus.label(), point.label(), number(request.1), number(request.2)));
+                        worst = (error, format!("{label} at {} slew {} load {}", point.label(), number(request.1), number(request.2)));
                     }
                 }
             }
@@ -371,13 +428,6 @@ pub fn centre_requests(stimulus: &Stimulus, grid: &Grid) -> Vec<(Stimulus, f64, 
         }
     }
     out
-}
-
-fn centre_check(run: &Run, stimulus: &Stimulus, grid: &Grid, point: &Point, step: StepRule) -> Result<(Vec<Table>, Centres)> {
-    let values = simulate(run, &format!("grid check {}", stimulus.cell), point, &full_requests(stimulus, grid), step)?;
-    let requests = centre_requests(stimulus, grid);
-    let direct = simulate(run, &format!("grid centres {}", stimulus.cell), point, &requests, step)?;
-    Ok((tables_of(grid, &values), requests.into_iter().zip(direct).collect()))
 }
 
 // training, POD and DEIM
@@ -542,8 +592,12 @@ pub fn deim_rows(model: &Model) -> Vec<usize> {
 }
 
 pub fn predict(run: &Run, model: &Model, infos: &[CellInfo], target: &Target) -> Result<Prediction> {
+    check_point(&target.point).with_context(|| format!("target {}", target.name))?;
     if extrapolated(target.point.temp) {
         eprintln!("warning: {} at {} C is outside -40 C to 125 C, the models' validated range (model extrapolation)", target.name, target.point.temp);
+    }
+    for flag in basis_flags(&model.training, &target.point) {
+        eprintln!("warning: {}: {flag}, so no unseen-point proof holds there", target.name);
     }
     let runs_before = run.pool.runs.load(std::sync::atomic::Ordering::Relaxed) + run.pool.hits.load(std::sync::atomic::Ordering::Relaxed);
     let rows = deim_rows(model);
@@ -581,10 +635,11 @@ pub fn stimulus_rows(model: &Model, stimulus: usize) -> Vec<usize> {
     (0..model.rows.len()).filter(|r| model.rows[*r].stimulus == stimulus).collect()
 }
 
-/// Values of an arc at every entry: its own stimulus, or the slowest member with that member's transition.
+/// Values of an arc at every entry: its own stimulus, or the default over its members.
 pub fn arc_values(model: &Model, arc: &WrittenArc, entries: &[Entry]) -> Result<Vec<Entry>> {
-    let rows: Vec<Vec<usize>> = arc.members.iter().map(|m| stimulus_rows(model, *m)).collect();
-    (0..rows[0].len()).map(|e| slowest(&rows.iter().map(|r| entries[r[e]]).collect::<Vec<_>>())).collect()
+    let tables: Vec<Vec<Entry>> = arc.members.iter().map(|m| stimulus_rows(model, *m).iter().map(|r| entries[*r]).collect()).collect();
+    let members: Vec<(&Grid, &[Entry])> = arc.members.iter().zip(&tables).map(|(m, values)| (&model.grids[*m], values.as_slice())).collect();
+    default_table(&members).with_context(|| arc.key())
 }
 
 /// Writes the Liberty file of one prediction, leaving out the arcs named by key.
@@ -598,6 +653,9 @@ pub fn liberty(run: &Run, model: &Model, infos: &[CellInfo], prediction: &Predic
     ];
     if extrapolated(target.point.temp) {
         comment.push(format!("Model extrapolation: {} C lies outside the models' validated range of -40 C to 125 C", number(target.point.temp)));
+    }
+    for flag in basis_flags(&model.training, &target.point) {
+        comment.push(format!("Basis extrapolation: {flag}. No unseen-point proof holds at this point"));
     }
     let mut cells = Vec::new();
     for info in infos {
@@ -697,34 +755,48 @@ pub fn score(model: &Model, arcs: &[WrittenArc], entries: &[Entry], simulated: &
         let first = arc.members[0];
         let grid = &model.grids[first];
         let rows: Vec<Vec<usize>> = arc.members.iter().map(|m| stimulus_rows(model, *m)).collect();
-        let label = if arc.members.len() == 1 { model.stimuli[first].label() } else { format!("{} [default]", arc.key()) };
+        let label = arc_label(&model.stimuli, arc);
         let written = arc_values(model, arc, entries)?;
         let truth = arc_values(model, arc, direct)?;
         for e in 0..written.len() {
-            if rows.iter().all(|r| simulated.contains(&r[e])) {
+            let members: Vec<usize> = rows.iter().map(|r| r[e]).collect();
+            if members.iter().all(|r| simulated.contains(r)) {
                 continue;
             }
-            let row = &model.rows[rows[0][e]];
+            let row = &model.rows[members[0]];
             for kind in 0..4 {
                 let at = format!("{label} {} slew {} load {}", KINDS[kind], number(grid.slews[row.slew]), number(grid.loads[row.load]));
                 let error = error_in_bounds(written[e].get(kind), truth[e].get(kind));
-                on.push(Scored { arc: a, row: (rows.len() == 1).then_some(rows[0][e]), kind, error, at });
+                on.push(Scored { arc: a, rows: members.clone(), kind, error, at });
             }
         }
 
-        // Off the grid, the default's direct value is the slowest member at the centre
+        // Off the grid, the default's direct value is the largest over its members at the centre
         let tables = tables_of(grid, &written);
         for c in 0..centres[first].len() {
             let (_, slew, load) = centres[first][c].0;
-            let direct_centre = slowest(&arc.members.iter().map(|m| centres[*m][c].1).collect::<Vec<_>>())?;
+            let direct_centre = largest(&arc.members.iter().map(|m| centres[*m][c].1).collect::<Vec<_>>())?;
             let looked = lookup_entry(&tables, slew, load)?;
             for kind in 0..4 {
                 let at = format!("{label} {} slew {} load {}", KINDS[kind], number(slew), number(load));
-                off.push(Scored { arc: a, row: None, kind, error: error_in_bounds(looked.get(kind), direct_centre.get(kind)), at });
+                off.push(Scored { arc: a, rows: Vec::new(), kind, error: error_in_bounds(looked.get(kind), direct_centre.get(kind)), at });
             }
         }
     }
     Ok((on, off))
+}
+
+/// Whether two selections both left a grid entry unseen. An entry of a default arc is unseen by
+/// a selection unless the selection simulated every member row, and an entry off the grid (no rows)
+/// is never counted.
+pub fn unseen_by_both(rows: &[usize], first: &BTreeSet<usize>, second: &BTreeSet<usize>) -> bool {
+    let unseen = |set: &BTreeSet<usize>| !rows.iter().all(|r| set.contains(r));
+    !rows.is_empty() && unseen(first) && unseen(second)
+}
+
+/// Unseen grid entries of the stimuli, each counted once over its four kinds. Default arcs are left out.
+pub fn stimulus_entries(on: &[Scored]) -> usize {
+    on.iter().filter(|s| s.rows.len() == 1).count() / 4
 }
 
 /// Summary of a rebuild scheme: its runs and its worst errors over every arc and every cell.
@@ -734,7 +806,7 @@ fn baseline(name: &str, model: &Model, cells: &[String], arcs: &[WrittenArc], re
     let summary = Baseline {
         name: name.to_string(),
         runs: rebuilt.simulated.len(),
-        unseen: on.iter().filter(|s| s.row.is_some()).count() / 4,
+        unseen: stimulus_entries(&on),
         worst_on_grid: whole.on_grid,
         worst_on_grid_at: whole.on_grid_at,
         worst_off_grid: whole.off_grid,
@@ -811,7 +883,7 @@ pub fn verify(run: &Run, model: &Model, prediction: &Prediction) -> Result<Verif
     // Uniform subsample on the same basis, scored with DEIM over the entries that neither simulated
     let uniform = crate::verify::rebuild_parts(&uniform_parts(model)?, &direct)?;
     let (uniform_summary, uniform_on) = baseline("uniform", model, &cells, &arcs, &uniform, &direct, &centres)?;
-    let common = |s: &&Scored| s.row.is_some_and(|r| !simulated.contains(&r) && !uniform.simulated.contains(&r));
+    let common = |s: &&Scored| unseen_by_both(&s.rows, &simulated, &uniform.simulated);
     let deim_common: Vec<Scored> = on.iter().filter(common).cloned().collect();
     let uniform_common: Vec<Scored> = uniform_on.iter().filter(common).cloned().collect();
     let histograms = crate::verify::histogram_pairs(&cells, &arcs, &deim_common, &uniform_common)?;
@@ -836,7 +908,7 @@ pub fn verify(run: &Run, model: &Model, prediction: &Prediction) -> Result<Verif
 
     let verification = Verification {
         target: target.name.clone(),
-        unseen: on.iter().filter(|s| s.row.is_some()).count() / 4,
+        unseen: stimulus_entries(&on),
         worst_on_grid: worst_on,
         worst_on_grid_at: on_at,
         centres: all_centres.len(),
@@ -855,6 +927,16 @@ pub fn verify(run: &Run, model: &Model, prediction: &Prediction) -> Result<Verif
 }
 
 // report
+
+/// Extrapolation column of a prediction row: the models' range and the basis span, or "no".
+pub fn extrapolation_flag(training: &[Point], point: &Point) -> String {
+    let mut words = Vec::new();
+    if extrapolated(point.temp) {
+        words.push("model extrapolation, outside -40 C to 125 C".to_string());
+    }
+    words.extend(basis_flags(training, point));
+    if words.is_empty() { "no".to_string() } else { words.join("; ") }
+}
 
 #[allow(clippy::too_many_arguments)]
 pub fn report(run: &Run, model: &Model, grids: &[GridResult], step: &StepStudy, predictions: &[Prediction], verifications: &[Verification], missed: &[Miss], sections: &str, seconds: f64) -> Result<String> {
@@ -907,7 +989,7 @@ pub fn report(run: &Run, model: &Model, grids: &[GridResult], step: &StepStudy, 
     writeln!(text, "| target | V | C | arc and capacitance decks | extrapolation |")?;
     writeln!(text, "|---|---|---|---|---|")?;
     for p in predictions {
-        let flag = if extrapolated(p.target.point.temp) { "yes, outside -40 C to 125 C" } else { "no" };
+        let flag = extrapolation_flag(&model.training, &p.target.point);
         writeln!(text, "| {} | {} | {} | {} | {} |", p.target.name, number(p.target.point.vdd), number(p.target.point.temp), p.runs, flag)?;
     }
     writeln!(text)?;
@@ -921,7 +1003,7 @@ pub fn report(run: &Run, model: &Model, grids: &[GridResult], step: &StepStudy, 
     writeln!(text)?;
     writeln!(text, "## Written arcs")?;
     writeln!(text)?;
-    writeln!(text, "Worst unseen-point error of each arc over the verified points, in units of the bound. A default arc is checked against the slowest side state of the direct runs, with that state's transition.")?;
+    writeln!(text, "Worst unseen-point error of each arc over the verified points, in units of the bound. A default arc is checked against the largest value over its side states in the direct runs, delay and transition each on its own.")?;
     writeln!(text)?;
     writeln!(text, "| arc | worst on grid | at | worst off grid | at | written |")?;
     writeln!(text, "|---|---|---|---|---|---|")?;
@@ -1034,8 +1116,10 @@ pub struct Miss {
 }
 
 /// Key prefixes of the rows that a flow owns. Each such row must stand for a miss of the run and quote its figure.
-pub fn own_keys(flow: &str) -> Vec<String> {
-    ["grid", "family", "arc", "adder"].iter().map(|kind| format!("ebcor:{flow}:{kind}:")).collect()
+pub fn own_keys(flow: &str, cells: &[String]) -> Vec<String> {
+    let mut keys: Vec<String> = ["grid", "family", "arc", "adder", "sdf"].iter().map(|kind| format!("ebcor:{flow}:{kind}:")).collect();
+    keys.extend(cells.iter().map(|cell| format!("{flow}:liberty:{cell}/")));
+    keys
 }
 
 /// Grids and families that miss their share of the bound, and arcs that miss the bound at a verified point.
@@ -1099,6 +1183,36 @@ pub fn missed_arcs(verifications: &[Verification]) -> Vec<(String, f64, String)>
 pub fn omitted_arcs(flow: &str, missed: &[Miss]) -> Vec<String> {
     let prefix = format!("ebcor:{flow}:arc:");
     missed.iter().filter_map(|m| m.key.strip_prefix(&prefix).map(str::to_string)).collect()
+}
+
+/// Cells whose every written arc is left out, in the order of the stimuli.
+pub fn omitted_cells(stimuli: &[Stimulus], omitted: &[String]) -> Vec<String> {
+    let arcs = written_arcs(stimuli);
+    let mut out: Vec<String> = Vec::new();
+    for arc in &arcs {
+        if !out.contains(&arc.cell) && arcs.iter().filter(|a| a.cell == arc.cell).all(|a| omitted.contains(&a.key())) {
+            out.push(arc.cell.clone());
+        }
+    }
+    out
+}
+
+/// A miss at every written corner for each cell that the run leaves out, quoting its worst arc figure.
+pub fn cell_misses(flow: &str, stimuli: &[Stimulus], targets: &[Target], missed: &[Miss]) -> Vec<Miss> {
+    let omitted = omitted_arcs(flow, missed);
+    let mut out = Vec::new();
+    for cell in omitted_cells(stimuli, &omitted) {
+        let prefix = format!("ebcor:{flow}:arc:{cell}/");
+        let (figure, at) = worst_of(&missed.iter().filter(|m| m.key.starts_with(&prefix)).map(|m| (m.figure, m.key[prefix.len()..].to_string())).collect::<Vec<_>>());
+        for target in targets {
+            out.push(Miss {
+                key: format!("{flow}:liberty:{cell}/{}/present", target.name),
+                figure,
+                reason: format!("left out of the library: every arc of the cell misses the bound, the worst by {figure:.3} of the bound ({cell}/{at})"),
+            });
+        }
+    }
+    out
 }
 
 /// Faults of the corner rows of a pending list: a corner of another process needs a row that
@@ -1168,7 +1282,7 @@ pub fn check_misses(run: &Run, found: &[Miss]) -> Result<()> {
     for miss in found {
         eprintln!("share missed: {}  {}", miss.key, miss.reason);
     }
-    let mut faults = listed_faults(run, found, &own_keys(&run.flow.name))?;
+    let mut faults = listed_faults(run, found, &own_keys(&run.flow.name, &run.flow.cells))?;
     faults.extend(corner_faults(&run.flow.name, &run.targets, &run.other_process, &read_pending(run)?));
     if !faults.is_empty() {
         bail!("signoff/pending is out of step with this run:\n  {}", faults.join("\n  "));

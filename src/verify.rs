@@ -206,11 +206,11 @@ pub fn written_arcs(stimuli: &[Stimulus]) -> Vec<WrittenArc> {
     arcs
 }
 
-/// Error of one quantity, in units of the bound, on an arc and, on the grid, at a model row.
+/// Error of one quantity, in units of the bound, on an arc and, on the grid, at the model rows of its members.
 #[derive(Clone, Debug, PartialEq)]
 pub struct Scored {
     pub arc: usize,
-    pub row: Option<usize>,
+    pub rows: Vec<usize>,
     pub kind: usize,
     pub error: f64,
     pub at: String,
@@ -391,7 +391,7 @@ pub fn unseen_errors(rebuilt: &Rebuilt, direct: &[Entry], label: impl Fn(usize, 
         }
         for kind in 0..4 {
             let (arc, at) = label(row, kind);
-            out.push(Scored { arc, row: Some(row), kind, error: error_in_bounds(value.get(kind), truth.get(kind)), at });
+            out.push(Scored { arc, rows: vec![row], kind, error: error_in_bounds(value.get(kind), truth.get(kind)), at });
         }
     }
     out
@@ -513,7 +513,7 @@ mod tests {
     }
 
     fn scored(arc: usize, kind: usize, error: f64) -> Scored {
-        Scored { arc, row: None, kind, error, at: format!("{arc}/{kind}/{error}") }
+        Scored { arc, rows: Vec::new(), kind, error, at: format!("{arc}/{kind}/{error}") }
     }
 
     #[test]

@@ -24,6 +24,37 @@ set_output_delay 0 -clock virtual [all_outputs]
 set_input_transition $::env(EBCOR_SLEW) [all_inputs]
 set_load $::env(EBCOR_LOAD) [all_outputs]
 
+# Leave the default arcs of a pin with when arcs out of the chains. Their side
+# inputs are tied, so the when arc that holds is known, and a default arc takes
+# the slowest side state instead of the tied one. OpenSTA's own switch,
+# sta_cond_default_arcs_enabled, also drops the plain arcs of the cell's other
+# pins (a21oi_1 A1 when B1 has when arcs), so each edge is disabled by name.
+if {$mode == "chains"} {
+  set pairs [dict create]
+  foreach instance [get_cells *] {
+    foreach edge [concat {*}[get_timing_edges -of_objects $instance]] {
+      set name [get_property $edge full_name]
+      dict lappend pairs "[lindex $name 0] [lindex $name 2]" $edge
+    }
+  }
+  dict for {pair edges} $pairs {
+    set defaults {}
+    set conditional 0
+    foreach edge $edges {
+      if {[regexp {^\S+ -> \S+ \S+$} [get_property $edge full_name]]} {
+        lappend defaults $edge
+      } else {
+        incr conditional
+      }
+    }
+    if {$conditional > 0} {
+      foreach edge $defaults {
+        set_disable_timing $edge
+      }
+    }
+  }
+}
+
 # Disable every edge whose when condition the tied inputs make false. OpenSTA
 # lists such edges as disabled by constant, but still takes the slew at their
 # output from them, which gives a chain stage the slew of the other side state.

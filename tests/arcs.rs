@@ -3,7 +3,7 @@
 use ebcor::cells::{TruthTable, timing_sense};
 use ebcor::deck::{Point, StepRule, Stimulus};
 use ebcor::flow::Target;
-use ebcor::stages::{Family, Model, Verification, arc_values, cell_parts, corner_faults, misses, omitted_arcs, own_keys, pending_faults, rows_of, score, uniform_parts};
+use ebcor::stages::{Family, Miss, Model, Verification, arc_values, cell_misses, cell_parts, corner_faults, misses, omitted_arcs, omitted_cells, own_keys, pending_faults, rows_of, score, uniform_parts, unseen_by_both};
 use ebcor::table::{Entry, Grid};
 use ebcor::verify::{CellFamily, Worst, when_of, written_arcs};
 use std::collections::{BTreeMap, BTreeSet};
@@ -72,23 +72,34 @@ fn xnor_arcs_are_two_when_arcs_and_a_non_unate_default() {
 }
 
 #[test]
-fn non_unate_default_takes_rise_and_fall_from_different_states() {
-    eprintln!("arc_values: rise and its transition from B=0, fall and its transition from B=1, in both orders");
+fn non_unate_default_takes_each_quantity_from_its_largest_state() {
+    eprintln!("arc_values: each of the four values is the larger over B=0 and B=1, in both orders");
     let model = xnor_model();
     let mut arc = written_arcs(&model.stimuli).remove(2);
     for members in [vec![0, 1], vec![1, 0]] {
         arc.members = members;
         let values = arc_values(&model, &arc, &xnor_direct()).unwrap();
 
-        // Entry 0: rise 0.10 (B=0) against 0.08, fall 0.21 (B=1) against 0.20
-        assert_eq!(values[0], entry(0.10, 0.21, 0.05, 0.03));
-        assert_eq!(values[3], entry(0.16, 0.27, 0.08, 0.06));
+        // Entry 0: rise 0.10 (B=0) against 0.08, but the rise transition 0.09 of the faster B=1
+        assert_eq!(values[0], entry(0.10, 0.21, 0.09, 0.04));
+        assert_eq!(values[1], entry(0.14, 0.25, 0.11, 0.06));
+        assert_eq!(values[3], entry(0.16, 0.27, 0.12, 0.07));
     }
 }
 
 #[test]
-fn default_arc_is_scored_against_the_slowest_state_at_the_centre() {
-    eprintln!("score: the default's centre takes B=1's rise and transition where B=1 turns slower inside the cell");
+fn default_over_members_on_other_grids_fails() {
+    eprintln!("arc_values: a default whose members have different grids is refused with the arc named");
+    let mut model = xnor_model();
+    model.grids[1] = Grid { slews: vec![0.1, 0.4], loads: vec![0.01, 0.03] };
+    let arc = written_arcs(&model.stimuli).remove(2);
+    let err = format!("{:#}", arc_values(&model, &arc, &xnor_direct()).unwrap_err());
+    assert!(err.contains("sg13g2_xnor2_1/A/default") && err.contains("grid"), "{err}");
+}
+
+#[test]
+fn default_arc_is_scored_against_the_largest_state_at_the_centre() {
+    eprintln!("score: the default's centre takes B=1's rise and rise transition and B=0's fall transition");
     let model = xnor_model();
     let arcs = written_arcs(&model.stimuli);
     let direct = xnor_direct();
@@ -104,11 +115,13 @@ fn default_arc_is_scored_against_the_slowest_state_at_the_centre() {
     assert_eq!(on.iter().filter(|s| s.arc == 2).count(), 3 * 4);
     assert_eq!(on.iter().filter(|s| s.arc == 0).count(), 3 * 4);
 
-    // The default's table reads B=0's 0.13 ns and 0.065 ns, the direct default is 0.14 ns and 0.10 ns
+    // The default's table is (0.10 0.14 0.12 0.16), (0.21 0.25 0.23 0.27), (0.09 0.11 0.10 0.12)
+    // and (0.04 0.06 0.05 0.07), so the centre reads 0.13, 0.24, 0.105 and 0.055 against the
+    // direct largest 0.14, 0.24, 0.10 and 0.055
     let at = |arc: usize, kind: usize| off.iter().find(|s| s.arc == arc && s.kind == kind).unwrap().error;
     close(at(2, 0), 0.01 / 0.007);
-    close(at(2, 2), 0.035 / 0.005);
     close(at(2, 1), 0.0);
+    close(at(2, 2), 0.005 / 0.005);
     close(at(2, 3), 0.0);
 
     // B=0 alone is exact at the centre, and B=1's rise reads 0.11 ns against 0.14 ns
@@ -118,8 +131,40 @@ fn default_arc_is_scored_against_the_slowest_state_at_the_centre() {
 }
 
 #[test]
+fn default_error_is_no_more_than_its_worst_member_where_delays_nearly_tie() {
+    eprintln!("score: delays 0.1% apart and transitions fourfold, the predicted and direct slowest states differ");
+    let model = xnor_model();
+    let arcs = written_arcs(&model.stimuli);
+
+    // Direct: B=0 rises at 0.1001 ns with a 0.050 ns transition, B=1 at 0.1000 ns with 0.200 ns.
+    // Predicted: B=0 reads 0.0999 ns (0.040 of the bound) and 0.051 ns (0.4), B=1 reads 0.1002 ns
+    // (0.040) and 0.198 ns (0.2), so B=1 is the slower state in the prediction only. The slowest
+    // state's transition would read 0.198 ns against 0.050 ns, 59 times the bound.
+    let mut direct = xnor_direct();
+    let mut predicted = xnor_direct();
+    direct[1] = entry(0.1001, 0.24, 0.050, 0.06);
+    direct[5] = entry(0.1000, 0.25, 0.200, 0.05);
+    predicted[1] = entry(0.0999, 0.24, 0.051, 0.06);
+    predicted[5] = entry(0.1002, 0.25, 0.198, 0.05);
+    let centres = vec![vec![((model.stimuli[0].clone(), 0.2, 0.02), direct[0])], vec![((model.stimuli[1].clone(), 0.2, 0.02), direct[4])]];
+    let (on, _) = score(&model, &arcs, &predicted, &BTreeSet::new(), &direct, &centres).unwrap();
+    // Entry 1 is row 1 of B=0, row 5 of B=1 and rows 1 and 5 of the default
+    let row = [1, 5, 1];
+    let at = |arc: usize, kind: usize| on.iter().find(|s| s.arc == arc && s.kind == kind && s.rows.contains(&row[arc])).unwrap().error;
+    let member = |kind: usize| at(0, kind).max(at(1, kind));
+    for kind in [0, 2] {
+        assert!(at(2, kind) <= member(kind) + 1e-12, "kind {kind}: default {} against members {}", at(2, kind), member(kind));
+    }
+
+    // Default rise 0.1002 against 0.1001 is 0.0001 over a bound of 0.005005, its transition 0.198 against 0.200 is 0.2
+    close(at(2, 0), 0.0001 / 0.005005);
+    close(at(2, 2), 0.002 / 0.010);
+    close(at(0, 2), 0.001 / 0.0025);
+}
+
+#[test]
 fn default_entry_counts_unless_every_member_was_simulated() {
-    eprintln!("score: with only B=0's row 0 simulated, the default's entry 0 is still unseen and has no row of its own");
+    eprintln!("score: with only B=0's row 0 simulated, the default's entry 0 is still unseen and carries both member rows");
     let model = xnor_model();
     let arcs = written_arcs(&model.stimuli);
     let direct = xnor_direct();
@@ -127,8 +172,10 @@ fn default_entry_counts_unless_every_member_was_simulated() {
     let (on, _) = score(&model, &arcs, &direct, &BTreeSet::from([0]), &direct, &centres).unwrap();
     assert_eq!(on.iter().filter(|s| s.arc == 2).count(), 4 * 4);
     assert_eq!(on.iter().filter(|s| s.arc == 0).count(), 3 * 4);
-    assert!(on.iter().filter(|s| s.arc == 2).all(|s| s.row.is_none()));
-    assert!(on.iter().filter(|s| s.arc < 2).all(|s| s.row.is_some()));
+    assert!(on.iter().filter(|s| s.arc == 2).all(|s| s.rows.len() == 2));
+    assert!(on.iter().any(|s| s.arc == 2 && s.rows == [0, 4]));
+    assert!(on.iter().filter(|s| s.arc < 2).all(|s| s.rows.len() == 1));
+    assert_eq!(ebcor::stages::stimulus_entries(&on), 3 + 4);
 }
 
 #[test]
@@ -144,8 +191,8 @@ fn pin_with_one_state_has_one_arc() {
 #[test]
 fn stale_arc_row_is_a_fault() {
     eprintln!("pending_faults: an arc row with no miss of the run stands for nothing");
-    assert_eq!(pending_faults(&[], "ebcor:sample:arc:c/A/default  1.001\n", &own_keys("sample")).len(), 1);
-    assert!(pending_faults(&[], "ebcor:flight:arc:c/A/default  1.001\n", &own_keys("sample")).is_empty());
+    assert_eq!(pending_faults(&[], "ebcor:sample:arc:c/A/default  1.001\n", &own_keys("sample", &[])).len(), 1);
+    assert!(pending_faults(&[], "ebcor:flight:arc:c/A/default  1.001\n", &own_keys("sample", &[])).is_empty());
 }
 
 #[test]
@@ -275,4 +322,82 @@ fn uniform_parts_use_each_family_order() {
     assert_eq!(cell_parts(&model).unwrap()[0].tolerances, [0.0005, 0.0006, 0.0007, 0.0008]);
     model.cell_families[0].kind = "cell_slew".into();
     assert!(cell_parts(&model).is_err());
+}
+
+fn xnor_b(side_a: bool) -> Stimulus {
+    Stimulus { cell: "sg13g2_xnor2_1".into(), output: "Y".into(), related: "B".into(), side: BTreeMap::from([("A".to_string(), side_a)]), positive: side_a }
+}
+
+fn arc_miss(arc: &str, figure: f64) -> Miss {
+    Miss { key: format!("ebcor:flight:arc:{arc}"), figure, reason: format!("{figure:.3}") }
+}
+
+#[test]
+fn a_cell_is_left_out_only_when_every_arc_is() {
+    eprintln!("omitted_cells: xnor2_1 with five of six arcs left out stays, with all six it goes");
+    let stimuli = vec![xnor(false), xnor(true), xnor_b(false), xnor_b(true)];
+    let mut omitted: Vec<String> = written_arcs(&stimuli).iter().map(|a| a.key()).collect();
+    assert_eq!(omitted.len(), 6);
+    assert_eq!(omitted_cells(&stimuli, &omitted), ["sg13g2_xnor2_1"]);
+    omitted.retain(|key| key != "sg13g2_xnor2_1/B/default");
+    assert!(omitted_cells(&stimuli, &omitted).is_empty());
+    assert!(omitted_cells(&stimuli, &[]).is_empty());
+}
+
+#[test]
+fn a_cell_with_kept_arcs_stays_beside_a_left_out_one() {
+    eprintln!("omitted_cells: xnor2_1 A with all three arcs left out goes, the inverter beside it stays");
+    let inverter = Stimulus { cell: "sg13g2_inv_2".into(), output: "Y".into(), related: "A".into(), side: BTreeMap::new(), positive: false };
+    let stimuli = vec![xnor(false), xnor(true), inverter];
+    let omitted: Vec<String> = written_arcs(&stimuli[..2]).iter().map(|a| a.key()).collect();
+    assert_eq!(omitted_cells(&stimuli, &omitted), ["sg13g2_xnor2_1"]);
+}
+
+#[test]
+fn an_entry_counts_in_the_histograms_when_both_selections_left_it_unseen() {
+    eprintln!("unseen_by_both: default rows 1 and 5, DEIM simulated 1 and uniform 5, so both left the entry unseen");
+    let (deim, uniform) = (BTreeSet::from([1]), BTreeSet::from([5]));
+    assert!(unseen_by_both(&[1, 5], &deim, &uniform));
+    assert!(unseen_by_both(&[1, 5], &uniform, &deim));
+    assert!(!unseen_by_both(&[1, 5], &deim, &BTreeSet::from([1, 5])));
+    assert!(!unseen_by_both(&[1, 5], &BTreeSet::from([5, 1]), &deim));
+    assert!(!unseen_by_both(&[1], &deim, &uniform));
+    assert!(!unseen_by_both(&[], &deim, &uniform));
+}
+
+#[test]
+fn a_left_out_cell_gets_a_row_at_every_corner_with_its_worst_arc() {
+    eprintln!("cell_misses: one present row for each corner, quoting the worse of 2.500 and 7.250 in both orders");
+    let stimuli = vec![xnor(false), xnor(true)];
+    let keys: Vec<String> = written_arcs(&stimuli).iter().map(|a| a.key()).collect();
+    let figures = [2.5, 1.5, 7.25];
+    let missed: Vec<Miss> = keys.iter().zip(figures).map(|(k, f)| arc_miss(k, f)).collect();
+    let targets = [target("verify_a", "tt"), target("flight_b", "tt")];
+    for order in [missed.clone(), missed.iter().rev().cloned().collect()] {
+        let found = cell_misses("flight", &stimuli, &targets, &order);
+        let rows: Vec<&str> = found.iter().map(|m| m.key.as_str()).collect();
+        assert_eq!(rows, ["flight:liberty:sg13g2_xnor2_1/verify_a/present", "flight:liberty:sg13g2_xnor2_1/flight_b/present"]);
+        assert!(found.iter().all(|m| m.figure == 7.25 && m.reason.contains("7.250") && m.reason.contains("sg13g2_xnor2_1/A/default")), "{found:?}");
+    }
+
+    // One arc kept keeps the cell, and no row is asked for
+    assert!(cell_misses("flight", &stimuli, &targets, &missed[..2]).is_empty());
+}
+
+#[test]
+fn a_cell_row_is_owned_by_the_flow_and_checked_against_its_misses() {
+    eprintln!("pending_faults: a present row of a written cell is stale, a corner row of another process is not the flow's");
+    let own = own_keys("flight", &["sg13g2_xnor2_1".to_string()]);
+    let stale = "flight:liberty:sg13g2_xnor2_1/verify_a/present  left out, 7.250\n";
+    assert_eq!(pending_faults(&[], stale, &own), ["flight:liberty:sg13g2_xnor2_1/verify_a/present stands for no miss of this run"]);
+    assert!(pending_faults(&[], "flight:liberty:slow_1p08V_125C/present  no ss training\n", &own).is_empty());
+    let miss = Miss { key: "flight:liberty:sg13g2_xnor2_1/verify_a/present".into(), figure: 7.25, reason: String::new() };
+    assert!(pending_faults(std::slice::from_ref(&miss), stale, &own).is_empty());
+    assert_eq!(pending_faults(&[miss], "", &own).len(), 1);
+
+    // A cell whose name only begins with the flow's cell is not the flow's, and the SDF rows are
+    let other = "flight:liberty:sg13g2_xnor2_16/verify_a/present  x\n";
+    assert!(pending_faults(&[], other, &own).is_empty());
+    assert!(own_keys("sample", &[]).contains(&"ebcor:sample:sdf:".to_string()));
+    assert_eq!(pending_faults(&[], "ebcor:sample:sdf:verify_a  0.780\n", &own_keys("sample", &[])).len(), 1);
 }

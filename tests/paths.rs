@@ -3,11 +3,11 @@
 use ebcor::cells::TruthTable;
 use ebcor::kit::Kit;
 use ebcor::liberty::{LibArc, LibCell, LibPin, Library, read_header, write_liberty};
-use ebcor::paths::{Chain, Compared, PointPaths, chain_netlist, chains, check_sdf, check_yosys_log, liberty_logic, path_gate, path_nets, verilog, worst_path};
+use ebcor::paths::{Chain, Compared, PointPaths, chain_netlist, chains, check_sdf, check_yosys_log, liberty_logic, non_unate_pins, path_gate, path_nets, verilog, worst_path};
 use ebcor::sta::{PathPoint, TimedPath, Timing, time};
 use ebcor::stages::CellInfo;
 use ebcor::table::{Grid, Table};
-use std::collections::BTreeMap;
+use std::collections::{BTreeMap, BTreeSet};
 use std::path::Path;
 
 fn close(actual: f64, expected: f64, tolerance: f64) {
@@ -94,13 +94,25 @@ fn two_stage_chain_matches_the_table_lookups() {
 
 /// An xnor whose arc with B low has much slower output edges than its arc with B high.
 fn xnor_library() -> String {
+    xnor_library_with(false)
+}
+
+/// The same xnor, with a non_unate default arc whose tables are the slower arc's plus 0.1 ns when asked.
+fn xnor_library_with(default: bool) -> String {
     let kit = Kit::open("ihp-sg13g2").unwrap();
     let header = read_header(&std::fs::read_to_string(kit.liberty_path("typ_1p20V_25C")).unwrap()).unwrap();
     let high = vec![linear(0.020, 0.30, 4.0), linear(0.010, 0.20, 3.0), linear(0.010, 0.10, 6.0), linear(0.005, 0.05, 5.0)];
     let low = vec![linear(0.030, 0.30, 4.0), linear(0.020, 0.20, 3.0), linear(0.050, 0.20, 10.0), linear(0.040, 0.20, 10.0)];
     let arc = |sense: &str, when: &str, cond: &str, tables: Vec<Table>| LibArc { related_pin: "A".into(), timing_sense: sense.into(), when: Some(when.into()), sdf_cond: Some(cond.into()), tables };
     let input = |name: &str| LibPin { name: name.into(), direction: "input".into(), function: None, rise_capacitance: Some(0.002), fall_capacitance: Some(0.003), arcs: Vec::new() };
-    let arcs = vec![arc("negative_unate", "!B", "B == 1'b0", low), arc("positive_unate", "B", "B == 1'b1", high)];
+    let mut arcs = vec![arc("negative_unate", "!B", "B == 1'b0", low), arc("positive_unate", "B", "B == 1'b1", high)];
+    if default {
+        let slow = vec![linear(0.130, 0.30, 4.0), linear(0.120, 0.20, 3.0), linear(0.150, 0.20, 10.0), linear(0.140, 0.20, 10.0)];
+        arcs.push(LibArc { related_pin: "A".into(), timing_sense: "non_unate".into(), when: None, sdf_cond: None, tables: slow.clone() });
+
+        // Pin B has one plain arc and no when arcs, so it must stay timed
+        arcs.push(LibArc { related_pin: "B".into(), timing_sense: "non_unate".into(), when: None, sdf_cond: None, tables: slow });
+    }
     let output = LibPin { name: "Y".into(), direction: "output".into(), function: Some("(!A&!B)|(A&B)".into()), rise_capacitance: None, fall_capacitance: None, arcs };
     let cell = LibCell { name: "sg13g2_xnor2_1".into(), area: 1.0, pins: vec![input("A"), input("B"), output] };
     let library = Library { name: "ebcor_hand".into(), comment: vec!["Written by tests/paths.rs".into()], header, process: 1.0, voltage: 1.2, temperature: 25.0, cells: vec![cell] };
@@ -122,6 +134,24 @@ fn tied_side_input_gives_the_slew_of_its_own_arc() {
     close(rise.points[2].arrival, 0.058, 1e-5);
     close(rise.points[2].slew, 0.032, 1e-5);
     close(rise.arrival, 0.1276, 1e-5);
+}
+
+#[test]
+fn a_chain_with_tied_side_inputs_leaves_the_default_arc_out() {
+    println!("OpenSTA on the xnor chain with B tied high and a slower default arc: still 0.1276 ns from the B arc");
+    let reports = time_chain(&xnor_library_with(true), &Chain { name: "xnor2_1_A_Bh".into(), stimulus: xnor_a_with_b_high() });
+
+    // The default arc alone would give stage 1 a rise of 0.130 + 0.30 * 0.1 + 4.0 * 0.002 = 0.168 ns
+    let rise = &reports["xnor2_1_A_Bh rise"][0];
+    close(rise.points[2].arrival, 0.058, 1e-5);
+    close(rise.points[2].slew, 0.032, 1e-5);
+    close(rise.arrival, 0.1276, 1e-5);
+
+    // Through B with A high, the plain arc of B holds: 0.130 + 0.30 * 0.1 + 4.0 * 0.002 = 0.168 ns
+    let b = ebcor::deck::Stimulus { cell: "sg13g2_xnor2_1".into(), output: "Y".into(), related: "B".into(), side: BTreeMap::from([("A".to_string(), true)]), positive: true };
+    let reports = time_chain(&xnor_library_with(true), &Chain { name: "xnor2_1_B_Ah".into(), stimulus: b });
+    let rise = &reports["xnor2_1_B_Ah rise"][0];
+    close(rise.points[2].arrival, 0.168, 1e-5);
 }
 
 #[test]
@@ -236,15 +266,80 @@ fn path_nets_keep_a_net_whose_edge_does_not_change() {
 fn sdf_read_back_must_give_the_same_worst_path() {
     println!("SDF arrival within rounding, then just past it, then a different path");
     let worst = two_inverters();
+    let none = BTreeSet::new();
     let mut read = worst.clone();
     // Six points allow 6 * 0.5e-5 = 3e-5 ns
     read.arrival = worst.arrival + 2.9e-5;
-    assert!(check_sdf(&worst, &read).is_ok());
+    assert_eq!(check_sdf(&worst, &read, &none).unwrap(), None);
     read.arrival = worst.arrival + 3.1e-5;
-    assert!(check_sdf(&worst, &read).is_err());
+    assert!(check_sdf(&worst, &read, &none).is_err());
     read.arrival = worst.arrival;
     read.points[2].rise = true;
-    assert!(check_sdf(&worst, &read).is_err());
+    assert!(check_sdf(&worst, &read, &none).is_err());
+}
+
+#[test]
+fn sdf_difference_through_a_non_unate_pin_is_a_listed_miss() {
+    println!("check_sdf: a read-back 0.78 ps later through xnor2_1 A is a miss of 0.780 ps, through a unate pin an error");
+    let worst = two_inverters();
+    let mut read = worst.clone();
+    read.arrival = worst.arrival + 0.00078;
+    let pins = worst.points.iter().filter(|p| p.pin.contains('/')).map(|p| format!("{}/{}", p.cell, p.pin.rsplit_once('/').unwrap().1)).collect::<Vec<_>>();
+    let input = pins.iter().find(|p| p.ends_with("/A")).unwrap().clone();
+    let (figure, reason) = check_sdf(&worst, &read, &BTreeSet::from([input.clone()])).unwrap().unwrap();
+    assert!((figure - 0.78).abs() < 1e-9, "{figure}");
+    assert!(reason.contains("0.780 ps") && reason.contains(&input), "{reason}");
+
+    // A pin of another cell does not excuse the difference
+    assert!(check_sdf(&worst, &read, &BTreeSet::from(["sg13g2_xnor2_1/B".to_string()])).is_err());
+}
+
+/// A one-cell path through pin A of a cell, named under a hierarchy prefix, with its arrival in ns.
+fn one_cell_path(cell: &str, prefix: &str, arrival: f64) -> TimedPath {
+    let points = vec![point("in", "in", true, 0.0), point(&format!("{prefix}s1/A"), cell, true, 0.0), point(&format!("{prefix}s1/Y"), cell, false, arrival), point("out", "out", false, arrival)];
+    TimedPath { start: "in".into(), end: "out".into(), points, arrival }
+}
+
+#[test]
+fn sdf_miss_is_found_on_either_path_and_is_unsigned() {
+    println!("check_sdf: the non_unate pin on the read-back path only, a read-back that is earlier, and pins under a hierarchy");
+    let xnor_a = BTreeSet::from(["sg13g2_xnor2_1/A".to_string()]);
+
+    // Liberty's worst path is through inv_2, the read-back one through xnor2_1 A, 0.8 ps later
+    let (figure, _) = check_sdf(&one_cell_path("sg13g2_inv_2", "u_", 0.1), &one_cell_path("sg13g2_xnor2_1", "x_", 0.1008), &xnor_a).unwrap().unwrap();
+    assert!((figure - 0.8).abs() < 1e-9, "{figure}");
+
+    // 0.78 ps earlier gives +0.780
+    let (figure, _) = check_sdf(&one_cell_path("sg13g2_xnor2_1", "x_", 0.1), &one_cell_path("sg13g2_xnor2_1", "x_", 0.1 - 0.00078), &xnor_a).unwrap().unwrap();
+    assert!((figure - 0.78).abs() < 1e-9, "{figure}");
+
+    // The pin is the last part of a hierarchical name
+    assert!(check_sdf(&one_cell_path("sg13g2_xnor2_1", "top/x_", 0.1), &one_cell_path("sg13g2_xnor2_1", "top/x_", 0.1008), &xnor_a).unwrap().is_some());
+
+    // Four points allow 4 * 0.5e-5 ns, and a difference of exactly that passes (computed the same way, so no rounding)
+    assert_eq!(check_sdf(&one_cell_path("sg13g2_inv_2", "u_", 0.0), &one_cell_path("sg13g2_inv_2", "u_", 0.5e-5 * 4.0), &BTreeSet::new()).unwrap(), None);
+}
+
+#[test]
+fn non_unate_pins_are_those_with_both_senses() {
+    println!("non_unate_pins: xnor2_1 A and B, mux2_1 S, and no pin of nand2_1");
+    let truth = |inputs: &[&str], rows: &[u8]| TruthTable { inputs: inputs.iter().map(|s| s.to_string()).collect(), output: "Y".into(), rows: rows.iter().map(|r| *r == 1).collect() };
+    let info = |name: &str, t: TruthTable| CellInfo {
+        name: name.into(),
+        inputs: t.inputs.clone(),
+        output: "Y".into(),
+        function: t.function(),
+        area: 1.0,
+        kit_grid: Grid { slews: vec![0.1], loads: vec![0.01] },
+        stimuli: t.stimuli(name),
+    };
+    let infos = [
+        info("sg13g2_xnor2_1", truth(&["A", "B"], &[1, 0, 0, 1])),
+        info("sg13g2_mux2_1", truth(&["A0", "A1", "S"], &[0, 0, 0, 1, 1, 0, 1, 1])),
+        info("sg13g2_nand2_1", truth(&["A", "B"], &[1, 1, 1, 0])),
+    ];
+    let pins: Vec<String> = non_unate_pins(&infos).into_iter().collect();
+    assert_eq!(pins, ["sg13g2_mux2_1/S", "sg13g2_xnor2_1/A", "sg13g2_xnor2_1/B"]);
 }
 
 fn compared(design: &str, sta: f64, spice: f64) -> Compared {
@@ -335,7 +430,7 @@ fn unmapped_adder_needs_its_row() {
     use ebcor::stages::{Miss, own_keys, pending_faults};
     println!("an adder miss has no figure, so its row is matched by key alone");
     let miss = Miss { key: "ebcor:sample:adder:verify_1p15V_35C".into(), figure: f64::NAN, reason: "no buffer".into() };
-    let own = own_keys("sample");
+    let own = own_keys("sample", &[]);
     assert!(own.contains(&"ebcor:sample:adder:".to_string()));
     let listed = "ebcor:sample:adder:verify_1p15V_35C  the library holds no buffer with timing arcs\n";
     assert!(pending_faults(std::slice::from_ref(&miss), listed, &own).is_empty());

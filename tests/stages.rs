@@ -613,7 +613,7 @@ fn pending_list_in_step_with_the_misses() {
     eprintln!("pending_faults: every miss listed with its figure, and no own row left over");
     let found = vec![miss("ebcor:sample:grid:sg13g2_inv_2", 0.6249), miss("ebcor:sample:family:cell_fall", 0.584)];
     let pending = "ebcor:sample:family:cell_fall  leave-one-out 0.584 of the bound\nebcor:sample:grid:sg13g2_inv_2  reaches 0.625 (share 0.40)\nebcor:stage:paths  not built yet\n";
-    assert!(pending_faults(&found, pending, &own_keys("sample")).is_empty(), "{:?}", pending_faults(&found, pending, &own_keys("sample")));
+    assert!(pending_faults(&found, pending, &own_keys("sample", &[])).is_empty(), "{:?}", pending_faults(&found, pending, &own_keys("sample", &[])));
 }
 
 #[test]
@@ -622,15 +622,15 @@ fn pending_list_out_of_step_fails() {
     let found = vec![miss("ebcor:sample:grid:sg13g2_inv_2", 0.625)];
 
     // 0.62 is not 0.625 to three decimals, and 10.625 is not 0.625
-    assert_eq!(pending_faults(&found, "", &own_keys("sample")).len(), 1);
-    assert_eq!(pending_faults(&found, "ebcor:sample:grid:sg13g2_inv_2  reaches 0.62\n", &own_keys("sample")), ["ebcor:sample:grid:sg13g2_inv_2 does not quote its figure 0.625"]);
-    assert_eq!(pending_faults(&found, "ebcor:sample:grid:sg13g2_inv_2  reaches 10.625\n", &own_keys("sample")).len(), 1);
-    assert_eq!(pending_faults(&found, "ebcor:sample:grid:sg13g2_inv_2x  reaches 0.625\n", &own_keys("sample")).len(), 2);
+    assert_eq!(pending_faults(&found, "", &own_keys("sample", &[])).len(), 1);
+    assert_eq!(pending_faults(&found, "ebcor:sample:grid:sg13g2_inv_2  reaches 0.62\n", &own_keys("sample", &[])), ["ebcor:sample:grid:sg13g2_inv_2 does not quote its figure 0.625"]);
+    assert_eq!(pending_faults(&found, "ebcor:sample:grid:sg13g2_inv_2  reaches 10.625\n", &own_keys("sample", &[])).len(), 1);
+    assert_eq!(pending_faults(&found, "ebcor:sample:grid:sg13g2_inv_2x  reaches 0.625\n", &own_keys("sample", &[])).len(), 2);
 
     // An own row whose miss is gone stands for nothing
     let stale = "ebcor:sample:grid:sg13g2_inv_2  reaches 0.625\nebcor:sample:family:rise_transition  0.910\n";
-    assert_eq!(pending_faults(&found, stale, &own_keys("sample")), ["ebcor:sample:family:rise_transition stands for no miss of this run"]);
-    assert_eq!(pending_faults(&[], "ebcor:sample:grid:sg13g2_buf_8  0.405\n", &own_keys("sample")).len(), 1);
+    assert_eq!(pending_faults(&found, stale, &own_keys("sample", &[])), ["ebcor:sample:family:rise_transition stands for no miss of this run"]);
+    assert_eq!(pending_faults(&[], "ebcor:sample:grid:sg13g2_buf_8  0.405\n", &own_keys("sample", &[])).len(), 1);
 }
 
 // Request order

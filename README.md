@@ -18,9 +18,11 @@ The library is then judged by `signoff`, a tool that the project needs on the ma
 
 Only a last line of `SIGNOFF PASS` is signed off. Rows that are not met or not built yet stand in signoff/pending with their reasons. .ci/run performs every step above on an empty cache, prints the pending list and the time of each step, and fails when an accuracy gate stands on the list.
 
+A default arc (a pin with several side states and no `when`) takes, at every table entry, the largest value over its side states, delay and transition each on its own. The same rule gives the direct reference that the arc is scored against, at every grid entry and at every cell centre, and grid refinement checks each default arc at the midpoints and cell centres as it checks the stimuli.
+
 The flow writes build/sample/report.md with the time-step study, the grid sizes and their cell-centre errors, the order, energy kept and error amplification of each table family, the decks that each prediction ran, and the unseen-point errors on and off the grid for every written arc. The report also compares DEIM with a uniform subsample: each family's k rows are placed at the centres of k equal blocks of the row order and rebuilt with the same basis from the direct tables. Error histograms for each family and each cell, in units of the bound, give DEIM and uniform side by side over the entries that neither simulated. reports/sample.md is a committed copy from one named run.
 
-A grid whose cell-centre interpolation misses its share (2% or 0.8 ps), a family whose leave-one-out error misses its share, and an arc that misses the bound at a verified point are written to build/NAME/misses.txt under the keys `ebcor:NAME:grid:CELL`, `ebcor:NAME:family:KIND` and `ebcor:NAME:arc:CELL/PIN/WHEN`. An arc that misses is left out of every Liberty file of the run, and the flow still exits non-zero because the unseen-point gate was missed. The flow fails unless signoff/pending holds a row with each key that quotes the measured figure to three decimals, and it also fails on such a row that stands for no miss of the run. A corner of the limits file at another process than the flow's is not predicted, and needs a row `NAME:liberty:CORNER/present` that says that no training at that process exists.
+A grid whose cell-centre interpolation misses its share (2% or 0.8 ps), a family whose leave-one-out error misses its share, and an arc that misses the bound at a verified point are written to build/NAME/misses.txt under the keys `ebcor:NAME:grid:CELL`, `ebcor:NAME:family:KIND` and `ebcor:NAME:arc:CELL/PIN/WHEN`. An arc that misses is left out of every Liberty file of the run, and the flow still exits non-zero because the unseen-point gate was missed. A cell whose every arc misses is not written at all, and needs a row `NAME:liberty:CELL/CORNER/present` at each corner that quotes its worst arc figure. The paths stage then builds no chains of that cell. The flow fails unless signoff/pending holds a row with each key that quotes the measured figure to three decimals, and it also fails on such a row that stands for no miss of the run. A corner of the limits file at another process than the flow's is not predicted, and needs a row `NAME:liberty:CORNER/present` that says that no training at that process exists.
 
 ## Flight flow
 
@@ -44,10 +46,10 @@ After it writes the libraries, the flow times whole paths with OpenSTA on the wr
 
 Two kinds of netlist are timed:
 
-- A chain of eight stages for every stimulus of every cell, that is for each input pin under each side state that passes an edge, with the side inputs tied to that state. The chain nand2_1_A_Bh, for example, runs through pin A with B tied high, and xnor2_1 and mux2_1 S get a chain for each sense. Each stage loads the next, and each chain is simulated with both input edges in one deck. OpenSTA still takes the slew at a cell's output from arcs whose `when` condition the tied inputs make false, so tcl/time_paths.tcl disables those arcs.
+- A chain of eight stages for every stimulus of every cell, that is for each input pin under each side state that passes an edge, with the side inputs tied to that state. The chain nand2_1_A_Bh, for example, runs through pin A with B tied high, and xnor2_1 and mux2_1 S get a chain for each sense. Each stage loads the next, and each chain is simulated with both input edges in one deck. OpenSTA still takes the slew at a cell's output from arcs whose `when` condition the tied inputs make false, so tcl/time_paths.tcl disables those arcs. In the chains it also disables each default arc between two pins that have `when` arcs, because a default arc takes the slowest side state, and the tied inputs fix which state holds. OpenSTA's switch `sta_cond_default_arcs_enabled` is not used, because it also drops the plain arcs of a cell's other pins (a21oi_1 A1 and A2).
 - A 4-bit ripple adder (yosys/adder4.v), synthesised by Yosys and mapped by ABC to the point's Liberty with yosys/map_adder.tcl. The library must hold an inverter, a two-input NAND and a buffer, each with timing arcs from every input. A library without them is not mapped, and the miss must stand in signoff/pending as `ebcor:NAME:adder:POINT`.
 
-tcl/time_paths.tcl reads the Liberty and the netlist, sets the constraints and reports each chain and up to 50 adder paths with their pins, edges and arrival. For the adder it also writes the SDF and reads it back, and the worst path timed from the SDF must be the one timed from the Liberty. The adder paths are taken in falling arrival order. For each one, every vector of the other primary inputs is evaluated on the mapped netlist's logic, and the first vector that switches every net of the path in its reported direction and keeps every side input of the path's cells steady is simulated. A path with no such vector is false and is listed with its enumeration result. The first five true paths are simulated, and fewer than five fails the flow.
+tcl/time_paths.tcl reads the Liberty and the netlist, sets the constraints and reports each chain and up to 50 adder paths with their pins, edges and arrival. The adder is timed with OpenSTA's default settings, so the default arcs take part. For the adder it also writes the SDF and reads it back, and the worst path timed from the SDF must be the one timed from the Liberty. OpenSTA's write_sdf gives each output edge of a non_unate arc one delay, taken from one input edge, so where either path passes a non_unate pin (xnor2_1 A and B, mux2_1 S) a difference is a miss under `ebcor:NAME:sdf:POINT`, which must stand in signoff/pending with the arrival difference in ps. Elsewhere a difference fails the flow. The adder paths are taken in falling arrival order. For each one, every vector of the other primary inputs is evaluated on the mapped netlist's logic, and the first vector that switches every net of the path in its reported direction and keeps every side input of the path's cells steady is simulated. A path with no such vector is false and is listed with its enumeration result. The first five true paths are simulated, and fewer than five fails the flow.
 
 ngspice measures each path from its start pin to its end pin at the library's thresholds (decks/path.sp), with the kit's subcircuits and one instance line for each cell of the netlist. The error of a path is OpenSTA's delay against ngspice's, and the flow fails when the worst error at a point is over 10%. The flow writes build/NAME/paths.md with every path, and the same section is part of report.md. reports/paths.md is a committed copy from one named flight run.
 
@@ -87,6 +89,8 @@ The sample flow brackets inv_2's cell_fall at its middle and lowest entries and 
 | `ebcor verify FLOW` | model.json, cells.json | predict_NAME.json and verify_NAME.json for each verification point |
 | `ebcor paths FLOW` | cells.json, ebcor_POINT.lib at each paths point | paths/POINT/ (netlists, SDF, OpenSTA and Yosys logs), paths.json and paths.md |
 | `ebcor inversion FLOW` | model.json, cells.json, paths.json when paths are bracketed | inversion.json and inversion.md |
+
+`ebcor predict` refuses a supply at or below zero, and a supply or temperature that is not a number, before any deck is written. A point outside the span of the training supplies or temperatures is predicted, but it is flagged as basis extrapolation in the Liberty comment, in the report's prediction table and on the terminal, because no unseen-point proof holds there. A temperature outside -40 C to 125 C is also flagged as model extrapolation.
 
 FLOW defaults to flows/sample.toml. `--jobs N` sets the number of ngspice workers (the default is the number of cores), and `--no-cache` runs every deck again. Results are cached in build/cache, keyed by the SHA-256 of the full deck text, and each worker runs in its own folder under build/runs, named by its process and worker number, so two flows can share one build folder. `ebcor verify` also prints the uniform-subsample comparison and the histograms.
 
