@@ -317,7 +317,7 @@ Before the default arcs were changed to the entrywise largest value, the plan (o
    * - 5
      - The axis midpoints and cell centres see only part of the bend where two states cross. In one dimension a 2.48% peak reads 1.28% at the midpoint.
      - medium
-     - Not built. The flight run shows the case: xnor2_1 B default reads 1.137 of the bound at a cell centre at flight_1p20V_125C, where its two states read at most 0.289 there. The arc is left out (pending rows ``ebcor:flight:arc:sg13g2_xnor2_1/B/default`` and ``ebcor:rule:default_bend_between_checks``).
+     - Not built. The flight flow run at commit afe6819 (reports/flight-tt.md) shows the case: xnor2_1 B default reads 1.137 of the bound at a cell centre at flight_1p20V_125C, where its two states read at most 0.289 there. The arc is left out (pending rows ``ebcor:flight:arc:sg13g2_xnor2_1/B/default`` and ``ebcor:rule:default_bend_between_checks``).
    * - 6
      - The crossing of two states moves with supply and temperature, and refinement looks at two points only.
      - low
@@ -365,9 +365,9 @@ Before the default arcs were changed to the entrywise largest value, the plan (o
    * - 17
      - A split caused by a default arc changes the cell's grid and its decks.
      - low
-     - One grid changed. xnor2_1 keeps 13 by 12 points, with the slew 38.1 ps replaced by 407.25 ps.
+     - In the flight flow run at commit afe6819 one grid changed. xnor2_1 keeps 13 by 12 points, with the slew 38.1 ps replaced by 407.25 ps.
 
-Two faults were found when the flight flow first ran with the default arcs written. No reviewer took part.
+Two faults were found when the flight flow first ran with the default arcs written, in runs on the change before it was committed (the same model code as commit afe6819, with the older tcl/time_paths.tcl and SDF check). No reviewer took part.
 
 - The chains tie their side inputs, but OpenSTA still timed each stage with the default arc beside the `when` arc that holds, so a chain took the slowest side state. The a21oi_1 B1 chain with A1 and A2 low read +15.74% at verify_1p55V_110C, and the xnor2_1 A chain with B high read +11.78% at verify_0p95V_m30C. tcl/time_paths.tcl now disables, in the chains, each edge without a condition between two pins that also have conditional edges. OpenSTA's own switch ``sta_cond_default_arcs_enabled`` was tried first, but it also dropped the plain arcs of a21oi_1 A1 and A2, whose chains then found no path. Test ``a_chain_with_tied_side_inputs_leaves_the_default_arc_out`` times a hand-made xnor chain whose default arc is 0.1 ns slower, and a chain through a pin that has only a plain arc. The adder keeps OpenSTA's default settings, so its figures hold the spread between xnor2_1 side states (pending row ``ebcor:rule:path_side_states``).
 - OpenSTA's write_sdf gives a non_unate arc one delay for each output edge, taken from one of the two input edges, so the adder's SDF round trip at flight_1p00V_m55C read 1.08894 ns against 1.08816 ns, with the other edge at the start pin. A difference on a path through a non_unate pin is now a miss that must stand in signoff/pending with its figure in ps (``ebcor:flight:sdf:POINT``), and a difference elsewhere still fails the flow. Tests ``sdf_difference_through_a_non_unate_pin_is_a_listed_miss`` and ``sdf_miss_is_found_on_either_path_and_is_unsigned``.

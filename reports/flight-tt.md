@@ -2,7 +2,7 @@
 
 Written by `ebcor flow` (ebcor 0.1.0). Every figure below comes from the project's own ngspice decks, run by this flow or taken from its cache (counts at the end).
 
-Run: flight flow e4d86be449f8 commit b9b602db980e. Kit digest: 47f31b0c8a8da935f97dbbc575fc770b8605407a05a3e1a7c1a85ac0f0ba449c.
+Run: flight flow e4d86be449f8 commit afe681956268. Kit digest: 47f31b0c8a8da935f97dbbc575fc770b8605407a05a3e1a7c1a85ac0f0ba449c.
 
 ## Time step
 
@@ -19,7 +19,7 @@ Run: flight flow e4d86be449f8 commit b9b602db980e. Kit digest: 47f31b0c8a8da935f
 | sg13g2_nand2_1 | 13 | 12 | 3 | 0.541 | sg13g2_nand2_1/A->Y [B=1] at tt_1p65V_150C slew 2.1963 load 0.003518 | true | false |
 | sg13g2_nand3_1 | 13 | 12 | 3 | 0.659 | sg13g2_nand3_1/A->Y [B=1,C=1] at tt_1p65V_150C slew 1.5741 load 0.003518 | false | false |
 | sg13g2_a21oi_1 | 13 | 13 | 3 | 0.618 | sg13g2_a21oi_1/B1->Y [A1=0,A2=1] at tt_1p65V_150C slew 0.0381 load 0.013209 | false | false |
-| sg13g2_xnor2_1 | 13 | 12 | 3 | 0.594 | sg13g2_xnor2_1/B->Y [A=0] at tt_1p65V_150C slew 1.5741 load 0.003518 | true | false |
+| sg13g2_xnor2_1 | 13 | 12 | 3 | 0.667 | sg13g2_xnor2_1/B/default [default] at tt_1p65V_150C slew 0.1353 load 0.019589 | false | false |
 | sg13g2_mux2_1 | 10 | 11 | 3 | 0.395 | sg13g2_mux2_1/A1->X [A0=1,S=1] at tt_1p65V_150C slew 0.9519 load 0.007738 | true | true |
 | sg13g2_buf_8 | 9 | 10 | 3 | 0.368 | sg13g2_buf_8/A->X [none] at tt_1p65V_150C slew 1.8852 load 0.032146 | true | true |
 
@@ -29,10 +29,10 @@ Run: flight flow e4d86be449f8 commit b9b602db980e. Kit digest: 47f31b0c8a8da935f
 
 | family | k | energy kept | amplification | leave-one-out worst (bound) | share met |
 |---|---|---|---|---|---|
-| cell_rise | 12 | 0.99999990 | 24.09 | 0.158 | true |
-| cell_fall | 14 | 0.99999996 | 31.26 | 0.311 | true |
-| rise_transition | 10 | 0.99999938 | 58.70 | 0.398 | true |
-| fall_transition | 13 | 0.99999990 | 31.70 | 0.323 | true |
+| cell_rise | 12 | 0.99999990 | 23.93 | 0.158 | true |
+| cell_fall | 14 | 0.99999996 | 31.47 | 0.310 | true |
+| rise_transition | 10 | 0.99999938 | 58.36 | 0.398 | true |
+| fall_transition | 13 | 0.99999990 | 31.54 | 0.323 | true |
 
 ## Predictions
 
@@ -43,112 +43,112 @@ Run: flight flow e4d86be449f8 commit b9b602db980e. Kit digest: 47f31b0c8a8da935f
 | verify_1p15V_35C | 1.15 | 35 | 61 | no |
 | verify_0p95V_m30C | 0.95 | -30 | 61 | no |
 | verify_1p55V_110C | 1.55 | 110 | 61 | no |
-| flight_1p00V_m55C | 1 | -55 | 61 | yes, outside -40 C to 125 C |
+| flight_1p00V_m55C | 1 | -55 | 61 | model extrapolation, outside -40 C to 125 C |
 | flight_1p00V_125C | 1 | 125 | 61 | no |
-| flight_1p20V_m55C | 1.2 | -55 | 61 | yes, outside -40 C to 125 C |
+| flight_1p20V_m55C | 1.2 | -55 | 61 | model extrapolation, outside -40 C to 125 C |
 | flight_1p20V_125C | 1.2 | 125 | 61 | no |
 
 ## Unseen points
 
 | target | unseen entries | worst on grid (bound) | at | cell centres | worst off grid (bound) | at | decks for a full point |
 |---|---|---|---|---|---|---|---|
-| verify_1p15V_35C | 3109 | 4.581 | sg13g2_a21oi_1/B1/default [default] fall_transition slew 2.5074 load 0.001 | 2652 | 20.944 | sg13g2_xnor2_1/B/default [default] fall_transition slew 2.1963 load 0.006006 | 3155 |
-| verify_0p95V_m30C | 3109 | 1.341 | sg13g2_mux2_1/A0/default [default] fall_transition slew 0.4851 load 0.015778 | 2652 | 26.132 | sg13g2_xnor2_1/A/default [default] rise_transition slew 2.1963 load 0.008907 | 3155 |
-| verify_1p55V_110C | 3109 | 2.887 | sg13g2_a21oi_1/B1/default [default] fall_transition slew 0.9519 load 0.004837 | 2652 | 24.531 | sg13g2_xnor2_1/A/default [default] fall_transition slew 2.1963 load 0.019589 | 3155 |
-| flight_1p00V_m55C | 3109 | 2.298 | sg13g2_mux2_1/A1/default [default] rise_transition slew 2.5074 load 0.0234 | 2652 | 26.948 | sg13g2_xnor2_1/A/default [default] rise_transition slew 2.1963 load 0.008907 | 3155 |
-| flight_1p00V_125C | 3109 | 3.297 | sg13g2_a21oi_1/B1/default [default] fall_transition slew 2.5074 load 0.003262 | 2652 | 21.444 | sg13g2_xnor2_1/A/default [default] fall_transition slew 2.1963 load 0.003518 | 3155 |
-| flight_1p20V_m55C | 3109 | 35.425 | sg13g2_xnor2_1/B/default [default] rise_transition slew 0.3294 load 0.007174 | 2652 | 28.029 | sg13g2_xnor2_1/B/default [default] rise_transition slew 1.10745 load 0.006006 | 3155 |
-| flight_1p20V_125C | 3109 | 25.530 | sg13g2_xnor2_1/A/default [default] fall_transition slew 0.9519 load 0.010639 | 2652 | 19.519 | sg13g2_xnor2_1/B/default [default] rise_transition slew 0.40725 load 0.006006 | 3155 |
+| verify_1p15V_35C | 3109 | 0.295 | sg13g2_a21oi_1/B1->Y [A1=1,A2=0] rise_transition slew 0.1353 load 0.001 | 2652 | 0.770 | sg13g2_a21oi_1/B1->Y [A1=0,A2=0] rise_transition slew 0.0381 load 0.0016 | 3155 |
+| verify_0p95V_m30C | 3109 | 0.491 | sg13g2_mux2_1/A1->X [A0=1,S=1] fall_transition slew 0.3294 load 0.001 | 2652 | 0.684 | sg13g2_inv_2/A->Y [none] cell_rise slew 1.8852 load 0.004728 | 3155 |
+| verify_1p55V_110C | 3109 | 0.432 | sg13g2_mux2_1/A0->X [A1=1,S=0] rise_transition slew 2.5074 load 0.001 | 2652 | 0.702 | sg13g2_xnor2_1/B/default [default] fall_transition slew 0.1353 load 0.013209 | 3155 |
+| flight_1p00V_m55C | 3109 | 0.516 | sg13g2_a21oi_1/B1->Y [A1=0,A2=1] rise_transition slew 0.1353 load 0.001 | 2652 | 0.689 | sg13g2_inv_2/A->Y [none] cell_rise slew 1.8852 load 0.004728 | 3155 |
+| flight_1p00V_125C | 3109 | 0.194 | sg13g2_a21oi_1/B1->Y [A1=1,A2=0] fall_transition slew 0.0966 load 0.002199 | 2652 | 0.839 | sg13g2_xnor2_1/B/default [default] fall_transition slew 0.21285 load 0.0016 | 3155 |
+| flight_1p20V_m55C | 3109 | 0.438 | sg13g2_a21oi_1/B1->Y [A1=0,A2=1] rise_transition slew 0.0966 load 0.001 | 2652 | 0.743 | sg13g2_a21oi_1/B1->Y [A1=0,A2=1] rise_transition slew 0.0381 load 0.0016 | 3155 |
+| flight_1p20V_125C | 3109 | 0.295 | sg13g2_a21oi_1/B1->Y [A1=0,A2=1] rise_transition slew 0.0966 load 0.001 | 2652 | 1.137 | sg13g2_xnor2_1/B/default [default] fall_transition slew 0.1353 load 0.0016 | 3155 |
 
 ## Written arcs
 
-Worst unseen-point error of each arc over the verified points, in units of the bound. A default arc is checked against the slowest side state of the direct runs, with that state's transition.
+Worst unseen-point error of each arc over the verified points, in units of the bound. A default arc is checked against the largest value over its side states in the direct runs, delay and transition each on its own.
 
 | arc | worst on grid | at | worst off grid | at | written |
 |---|---|---|---|---|---|
-| sg13g2_inv_2/A | 0.365 | sg13g2_inv_2/A->Y [none] rise_transition slew 0.0966 load 0.006841 | 0.711 | sg13g2_inv_2/A->Y [none] cell_rise slew 1.8852 load 0.004728 | yes |
-| sg13g2_nand2_1/A | 0.378 | sg13g2_nand2_1/A->Y [B=1] rise_transition slew 0.0966 load 0.002199 | 0.608 | sg13g2_nand2_1/A->Y [B=1] rise_transition slew 0.4851 load 0.0312 | yes |
-| sg13g2_nand2_1/B | 0.347 | sg13g2_nand2_1/B->Y [A=1] rise_transition slew 0.0966 load 0.001 | 0.588 | sg13g2_nand2_1/B->Y [A=1] rise_transition slew 0.4851 load 0.0312 | yes |
-| sg13g2_nand3_1/B | 0.384 | sg13g2_nand3_1/B->Y [A=1,C=1] cell_rise slew 0.0186 load 0.3 | 0.676 | sg13g2_nand3_1/B->Y [A=1,C=1] rise_transition slew 0.0381 load 0.0016 | yes |
+| sg13g2_inv_2/A | 0.364 | sg13g2_inv_2/A->Y [none] rise_transition slew 0.0966 load 0.006841 | 0.711 | sg13g2_inv_2/A->Y [none] cell_rise slew 1.8852 load 0.004728 | yes |
+| sg13g2_nand2_1/A | 0.377 | sg13g2_nand2_1/A->Y [B=1] rise_transition slew 0.0966 load 0.002199 | 0.608 | sg13g2_nand2_1/A->Y [B=1] rise_transition slew 0.4851 load 0.0312 | yes |
+| sg13g2_nand2_1/B | 0.347 | sg13g2_nand2_1/B->Y [A=1] rise_transition slew 0.0966 load 0.001 | 0.587 | sg13g2_nand2_1/B->Y [A=1] rise_transition slew 0.4851 load 0.0312 | yes |
+| sg13g2_nand3_1/B | 0.384 | sg13g2_nand3_1/B->Y [A=1,C=1] cell_rise slew 0.0186 load 0.3 | 0.677 | sg13g2_nand3_1/B->Y [A=1,C=1] rise_transition slew 0.0381 load 0.0016 | yes |
 | sg13g2_nand3_1/C | 0.385 | sg13g2_nand3_1/C->Y [A=1,B=1] cell_rise slew 0.0186 load 0.3 | 0.657 | sg13g2_nand3_1/C->Y [A=1,B=1] rise_transition slew 0.0381 load 0.0016 | yes |
-| sg13g2_nand3_1/A | 0.417 | sg13g2_nand3_1/A->Y [B=1,C=1] rise_transition slew 0.0966 load 0.001 | 0.731 | sg13g2_nand3_1/A->Y [B=1,C=1] rise_transition slew 0.0381 load 0.003518 | yes |
+| sg13g2_nand3_1/A | 0.416 | sg13g2_nand3_1/A->Y [B=1,C=1] rise_transition slew 0.0966 load 0.001 | 0.731 | sg13g2_nand3_1/A->Y [B=1,C=1] rise_transition slew 0.0381 load 0.003518 | yes |
 | sg13g2_a21oi_1/A1 | 0.338 | sg13g2_a21oi_1/A1->Y [A2=1,B1=0] rise_transition slew 0.174 load 0.001 | 0.555 | sg13g2_a21oi_1/A1->Y [A2=1,B1=0] rise_transition slew 0.0381 load 0.002731 | yes |
 | sg13g2_a21oi_1/A2 | 0.233 | sg13g2_a21oi_1/A2->Y [A1=1,B1=0] rise_transition slew 0.174 load 0.001 | 0.511 | sg13g2_a21oi_1/A2->Y [A1=1,B1=0] rise_transition slew 0.0381 load 0.0016 | yes |
-| sg13g2_a21oi_1/B1/!A1&!A2 | 0.446 | sg13g2_a21oi_1/B1->Y [A1=0,A2=0] rise_transition slew 0.0966 load 0.001 | 0.770 | sg13g2_a21oi_1/B1->Y [A1=0,A2=0] rise_transition slew 0.0381 load 0.0016 | yes |
+| sg13g2_a21oi_1/B1/!A1&!A2 | 0.445 | sg13g2_a21oi_1/B1->Y [A1=0,A2=0] rise_transition slew 0.0966 load 0.001 | 0.770 | sg13g2_a21oi_1/B1->Y [A1=0,A2=0] rise_transition slew 0.0381 load 0.0016 | yes |
 | sg13g2_a21oi_1/B1/!A1&A2 | 0.516 | sg13g2_a21oi_1/B1->Y [A1=0,A2=1] rise_transition slew 0.1353 load 0.001 | 0.823 | sg13g2_a21oi_1/B1->Y [A1=0,A2=1] rise_transition slew 0.0381 load 0.0016 | yes |
-| sg13g2_a21oi_1/B1/A1&!A2 | 0.341 | sg13g2_a21oi_1/B1->Y [A1=1,A2=0] rise_transition slew 0.1353 load 0.001 | 0.740 | sg13g2_a21oi_1/B1->Y [A1=1,A2=0] fall_transition slew 0.0381 load 0.0016 | yes |
-| sg13g2_xnor2_1/A/!B | 0.207 | sg13g2_xnor2_1/A->Y [B=0] fall_transition slew 0.2517 load 0.002199 | 0.350 | sg13g2_xnor2_1/A->Y [B=0] fall_transition slew 0.1353 load 0.0016 | yes |
-| sg13g2_xnor2_1/A/B | 0.369 | sg13g2_xnor2_1/A->Y [B=1] rise_transition slew 0.2517 load 0.001 | 0.323 | sg13g2_xnor2_1/A->Y [B=1] rise_transition slew 0.29055 load 0.0016 | yes |
-| sg13g2_xnor2_1/B/!A | 0.351 | sg13g2_xnor2_1/B->Y [A=0] rise_transition slew 0.174 load 0.001 | 0.481 | sg13g2_xnor2_1/B->Y [A=0] rise_transition slew 0.1353 load 0.0016 | yes |
-| sg13g2_xnor2_1/B/A | 0.242 | sg13g2_xnor2_1/B->Y [A=1] rise_transition slew 0.6408 load 0.004837 | 0.306 | sg13g2_xnor2_1/B->Y [A=1] rise_transition slew 0.79635 load 0.003518 | yes |
+| sg13g2_a21oi_1/B1/A1&!A2 | 0.340 | sg13g2_a21oi_1/B1->Y [A1=1,A2=0] rise_transition slew 0.1353 load 0.001 | 0.740 | sg13g2_a21oi_1/B1->Y [A1=1,A2=0] fall_transition slew 0.0381 load 0.0016 | yes |
+| sg13g2_xnor2_1/A/!B | 0.207 | sg13g2_xnor2_1/A->Y [B=0] fall_transition slew 0.2517 load 0.002199 | 0.528 | sg13g2_xnor2_1/A->Y [B=0] rise_transition slew 0.0381 load 0.0016 | yes |
+| sg13g2_xnor2_1/A/B | 0.368 | sg13g2_xnor2_1/A->Y [B=1] rise_transition slew 0.2517 load 0.001 | 0.322 | sg13g2_xnor2_1/A->Y [B=1] rise_transition slew 0.29055 load 0.0016 | yes |
+| sg13g2_xnor2_1/B/!A | 0.351 | sg13g2_xnor2_1/B->Y [A=0] rise_transition slew 0.174 load 0.001 | 0.668 | sg13g2_xnor2_1/B->Y [A=0] rise_transition slew 0.0381 load 0.0016 | yes |
+| sg13g2_xnor2_1/B/A | 0.241 | sg13g2_xnor2_1/B->Y [A=1] rise_transition slew 0.6408 load 0.004837 | 0.305 | sg13g2_xnor2_1/B->Y [A=1] rise_transition slew 0.79635 load 0.003518 | yes |
 | sg13g2_mux2_1/A0/!A1&!S | 0.403 | sg13g2_mux2_1/A0->X [A1=0,S=0] fall_transition slew 0.3294 load 0.002199 | 0.596 | sg13g2_mux2_1/A0->X [A1=0,S=0] fall_transition slew 0.2517 load 0.0016 | yes |
 | sg13g2_mux2_1/A0/A1&!S | 0.487 | sg13g2_mux2_1/A0->X [A1=1,S=0] fall_transition slew 0.3294 load 0.001 | 0.545 | sg13g2_mux2_1/A0->X [A1=1,S=0] rise_transition slew 0.9519 load 0.003518 | yes |
 | sg13g2_mux2_1/A1/!A0&S | 0.405 | sg13g2_mux2_1/A1->X [A0=0,S=1] fall_transition slew 0.3294 load 0.002199 | 0.596 | sg13g2_mux2_1/A1->X [A0=0,S=1] fall_transition slew 0.2517 load 0.0016 | yes |
-| sg13g2_mux2_1/A1/A0&S | 0.491 | sg13g2_mux2_1/A1->X [A0=1,S=1] fall_transition slew 0.3294 load 0.001 | 0.546 | sg13g2_mux2_1/A1->X [A0=1,S=1] rise_transition slew 0.9519 load 0.003518 | yes |
-| sg13g2_mux2_1/S/!A0&A1 | 0.318 | sg13g2_mux2_1/S->X [A0=0,A1=1] fall_transition slew 0.3294 load 0.001 | 0.421 | sg13g2_mux2_1/S->X [A0=0,A1=1] rise_transition slew 0.9519 load 0.0016 | yes |
+| sg13g2_mux2_1/A1/A0&S | 0.491 | sg13g2_mux2_1/A1->X [A0=1,S=1] fall_transition slew 0.3294 load 0.001 | 0.545 | sg13g2_mux2_1/A1->X [A0=1,S=1] rise_transition slew 0.9519 load 0.003518 | yes |
+| sg13g2_mux2_1/S/!A0&A1 | 0.318 | sg13g2_mux2_1/S->X [A0=0,A1=1] fall_transition slew 0.3294 load 0.001 | 0.420 | sg13g2_mux2_1/S->X [A0=0,A1=1] rise_transition slew 0.9519 load 0.0016 | yes |
 | sg13g2_mux2_1/S/A0&!A1 | 0.173 | sg13g2_mux2_1/S->X [A0=1,A1=0] fall_transition slew 0.3294 load 0.004837 | 0.264 | sg13g2_mux2_1/S->X [A0=1,A1=0] cell_rise slew 0.9519 load 0.003518 | yes |
-| sg13g2_buf_8/A | 0.393 | sg13g2_buf_8/A->X [none] rise_transition slew 0.174 load 0.001 | 0.560 | sg13g2_buf_8/A->X [none] rise_transition slew 0.9519 load 0.032146 | yes |
-| sg13g2_a21oi_1/B1/default | 4.581 | sg13g2_a21oi_1/B1/default [default] fall_transition slew 2.5074 load 0.001 | 2.468 | sg13g2_a21oi_1/B1/default [default] fall_transition slew 2.1963 load 0.0016 | left out |
-| sg13g2_xnor2_1/A/default | 25.530 | sg13g2_xnor2_1/A/default [default] fall_transition slew 0.9519 load 0.010639 | 26.948 | sg13g2_xnor2_1/A/default [default] rise_transition slew 2.1963 load 0.008907 | left out |
-| sg13g2_xnor2_1/B/default | 35.425 | sg13g2_xnor2_1/B/default [default] rise_transition slew 0.3294 load 0.007174 | 28.029 | sg13g2_xnor2_1/B/default [default] rise_transition slew 1.10745 load 0.006006 | left out |
-| sg13g2_mux2_1/A0/default | 2.297 | sg13g2_mux2_1/A0/default [default] rise_transition slew 2.5074 load 0.0234 | 1.765 | sg13g2_mux2_1/A0/default [default] fall_transition slew 2.1963 load 0.019589 | left out |
-| sg13g2_mux2_1/A1/default | 2.298 | sg13g2_mux2_1/A1/default [default] rise_transition slew 2.5074 load 0.0234 | 1.760 | sg13g2_mux2_1/A1/default [default] fall_transition slew 1.5741 load 0.013209 | left out |
-| sg13g2_mux2_1/S/default | 3.733 | sg13g2_mux2_1/S/default [default] fall_transition slew 1.263 load 0.0234 | 7.609 | sg13g2_mux2_1/S/default [default] fall_transition slew 2.1963 load 0.007738 | left out |
+| sg13g2_buf_8/A | 0.392 | sg13g2_buf_8/A->X [none] rise_transition slew 0.174 load 0.001 | 0.559 | sg13g2_buf_8/A->X [none] rise_transition slew 0.9519 load 0.032146 | yes |
+| sg13g2_a21oi_1/B1/default | 0.340 | sg13g2_a21oi_1/B1/default [default] rise_transition slew 0.1353 load 0.001 | 0.740 | sg13g2_a21oi_1/B1/default [default] fall_transition slew 0.0381 load 0.0016 | yes |
+| sg13g2_xnor2_1/A/default | 0.207 | sg13g2_xnor2_1/A/default [default] fall_transition slew 0.2517 load 0.002199 | 0.528 | sg13g2_xnor2_1/A/default [default] rise_transition slew 0.0381 load 0.0016 | yes |
+| sg13g2_xnor2_1/B/default | 0.351 | sg13g2_xnor2_1/B/default [default] rise_transition slew 0.174 load 0.001 | 1.137 | sg13g2_xnor2_1/B/default [default] fall_transition slew 0.1353 load 0.0016 | left out |
+| sg13g2_mux2_1/A0/default | 0.403 | sg13g2_mux2_1/A0/default [default] fall_transition slew 0.3294 load 0.002199 | 0.596 | sg13g2_mux2_1/A0/default [default] fall_transition slew 0.2517 load 0.0016 | yes |
+| sg13g2_mux2_1/A1/default | 0.405 | sg13g2_mux2_1/A1/default [default] fall_transition slew 0.3294 load 0.002199 | 0.596 | sg13g2_mux2_1/A1/default [default] fall_transition slew 0.2517 load 0.0016 | yes |
+| sg13g2_mux2_1/S/default | 0.318 | sg13g2_mux2_1/S/default [default] fall_transition slew 0.3294 load 0.001 | 0.420 | sg13g2_mux2_1/S/default [default] rise_transition slew 0.9519 load 0.0016 | yes |
 
 Worst unseen-point error of the arcs that the libraries hold, in units of the bound:
 
 | target | arcs written | worst on grid | at | worst off grid | at |
 |---|---|---|---|---|---|
-| verify_1p15V_35C | 22 of 28 arcs | 0.295 | sg13g2_a21oi_1/B1->Y [A1=1,A2=0] rise_transition slew 0.1353 load 0.001 | 0.770 | sg13g2_a21oi_1/B1->Y [A1=0,A2=0] rise_transition slew 0.0381 load 0.0016 |
-| verify_0p95V_m30C | 22 of 28 arcs | 0.491 | sg13g2_mux2_1/A1->X [A0=1,S=1] fall_transition slew 0.3294 load 0.001 | 0.684 | sg13g2_inv_2/A->Y [none] cell_rise slew 1.8852 load 0.004728 |
-| verify_1p55V_110C | 22 of 28 arcs | 0.432 | sg13g2_mux2_1/A0->X [A1=1,S=0] rise_transition slew 2.5074 load 0.001 | 0.655 | sg13g2_inv_2/A->Y [none] cell_fall slew 1.8852 load 0.004728 |
-| flight_1p00V_m55C | 22 of 28 arcs | 0.516 | sg13g2_a21oi_1/B1->Y [A1=0,A2=1] rise_transition slew 0.1353 load 0.001 | 0.689 | sg13g2_inv_2/A->Y [none] cell_rise slew 1.8852 load 0.004728 |
-| flight_1p00V_125C | 22 of 28 arcs | 0.194 | sg13g2_a21oi_1/B1->Y [A1=1,A2=0] fall_transition slew 0.0966 load 0.002199 | 0.743 | sg13g2_a21oi_1/B1->Y [A1=0,A2=0] fall_transition slew 0.0381 load 0.0016 |
-| flight_1p20V_m55C | 22 of 28 arcs | 0.440 | sg13g2_a21oi_1/B1->Y [A1=0,A2=1] rise_transition slew 0.0966 load 0.001 | 0.743 | sg13g2_a21oi_1/B1->Y [A1=0,A2=1] rise_transition slew 0.0381 load 0.0016 |
-| flight_1p20V_125C | 22 of 28 arcs | 0.294 | sg13g2_a21oi_1/B1->Y [A1=0,A2=1] rise_transition slew 0.0966 load 0.001 | 0.823 | sg13g2_a21oi_1/B1->Y [A1=0,A2=1] rise_transition slew 0.0381 load 0.0016 |
+| verify_1p15V_35C | 27 of 28 arcs | 0.295 | sg13g2_a21oi_1/B1->Y [A1=1,A2=0] rise_transition slew 0.1353 load 0.001 | 0.770 | sg13g2_a21oi_1/B1->Y [A1=0,A2=0] rise_transition slew 0.0381 load 0.0016 |
+| verify_0p95V_m30C | 27 of 28 arcs | 0.491 | sg13g2_mux2_1/A1->X [A0=1,S=1] fall_transition slew 0.3294 load 0.001 | 0.684 | sg13g2_inv_2/A->Y [none] cell_rise slew 1.8852 load 0.004728 |
+| verify_1p55V_110C | 27 of 28 arcs | 0.432 | sg13g2_mux2_1/A0->X [A1=1,S=0] rise_transition slew 2.5074 load 0.001 | 0.668 | sg13g2_xnor2_1/B->Y [A=0] rise_transition slew 0.0381 load 0.0016 |
+| flight_1p00V_m55C | 27 of 28 arcs | 0.516 | sg13g2_a21oi_1/B1->Y [A1=0,A2=1] rise_transition slew 0.1353 load 0.001 | 0.689 | sg13g2_inv_2/A->Y [none] cell_rise slew 1.8852 load 0.004728 |
+| flight_1p00V_125C | 27 of 28 arcs | 0.194 | sg13g2_a21oi_1/B1->Y [A1=1,A2=0] fall_transition slew 0.0966 load 0.002199 | 0.743 | sg13g2_a21oi_1/B1->Y [A1=0,A2=0] fall_transition slew 0.0381 load 0.0016 |
+| flight_1p20V_m55C | 27 of 28 arcs | 0.438 | sg13g2_a21oi_1/B1->Y [A1=0,A2=1] rise_transition slew 0.0966 load 0.001 | 0.743 | sg13g2_a21oi_1/B1->Y [A1=0,A2=1] rise_transition slew 0.0381 load 0.0016 |
+| flight_1p20V_125C | 27 of 28 arcs | 0.295 | sg13g2_a21oi_1/B1->Y [A1=0,A2=1] rise_transition slew 0.0966 load 0.001 | 0.823 | sg13g2_a21oi_1/B1->Y [A1=0,A2=1] rise_transition slew 0.0381 load 0.0016 |
 
 ## DEIM against a uniform subsample
 
-The uniform subsample places each family's k rows at the centres of k equal blocks of the row order and rebuilds with the same basis, from the direct values at those rows. Both are scored against the direct tables, in units of the bound, over the arcs that the libraries hold (6 left out).
+The uniform subsample places each family's k rows at the centres of k equal blocks of the row order and rebuilds with the same basis, from the direct values at those rows. Both are scored against the direct tables, in units of the bound, over the arcs that the libraries hold (1 left out).
 
 | target | DEIM rows | DEIM worst on grid | DEIM worst off grid | uniform rows | uniform worst on grid | at | uniform worst off grid | singular |
 |---|---|---|---|---|---|---|---|---|
-| verify_1p15V_35C | 46 | 0.295 | 0.770 | 47 | 0.913 | sg13g2_inv_2/A->Y [none] cell_rise slew 2.5074 load 0.001 | 0.907 | none |
-| verify_0p95V_m30C | 46 | 0.491 | 0.684 | 47 | 1.443 | sg13g2_inv_2/A->Y [none] cell_rise slew 2.5074 load 0.001 | 0.900 | none |
-| verify_1p55V_110C | 46 | 0.432 | 0.655 | 47 | 1.740 | sg13g2_a21oi_1/B1->Y [A1=1,A2=0] cell_fall slew 2.5074 load 0.001 | 1.850 | none |
-| flight_1p00V_m55C | 46 | 0.516 | 0.689 | 47 | 1.613 | sg13g2_mux2_1/S->X [A0=0,A1=1] rise_transition slew 2.5074 load 0.001 | 1.393 | none |
-| flight_1p00V_125C | 46 | 0.194 | 0.743 | 47 | 1.266 | sg13g2_inv_2/A->Y [none] cell_fall slew 2.5074 load 0.001 | 0.944 | none |
-| flight_1p20V_m55C | 46 | 0.440 | 0.743 | 47 | 1.522 | sg13g2_mux2_1/S->X [A0=0,A1=1] rise_transition slew 2.5074 load 0.001 | 1.443 | none |
-| flight_1p20V_125C | 46 | 0.294 | 0.823 | 47 | 0.410 | sg13g2_inv_2/A->Y [none] cell_fall slew 2.5074 load 0.001 | 0.818 | none |
+| verify_1p15V_35C | 46 | 0.295 | 0.770 | 47 | 0.941 | sg13g2_inv_2/A->Y [none] cell_rise slew 2.5074 load 0.001 | 1.075 | none |
+| verify_0p95V_m30C | 46 | 0.491 | 0.684 | 47 | 3.085 | sg13g2_nand3_1/B->Y [A=1,C=1] cell_rise slew 0.0186 load 0.039 | 1.331 | none |
+| verify_1p55V_110C | 46 | 0.432 | 0.668 | 47 | 1.973 | sg13g2_a21oi_1/B1->Y [A1=1,A2=0] cell_fall slew 2.5074 load 0.001 | 2.016 | none |
+| flight_1p00V_m55C | 46 | 0.516 | 0.689 | 47 | 1.618 | sg13g2_mux2_1/S->X [A0=0,A1=1] rise_transition slew 2.5074 load 0.001 | 1.397 | none |
+| flight_1p00V_125C | 46 | 0.194 | 0.743 | 47 | 1.426 | sg13g2_inv_2/A->Y [none] cell_fall slew 2.5074 load 0.001 | 0.893 | none |
+| flight_1p20V_m55C | 46 | 0.438 | 0.743 | 47 | 1.522 | sg13g2_mux2_1/S->X [A0=0,A1=1] rise_transition slew 2.5074 load 0.001 | 1.443 | none |
+| flight_1p20V_125C | 46 | 0.295 | 0.823 | 47 | 0.372 | sg13g2_nand2_1/A->Y [B=1] fall_transition slew 0.0966 load 0.002199 | 0.818 | none |
 
 ### Histograms
 
-Unseen-entry errors on the grid, in units of the bound, summed over 7 verified point(s). Both selections are counted over the same 21441 entries, those that neither simulated, each entry once for every kind. Bins are closed at their upper edge.
+Unseen-entry errors on the grid, in units of the bound, summed over 7 verified point(s). Both selections are counted over the same 27118 entries, those that neither simulated, each entry once for every kind. Bins are closed at their upper edge.
 
 | group | selection | 0-0.1 | 0.1-0.2 | 0.2-0.4 | 0.4-0.6 | 0.6-0.8 | 0.8-1 | 1-2 | 2-5 | 5-10 | >10 | NaN | total |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| family cell_rise | DEIM | 21110 | 288 | 43 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 21441 |
-| family cell_rise | uniform | 18427 | 1825 | 921 | 224 | 31 | 5 | 8 | 0 | 0 | 0 | 0 | 21441 |
-| family cell_fall | DEIM | 21407 | 34 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 21441 |
-| family cell_fall | uniform | 20381 | 747 | 261 | 26 | 12 | 7 | 7 | 0 | 0 | 0 | 0 | 21441 |
-| family rise_transition | DEIM | 20249 | 920 | 261 | 11 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 21441 |
-| family rise_transition | uniform | 17316 | 1950 | 1397 | 502 | 176 | 68 | 32 | 0 | 0 | 0 | 0 | 21441 |
-| family fall_transition | DEIM | 19490 | 1838 | 103 | 10 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 21441 |
-| family fall_transition | uniform | 18172 | 2054 | 931 | 206 | 67 | 10 | 1 | 0 | 0 | 0 | 0 | 21441 |
+| family cell_rise | DEIM | 26746 | 329 | 43 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 27118 |
+| family cell_rise | uniform | 22407 | 2522 | 1332 | 484 | 236 | 71 | 54 | 12 | 0 | 0 | 0 | 27118 |
+| family cell_fall | DEIM | 27072 | 46 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 27118 |
+| family cell_fall | uniform | 25632 | 1023 | 383 | 37 | 20 | 7 | 16 | 0 | 0 | 0 | 0 | 27118 |
+| family rise_transition | DEIM | 25562 | 1220 | 325 | 11 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 27118 |
+| family rise_transition | uniform | 21891 | 2449 | 1788 | 618 | 226 | 97 | 49 | 0 | 0 | 0 | 0 | 27118 |
+| family fall_transition | DEIM | 24650 | 2302 | 154 | 12 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 27118 |
+| family fall_transition | uniform | 16307 | 5601 | 3315 | 970 | 510 | 291 | 124 | 0 | 0 | 0 | 0 | 27118 |
 | cell sg13g2_inv_2 | DEIM | 3951 | 227 | 22 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 4200 |
-| cell sg13g2_inv_2 | uniform | 3491 | 395 | 229 | 72 | 12 | 1 | 0 | 0 | 0 | 0 | 0 | 4200 |
-| cell sg13g2_nand2_1 | DEIM | 8162 | 344 | 34 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 8540 |
-| cell sg13g2_nand2_1 | uniform | 7233 | 742 | 403 | 127 | 28 | 4 | 3 | 0 | 0 | 0 | 0 | 8540 |
+| cell sg13g2_inv_2 | uniform | 3189 | 533 | 320 | 102 | 36 | 17 | 3 | 0 | 0 | 0 | 0 | 4200 |
+| cell sg13g2_nand2_1 | DEIM | 8163 | 344 | 33 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 8540 |
+| cell sg13g2_nand2_1 | uniform | 6829 | 819 | 537 | 191 | 91 | 48 | 25 | 0 | 0 | 0 | 0 | 8540 |
 | cell sg13g2_nand3_1 | DEIM | 11996 | 489 | 86 | 1 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 12572 |
-| cell sg13g2_nand3_1 | uniform | 10585 | 1087 | 624 | 205 | 53 | 12 | 6 | 0 | 0 | 0 | 0 | 12572 |
-| cell sg13g2_a21oi_1 | DEIM | 21761 | 1026 | 81 | 8 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 22876 |
-| cell sg13g2_a21oi_1 | uniform | 19272 | 2036 | 1162 | 299 | 83 | 19 | 5 | 0 | 0 | 0 | 0 | 22876 |
-| cell sg13g2_xnor2_1 | DEIM | 16769 | 327 | 40 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 17136 |
-| cell sg13g2_xnor2_1 | uniform | 15225 | 1161 | 535 | 129 | 47 | 21 | 18 | 0 | 0 | 0 | 0 | 17136 |
-| cell sg13g2_mux2_1 | DEIM | 17195 | 608 | 133 | 12 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 17948 |
-| cell sg13g2_mux2_1 | uniform | 16197 | 1030 | 507 | 118 | 54 | 29 | 13 | 0 | 0 | 0 | 0 | 17948 |
-| cell sg13g2_buf_8 | DEIM | 2422 | 59 | 11 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 2492 |
-| cell sg13g2_buf_8 | uniform | 2293 | 125 | 50 | 8 | 9 | 4 | 3 | 0 | 0 | 0 | 0 | 2492 |
+| cell sg13g2_nand3_1 | uniform | 9948 | 1276 | 788 | 305 | 150 | 54 | 40 | 11 | 0 | 0 | 0 | 12572 |
+| cell sg13g2_a21oi_1 | DEIM | 26197 | 1298 | 105 | 8 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 27608 |
+| cell sg13g2_a21oi_1 | uniform | 21332 | 3147 | 2047 | 608 | 280 | 123 | 70 | 1 | 0 | 0 | 0 | 27608 |
+| cell sg13g2_xnor2_1 | DEIM | 25268 | 553 | 51 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 25872 |
+| cell sg13g2_xnor2_1 | uniform | 21363 | 2174 | 1396 | 490 | 241 | 137 | 71 | 0 | 0 | 0 | 0 | 25872 |
+| cell sg13g2_mux2_1 | DEIM | 26032 | 928 | 214 | 14 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 27188 |
+| cell sg13g2_mux2_1 | uniform | 21516 | 3365 | 1618 | 395 | 181 | 82 | 31 | 0 | 0 | 0 | 0 | 27188 |
+| cell sg13g2_buf_8 | DEIM | 2423 | 58 | 11 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 2492 |
+| cell sg13g2_buf_8 | uniform | 2060 | 281 | 112 | 18 | 13 | 5 | 3 | 0 | 0 | 0 | 0 | 2492 |
 
 ## Per-cell families
 
@@ -172,10 +172,10 @@ One family for each cell and kind, trained on the same snapshots and rebuilt at 
 | sg13g2_a21oi_1 | cell_fall | 10 | 0.99999967 | 14.32 | 0.237 |
 | sg13g2_a21oi_1 | rise_transition | 6 | 0.99999603 | 22.79 | 0.340 |
 | sg13g2_a21oi_1 | fall_transition | 8 | 0.99999797 | 17.84 | 0.331 |
-| sg13g2_xnor2_1 | cell_rise | 8 | 0.99999893 | 13.93 | 0.247 |
-| sg13g2_xnor2_1 | cell_fall | 7 | 0.99999741 | 12.76 | 0.396 |
-| sg13g2_xnor2_1 | rise_transition | 6 | 0.99999131 | 23.21 | 0.396 |
-| sg13g2_xnor2_1 | fall_transition | 8 | 0.99999926 | 20.47 | 0.277 |
+| sg13g2_xnor2_1 | cell_rise | 8 | 0.99999891 | 11.69 | 0.262 |
+| sg13g2_xnor2_1 | cell_fall | 7 | 0.99999731 | 12.48 | 0.327 |
+| sg13g2_xnor2_1 | rise_transition | 6 | 0.99999172 | 22.69 | 0.394 |
+| sg13g2_xnor2_1 | fall_transition | 8 | 0.99999927 | 20.14 | 0.270 |
 | sg13g2_mux2_1 | cell_rise | 6 | 0.99999632 | 14.50 | 0.313 |
 | sg13g2_mux2_1 | cell_fall | 6 | 0.99999748 | 14.27 | 0.304 |
 | sg13g2_mux2_1 | rise_transition | 9 | 0.99999907 | 17.93 | 0.369 |
@@ -189,13 +189,13 @@ Worst errors over the arcs that the libraries hold, in units of the bound:
 
 | target | library-wide rows | worst on grid | worst off grid | per-cell rows | worst on grid | at | worst off grid | at |
 |---|---|---|---|---|---|---|---|---|
-| verify_1p15V_35C | 46 | 0.295 | 0.770 | 142 | 0.318 | sg13g2_nand2_1/B->Y [A=1] cell_rise slew 2.5074 load 0.108 | 0.809 | sg13g2_a21oi_1/B1->Y [A1=0,A2=0] rise_transition slew 0.0381 load 0.0016 |
-| verify_0p95V_m30C | 46 | 0.491 | 0.684 | 142 | 0.879 | sg13g2_nand2_1/B->Y [A=1] fall_transition slew 1.8852 load 0.001 | 0.752 | sg13g2_inv_2/A->Y [none] cell_rise slew 1.8852 load 0.004728 |
-| verify_1p55V_110C | 46 | 0.432 | 0.655 | 142 | 0.285 | sg13g2_buf_8/A->X [none] cell_fall slew 2.5074 load 1.44 | 0.663 | sg13g2_nand3_1/A->Y [B=1,C=1] fall_transition slew 0.0381 load 0.003518 |
-| flight_1p00V_m55C | 46 | 0.516 | 0.689 | 142 | 1.070 | sg13g2_nand2_1/B->Y [A=1] fall_transition slew 1.8852 load 0.001 | 0.765 | sg13g2_inv_2/A->Y [none] fall_transition slew 1.8852 load 0.004728 |
-| flight_1p00V_125C | 46 | 0.194 | 0.743 | 142 | 0.402 | sg13g2_nand3_1/C->Y [A=1,B=1] cell_rise slew 0.0186 load 0.0234 | 0.770 | sg13g2_a21oi_1/B1->Y [A1=0,A2=0] fall_transition slew 0.0381 load 0.0016 |
-| flight_1p20V_m55C | 46 | 0.440 | 0.743 | 142 | 0.487 | sg13g2_a21oi_1/B1->Y [A1=0,A2=1] rise_transition slew 0.0966 load 0.001 | 0.742 | sg13g2_inv_2/A->Y [none] rise_transition slew 1.8852 load 0.037869 |
-| flight_1p20V_125C | 46 | 0.294 | 0.823 | 142 | 0.422 | sg13g2_a21oi_1/A1->Y [A2=1,B1=0] cell_rise slew 1.263 load 0.001 | 0.816 | sg13g2_a21oi_1/B1->Y [A1=0,A2=1] rise_transition slew 0.0381 load 0.0016 |
+| verify_1p15V_35C | 46 | 0.295 | 0.770 | 143 | 0.318 | sg13g2_nand2_1/B->Y [A=1] cell_rise slew 2.5074 load 0.108 | 0.809 | sg13g2_a21oi_1/B1->Y [A1=0,A2=0] rise_transition slew 0.0381 load 0.0016 |
+| verify_0p95V_m30C | 46 | 0.491 | 0.684 | 143 | 0.879 | sg13g2_nand2_1/B->Y [A=1] fall_transition slew 1.8852 load 0.001 | 0.752 | sg13g2_inv_2/A->Y [none] cell_rise slew 1.8852 load 0.004728 |
+| verify_1p55V_110C | 46 | 0.432 | 0.668 | 143 | 0.285 | sg13g2_buf_8/A->X [none] cell_fall slew 2.5074 load 1.44 | 0.663 | sg13g2_nand3_1/A->Y [B=1,C=1] fall_transition slew 0.0381 load 0.003518 |
+| flight_1p00V_m55C | 46 | 0.516 | 0.689 | 143 | 1.070 | sg13g2_nand2_1/B->Y [A=1] fall_transition slew 1.8852 load 0.001 | 0.765 | sg13g2_inv_2/A->Y [none] fall_transition slew 1.8852 load 0.004728 |
+| flight_1p00V_125C | 46 | 0.194 | 0.743 | 143 | 0.402 | sg13g2_nand3_1/C->Y [A=1,B=1] cell_rise slew 0.0186 load 0.0234 | 0.770 | sg13g2_a21oi_1/B1->Y [A1=0,A2=0] fall_transition slew 0.0381 load 0.0016 |
+| flight_1p20V_m55C | 46 | 0.438 | 0.743 | 143 | 0.487 | sg13g2_a21oi_1/B1->Y [A1=0,A2=1] rise_transition slew 0.0966 load 0.001 | 0.742 | sg13g2_inv_2/A->Y [none] rise_transition slew 1.8852 load 0.037869 |
+| flight_1p20V_125C | 46 | 0.295 | 0.823 | 143 | 0.422 | sg13g2_a21oi_1/A1->Y [A2=1,B1=0] cell_rise slew 1.263 load 0.001 | 0.816 | sg13g2_a21oi_1/B1->Y [A1=0,A2=1] rise_transition slew 0.0381 load 0.0016 |
 
 ## Shares not met
 
@@ -205,33 +205,30 @@ Worst errors over the arcs that the libraries hold, in units of the bound:
 | ebcor:flight:grid:sg13g2_nand2_1 | bilinear interpolation at the cell centres reaches 0.541 of the bound (share 0.40) at sg13g2_nand2_1/A->Y [B=1] at tt_1p65V_150C slew 2.1963 load 0.003518 with a 13x12 grid |
 | ebcor:flight:grid:sg13g2_nand3_1 | bilinear interpolation at the cell centres reaches 0.659 of the bound (share 0.40) at sg13g2_nand3_1/A->Y [B=1,C=1] at tt_1p65V_150C slew 1.5741 load 0.003518 with a 13x12 grid |
 | ebcor:flight:grid:sg13g2_a21oi_1 | bilinear interpolation at the cell centres reaches 0.618 of the bound (share 0.40) at sg13g2_a21oi_1/B1->Y [A1=0,A2=1] at tt_1p65V_150C slew 0.0381 load 0.013209 with a 13x13 grid |
-| ebcor:flight:grid:sg13g2_xnor2_1 | bilinear interpolation at the cell centres reaches 0.594 of the bound (share 0.40) at sg13g2_xnor2_1/B->Y [A=0] at tt_1p65V_150C slew 1.5741 load 0.003518 with a 13x12 grid |
-| ebcor:flight:arc:sg13g2_a21oi_1/B1/default | left out of every library of the run: unseen-point error 4.581 of the bound at verify_1p15V_35C (sg13g2_a21oi_1/B1/default [default] fall_transition slew 2.5074 load 0.001) |
-| ebcor:flight:arc:sg13g2_mux2_1/A0/default | left out of every library of the run: unseen-point error 2.297 of the bound at flight_1p00V_m55C (sg13g2_mux2_1/A0/default [default] rise_transition slew 2.5074 load 0.0234) |
-| ebcor:flight:arc:sg13g2_mux2_1/A1/default | left out of every library of the run: unseen-point error 2.298 of the bound at flight_1p00V_m55C (sg13g2_mux2_1/A1/default [default] rise_transition slew 2.5074 load 0.0234) |
-| ebcor:flight:arc:sg13g2_mux2_1/S/default | left out of every library of the run: unseen-point error 7.609 of the bound at verify_1p15V_35C (sg13g2_mux2_1/S/default [default] fall_transition slew 2.1963 load 0.007738) |
-| ebcor:flight:arc:sg13g2_xnor2_1/A/default | left out of every library of the run: unseen-point error 26.948 of the bound at flight_1p00V_m55C (sg13g2_xnor2_1/A/default [default] rise_transition slew 2.1963 load 0.008907) |
-| ebcor:flight:arc:sg13g2_xnor2_1/B/default | left out of every library of the run: unseen-point error 35.425 of the bound at flight_1p20V_m55C (sg13g2_xnor2_1/B/default [default] rise_transition slew 0.3294 load 0.007174) |
+| ebcor:flight:grid:sg13g2_xnor2_1 | bilinear interpolation at the cell centres reaches 0.667 of the bound (share 0.40) at sg13g2_xnor2_1/B/default [default] at tt_1p65V_150C slew 0.1353 load 0.019589 with a 13x12 grid |
+| ebcor:flight:arc:sg13g2_xnor2_1/B/default | left out of every library of the run: unseen-point error 1.137 of the bound at flight_1p20V_125C (sg13g2_xnor2_1/B/default [default] fall_transition slew 0.1353 load 0.0016) |
+| ebcor:flight:sdf:flight_1p00V_m55C | at flight_1p00V_m55C the SDF read back gives worst path a[0] ^ _21_/A ^ _21_/Y v _27_/A v _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y v s[3] v at 1.08894 ns, where Liberty gave a[0] v _21_/A v _21_/Y ^ _27_/A ^ _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y v s[3] v at 1.08816 ns, 0.780 ps apart; the paths pass the non_unate pins sg13g2_xnor2_1/A, and write_sdf gives each output edge of such a pin one delay for both input edges |
+| ebcor:flight:sdf:flight_1p20V_m55C | at flight_1p20V_m55C the SDF read back gives worst path a[0] ^ _21_/A ^ _21_/Y v _27_/A v _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y v s[3] v at 0.67166 ns, where Liberty gave a[0] v _21_/A v _21_/Y ^ _27_/A ^ _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y v s[3] v at 0.67115 ns, 0.510 ps apart; the paths pass the non_unate pins sg13g2_xnor2_1/A, and write_sdf gives each output edge of such a pin one delay for both input edges |
 
 ## Timed paths
 
-Run: flight flow e4d86be449f8 commit b9b602db980e
+Run: flight flow e4d86be449f8 commit afe681956268
 
 OpenSTA times each path with tcl/time_paths.tcl on the written Liberty, with an input transition of 0.1 ns and a load of 0.01 pF on every output, and ngspice simulates the same netlist with the kit's subcircuits at the same point. The error is OpenSTA's delay against ngspice's, and the bound is 10%.
 
 | point | paths | worst error | worst path |
 |---|---|---|---|
-| flight_1p00V_m55C | 49 | -3.64% | chain buf_8_A in_buf_8_A ^ to out_buf_8_A ^ through 8 cells |
-| flight_1p00V_125C | 49 | +3.49% | adder4 a[0] v _21_/A v _21_/Y ^ _27_/A ^ _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y v s[3] v |
-| flight_1p20V_m55C | 49 | +3.61% | chain nand3_1_C_Ah_Bh in_nand3_1_C_Ah_Bh v to out_nand3_1_C_Ah_Bh v through 8 cells |
-| flight_1p20V_125C | 49 | +5.08% | chain a21oi_1_B1_A1l_A2h in_a21oi_1_B1_A1l_A2h ^ to out_a21oi_1_B1_A1l_A2h ^ through 8 cells |
-| verify_1p15V_35C | 49 | +4.06% | chain a21oi_1_B1_A1l_A2h in_a21oi_1_B1_A1l_A2h ^ to out_a21oi_1_B1_A1l_A2h ^ through 8 cells |
-| verify_0p95V_m30C | 49 | -3.85% | chain a21oi_1_A2_A1h_B1l in_a21oi_1_A2_A1h_B1l ^ to out_a21oi_1_A2_A1h_B1l ^ through 8 cells |
-| verify_1p55V_110C | 49 | +6.03% | chain a21oi_1_B1_A1l_A2h in_a21oi_1_B1_A1l_A2h ^ to out_a21oi_1_B1_A1l_A2h ^ through 8 cells |
+| flight_1p00V_m55C | 49 | +5.00% | adder4 a[0] v _21_/A v _21_/Y ^ _27_/A ^ _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y v s[3] v |
+| flight_1p00V_125C | 49 | +6.95% | adder4 a[0] v _21_/A v _21_/Y ^ _27_/A ^ _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y v s[3] v |
+| flight_1p20V_m55C | 49 | +6.72% | adder4 a[0] v _21_/A v _21_/Y ^ _27_/A ^ _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y v s[3] v |
+| flight_1p20V_125C | 49 | +7.98% | adder4 a[0] v _21_/A v _21_/Y ^ _27_/A ^ _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y v s[3] v |
+| verify_1p15V_35C | 49 | +6.98% | adder4 a[0] v _21_/A v _21_/Y ^ _27_/A ^ _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y v s[3] v |
+| verify_0p95V_m30C | 49 | +4.72% | adder4 a[0] v _21_/A v _21_/Y ^ _27_/A ^ _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y v s[3] v |
+| verify_1p55V_110C | 49 | +9.63% | adder4 a[0] v _21_/A v _21_/Y ^ _27_/A ^ _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y v s[3] v |
 
 ### flight_1p00V_m55C
 
-ABC mapped the adder to 5 sg13g2_inv_2, 12 sg13g2_nand2_1, 9 sg13g2_xnor2_1. OpenSTA gave 50 adder paths, and the first 5 that are true were simulated. The worst path timed again from the SDF that OpenSTA wrote arrives at 1.08627 ns.
+ABC mapped the adder to 5 sg13g2_inv_2, 12 sg13g2_nand2_1, 9 sg13g2_xnor2_1. OpenSTA gave 50 adder paths, and the first 5 that are true were simulated. The worst path timed again from the SDF that OpenSTA wrote arrives at 1.08894 ns.
 
 | design | side inputs | OpenSTA (ns) | ngspice (ns) | error | path |
 |---|---|---|---|---|---|
@@ -246,10 +243,10 @@ ABC mapped the adder to 5 sg13g2_inv_2, 12 sg13g2_nand2_1, 9 sg13g2_xnor2_1. Ope
 | chain nand3_1_C_Ah_Bh | A=1 B=1 | 0.95563 | 0.96451 | -0.92% | in_nand3_1_C_Ah_Bh ^ to out_nand3_1_C_Ah_Bh ^ through 8 cells |
 | chain nand3_1_C_Ah_Bh | A=1 B=1 | 0.97810 | 0.94734 | +3.25% | in_nand3_1_C_Ah_Bh v to out_nand3_1_C_Ah_Bh v through 8 cells |
 | chain nand3_1_A_Bh_Ch | B=1 C=1 | 0.81936 | 0.80250 | +2.10% | in_nand3_1_A_Bh_Ch ^ to out_nand3_1_A_Bh_Ch ^ through 8 cells |
-| chain nand3_1_A_Bh_Ch | B=1 C=1 | 0.84132 | 0.82394 | +2.11% | in_nand3_1_A_Bh_Ch v to out_nand3_1_A_Bh_Ch v through 8 cells |
+| chain nand3_1_A_Bh_Ch | B=1 C=1 | 0.84131 | 0.82394 | +2.11% | in_nand3_1_A_Bh_Ch v to out_nand3_1_A_Bh_Ch v through 8 cells |
 | chain a21oi_1_A1_A2h_B1l | A2=1 B1=0 | 0.89771 | 0.92421 | -2.87% | in_a21oi_1_A1_A2h_B1l ^ to out_a21oi_1_A1_A2h_B1l ^ through 8 cells |
-| chain a21oi_1_A1_A2h_B1l | A2=1 B1=0 | 0.88918 | 0.89761 | -0.94% | in_a21oi_1_A1_A2h_B1l v to out_a21oi_1_A1_A2h_B1l v through 8 cells |
-| chain a21oi_1_A2_A1h_B1l | A1=1 B1=0 | 0.98894 | 1.02440 | -3.46% | in_a21oi_1_A2_A1h_B1l ^ to out_a21oi_1_A2_A1h_B1l ^ through 8 cells |
+| chain a21oi_1_A1_A2h_B1l | A2=1 B1=0 | 0.88919 | 0.89761 | -0.94% | in_a21oi_1_A1_A2h_B1l v to out_a21oi_1_A1_A2h_B1l v through 8 cells |
+| chain a21oi_1_A2_A1h_B1l | A1=1 B1=0 | 0.98895 | 1.02440 | -3.46% | in_a21oi_1_A2_A1h_B1l ^ to out_a21oi_1_A2_A1h_B1l ^ through 8 cells |
 | chain a21oi_1_A2_A1h_B1l | A1=1 B1=0 | 0.98529 | 0.98479 | +0.05% | in_a21oi_1_A2_A1h_B1l v to out_a21oi_1_A2_A1h_B1l v through 8 cells |
 | chain a21oi_1_B1_A1l_A2l | A1=0 A2=0 | 0.53179 | 0.53529 | -0.65% | in_a21oi_1_B1_A1l_A2l ^ to out_a21oi_1_B1_A1l_A2l ^ through 8 cells |
 | chain a21oi_1_B1_A1l_A2l | A1=0 A2=0 | 0.52185 | 0.53076 | -1.68% | in_a21oi_1_B1_A1l_A2l v to out_a21oi_1_B1_A1l_A2l v through 8 cells |
@@ -257,45 +254,50 @@ ABC mapped the adder to 5 sg13g2_inv_2, 12 sg13g2_nand2_1, 9 sg13g2_xnor2_1. Ope
 | chain a21oi_1_B1_A1l_A2h | A1=0 A2=1 | 0.62753 | 0.62977 | -0.36% | in_a21oi_1_B1_A1l_A2h v to out_a21oi_1_B1_A1l_A2h v through 8 cells |
 | chain a21oi_1_B1_A1h_A2l | A1=1 A2=0 | 0.72125 | 0.73311 | -1.62% | in_a21oi_1_B1_A1h_A2l ^ to out_a21oi_1_B1_A1h_A2l ^ through 8 cells |
 | chain a21oi_1_B1_A1h_A2l | A1=1 A2=0 | 0.70487 | 0.71312 | -1.16% | in_a21oi_1_B1_A1h_A2l v to out_a21oi_1_B1_A1h_A2l v through 8 cells |
-| chain xnor2_1_A_Bl | B=0 | 1.22094 | 1.26118 | -3.19% | in_xnor2_1_A_Bl ^ to out_xnor2_1_A_Bl ^ through 8 cells |
+| chain xnor2_1_A_Bl | B=0 | 1.22095 | 1.26118 | -3.19% | in_xnor2_1_A_Bl ^ to out_xnor2_1_A_Bl ^ through 8 cells |
 | chain xnor2_1_A_Bl | B=0 | 1.22498 | 1.22202 | +0.24% | in_xnor2_1_A_Bl v to out_xnor2_1_A_Bl v through 8 cells |
-| chain xnor2_1_A_Bh | B=1 | 1.30977 | 1.33268 | -1.72% | in_xnor2_1_A_Bh ^ to out_xnor2_1_A_Bh ^ through 8 cells |
+| chain xnor2_1_A_Bh | B=1 | 1.30953 | 1.33268 | -1.74% | in_xnor2_1_A_Bh ^ to out_xnor2_1_A_Bh ^ through 8 cells |
 | chain xnor2_1_A_Bh | B=1 | 1.40215 | 1.42796 | -1.81% | in_xnor2_1_A_Bh v to out_xnor2_1_A_Bh v through 8 cells |
 | chain xnor2_1_B_Al | A=0 | 1.10614 | 1.11200 | -0.53% | in_xnor2_1_B_Al ^ to out_xnor2_1_B_Al ^ through 8 cells |
 | chain xnor2_1_B_Al | A=0 | 1.11129 | 1.09627 | +1.37% | in_xnor2_1_B_Al v to out_xnor2_1_B_Al v through 8 cells |
-| chain xnor2_1_B_Ah | A=1 | 1.20575 | 1.21482 | -0.75% | in_xnor2_1_B_Ah ^ to out_xnor2_1_B_Ah ^ through 8 cells |
+| chain xnor2_1_B_Ah | A=1 | 1.20597 | 1.21482 | -0.73% | in_xnor2_1_B_Ah ^ to out_xnor2_1_B_Ah ^ through 8 cells |
 | chain xnor2_1_B_Ah | A=1 | 1.36747 | 1.41313 | -3.23% | in_xnor2_1_B_Ah v to out_xnor2_1_B_Ah v through 8 cells |
 | chain mux2_1_A0_A1l_Sl | A1=0 S=0 | 1.22125 | 1.21921 | +0.17% | in_mux2_1_A0_A1l_Sl ^ to out_mux2_1_A0_A1l_Sl ^ through 8 cells |
-| chain mux2_1_A0_A1l_Sl | A1=0 S=0 | 1.49066 | 1.45560 | +2.41% | in_mux2_1_A0_A1l_Sl v to out_mux2_1_A0_A1l_Sl v through 8 cells |
-| chain mux2_1_A0_A1h_Sl | A1=1 S=0 | 1.21476 | 1.19984 | +1.24% | in_mux2_1_A0_A1h_Sl ^ to out_mux2_1_A0_A1h_Sl ^ through 8 cells |
+| chain mux2_1_A0_A1l_Sl | A1=0 S=0 | 1.49065 | 1.45560 | +2.41% | in_mux2_1_A0_A1l_Sl v to out_mux2_1_A0_A1l_Sl v through 8 cells |
+| chain mux2_1_A0_A1h_Sl | A1=1 S=0 | 1.21475 | 1.19984 | +1.24% | in_mux2_1_A0_A1h_Sl ^ to out_mux2_1_A0_A1h_Sl ^ through 8 cells |
 | chain mux2_1_A0_A1h_Sl | A1=1 S=0 | 1.50997 | 1.47556 | +2.33% | in_mux2_1_A0_A1h_Sl v to out_mux2_1_A0_A1h_Sl v through 8 cells |
 | chain mux2_1_A1_A0l_Sh | A0=0 S=1 | 1.21599 | 1.21427 | +0.14% | in_mux2_1_A1_A0l_Sh ^ to out_mux2_1_A1_A0l_Sh ^ through 8 cells |
-| chain mux2_1_A1_A0l_Sh | A0=0 S=1 | 1.49033 | 1.45528 | +2.41% | in_mux2_1_A1_A0l_Sh v to out_mux2_1_A1_A0l_Sh v through 8 cells |
-| chain mux2_1_A1_A0h_Sh | A0=1 S=1 | 1.21557 | 1.20059 | +1.25% | in_mux2_1_A1_A0h_Sh ^ to out_mux2_1_A1_A0h_Sh ^ through 8 cells |
+| chain mux2_1_A1_A0l_Sh | A0=0 S=1 | 1.49032 | 1.45528 | +2.41% | in_mux2_1_A1_A0l_Sh v to out_mux2_1_A1_A0l_Sh v through 8 cells |
+| chain mux2_1_A1_A0h_Sh | A0=1 S=1 | 1.21556 | 1.20059 | +1.25% | in_mux2_1_A1_A0h_Sh ^ to out_mux2_1_A1_A0h_Sh ^ through 8 cells |
 | chain mux2_1_A1_A0h_Sh | A0=1 S=1 | 1.51283 | 1.47822 | +2.34% | in_mux2_1_A1_A0h_Sh v to out_mux2_1_A1_A0h_Sh v through 8 cells |
 | chain mux2_1_S_A0l_A1h | A0=0 A1=1 | 1.40802 | 1.41725 | -0.65% | in_mux2_1_S_A0l_A1h ^ to out_mux2_1_S_A0l_A1h ^ through 8 cells |
-| chain mux2_1_S_A0l_A1h | A0=0 A1=1 | 1.68599 | 1.66699 | +1.14% | in_mux2_1_S_A0l_A1h v to out_mux2_1_S_A0l_A1h v through 8 cells |
+| chain mux2_1_S_A0l_A1h | A0=0 A1=1 | 1.68600 | 1.66699 | +1.14% | in_mux2_1_S_A0l_A1h v to out_mux2_1_S_A0l_A1h v through 8 cells |
 | chain mux2_1_S_A0h_A1l | A0=1 A1=0 | 1.92002 | 1.91907 | +0.05% | in_mux2_1_S_A0h_A1l ^ to out_mux2_1_S_A0h_A1l ^ through 8 cells |
 | chain mux2_1_S_A0h_A1l | A0=1 A1=0 | 1.91900 | 1.88785 | +1.65% | in_mux2_1_S_A0h_A1l v to out_mux2_1_S_A0h_A1l v through 8 cells |
 | chain buf_8_A | none | 0.65529 | 0.68006 | -3.64% | in_buf_8_A ^ to out_buf_8_A ^ through 8 cells |
 | chain buf_8_A | none | 0.73616 | 0.74320 | -0.95% | in_buf_8_A v to out_buf_8_A v through 8 cells |
-| adder4 | a[1]=0 a[2]=0 a[3]=0 b[0]=0 b[1]=1 b[2]=1 b[3]=0 cin=1 | 1.05391 | 1.03636 | +1.69% | a[0] v _21_/A v _21_/Y ^ _27_/A ^ _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y v s[3] v |
-| adder4 | a[1]=0 a[2]=0 a[3]=0 b[0]=0 b[1]=1 b[2]=1 b[3]=1 cin=1 | 1.04968 | 1.04322 | +0.62% | a[0] v _21_/A v _21_/Y ^ _27_/A ^ _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _41_/A v _41_/Y ^ _43_/B ^ _43_/Y v cout v |
-| adder4 | a[0]=0 a[1]=0 a[2]=0 a[3]=0 b[1]=1 b[2]=1 b[3]=0 cin=1 | 1.04274 | 1.03342 | +0.90% | b[0] v _27_/B v _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y v s[3] v |
-| adder4 | a[0]=0 a[1]=0 a[2]=0 a[3]=0 b[1]=1 b[2]=1 b[3]=1 cin=1 | 1.03851 | 1.04028 | -0.17% | b[0] v _27_/B v _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _41_/A v _41_/Y ^ _43_/B ^ _43_/Y v cout v |
-| adder4 | a[1]=0 a[2]=0 a[3]=0 b[0]=0 b[1]=1 b[2]=1 b[3]=1 cin=1 | 1.02975 | 1.03040 | -0.06% | a[0] v _21_/A v _21_/Y ^ _27_/A ^ _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y ^ s[3] ^ |
+| adder4 | a[1]=0 a[2]=0 a[3]=0 b[0]=0 b[1]=1 b[2]=1 b[3]=0 cin=1 | 1.08816 | 1.03636 | +5.00% | a[0] v _21_/A v _21_/Y ^ _27_/A ^ _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y v s[3] v |
+| adder4 | a[1]=0 a[2]=0 a[3]=0 b[0]=0 b[1]=1 b[2]=1 b[3]=0 cin=1 | 1.08816 | 1.03636 | +5.00% | a[0] v _21_/A v _21_/Y ^ _27_/A ^ _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y v s[3] v |
+| adder4 | a[1]=0 a[2]=0 a[3]=0 b[0]=0 b[1]=1 b[2]=1 b[3]=1 cin=1 | 1.08393 | 1.04322 | +3.90% | a[0] v _21_/A v _21_/Y ^ _27_/A ^ _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _41_/A v _41_/Y ^ _43_/B ^ _43_/Y v cout v |
+| adder4 | a[1]=0 a[2]=0 a[3]=0 b[0]=0 b[1]=1 b[2]=1 b[3]=1 cin=1 | 1.07324 | 1.03040 | +4.16% | a[0] v _21_/A v _21_/Y ^ _27_/A ^ _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y ^ s[3] ^ |
+| adder4 | a[1]=0 a[2]=0 a[3]=0 b[0]=0 b[1]=1 b[2]=1 b[3]=1 cin=1 | 1.06400 | 1.03040 | +3.26% | a[0] v _21_/A v _21_/Y ^ _27_/A ^ _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y ^ s[3] ^ |
 
 False adder paths, passed over in falling delay order:
 
 | OpenSTA (ns) | enumeration | path |
 |---|---|---|
-| 1.08628 | 256 vectors tried, 0 switch the path, 0 keep its side inputs steady | a[0] ^ _21_/A ^ _21_/Y v _27_/A v _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y v s[3] v |
+| 1.08629 | 256 vectors tried, 0 switch the path, 0 keep its side inputs steady | a[0] ^ _21_/A ^ _21_/Y v _27_/A v _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y v s[3] v |
+| 1.08629 | 256 vectors tried, 0 switch the path, 0 keep its side inputs steady | a[0] ^ _21_/A ^ _21_/Y v _27_/A v _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y v s[3] v |
+| 1.08629 | 256 vectors tried, 0 switch the path, 0 keep its side inputs steady | a[0] ^ _21_/A ^ _21_/Y v _27_/A v _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y v s[3] v |
+| 1.08629 | 256 vectors tried, 0 switch the path, 0 keep its side inputs steady | a[0] ^ _21_/A ^ _21_/Y v _27_/A v _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y v s[3] v |
 | 1.08205 | 256 vectors tried, 0 switch the path, 0 keep its side inputs steady | a[0] ^ _21_/A ^ _21_/Y v _27_/A v _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _41_/A v _41_/Y ^ _43_/B ^ _43_/Y v cout v |
-| 1.06212 | 256 vectors tried, 0 switch the path, 0 keep its side inputs steady | a[0] ^ _21_/A ^ _21_/Y v _27_/A v _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y ^ s[3] ^ |
+| 1.08205 | 256 vectors tried, 0 switch the path, 0 keep its side inputs steady | a[0] ^ _21_/A ^ _21_/Y v _27_/A v _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _41_/A v _41_/Y ^ _43_/B ^ _43_/Y v cout v |
+| 1.07137 | 256 vectors tried, 0 switch the path, 0 keep its side inputs steady | a[0] ^ _21_/A ^ _21_/Y v _27_/A v _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y ^ s[3] ^ |
+| 1.07137 | 256 vectors tried, 0 switch the path, 0 keep its side inputs steady | a[0] ^ _21_/A ^ _21_/Y v _27_/A v _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y ^ s[3] ^ |
 
 ### flight_1p00V_125C
 
-ABC mapped the adder to 5 sg13g2_inv_2, 12 sg13g2_nand2_1, 9 sg13g2_xnor2_1. OpenSTA gave 50 adder paths, and the first 5 that are true were simulated. The worst path timed again from the SDF that OpenSTA wrote arrives at 1.01154 ns.
+ABC mapped the adder to 5 sg13g2_inv_2, 12 sg13g2_nand2_1, 9 sg13g2_xnor2_1. OpenSTA gave 50 adder paths, and the first 5 that are true were simulated. The worst path timed again from the SDF that OpenSTA wrote arrives at 1.01418 ns.
 
 | design | side inputs | OpenSTA (ns) | ngspice (ns) | error | path |
 |---|---|---|---|---|---|
@@ -323,18 +325,18 @@ ABC mapped the adder to 5 sg13g2_inv_2, 12 sg13g2_nand2_1, 9 sg13g2_xnor2_1. Ope
 | chain a21oi_1_B1_A1h_A2l | A1=1 A2=0 | 0.66767 | 0.66332 | +0.66% | in_a21oi_1_B1_A1h_A2l v to out_a21oi_1_B1_A1h_A2l v through 8 cells |
 | chain xnor2_1_A_Bl | B=0 | 1.14453 | 1.16935 | -2.12% | in_xnor2_1_A_Bl ^ to out_xnor2_1_A_Bl ^ through 8 cells |
 | chain xnor2_1_A_Bl | B=0 | 1.14643 | 1.15800 | -1.00% | in_xnor2_1_A_Bl v to out_xnor2_1_A_Bl v through 8 cells |
-| chain xnor2_1_A_Bh | B=1 | 1.21394 | 1.22440 | -0.85% | in_xnor2_1_A_Bh ^ to out_xnor2_1_A_Bh ^ through 8 cells |
+| chain xnor2_1_A_Bh | B=1 | 1.21387 | 1.22440 | -0.86% | in_xnor2_1_A_Bh ^ to out_xnor2_1_A_Bh ^ through 8 cells |
 | chain xnor2_1_A_Bh | B=1 | 1.31380 | 1.33060 | -1.26% | in_xnor2_1_A_Bh v to out_xnor2_1_A_Bh v through 8 cells |
 | chain xnor2_1_B_Al | A=0 | 1.01639 | 1.02166 | -0.52% | in_xnor2_1_B_Al ^ to out_xnor2_1_B_Al ^ through 8 cells |
 | chain xnor2_1_B_Al | A=0 | 1.02004 | 1.01940 | +0.06% | in_xnor2_1_B_Al v to out_xnor2_1_B_Al v through 8 cells |
-| chain xnor2_1_B_Ah | A=1 | 1.11237 | 1.11376 | -0.12% | in_xnor2_1_B_Ah ^ to out_xnor2_1_B_Ah ^ through 8 cells |
-| chain xnor2_1_B_Ah | A=1 | 1.28192 | 1.31340 | -2.40% | in_xnor2_1_B_Ah v to out_xnor2_1_B_Ah v through 8 cells |
+| chain xnor2_1_B_Ah | A=1 | 1.11257 | 1.11376 | -0.11% | in_xnor2_1_B_Ah ^ to out_xnor2_1_B_Ah ^ through 8 cells |
+| chain xnor2_1_B_Ah | A=1 | 1.28191 | 1.31340 | -2.40% | in_xnor2_1_B_Ah v to out_xnor2_1_B_Ah v through 8 cells |
 | chain mux2_1_A0_A1l_Sl | A1=0 S=0 | 1.14578 | 1.13443 | +1.00% | in_mux2_1_A0_A1l_Sl ^ to out_mux2_1_A0_A1l_Sl ^ through 8 cells |
 | chain mux2_1_A0_A1l_Sl | A1=0 S=0 | 1.35462 | 1.32470 | +2.26% | in_mux2_1_A0_A1l_Sl v to out_mux2_1_A0_A1l_Sl v through 8 cells |
 | chain mux2_1_A0_A1h_Sl | A1=1 S=0 | 1.11112 | 1.09079 | +1.86% | in_mux2_1_A0_A1h_Sl ^ to out_mux2_1_A0_A1h_Sl ^ through 8 cells |
 | chain mux2_1_A0_A1h_Sl | A1=1 S=0 | 1.39225 | 1.35582 | +2.69% | in_mux2_1_A0_A1h_Sl v to out_mux2_1_A0_A1h_Sl v through 8 cells |
 | chain mux2_1_A1_A0l_Sh | A0=0 S=1 | 1.14216 | 1.13101 | +0.99% | in_mux2_1_A1_A0l_Sh ^ to out_mux2_1_A1_A0l_Sh ^ through 8 cells |
-| chain mux2_1_A1_A0l_Sh | A0=0 S=1 | 1.35421 | 1.32429 | +2.26% | in_mux2_1_A1_A0l_Sh v to out_mux2_1_A1_A0l_Sh v through 8 cells |
+| chain mux2_1_A1_A0l_Sh | A0=0 S=1 | 1.35422 | 1.32429 | +2.26% | in_mux2_1_A1_A0l_Sh v to out_mux2_1_A1_A0l_Sh v through 8 cells |
 | chain mux2_1_A1_A0h_Sh | A0=1 S=1 | 1.11192 | 1.09156 | +1.87% | in_mux2_1_A1_A0h_Sh ^ to out_mux2_1_A1_A0h_Sh ^ through 8 cells |
 | chain mux2_1_A1_A0h_Sh | A0=1 S=1 | 1.39430 | 1.35781 | +2.69% | in_mux2_1_A1_A0h_Sh v to out_mux2_1_A1_A0h_Sh v through 8 cells |
 | chain mux2_1_S_A0l_A1h | A0=0 A1=1 | 1.32434 | 1.31973 | +0.35% | in_mux2_1_S_A0l_A1h ^ to out_mux2_1_S_A0l_A1h ^ through 8 cells |
@@ -343,23 +345,28 @@ ABC mapped the adder to 5 sg13g2_inv_2, 12 sg13g2_nand2_1, 9 sg13g2_xnor2_1. Ope
 | chain mux2_1_S_A0h_A1l | A0=1 A1=0 | 1.80473 | 1.77585 | +1.63% | in_mux2_1_S_A0h_A1l v to out_mux2_1_S_A0h_A1l v through 8 cells |
 | chain buf_8_A | none | 0.60293 | 0.62100 | -2.91% | in_buf_8_A ^ to out_buf_8_A ^ through 8 cells |
 | chain buf_8_A | none | 0.67106 | 0.67570 | -0.69% | in_buf_8_A v to out_buf_8_A v through 8 cells |
-| adder4 | a[1]=0 a[2]=0 a[3]=0 b[0]=0 b[1]=1 b[2]=1 b[3]=0 cin=1 | 0.98137 | 0.94828 | +3.49% | a[0] v _21_/A v _21_/Y ^ _27_/A ^ _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y v s[3] v |
-| adder4 | a[1]=0 a[2]=0 a[3]=0 b[0]=0 b[1]=1 b[2]=1 b[3]=1 cin=1 | 0.97703 | 0.95157 | +2.68% | a[0] v _21_/A v _21_/Y ^ _27_/A ^ _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _41_/A v _41_/Y ^ _43_/B ^ _43_/Y v cout v |
-| adder4 | a[0]=0 a[1]=0 a[2]=0 a[3]=0 b[1]=1 b[2]=1 b[3]=0 cin=1 | 0.97201 | 0.94694 | +2.65% | b[0] v _27_/B v _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y v s[3] v |
-| adder4 | a[0]=0 a[1]=0 a[2]=0 a[3]=0 b[1]=1 b[2]=1 b[3]=1 cin=1 | 0.96766 | 0.95024 | +1.83% | b[0] v _27_/B v _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _41_/A v _41_/Y ^ _43_/B ^ _43_/Y v cout v |
-| adder4 | a[1]=0 a[2]=0 a[3]=0 b[0]=0 b[1]=1 b[2]=1 b[3]=1 cin=1 | 0.96186 | 0.94550 | +1.73% | a[0] v _21_/A v _21_/Y ^ _27_/A ^ _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y ^ s[3] ^ |
+| adder4 | a[1]=0 a[2]=0 a[3]=0 b[0]=0 b[1]=1 b[2]=1 b[3]=0 cin=1 | 1.01417 | 0.94828 | +6.95% | a[0] v _21_/A v _21_/Y ^ _27_/A ^ _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y v s[3] v |
+| adder4 | a[1]=0 a[2]=0 a[3]=0 b[0]=0 b[1]=1 b[2]=1 b[3]=0 cin=1 | 1.01417 | 0.94828 | +6.95% | a[0] v _21_/A v _21_/Y ^ _27_/A ^ _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y v s[3] v |
+| adder4 | a[1]=0 a[2]=0 a[3]=0 b[0]=0 b[1]=1 b[2]=1 b[3]=1 cin=1 | 1.00982 | 0.95157 | +6.12% | a[0] v _21_/A v _21_/Y ^ _27_/A ^ _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _41_/A v _41_/Y ^ _43_/B ^ _43_/Y v cout v |
+| adder4 | a[1]=0 a[2]=0 a[3]=0 b[0]=0 b[1]=1 b[2]=1 b[3]=1 cin=1 | 0.99757 | 0.94550 | +5.51% | a[0] v _21_/A v _21_/Y ^ _27_/A ^ _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y ^ s[3] ^ |
+| adder4 | a[1]=0 a[2]=0 a[3]=0 b[0]=0 b[1]=1 b[2]=1 b[3]=1 cin=1 | 0.99465 | 0.94550 | +5.20% | a[0] v _21_/A v _21_/Y ^ _27_/A ^ _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y ^ s[3] ^ |
 
 False adder paths, passed over in falling delay order:
 
 | OpenSTA (ns) | enumeration | path |
 |---|---|---|
-| 1.01152 | 256 vectors tried, 0 switch the path, 0 keep its side inputs steady | a[0] ^ _21_/A ^ _21_/Y v _27_/A v _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y v s[3] v |
-| 1.00718 | 256 vectors tried, 0 switch the path, 0 keep its side inputs steady | a[0] ^ _21_/A ^ _21_/Y v _27_/A v _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _41_/A v _41_/Y ^ _43_/B ^ _43_/Y v cout v |
-| 0.99201 | 256 vectors tried, 0 switch the path, 0 keep its side inputs steady | a[0] ^ _21_/A ^ _21_/Y v _27_/A v _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y ^ s[3] ^ |
+| 1.01157 | 256 vectors tried, 0 switch the path, 0 keep its side inputs steady | a[0] ^ _21_/A ^ _21_/Y v _27_/A v _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y v s[3] v |
+| 1.01157 | 256 vectors tried, 0 switch the path, 0 keep its side inputs steady | a[0] ^ _21_/A ^ _21_/Y v _27_/A v _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y v s[3] v |
+| 1.01157 | 256 vectors tried, 0 switch the path, 0 keep its side inputs steady | a[0] ^ _21_/A ^ _21_/Y v _27_/A v _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y v s[3] v |
+| 1.01157 | 256 vectors tried, 0 switch the path, 0 keep its side inputs steady | a[0] ^ _21_/A ^ _21_/Y v _27_/A v _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y v s[3] v |
+| 1.00723 | 256 vectors tried, 0 switch the path, 0 keep its side inputs steady | a[0] ^ _21_/A ^ _21_/Y v _27_/A v _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _41_/A v _41_/Y ^ _43_/B ^ _43_/Y v cout v |
+| 1.00723 | 256 vectors tried, 0 switch the path, 0 keep its side inputs steady | a[0] ^ _21_/A ^ _21_/Y v _27_/A v _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _41_/A v _41_/Y ^ _43_/B ^ _43_/Y v cout v |
+| 0.99498 | 256 vectors tried, 0 switch the path, 0 keep its side inputs steady | a[0] ^ _21_/A ^ _21_/Y v _27_/A v _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y ^ s[3] ^ |
+| 0.99498 | 256 vectors tried, 0 switch the path, 0 keep its side inputs steady | a[0] ^ _21_/A ^ _21_/Y v _27_/A v _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y ^ s[3] ^ |
 
 ### flight_1p20V_m55C
 
-ABC mapped the adder to 5 sg13g2_inv_2, 12 sg13g2_nand2_1, 9 sg13g2_xnor2_1. OpenSTA gave 50 adder paths, and the first 5 that are true were simulated. The worst path timed again from the SDF that OpenSTA wrote arrives at 0.6696 ns.
+ABC mapped the adder to 5 sg13g2_inv_2, 12 sg13g2_nand2_1, 9 sg13g2_xnor2_1. OpenSTA gave 50 adder paths, and the first 5 that are true were simulated. The worst path timed again from the SDF that OpenSTA wrote arrives at 0.67166 ns.
 
 | design | side inputs | OpenSTA (ns) | ngspice (ns) | error | path |
 |---|---|---|---|---|---|
@@ -372,72 +379,75 @@ ABC mapped the adder to 5 sg13g2_inv_2, 12 sg13g2_nand2_1, 9 sg13g2_xnor2_1. Ope
 | chain nand3_1_B_Ah_Ch | A=1 C=1 | 0.55247 | 0.54939 | +0.56% | in_nand3_1_B_Ah_Ch ^ to out_nand3_1_B_Ah_Ch ^ through 8 cells |
 | chain nand3_1_B_Ah_Ch | A=1 C=1 | 0.56913 | 0.55303 | +2.91% | in_nand3_1_B_Ah_Ch v to out_nand3_1_B_Ah_Ch v through 8 cells |
 | chain nand3_1_C_Ah_Bh | A=1 B=1 | 0.58350 | 0.58479 | -0.22% | in_nand3_1_C_Ah_Bh ^ to out_nand3_1_C_Ah_Bh ^ through 8 cells |
-| chain nand3_1_C_Ah_Bh | A=1 B=1 | 0.60233 | 0.58136 | +3.61% | in_nand3_1_C_Ah_Bh v to out_nand3_1_C_Ah_Bh v through 8 cells |
+| chain nand3_1_C_Ah_Bh | A=1 B=1 | 0.60234 | 0.58135 | +3.61% | in_nand3_1_C_Ah_Bh v to out_nand3_1_C_Ah_Bh v through 8 cells |
 | chain nand3_1_A_Bh_Ch | B=1 C=1 | 0.49671 | 0.48360 | +2.71% | in_nand3_1_A_Bh_Ch ^ to out_nand3_1_A_Bh_Ch ^ through 8 cells |
 | chain nand3_1_A_Bh_Ch | B=1 C=1 | 0.50951 | 0.49626 | +2.67% | in_nand3_1_A_Bh_Ch v to out_nand3_1_A_Bh_Ch v through 8 cells |
 | chain a21oi_1_A1_A2h_B1l | A2=1 B1=0 | 0.57103 | 0.58077 | -1.68% | in_a21oi_1_A1_A2h_B1l ^ to out_a21oi_1_A1_A2h_B1l ^ through 8 cells |
-| chain a21oi_1_A1_A2h_B1l | A2=1 B1=0 | 0.56136 | 0.56184 | -0.09% | in_a21oi_1_A1_A2h_B1l v to out_a21oi_1_A1_A2h_B1l v through 8 cells |
+| chain a21oi_1_A1_A2h_B1l | A2=1 B1=0 | 0.56135 | 0.56184 | -0.09% | in_a21oi_1_A1_A2h_B1l v to out_a21oi_1_A1_A2h_B1l v through 8 cells |
 | chain a21oi_1_A2_A1h_B1l | A1=1 B1=0 | 0.62922 | 0.64397 | -2.29% | in_a21oi_1_A2_A1h_B1l ^ to out_a21oi_1_A2_A1h_B1l ^ through 8 cells |
 | chain a21oi_1_A2_A1h_B1l | A1=1 B1=0 | 0.62500 | 0.61993 | +0.82% | in_a21oi_1_A2_A1h_B1l v to out_a21oi_1_A2_A1h_B1l v through 8 cells |
 | chain a21oi_1_B1_A1l_A2l | A1=0 A2=0 | 0.35092 | 0.34369 | +2.10% | in_a21oi_1_B1_A1l_A2l ^ to out_a21oi_1_B1_A1l_A2l ^ through 8 cells |
 | chain a21oi_1_B1_A1l_A2l | A1=0 A2=0 | 0.34451 | 0.34029 | +1.24% | in_a21oi_1_B1_A1l_A2l v to out_a21oi_1_B1_A1l_A2l v through 8 cells |
 | chain a21oi_1_B1_A1l_A2h | A1=0 A2=1 | 0.42162 | 0.40747 | +3.47% | in_a21oi_1_B1_A1l_A2h ^ to out_a21oi_1_B1_A1l_A2h ^ through 8 cells |
 | chain a21oi_1_B1_A1l_A2h | A1=0 A2=1 | 0.40984 | 0.39944 | +2.60% | in_a21oi_1_B1_A1l_A2h v to out_a21oi_1_B1_A1l_A2h v through 8 cells |
-| chain a21oi_1_B1_A1h_A2l | A1=1 A2=0 | 0.47597 | 0.47187 | +0.87% | in_a21oi_1_B1_A1h_A2l ^ to out_a21oi_1_B1_A1h_A2l ^ through 8 cells |
-| chain a21oi_1_B1_A1h_A2l | A1=1 A2=0 | 0.46493 | 0.45836 | +1.43% | in_a21oi_1_B1_A1h_A2l v to out_a21oi_1_B1_A1h_A2l v through 8 cells |
-| chain xnor2_1_A_Bl | B=0 | 0.76922 | 0.78636 | -2.18% | in_xnor2_1_A_Bl ^ to out_xnor2_1_A_Bl ^ through 8 cells |
-| chain xnor2_1_A_Bl | B=0 | 0.77128 | 0.76462 | +0.87% | in_xnor2_1_A_Bl v to out_xnor2_1_A_Bl v through 8 cells |
-| chain xnor2_1_A_Bh | B=1 | 0.80429 | 0.81398 | -1.19% | in_xnor2_1_A_Bh ^ to out_xnor2_1_A_Bh ^ through 8 cells |
-| chain xnor2_1_A_Bh | B=1 | 0.87059 | 0.88028 | -1.10% | in_xnor2_1_A_Bh v to out_xnor2_1_A_Bh v through 8 cells |
-| chain xnor2_1_B_Al | A=0 | 0.69194 | 0.69190 | +0.01% | in_xnor2_1_B_Al ^ to out_xnor2_1_B_Al ^ through 8 cells |
-| chain xnor2_1_B_Al | A=0 | 0.69653 | 0.68426 | +1.79% | in_xnor2_1_B_Al v to out_xnor2_1_B_Al v through 8 cells |
-| chain xnor2_1_B_Ah | A=1 | 0.74049 | 0.74261 | -0.29% | in_xnor2_1_B_Ah ^ to out_xnor2_1_B_Ah ^ through 8 cells |
-| chain xnor2_1_B_Ah | A=1 | 0.84008 | 0.86280 | -2.63% | in_xnor2_1_B_Ah v to out_xnor2_1_B_Ah v through 8 cells |
+| chain a21oi_1_B1_A1h_A2l | A1=1 A2=0 | 0.47596 | 0.47187 | +0.87% | in_a21oi_1_B1_A1h_A2l ^ to out_a21oi_1_B1_A1h_A2l ^ through 8 cells |
+| chain a21oi_1_B1_A1h_A2l | A1=1 A2=0 | 0.46492 | 0.45836 | +1.43% | in_a21oi_1_B1_A1h_A2l v to out_a21oi_1_B1_A1h_A2l v through 8 cells |
+| chain xnor2_1_A_Bl | B=0 | 0.76902 | 0.78636 | -2.21% | in_xnor2_1_A_Bl ^ to out_xnor2_1_A_Bl ^ through 8 cells |
+| chain xnor2_1_A_Bl | B=0 | 0.77112 | 0.76462 | +0.85% | in_xnor2_1_A_Bl v to out_xnor2_1_A_Bl v through 8 cells |
+| chain xnor2_1_A_Bh | B=1 | 0.80345 | 0.81398 | -1.29% | in_xnor2_1_A_Bh ^ to out_xnor2_1_A_Bh ^ through 8 cells |
+| chain xnor2_1_A_Bh | B=1 | 0.87073 | 0.88028 | -1.08% | in_xnor2_1_A_Bh v to out_xnor2_1_A_Bh v through 8 cells |
+| chain xnor2_1_B_Al | A=0 | 0.69235 | 0.69190 | +0.06% | in_xnor2_1_B_Al ^ to out_xnor2_1_B_Al ^ through 8 cells |
+| chain xnor2_1_B_Al | A=0 | 0.69687 | 0.68427 | +1.84% | in_xnor2_1_B_Al v to out_xnor2_1_B_Al v through 8 cells |
+| chain xnor2_1_B_Ah | A=1 | 0.74207 | 0.74261 | -0.07% | in_xnor2_1_B_Ah ^ to out_xnor2_1_B_Ah ^ through 8 cells |
+| chain xnor2_1_B_Ah | A=1 | 0.84015 | 0.86280 | -2.62% | in_xnor2_1_B_Ah v to out_xnor2_1_B_Ah v through 8 cells |
 | chain mux2_1_A0_A1l_Sl | A1=0 S=0 | 0.74865 | 0.74464 | +0.54% | in_mux2_1_A0_A1l_Sl ^ to out_mux2_1_A0_A1l_Sl ^ through 8 cells |
 | chain mux2_1_A0_A1l_Sl | A1=0 S=0 | 0.92702 | 0.90051 | +2.94% | in_mux2_1_A0_A1l_Sl v to out_mux2_1_A0_A1l_Sl v through 8 cells |
 | chain mux2_1_A0_A1h_Sl | A1=1 S=0 | 0.73623 | 0.72496 | +1.56% | in_mux2_1_A0_A1h_Sl ^ to out_mux2_1_A0_A1h_Sl ^ through 8 cells |
-| chain mux2_1_A0_A1h_Sl | A1=1 S=0 | 0.95408 | 0.92903 | +2.70% | in_mux2_1_A0_A1h_Sl v to out_mux2_1_A0_A1h_Sl v through 8 cells |
-| chain mux2_1_A1_A0l_Sh | A0=0 S=1 | 0.74623 | 0.74237 | +0.52% | in_mux2_1_A1_A0l_Sh ^ to out_mux2_1_A1_A0l_Sh ^ through 8 cells |
+| chain mux2_1_A0_A1h_Sl | A1=1 S=0 | 0.95409 | 0.92903 | +2.70% | in_mux2_1_A0_A1h_Sl v to out_mux2_1_A0_A1h_Sl v through 8 cells |
+| chain mux2_1_A1_A0l_Sh | A0=0 S=1 | 0.74624 | 0.74237 | +0.52% | in_mux2_1_A1_A0l_Sh ^ to out_mux2_1_A1_A0l_Sh ^ through 8 cells |
 | chain mux2_1_A1_A0l_Sh | A0=0 S=1 | 0.92680 | 0.90031 | +2.94% | in_mux2_1_A1_A0l_Sh v to out_mux2_1_A1_A0l_Sh v through 8 cells |
-| chain mux2_1_A1_A0h_Sh | A0=1 S=1 | 0.73721 | 0.72548 | +1.62% | in_mux2_1_A1_A0h_Sh ^ to out_mux2_1_A1_A0h_Sh ^ through 8 cells |
+| chain mux2_1_A1_A0h_Sh | A0=1 S=1 | 0.73722 | 0.72548 | +1.62% | in_mux2_1_A1_A0h_Sh ^ to out_mux2_1_A1_A0h_Sh ^ through 8 cells |
 | chain mux2_1_A1_A0h_Sh | A0=1 S=1 | 0.95515 | 0.93018 | +2.68% | in_mux2_1_A1_A0h_Sh v to out_mux2_1_A1_A0h_Sh v through 8 cells |
 | chain mux2_1_S_A0l_A1h | A0=0 A1=1 | 0.86460 | 0.86661 | -0.23% | in_mux2_1_S_A0l_A1h ^ to out_mux2_1_S_A0l_A1h ^ through 8 cells |
 | chain mux2_1_S_A0l_A1h | A0=0 A1=1 | 1.06741 | 1.04998 | +1.66% | in_mux2_1_S_A0l_A1h v to out_mux2_1_S_A0l_A1h v through 8 cells |
 | chain mux2_1_S_A0h_A1l | A0=1 A1=0 | 1.20326 | 1.19407 | +0.77% | in_mux2_1_S_A0h_A1l ^ to out_mux2_1_S_A0h_A1l ^ through 8 cells |
-| chain mux2_1_S_A0h_A1l | A0=1 A1=0 | 1.20225 | 1.17714 | +2.13% | in_mux2_1_S_A0h_A1l v to out_mux2_1_S_A0h_A1l v through 8 cells |
+| chain mux2_1_S_A0h_A1l | A0=1 A1=0 | 1.20226 | 1.17714 | +2.13% | in_mux2_1_S_A0h_A1l v to out_mux2_1_S_A0h_A1l v through 8 cells |
 | chain buf_8_A | none | 0.41647 | 0.42988 | -3.12% | in_buf_8_A ^ to out_buf_8_A ^ through 8 cells |
 | chain buf_8_A | none | 0.47446 | 0.47725 | -0.58% | in_buf_8_A v to out_buf_8_A v through 8 cells |
-| adder4 | a[1]=0 a[2]=0 a[3]=0 b[0]=0 b[1]=1 b[2]=1 b[3]=0 cin=1 | 0.64766 | 0.62889 | +2.99% | a[0] v _21_/A v _21_/Y ^ _27_/A ^ _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y v s[3] v |
-| adder4 | a[1]=0 a[2]=0 a[3]=0 b[0]=0 b[1]=1 b[2]=1 b[3]=1 cin=1 | 0.64377 | 0.63118 | +1.99% | a[0] v _21_/A v _21_/Y ^ _27_/A ^ _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _41_/A v _41_/Y ^ _43_/B ^ _43_/Y v cout v |
-| adder4 | a[0]=0 a[1]=0 a[2]=0 a[3]=0 b[1]=1 b[2]=1 b[3]=0 cin=1 | 0.64362 | 0.63015 | +2.14% | b[0] v _27_/B v _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y v s[3] v |
-| adder4 | a[0]=0 a[1]=0 a[2]=0 a[3]=0 b[1]=1 b[2]=1 b[3]=1 cin=1 | 0.63973 | 0.63245 | +1.15% | b[0] v _27_/B v _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _41_/A v _41_/Y ^ _43_/B ^ _43_/Y v cout v |
-| adder4 | a[1]=0 a[2]=0 a[3]=0 b[0]=0 b[1]=1 b[2]=1 b[3]=1 cin=1 | 0.63809 | 0.63003 | +1.28% | a[0] v _21_/A v _21_/Y ^ _27_/A ^ _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y ^ s[3] ^ |
+| adder4 | a[1]=0 a[2]=0 a[3]=0 b[0]=0 b[1]=1 b[2]=1 b[3]=0 cin=1 | 0.67115 | 0.62889 | +6.72% | a[0] v _21_/A v _21_/Y ^ _27_/A ^ _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y v s[3] v |
+| adder4 | a[1]=0 a[2]=0 a[3]=0 b[0]=0 b[1]=1 b[2]=1 b[3]=0 cin=1 | 0.67115 | 0.62889 | +6.72% | a[0] v _21_/A v _21_/Y ^ _27_/A ^ _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y v s[3] v |
+| adder4 | a[1]=0 a[2]=0 a[3]=0 b[0]=0 b[1]=1 b[2]=1 b[3]=1 cin=1 | 0.66726 | 0.63118 | +5.72% | a[0] v _21_/A v _21_/Y ^ _27_/A ^ _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _41_/A v _41_/Y ^ _43_/B ^ _43_/Y v cout v |
+| adder4 | a[1]=0 a[2]=0 a[3]=0 b[0]=0 b[1]=1 b[2]=1 b[3]=1 cin=1 | 0.66288 | 0.63003 | +5.21% | a[0] v _21_/A v _21_/Y ^ _27_/A ^ _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y ^ s[3] ^ |
+| adder4 | a[1]=0 a[2]=0 a[3]=0 b[0]=0 b[1]=1 b[2]=1 b[3]=1 cin=1 | 0.66157 | 0.63003 | +5.01% | a[0] v _21_/A v _21_/Y ^ _27_/A ^ _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y ^ s[3] ^ |
 
 False adder paths, passed over in falling delay order:
 
 | OpenSTA (ns) | enumeration | path |
 |---|---|---|
-| 0.66960 | 256 vectors tried, 0 switch the path, 0 keep its side inputs steady | a[0] ^ _21_/A ^ _21_/Y v _27_/A v _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y v s[3] v |
-| 0.66570 | 256 vectors tried, 0 switch the path, 0 keep its side inputs steady | a[0] ^ _21_/A ^ _21_/Y v _27_/A v _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _41_/A v _41_/Y ^ _43_/B ^ _43_/Y v cout v |
-| 0.66002 | 256 vectors tried, 0 switch the path, 0 keep its side inputs steady | a[0] ^ _21_/A ^ _21_/Y v _27_/A v _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y ^ s[3] ^ |
+| 0.66961 | 256 vectors tried, 0 switch the path, 0 keep its side inputs steady | a[0] ^ _21_/A ^ _21_/Y v _27_/A v _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y v s[3] v |
+| 0.66961 | 256 vectors tried, 0 switch the path, 0 keep its side inputs steady | a[0] ^ _21_/A ^ _21_/Y v _27_/A v _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y v s[3] v |
+| 0.66961 | 256 vectors tried, 0 switch the path, 0 keep its side inputs steady | a[0] ^ _21_/A ^ _21_/Y v _27_/A v _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y v s[3] v |
+| 0.66961 | 256 vectors tried, 0 switch the path, 0 keep its side inputs steady | a[0] ^ _21_/A ^ _21_/Y v _27_/A v _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y v s[3] v |
+| 0.66572 | 256 vectors tried, 0 switch the path, 0 keep its side inputs steady | a[0] ^ _21_/A ^ _21_/Y v _27_/A v _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _41_/A v _41_/Y ^ _43_/B ^ _43_/Y v cout v |
+| 0.66572 | 256 vectors tried, 0 switch the path, 0 keep its side inputs steady | a[0] ^ _21_/A ^ _21_/Y v _27_/A v _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _41_/A v _41_/Y ^ _43_/B ^ _43_/Y v cout v |
 
 ### flight_1p20V_125C
 
-ABC mapped the adder to 5 sg13g2_inv_2, 12 sg13g2_nand2_1, 9 sg13g2_xnor2_1. OpenSTA gave 50 adder paths, and the first 5 that are true were simulated. The worst path timed again from the SDF that OpenSTA wrote arrives at 0.70324 ns.
+ABC mapped the adder to 5 sg13g2_inv_2, 12 sg13g2_nand2_1, 9 sg13g2_xnor2_1. OpenSTA gave 50 adder paths, and the first 5 that are true were simulated. The worst path timed again from the SDF that OpenSTA wrote arrives at 0.70603 ns.
 
 | design | side inputs | OpenSTA (ns) | ngspice (ns) | error | path |
 |---|---|---|---|---|---|
 | chain inv_2_A | none | 0.22248 | 0.21595 | +3.02% | in_inv_2_A ^ to out_inv_2_A ^ through 8 cells |
 | chain inv_2_A | none | 0.22297 | 0.21736 | +2.58% | in_inv_2_A v to out_inv_2_A v through 8 cells |
 | chain nand2_1_A_Bh | B=1 | 0.38617 | 0.37504 | +2.97% | in_nand2_1_A_Bh ^ to out_nand2_1_A_Bh ^ through 8 cells |
-| chain nand2_1_A_Bh | B=1 | 0.39168 | 0.38126 | +2.73% | in_nand2_1_A_Bh v to out_nand2_1_A_Bh v through 8 cells |
+| chain nand2_1_A_Bh | B=1 | 0.39167 | 0.38126 | +2.73% | in_nand2_1_A_Bh v to out_nand2_1_A_Bh v through 8 cells |
 | chain nand2_1_B_Ah | A=1 | 0.42305 | 0.41922 | +0.91% | in_nand2_1_B_Ah ^ to out_nand2_1_B_Ah ^ through 8 cells |
-| chain nand2_1_B_Ah | A=1 | 0.43591 | 0.42766 | +1.93% | in_nand2_1_B_Ah v to out_nand2_1_B_Ah v through 8 cells |
+| chain nand2_1_B_Ah | A=1 | 0.43592 | 0.42766 | +1.93% | in_nand2_1_B_Ah v to out_nand2_1_B_Ah v through 8 cells |
 | chain nand3_1_B_Ah_Ch | A=1 C=1 | 0.58252 | 0.57276 | +1.70% | in_nand3_1_B_Ah_Ch ^ to out_nand3_1_B_Ah_Ch ^ through 8 cells |
 | chain nand3_1_B_Ah_Ch | A=1 C=1 | 0.60161 | 0.58497 | +2.85% | in_nand3_1_B_Ah_Ch v to out_nand3_1_B_Ah_Ch v through 8 cells |
 | chain nand3_1_C_Ah_Bh | A=1 B=1 | 0.61499 | 0.61042 | +0.75% | in_nand3_1_C_Ah_Bh ^ to out_nand3_1_C_Ah_Bh ^ through 8 cells |
 | chain nand3_1_C_Ah_Bh | A=1 B=1 | 0.63752 | 0.61953 | +2.90% | in_nand3_1_C_Ah_Bh v to out_nand3_1_C_Ah_Bh v through 8 cells |
-| chain nand3_1_A_Bh_Ch | B=1 C=1 | 0.52102 | 0.50254 | +3.68% | in_nand3_1_A_Bh_Ch ^ to out_nand3_1_A_Bh_Ch ^ through 8 cells |
+| chain nand3_1_A_Bh_Ch | B=1 C=1 | 0.52101 | 0.50254 | +3.67% | in_nand3_1_A_Bh_Ch ^ to out_nand3_1_A_Bh_Ch ^ through 8 cells |
 | chain nand3_1_A_Bh_Ch | B=1 C=1 | 0.53434 | 0.51566 | +3.62% | in_nand3_1_A_Bh_Ch v to out_nand3_1_A_Bh_Ch v through 8 cells |
 | chain a21oi_1_A1_A2h_B1l | A2=1 B1=0 | 0.60574 | 0.60650 | -0.13% | in_a21oi_1_A1_A2h_B1l ^ to out_a21oi_1_A1_A2h_B1l ^ through 8 cells |
 | chain a21oi_1_A1_A2h_B1l | A2=1 B1=0 | 0.59391 | 0.59292 | +0.17% | in_a21oi_1_A1_A2h_B1l v to out_a21oi_1_A1_A2h_B1l v through 8 cells |
@@ -451,43 +461,46 @@ ABC mapped the adder to 5 sg13g2_inv_2, 12 sg13g2_nand2_1, 9 sg13g2_xnor2_1. Ope
 | chain a21oi_1_B1_A1h_A2l | A1=1 A2=0 | 0.48748 | 0.47594 | +2.42% | in_a21oi_1_B1_A1h_A2l v to out_a21oi_1_B1_A1h_A2l v through 8 cells |
 | chain xnor2_1_A_Bl | B=0 | 0.80482 | 0.81497 | -1.25% | in_xnor2_1_A_Bl ^ to out_xnor2_1_A_Bl ^ through 8 cells |
 | chain xnor2_1_A_Bl | B=0 | 0.80559 | 0.80633 | -0.09% | in_xnor2_1_A_Bl v to out_xnor2_1_A_Bl v through 8 cells |
-| chain xnor2_1_A_Bh | B=1 | 0.84173 | 0.84500 | -0.39% | in_xnor2_1_A_Bh ^ to out_xnor2_1_A_Bh ^ through 8 cells |
-| chain xnor2_1_A_Bh | B=1 | 0.92352 | 0.92946 | -0.64% | in_xnor2_1_A_Bh v to out_xnor2_1_A_Bh v through 8 cells |
-| chain xnor2_1_B_Al | A=0 | 0.71367 | 0.71258 | +0.15% | in_xnor2_1_B_Al ^ to out_xnor2_1_B_Al ^ through 8 cells |
-| chain xnor2_1_B_Al | A=0 | 0.71837 | 0.71257 | +0.81% | in_xnor2_1_B_Al v to out_xnor2_1_B_Al v through 8 cells |
-| chain xnor2_1_B_Ah | A=1 | 0.77662 | 0.77282 | +0.49% | in_xnor2_1_B_Ah ^ to out_xnor2_1_B_Ah ^ through 8 cells |
+| chain xnor2_1_A_Bh | B=1 | 0.84097 | 0.84500 | -0.48% | in_xnor2_1_A_Bh ^ to out_xnor2_1_A_Bh ^ through 8 cells |
+| chain xnor2_1_A_Bh | B=1 | 0.92356 | 0.92946 | -0.63% | in_xnor2_1_A_Bh v to out_xnor2_1_A_Bh v through 8 cells |
+| chain xnor2_1_B_Al | A=0 | 0.71383 | 0.71258 | +0.18% | in_xnor2_1_B_Al ^ to out_xnor2_1_B_Al ^ through 8 cells |
+| chain xnor2_1_B_Al | A=0 | 0.71852 | 0.71257 | +0.83% | in_xnor2_1_B_Al v to out_xnor2_1_B_Al v through 8 cells |
+| chain xnor2_1_B_Ah | A=1 | 0.77860 | 0.77282 | +0.75% | in_xnor2_1_B_Ah ^ to out_xnor2_1_B_Ah ^ through 8 cells |
 | chain xnor2_1_B_Ah | A=1 | 0.89190 | 0.90993 | -1.98% | in_xnor2_1_B_Ah v to out_xnor2_1_B_Ah v through 8 cells |
 | chain mux2_1_A0_A1l_Sl | A1=0 S=0 | 0.79824 | 0.78735 | +1.38% | in_mux2_1_A0_A1l_Sl ^ to out_mux2_1_A0_A1l_Sl ^ through 8 cells |
 | chain mux2_1_A0_A1l_Sl | A1=0 S=0 | 0.95081 | 0.92264 | +3.05% | in_mux2_1_A0_A1l_Sl v to out_mux2_1_A0_A1l_Sl v through 8 cells |
 | chain mux2_1_A0_A1h_Sl | A1=1 S=0 | 0.77066 | 0.75358 | +2.27% | in_mux2_1_A0_A1h_Sl ^ to out_mux2_1_A0_A1h_Sl ^ through 8 cells |
 | chain mux2_1_A0_A1h_Sl | A1=1 S=0 | 0.98703 | 0.95777 | +3.05% | in_mux2_1_A0_A1h_Sl v to out_mux2_1_A0_A1h_Sl v through 8 cells |
-| chain mux2_1_A1_A0l_Sh | A0=0 S=1 | 0.79649 | 0.78565 | +1.38% | in_mux2_1_A1_A0l_Sh ^ to out_mux2_1_A1_A0l_Sh ^ through 8 cells |
+| chain mux2_1_A1_A0l_Sh | A0=0 S=1 | 0.79648 | 0.78565 | +1.38% | in_mux2_1_A1_A0l_Sh ^ to out_mux2_1_A1_A0l_Sh ^ through 8 cells |
 | chain mux2_1_A1_A0l_Sh | A0=0 S=1 | 0.95047 | 0.92234 | +3.05% | in_mux2_1_A1_A0l_Sh v to out_mux2_1_A1_A0l_Sh v through 8 cells |
 | chain mux2_1_A1_A0h_Sh | A0=1 S=1 | 0.77170 | 0.75413 | +2.33% | in_mux2_1_A1_A0h_Sh ^ to out_mux2_1_A1_A0h_Sh ^ through 8 cells |
-| chain mux2_1_A1_A0h_Sh | A0=1 S=1 | 0.98801 | 0.95874 | +3.05% | in_mux2_1_A1_A0h_Sh v to out_mux2_1_A1_A0h_Sh v through 8 cells |
+| chain mux2_1_A1_A0h_Sh | A0=1 S=1 | 0.98802 | 0.95874 | +3.05% | in_mux2_1_A1_A0h_Sh v to out_mux2_1_A1_A0h_Sh v through 8 cells |
 | chain mux2_1_S_A0l_A1h | A0=0 A1=1 | 0.91767 | 0.91150 | +0.68% | in_mux2_1_S_A0l_A1h ^ to out_mux2_1_S_A0l_A1h ^ through 8 cells |
 | chain mux2_1_S_A0l_A1h | A0=0 A1=1 | 1.11235 | 1.09626 | +1.47% | in_mux2_1_S_A0l_A1h v to out_mux2_1_S_A0l_A1h v through 8 cells |
 | chain mux2_1_S_A0h_A1l | A0=1 A1=0 | 1.26925 | 1.24858 | +1.66% | in_mux2_1_S_A0h_A1l ^ to out_mux2_1_S_A0h_A1l ^ through 8 cells |
 | chain mux2_1_S_A0h_A1l | A0=1 A1=0 | 1.26865 | 1.24335 | +2.04% | in_mux2_1_S_A0h_A1l v to out_mux2_1_S_A0h_A1l v through 8 cells |
 | chain buf_8_A | none | 0.43277 | 0.44360 | -2.44% | in_buf_8_A ^ to out_buf_8_A ^ through 8 cells |
 | chain buf_8_A | none | 0.48183 | 0.48342 | -0.33% | in_buf_8_A v to out_buf_8_A v through 8 cells |
-| adder4 | a[1]=0 a[2]=0 a[3]=0 b[0]=0 b[1]=1 b[2]=1 b[3]=0 cin=1 | 0.68103 | 0.65383 | +4.16% | a[0] v _21_/A v _21_/Y ^ _27_/A ^ _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y v s[3] v |
-| adder4 | a[0]=0 a[1]=0 a[2]=0 a[3]=0 b[1]=1 b[2]=1 b[3]=0 cin=1 | 0.67736 | 0.65550 | +3.33% | b[0] v _27_/B v _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y v s[3] v |
-| adder4 | a[1]=0 a[2]=0 a[3]=0 b[0]=0 b[1]=1 b[2]=1 b[3]=1 cin=1 | 0.67652 | 0.65458 | +3.35% | a[0] v _21_/A v _21_/Y ^ _27_/A ^ _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _41_/A v _41_/Y ^ _43_/B ^ _43_/Y v cout v |
-| adder4 | a[0]=0 a[1]=0 a[2]=0 a[3]=0 b[1]=1 b[2]=1 b[3]=1 cin=1 | 0.67285 | 0.65625 | +2.53% | b[0] v _27_/B v _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _41_/A v _41_/Y ^ _43_/B ^ _43_/Y v cout v |
-| adder4 | a[1]=0 a[2]=0 a[3]=0 b[0]=0 b[1]=1 b[2]=1 b[3]=1 cin=1 | 0.67022 | 0.65463 | +2.38% | a[0] v _21_/A v _21_/Y ^ _27_/A ^ _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y ^ s[3] ^ |
+| adder4 | a[1]=0 a[2]=0 a[3]=0 b[0]=0 b[1]=1 b[2]=1 b[3]=0 cin=1 | 0.70601 | 0.65383 | +7.98% | a[0] v _21_/A v _21_/Y ^ _27_/A ^ _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y v s[3] v |
+| adder4 | a[1]=0 a[2]=0 a[3]=0 b[0]=0 b[1]=1 b[2]=1 b[3]=0 cin=1 | 0.70601 | 0.65383 | +7.98% | a[0] v _21_/A v _21_/Y ^ _27_/A ^ _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y v s[3] v |
+| adder4 | a[1]=0 a[2]=0 a[3]=0 b[0]=0 b[1]=1 b[2]=1 b[3]=1 cin=1 | 0.70150 | 0.65458 | +7.17% | a[0] v _21_/A v _21_/Y ^ _27_/A ^ _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _41_/A v _41_/Y ^ _43_/B ^ _43_/Y v cout v |
+| adder4 | a[1]=0 a[2]=0 a[3]=0 b[0]=0 b[1]=1 b[2]=1 b[3]=1 cin=1 | 0.69624 | 0.65463 | +6.36% | a[0] v _21_/A v _21_/Y ^ _27_/A ^ _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y ^ s[3] ^ |
+| adder4 | a[1]=0 a[2]=0 a[3]=0 b[0]=0 b[1]=1 b[2]=1 b[3]=1 cin=1 | 0.69521 | 0.65463 | +6.20% | a[0] v _21_/A v _21_/Y ^ _27_/A ^ _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y ^ s[3] ^ |
 
 False adder paths, passed over in falling delay order:
 
 | OpenSTA (ns) | enumeration | path |
 |---|---|---|
-| 0.70322 | 256 vectors tried, 0 switch the path, 0 keep its side inputs steady | a[0] ^ _21_/A ^ _21_/Y v _27_/A v _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y v s[3] v |
-| 0.69871 | 256 vectors tried, 0 switch the path, 0 keep its side inputs steady | a[0] ^ _21_/A ^ _21_/Y v _27_/A v _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _41_/A v _41_/Y ^ _43_/B ^ _43_/Y v cout v |
-| 0.69242 | 256 vectors tried, 0 switch the path, 0 keep its side inputs steady | a[0] ^ _21_/A ^ _21_/Y v _27_/A v _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y ^ s[3] ^ |
+| 0.70325 | 256 vectors tried, 0 switch the path, 0 keep its side inputs steady | a[0] ^ _21_/A ^ _21_/Y v _27_/A v _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y v s[3] v |
+| 0.70325 | 256 vectors tried, 0 switch the path, 0 keep its side inputs steady | a[0] ^ _21_/A ^ _21_/Y v _27_/A v _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y v s[3] v |
+| 0.70325 | 256 vectors tried, 0 switch the path, 0 keep its side inputs steady | a[0] ^ _21_/A ^ _21_/Y v _27_/A v _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y v s[3] v |
+| 0.70325 | 256 vectors tried, 0 switch the path, 0 keep its side inputs steady | a[0] ^ _21_/A ^ _21_/Y v _27_/A v _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y v s[3] v |
+| 0.69874 | 256 vectors tried, 0 switch the path, 0 keep its side inputs steady | a[0] ^ _21_/A ^ _21_/Y v _27_/A v _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _41_/A v _41_/Y ^ _43_/B ^ _43_/Y v cout v |
+| 0.69874 | 256 vectors tried, 0 switch the path, 0 keep its side inputs steady | a[0] ^ _21_/A ^ _21_/Y v _27_/A v _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _41_/A v _41_/Y ^ _43_/B ^ _43_/Y v cout v |
 
 ### verify_1p15V_35C
 
-ABC mapped the adder to 5 sg13g2_inv_2, 12 sg13g2_nand2_1, 9 sg13g2_xnor2_1. OpenSTA gave 50 adder paths, and the first 5 that are true were simulated. The worst path timed again from the SDF that OpenSTA wrote arrives at 0.7375 ns.
+ABC mapped the adder to 5 sg13g2_inv_2, 12 sg13g2_nand2_1, 9 sg13g2_xnor2_1. OpenSTA gave 50 adder paths, and the first 5 that are true were simulated. The worst path timed again from the SDF that OpenSTA wrote arrives at 0.74193 ns.
 
 | design | side inputs | OpenSTA (ns) | ngspice (ns) | error | path |
 |---|---|---|---|---|---|
@@ -500,7 +513,7 @@ ABC mapped the adder to 5 sg13g2_inv_2, 12 sg13g2_nand2_1, 9 sg13g2_xnor2_1. Ope
 | chain nand3_1_B_Ah_Ch | A=1 C=1 | 0.61027 | 0.60768 | +0.43% | in_nand3_1_B_Ah_Ch ^ to out_nand3_1_B_Ah_Ch ^ through 8 cells |
 | chain nand3_1_B_Ah_Ch | A=1 C=1 | 0.62880 | 0.61389 | +2.43% | in_nand3_1_B_Ah_Ch v to out_nand3_1_B_Ah_Ch v through 8 cells |
 | chain nand3_1_C_Ah_Bh | A=1 B=1 | 0.64571 | 0.64778 | -0.32% | in_nand3_1_C_Ah_Bh ^ to out_nand3_1_C_Ah_Bh ^ through 8 cells |
-| chain nand3_1_C_Ah_Bh | A=1 B=1 | 0.66637 | 0.64711 | +2.98% | in_nand3_1_C_Ah_Bh v to out_nand3_1_C_Ah_Bh v through 8 cells |
+| chain nand3_1_C_Ah_Bh | A=1 B=1 | 0.66638 | 0.64711 | +2.98% | in_nand3_1_C_Ah_Bh v to out_nand3_1_C_Ah_Bh v through 8 cells |
 | chain nand3_1_A_Bh_Ch | B=1 C=1 | 0.54686 | 0.53320 | +2.56% | in_nand3_1_A_Bh_Ch ^ to out_nand3_1_A_Bh_Ch ^ through 8 cells |
 | chain nand3_1_A_Bh_Ch | B=1 C=1 | 0.56138 | 0.54703 | +2.62% | in_nand3_1_A_Bh_Ch v to out_nand3_1_A_Bh_Ch v through 8 cells |
 | chain a21oi_1_A1_A2h_B1l | A2=1 B1=0 | 0.63702 | 0.64671 | -1.50% | in_a21oi_1_A1_A2h_B1l ^ to out_a21oi_1_A1_A2h_B1l ^ through 8 cells |
@@ -515,11 +528,11 @@ ABC mapped the adder to 5 sg13g2_inv_2, 12 sg13g2_nand2_1, 9 sg13g2_xnor2_1. Ope
 | chain a21oi_1_B1_A1h_A2l | A1=1 A2=0 | 0.51857 | 0.50921 | +1.84% | in_a21oi_1_B1_A1h_A2l v to out_a21oi_1_B1_A1h_A2l v through 8 cells |
 | chain xnor2_1_A_Bl | B=0 | 0.85797 | 0.87549 | -2.00% | in_xnor2_1_A_Bl ^ to out_xnor2_1_A_Bl ^ through 8 cells |
 | chain xnor2_1_A_Bl | B=0 | 0.85985 | 0.85666 | +0.37% | in_xnor2_1_A_Bl v to out_xnor2_1_A_Bl v through 8 cells |
-| chain xnor2_1_A_Bh | B=1 | 0.89353 | 0.90139 | -0.87% | in_xnor2_1_A_Bh ^ to out_xnor2_1_A_Bh ^ through 8 cells |
-| chain xnor2_1_A_Bh | B=1 | 0.96712 | 0.97862 | -1.17% | in_xnor2_1_A_Bh v to out_xnor2_1_A_Bh v through 8 cells |
-| chain xnor2_1_B_Al | A=0 | 0.76736 | 0.76782 | -0.06% | in_xnor2_1_B_Al ^ to out_xnor2_1_B_Al ^ through 8 cells |
-| chain xnor2_1_B_Al | A=0 | 0.77145 | 0.76165 | +1.29% | in_xnor2_1_B_Al v to out_xnor2_1_B_Al v through 8 cells |
-| chain xnor2_1_B_Ah | A=1 | 0.82149 | 0.82211 | -0.08% | in_xnor2_1_B_Ah ^ to out_xnor2_1_B_Ah ^ through 8 cells |
+| chain xnor2_1_A_Bh | B=1 | 0.89221 | 0.90139 | -1.02% | in_xnor2_1_A_Bh ^ to out_xnor2_1_A_Bh ^ through 8 cells |
+| chain xnor2_1_A_Bh | B=1 | 0.96721 | 0.97862 | -1.17% | in_xnor2_1_A_Bh v to out_xnor2_1_A_Bh v through 8 cells |
+| chain xnor2_1_B_Al | A=0 | 0.76758 | 0.76782 | -0.03% | in_xnor2_1_B_Al ^ to out_xnor2_1_B_Al ^ through 8 cells |
+| chain xnor2_1_B_Al | A=0 | 0.77163 | 0.76165 | +1.31% | in_xnor2_1_B_Al v to out_xnor2_1_B_Al v through 8 cells |
+| chain xnor2_1_B_Ah | A=1 | 0.82276 | 0.82211 | +0.08% | in_xnor2_1_B_Ah ^ to out_xnor2_1_B_Ah ^ through 8 cells |
 | chain xnor2_1_B_Ah | A=1 | 0.93212 | 0.95620 | -2.52% | in_xnor2_1_B_Ah v to out_xnor2_1_B_Ah v through 8 cells |
 | chain mux2_1_A0_A1l_Sl | A1=0 S=0 | 0.83171 | 0.82478 | +0.84% | in_mux2_1_A0_A1l_Sl ^ to out_mux2_1_A0_A1l_Sl ^ through 8 cells |
 | chain mux2_1_A0_A1l_Sl | A1=0 S=0 | 1.03004 | 1.00090 | +2.91% | in_mux2_1_A0_A1l_Sl v to out_mux2_1_A0_A1l_Sl v through 8 cells |
@@ -535,23 +548,24 @@ ABC mapped the adder to 5 sg13g2_inv_2, 12 sg13g2_nand2_1, 9 sg13g2_xnor2_1. Ope
 | chain mux2_1_S_A0h_A1l | A0=1 A1=0 | 1.34597 | 1.31850 | +2.08% | in_mux2_1_S_A0h_A1l v to out_mux2_1_S_A0h_A1l v through 8 cells |
 | chain buf_8_A | none | 0.45558 | 0.46899 | -2.86% | in_buf_8_A ^ to out_buf_8_A ^ through 8 cells |
 | chain buf_8_A | none | 0.52236 | 0.52536 | -0.57% | in_buf_8_A v to out_buf_8_A v through 8 cells |
-| adder4 | a[1]=0 a[2]=0 a[3]=0 b[0]=0 b[1]=1 b[2]=1 b[3]=0 cin=1 | 0.71444 | 0.69352 | +3.02% | a[0] v _21_/A v _21_/Y ^ _27_/A ^ _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y v s[3] v |
-| adder4 | a[1]=0 a[2]=0 a[3]=0 b[0]=0 b[1]=1 b[2]=1 b[3]=1 cin=1 | 0.70975 | 0.69518 | +2.10% | a[0] v _21_/A v _21_/Y ^ _27_/A ^ _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _41_/A v _41_/Y ^ _43_/B ^ _43_/Y v cout v |
-| adder4 | a[0]=0 a[1]=0 a[2]=0 a[3]=0 b[1]=1 b[2]=1 b[3]=0 cin=1 | 0.70964 | 0.69482 | +2.13% | b[0] v _27_/B v _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y v s[3] v |
-| adder4 | a[1]=0 a[2]=0 a[3]=0 b[0]=0 b[1]=1 b[2]=1 b[3]=1 cin=1 | 0.70699 | 0.69802 | +1.28% | a[0] v _21_/A v _21_/Y ^ _27_/A ^ _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y ^ s[3] ^ |
-| adder4 | a[0]=0 a[1]=0 a[2]=0 a[3]=0 b[1]=1 b[2]=1 b[3]=1 cin=1 | 0.70495 | 0.69648 | +1.22% | b[0] v _27_/B v _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _41_/A v _41_/Y ^ _43_/B ^ _43_/Y v cout v |
+| adder4 | a[1]=0 a[2]=0 a[3]=0 b[0]=0 b[1]=1 b[2]=1 b[3]=0 cin=1 | 0.74192 | 0.69352 | +6.98% | a[0] v _21_/A v _21_/Y ^ _27_/A ^ _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y v s[3] v |
+| adder4 | a[1]=0 a[2]=0 a[3]=0 b[0]=0 b[1]=1 b[2]=1 b[3]=0 cin=1 | 0.74192 | 0.69352 | +6.98% | a[0] v _21_/A v _21_/Y ^ _27_/A ^ _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y v s[3] v |
+| adder4 | a[1]=0 a[2]=0 a[3]=0 b[0]=0 b[1]=1 b[2]=1 b[3]=1 cin=1 | 0.73724 | 0.69518 | +6.05% | a[0] v _21_/A v _21_/Y ^ _27_/A ^ _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _41_/A v _41_/Y ^ _43_/B ^ _43_/Y v cout v |
+| adder4 | a[1]=0 a[2]=0 a[3]=0 b[0]=0 b[1]=1 b[2]=1 b[3]=1 cin=1 | 0.73530 | 0.69802 | +5.34% | a[0] v _21_/A v _21_/Y ^ _27_/A ^ _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y ^ s[3] ^ |
+| adder4 | a[1]=0 a[2]=0 a[3]=0 b[0]=0 b[1]=1 b[2]=1 b[3]=1 cin=1 | 0.73448 | 0.69802 | +5.22% | a[0] v _21_/A v _21_/Y ^ _27_/A ^ _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y ^ s[3] ^ |
 
 False adder paths, passed over in falling delay order:
 
 | OpenSTA (ns) | enumeration | path |
 |---|---|---|
-| 0.73749 | 256 vectors tried, 0 switch the path, 0 keep its side inputs steady | a[0] ^ _21_/A ^ _21_/Y v _27_/A v _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y v s[3] v |
-| 0.73281 | 256 vectors tried, 0 switch the path, 0 keep its side inputs steady | a[0] ^ _21_/A ^ _21_/Y v _27_/A v _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _41_/A v _41_/Y ^ _43_/B ^ _43_/Y v cout v |
-| 0.73005 | 256 vectors tried, 0 switch the path, 0 keep its side inputs steady | a[0] ^ _21_/A ^ _21_/Y v _27_/A v _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y ^ s[3] ^ |
+| 0.73753 | 256 vectors tried, 0 switch the path, 0 keep its side inputs steady | a[0] ^ _21_/A ^ _21_/Y v _27_/A v _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y v s[3] v |
+| 0.73753 | 256 vectors tried, 0 switch the path, 0 keep its side inputs steady | a[0] ^ _21_/A ^ _21_/Y v _27_/A v _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y v s[3] v |
+| 0.73753 | 256 vectors tried, 0 switch the path, 0 keep its side inputs steady | a[0] ^ _21_/A ^ _21_/Y v _27_/A v _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y v s[3] v |
+| 0.73753 | 256 vectors tried, 0 switch the path, 0 keep its side inputs steady | a[0] ^ _21_/A ^ _21_/Y v _27_/A v _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y v s[3] v |
 
 ### verify_0p95V_m30C
 
-ABC mapped the adder to 5 sg13g2_inv_2, 12 sg13g2_nand2_1, 9 sg13g2_xnor2_1. OpenSTA gave 50 adder paths, and the first 5 that are true were simulated. The worst path timed again from the SDF that OpenSTA wrote arrives at 1.2377 ns.
+ABC mapped the adder to 5 sg13g2_inv_2, 12 sg13g2_nand2_1, 9 sg13g2_xnor2_1. OpenSTA gave 50 adder paths, and the first 5 that are true were simulated. The worst path timed again from the SDF that OpenSTA wrote arrives at 1.24118 ns.
 
 | design | side inputs | OpenSTA (ns) | ngspice (ns) | error | path |
 |---|---|---|---|---|---|
@@ -565,62 +579,67 @@ ABC mapped the adder to 5 sg13g2_inv_2, 12 sg13g2_nand2_1, 9 sg13g2_xnor2_1. Ope
 | chain nand3_1_B_Ah_Ch | A=1 C=1 | 1.06164 | 1.03944 | +2.14% | in_nand3_1_B_Ah_Ch v to out_nand3_1_B_Ah_Ch v through 8 cells |
 | chain nand3_1_C_Ah_Bh | A=1 B=1 | 1.09364 | 1.10658 | -1.17% | in_nand3_1_C_Ah_Bh ^ to out_nand3_1_C_Ah_Bh ^ through 8 cells |
 | chain nand3_1_C_Ah_Bh | A=1 B=1 | 1.11798 | 1.08571 | +2.97% | in_nand3_1_C_Ah_Bh v to out_nand3_1_C_Ah_Bh v through 8 cells |
-| chain nand3_1_A_Bh_Ch | B=1 C=1 | 0.93749 | 0.92083 | +1.81% | in_nand3_1_A_Bh_Ch ^ to out_nand3_1_A_Bh_Ch ^ through 8 cells |
-| chain nand3_1_A_Bh_Ch | B=1 C=1 | 0.96033 | 0.94410 | +1.72% | in_nand3_1_A_Bh_Ch v to out_nand3_1_A_Bh_Ch v through 8 cells |
+| chain nand3_1_A_Bh_Ch | B=1 C=1 | 0.93748 | 0.92083 | +1.81% | in_nand3_1_A_Bh_Ch ^ to out_nand3_1_A_Bh_Ch ^ through 8 cells |
+| chain nand3_1_A_Bh_Ch | B=1 C=1 | 0.96032 | 0.94410 | +1.72% | in_nand3_1_A_Bh_Ch v to out_nand3_1_A_Bh_Ch v through 8 cells |
 | chain a21oi_1_A1_A2h_B1l | A2=1 B1=0 | 1.02607 | 1.05983 | -3.19% | in_a21oi_1_A1_A2h_B1l ^ to out_a21oi_1_A1_A2h_B1l ^ through 8 cells |
-| chain a21oi_1_A1_A2h_B1l | A2=1 B1=0 | 1.01653 | 1.02883 | -1.20% | in_a21oi_1_A1_A2h_B1l v to out_a21oi_1_A1_A2h_B1l v through 8 cells |
-| chain a21oi_1_A2_A1h_B1l | A1=1 B1=0 | 1.13025 | 1.17551 | -3.85% | in_a21oi_1_A2_A1h_B1l ^ to out_a21oi_1_A2_A1h_B1l ^ through 8 cells |
+| chain a21oi_1_A1_A2h_B1l | A2=1 B1=0 | 1.01654 | 1.02883 | -1.19% | in_a21oi_1_A1_A2h_B1l v to out_a21oi_1_A1_A2h_B1l v through 8 cells |
+| chain a21oi_1_A2_A1h_B1l | A1=1 B1=0 | 1.13026 | 1.17551 | -3.85% | in_a21oi_1_A2_A1h_B1l ^ to out_a21oi_1_A2_A1h_B1l ^ through 8 cells |
 | chain a21oi_1_A2_A1h_B1l | A1=1 B1=0 | 1.12638 | 1.12998 | -0.32% | in_a21oi_1_A2_A1h_B1l v to out_a21oi_1_A2_A1h_B1l v through 8 cells |
 | chain a21oi_1_B1_A1l_A2l | A1=0 A2=0 | 0.60379 | 0.60981 | -0.99% | in_a21oi_1_B1_A1l_A2l ^ to out_a21oi_1_B1_A1l_A2l ^ through 8 cells |
 | chain a21oi_1_B1_A1l_A2l | A1=0 A2=0 | 0.59284 | 0.60490 | -1.99% | in_a21oi_1_B1_A1l_A2l v to out_a21oi_1_B1_A1l_A2l v through 8 cells |
-| chain a21oi_1_B1_A1l_A2h | A1=0 A2=1 | 0.73695 | 0.73207 | +0.67% | in_a21oi_1_B1_A1l_A2h ^ to out_a21oi_1_B1_A1l_A2h ^ through 8 cells |
-| chain a21oi_1_B1_A1l_A2h | A1=0 A2=1 | 0.71683 | 0.72015 | -0.46% | in_a21oi_1_B1_A1l_A2h v to out_a21oi_1_B1_A1l_A2h v through 8 cells |
-| chain a21oi_1_B1_A1h_A2l | A1=1 A2=0 | 0.82233 | 0.83812 | -1.88% | in_a21oi_1_B1_A1h_A2l ^ to out_a21oi_1_B1_A1h_A2l ^ through 8 cells |
-| chain a21oi_1_B1_A1h_A2l | A1=1 A2=0 | 0.80521 | 0.81544 | -1.25% | in_a21oi_1_B1_A1h_A2l v to out_a21oi_1_B1_A1h_A2l v through 8 cells |
-| chain xnor2_1_A_Bl | B=0 | 1.39822 | 1.44780 | -3.42% | in_xnor2_1_A_Bl ^ to out_xnor2_1_A_Bl ^ through 8 cells |
+| chain a21oi_1_B1_A1l_A2h | A1=0 A2=1 | 0.73696 | 0.73207 | +0.67% | in_a21oi_1_B1_A1l_A2h ^ to out_a21oi_1_B1_A1l_A2h ^ through 8 cells |
+| chain a21oi_1_B1_A1l_A2h | A1=0 A2=1 | 0.71684 | 0.72015 | -0.46% | in_a21oi_1_B1_A1l_A2h v to out_a21oi_1_B1_A1l_A2h v through 8 cells |
+| chain a21oi_1_B1_A1h_A2l | A1=1 A2=0 | 0.82234 | 0.83812 | -1.88% | in_a21oi_1_B1_A1h_A2l ^ to out_a21oi_1_B1_A1h_A2l ^ through 8 cells |
+| chain a21oi_1_B1_A1h_A2l | A1=1 A2=0 | 0.80522 | 0.81544 | -1.25% | in_a21oi_1_B1_A1h_A2l v to out_a21oi_1_B1_A1h_A2l v through 8 cells |
+| chain xnor2_1_A_Bl | B=0 | 1.39823 | 1.44780 | -3.42% | in_xnor2_1_A_Bl ^ to out_xnor2_1_A_Bl ^ through 8 cells |
 | chain xnor2_1_A_Bl | B=0 | 1.40319 | 1.40346 | -0.02% | in_xnor2_1_A_Bl v to out_xnor2_1_A_Bl v through 8 cells |
 | chain xnor2_1_A_Bh | B=1 | 1.50181 | 1.52950 | -1.81% | in_xnor2_1_A_Bh ^ to out_xnor2_1_A_Bh ^ through 8 cells |
 | chain xnor2_1_A_Bh | B=1 | 1.60241 | 1.63513 | -2.00% | in_xnor2_1_A_Bh v to out_xnor2_1_A_Bh v through 8 cells |
 | chain xnor2_1_B_Al | A=0 | 1.26735 | 1.27601 | -0.68% | in_xnor2_1_B_Al ^ to out_xnor2_1_B_Al ^ through 8 cells |
-| chain xnor2_1_B_Al | A=0 | 1.27355 | 1.25859 | +1.19% | in_xnor2_1_B_Al v to out_xnor2_1_B_Al v through 8 cells |
+| chain xnor2_1_B_Al | A=0 | 1.27356 | 1.25859 | +1.19% | in_xnor2_1_B_Al v to out_xnor2_1_B_Al v through 8 cells |
 | chain xnor2_1_B_Ah | A=1 | 1.38340 | 1.39364 | -0.73% | in_xnor2_1_B_Ah ^ to out_xnor2_1_B_Ah ^ through 8 cells |
 | chain xnor2_1_B_Ah | A=1 | 1.56137 | 1.61734 | -3.46% | in_xnor2_1_B_Ah v to out_xnor2_1_B_Ah v through 8 cells |
 | chain mux2_1_A0_A1l_Sl | A1=0 S=0 | 1.39764 | 1.39582 | +0.13% | in_mux2_1_A0_A1l_Sl ^ to out_mux2_1_A0_A1l_Sl ^ through 8 cells |
-| chain mux2_1_A0_A1l_Sl | A1=0 S=0 | 1.71378 | 1.67894 | +2.07% | in_mux2_1_A0_A1l_Sl v to out_mux2_1_A0_A1l_Sl v through 8 cells |
+| chain mux2_1_A0_A1l_Sl | A1=0 S=0 | 1.71377 | 1.67894 | +2.07% | in_mux2_1_A0_A1l_Sl v to out_mux2_1_A0_A1l_Sl v through 8 cells |
 | chain mux2_1_A0_A1h_Sl | A1=1 S=0 | 1.39484 | 1.37756 | +1.25% | in_mux2_1_A0_A1h_Sl ^ to out_mux2_1_A0_A1h_Sl ^ through 8 cells |
 | chain mux2_1_A0_A1h_Sl | A1=1 S=0 | 1.73565 | 1.69757 | +2.24% | in_mux2_1_A0_A1h_Sl v to out_mux2_1_A0_A1h_Sl v through 8 cells |
 | chain mux2_1_A1_A0l_Sh | A0=0 S=1 | 1.39132 | 1.38996 | +0.10% | in_mux2_1_A1_A0l_Sh ^ to out_mux2_1_A1_A0l_Sh ^ through 8 cells |
 | chain mux2_1_A1_A0l_Sh | A0=0 S=1 | 1.71346 | 1.67857 | +2.08% | in_mux2_1_A1_A0l_Sh v to out_mux2_1_A1_A0l_Sh v through 8 cells |
-| chain mux2_1_A1_A0h_Sh | A0=1 S=1 | 1.39576 | 1.37840 | +1.26% | in_mux2_1_A1_A0h_Sh ^ to out_mux2_1_A1_A0h_Sh ^ through 8 cells |
+| chain mux2_1_A1_A0h_Sh | A0=1 S=1 | 1.39575 | 1.37840 | +1.26% | in_mux2_1_A1_A0h_Sh ^ to out_mux2_1_A1_A0h_Sh ^ through 8 cells |
 | chain mux2_1_A1_A0h_Sh | A0=1 S=1 | 1.73917 | 1.70081 | +2.26% | in_mux2_1_A1_A0h_Sh v to out_mux2_1_A1_A0h_Sh v through 8 cells |
-| chain mux2_1_S_A0l_A1h | A0=0 A1=1 | 1.61289 | 1.62480 | -0.73% | in_mux2_1_S_A0l_A1h ^ to out_mux2_1_S_A0l_A1h ^ through 8 cells |
-| chain mux2_1_S_A0l_A1h | A0=0 A1=1 | 1.93836 | 1.92014 | +0.95% | in_mux2_1_S_A0l_A1h v to out_mux2_1_S_A0l_A1h v through 8 cells |
+| chain mux2_1_S_A0l_A1h | A0=0 A1=1 | 1.61288 | 1.62480 | -0.73% | in_mux2_1_S_A0l_A1h ^ to out_mux2_1_S_A0l_A1h ^ through 8 cells |
+| chain mux2_1_S_A0l_A1h | A0=0 A1=1 | 1.93837 | 1.92014 | +0.95% | in_mux2_1_S_A0l_A1h v to out_mux2_1_S_A0l_A1h v through 8 cells |
 | chain mux2_1_S_A0h_A1l | A0=1 A1=0 | 2.20342 | 2.20385 | -0.02% | in_mux2_1_S_A0h_A1l ^ to out_mux2_1_S_A0h_A1l ^ through 8 cells |
 | chain mux2_1_S_A0h_A1l | A0=1 A1=0 | 2.20261 | 2.16871 | +1.56% | in_mux2_1_S_A0h_A1l v to out_mux2_1_S_A0h_A1l v through 8 cells |
-| chain buf_8_A | none | 0.74257 | 0.77074 | -3.65% | in_buf_8_A ^ to out_buf_8_A ^ through 8 cells |
+| chain buf_8_A | none | 0.74256 | 0.77074 | -3.66% | in_buf_8_A ^ to out_buf_8_A ^ through 8 cells |
 | chain buf_8_A | none | 0.83950 | 0.84844 | -1.05% | in_buf_8_A v to out_buf_8_A v through 8 cells |
-| adder4 | a[1]=0 a[2]=0 a[3]=0 b[0]=0 b[1]=1 b[2]=1 b[3]=0 cin=1 | 1.20093 | 1.18520 | +1.33% | a[0] v _21_/A v _21_/Y ^ _27_/A ^ _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y v s[3] v |
-| adder4 | a[1]=0 a[2]=0 a[3]=0 b[0]=0 b[1]=1 b[2]=1 b[3]=1 cin=1 | 1.19590 | 1.19324 | +0.22% | a[0] v _21_/A v _21_/Y ^ _27_/A ^ _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _41_/A v _41_/Y ^ _43_/B ^ _43_/Y v cout v |
-| adder4 | a[0]=0 a[1]=0 a[2]=0 a[3]=0 b[1]=1 b[2]=1 b[3]=0 cin=1 | 1.18850 | 1.18211 | +0.54% | b[0] v _27_/B v _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y v s[3] v |
-| adder4 | a[0]=0 a[1]=0 a[2]=0 a[3]=0 b[1]=1 b[2]=1 b[3]=1 cin=1 | 1.18348 | 1.19015 | -0.56% | b[0] v _27_/B v _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _41_/A v _41_/Y ^ _43_/B ^ _43_/Y v cout v |
-| adder4 | a[1]=0 a[2]=0 a[3]=0 b[0]=0 b[1]=1 b[2]=1 b[3]=1 cin=1 | 1.17492 | 1.18024 | -0.45% | a[0] v _21_/A v _21_/Y ^ _27_/A ^ _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y ^ s[3] ^ |
+| adder4 | a[1]=0 a[2]=0 a[3]=0 b[0]=0 b[1]=1 b[2]=1 b[3]=0 cin=1 | 1.24118 | 1.18520 | +4.72% | a[0] v _21_/A v _21_/Y ^ _27_/A ^ _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y v s[3] v |
+| adder4 | a[1]=0 a[2]=0 a[3]=0 b[0]=0 b[1]=1 b[2]=1 b[3]=0 cin=1 | 1.24118 | 1.18520 | +4.72% | a[0] v _21_/A v _21_/Y ^ _27_/A ^ _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y v s[3] v |
+| adder4 | a[1]=0 a[2]=0 a[3]=0 b[0]=0 b[1]=1 b[2]=1 b[3]=1 cin=1 | 1.23616 | 1.19324 | +3.60% | a[0] v _21_/A v _21_/Y ^ _27_/A ^ _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _41_/A v _41_/Y ^ _43_/B ^ _43_/Y v cout v |
+| adder4 | a[1]=0 a[2]=0 a[3]=0 b[0]=0 b[1]=1 b[2]=1 b[3]=1 cin=1 | 1.22472 | 1.18024 | +3.77% | a[0] v _21_/A v _21_/Y ^ _27_/A ^ _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y ^ s[3] ^ |
+| adder4 | a[1]=0 a[2]=0 a[3]=0 b[0]=0 b[1]=1 b[2]=1 b[3]=1 cin=1 | 1.21518 | 1.18024 | +2.96% | a[0] v _21_/A v _21_/Y ^ _27_/A ^ _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y ^ s[3] ^ |
 
 False adder paths, passed over in falling delay order:
 
 | OpenSTA (ns) | enumeration | path |
 |---|---|---|
-| 1.23769 | 256 vectors tried, 0 switch the path, 0 keep its side inputs steady | a[0] ^ _21_/A ^ _21_/Y v _27_/A v _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y v s[3] v |
+| 1.23770 | 256 vectors tried, 0 switch the path, 0 keep its side inputs steady | a[0] ^ _21_/A ^ _21_/Y v _27_/A v _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y v s[3] v |
+| 1.23770 | 256 vectors tried, 0 switch the path, 0 keep its side inputs steady | a[0] ^ _21_/A ^ _21_/Y v _27_/A v _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y v s[3] v |
+| 1.23770 | 256 vectors tried, 0 switch the path, 0 keep its side inputs steady | a[0] ^ _21_/A ^ _21_/Y v _27_/A v _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y v s[3] v |
+| 1.23770 | 256 vectors tried, 0 switch the path, 0 keep its side inputs steady | a[0] ^ _21_/A ^ _21_/Y v _27_/A v _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y v s[3] v |
 | 1.23267 | 256 vectors tried, 0 switch the path, 0 keep its side inputs steady | a[0] ^ _21_/A ^ _21_/Y v _27_/A v _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _41_/A v _41_/Y ^ _43_/B ^ _43_/Y v cout v |
-| 1.21169 | 256 vectors tried, 0 switch the path, 0 keep its side inputs steady | a[0] ^ _21_/A ^ _21_/Y v _27_/A v _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y ^ s[3] ^ |
+| 1.23267 | 256 vectors tried, 0 switch the path, 0 keep its side inputs steady | a[0] ^ _21_/A ^ _21_/Y v _27_/A v _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _41_/A v _41_/Y ^ _43_/B ^ _43_/Y v cout v |
+| 1.22124 | 256 vectors tried, 0 switch the path, 0 keep its side inputs steady | a[0] ^ _21_/A ^ _21_/Y v _27_/A v _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y ^ s[3] ^ |
+| 1.22124 | 256 vectors tried, 0 switch the path, 0 keep its side inputs steady | a[0] ^ _21_/A ^ _21_/Y v _27_/A v _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y ^ s[3] ^ |
 
 ### verify_1p55V_110C
 
-ABC mapped the adder to 5 sg13g2_inv_2, 12 sg13g2_nand2_1, 9 sg13g2_xnor2_1. OpenSTA gave 50 adder paths, and the first 5 that are true were simulated. The worst path timed again from the SDF that OpenSTA wrote arrives at 0.46696 ns.
+ABC mapped the adder to 5 sg13g2_inv_2, 12 sg13g2_nand2_1, 9 sg13g2_xnor2_1. OpenSTA gave 50 adder paths, and the first 5 that are true were simulated. The worst path timed again from the SDF that OpenSTA wrote arrives at 0.47074 ns.
 
 | design | side inputs | OpenSTA (ns) | ngspice (ns) | error | path |
 |---|---|---|---|---|---|
 | chain inv_2_A | none | 0.15568 | 0.14683 | +6.02% | in_inv_2_A ^ to out_inv_2_A ^ through 8 cells |
-| chain inv_2_A | none | 0.15757 | 0.14943 | +5.45% | in_inv_2_A v to out_inv_2_A v through 8 cells |
+| chain inv_2_A | none | 0.15756 | 0.14943 | +5.44% | in_inv_2_A v to out_inv_2_A v through 8 cells |
 | chain nand2_1_A_Bh | B=1 | 0.26214 | 0.25103 | +4.43% | in_nand2_1_A_Bh ^ to out_nand2_1_A_Bh ^ through 8 cells |
 | chain nand2_1_A_Bh | B=1 | 0.26408 | 0.25345 | +4.19% | in_nand2_1_A_Bh v to out_nand2_1_A_Bh v through 8 cells |
 | chain nand2_1_B_Ah | A=1 | 0.28429 | 0.27723 | +2.55% | in_nand2_1_B_Ah ^ to out_nand2_1_B_Ah ^ through 8 cells |
@@ -641,45 +660,46 @@ ABC mapped the adder to 5 sg13g2_inv_2, 12 sg13g2_nand2_1, 9 sg13g2_xnor2_1. Ope
 | chain a21oi_1_B1_A1l_A2h | A1=0 A2=1 | 0.29068 | 0.27590 | +5.36% | in_a21oi_1_B1_A1l_A2h v to out_a21oi_1_B1_A1l_A2h v through 8 cells |
 | chain a21oi_1_B1_A1h_A2l | A1=1 A2=0 | 0.34193 | 0.33133 | +3.20% | in_a21oi_1_B1_A1h_A2l ^ to out_a21oi_1_B1_A1h_A2l ^ through 8 cells |
 | chain a21oi_1_B1_A1h_A2l | A1=1 A2=0 | 0.34059 | 0.32819 | +3.78% | in_a21oi_1_B1_A1h_A2l v to out_a21oi_1_B1_A1h_A2l v through 8 cells |
-| chain xnor2_1_A_Bl | B=0 | 0.53446 | 0.53538 | -0.17% | in_xnor2_1_A_Bl ^ to out_xnor2_1_A_Bl ^ through 8 cells |
-| chain xnor2_1_A_Bl | B=0 | 0.53443 | 0.52903 | +1.02% | in_xnor2_1_A_Bl v to out_xnor2_1_A_Bl v through 8 cells |
-| chain xnor2_1_A_Bh | B=1 | 0.55329 | 0.55212 | +0.21% | in_xnor2_1_A_Bh ^ to out_xnor2_1_A_Bh ^ through 8 cells |
-| chain xnor2_1_A_Bh | B=1 | 0.62091 | 0.61984 | +0.17% | in_xnor2_1_A_Bh v to out_xnor2_1_A_Bh v through 8 cells |
-| chain xnor2_1_B_Al | A=0 | 0.47466 | 0.46931 | +1.14% | in_xnor2_1_B_Al ^ to out_xnor2_1_B_Al ^ through 8 cells |
-| chain xnor2_1_B_Al | A=0 | 0.48196 | 0.47404 | +1.67% | in_xnor2_1_B_Al v to out_xnor2_1_B_Al v through 8 cells |
-| chain xnor2_1_B_Ah | A=1 | 0.51665 | 0.51014 | +1.28% | in_xnor2_1_B_Ah ^ to out_xnor2_1_B_Ah ^ through 8 cells |
-| chain xnor2_1_B_Ah | A=1 | 0.59200 | 0.60109 | -1.51% | in_xnor2_1_B_Ah v to out_xnor2_1_B_Ah v through 8 cells |
+| chain xnor2_1_A_Bl | B=0 | 0.53433 | 0.53538 | -0.20% | in_xnor2_1_A_Bl ^ to out_xnor2_1_A_Bl ^ through 8 cells |
+| chain xnor2_1_A_Bl | B=0 | 0.53440 | 0.52903 | +1.02% | in_xnor2_1_A_Bl v to out_xnor2_1_A_Bl v through 8 cells |
+| chain xnor2_1_A_Bh | B=1 | 0.55279 | 0.55212 | +0.12% | in_xnor2_1_A_Bh ^ to out_xnor2_1_A_Bh ^ through 8 cells |
+| chain xnor2_1_A_Bh | B=1 | 0.62009 | 0.61984 | +0.04% | in_xnor2_1_A_Bh v to out_xnor2_1_A_Bh v through 8 cells |
+| chain xnor2_1_B_Al | A=0 | 0.47620 | 0.46931 | +1.47% | in_xnor2_1_B_Al ^ to out_xnor2_1_B_Al ^ through 8 cells |
+| chain xnor2_1_B_Al | A=0 | 0.48336 | 0.47404 | +1.97% | in_xnor2_1_B_Al v to out_xnor2_1_B_Al v through 8 cells |
+| chain xnor2_1_B_Ah | A=1 | 0.51669 | 0.51014 | +1.28% | in_xnor2_1_B_Ah ^ to out_xnor2_1_B_Ah ^ through 8 cells |
+| chain xnor2_1_B_Ah | A=1 | 0.59015 | 0.60109 | -1.82% | in_xnor2_1_B_Ah v to out_xnor2_1_B_Ah v through 8 cells |
 | chain mux2_1_A0_A1l_Sl | A1=0 S=0 | 0.53122 | 0.52237 | +1.69% | in_mux2_1_A0_A1l_Sl ^ to out_mux2_1_A0_A1l_Sl ^ through 8 cells |
-| chain mux2_1_A0_A1l_Sl | A1=0 S=0 | 0.63781 | 0.61489 | +3.73% | in_mux2_1_A0_A1l_Sl v to out_mux2_1_A0_A1l_Sl v through 8 cells |
+| chain mux2_1_A0_A1l_Sl | A1=0 S=0 | 0.63782 | 0.61489 | +3.73% | in_mux2_1_A0_A1l_Sl v to out_mux2_1_A0_A1l_Sl v through 8 cells |
 | chain mux2_1_A0_A1h_Sl | A1=1 S=0 | 0.51078 | 0.49854 | +2.46% | in_mux2_1_A0_A1h_Sl ^ to out_mux2_1_A0_A1h_Sl ^ through 8 cells |
-| chain mux2_1_A0_A1h_Sl | A1=1 S=0 | 0.66789 | 0.64589 | +3.41% | in_mux2_1_A0_A1h_Sl v to out_mux2_1_A0_A1h_Sl v through 8 cells |
+| chain mux2_1_A0_A1h_Sl | A1=1 S=0 | 0.66788 | 0.64589 | +3.40% | in_mux2_1_A0_A1h_Sl v to out_mux2_1_A0_A1h_Sl v through 8 cells |
 | chain mux2_1_A1_A0l_Sh | A0=0 S=1 | 0.53058 | 0.52176 | +1.69% | in_mux2_1_A1_A0l_Sh ^ to out_mux2_1_A1_A0l_Sh ^ through 8 cells |
-| chain mux2_1_A1_A0l_Sh | A0=0 S=1 | 0.63760 | 0.61469 | +3.73% | in_mux2_1_A1_A0l_Sh v to out_mux2_1_A1_A0l_Sh v through 8 cells |
+| chain mux2_1_A1_A0l_Sh | A0=0 S=1 | 0.63761 | 0.61469 | +3.73% | in_mux2_1_A1_A0l_Sh v to out_mux2_1_A1_A0l_Sh v through 8 cells |
 | chain mux2_1_A1_A0h_Sh | A0=1 S=1 | 0.51118 | 0.49888 | +2.47% | in_mux2_1_A1_A0h_Sh ^ to out_mux2_1_A1_A0h_Sh ^ through 8 cells |
-| chain mux2_1_A1_A0h_Sh | A0=1 S=1 | 0.66832 | 0.64624 | +3.42% | in_mux2_1_A1_A0h_Sh v to out_mux2_1_A1_A0h_Sh v through 8 cells |
+| chain mux2_1_A1_A0h_Sh | A0=1 S=1 | 0.66831 | 0.64624 | +3.42% | in_mux2_1_A1_A0h_Sh v to out_mux2_1_A1_A0h_Sh v through 8 cells |
 | chain mux2_1_S_A0l_A1h | A0=0 A1=1 | 0.60473 | 0.59706 | +1.29% | in_mux2_1_S_A0l_A1h ^ to out_mux2_1_S_A0l_A1h ^ through 8 cells |
-| chain mux2_1_S_A0l_A1h | A0=0 A1=1 | 0.74473 | 0.73004 | +2.01% | in_mux2_1_S_A0l_A1h v to out_mux2_1_S_A0l_A1h v through 8 cells |
+| chain mux2_1_S_A0l_A1h | A0=0 A1=1 | 0.74472 | 0.73004 | +2.01% | in_mux2_1_S_A0l_A1h v to out_mux2_1_S_A0l_A1h v through 8 cells |
 | chain mux2_1_S_A0h_A1l | A0=1 A1=0 | 0.84503 | 0.82950 | +1.87% | in_mux2_1_S_A0h_A1l ^ to out_mux2_1_S_A0h_A1l ^ through 8 cells |
 | chain mux2_1_S_A0h_A1l | A0=1 A1=0 | 0.84616 | 0.82736 | +2.27% | in_mux2_1_S_A0h_A1l v to out_mux2_1_S_A0h_A1l v through 8 cells |
 | chain buf_8_A | none | 0.29912 | 0.30467 | -1.82% | in_buf_8_A ^ to out_buf_8_A ^ through 8 cells |
 | chain buf_8_A | none | 0.33027 | 0.32990 | +0.11% | in_buf_8_A v to out_buf_8_A v through 8 cells |
-| adder4 | a[1]=0 a[2]=0 a[3]=0 b[0]=0 b[1]=1 b[2]=1 b[3]=0 cin=1 | 0.45221 | 0.42940 | +5.31% | a[0] v _21_/A v _21_/Y ^ _27_/A ^ _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y v s[3] v |
-| adder4 | a[0]=0 a[1]=0 a[2]=0 a[3]=0 b[1]=1 b[2]=1 b[3]=0 cin=1 | 0.45202 | 0.43232 | +4.56% | b[0] v _27_/B v _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y v s[3] v |
-| adder4 | a[1]=0 a[2]=0 a[3]=0 b[0]=0 b[1]=1 b[2]=1 b[3]=1 cin=1 | 0.44808 | 0.42870 | +4.52% | a[0] v _21_/A v _21_/Y ^ _27_/A ^ _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _41_/A v _41_/Y ^ _43_/B ^ _43_/Y v cout v |
-| adder4 | a[0]=0 a[1]=0 a[2]=0 a[3]=0 b[1]=1 b[2]=1 b[3]=1 cin=1 | 0.44790 | 0.43162 | +3.77% | b[0] v _27_/B v _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _41_/A v _41_/Y ^ _43_/B ^ _43_/Y v cout v |
-| adder4 | a[1]=0 a[2]=0 a[3]=0 b[0]=0 b[1]=1 b[2]=1 b[3]=1 cin=1 | 0.44627 | 0.43111 | +3.52% | a[0] v _21_/A v _21_/Y ^ _27_/A ^ _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y ^ s[3] ^ |
+| adder4 | a[1]=0 a[2]=0 a[3]=0 b[0]=0 b[1]=1 b[2]=1 b[3]=0 cin=1 | 0.47076 | 0.42940 | +9.63% | a[0] v _21_/A v _21_/Y ^ _27_/A ^ _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y v s[3] v |
+| adder4 | a[1]=0 a[2]=0 a[3]=0 b[0]=0 b[1]=1 b[2]=1 b[3]=0 cin=1 | 0.47076 | 0.42940 | +9.63% | a[0] v _21_/A v _21_/Y ^ _27_/A ^ _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y v s[3] v |
+| adder4 | a[1]=0 a[2]=0 a[3]=0 b[0]=0 b[1]=1 b[2]=1 b[3]=1 cin=1 | 0.46669 | 0.42870 | +8.86% | a[0] v _21_/A v _21_/Y ^ _27_/A ^ _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _41_/A v _41_/Y ^ _43_/B ^ _43_/Y v cout v |
+| adder4 | a[1]=0 a[2]=0 a[3]=0 b[0]=0 b[1]=1 b[2]=1 b[3]=1 cin=1 | 0.46493 | 0.43111 | +7.84% | a[0] v _21_/A v _21_/Y ^ _27_/A ^ _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y ^ s[3] ^ |
+| adder4 | a[1]=0 a[2]=0 a[3]=0 b[0]=0 b[1]=1 b[2]=1 b[3]=1 cin=1 | 0.46481 | 0.43111 | +7.82% | a[0] v _21_/A v _21_/Y ^ _27_/A ^ _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y ^ s[3] ^ |
 
 False adder paths, passed over in falling delay order:
 
 | OpenSTA (ns) | enumeration | path |
 |---|---|---|
-| 0.46698 | 256 vectors tried, 0 switch the path, 0 keep its side inputs steady | a[0] ^ _21_/A ^ _21_/Y v _27_/A v _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y v s[3] v |
-| 0.46285 | 256 vectors tried, 0 switch the path, 0 keep its side inputs steady | a[0] ^ _21_/A ^ _21_/Y v _27_/A v _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _41_/A v _41_/Y ^ _43_/B ^ _43_/Y v cout v |
-| 0.46104 | 256 vectors tried, 0 switch the path, 0 keep its side inputs steady | a[0] ^ _21_/A ^ _21_/Y v _27_/A v _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y ^ s[3] ^ |
+| 0.46686 | 256 vectors tried, 0 switch the path, 0 keep its side inputs steady | a[0] ^ _21_/A ^ _21_/Y v _27_/A v _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y v s[3] v |
+| 0.46686 | 256 vectors tried, 0 switch the path, 0 keep its side inputs steady | a[0] ^ _21_/A ^ _21_/Y v _27_/A v _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y v s[3] v |
+| 0.46686 | 256 vectors tried, 0 switch the path, 0 keep its side inputs steady | a[0] ^ _21_/A ^ _21_/Y v _27_/A v _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y v s[3] v |
+| 0.46686 | 256 vectors tried, 0 switch the path, 0 keep its side inputs steady | a[0] ^ _21_/A ^ _21_/Y v _27_/A v _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y v s[3] v |
 
 ## Inversion supply and worst corner
 
-Written by `ebcor inversion` (ebcor 0.1.0). Run: flight flow e4d86be449f8 commit b9b602db980e. Kit digest: 47f31b0c8a8da935f97dbbc575fc770b8605407a05a3e1a7c1a85ac0f0ba449c. Every figure comes from the project's own ngspice decks.
+Written by `ebcor inversion` (ebcor 0.1.0). Run: flight flow e4d86be449f8 commit afe681956268. Kit digest: 47f31b0c8a8da935f97dbbc575fc770b8605407a05a3e1a7c1a85ac0f0ba449c. Every figure comes from the project's own ngspice decks.
 
 The difference is delay at 125 C minus delay at -55 C. Every row uses -55 C, which is model extrapolation, and its flag column says so.
 Flag: -55 C is outside -40 C to 125 C (model extrapolation).
@@ -698,7 +718,7 @@ Flag: -55 C is outside -40 C to 125 C (model extrapolation).
 | sg13g2_nand2_1/B->Y [A=1] cell_fall | 156 | 105 | 51 | 0 | 1.051 | slew 0.0186 load 0.3 | 1.641 | slew 0.2517 load 0.007174 | model extrapolation at -55 C |
 | sg13g2_nand3_1/B->Y [A=1,C=1] cell_rise | 156 | 106 | 50 | 0 | 0.993 | slew 0.0186 load 0.3 | 1.649 | slew 2.5074 load 0.108 | model extrapolation at -55 C |
 | sg13g2_nand3_1/B->Y [A=1,C=1] cell_fall | 156 | 156 | 0 | 0 | 1.061 | slew 0.0186 load 0.3 | 1.537 | slew 0.174 load 0.001 | model extrapolation at -55 C |
-| sg13g2_nand3_1/C->Y [A=1,B=1] cell_rise | 156 | 126 | 30 | 0 | 0.992 | slew 0.0186 load 0.3 | 1.650 | slew 2.5074 load 0.004837 | model extrapolation at -55 C |
+| sg13g2_nand3_1/C->Y [A=1,B=1] cell_rise | 156 | 126 | 30 | 0 | 0.992 | slew 0.0186 load 0.3 | 1.649 | slew 2.5074 load 0.004837 | model extrapolation at -55 C |
 | sg13g2_nand3_1/C->Y [A=1,B=1] cell_fall | 156 | 118 | 38 | 0 | 1.061 | slew 0.0186 load 0.3 | 1.637 | slew 0.1353 load 0.001 | model extrapolation at -55 C |
 | sg13g2_nand3_1/A->Y [B=1,C=1] cell_rise | 156 | 95 | 61 | 0 | 0.994 | slew 0.0186 load 0.18 | 1.636 | slew 1.8852 load 0.108 | model extrapolation at -55 C |
 | sg13g2_nand3_1/A->Y [B=1,C=1] cell_fall | 156 | 156 | 0 | 0 | 1.061 | slew 0.0186 load 0.3 | 1.396 | slew 2.5074 load 0.0648 | model extrapolation at -55 C |
@@ -713,11 +733,11 @@ Flag: -55 C is outside -40 C to 125 C (model extrapolation).
 | sg13g2_a21oi_1/B1->Y [A1=1,A2=0] cell_rise | 169 | 169 | 0 | 0 | 1.043 | slew 0.0186 load 0.3 | 1.383 | slew 1.8852 load 0.0648 | model extrapolation at -55 C |
 | sg13g2_a21oi_1/B1->Y [A1=1,A2=0] cell_fall | 169 | 84 | 85 | 0 | 1.018 | slew 0.0186 load 0.3 | 1.645 | slew 0.2517 load 0.015778 | model extrapolation at -55 C |
 | sg13g2_xnor2_1/A->Y [B=0] cell_rise | 156 | 156 | 0 | 0 | 0.999 | slew 0.0186 load 0.001 | 1.535 | slew 2.5074 load 0.039 | model extrapolation at -55 C |
-| sg13g2_xnor2_1/A->Y [B=0] cell_fall | 156 | 96 | 60 | 0 | 1.051 | slew 0.0186 load 0.3 | 1.640 | slew 0.174 load 0.004837 | model extrapolation at -55 C |
-| sg13g2_xnor2_1/A->Y [B=1] cell_rise | 156 | 116 | 40 | 0 | 1.002 | slew 0.0186 load 0.3 | 1.649 | slew 0.4851 load 0.007174 | model extrapolation at -55 C |
+| sg13g2_xnor2_1/A->Y [B=0] cell_fall | 156 | 90 | 66 | 0 | 1.051 | slew 0.0186 load 0.3 | 1.640 | slew 0.174 load 0.004837 | model extrapolation at -55 C |
+| sg13g2_xnor2_1/A->Y [B=1] cell_rise | 156 | 114 | 42 | 0 | 1.002 | slew 0.0186 load 0.3 | 1.649 | slew 0.4851 load 0.007174 | model extrapolation at -55 C |
 | sg13g2_xnor2_1/A->Y [B=1] cell_fall | 156 | 156 | 0 | 0 | 1.051 | slew 0.0186 load 0.3 | 1.498 | slew 0.4851 load 0.001 | model extrapolation at -55 C |
 | sg13g2_xnor2_1/B->Y [A=0] cell_rise | 156 | 156 | 0 | 0 | 1.043 | slew 0.0186 load 0.015778 | 1.403 | slew 1.8852 load 0.0648 | model extrapolation at -55 C |
-| sg13g2_xnor2_1/B->Y [A=0] cell_fall | 156 | 90 | 66 | 0 | 1.051 | slew 0.0186 load 0.3 | 1.631 | slew 0.6408 load 0.039 | model extrapolation at -55 C |
+| sg13g2_xnor2_1/B->Y [A=0] cell_fall | 156 | 84 | 72 | 0 | 1.051 | slew 0.0186 load 0.3 | 1.631 | slew 0.6408 load 0.039 | model extrapolation at -55 C |
 | sg13g2_xnor2_1/B->Y [A=1] cell_rise | 156 | 156 | 0 | 0 | 1.001 | slew 0.0186 load 0.3 | 1.578 | slew 2.5074 load 0.001 | model extrapolation at -55 C |
 | sg13g2_xnor2_1/B->Y [A=1] cell_fall | 156 | 156 | 0 | 0 | 1.051 | slew 0.0186 load 0.3 | 1.633 | slew 2.5074 load 0.001 | model extrapolation at -55 C |
 | sg13g2_mux2_1/A0->X [A1=0,S=0] cell_rise | 110 | 84 | 26 | 0 | 0.998 | slew 0.0186 load 0.3 | 1.649 | slew 1.8852 load 0.0648 | model extrapolation at -55 C |
@@ -743,10 +763,10 @@ Crossings of each cell over its delay tables. The estimates are the DEIM sweep's
 |---|---|---|---|---|---|---|---|
 | sg13g2_inv_2 | 312 | 244 | 68 | 0 | 0.994 to 1.649 | 0.9940 to 1.5244 | model extrapolation at -55 C |
 | sg13g2_nand2_1 | 624 | 532 | 92 | 0 | 0.995 to 1.642 | 0.9947 to 1.6500 | model extrapolation at -55 C |
-| sg13g2_nand3_1 | 936 | 757 | 179 | 0 | 0.992 to 1.650 | 0.9987 to 1.6489 | model extrapolation at -55 C |
+| sg13g2_nand3_1 | 936 | 757 | 179 | 0 | 0.992 to 1.649 | 0.9987 to 1.6489 | model extrapolation at -55 C |
 | sg13g2_a21oi_1 | 1690 | 1301 | 389 | 0 | 0.994 to 1.648 | 0.9943 to 1.6500 | model extrapolation at -55 C |
-| sg13g2_xnor2_1 | 1248 | 1082 | 166 | 0 | 0.999 to 1.649 | 0.9987 to 1.6448 | model extrapolation at -55 C |
-| sg13g2_mux2_1 | 1320 | 1168 | 152 | 0 | 0.998 to 1.649 | 0.9981 to 1.6210 | model extrapolation at -55 C |
+| sg13g2_xnor2_1 | 1248 | 1068 | 180 | 0 | 0.999 to 1.649 | 0.9987 to 1.6448 | model extrapolation at -55 C |
+| sg13g2_mux2_1 | 1320 | 1168 | 152 | 0 | 0.998 to 1.649 | 0.9981 to 1.6209 | model extrapolation at -55 C |
 | sg13g2_buf_8 | 180 | 161 | 19 | 0 | 0.998 to 1.646 | 0.9978 to 1.6458 | model extrapolation at -55 C |
 
 ### Direct brackets
@@ -758,7 +778,7 @@ Paired decks that differ only in their `.temp` line start at the DEIM estimate (
 | sg13g2_inv_2/A->Y [none] cell_rise | lowest | 0.0186 | 0.6 | 0.994 | 0.994 | 0.994 V to 1.0002 V (-3.02 ps to +2.24 ps) | -3.1 | 4 | model extrapolation at -55 C |
 | sg13g2_inv_2/A->Y [none] cell_rise | middle | 0.3294 | 0.1296 | 1.202 | 1.2019 | 1.2019 V to 1.2081 V (-0.35 ps to +0.01 ps) | -3.1 | 4 | model extrapolation at -55 C |
 | sg13g2_inv_2/A->Y [none] cell_rise | highest | 1.263 | 0.078 | 1.518 | 1.5181 | 1.5181 V to 1.5244 V (-0.10 ps to +0.69 ps) | -3.1 | 4 | model extrapolation at -55 C |
-| sg13g2_inv_2/A->Y [none] cell_fall | lowest | 0.0186 | 0.6 | 1.020 | 1.02 | 1.02 V to 1.0263 V (-1.68 ps to +4.00 ps) | -3.2 | 4 | model extrapolation at -55 C |
+| sg13g2_inv_2/A->Y [none] cell_fall | lowest | 0.0186 | 0.6 | 1.020 | 1.02 | 1.02 V to 1.0263 V (-1.68 ps to +4.00 ps) | -3.1 | 4 | model extrapolation at -55 C |
 | sg13g2_inv_2/A->Y [none] cell_fall | middle | 0.3294 | 0.1296 | 1.288 | 1.2882 | 1.282 V to 1.2882 V (-0.17 ps to +0.09 ps) | +3.1 | 4 | model extrapolation at -55 C |
 | sg13g2_inv_2/A->Y [none] cell_fall | highest | 0.9519 | 0.1296 | 1.649 | 1.6488 | none from 0.9 V to 1.65 V (-124.35 ps to -0.13 ps) | - | 32 | model extrapolation at -55 C |
 | sg13g2_nand2_1/A->Y [B=1] cell_rise | lowest | 0.0186 | 0.3 | 0.995 | 0.995 | 0.995 V to 1.0013 V (-2.34 ps to +3.02 ps) | -3.2 | 4 | model extrapolation at -55 C |
@@ -781,10 +801,10 @@ Paired decks that differ only in their `.temp` line start at the DEIM estimate (
 | sg13g2_nand3_1/B->Y [A=1,C=1] cell_fall | highest | 0.174 | 0.001 | 1.537 | 1.5373 | 1.5248 V to 1.5311 V (-0.15 ps to +0.04 ps) | +9.4 | 4 | model extrapolation at -55 C |
 | sg13g2_nand3_1/C->Y [A=1,B=1] cell_rise | lowest | 0.0186 | 0.3 | 0.992 | 0.9924 | 0.9987 V to 1.0049 V (-4.36 ps to +0.62 ps) | -9.4 | 4 | model extrapolation at -55 C |
 | sg13g2_nand3_1/C->Y [A=1,B=1] cell_rise | middle | 0.3294 | 0.0648 | 1.174 | 1.174 | 1.174 V to 1.1803 V (-0.39 ps to +0.04 ps) | -3.2 | 4 | model extrapolation at -55 C |
-| sg13g2_nand3_1/C->Y [A=1,B=1] cell_rise | highest | 2.5074 | 0.004837 | 1.650 | 1.6495 | none from 0.9 V to 1.65 V (-400.76 ps to -0.13 ps) | - | 32 | model extrapolation at -55 C |
+| sg13g2_nand3_1/C->Y [A=1,B=1] cell_rise | highest | 2.5074 | 0.004837 | 1.649 | 1.6495 | none from 0.9 V to 1.65 V (-400.76 ps to -0.13 ps) | - | 32 | model extrapolation at -55 C |
 | sg13g2_nand3_1/C->Y [A=1,B=1] cell_fall | lowest | 0.0186 | 0.3 | 1.061 | 1.0608 | 1.0545 V to 1.0608 V (-12.65 ps to +1.35 ps) | +3.1 | 4 | model extrapolation at -55 C |
-| sg13g2_nand3_1/C->Y [A=1,B=1] cell_fall | middle | 0.3294 | 0.0648 | 1.158 | 1.1576 | 1.1513 V to 1.1576 V (-1.62 ps to +0.08 ps) | +3.1 | 4 | model extrapolation at -55 C |
-| sg13g2_nand3_1/C->Y [A=1,B=1] cell_fall | highest | 0.1353 | 0.001 | 1.637 | 1.6367 | 1.6367 V to 1.6434 V (-0.04 ps to +0.08 ps) | -3.3 | 3 | model extrapolation at -55 C |
+| sg13g2_nand3_1/C->Y [A=1,B=1] cell_fall | middle | 0.3294 | 0.0648 | 1.158 | 1.1575 | 1.1513 V to 1.1575 V (-1.62 ps to +0.06 ps) | +3.1 | 4 | model extrapolation at -55 C |
+| sg13g2_nand3_1/C->Y [A=1,B=1] cell_fall | highest | 0.1353 | 0.001 | 1.637 | 1.6366 | 1.6366 V to 1.6433 V (-0.04 ps to +0.08 ps) | -3.3 | 3 | model extrapolation at -55 C |
 | sg13g2_nand3_1/A->Y [B=1,C=1] cell_rise | lowest | 0.0186 | 0.18 | 0.994 | 0.9944 | 1.0006 V to 1.0069 V (-2.29 ps to +0.78 ps) | -9.4 | 4 | model extrapolation at -55 C |
 | sg13g2_nand3_1/A->Y [B=1,C=1] cell_rise | middle | 0.3294 | 0.0648 | 1.188 | 1.1881 | 1.1944 V to 1.2006 V (-0.15 ps to +0.23 ps) | -9.4 | 4 | model extrapolation at -55 C |
 | sg13g2_nand3_1/A->Y [B=1,C=1] cell_rise | highest | 1.8852 | 0.108 | 1.636 | 1.6355 | 1.6292 V to 1.6355 V (-0.38 ps to +0.37 ps) | +3.2 | 5 | model extrapolation at -55 C |
@@ -807,19 +827,19 @@ Paired decks that differ only in their `.temp` line start at the DEIM estimate (
 | sg13g2_a21oi_1/B1->Y [A1=0,A2=0] cell_rise | middle | 0.3294 | 0.0648 | 1.159 | 1.1594 | 1.1532 V to 1.1594 V (-0.62 ps to +0.16 ps) | +3.1 | 4 | model extrapolation at -55 C |
 | sg13g2_a21oi_1/B1->Y [A1=0,A2=0] cell_rise | highest | 1.8852 | 0.0648 | 1.432 | 1.4324 | 1.4324 V to 1.4387 V (-0.60 ps to +1.14 ps) | -3.1 | 4 | model extrapolation at -55 C |
 | sg13g2_a21oi_1/B1->Y [A1=0,A2=0] cell_fall | lowest | 0.0186 | 0.3 | 1.020 | 1.0198 | 1.0198 V to 1.0261 V (-1.70 ps to +4.02 ps) | -3.2 | 4 | model extrapolation at -55 C |
-| sg13g2_a21oi_1/B1->Y [A1=0,A2=0] cell_fall | middle | 0.3294 | 0.0648 | 1.279 | 1.2792 | 1.2729 V to 1.2792 V (-0.18 ps to +0.10 ps) | +3.2 | 4 | model extrapolation at -55 C |
+| sg13g2_a21oi_1/B1->Y [A1=0,A2=0] cell_fall | middle | 0.3294 | 0.0648 | 1.279 | 1.2793 | 1.2731 V to 1.2793 V (-0.17 ps to +0.10 ps) | +3.1 | 4 | model extrapolation at -55 C |
 | sg13g2_a21oi_1/B1->Y [A1=0,A2=0] cell_fall | highest | 1.263 | 0.108 | 1.643 | 1.6426 | 1.6364 V to 1.6426 V (-0.63 ps to +0.02 ps) | +3.1 | 5 | model extrapolation at -55 C |
 | sg13g2_a21oi_1/B1->Y [A1=0,A2=1] cell_rise | lowest | 0.0186 | 0.3 | 1.044 | 1.0438 | 1.0438 V to 1.0501 V (-0.44 ps to +8.62 ps) | -3.2 | 4 | model extrapolation at -55 C |
 | sg13g2_a21oi_1/B1->Y [A1=0,A2=1] cell_rise | middle | 0.3294 | 0.0648 | 1.142 | 1.1422 | 1.136 V to 1.1422 V (-0.82 ps to +0.39 ps) | +3.1 | 4 | model extrapolation at -55 C |
 | sg13g2_a21oi_1/B1->Y [A1=0,A2=1] cell_rise | highest | 1.8852 | 0.0648 | 1.384 | 1.3838 | 1.3838 V to 1.3901 V (-0.74 ps to +1.36 ps) | -3.1 | 4 | model extrapolation at -55 C |
-| sg13g2_a21oi_1/B1->Y [A1=0,A2=1] cell_fall | lowest | 0.0186 | 0.3 | 1.020 | 1.0197 | 1.0197 V to 1.026 V (-1.76 ps to +3.96 ps) | -3.1 | 4 | model extrapolation at -55 C |
+| sg13g2_a21oi_1/B1->Y [A1=0,A2=1] cell_fall | lowest | 0.0186 | 0.3 | 1.020 | 1.0198 | 1.0198 V to 1.0261 V (-1.67 ps to +4.05 ps) | -3.2 | 4 | model extrapolation at -55 C |
 | sg13g2_a21oi_1/B1->Y [A1=0,A2=1] cell_fall | middle | 0.3294 | 0.0648 | 1.281 | 1.2806 | 1.2744 V to 1.2806 V (-0.15 ps to +0.11 ps) | +3.1 | 4 | model extrapolation at -55 C |
 | sg13g2_a21oi_1/B1->Y [A1=0,A2=1] cell_fall | highest | 1.8852 | 0.18 | 1.646 | 1.6462 | 1.64 V to 1.6462 V (-0.63 ps to +0.29 ps) | +3.1 | 5 | model extrapolation at -55 C |
 | sg13g2_a21oi_1/B1->Y [A1=1,A2=0] cell_rise | lowest | 0.0186 | 0.3 | 1.043 | 1.0434 | 1.0434 V to 1.0497 V (-0.47 ps to +8.65 ps) | -3.1 | 4 | model extrapolation at -55 C |
 | sg13g2_a21oi_1/B1->Y [A1=1,A2=0] cell_rise | middle | 0.3294 | 0.0648 | 1.137 | 1.1369 | 1.1307 V to 1.1369 V (-0.85 ps to +0.41 ps) | +3.1 | 4 | model extrapolation at -55 C |
 | sg13g2_a21oi_1/B1->Y [A1=1,A2=0] cell_rise | highest | 1.8852 | 0.0648 | 1.383 | 1.3834 | 1.3834 V to 1.3897 V (-0.78 ps to +1.31 ps) | -3.1 | 4 | model extrapolation at -55 C |
-| sg13g2_a21oi_1/B1->Y [A1=1,A2=0] cell_fall | lowest | 0.0186 | 0.3 | 1.018 | 1.0177 | 1.0177 V to 1.024 V (-1.78 ps to +4.05 ps) | -3.2 | 4 | model extrapolation at -55 C |
-| sg13g2_a21oi_1/B1->Y [A1=1,A2=0] cell_fall | middle | 0.3294 | 0.0648 | 1.263 | 1.263 | 1.2567 V to 1.263 V (-0.21 ps to +0.09 ps) | +3.1 | 4 | model extrapolation at -55 C |
+| sg13g2_a21oi_1/B1->Y [A1=1,A2=0] cell_fall | lowest | 0.0186 | 0.3 | 1.018 | 1.0177 | 1.0177 V to 1.024 V (-1.78 ps to +4.05 ps) | -3.1 | 4 | model extrapolation at -55 C |
+| sg13g2_a21oi_1/B1->Y [A1=1,A2=0] cell_fall | middle | 0.3294 | 0.0648 | 1.263 | 1.263 | 1.2567 V to 1.263 V (-0.21 ps to +0.09 ps) | +3.2 | 4 | model extrapolation at -55 C |
 | sg13g2_a21oi_1/B1->Y [A1=1,A2=0] cell_fall | highest | 0.2517 | 0.015778 | 1.645 | 1.6446 | 1.6446 V to 1.65 V (-0.01 ps to +0.10 ps) | -2.7 | 2 | model extrapolation at -55 C |
 | sg13g2_xnor2_1/A->Y [B=0] cell_rise | lowest | 0.0186 | 0.001 | 0.999 | 0.9987 | 0.9987 V to 1.005 V (-0.14 ps to +0.12 ps) | -3.1 | 4 | model extrapolation at -55 C |
 | sg13g2_xnor2_1/A->Y [B=0] cell_rise | middle | 0.3294 | 0.0648 | 1.166 | 1.1661 | 1.1599 V to 1.1661 V (-0.41 ps to +0.64 ps) | +3.1 | 4 | model extrapolation at -55 C |
@@ -829,49 +849,49 @@ Paired decks that differ only in their `.temp` line start at the DEIM estimate (
 | sg13g2_xnor2_1/A->Y [B=0] cell_fall | highest | 0.174 | 0.004837 | 1.640 | 1.6396 | 1.6396 V to 1.6448 V (-0.01 ps to +0.08 ps) | -2.6 | 3 | model extrapolation at -55 C |
 | sg13g2_xnor2_1/A->Y [B=1] cell_rise | lowest | 0.0186 | 0.3 | 1.002 | 1.0021 | 1.0021 V to 1.0084 V (-2.96 ps to +2.74 ps) | -3.1 | 4 | model extrapolation at -55 C |
 | sg13g2_xnor2_1/A->Y [B=1] cell_rise | middle | 0.3294 | 0.0648 | 1.264 | 1.2642 | 1.2642 V to 1.2704 V (-0.21 ps to +0.46 ps) | -3.1 | 4 | model extrapolation at -55 C |
-| sg13g2_xnor2_1/A->Y [B=1] cell_rise | highest | 0.4851 | 0.007174 | 1.649 | 1.6489 | none from 0.9 V to 1.65 V (-98.69 ps to -0.09 ps) | - | 32 | model extrapolation at -55 C |
+| sg13g2_xnor2_1/A->Y [B=1] cell_rise | highest | 0.4851 | 0.007174 | 1.649 | 1.6488 | none from 0.9 V to 1.65 V (-98.69 ps to -0.09 ps) | - | 32 | model extrapolation at -55 C |
 | sg13g2_xnor2_1/A->Y [B=1] cell_fall | lowest | 0.0186 | 0.3 | 1.051 | 1.0507 | 1.0507 V to 1.057 V (-0.21 ps to +9.44 ps) | -3.1 | 4 | model extrapolation at -55 C |
 | sg13g2_xnor2_1/A->Y [B=1] cell_fall | middle | 0.3294 | 0.0648 | 1.160 | 1.1597 | 1.1534 V to 1.1597 V (-0.38 ps to +1.11 ps) | +3.2 | 4 | model extrapolation at -55 C |
-| sg13g2_xnor2_1/A->Y [B=1] cell_fall | highest | 0.4851 | 0.001 | 1.498 | 1.4982 | 1.4857 V to 1.492 V (-0.12 ps to +0.24 ps) | +9.4 | 4 | model extrapolation at -55 C |
+| sg13g2_xnor2_1/A->Y [B=1] cell_fall | highest | 0.4851 | 0.001 | 1.498 | 1.4983 | 1.4858 V to 1.492 V (-0.11 ps to +0.24 ps) | +9.4 | 4 | model extrapolation at -55 C |
 | sg13g2_xnor2_1/B->Y [A=0] cell_rise | lowest | 0.0186 | 0.015778 | 1.043 | 1.0429 | 1.0429 V to 1.0492 V (-0.04 ps to +0.60 ps) | -3.2 | 4 | model extrapolation at -55 C |
 | sg13g2_xnor2_1/B->Y [A=0] cell_rise | middle | 0.3294 | 0.0648 | 1.136 | 1.1359 | 1.1296 V to 1.1359 V (-0.87 ps to +0.41 ps) | +3.2 | 4 | model extrapolation at -55 C |
 | sg13g2_xnor2_1/B->Y [A=0] cell_rise | highest | 1.8852 | 0.0648 | 1.403 | 1.4031 | 1.4031 V to 1.4093 V (-0.81 ps to +1.10 ps) | -3.1 | 4 | model extrapolation at -55 C |
 | sg13g2_xnor2_1/B->Y [A=0] cell_fall | lowest | 0.0186 | 0.3 | 1.051 | 1.0506 | 1.0506 V to 1.0568 V (-0.23 ps to +9.13 ps) | -3.1 | 4 | model extrapolation at -55 C |
 | sg13g2_xnor2_1/B->Y [A=0] cell_fall | middle | 0.3294 | 0.0648 | 1.186 | 1.1864 | 1.1801 V to 1.1864 V (-0.89 ps to +0.05 ps) | +3.2 | 4 | model extrapolation at -55 C |
-| sg13g2_xnor2_1/B->Y [A=0] cell_fall | highest | 0.6408 | 0.039 | 1.631 | 1.6313 | 1.6313 V to 1.6407 V (-0.11 ps to +0.36 ps) | -4.7 | 3 | model extrapolation at -55 C |
+| sg13g2_xnor2_1/B->Y [A=0] cell_fall | highest | 0.6408 | 0.039 | 1.631 | 1.6312 | 1.6312 V to 1.6406 V (-0.12 ps to +0.36 ps) | -4.7 | 3 | model extrapolation at -55 C |
 | sg13g2_xnor2_1/B->Y [A=1] cell_rise | lowest | 0.0186 | 0.3 | 1.001 | 1.0006 | 1.0006 V to 1.0069 V (-3.20 ps to +2.50 ps) | -3.1 | 4 | model extrapolation at -55 C |
 | sg13g2_xnor2_1/B->Y [A=1] cell_rise | middle | 0.3294 | 0.0648 | 1.203 | 1.2031 | 1.2031 V to 1.2094 V (-0.07 ps to +0.75 ps) | -3.2 | 4 | model extrapolation at -55 C |
 | sg13g2_xnor2_1/B->Y [A=1] cell_rise | highest | 2.5074 | 0.001 | 1.578 | 1.5776 | 1.5776 V to 1.5839 V (-0.12 ps to +0.39 ps) | -3.2 | 4 | model extrapolation at -55 C |
 | sg13g2_xnor2_1/B->Y [A=1] cell_fall | lowest | 0.0186 | 0.3 | 1.051 | 1.0511 | 1.0511 V to 1.0574 V (-0.25 ps to +9.28 ps) | -3.2 | 4 | model extrapolation at -55 C |
-| sg13g2_xnor2_1/B->Y [A=1] cell_fall | middle | 0.3294 | 0.0648 | 1.164 | 1.1638 | 1.1576 V to 1.1638 V (-0.47 ps to +1.00 ps) | +3.1 | 4 | model extrapolation at -55 C |
-| sg13g2_xnor2_1/B->Y [A=1] cell_fall | highest | 2.5074 | 0.001 | 1.633 | 1.633 | 1.633 V to 1.6415 V (-0.03 ps to +0.28 ps) | -4.2 | 3 | model extrapolation at -55 C |
+| sg13g2_xnor2_1/B->Y [A=1] cell_fall | middle | 0.3294 | 0.0648 | 1.164 | 1.1639 | 1.1576 V to 1.1639 V (-0.47 ps to +1.02 ps) | +3.1 | 4 | model extrapolation at -55 C |
+| sg13g2_xnor2_1/B->Y [A=1] cell_fall | highest | 2.5074 | 0.001 | 1.633 | 1.6331 | 1.6331 V to 1.6416 V (-0.03 ps to +0.28 ps) | -4.3 | 3 | model extrapolation at -55 C |
 | sg13g2_mux2_1/A0->X [A1=0,S=0] cell_rise | lowest | 0.0186 | 0.3 | 0.998 | 0.9983 | 0.9983 V to 1.0046 V (-3.21 ps to +2.66 ps) | -3.2 | 4 | model extrapolation at -55 C |
-| sg13g2_mux2_1/A0->X [A1=0,S=0] cell_rise | middle | 0.3294 | 0.0648 | 1.189 | 1.1894 | 1.1894 V to 1.1957 V (-0.26 ps to +0.49 ps) | -3.1 | 4 | model extrapolation at -55 C |
-| sg13g2_mux2_1/A0->X [A1=0,S=0] cell_rise | highest | 1.8852 | 0.0648 | 1.649 | 1.6487 | none from 0.9 V to 1.65 V (-330.73 ps to -0.14 ps) | - | 32 | model extrapolation at -55 C |
-| sg13g2_mux2_1/A0->X [A1=0,S=0] cell_fall | lowest | 0.0186 | 0.3 | 1.024 | 1.0242 | 1.0242 V to 1.0305 V (-1.85 ps to +4.29 ps) | -3.2 | 4 | model extrapolation at -55 C |
-| sg13g2_mux2_1/A0->X [A1=0,S=0] cell_fall | middle | 0.3294 | 0.0648 | 1.166 | 1.1657 | 1.1595 V to 1.1657 V (-0.32 ps to +0.70 ps) | +3.1 | 4 | model extrapolation at -55 C |
-| sg13g2_mux2_1/A0->X [A1=0,S=0] cell_fall | highest | 0.3294 | 0.002199 | 1.363 | 1.3631 | 1.3631 V to 1.3693 V (-0.45 ps to +0.02 ps) | -3.1 | 4 | model extrapolation at -55 C |
+| sg13g2_mux2_1/A0->X [A1=0,S=0] cell_rise | middle | 0.3294 | 0.0648 | 1.189 | 1.1895 | 1.1895 V to 1.1957 V (-0.24 ps to +0.49 ps) | -3.1 | 4 | model extrapolation at -55 C |
+| sg13g2_mux2_1/A0->X [A1=0,S=0] cell_rise | highest | 1.8852 | 0.0648 | 1.649 | 1.6486 | none from 0.9 V to 1.65 V (-330.73 ps to -0.14 ps) | - | 32 | model extrapolation at -55 C |
+| sg13g2_mux2_1/A0->X [A1=0,S=0] cell_fall | lowest | 0.0186 | 0.3 | 1.024 | 1.0242 | 1.0242 V to 1.0305 V (-1.85 ps to +4.29 ps) | -3.1 | 4 | model extrapolation at -55 C |
+| sg13g2_mux2_1/A0->X [A1=0,S=0] cell_fall | middle | 0.3294 | 0.0648 | 1.166 | 1.1658 | 1.1595 V to 1.1658 V (-0.32 ps to +0.71 ps) | +3.1 | 4 | model extrapolation at -55 C |
+| sg13g2_mux2_1/A0->X [A1=0,S=0] cell_fall | highest | 0.3294 | 0.002199 | 1.363 | 1.363 | 1.363 V to 1.3693 V (-0.45 ps to +0.02 ps) | -3.2 | 4 | model extrapolation at -55 C |
 | sg13g2_mux2_1/A0->X [A1=1,S=0] cell_rise | lowest | 0.0186 | 0.3 | 1.001 | 1.0013 | 1.0013 V to 1.0076 V (-3.07 ps to +2.73 ps) | -3.2 | 4 | model extrapolation at -55 C |
 | sg13g2_mux2_1/A0->X [A1=1,S=0] cell_rise | middle | 0.3294 | 0.0648 | 1.198 | 1.1983 | 1.1983 V to 1.2046 V (-0.26 ps to +0.50 ps) | -3.1 | 4 | model extrapolation at -55 C |
 | sg13g2_mux2_1/A0->X [A1=1,S=0] cell_rise | highest | 1.8852 | 0.0648 | 1.649 | 1.6492 | none from 0.9 V to 1.65 V (-338.52 ps to -0.09 ps) | - | 32 | model extrapolation at -55 C |
 | sg13g2_mux2_1/A0->X [A1=1,S=0] cell_fall | lowest | 0.0186 | 0.3 | 1.024 | 1.0245 | 1.0245 V to 1.0307 V (-1.92 ps to +4.11 ps) | -3.1 | 4 | model extrapolation at -55 C |
 | sg13g2_mux2_1/A0->X [A1=1,S=0] cell_fall | middle | 0.3294 | 0.0648 | 1.173 | 1.1733 | 1.1671 V to 1.1733 V (-0.21 ps to +0.75 ps) | +3.1 | 4 | model extrapolation at -55 C |
-| sg13g2_mux2_1/A0->X [A1=1,S=0] cell_fall | highest | 0.3294 | 0.001 | 1.407 | 1.4067 | 1.4067 V to 1.413 V (-0.17 ps to +0.21 ps) | -3.1 | 4 | model extrapolation at -55 C |
+| sg13g2_mux2_1/A0->X [A1=1,S=0] cell_fall | highest | 0.3294 | 0.001 | 1.407 | 1.4066 | 1.4066 V to 1.4129 V (-0.18 ps to +0.21 ps) | -3.1 | 4 | model extrapolation at -55 C |
 | sg13g2_mux2_1/A1->X [A0=0,S=1] cell_rise | lowest | 0.0186 | 0.3 | 0.998 | 0.9981 | 0.9981 V to 1.0044 V (-3.23 ps to +2.65 ps) | -3.1 | 4 | model extrapolation at -55 C |
 | sg13g2_mux2_1/A1->X [A0=0,S=1] cell_rise | middle | 0.3294 | 0.0648 | 1.190 | 1.1895 | 1.1895 V to 1.1957 V (-0.25 ps to +0.48 ps) | -3.1 | 4 | model extrapolation at -55 C |
 | sg13g2_mux2_1/A1->X [A0=0,S=1] cell_rise | highest | 1.8852 | 0.0648 | 1.649 | 1.6491 | none from 0.9 V to 1.65 V (-330.74 ps to -0.17 ps) | - | 32 | model extrapolation at -55 C |
 | sg13g2_mux2_1/A1->X [A0=0,S=1] cell_fall | lowest | 0.0186 | 0.3 | 1.024 | 1.0242 | 1.0242 V to 1.0305 V (-1.87 ps to +4.27 ps) | -3.1 | 4 | model extrapolation at -55 C |
 | sg13g2_mux2_1/A1->X [A0=0,S=1] cell_fall | middle | 0.3294 | 0.0648 | 1.166 | 1.1657 | 1.1595 V to 1.1657 V (-0.32 ps to +0.70 ps) | +3.1 | 4 | model extrapolation at -55 C |
-| sg13g2_mux2_1/A1->X [A0=0,S=1] cell_fall | highest | 0.3294 | 0.002199 | 1.363 | 1.363 | 1.363 V to 1.3693 V (-0.45 ps to +0.02 ps) | -3.1 | 4 | model extrapolation at -55 C |
+| sg13g2_mux2_1/A1->X [A0=0,S=1] cell_fall | highest | 0.3294 | 0.002199 | 1.363 | 1.3629 | 1.3629 V to 1.3691 V (-0.45 ps to +0.01 ps) | -3.1 | 4 | model extrapolation at -55 C |
 | sg13g2_mux2_1/A1->X [A0=1,S=1] cell_rise | lowest | 0.0186 | 0.3 | 1.001 | 1.0013 | 1.0013 V to 1.0076 V (-3.07 ps to +2.74 ps) | -3.2 | 4 | model extrapolation at -55 C |
-| sg13g2_mux2_1/A1->X [A0=1,S=1] cell_rise | middle | 0.3294 | 0.0648 | 1.198 | 1.1984 | 1.1984 V to 1.2047 V (-0.25 ps to +0.51 ps) | -3.2 | 4 | model extrapolation at -55 C |
+| sg13g2_mux2_1/A1->X [A0=1,S=1] cell_rise | middle | 0.3294 | 0.0648 | 1.198 | 1.1984 | 1.1984 V to 1.2047 V (-0.25 ps to +0.51 ps) | -3.1 | 4 | model extrapolation at -55 C |
 | sg13g2_mux2_1/A1->X [A0=1,S=1] cell_rise | highest | 1.8852 | 0.0648 | 1.649 | 1.6488 | none from 0.9 V to 1.65 V (-338.52 ps to -0.07 ps) | - | 32 | model extrapolation at -55 C |
 | sg13g2_mux2_1/A1->X [A0=1,S=1] cell_fall | lowest | 0.0186 | 0.3 | 1.025 | 1.0245 | 1.0245 V to 1.0307 V (-1.97 ps to +4.06 ps) | -3.1 | 4 | model extrapolation at -55 C |
 | sg13g2_mux2_1/A1->X [A0=1,S=1] cell_fall | middle | 0.3294 | 0.0648 | 1.173 | 1.1732 | 1.167 V to 1.1732 V (-0.21 ps to +0.76 ps) | +3.1 | 4 | model extrapolation at -55 C |
-| sg13g2_mux2_1/A1->X [A0=1,S=1] cell_fall | highest | 0.3294 | 0.001 | 1.407 | 1.4066 | 1.4066 V to 1.4129 V (-0.17 ps to +0.21 ps) | -3.1 | 4 | model extrapolation at -55 C |
+| sg13g2_mux2_1/A1->X [A0=1,S=1] cell_fall | highest | 0.3294 | 0.001 | 1.407 | 1.4065 | 1.4065 V to 1.4128 V (-0.18 ps to +0.20 ps) | -3.1 | 4 | model extrapolation at -55 C |
 | sg13g2_mux2_1/S->X [A0=0,A1=1] cell_rise | lowest | 0.0186 | 0.3 | 0.999 | 0.9988 | 0.9988 V to 1.0051 V (-3.29 ps to +2.59 ps) | -3.1 | 4 | model extrapolation at -55 C |
 | sg13g2_mux2_1/S->X [A0=0,A1=1] cell_rise | middle | 0.3294 | 0.0648 | 1.252 | 1.2515 | 1.2515 V to 1.2578 V (-0.17 ps to +0.45 ps) | -3.1 | 4 | model extrapolation at -55 C |
-| sg13g2_mux2_1/S->X [A0=0,A1=1] cell_rise | highest | 0.4851 | 0.015778 | 1.621 | 1.621 | 1.6147 V to 1.621 V (-0.18 ps to +0.04 ps) | +3.1 | 4 | model extrapolation at -55 C |
+| sg13g2_mux2_1/S->X [A0=0,A1=1] cell_rise | highest | 0.4851 | 0.015778 | 1.621 | 1.6209 | 1.6147 V to 1.6209 V (-0.18 ps to +0.04 ps) | +3.1 | 4 | model extrapolation at -55 C |
 | sg13g2_mux2_1/S->X [A0=0,A1=1] cell_fall | lowest | 0.0186 | 0.3 | 1.023 | 1.0235 | 1.0235 V to 1.0298 V (-1.92 ps to +4.25 ps) | -3.2 | 4 | model extrapolation at -55 C |
 | sg13g2_mux2_1/S->X [A0=0,A1=1] cell_fall | middle | 0.3294 | 0.0648 | 1.219 | 1.2193 | 1.2131 V to 1.2193 V (-0.55 ps to +0.29 ps) | +3.1 | 4 | model extrapolation at -55 C |
 | sg13g2_mux2_1/S->X [A0=0,A1=1] cell_fall | highest | 0.3294 | 0.001 | 1.505 | 1.5048 | 1.4923 V to 1.4985 V (-0.01 ps to +0.33 ps) | +9.4 | 4 | model extrapolation at -55 C |
@@ -880,13 +900,13 @@ Paired decks that differ only in their `.temp` line start at the DEIM estimate (
 | sg13g2_mux2_1/S->X [A0=1,A1=0] cell_rise | highest | 1.263 | 0.001 | 1.435 | 1.4347 | 1.4285 V to 1.4347 V (-0.63 ps to +0.10 ps) | +3.1 | 4 | model extrapolation at -55 C |
 | sg13g2_mux2_1/S->X [A0=1,A1=0] cell_fall | lowest | 0.0186 | 0.3 | 1.028 | 1.0283 | 1.0283 V to 1.0345 V (-1.48 ps to +4.65 ps) | -3.1 | 4 | model extrapolation at -55 C |
 | sg13g2_mux2_1/S->X [A0=1,A1=0] cell_fall | middle | 0.3294 | 0.0648 | 1.207 | 1.2074 | 1.2012 V to 1.2074 V (-0.43 ps to +0.58 ps) | +3.1 | 4 | model extrapolation at -55 C |
-| sg13g2_mux2_1/S->X [A0=1,A1=0] cell_fall | highest | 1.263 | 0.015778 | 1.648 | 1.6478 | none from 0.9 V to 1.65 V (-259.15 ps to -0.08 ps) | - | 32 | model extrapolation at -55 C |
+| sg13g2_mux2_1/S->X [A0=1,A1=0] cell_fall | highest | 1.263 | 0.015778 | 1.648 | 1.6479 | none from 0.9 V to 1.65 V (-259.15 ps to -0.08 ps) | - | 32 | model extrapolation at -55 C |
 | sg13g2_buf_8/A->X [none] cell_rise | lowest | 0.0186 | 2.4 | 0.998 | 0.9978 | 0.9978 V to 1.004 V (-3.14 ps to +2.32 ps) | -3.1 | 4 | model extrapolation at -55 C |
 | sg13g2_buf_8/A->X [none] cell_rise | middle | 0.3294 | 0.5184 | 1.247 | 1.2475 | 1.2475 V to 1.2538 V (-0.11 ps to +0.52 ps) | -3.2 | 4 | model extrapolation at -55 C |
 | sg13g2_buf_8/A->X [none] cell_rise | highest | 0.2517 | 0.013682 | 1.646 | 1.6458 | 1.6396 V to 1.6458 V (-0.01 ps to +0.13 ps) | +3.1 | 5 | model extrapolation at -55 C |
 | sg13g2_buf_8/A->X [none] cell_fall | lowest | 0.0186 | 2.4 | 1.023 | 1.0233 | 1.0233 V to 1.0296 V (-1.83 ps to +3.98 ps) | -3.1 | 4 | model extrapolation at -55 C |
 | sg13g2_buf_8/A->X [none] cell_fall | middle | 0.3294 | 0.5184 | 1.223 | 1.2227 | 1.2165 V to 1.2227 V (-0.25 ps to +0.52 ps) | +3.1 | 4 | model extrapolation at -55 C |
-| sg13g2_buf_8/A->X [none] cell_fall | highest | 0.2517 | 0.001 | 1.538 | 1.5377 | 1.5189 V to 1.5252 V (-0.16 ps to +0.04 ps) | +15.7 | 4 | model extrapolation at -55 C |
+| sg13g2_buf_8/A->X [none] cell_fall | highest | 0.2517 | 0.001 | 1.538 | 1.5379 | 1.5192 V to 1.5254 V (-0.15 ps to +0.04 ps) | +15.6 | 4 | model extrapolation at -55 C |
 
 ### Paths
 
@@ -940,8 +960,6 @@ Each distinct path of the paths stage (timed at flight_1p00V_m55C, flight_1p00V_
 | chain buf_8_A in_buf_8_A v to out_buf_8_A v through 8 cells | 1.179 | 1.1633 V to 1.1713 V (-1.18 ps to +0.57 ps) | 11 | model extrapolation at -55 C |
 | adder4 a[0] v _21_/A v _21_/Y ^ _27_/A ^ _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y v s[3] v with a[1]=0 a[2]=0 a[3]=0 b[0]=0 b[1]=1 b[2]=1 b[3]=0 cin=1 | 1.145 | 1.1212 V to 1.1271 V (-1.97 ps to +0.58 ps) | 11 | model extrapolation at -55 C |
 | adder4 a[0] v _21_/A v _21_/Y ^ _27_/A ^ _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _41_/A v _41_/Y ^ _43_/B ^ _43_/Y v cout v with a[1]=0 a[2]=0 a[3]=0 b[0]=0 b[1]=1 b[2]=1 b[3]=1 cin=1 | 1.149 | 1.1245 V to 1.1307 V (-2.56 ps to +0.10 ps) | 11 | model extrapolation at -55 C |
-| adder4 b[0] v _27_/B v _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y v s[3] v with a[0]=0 a[1]=0 a[2]=0 a[3]=0 b[1]=1 b[2]=1 b[3]=0 cin=1 | 1.143 | 1.1199 V to 1.1257 V (-1.50 ps to +0.99 ps) | 11 | model extrapolation at -55 C |
-| adder4 b[0] v _27_/B v _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _41_/A v _41_/Y ^ _43_/B ^ _43_/Y v cout v with a[0]=0 a[1]=0 a[2]=0 a[3]=0 b[1]=1 b[2]=1 b[3]=1 cin=1 | 1.148 | 1.1231 V to 1.1292 V (-2.16 ps to +0.44 ps) | 11 | model extrapolation at -55 C |
 | adder4 a[0] v _21_/A v _21_/Y ^ _27_/A ^ _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y ^ s[3] ^ with a[1]=0 a[2]=0 a[3]=0 b[0]=0 b[1]=1 b[2]=1 b[3]=1 cin=1 | 1.144 | 1.1205 V to 1.1264 V (-1.79 ps to +0.70 ps) | 11 | model extrapolation at -55 C |
 
 ### Worst corner at the flight supplies
@@ -966,10 +984,10 @@ The direct worst corner of every entry comes from direct full tables at -55 C an
 | 1 | sg13g2_a21oi_1 | cell_fall | 845 | 845 | 0 | 0 | cold | 0.0% | cold | 0.0% | model extrapolation at -55 C |
 | 1 | sg13g2_a21oi_1 | rise_transition | 845 | 43 | 530 | 272 | hot | 5.1% | cold 64, hot 781, equal 0 | 0.0% | model extrapolation at -55 C |
 | 1 | sg13g2_a21oi_1 | fall_transition | 845 | 82 | 542 | 221 | hot | 9.7% | cold 142, hot 703, equal 0 | 0.0% | model extrapolation at -55 C |
-| 1 | sg13g2_xnor2_1 | cell_rise | 624 | 609 | 0 | 15 | cold | 0.0% | cold 623, hot 1, equal 0 | 0.0% | model extrapolation at -55 C |
+| 1 | sg13g2_xnor2_1 | cell_rise | 624 | 613 | 0 | 11 | cold | 0.0% | cold 623, hot 1, equal 0 | 0.0% | model extrapolation at -55 C |
 | 1 | sg13g2_xnor2_1 | cell_fall | 624 | 624 | 0 | 0 | cold | 0.0% | cold | 0.0% | model extrapolation at -55 C |
 | 1 | sg13g2_xnor2_1 | rise_transition | 624 | 6 | 530 | 88 | hot | 1.0% | cold 8, hot 616, equal 0 | 0.0% | model extrapolation at -55 C |
-| 1 | sg13g2_xnor2_1 | fall_transition | 624 | 205 | 286 | 133 | hot | 32.9% | cold 300, hot 324, equal 0 | 0.0% | model extrapolation at -55 C |
+| 1 | sg13g2_xnor2_1 | fall_transition | 624 | 201 | 297 | 126 | hot | 32.2% | cold 289, hot 335, equal 0 | 0.0% | model extrapolation at -55 C |
 | 1 | sg13g2_mux2_1 | cell_rise | 660 | 629 | 0 | 31 | cold | 0.0% | cold 657, hot 3, equal 0 | 0.0% | model extrapolation at -55 C |
 | 1 | sg13g2_mux2_1 | cell_fall | 660 | 660 | 0 | 0 | cold | 0.0% | cold | 0.0% | model extrapolation at -55 C |
 | 1 | sg13g2_mux2_1 | rise_transition | 660 | 8 | 650 | 2 | hot | 1.2% | cold 8, hot 652, equal 0 | 0.0% | model extrapolation at -55 C |
@@ -994,8 +1012,8 @@ The direct worst corner of every entry comes from direct full tables at -55 C an
 | 1.2 | sg13g2_a21oi_1 | cell_fall | 845 | 558 | 243 | 44 | cold | 28.8% | cold 577, hot 268, equal 0 | 0.0% | model extrapolation at -55 C |
 | 1.2 | sg13g2_a21oi_1 | rise_transition | 845 | 0 | 821 | 24 | hot | 0.0% | cold 1, hot 844, equal 0 | 0.0% | model extrapolation at -55 C |
 | 1.2 | sg13g2_a21oi_1 | fall_transition | 845 | 0 | 845 | 0 | hot | 0.0% | hot | 0.0% | model extrapolation at -55 C |
-| 1.2 | sg13g2_xnor2_1 | cell_rise | 624 | 338 | 247 | 39 | cold | 39.6% | cold 359, hot 265, equal 0 | 0.0% | model extrapolation at -55 C |
-| 1.2 | sg13g2_xnor2_1 | cell_fall | 624 | 336 | 252 | 36 | cold | 40.4% | cold 355, hot 269, equal 0 | 0.0% | model extrapolation at -55 C |
+| 1.2 | sg13g2_xnor2_1 | cell_rise | 624 | 371 | 211 | 42 | cold | 33.8% | cold 395, hot 229, equal 0 | 0.0% | model extrapolation at -55 C |
+| 1.2 | sg13g2_xnor2_1 | cell_fall | 624 | 368 | 220 | 36 | cold | 35.3% | cold 387, hot 237, equal 0 | 0.0% | model extrapolation at -55 C |
 | 1.2 | sg13g2_xnor2_1 | rise_transition | 624 | 0 | 624 | 0 | hot | 0.0% | hot | 0.0% | model extrapolation at -55 C |
 | 1.2 | sg13g2_xnor2_1 | fall_transition | 624 | 0 | 624 | 0 | hot | 0.0% | hot | 0.0% | model extrapolation at -55 C |
 | 1.2 | sg13g2_mux2_1 | cell_rise | 660 | 360 | 255 | 45 | cold | 38.6% | cold 376, hot 284, equal 0 | 0.0% | model extrapolation at -55 C |
@@ -1007,8 +1025,8 @@ The direct worst corner of every entry comes from direct full tables at -55 C an
 | 1.2 | sg13g2_buf_8 | rise_transition | 90 | 0 | 89 | 1 | hot | 0.0% | hot | 0.0% | model extrapolation at -55 C |
 | 1.2 | sg13g2_buf_8 | fall_transition | 90 | 0 | 90 | 0 | hot | 0.0% | hot | 0.0% | model extrapolation at -55 C |
 
-At 1 V over 12620 entries and kinds: linear scaling picks a wrong corner at 5.8%, Ebcor at 0.0%; the direct tables give both corners at 11.1%.
-At 1.2 V over 12620 entries and kinds: linear scaling picks a wrong corner at 18.3%, Ebcor at 0.0%; the direct tables give both corners at 3.5%.
+At 1 V over 12620 entries and kinds: linear scaling picks a wrong corner at 5.8%, Ebcor at 0.0%; the direct tables give both corners at 11.0%.
+At 1.2 V over 12620 entries and kinds: linear scaling picks a wrong corner at 17.7%, Ebcor at 0.0%; the direct tables give both corners at 3.5%.
 
 Paths are timed at flight_1p00V_m55C, flight_1p00V_125C, flight_1p20V_m55C, flight_1p20V_125C, verify_1p15V_35C, verify_0p95V_m30C, verify_1p55V_110C.
 
@@ -1027,22 +1045,22 @@ Error against the direct tables over every entry, in units of the bound (max(5%,
 
 | point | kind | linear worst | linear median | Ebcor worst | Ebcor median | flag |
 |---|---|---|---|---|---|---|
-| tt_1p00V_m55C | cell_rise | 12.172 | 3.093 | 0.203 | 0.018 | model extrapolation at -55 C |
+| tt_1p00V_m55C | cell_rise | 12.172 | 3.099 | 0.203 | 0.018 | model extrapolation at -55 C |
 | tt_1p00V_m55C | cell_fall | 11.709 | 4.601 | 0.104 | 0.022 | model extrapolation at -55 C |
-| tt_1p00V_m55C | rise_transition | 5.206 | 3.362 | 0.516 | 0.038 | model extrapolation at -55 C |
-| tt_1p00V_m55C | fall_transition | 7.174 | 5.498 | 0.478 | 0.036 | model extrapolation at -55 C |
-| tt_1p00V_125C | cell_rise | 4.476 | 2.114 | 0.153 | 0.009 | no |
-| tt_1p00V_125C | cell_fall | 5.192 | 2.128 | 0.083 | 0.008 | no |
-| tt_1p00V_125C | rise_transition | 3.951 | 2.267 | 0.193 | 0.018 | no |
-| tt_1p00V_125C | fall_transition | 4.812 | 3.282 | 0.194 | 0.021 | no |
-| tt_1p20V_m55C | cell_rise | 3.381 | 0.889 | 0.139 | 0.020 | model extrapolation at -55 C |
-| tt_1p20V_m55C | cell_fall | 5.963 | 0.591 | 0.131 | 0.021 | model extrapolation at -55 C |
-| tt_1p20V_m55C | rise_transition | 1.527 | 0.514 | 0.440 | 0.075 | model extrapolation at -55 C |
-| tt_1p20V_m55C | fall_transition | 1.725 | 0.814 | 0.274 | 0.059 | model extrapolation at -55 C |
-| tt_1p20V_125C | cell_rise | 21.717 | 0.801 | 0.160 | 0.009 | no |
-| tt_1p20V_125C | cell_fall | 11.623 | 1.038 | 0.079 | 0.005 | no |
-| tt_1p20V_125C | rise_transition | 2.066 | 0.283 | 0.294 | 0.014 | no |
-| tt_1p20V_125C | fall_transition | 2.058 | 0.447 | 0.100 | 0.014 | no |
+| tt_1p00V_m55C | rise_transition | 5.206 | 3.317 | 0.516 | 0.038 | model extrapolation at -55 C |
+| tt_1p00V_m55C | fall_transition | 7.174 | 5.418 | 0.478 | 0.037 | model extrapolation at -55 C |
+| tt_1p00V_125C | cell_rise | 4.476 | 2.084 | 0.153 | 0.009 | no |
+| tt_1p00V_125C | cell_fall | 5.192 | 2.104 | 0.083 | 0.008 | no |
+| tt_1p00V_125C | rise_transition | 3.951 | 2.209 | 0.193 | 0.018 | no |
+| tt_1p00V_125C | fall_transition | 4.812 | 3.268 | 0.194 | 0.022 | no |
+| tt_1p20V_m55C | cell_rise | 3.381 | 0.879 | 0.139 | 0.021 | model extrapolation at -55 C |
+| tt_1p20V_m55C | cell_fall | 5.963 | 0.603 | 0.131 | 0.021 | model extrapolation at -55 C |
+| tt_1p20V_m55C | rise_transition | 1.527 | 0.513 | 0.438 | 0.074 | model extrapolation at -55 C |
+| tt_1p20V_m55C | fall_transition | 1.725 | 0.812 | 0.274 | 0.059 | model extrapolation at -55 C |
+| tt_1p20V_125C | cell_rise | 21.717 | 0.795 | 0.160 | 0.010 | no |
+| tt_1p20V_125C | cell_fall | 11.623 | 1.036 | 0.079 | 0.005 | no |
+| tt_1p20V_125C | rise_transition | 2.066 | 0.283 | 0.295 | 0.014 | no |
+| tt_1p20V_125C | fall_transition | 2.058 | 0.446 | 0.099 | 0.014 | no |
 
 
-Decks: 0 run, 172541 from the cache, 0 failed. The flow took 25 s with 8 ngspice workers.
+Decks: 129757 run, 42913 from the cache, 0 failed. The flow took 11011 s with 6 ngspice workers.

@@ -1,6 +1,6 @@
 # Inversion supply and worst corner
 
-Written by `ebcor inversion` (ebcor 0.1.0). Run: flight flow e4d86be449f8 commit b9b602db980e. Kit digest: 47f31b0c8a8da935f97dbbc575fc770b8605407a05a3e1a7c1a85ac0f0ba449c. Every figure comes from the project's own ngspice decks.
+Written by `ebcor inversion` (ebcor 0.1.0). Run: flight flow e4d86be449f8 commit afe681956268. Kit digest: 47f31b0c8a8da935f97dbbc575fc770b8605407a05a3e1a7c1a85ac0f0ba449c. Every figure comes from the project's own ngspice decks.
 
 The difference is delay at 125 C minus delay at -55 C. Every row uses -55 C, which is model extrapolation, and its flag column says so.
 Flag: -55 C is outside -40 C to 125 C (model extrapolation).
@@ -19,7 +19,7 @@ Flag: -55 C is outside -40 C to 125 C (model extrapolation).
 | sg13g2_nand2_1/B->Y [A=1] cell_fall | 156 | 105 | 51 | 0 | 1.051 | slew 0.0186 load 0.3 | 1.641 | slew 0.2517 load 0.007174 | model extrapolation at -55 C |
 | sg13g2_nand3_1/B->Y [A=1,C=1] cell_rise | 156 | 106 | 50 | 0 | 0.993 | slew 0.0186 load 0.3 | 1.649 | slew 2.5074 load 0.108 | model extrapolation at -55 C |
 | sg13g2_nand3_1/B->Y [A=1,C=1] cell_fall | 156 | 156 | 0 | 0 | 1.061 | slew 0.0186 load 0.3 | 1.537 | slew 0.174 load 0.001 | model extrapolation at -55 C |
-| sg13g2_nand3_1/C->Y [A=1,B=1] cell_rise | 156 | 126 | 30 | 0 | 0.992 | slew 0.0186 load 0.3 | 1.650 | slew 2.5074 load 0.004837 | model extrapolation at -55 C |
+| sg13g2_nand3_1/C->Y [A=1,B=1] cell_rise | 156 | 126 | 30 | 0 | 0.992 | slew 0.0186 load 0.3 | 1.649 | slew 2.5074 load 0.004837 | model extrapolation at -55 C |
 | sg13g2_nand3_1/C->Y [A=1,B=1] cell_fall | 156 | 118 | 38 | 0 | 1.061 | slew 0.0186 load 0.3 | 1.637 | slew 0.1353 load 0.001 | model extrapolation at -55 C |
 | sg13g2_nand3_1/A->Y [B=1,C=1] cell_rise | 156 | 95 | 61 | 0 | 0.994 | slew 0.0186 load 0.18 | 1.636 | slew 1.8852 load 0.108 | model extrapolation at -55 C |
 | sg13g2_nand3_1/A->Y [B=1,C=1] cell_fall | 156 | 156 | 0 | 0 | 1.061 | slew 0.0186 load 0.3 | 1.396 | slew 2.5074 load 0.0648 | model extrapolation at -55 C |
@@ -34,11 +34,11 @@ Flag: -55 C is outside -40 C to 125 C (model extrapolation).
 | sg13g2_a21oi_1/B1->Y [A1=1,A2=0] cell_rise | 169 | 169 | 0 | 0 | 1.043 | slew 0.0186 load 0.3 | 1.383 | slew 1.8852 load 0.0648 | model extrapolation at -55 C |
 | sg13g2_a21oi_1/B1->Y [A1=1,A2=0] cell_fall | 169 | 84 | 85 | 0 | 1.018 | slew 0.0186 load 0.3 | 1.645 | slew 0.2517 load 0.015778 | model extrapolation at -55 C |
 | sg13g2_xnor2_1/A->Y [B=0] cell_rise | 156 | 156 | 0 | 0 | 0.999 | slew 0.0186 load 0.001 | 1.535 | slew 2.5074 load 0.039 | model extrapolation at -55 C |
-| sg13g2_xnor2_1/A->Y [B=0] cell_fall | 156 | 96 | 60 | 0 | 1.051 | slew 0.0186 load 0.3 | 1.640 | slew 0.174 load 0.004837 | model extrapolation at -55 C |
-| sg13g2_xnor2_1/A->Y [B=1] cell_rise | 156 | 116 | 40 | 0 | 1.002 | slew 0.0186 load 0.3 | 1.649 | slew 0.4851 load 0.007174 | model extrapolation at -55 C |
+| sg13g2_xnor2_1/A->Y [B=0] cell_fall | 156 | 90 | 66 | 0 | 1.051 | slew 0.0186 load 0.3 | 1.640 | slew 0.174 load 0.004837 | model extrapolation at -55 C |
+| sg13g2_xnor2_1/A->Y [B=1] cell_rise | 156 | 114 | 42 | 0 | 1.002 | slew 0.0186 load 0.3 | 1.649 | slew 0.4851 load 0.007174 | model extrapolation at -55 C |
 | sg13g2_xnor2_1/A->Y [B=1] cell_fall | 156 | 156 | 0 | 0 | 1.051 | slew 0.0186 load 0.3 | 1.498 | slew 0.4851 load 0.001 | model extrapolation at -55 C |
 | sg13g2_xnor2_1/B->Y [A=0] cell_rise | 156 | 156 | 0 | 0 | 1.043 | slew 0.0186 load 0.015778 | 1.403 | slew 1.8852 load 0.0648 | model extrapolation at -55 C |
-| sg13g2_xnor2_1/B->Y [A=0] cell_fall | 156 | 90 | 66 | 0 | 1.051 | slew 0.0186 load 0.3 | 1.631 | slew 0.6408 load 0.039 | model extrapolation at -55 C |
+| sg13g2_xnor2_1/B->Y [A=0] cell_fall | 156 | 84 | 72 | 0 | 1.051 | slew 0.0186 load 0.3 | 1.631 | slew 0.6408 load 0.039 | model extrapolation at -55 C |
 | sg13g2_xnor2_1/B->Y [A=1] cell_rise | 156 | 156 | 0 | 0 | 1.001 | slew 0.0186 load 0.3 | 1.578 | slew 2.5074 load 0.001 | model extrapolation at -55 C |
 | sg13g2_xnor2_1/B->Y [A=1] cell_fall | 156 | 156 | 0 | 0 | 1.051 | slew 0.0186 load 0.3 | 1.633 | slew 2.5074 load 0.001 | model extrapolation at -55 C |
 | sg13g2_mux2_1/A0->X [A1=0,S=0] cell_rise | 110 | 84 | 26 | 0 | 0.998 | slew 0.0186 load 0.3 | 1.649 | slew 1.8852 load 0.0648 | model extrapolation at -55 C |
@@ -64,10 +64,10 @@ Crossings of each cell over its delay tables. The estimates are the DEIM sweep's
 |---|---|---|---|---|---|---|---|
 | sg13g2_inv_2 | 312 | 244 | 68 | 0 | 0.994 to 1.649 | 0.9940 to 1.5244 | model extrapolation at -55 C |
 | sg13g2_nand2_1 | 624 | 532 | 92 | 0 | 0.995 to 1.642 | 0.9947 to 1.6500 | model extrapolation at -55 C |
-| sg13g2_nand3_1 | 936 | 757 | 179 | 0 | 0.992 to 1.650 | 0.9987 to 1.6489 | model extrapolation at -55 C |
+| sg13g2_nand3_1 | 936 | 757 | 179 | 0 | 0.992 to 1.649 | 0.9987 to 1.6489 | model extrapolation at -55 C |
 | sg13g2_a21oi_1 | 1690 | 1301 | 389 | 0 | 0.994 to 1.648 | 0.9943 to 1.6500 | model extrapolation at -55 C |
-| sg13g2_xnor2_1 | 1248 | 1082 | 166 | 0 | 0.999 to 1.649 | 0.9987 to 1.6448 | model extrapolation at -55 C |
-| sg13g2_mux2_1 | 1320 | 1168 | 152 | 0 | 0.998 to 1.649 | 0.9981 to 1.6210 | model extrapolation at -55 C |
+| sg13g2_xnor2_1 | 1248 | 1068 | 180 | 0 | 0.999 to 1.649 | 0.9987 to 1.6448 | model extrapolation at -55 C |
+| sg13g2_mux2_1 | 1320 | 1168 | 152 | 0 | 0.998 to 1.649 | 0.9981 to 1.6209 | model extrapolation at -55 C |
 | sg13g2_buf_8 | 180 | 161 | 19 | 0 | 0.998 to 1.646 | 0.9978 to 1.6458 | model extrapolation at -55 C |
 
 ## Direct brackets
@@ -79,7 +79,7 @@ Paired decks that differ only in their `.temp` line start at the DEIM estimate (
 | sg13g2_inv_2/A->Y [none] cell_rise | lowest | 0.0186 | 0.6 | 0.994 | 0.994 | 0.994 V to 1.0002 V (-3.02 ps to +2.24 ps) | -3.1 | 4 | model extrapolation at -55 C |
 | sg13g2_inv_2/A->Y [none] cell_rise | middle | 0.3294 | 0.1296 | 1.202 | 1.2019 | 1.2019 V to 1.2081 V (-0.35 ps to +0.01 ps) | -3.1 | 4 | model extrapolation at -55 C |
 | sg13g2_inv_2/A->Y [none] cell_rise | highest | 1.263 | 0.078 | 1.518 | 1.5181 | 1.5181 V to 1.5244 V (-0.10 ps to +0.69 ps) | -3.1 | 4 | model extrapolation at -55 C |
-| sg13g2_inv_2/A->Y [none] cell_fall | lowest | 0.0186 | 0.6 | 1.020 | 1.02 | 1.02 V to 1.0263 V (-1.68 ps to +4.00 ps) | -3.2 | 4 | model extrapolation at -55 C |
+| sg13g2_inv_2/A->Y [none] cell_fall | lowest | 0.0186 | 0.6 | 1.020 | 1.02 | 1.02 V to 1.0263 V (-1.68 ps to +4.00 ps) | -3.1 | 4 | model extrapolation at -55 C |
 | sg13g2_inv_2/A->Y [none] cell_fall | middle | 0.3294 | 0.1296 | 1.288 | 1.2882 | 1.282 V to 1.2882 V (-0.17 ps to +0.09 ps) | +3.1 | 4 | model extrapolation at -55 C |
 | sg13g2_inv_2/A->Y [none] cell_fall | highest | 0.9519 | 0.1296 | 1.649 | 1.6488 | none from 0.9 V to 1.65 V (-124.35 ps to -0.13 ps) | - | 32 | model extrapolation at -55 C |
 | sg13g2_nand2_1/A->Y [B=1] cell_rise | lowest | 0.0186 | 0.3 | 0.995 | 0.995 | 0.995 V to 1.0013 V (-2.34 ps to +3.02 ps) | -3.2 | 4 | model extrapolation at -55 C |
@@ -102,10 +102,10 @@ Paired decks that differ only in their `.temp` line start at the DEIM estimate (
 | sg13g2_nand3_1/B->Y [A=1,C=1] cell_fall | highest | 0.174 | 0.001 | 1.537 | 1.5373 | 1.5248 V to 1.5311 V (-0.15 ps to +0.04 ps) | +9.4 | 4 | model extrapolation at -55 C |
 | sg13g2_nand3_1/C->Y [A=1,B=1] cell_rise | lowest | 0.0186 | 0.3 | 0.992 | 0.9924 | 0.9987 V to 1.0049 V (-4.36 ps to +0.62 ps) | -9.4 | 4 | model extrapolation at -55 C |
 | sg13g2_nand3_1/C->Y [A=1,B=1] cell_rise | middle | 0.3294 | 0.0648 | 1.174 | 1.174 | 1.174 V to 1.1803 V (-0.39 ps to +0.04 ps) | -3.2 | 4 | model extrapolation at -55 C |
-| sg13g2_nand3_1/C->Y [A=1,B=1] cell_rise | highest | 2.5074 | 0.004837 | 1.650 | 1.6495 | none from 0.9 V to 1.65 V (-400.76 ps to -0.13 ps) | - | 32 | model extrapolation at -55 C |
+| sg13g2_nand3_1/C->Y [A=1,B=1] cell_rise | highest | 2.5074 | 0.004837 | 1.649 | 1.6495 | none from 0.9 V to 1.65 V (-400.76 ps to -0.13 ps) | - | 32 | model extrapolation at -55 C |
 | sg13g2_nand3_1/C->Y [A=1,B=1] cell_fall | lowest | 0.0186 | 0.3 | 1.061 | 1.0608 | 1.0545 V to 1.0608 V (-12.65 ps to +1.35 ps) | +3.1 | 4 | model extrapolation at -55 C |
-| sg13g2_nand3_1/C->Y [A=1,B=1] cell_fall | middle | 0.3294 | 0.0648 | 1.158 | 1.1576 | 1.1513 V to 1.1576 V (-1.62 ps to +0.08 ps) | +3.1 | 4 | model extrapolation at -55 C |
-| sg13g2_nand3_1/C->Y [A=1,B=1] cell_fall | highest | 0.1353 | 0.001 | 1.637 | 1.6367 | 1.6367 V to 1.6434 V (-0.04 ps to +0.08 ps) | -3.3 | 3 | model extrapolation at -55 C |
+| sg13g2_nand3_1/C->Y [A=1,B=1] cell_fall | middle | 0.3294 | 0.0648 | 1.158 | 1.1575 | 1.1513 V to 1.1575 V (-1.62 ps to +0.06 ps) | +3.1 | 4 | model extrapolation at -55 C |
+| sg13g2_nand3_1/C->Y [A=1,B=1] cell_fall | highest | 0.1353 | 0.001 | 1.637 | 1.6366 | 1.6366 V to 1.6433 V (-0.04 ps to +0.08 ps) | -3.3 | 3 | model extrapolation at -55 C |
 | sg13g2_nand3_1/A->Y [B=1,C=1] cell_rise | lowest | 0.0186 | 0.18 | 0.994 | 0.9944 | 1.0006 V to 1.0069 V (-2.29 ps to +0.78 ps) | -9.4 | 4 | model extrapolation at -55 C |
 | sg13g2_nand3_1/A->Y [B=1,C=1] cell_rise | middle | 0.3294 | 0.0648 | 1.188 | 1.1881 | 1.1944 V to 1.2006 V (-0.15 ps to +0.23 ps) | -9.4 | 4 | model extrapolation at -55 C |
 | sg13g2_nand3_1/A->Y [B=1,C=1] cell_rise | highest | 1.8852 | 0.108 | 1.636 | 1.6355 | 1.6292 V to 1.6355 V (-0.38 ps to +0.37 ps) | +3.2 | 5 | model extrapolation at -55 C |
@@ -128,19 +128,19 @@ Paired decks that differ only in their `.temp` line start at the DEIM estimate (
 | sg13g2_a21oi_1/B1->Y [A1=0,A2=0] cell_rise | middle | 0.3294 | 0.0648 | 1.159 | 1.1594 | 1.1532 V to 1.1594 V (-0.62 ps to +0.16 ps) | +3.1 | 4 | model extrapolation at -55 C |
 | sg13g2_a21oi_1/B1->Y [A1=0,A2=0] cell_rise | highest | 1.8852 | 0.0648 | 1.432 | 1.4324 | 1.4324 V to 1.4387 V (-0.60 ps to +1.14 ps) | -3.1 | 4 | model extrapolation at -55 C |
 | sg13g2_a21oi_1/B1->Y [A1=0,A2=0] cell_fall | lowest | 0.0186 | 0.3 | 1.020 | 1.0198 | 1.0198 V to 1.0261 V (-1.70 ps to +4.02 ps) | -3.2 | 4 | model extrapolation at -55 C |
-| sg13g2_a21oi_1/B1->Y [A1=0,A2=0] cell_fall | middle | 0.3294 | 0.0648 | 1.279 | 1.2792 | 1.2729 V to 1.2792 V (-0.18 ps to +0.10 ps) | +3.2 | 4 | model extrapolation at -55 C |
+| sg13g2_a21oi_1/B1->Y [A1=0,A2=0] cell_fall | middle | 0.3294 | 0.0648 | 1.279 | 1.2793 | 1.2731 V to 1.2793 V (-0.17 ps to +0.10 ps) | +3.1 | 4 | model extrapolation at -55 C |
 | sg13g2_a21oi_1/B1->Y [A1=0,A2=0] cell_fall | highest | 1.263 | 0.108 | 1.643 | 1.6426 | 1.6364 V to 1.6426 V (-0.63 ps to +0.02 ps) | +3.1 | 5 | model extrapolation at -55 C |
 | sg13g2_a21oi_1/B1->Y [A1=0,A2=1] cell_rise | lowest | 0.0186 | 0.3 | 1.044 | 1.0438 | 1.0438 V to 1.0501 V (-0.44 ps to +8.62 ps) | -3.2 | 4 | model extrapolation at -55 C |
 | sg13g2_a21oi_1/B1->Y [A1=0,A2=1] cell_rise | middle | 0.3294 | 0.0648 | 1.142 | 1.1422 | 1.136 V to 1.1422 V (-0.82 ps to +0.39 ps) | +3.1 | 4 | model extrapolation at -55 C |
 | sg13g2_a21oi_1/B1->Y [A1=0,A2=1] cell_rise | highest | 1.8852 | 0.0648 | 1.384 | 1.3838 | 1.3838 V to 1.3901 V (-0.74 ps to +1.36 ps) | -3.1 | 4 | model extrapolation at -55 C |
-| sg13g2_a21oi_1/B1->Y [A1=0,A2=1] cell_fall | lowest | 0.0186 | 0.3 | 1.020 | 1.0197 | 1.0197 V to 1.026 V (-1.76 ps to +3.96 ps) | -3.1 | 4 | model extrapolation at -55 C |
+| sg13g2_a21oi_1/B1->Y [A1=0,A2=1] cell_fall | lowest | 0.0186 | 0.3 | 1.020 | 1.0198 | 1.0198 V to 1.0261 V (-1.67 ps to +4.05 ps) | -3.2 | 4 | model extrapolation at -55 C |
 | sg13g2_a21oi_1/B1->Y [A1=0,A2=1] cell_fall | middle | 0.3294 | 0.0648 | 1.281 | 1.2806 | 1.2744 V to 1.2806 V (-0.15 ps to +0.11 ps) | +3.1 | 4 | model extrapolation at -55 C |
 | sg13g2_a21oi_1/B1->Y [A1=0,A2=1] cell_fall | highest | 1.8852 | 0.18 | 1.646 | 1.6462 | 1.64 V to 1.6462 V (-0.63 ps to +0.29 ps) | +3.1 | 5 | model extrapolation at -55 C |
 | sg13g2_a21oi_1/B1->Y [A1=1,A2=0] cell_rise | lowest | 0.0186 | 0.3 | 1.043 | 1.0434 | 1.0434 V to 1.0497 V (-0.47 ps to +8.65 ps) | -3.1 | 4 | model extrapolation at -55 C |
 | sg13g2_a21oi_1/B1->Y [A1=1,A2=0] cell_rise | middle | 0.3294 | 0.0648 | 1.137 | 1.1369 | 1.1307 V to 1.1369 V (-0.85 ps to +0.41 ps) | +3.1 | 4 | model extrapolation at -55 C |
 | sg13g2_a21oi_1/B1->Y [A1=1,A2=0] cell_rise | highest | 1.8852 | 0.0648 | 1.383 | 1.3834 | 1.3834 V to 1.3897 V (-0.78 ps to +1.31 ps) | -3.1 | 4 | model extrapolation at -55 C |
-| sg13g2_a21oi_1/B1->Y [A1=1,A2=0] cell_fall | lowest | 0.0186 | 0.3 | 1.018 | 1.0177 | 1.0177 V to 1.024 V (-1.78 ps to +4.05 ps) | -3.2 | 4 | model extrapolation at -55 C |
-| sg13g2_a21oi_1/B1->Y [A1=1,A2=0] cell_fall | middle | 0.3294 | 0.0648 | 1.263 | 1.263 | 1.2567 V to 1.263 V (-0.21 ps to +0.09 ps) | +3.1 | 4 | model extrapolation at -55 C |
+| sg13g2_a21oi_1/B1->Y [A1=1,A2=0] cell_fall | lowest | 0.0186 | 0.3 | 1.018 | 1.0177 | 1.0177 V to 1.024 V (-1.78 ps to +4.05 ps) | -3.1 | 4 | model extrapolation at -55 C |
+| sg13g2_a21oi_1/B1->Y [A1=1,A2=0] cell_fall | middle | 0.3294 | 0.0648 | 1.263 | 1.263 | 1.2567 V to 1.263 V (-0.21 ps to +0.09 ps) | +3.2 | 4 | model extrapolation at -55 C |
 | sg13g2_a21oi_1/B1->Y [A1=1,A2=0] cell_fall | highest | 0.2517 | 0.015778 | 1.645 | 1.6446 | 1.6446 V to 1.65 V (-0.01 ps to +0.10 ps) | -2.7 | 2 | model extrapolation at -55 C |
 | sg13g2_xnor2_1/A->Y [B=0] cell_rise | lowest | 0.0186 | 0.001 | 0.999 | 0.9987 | 0.9987 V to 1.005 V (-0.14 ps to +0.12 ps) | -3.1 | 4 | model extrapolation at -55 C |
 | sg13g2_xnor2_1/A->Y [B=0] cell_rise | middle | 0.3294 | 0.0648 | 1.166 | 1.1661 | 1.1599 V to 1.1661 V (-0.41 ps to +0.64 ps) | +3.1 | 4 | model extrapolation at -55 C |
@@ -150,49 +150,49 @@ Paired decks that differ only in their `.temp` line start at the DEIM estimate (
 | sg13g2_xnor2_1/A->Y [B=0] cell_fall | highest | 0.174 | 0.004837 | 1.640 | 1.6396 | 1.6396 V to 1.6448 V (-0.01 ps to +0.08 ps) | -2.6 | 3 | model extrapolation at -55 C |
 | sg13g2_xnor2_1/A->Y [B=1] cell_rise | lowest | 0.0186 | 0.3 | 1.002 | 1.0021 | 1.0021 V to 1.0084 V (-2.96 ps to +2.74 ps) | -3.1 | 4 | model extrapolation at -55 C |
 | sg13g2_xnor2_1/A->Y [B=1] cell_rise | middle | 0.3294 | 0.0648 | 1.264 | 1.2642 | 1.2642 V to 1.2704 V (-0.21 ps to +0.46 ps) | -3.1 | 4 | model extrapolation at -55 C |
-| sg13g2_xnor2_1/A->Y [B=1] cell_rise | highest | 0.4851 | 0.007174 | 1.649 | 1.6489 | none from 0.9 V to 1.65 V (-98.69 ps to -0.09 ps) | - | 32 | model extrapolation at -55 C |
+| sg13g2_xnor2_1/A->Y [B=1] cell_rise | highest | 0.4851 | 0.007174 | 1.649 | 1.6488 | none from 0.9 V to 1.65 V (-98.69 ps to -0.09 ps) | - | 32 | model extrapolation at -55 C |
 | sg13g2_xnor2_1/A->Y [B=1] cell_fall | lowest | 0.0186 | 0.3 | 1.051 | 1.0507 | 1.0507 V to 1.057 V (-0.21 ps to +9.44 ps) | -3.1 | 4 | model extrapolation at -55 C |
 | sg13g2_xnor2_1/A->Y [B=1] cell_fall | middle | 0.3294 | 0.0648 | 1.160 | 1.1597 | 1.1534 V to 1.1597 V (-0.38 ps to +1.11 ps) | +3.2 | 4 | model extrapolation at -55 C |
-| sg13g2_xnor2_1/A->Y [B=1] cell_fall | highest | 0.4851 | 0.001 | 1.498 | 1.4982 | 1.4857 V to 1.492 V (-0.12 ps to +0.24 ps) | +9.4 | 4 | model extrapolation at -55 C |
+| sg13g2_xnor2_1/A->Y [B=1] cell_fall | highest | 0.4851 | 0.001 | 1.498 | 1.4983 | 1.4858 V to 1.492 V (-0.11 ps to +0.24 ps) | +9.4 | 4 | model extrapolation at -55 C |
 | sg13g2_xnor2_1/B->Y [A=0] cell_rise | lowest | 0.0186 | 0.015778 | 1.043 | 1.0429 | 1.0429 V to 1.0492 V (-0.04 ps to +0.60 ps) | -3.2 | 4 | model extrapolation at -55 C |
 | sg13g2_xnor2_1/B->Y [A=0] cell_rise | middle | 0.3294 | 0.0648 | 1.136 | 1.1359 | 1.1296 V to 1.1359 V (-0.87 ps to +0.41 ps) | +3.2 | 4 | model extrapolation at -55 C |
 | sg13g2_xnor2_1/B->Y [A=0] cell_rise | highest | 1.8852 | 0.0648 | 1.403 | 1.4031 | 1.4031 V to 1.4093 V (-0.81 ps to +1.10 ps) | -3.1 | 4 | model extrapolation at -55 C |
 | sg13g2_xnor2_1/B->Y [A=0] cell_fall | lowest | 0.0186 | 0.3 | 1.051 | 1.0506 | 1.0506 V to 1.0568 V (-0.23 ps to +9.13 ps) | -3.1 | 4 | model extrapolation at -55 C |
 | sg13g2_xnor2_1/B->Y [A=0] cell_fall | middle | 0.3294 | 0.0648 | 1.186 | 1.1864 | 1.1801 V to 1.1864 V (-0.89 ps to +0.05 ps) | +3.2 | 4 | model extrapolation at -55 C |
-| sg13g2_xnor2_1/B->Y [A=0] cell_fall | highest | 0.6408 | 0.039 | 1.631 | 1.6313 | 1.6313 V to 1.6407 V (-0.11 ps to +0.36 ps) | -4.7 | 3 | model extrapolation at -55 C |
+| sg13g2_xnor2_1/B->Y [A=0] cell_fall | highest | 0.6408 | 0.039 | 1.631 | 1.6312 | 1.6312 V to 1.6406 V (-0.12 ps to +0.36 ps) | -4.7 | 3 | model extrapolation at -55 C |
 | sg13g2_xnor2_1/B->Y [A=1] cell_rise | lowest | 0.0186 | 0.3 | 1.001 | 1.0006 | 1.0006 V to 1.0069 V (-3.20 ps to +2.50 ps) | -3.1 | 4 | model extrapolation at -55 C |
 | sg13g2_xnor2_1/B->Y [A=1] cell_rise | middle | 0.3294 | 0.0648 | 1.203 | 1.2031 | 1.2031 V to 1.2094 V (-0.07 ps to +0.75 ps) | -3.2 | 4 | model extrapolation at -55 C |
 | sg13g2_xnor2_1/B->Y [A=1] cell_rise | highest | 2.5074 | 0.001 | 1.578 | 1.5776 | 1.5776 V to 1.5839 V (-0.12 ps to +0.39 ps) | -3.2 | 4 | model extrapolation at -55 C |
 | sg13g2_xnor2_1/B->Y [A=1] cell_fall | lowest | 0.0186 | 0.3 | 1.051 | 1.0511 | 1.0511 V to 1.0574 V (-0.25 ps to +9.28 ps) | -3.2 | 4 | model extrapolation at -55 C |
-| sg13g2_xnor2_1/B->Y [A=1] cell_fall | middle | 0.3294 | 0.0648 | 1.164 | 1.1638 | 1.1576 V to 1.1638 V (-0.47 ps to +1.00 ps) | +3.1 | 4 | model extrapolation at -55 C |
-| sg13g2_xnor2_1/B->Y [A=1] cell_fall | highest | 2.5074 | 0.001 | 1.633 | 1.633 | 1.633 V to 1.6415 V (-0.03 ps to +0.28 ps) | -4.2 | 3 | model extrapolation at -55 C |
+| sg13g2_xnor2_1/B->Y [A=1] cell_fall | middle | 0.3294 | 0.0648 | 1.164 | 1.1639 | 1.1576 V to 1.1639 V (-0.47 ps to +1.02 ps) | +3.1 | 4 | model extrapolation at -55 C |
+| sg13g2_xnor2_1/B->Y [A=1] cell_fall | highest | 2.5074 | 0.001 | 1.633 | 1.6331 | 1.6331 V to 1.6416 V (-0.03 ps to +0.28 ps) | -4.3 | 3 | model extrapolation at -55 C |
 | sg13g2_mux2_1/A0->X [A1=0,S=0] cell_rise | lowest | 0.0186 | 0.3 | 0.998 | 0.9983 | 0.9983 V to 1.0046 V (-3.21 ps to +2.66 ps) | -3.2 | 4 | model extrapolation at -55 C |
-| sg13g2_mux2_1/A0->X [A1=0,S=0] cell_rise | middle | 0.3294 | 0.0648 | 1.189 | 1.1894 | 1.1894 V to 1.1957 V (-0.26 ps to +0.49 ps) | -3.1 | 4 | model extrapolation at -55 C |
-| sg13g2_mux2_1/A0->X [A1=0,S=0] cell_rise | highest | 1.8852 | 0.0648 | 1.649 | 1.6487 | none from 0.9 V to 1.65 V (-330.73 ps to -0.14 ps) | - | 32 | model extrapolation at -55 C |
-| sg13g2_mux2_1/A0->X [A1=0,S=0] cell_fall | lowest | 0.0186 | 0.3 | 1.024 | 1.0242 | 1.0242 V to 1.0305 V (-1.85 ps to +4.29 ps) | -3.2 | 4 | model extrapolation at -55 C |
-| sg13g2_mux2_1/A0->X [A1=0,S=0] cell_fall | middle | 0.3294 | 0.0648 | 1.166 | 1.1657 | 1.1595 V to 1.1657 V (-0.32 ps to +0.70 ps) | +3.1 | 4 | model extrapolation at -55 C |
-| sg13g2_mux2_1/A0->X [A1=0,S=0] cell_fall | highest | 0.3294 | 0.002199 | 1.363 | 1.3631 | 1.3631 V to 1.3693 V (-0.45 ps to +0.02 ps) | -3.1 | 4 | model extrapolation at -55 C |
+| sg13g2_mux2_1/A0->X [A1=0,S=0] cell_rise | middle | 0.3294 | 0.0648 | 1.189 | 1.1895 | 1.1895 V to 1.1957 V (-0.24 ps to +0.49 ps) | -3.1 | 4 | model extrapolation at -55 C |
+| sg13g2_mux2_1/A0->X [A1=0,S=0] cell_rise | highest | 1.8852 | 0.0648 | 1.649 | 1.6486 | none from 0.9 V to 1.65 V (-330.73 ps to -0.14 ps) | - | 32 | model extrapolation at -55 C |
+| sg13g2_mux2_1/A0->X [A1=0,S=0] cell_fall | lowest | 0.0186 | 0.3 | 1.024 | 1.0242 | 1.0242 V to 1.0305 V (-1.85 ps to +4.29 ps) | -3.1 | 4 | model extrapolation at -55 C |
+| sg13g2_mux2_1/A0->X [A1=0,S=0] cell_fall | middle | 0.3294 | 0.0648 | 1.166 | 1.1658 | 1.1595 V to 1.1658 V (-0.32 ps to +0.71 ps) | +3.1 | 4 | model extrapolation at -55 C |
+| sg13g2_mux2_1/A0->X [A1=0,S=0] cell_fall | highest | 0.3294 | 0.002199 | 1.363 | 1.363 | 1.363 V to 1.3693 V (-0.45 ps to +0.02 ps) | -3.2 | 4 | model extrapolation at -55 C |
 | sg13g2_mux2_1/A0->X [A1=1,S=0] cell_rise | lowest | 0.0186 | 0.3 | 1.001 | 1.0013 | 1.0013 V to 1.0076 V (-3.07 ps to +2.73 ps) | -3.2 | 4 | model extrapolation at -55 C |
 | sg13g2_mux2_1/A0->X [A1=1,S=0] cell_rise | middle | 0.3294 | 0.0648 | 1.198 | 1.1983 | 1.1983 V to 1.2046 V (-0.26 ps to +0.50 ps) | -3.1 | 4 | model extrapolation at -55 C |
 | sg13g2_mux2_1/A0->X [A1=1,S=0] cell_rise | highest | 1.8852 | 0.0648 | 1.649 | 1.6492 | none from 0.9 V to 1.65 V (-338.52 ps to -0.09 ps) | - | 32 | model extrapolation at -55 C |
 | sg13g2_mux2_1/A0->X [A1=1,S=0] cell_fall | lowest | 0.0186 | 0.3 | 1.024 | 1.0245 | 1.0245 V to 1.0307 V (-1.92 ps to +4.11 ps) | -3.1 | 4 | model extrapolation at -55 C |
 | sg13g2_mux2_1/A0->X [A1=1,S=0] cell_fall | middle | 0.3294 | 0.0648 | 1.173 | 1.1733 | 1.1671 V to 1.1733 V (-0.21 ps to +0.75 ps) | +3.1 | 4 | model extrapolation at -55 C |
-| sg13g2_mux2_1/A0->X [A1=1,S=0] cell_fall | highest | 0.3294 | 0.001 | 1.407 | 1.4067 | 1.4067 V to 1.413 V (-0.17 ps to +0.21 ps) | -3.1 | 4 | model extrapolation at -55 C |
+| sg13g2_mux2_1/A0->X [A1=1,S=0] cell_fall | highest | 0.3294 | 0.001 | 1.407 | 1.4066 | 1.4066 V to 1.4129 V (-0.18 ps to +0.21 ps) | -3.1 | 4 | model extrapolation at -55 C |
 | sg13g2_mux2_1/A1->X [A0=0,S=1] cell_rise | lowest | 0.0186 | 0.3 | 0.998 | 0.9981 | 0.9981 V to 1.0044 V (-3.23 ps to +2.65 ps) | -3.1 | 4 | model extrapolation at -55 C |
 | sg13g2_mux2_1/A1->X [A0=0,S=1] cell_rise | middle | 0.3294 | 0.0648 | 1.190 | 1.1895 | 1.1895 V to 1.1957 V (-0.25 ps to +0.48 ps) | -3.1 | 4 | model extrapolation at -55 C |
 | sg13g2_mux2_1/A1->X [A0=0,S=1] cell_rise | highest | 1.8852 | 0.0648 | 1.649 | 1.6491 | none from 0.9 V to 1.65 V (-330.74 ps to -0.17 ps) | - | 32 | model extrapolation at -55 C |
 | sg13g2_mux2_1/A1->X [A0=0,S=1] cell_fall | lowest | 0.0186 | 0.3 | 1.024 | 1.0242 | 1.0242 V to 1.0305 V (-1.87 ps to +4.27 ps) | -3.1 | 4 | model extrapolation at -55 C |
 | sg13g2_mux2_1/A1->X [A0=0,S=1] cell_fall | middle | 0.3294 | 0.0648 | 1.166 | 1.1657 | 1.1595 V to 1.1657 V (-0.32 ps to +0.70 ps) | +3.1 | 4 | model extrapolation at -55 C |
-| sg13g2_mux2_1/A1->X [A0=0,S=1] cell_fall | highest | 0.3294 | 0.002199 | 1.363 | 1.363 | 1.363 V to 1.3693 V (-0.45 ps to +0.02 ps) | -3.1 | 4 | model extrapolation at -55 C |
+| sg13g2_mux2_1/A1->X [A0=0,S=1] cell_fall | highest | 0.3294 | 0.002199 | 1.363 | 1.3629 | 1.3629 V to 1.3691 V (-0.45 ps to +0.01 ps) | -3.1 | 4 | model extrapolation at -55 C |
 | sg13g2_mux2_1/A1->X [A0=1,S=1] cell_rise | lowest | 0.0186 | 0.3 | 1.001 | 1.0013 | 1.0013 V to 1.0076 V (-3.07 ps to +2.74 ps) | -3.2 | 4 | model extrapolation at -55 C |
-| sg13g2_mux2_1/A1->X [A0=1,S=1] cell_rise | middle | 0.3294 | 0.0648 | 1.198 | 1.1984 | 1.1984 V to 1.2047 V (-0.25 ps to +0.51 ps) | -3.2 | 4 | model extrapolation at -55 C |
+| sg13g2_mux2_1/A1->X [A0=1,S=1] cell_rise | middle | 0.3294 | 0.0648 | 1.198 | 1.1984 | 1.1984 V to 1.2047 V (-0.25 ps to +0.51 ps) | -3.1 | 4 | model extrapolation at -55 C |
 | sg13g2_mux2_1/A1->X [A0=1,S=1] cell_rise | highest | 1.8852 | 0.0648 | 1.649 | 1.6488 | none from 0.9 V to 1.65 V (-338.52 ps to -0.07 ps) | - | 32 | model extrapolation at -55 C |
 | sg13g2_mux2_1/A1->X [A0=1,S=1] cell_fall | lowest | 0.0186 | 0.3 | 1.025 | 1.0245 | 1.0245 V to 1.0307 V (-1.97 ps to +4.06 ps) | -3.1 | 4 | model extrapolation at -55 C |
 | sg13g2_mux2_1/A1->X [A0=1,S=1] cell_fall | middle | 0.3294 | 0.0648 | 1.173 | 1.1732 | 1.167 V to 1.1732 V (-0.21 ps to +0.76 ps) | +3.1 | 4 | model extrapolation at -55 C |
-| sg13g2_mux2_1/A1->X [A0=1,S=1] cell_fall | highest | 0.3294 | 0.001 | 1.407 | 1.4066 | 1.4066 V to 1.4129 V (-0.17 ps to +0.21 ps) | -3.1 | 4 | model extrapolation at -55 C |
+| sg13g2_mux2_1/A1->X [A0=1,S=1] cell_fall | highest | 0.3294 | 0.001 | 1.407 | 1.4065 | 1.4065 V to 1.4128 V (-0.18 ps to +0.20 ps) | -3.1 | 4 | model extrapolation at -55 C |
 | sg13g2_mux2_1/S->X [A0=0,A1=1] cell_rise | lowest | 0.0186 | 0.3 | 0.999 | 0.9988 | 0.9988 V to 1.0051 V (-3.29 ps to +2.59 ps) | -3.1 | 4 | model extrapolation at -55 C |
 | sg13g2_mux2_1/S->X [A0=0,A1=1] cell_rise | middle | 0.3294 | 0.0648 | 1.252 | 1.2515 | 1.2515 V to 1.2578 V (-0.17 ps to +0.45 ps) | -3.1 | 4 | model extrapolation at -55 C |
-| sg13g2_mux2_1/S->X [A0=0,A1=1] cell_rise | highest | 0.4851 | 0.015778 | 1.621 | 1.621 | 1.6147 V to 1.621 V (-0.18 ps to +0.04 ps) | +3.1 | 4 | model extrapolation at -55 C |
+| sg13g2_mux2_1/S->X [A0=0,A1=1] cell_rise | highest | 0.4851 | 0.015778 | 1.621 | 1.6209 | 1.6147 V to 1.6209 V (-0.18 ps to +0.04 ps) | +3.1 | 4 | model extrapolation at -55 C |
 | sg13g2_mux2_1/S->X [A0=0,A1=1] cell_fall | lowest | 0.0186 | 0.3 | 1.023 | 1.0235 | 1.0235 V to 1.0298 V (-1.92 ps to +4.25 ps) | -3.2 | 4 | model extrapolation at -55 C |
 | sg13g2_mux2_1/S->X [A0=0,A1=1] cell_fall | middle | 0.3294 | 0.0648 | 1.219 | 1.2193 | 1.2131 V to 1.2193 V (-0.55 ps to +0.29 ps) | +3.1 | 4 | model extrapolation at -55 C |
 | sg13g2_mux2_1/S->X [A0=0,A1=1] cell_fall | highest | 0.3294 | 0.001 | 1.505 | 1.5048 | 1.4923 V to 1.4985 V (-0.01 ps to +0.33 ps) | +9.4 | 4 | model extrapolation at -55 C |
@@ -201,13 +201,13 @@ Paired decks that differ only in their `.temp` line start at the DEIM estimate (
 | sg13g2_mux2_1/S->X [A0=1,A1=0] cell_rise | highest | 1.263 | 0.001 | 1.435 | 1.4347 | 1.4285 V to 1.4347 V (-0.63 ps to +0.10 ps) | +3.1 | 4 | model extrapolation at -55 C |
 | sg13g2_mux2_1/S->X [A0=1,A1=0] cell_fall | lowest | 0.0186 | 0.3 | 1.028 | 1.0283 | 1.0283 V to 1.0345 V (-1.48 ps to +4.65 ps) | -3.1 | 4 | model extrapolation at -55 C |
 | sg13g2_mux2_1/S->X [A0=1,A1=0] cell_fall | middle | 0.3294 | 0.0648 | 1.207 | 1.2074 | 1.2012 V to 1.2074 V (-0.43 ps to +0.58 ps) | +3.1 | 4 | model extrapolation at -55 C |
-| sg13g2_mux2_1/S->X [A0=1,A1=0] cell_fall | highest | 1.263 | 0.015778 | 1.648 | 1.6478 | none from 0.9 V to 1.65 V (-259.15 ps to -0.08 ps) | - | 32 | model extrapolation at -55 C |
+| sg13g2_mux2_1/S->X [A0=1,A1=0] cell_fall | highest | 1.263 | 0.015778 | 1.648 | 1.6479 | none from 0.9 V to 1.65 V (-259.15 ps to -0.08 ps) | - | 32 | model extrapolation at -55 C |
 | sg13g2_buf_8/A->X [none] cell_rise | lowest | 0.0186 | 2.4 | 0.998 | 0.9978 | 0.9978 V to 1.004 V (-3.14 ps to +2.32 ps) | -3.1 | 4 | model extrapolation at -55 C |
 | sg13g2_buf_8/A->X [none] cell_rise | middle | 0.3294 | 0.5184 | 1.247 | 1.2475 | 1.2475 V to 1.2538 V (-0.11 ps to +0.52 ps) | -3.2 | 4 | model extrapolation at -55 C |
 | sg13g2_buf_8/A->X [none] cell_rise | highest | 0.2517 | 0.013682 | 1.646 | 1.6458 | 1.6396 V to 1.6458 V (-0.01 ps to +0.13 ps) | +3.1 | 5 | model extrapolation at -55 C |
 | sg13g2_buf_8/A->X [none] cell_fall | lowest | 0.0186 | 2.4 | 1.023 | 1.0233 | 1.0233 V to 1.0296 V (-1.83 ps to +3.98 ps) | -3.1 | 4 | model extrapolation at -55 C |
 | sg13g2_buf_8/A->X [none] cell_fall | middle | 0.3294 | 0.5184 | 1.223 | 1.2227 | 1.2165 V to 1.2227 V (-0.25 ps to +0.52 ps) | +3.1 | 4 | model extrapolation at -55 C |
-| sg13g2_buf_8/A->X [none] cell_fall | highest | 0.2517 | 0.001 | 1.538 | 1.5377 | 1.5189 V to 1.5252 V (-0.16 ps to +0.04 ps) | +15.7 | 4 | model extrapolation at -55 C |
+| sg13g2_buf_8/A->X [none] cell_fall | highest | 0.2517 | 0.001 | 1.538 | 1.5379 | 1.5192 V to 1.5254 V (-0.15 ps to +0.04 ps) | +15.6 | 4 | model extrapolation at -55 C |
 
 ## Paths
 
@@ -261,8 +261,6 @@ Each distinct path of the paths stage (timed at flight_1p00V_m55C, flight_1p00V_
 | chain buf_8_A in_buf_8_A v to out_buf_8_A v through 8 cells | 1.179 | 1.1633 V to 1.1713 V (-1.18 ps to +0.57 ps) | 11 | model extrapolation at -55 C |
 | adder4 a[0] v _21_/A v _21_/Y ^ _27_/A ^ _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y v s[3] v with a[1]=0 a[2]=0 a[3]=0 b[0]=0 b[1]=1 b[2]=1 b[3]=0 cin=1 | 1.145 | 1.1212 V to 1.1271 V (-1.97 ps to +0.58 ps) | 11 | model extrapolation at -55 C |
 | adder4 a[0] v _21_/A v _21_/Y ^ _27_/A ^ _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _41_/A v _41_/Y ^ _43_/B ^ _43_/Y v cout v with a[1]=0 a[2]=0 a[3]=0 b[0]=0 b[1]=1 b[2]=1 b[3]=1 cin=1 | 1.149 | 1.1245 V to 1.1307 V (-2.56 ps to +0.10 ps) | 11 | model extrapolation at -55 C |
-| adder4 b[0] v _27_/B v _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y v s[3] v with a[0]=0 a[1]=0 a[2]=0 a[3]=0 b[1]=1 b[2]=1 b[3]=0 cin=1 | 1.143 | 1.1199 V to 1.1257 V (-1.50 ps to +0.99 ps) | 11 | model extrapolation at -55 C |
-| adder4 b[0] v _27_/B v _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _41_/A v _41_/Y ^ _43_/B ^ _43_/Y v cout v with a[0]=0 a[1]=0 a[2]=0 a[3]=0 b[1]=1 b[2]=1 b[3]=1 cin=1 | 1.148 | 1.1231 V to 1.1292 V (-2.16 ps to +0.44 ps) | 11 | model extrapolation at -55 C |
 | adder4 a[0] v _21_/A v _21_/Y ^ _27_/A ^ _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y ^ s[3] ^ with a[1]=0 a[2]=0 a[3]=0 b[0]=0 b[1]=1 b[2]=1 b[3]=1 cin=1 | 1.144 | 1.1205 V to 1.1264 V (-1.79 ps to +0.70 ps) | 11 | model extrapolation at -55 C |
 
 ## Worst corner at the flight supplies
@@ -287,10 +285,10 @@ The direct worst corner of every entry comes from direct full tables at -55 C an
 | 1 | sg13g2_a21oi_1 | cell_fall | 845 | 845 | 0 | 0 | cold | 0.0% | cold | 0.0% | model extrapolation at -55 C |
 | 1 | sg13g2_a21oi_1 | rise_transition | 845 | 43 | 530 | 272 | hot | 5.1% | cold 64, hot 781, equal 0 | 0.0% | model extrapolation at -55 C |
 | 1 | sg13g2_a21oi_1 | fall_transition | 845 | 82 | 542 | 221 | hot | 9.7% | cold 142, hot 703, equal 0 | 0.0% | model extrapolation at -55 C |
-| 1 | sg13g2_xnor2_1 | cell_rise | 624 | 609 | 0 | 15 | cold | 0.0% | cold 623, hot 1, equal 0 | 0.0% | model extrapolation at -55 C |
+| 1 | sg13g2_xnor2_1 | cell_rise | 624 | 613 | 0 | 11 | cold | 0.0% | cold 623, hot 1, equal 0 | 0.0% | model extrapolation at -55 C |
 | 1 | sg13g2_xnor2_1 | cell_fall | 624 | 624 | 0 | 0 | cold | 0.0% | cold | 0.0% | model extrapolation at -55 C |
 | 1 | sg13g2_xnor2_1 | rise_transition | 624 | 6 | 530 | 88 | hot | 1.0% | cold 8, hot 616, equal 0 | 0.0% | model extrapolation at -55 C |
-| 1 | sg13g2_xnor2_1 | fall_transition | 624 | 205 | 286 | 133 | hot | 32.9% | cold 300, hot 324, equal 0 | 0.0% | model extrapolation at -55 C |
+| 1 | sg13g2_xnor2_1 | fall_transition | 624 | 201 | 297 | 126 | hot | 32.2% | cold 289, hot 335, equal 0 | 0.0% | model extrapolation at -55 C |
 | 1 | sg13g2_mux2_1 | cell_rise | 660 | 629 | 0 | 31 | cold | 0.0% | cold 657, hot 3, equal 0 | 0.0% | model extrapolation at -55 C |
 | 1 | sg13g2_mux2_1 | cell_fall | 660 | 660 | 0 | 0 | cold | 0.0% | cold | 0.0% | model extrapolation at -55 C |
 | 1 | sg13g2_mux2_1 | rise_transition | 660 | 8 | 650 | 2 | hot | 1.2% | cold 8, hot 652, equal 0 | 0.0% | model extrapolation at -55 C |
@@ -315,8 +313,8 @@ The direct worst corner of every entry comes from direct full tables at -55 C an
 | 1.2 | sg13g2_a21oi_1 | cell_fall | 845 | 558 | 243 | 44 | cold | 28.8% | cold 577, hot 268, equal 0 | 0.0% | model extrapolation at -55 C |
 | 1.2 | sg13g2_a21oi_1 | rise_transition | 845 | 0 | 821 | 24 | hot | 0.0% | cold 1, hot 844, equal 0 | 0.0% | model extrapolation at -55 C |
 | 1.2 | sg13g2_a21oi_1 | fall_transition | 845 | 0 | 845 | 0 | hot | 0.0% | hot | 0.0% | model extrapolation at -55 C |
-| 1.2 | sg13g2_xnor2_1 | cell_rise | 624 | 338 | 247 | 39 | cold | 39.6% | cold 359, hot 265, equal 0 | 0.0% | model extrapolation at -55 C |
-| 1.2 | sg13g2_xnor2_1 | cell_fall | 624 | 336 | 252 | 36 | cold | 40.4% | cold 355, hot 269, equal 0 | 0.0% | model extrapolation at -55 C |
+| 1.2 | sg13g2_xnor2_1 | cell_rise | 624 | 371 | 211 | 42 | cold | 33.8% | cold 395, hot 229, equal 0 | 0.0% | model extrapolation at -55 C |
+| 1.2 | sg13g2_xnor2_1 | cell_fall | 624 | 368 | 220 | 36 | cold | 35.3% | cold 387, hot 237, equal 0 | 0.0% | model extrapolation at -55 C |
 | 1.2 | sg13g2_xnor2_1 | rise_transition | 624 | 0 | 624 | 0 | hot | 0.0% | hot | 0.0% | model extrapolation at -55 C |
 | 1.2 | sg13g2_xnor2_1 | fall_transition | 624 | 0 | 624 | 0 | hot | 0.0% | hot | 0.0% | model extrapolation at -55 C |
 | 1.2 | sg13g2_mux2_1 | cell_rise | 660 | 360 | 255 | 45 | cold | 38.6% | cold 376, hot 284, equal 0 | 0.0% | model extrapolation at -55 C |
@@ -328,8 +326,8 @@ The direct worst corner of every entry comes from direct full tables at -55 C an
 | 1.2 | sg13g2_buf_8 | rise_transition | 90 | 0 | 89 | 1 | hot | 0.0% | hot | 0.0% | model extrapolation at -55 C |
 | 1.2 | sg13g2_buf_8 | fall_transition | 90 | 0 | 90 | 0 | hot | 0.0% | hot | 0.0% | model extrapolation at -55 C |
 
-At 1 V over 12620 entries and kinds: linear scaling picks a wrong corner at 5.8%, Ebcor at 0.0%; the direct tables give both corners at 11.1%.
-At 1.2 V over 12620 entries and kinds: linear scaling picks a wrong corner at 18.3%, Ebcor at 0.0%; the direct tables give both corners at 3.5%.
+At 1 V over 12620 entries and kinds: linear scaling picks a wrong corner at 5.8%, Ebcor at 0.0%; the direct tables give both corners at 11.0%.
+At 1.2 V over 12620 entries and kinds: linear scaling picks a wrong corner at 17.7%, Ebcor at 0.0%; the direct tables give both corners at 3.5%.
 
 Paths are timed at flight_1p00V_m55C, flight_1p00V_125C, flight_1p20V_m55C, flight_1p20V_125C, verify_1p15V_35C, verify_0p95V_m30C, verify_1p55V_110C.
 
@@ -348,20 +346,20 @@ Error against the direct tables over every entry, in units of the bound (max(5%,
 
 | point | kind | linear worst | linear median | Ebcor worst | Ebcor median | flag |
 |---|---|---|---|---|---|---|
-| tt_1p00V_m55C | cell_rise | 12.172 | 3.093 | 0.203 | 0.018 | model extrapolation at -55 C |
+| tt_1p00V_m55C | cell_rise | 12.172 | 3.099 | 0.203 | 0.018 | model extrapolation at -55 C |
 | tt_1p00V_m55C | cell_fall | 11.709 | 4.601 | 0.104 | 0.022 | model extrapolation at -55 C |
-| tt_1p00V_m55C | rise_transition | 5.206 | 3.362 | 0.516 | 0.038 | model extrapolation at -55 C |
-| tt_1p00V_m55C | fall_transition | 7.174 | 5.498 | 0.478 | 0.036 | model extrapolation at -55 C |
-| tt_1p00V_125C | cell_rise | 4.476 | 2.114 | 0.153 | 0.009 | no |
-| tt_1p00V_125C | cell_fall | 5.192 | 2.128 | 0.083 | 0.008 | no |
-| tt_1p00V_125C | rise_transition | 3.951 | 2.267 | 0.193 | 0.018 | no |
-| tt_1p00V_125C | fall_transition | 4.812 | 3.282 | 0.194 | 0.021 | no |
-| tt_1p20V_m55C | cell_rise | 3.381 | 0.889 | 0.139 | 0.020 | model extrapolation at -55 C |
-| tt_1p20V_m55C | cell_fall | 5.963 | 0.591 | 0.131 | 0.021 | model extrapolation at -55 C |
-| tt_1p20V_m55C | rise_transition | 1.527 | 0.514 | 0.440 | 0.075 | model extrapolation at -55 C |
-| tt_1p20V_m55C | fall_transition | 1.725 | 0.814 | 0.274 | 0.059 | model extrapolation at -55 C |
-| tt_1p20V_125C | cell_rise | 21.717 | 0.801 | 0.160 | 0.009 | no |
-| tt_1p20V_125C | cell_fall | 11.623 | 1.038 | 0.079 | 0.005 | no |
-| tt_1p20V_125C | rise_transition | 2.066 | 0.283 | 0.294 | 0.014 | no |
-| tt_1p20V_125C | fall_transition | 2.058 | 0.447 | 0.100 | 0.014 | no |
+| tt_1p00V_m55C | rise_transition | 5.206 | 3.317 | 0.516 | 0.038 | model extrapolation at -55 C |
+| tt_1p00V_m55C | fall_transition | 7.174 | 5.418 | 0.478 | 0.037 | model extrapolation at -55 C |
+| tt_1p00V_125C | cell_rise | 4.476 | 2.084 | 0.153 | 0.009 | no |
+| tt_1p00V_125C | cell_fall | 5.192 | 2.104 | 0.083 | 0.008 | no |
+| tt_1p00V_125C | rise_transition | 3.951 | 2.209 | 0.193 | 0.018 | no |
+| tt_1p00V_125C | fall_transition | 4.812 | 3.268 | 0.194 | 0.022 | no |
+| tt_1p20V_m55C | cell_rise | 3.381 | 0.879 | 0.139 | 0.021 | model extrapolation at -55 C |
+| tt_1p20V_m55C | cell_fall | 5.963 | 0.603 | 0.131 | 0.021 | model extrapolation at -55 C |
+| tt_1p20V_m55C | rise_transition | 1.527 | 0.513 | 0.438 | 0.074 | model extrapolation at -55 C |
+| tt_1p20V_m55C | fall_transition | 1.725 | 0.812 | 0.274 | 0.059 | model extrapolation at -55 C |
+| tt_1p20V_125C | cell_rise | 21.717 | 0.795 | 0.160 | 0.010 | no |
+| tt_1p20V_125C | cell_fall | 11.623 | 1.036 | 0.079 | 0.005 | no |
+| tt_1p20V_125C | rise_transition | 2.066 | 0.283 | 0.295 | 0.014 | no |
+| tt_1p20V_125C | fall_transition | 2.058 | 0.446 | 0.099 | 0.014 | no |
 

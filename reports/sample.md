@@ -2,7 +2,7 @@
 
 Written by `ebcor flow` (ebcor 0.1.0). Every figure below comes from the project's own ngspice decks, run by this flow or taken from its cache (counts at the end).
 
-Run: sample flow 5cb2f6a02357 commit ebc2d5fa1c03. Kit digest: 47f31b0c8a8da935f97dbbc575fc770b8605407a05a3e1a7c1a85ac0f0ba449c.
+Run: sample flow 5cb2f6a02357 commit afe681956268. Kit digest: 47f31b0c8a8da935f97dbbc575fc770b8605407a05a3e1a7c1a85ac0f0ba449c.
 
 ## Time step
 
@@ -35,7 +35,7 @@ Run: sample flow 5cb2f6a02357 commit ebc2d5fa1c03. Kit digest: 47f31b0c8a8da935f
 |---|---|---|---|---|
 | typ_1p20V_25C | 1.2 | 25 | 20 | no |
 | verify_1p15V_35C | 1.15 | 35 | 20 | no |
-| flight_1p00V_m55C | 1 | -55 | 20 | yes, outside -40 C to 125 C |
+| flight_1p00V_m55C | 1 | -55 | 20 | model extrapolation, outside -40 C to 125 C |
 
 ## Unseen points
 
@@ -45,7 +45,7 @@ Run: sample flow 5cb2f6a02357 commit ebc2d5fa1c03. Kit digest: 47f31b0c8a8da935f
 
 ## Written arcs
 
-Worst unseen-point error of each arc over the verified points, in units of the bound. A default arc is checked against the slowest side state of the direct runs, with that state's transition.
+Worst unseen-point error of each arc over the verified points, in units of the bound. A default arc is checked against the largest value over its side states in the direct runs, delay and transition each on its own.
 
 | arc | worst on grid | at | worst off grid | at | written |
 |---|---|---|---|---|---|
@@ -100,7 +100,7 @@ Unseen-entry errors on the grid, in units of the bound, summed over 1 verified p
 
 ## Timed paths
 
-Run: sample flow 5cb2f6a02357 commit ebc2d5fa1c03
+Run: sample flow 5cb2f6a02357 commit afe681956268
 
 OpenSTA times each path with tcl/time_paths.tcl on the written Liberty, with an input transition of 0.1 ns and a load of 0.01 pF on every output, and ngspice simulates the same netlist with the kit's subcircuits at the same point. The error is OpenSTA's delay against ngspice's, and the bound is 10%.
 
@@ -171,7 +171,7 @@ False adder paths, passed over in falling delay order:
 
 ## Inversion supply and worst corner
 
-Written by `ebcor inversion` (ebcor 0.1.0). Run: sample flow 5cb2f6a02357 commit ebc2d5fa1c03. Kit digest: 47f31b0c8a8da935f97dbbc575fc770b8605407a05a3e1a7c1a85ac0f0ba449c. Every figure comes from the project's own ngspice decks.
+Written by `ebcor inversion` (ebcor 0.1.0). Run: sample flow 5cb2f6a02357 commit afe681956268. Kit digest: 47f31b0c8a8da935f97dbbc575fc770b8605407a05a3e1a7c1a85ac0f0ba449c. Every figure comes from the project's own ngspice decks.
 
 The difference is delay at 125 C minus delay at -55 C. Every row uses -55 C, which is model extrapolation, and its flag column says so.
 Flag: -55 C is outside -40 C to 125 C (model extrapolation).
@@ -204,7 +204,7 @@ Crossings of each cell over its delay tables. The estimates are the DEIM sweep's
 
 ### Direct brackets
 
-Paired decks that differ only in their `.temp` line start at the DEIM estimate (or, with no estimated crossing, at the sweep's end where the difference is smallest), step outward in 25 mV and bisect to 10 mV between 0.9 V and 1.65 V. The offset is the estimate less the bracket's middle.
+Paired decks that differ only in their `.temp` line start at the DEIM estimate (or, with no estimated crossing, at the sweep's end where the difference is smallest), step outward in 25 mV and bisect to 10 mV between 0.9 V and 1.65 V. The offset is the estimate less the bracket's middle. A search that meets the sign change on its first step keeps the estimate as one end of its bracket, so an offset of half the bracket's width (3.1 mV of a 6.25 mV bracket) means that the estimate lies inside the bracket.
 
 | table | entry | slew | load | DEIM estimate (V) | start (V) | direct result | offset (mV) | pairs | flag |
 |---|---|---|---|---|---|---|---|---|---|
@@ -261,4 +261,4 @@ Error against the direct tables over every entry, in units of the bound (max(5%,
 | tt_1p00V_125C | fall_transition | 4.729 | 3.146 | 0.883 | 0.394 | basis extrapolation at 125 C |
 
 
-Decks: 9804 run, 4749 from the cache, 0 failed. The flow took 1125 s with 2 ngspice workers.
+Decks: 9804 run, 4749 from the cache, 0 failed. The flow took 917 s with 2 ngspice workers.
