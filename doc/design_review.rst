@@ -349,7 +349,7 @@ Before the default arcs were changed to the entrywise largest value, the plan (o
    * - 13
      - A miss at one process would take an arc out at every process.
      - low
-     - No other process is trained yet. It belongs to the ss and ff issue.
+     - No other process is trained yet. It belongs to the ss and ff issue (pending row ``ebcor:rule:omission_per_process``).
    * - 14
      - Which output edge keys a non_unate default.
      - low
@@ -372,4 +372,4 @@ Two faults were found when the flight flow first ran with the default arcs writt
 - The chains tie their side inputs, but OpenSTA still timed each stage with the default arc beside the `when` arc that holds, so a chain took the slowest side state. The a21oi_1 B1 chain with A1 and A2 low read +15.74% at verify_1p55V_110C, and the xnor2_1 A chain with B high read +11.78% at verify_0p95V_m30C. tcl/time_paths.tcl now disables, in the chains, each edge without a condition between two pins that also have conditional edges. OpenSTA's own switch ``sta_cond_default_arcs_enabled`` was tried first, but it also dropped the plain arcs of a21oi_1 A1 and A2, whose chains then found no path. Test ``a_chain_with_tied_side_inputs_leaves_the_default_arc_out`` times a hand-made xnor chain whose default arc is 0.1 ns slower, and a chain through a pin that has only a plain arc. The adder keeps OpenSTA's default settings, so its figures hold the spread between xnor2_1 side states (pending row ``ebcor:rule:path_side_states``).
 - OpenSTA's write_sdf gives a non_unate arc one delay for each output edge, taken from one of the two input edges, so the adder's SDF round trip at flight_1p00V_m55C read 1.08894 ns against 1.08816 ns, with the other edge at the start pin. A difference on a path through a non_unate pin is now a miss that must stand in signoff/pending with its figure in ps (``ebcor:flight:sdf:POINT``), and a difference elsewhere still fails the flow. Tests ``sdf_difference_through_a_non_unate_pin_is_a_listed_miss`` and ``sdf_miss_is_found_on_either_path_and_is_unsigned``.
 
-A mutant probe of the new code (67 hand-made mutants in src/cells.rs, src/stages.rs, src/flow.rs, src/paths.rs and src/main.rs, drawn by a helper on a copy) left 24 survivors. Four are equivalent, for example taking the largest over all members rather than over the members after the first. Tests from hand calculations were added for the others: the order of the midpoint requests, the length checks of ``largest_each`` and ``default_table`` in both orders, the label of a stimulus arc, the full extrapolation flag, the own ``sdf`` and cell keys, a cell left out beside a kept one, an infinite supply, the SDF figure on either path and under a hierarchy, and -0 C on the command line, which is now written as 0 C by ``command_point``. The histogram predicate was lifted out of the verification into ``unseen_by_both`` and is tested on its own. The probe also pointed at an empty grid axis, which now fails with an error, and at an empty training set, whose flag now says so in words.
+A mutant probe of the new code (67 hand-made mutants in src/cells.rs, src/stages.rs, src/flow.rs, src/paths.rs and src/main.rs, drawn by a helper on a copy) left 24 survivors. Four were judged equivalent, for example taking the largest over all members rather than over the members after the first. The helper's list of the four was lost when the machine stopped, and three were found again by reading the code: ``largest`` now folds over every member, ``unseen_by_both`` no longer tests for an empty row list that ``all`` already covers, and ``stimulus_entries_count_one_row_entries_only`` kills a count that takes entries with no rows too. The fourth is not known again (pending row ``ebcor:review:default_arc_mutants``). Tests from hand calculations were added for the others: the order of the midpoint requests, the length checks of ``largest_each`` and ``default_table`` in both orders, the label of a stimulus arc, the full extrapolation flag, the own ``sdf`` and cell keys, a cell left out beside a kept one, an infinite supply, the SDF figure on either path and under a hierarchy, and -0 C on the command line, which is now written as 0 C by ``command_point``. The histogram predicate was lifted out of the verification into ``unseen_by_both`` and is tested on its own. The probe also pointed at an empty grid axis, which now fails with an error, and at an empty training set, whose flag now says so in words.

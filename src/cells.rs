@@ -167,7 +167,8 @@ impl TruthTable {
 pub fn largest(entries: &[Entry]) -> Result<Entry> {
     let first = *entries.first().context("a default arc needs at least one side state")?;
     let pick = |a: f64, b: f64| if a.is_nan() || b.is_nan() { f64::NAN } else { a.max(b) };
-    Ok(entries[1..].iter().fold(first, |out, entry| Entry {
+    // The fold starts from the first state and meets it again, which leaves it unchanged
+    Ok(entries.iter().fold(first, |out, entry| Entry {
         cell_rise: pick(out.cell_rise, entry.cell_rise),
         cell_fall: pick(out.cell_fall, entry.cell_fall),
         rise_transition: pick(out.rise_transition, entry.rise_transition),

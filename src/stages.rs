@@ -787,11 +787,11 @@ pub fn score(model: &Model, arcs: &[WrittenArc], entries: &[Entry], simulated: &
 }
 
 /// Whether two selections both left a grid entry unseen. An entry of a default arc is unseen by
-/// a selection unless the selection simulated every member row, and an entry off the grid (no rows)
-/// is never counted.
+/// a selection unless the selection simulated every member row. An entry off the grid has no rows,
+/// so every selection has simulated all of them and it is never counted.
 pub fn unseen_by_both(rows: &[usize], first: &BTreeSet<usize>, second: &BTreeSet<usize>) -> bool {
     let unseen = |set: &BTreeSet<usize>| !rows.iter().all(|r| set.contains(r));
-    !rows.is_empty() && unseen(first) && unseen(second)
+    unseen(first) && unseen(second)
 }
 
 /// Unseen grid entries of the stimuli, each counted once over its four kinds. Default arcs are left out.

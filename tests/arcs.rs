@@ -179,6 +179,20 @@ fn default_entry_counts_unless_every_member_was_simulated() {
 }
 
 #[test]
+fn stimulus_entries_count_one_row_entries_only() {
+    eprintln!("stimulus_entries: 8 scores of one row (2 entries), 4 of two rows and 4 off the grid give 2");
+    let scored = |rows: Vec<usize>, kind: usize| ebcor::verify::Scored { arc: 0, rows, kind, error: 0.1, at: String::new() };
+    let mut on = Vec::new();
+    for kind in 0..4 {
+        on.push(scored(vec![3], kind));
+        on.push(scored(vec![7], kind));
+        on.push(scored(vec![1, 5], kind));
+        on.push(scored(Vec::new(), kind));
+    }
+    assert_eq!(ebcor::stages::stimulus_entries(&on), 2);
+}
+
+#[test]
 fn pin_with_one_state_has_one_arc() {
     eprintln!("written_arcs: a single stimulus gives one arc and no default");
     let inverter = Stimulus { cell: "sg13g2_inv_2".into(), output: "Y".into(), related: "A".into(), side: BTreeMap::new(), positive: false };
