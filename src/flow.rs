@@ -173,10 +173,14 @@ pub fn extrapolated(temp: f64) -> bool {
     !(TEMP_LOW..=TEMP_HIGH).contains(&temp)
 }
 
+/// Lowest and highest value of a list (infinity and minus infinity for an empty list).
+fn span(values: &[f64]) -> (f64, f64) {
+    (values.iter().copied().fold(f64::INFINITY, f64::min), values.iter().copied().fold(f64::NEG_INFINITY, f64::max))
+}
+
 /// Whether a value lies outside the lowest to highest of a list, ends included as inside.
 pub fn outside_span(values: &[f64], value: f64) -> bool {
-    let low = values.iter().copied().fold(f64::INFINITY, f64::min);
-    let high = values.iter().copied().fold(f64::NEG_INFINITY, f64::max);
+    let (low, high) = span(values);
     !(low..=high).contains(&value)
 }
 
@@ -210,16 +214,15 @@ pub fn basis_flags(training: &[Point], point: &Point) -> Vec<String> {
     let mut out = Vec::new();
     let supplies: Vec<f64> = training.iter().map(|p| p.vdd).collect();
     let temps: Vec<f64> = training.iter().map(|p| p.temp).collect();
-    let span = |values: &[f64], unit: &str| {
-        let low = values.iter().copied().fold(f64::INFINITY, f64::min);
-        let high = values.iter().copied().fold(f64::NEG_INFINITY, f64::max);
+    let words = |values: &[f64], unit: &str| {
+        let (low, high) = span(values);
         format!("{} {unit} to {} {unit}", crate::deck::number(low), crate::deck::number(high))
     };
     if outside_span(&supplies, point.vdd) {
-        out.push(format!("{} V is outside the training supplies {} (basis extrapolation)", crate::deck::number(point.vdd), span(&supplies, "V")));
+        out.push(format!("{} V is outside the training supplies {} (basis extrapolation)", crate::deck::number(point.vdd), words(&supplies, "V")));
     }
     if outside_span(&temps, point.temp) {
-        out.push(format!("{} C is outside the training temperatures {} (basis extrapolation)", crate::deck::number(point.temp), span(&temps, "C")));
+        out.push(format!("{} C is outside the training temperatures {} (basis extrapolation)", crate::deck::number(point.temp), words(&temps, "C")));
     }
     out
 }

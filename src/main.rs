@@ -80,11 +80,11 @@ fn run() -> Result<()> {
         }
         Command::Predict { flow, vdd, temp, name } => {
             // Refuse the point before the run folder and its decks are opened
-            ebcor::flow::command_point("", *vdd, *temp)?;
+            let mut point = ebcor::flow::command_point("", *vdd, *temp)?;
             let run = open(flow)?;
+            point.process = run.flow.process.clone();
             let model: stages::Model = run.load("model.json")?;
             let infos: Vec<stages::CellInfo> = run.load("cells.json")?;
-            let point = ebcor::flow::command_point(&run.flow.process, *vdd, *temp)?;
             let target = ebcor::flow::Target { name: name.clone().unwrap_or_else(|| point.label()), point };
             let prediction = stages::predict(&run, &model, &infos, &target)?;
             stages::liberty(&run, &model, &infos, &prediction, &[]).map(|_| ())

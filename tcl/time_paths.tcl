@@ -26,7 +26,7 @@ set_load $::env(EBCOR_LOAD) [all_outputs]
 
 # Leave the default arcs of a pin with when arcs out of the chains. Their side
 # inputs are tied, so the when arc that holds is known, and a default arc takes
-# the slowest side state instead of the tied one. OpenSTA's own switch,
+# the largest value over its side states instead of the tied one. OpenSTA's own switch,
 # sta_cond_default_arcs_enabled, also drops the plain arcs of the cell's other
 # pins (a21oi_1 A1 when B1 has when arcs), so each edge is disabled by name.
 if {$mode == "chains"} {
