@@ -187,7 +187,7 @@ Before the flight flow was built, its plan (ten decisions on the flow file, the 
    * - The plan left out the issue's tests and the report's contents.
      - A row ``flight:liberty:slow_1p08V_125C/present`` with the reason "TODO" passed the planned check.
      - low
-     - Accepted. The corner rows must say "no ss training" or "no ff training". The four tests of the issue are in tests/arcs.rs and src/verify.rs, with the three states of a21oi_1 B1.
+     - Accepted. The corner rows must say "no ss training" or "no ff training". The four tests of the issue are in tests/arcs.rs, src/score.rs and src/histogram.rs, with the three states of a21oi_1 B1.
 
 One more fault was found while the flight flow first ran. Two flows started in one build folder shared the worker folders build/runs/wN, so one run's .spiceinit was rewritten under the other's ngspice and a nand3_1 deck failed with "Could not find library file cornerMOSlv.lib". Each process now runs in folders of its own (build/runs/pPID-wN).
 
@@ -301,7 +301,7 @@ Before the default arcs were changed to the entrywise largest value, the plan (o
    * - 1
      - The plan named none of the issue's tests. A rule that compared cell_rise only and copied the winning member's transition would pass every planned test.
      - high
-     - Each test of the issue is built from hand numbers. ``largest_takes_delay_and_transition_each_on_its_own`` and ``default_table_of_crossing_delays_keeps_the_larger_transition`` (src/cells.rs) give a state that is faster in delay and larger in transition, in both orders. ``default_error_is_no_more_than_its_worst_member_where_delays_nearly_tie`` (tests/arcs.rs) has delays 0.1% apart and transitions fourfold, where the old rule reads 59 times the bound. ``a_supply_at_or_below_zero_is_refused_before_any_deck`` (tests/predict.rs) checks that the folder stays empty.
+     - Each test of the issue is built from hand numbers. ``largest_takes_delay_and_transition_each_on_its_own`` and ``default_table_of_crossing_delays_keeps_the_larger_transition`` (src/logic.rs) give a state that is faster in delay and larger in transition, in both orders. ``default_error_is_no_more_than_its_worst_member_where_delays_nearly_tie`` (tests/arcs.rs) has delays 0.1% apart and transitions fourfold, where the old rule reads 59 times the bound. ``a_supply_at_or_below_zero_is_refused_before_any_deck`` (tests/predict.rs) checks that the folder stays empty.
    * - 2
      - A midpoint test that only finds some miss does not kill a mutant that takes the wrong neighbouring row.
      - medium

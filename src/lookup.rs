@@ -2,7 +2,7 @@
 
 use anyhow::{Result, bail, ensure};
 
-use crate::table::Table;
+use crate::table::{Entry, Table};
 
 /// Value of a table at one slew (ns) and load (pF), by bilinear interpolation
 /// inside the grid and linear extrapolation outside it, as OpenSTA does.
@@ -79,6 +79,15 @@ fn interval(axis: &[f64], value: f64) -> usize {
         return last;
     }
     axis.partition_point(|&point| point <= value) - 1
+}
+
+pub fn lookup_entry(tables: &[Table], slew: f64, load: f64) -> Result<Entry> {
+    Ok(Entry {
+        cell_rise: bilinear(&tables[0], slew, load)?,
+        cell_fall: bilinear(&tables[1], slew, load)?,
+        rise_transition: bilinear(&tables[2], slew, load)?,
+        fall_transition: bilinear(&tables[3], slew, load)?,
+    })
 }
 
 #[cfg(test)]

@@ -2,8 +2,12 @@
 
 use anyhow::Result;
 use clap::{Parser, Subcommand};
-use ebcor::flow::Run;
-use ebcor::stages;
+use ebcor::model::Model;
+use ebcor::run::Run;
+use ebcor::stages::cells::CellInfo;
+use ebcor::stages::step::StepStudy;
+use ebcor::stages::{cells, grid, inversion, paths, predict, step, train, verify};
+use ebcor::report;
 use std::path::PathBuf;
 
 #[derive(Parser)]
@@ -63,45 +67,45 @@ fn run() -> Result<()> {
     let open = |flow: &PathBuf| Run::open(flow, jobs, !cli.no_cache);
     match &cli.command {
         Command::Flow { flow } => ebcor::pipeline::flow(&open(flow)?),
-        Command::Cells { flow } => stages::cells(&open(flow)?).map(|_| ()),
+        Command::Cells { flow } => cells::cells(&open(flow)?).map(|_| ()),
         Command::Step { flow } => {
             let run = open(flow)?;
-            stages::step_study(&run, &run.load::<Vec<stages::CellInfo>>("cells.json")?).map(|_| ())
+            step::step_study(&run, &run.load::<Vec<CellInfo>>("cells.json")?).map(|_| ())
         }
         Command::Grid { flow } => {
             let run = open(flow)?;
-            let step: stages::StepStudy = run.load("step.json")?;
-            stages::grids(&run, &run.load::<Vec<stages::CellInfo>>("cells.json")?, step.rule).map(|_| ())
+            let step: StepStudy = run.load("step.json")?;
+            grid::grids(&run, &run.load::<Vec<CellInfo>>("cells.json")?, step.rule).map(|_| ())
         }
         Command::Train { flow } => {
             let run = open(flow)?;
-            let step: stages::StepStudy = run.load("step.json")?;
-            stages::train(&run, &run.load::<Vec<stages::CellInfo>>("cells.json")?, &run.load::<Vec<stages::GridResult>>("grids.json")?, step.rule).map(|_| ())
+            let step: StepStudy = run.load("step.json")?;
+            train::train(&run, &run.load::<Vec<CellInfo>>("cells.json")?, &run.load::<Vec<grid::GridResult>>("grids.json")?, step.rule).map(|_| ())
         }
         Command::Predict { flow, vdd, temp, name } => {
             // Refuse the point before the run folder and its decks are opened
             let mut point = ebcor::flow::command_point("", *vdd, *temp)?;
             let run = open(flow)?;
             point.process = run.flow.process.clone();
-            let model: stages::Model = run.load("model.json")?;
-            let infos: Vec<stages::CellInfo> = run.load("cells.json")?;
+            let model: Model = run.load("model.json")?;
+            let infos: Vec<CellInfo> = run.load("cells.json")?;
             let target = ebcor::flow::Target { name: name.clone().unwrap_or_else(|| point.label()), point };
-            let prediction = stages::predict(&run, &model, &infos, &target)?;
-            stages::liberty(&run, &model, &infos, &prediction, &[]).map(|_| ())
+            let prediction = predict::predict(&run, &model, &infos, &target)?;
+            predict::liberty(&run, &model, &infos, &prediction, &[]).map(|_| ())
         }
         Command::Paths { flow } => {
             let run = open(flow)?;
-            let infos: Vec<stages::CellInfo> = run.load("cells.json")?;
-            let step: stages::StepStudy = run.load("step.json")?;
-            let (results, misses) = ebcor::paths::paths(&run, &infos, step.rule)?;
-            let text = ebcor::paths::report(&run.run_id, &results, &run.flow.paths, 1);
+            let infos: Vec<CellInfo> = run.load("cells.json")?;
+            let step: StepStudy = run.load("step.json")?;
+            let (results, misses) = paths::paths(&run, &infos, step.rule)?;
+            let text = report::paths_report(&run.run_id, &results, &run.flow.paths, 1);
             std::fs::write(run.out.join("paths.md"), &text)?;
             println!("{text}");
             for miss in &misses {
                 eprintln!("miss: {}  {}", miss.key, miss.reason);
             }
-            let listed = ebcor::paths::check_adder_rows(&run, &misses);
-            match (ebcor::paths::path_gate(&results), listed) {
+            let listed = paths::check_adder_rows(&run, &misses);
+            match (paths::path_gate(&results), listed) {
                 (Ok(()), Ok(())) => Ok(()),
                 (Err(a), Ok(())) | (Ok(()), Err(a)) => Err(a),
                 (Err(a), Err(b)) => anyhow::bail!("{a:#}\n{b:#}"),
@@ -109,27 +113,29 @@ fn run() -> Result<()> {
         }
         Command::Inversion { flow } => {
             let run = open(flow)?;
-            let model: stages::Model = run.load("model.json")?;
-            let infos: Vec<stages::CellInfo> = run.load("cells.json")?;
-            let paths: Option<Vec<ebcor::paths::PointPaths>> = if run.flow.inversion.paths { Some(run.load("paths.json")?) } else { None };
-            let result = ebcor::inversion::inversion(&run, &model, &infos, paths.as_deref())?;
-            println!("{}", ebcor::inversion::report(&run, &result, 1));
+            let model: Model = run.load("model.json")?;
+            let infos: Vec<CellInfo> = run.load("cells.json")?;
+            let paths: Option<Vec<paths::PointPaths>> = if run.flow.inversion.paths { Some(run.load("paths.json")?) } else { None };
+            let result = inversion::inversion(&run, &model, &infos, paths.as_deref())?;
+            let text = report::inversion_report(&run, &result, 1);
+            std::fs::write(run.out.join("inversion.md"), &text)?;
+            println!("{text}");
             Ok(())
         }
         Command::Verify { flow } => {
             let run = open(flow)?;
-            let model: stages::Model = run.load("model.json")?;
-            let infos: Vec<stages::CellInfo> = run.load("cells.json")?;
+            let model: Model = run.load("model.json")?;
+            let infos: Vec<CellInfo> = run.load("cells.json")?;
             let mut verifications = Vec::new();
             for name in &run.flow.verify {
                 let target = run.targets.iter().find(|t| &t.name == name).unwrap().clone();
-                let prediction = stages::predict(&run, &model, &infos, &target)?;
-                verifications.push(stages::verify(&run, &model, &prediction)?);
+                let prediction = predict::predict(&run, &model, &infos, &target)?;
+                verifications.push(verify::verify(&run, &model, &prediction)?);
             }
             // Arcs past the bound are left out of the written libraries, so compare over the others
-            let omitted: Vec<String> = stages::missed_arcs(&verifications).into_iter().map(|(name, _, _)| name).collect();
-            println!("{}", stages::comparison_text(&model, &verifications, &omitted)?);
-            stages::gate(&verifications)
+            let omitted: Vec<String> = verify::missed_arcs(&verifications).into_iter().map(|(name, _, _)| name).collect();
+            println!("{}", report::comparison_text(&model, &verifications, &omitted)?);
+            verify::gate(&verifications)
         }
     }
 }

@@ -1,6 +1,6 @@
 // Gate-level netlists and path sensitisation
 
-use crate::cells::TruthTable;
+use crate::logic::TruthTable;
 use anyhow::{Context, Result, bail};
 use std::collections::{BTreeMap, BTreeSet, VecDeque};
 use std::fmt;

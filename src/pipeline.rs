@@ -1,7 +1,16 @@
 // Whole flow
 
-use crate::flow::Run;
-use crate::stages::{cell_misses, cells, check_misses, gate, grids, liberty, misses, omitted_arcs, omitted_cells, predict, report, step_study, train, verify};
+use crate::pending::{cell_misses, check_misses, omitted_arcs, omitted_cells};
+use crate::report::{inversion_report, paths_report, report};
+use crate::run::Run;
+use crate::stages::cells::cells;
+use crate::stages::grid::grids;
+use crate::stages::inversion::inversion;
+use crate::stages::paths::{path_gate, paths};
+use crate::stages::predict::{liberty, predict};
+use crate::stages::step::step_study;
+use crate::stages::train::train;
+use crate::stages::verify::{gate, misses, verify};
 use anyhow::{Context, Result, bail};
 
 /// Runs every stage in order and fails when a gate is missed or a stage fails.
@@ -33,9 +42,9 @@ pub fn flow(run: &Run) -> Result<()> {
     // Time the paths on the written libraries
     // Time only the cells that the libraries hold, since OpenSTA cannot link a chain of a left-out cell
     let written: Vec<_> = infos.iter().filter(|info| !omitted.contains(&info.name)).cloned().collect();
-    let timed = crate::paths::paths(run, &written, step.rule);
+    let timed = paths(run, &written, step.rule);
     let paths_text = |depth: usize| match &timed {
-        Ok((results, _)) => crate::paths::report(&run.run_id, results, &run.flow.paths, depth),
+        Ok((results, _)) => paths_report(&run.run_id, results, &run.flow.paths, depth),
         Err(err) => format!("{} Timed paths\n\nThe path stage failed: {err:#}\n", "#".repeat(depth)),
     };
     std::fs::write(run.out.join("paths.md"), paths_text(1))?;
@@ -44,9 +53,12 @@ pub fn flow(run: &Run) -> Result<()> {
     }
 
     // Place the inversion supplies and worst corners
-    let inverted = crate::inversion::inversion(run, &model, &infos, timed.as_ref().ok().map(|(results, _)| results.as_slice()));
+    let inverted = inversion(run, &model, &infos, timed.as_ref().ok().map(|(results, _)| results.as_slice()));
+    if let Ok(result) = &inverted {
+        std::fs::write(run.out.join("inversion.md"), inversion_report(run, result, 1))?;
+    }
     let inversion_text = match &inverted {
-        Ok(result) => crate::inversion::report(run, result, 2),
+        Ok(result) => inversion_report(run, result, 2),
         Err(err) => format!("## Inversion supply and worst corner\n\nThe inversion stage failed: {err:#}\n"),
     };
 
@@ -62,7 +74,7 @@ pub fn flow(run: &Run) -> Result<()> {
     }
     match &timed {
         Ok((results, _)) => {
-            if let Err(err) = crate::paths::path_gate(results) {
+            if let Err(err) = path_gate(results) {
                 failures.push(format!("{err:#}"));
             }
         }

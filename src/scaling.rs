@@ -1,7 +1,8 @@
 // Linear k-factor scaling
 
+use crate::crossing::{Worst, larger_corner, worst_corner};
 use crate::deck::Stimulus;
-use crate::table::{Entry, Grid, KINDS};
+use crate::table::{Entry, Grid, KINDS, error_in_bounds};
 use anyhow::{Context, Result, bail, ensure};
 use serde::{Deserialize, Serialize};
 
@@ -122,4 +123,109 @@ pub fn scale(base: f64, factors: &KFactors, kind: usize, vdd: f64, temp: f64) ->
 pub fn scale_entry(base: &Entry, factors: &KFactors, vdd: f64, temp: f64) -> Entry {
     let at = |kind: usize| scale(base.get(kind), factors, kind, vdd, temp);
     Entry { cell_rise: at(0), cell_fall: at(1), rise_transition: at(2), fall_transition: at(3) }
+}
+
+/// Worst-corner counts of one cell and table kind at one flight supply.
+#[derive(Clone, Debug, Serialize, Deserialize)]
+pub struct CornerCount {
+    pub vdd: f64,
+    pub cell: String,
+    pub kind: String,
+    pub entries: usize,
+    pub cold: usize,
+    pub hot: usize,
+    pub both: usize,
+    pub linear_hot: usize,
+    pub linear_cold: usize,
+    pub linear_wrong: usize,
+    pub ebcor_hot: usize,
+    pub ebcor_cold: usize,
+    pub ebcor_wrong: usize,
+}
+
+/// Per-entry factor of one kind at its smallest and largest, with where each occurs.
+#[derive(Clone, Debug, Serialize, Deserialize)]
+pub struct Spread {
+    pub kind: String,
+    pub least: f64,
+    pub least_at: String,
+    pub most: f64,
+    pub most_at: String,
+}
+
+/// Median of a list, NaN for an empty one or one that holds a NaN.
+pub fn median(values: &[f64]) -> f64 {
+    if values.is_empty() || values.iter().any(|v| v.is_nan()) {
+        return f64::NAN;
+    }
+    let mut sorted = values.to_vec();
+    sorted.sort_by(f64::total_cmp);
+    let n = sorted.len();
+    if n % 2 == 1 { sorted[n / 2] } else { (sorted[n / 2 - 1] + sorted[n / 2]) / 2.0 }
+}
+
+/// Worst-corner counts for every cell and kind at one supply, from direct, linear and DEIM pairs.
+pub fn corner_counts(vdd: f64, cells: &[String], row_cells: &[String], direct: (&[Entry], &[Entry]), linear: (&[Entry], &[Entry]), ebcor: (&[Entry], &[Entry])) -> Result<Vec<CornerCount>> {
+    let rows = row_cells.len();
+    for (name, (cold, hot)) in [("direct", direct), ("linear", linear), ("DEIM", ebcor)] {
+        ensure!(cold.len() == rows && hot.len() == rows, "{name} tables at {vdd} V hold {} and {} entries for {rows} rows", cold.len(), hot.len());
+    }
+    let mut out = Vec::new();
+    for cell in cells {
+        for (kind, name) in KINDS.iter().enumerate() {
+            let mut count = CornerCount { vdd, cell: cell.clone(), kind: name.to_string(), entries: 0, cold: 0, hot: 0, both: 0, linear_hot: 0, linear_cold: 0, linear_wrong: 0, ebcor_hot: 0, ebcor_cold: 0, ebcor_wrong: 0 };
+            for row in (0..rows).filter(|r| row_cells[*r] == *cell) {
+                let truth = worst_corner(direct.1[row].get(kind), direct.0[row].get(kind))?;
+                let linear_pick = larger_corner(linear.1[row].get(kind), linear.0[row].get(kind))?;
+                let ebcor_pick = larger_corner(ebcor.1[row].get(kind), ebcor.0[row].get(kind))?;
+                count.entries += 1;
+                match truth {
+                    Worst::Cold => count.cold += 1,
+                    Worst::Hot => count.hot += 1,
+                    Worst::Both => count.both += 1,
+                }
+                match linear_pick {
+                    Worst::Hot => count.linear_hot += 1,
+                    Worst::Cold => count.linear_cold += 1,
+                    Worst::Both => {}
+                }
+                match ebcor_pick {
+                    Worst::Hot => count.ebcor_hot += 1,
+                    Worst::Cold => count.ebcor_cold += 1,
+                    Worst::Both => {}
+                }
+                count.linear_wrong += truth.disjoint(linear_pick) as usize;
+                count.ebcor_wrong += truth.disjoint(ebcor_pick) as usize;
+            }
+            out.push(count);
+        }
+    }
+    Ok(out)
+}
+
+/// Worst and median error of each kind against direct values, in units of the bound.
+pub fn kind_errors(values: &[Entry], direct: &[Entry]) -> Result<Vec<(f64, f64)>> {
+    ensure!(values.len() == direct.len(), "{} values against {} direct entries", values.len(), direct.len());
+    Ok((0..4)
+        .map(|kind| {
+            let errors: Vec<f64> = values.iter().zip(direct).map(|(v, d)| error_in_bounds(v.get(kind), d.get(kind))).collect();
+            (crate::score::greatest(errors.iter().copied()), median(&errors))
+        })
+        .collect())
+}
+
+/// Smallest and largest k_temp that one reference entry alone would give, for every kind.
+pub fn temp_spread(references: &[ReferenceEntry], runs: &ReferenceRuns) -> Result<Vec<Spread>> {
+    let mut out = Vec::new();
+    for (kind, name) in KINDS.iter().enumerate() {
+        let mut each = Vec::new();
+        for (i, reference) in references.iter().enumerate() {
+            let alone = ReferenceRuns { base: vec![runs.base[i]], volt: runs.volt.iter().map(|(v, e)| (*v, vec![e[i]])).collect(), temp: runs.temp.iter().map(|(t, e)| (*t, vec![e[i]])).collect() };
+            each.push((fit(&alone, &[reference.label()])?.temp[kind], reference.label()));
+        }
+        let least = each.iter().min_by(|a, b| a.0.total_cmp(&b.0)).context("no reference entries")?;
+        let most = each.iter().max_by(|a, b| a.0.total_cmp(&b.0)).context("no reference entries")?;
+        out.push(Spread { kind: name.to_string(), least: least.0, least_at: least.1.clone(), most: most.0, most_at: most.1.clone() });
+    }
+    Ok(out)
 }

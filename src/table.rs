@@ -53,3 +53,25 @@ pub fn bound(value: f64) -> f64 {
 pub fn error_in_bounds(value: f64, reference: f64) -> f64 {
     (value - reference).abs() / bound(reference)
 }
+
+/// Share of the bound given to DEIM and to bilinear interpolation.
+pub const SHARE: f64 = 0.4;
+
+pub fn mix(a: &Entry, b: &Entry, weight: f64) -> Entry {
+    let f = |x: f64, y: f64| x + (y - x) * weight;
+    Entry {
+        cell_rise: f(a.cell_rise, b.cell_rise),
+        cell_fall: f(a.cell_fall, b.cell_fall),
+        rise_transition: f(a.rise_transition, b.rise_transition),
+        fall_transition: f(a.fall_transition, b.fall_transition),
+    }
+}
+
+/// Four tables of one stimulus on a grid.
+pub fn tables_of(grid: &Grid, values: &[Entry]) -> Vec<Table> {
+    assert_eq!(values.len(), grid.entries(), "one entry is needed for every grid point");
+    let nl = grid.loads.len();
+    (0..4)
+        .map(|k| Table { grid: grid.clone(), values: (0..grid.slews.len()).map(|i| (0..nl).map(|j| values[i * nl + j].get(k)).collect()).collect() })
+        .collect()
+}

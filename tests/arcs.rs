@@ -1,11 +1,16 @@
 // Written arcs, their scoring and the rows they need
 
-use ebcor::cells::{TruthTable, timing_sense};
+use ebcor::logic::{TruthTable, timing_sense};
 use ebcor::deck::{Point, StepRule, Stimulus};
 use ebcor::flow::Target;
-use ebcor::stages::{Family, Miss, Model, Verification, arc_values, cell_misses, cell_parts, corner_faults, misses, omitted_arcs, omitted_cells, own_keys, pending_faults, rows_of, score, uniform_parts, unseen_by_both};
+use ebcor::model::{Family, Model, arc_values, rows_of};
+use ebcor::pending::{Miss, cell_misses, corner_faults, omitted_arcs, omitted_cells, own_keys, pending_faults};
+use ebcor::score::{cell_parts, score, uniform_parts, unseen_by_both};
+use ebcor::stages::verify::{Verification, misses};
 use ebcor::table::{Entry, Grid};
-use ebcor::verify::{CellFamily, Worst, when_of, written_arcs};
+use ebcor::logic::{when_of, written_arcs};
+use ebcor::model::CellFamily;
+use ebcor::score::Worst;
 use std::collections::{BTreeMap, BTreeSet};
 
 fn close(actual: f64, expected: f64) {
@@ -175,13 +180,13 @@ fn default_entry_counts_unless_every_member_was_simulated() {
     assert!(on.iter().filter(|s| s.arc == 2).all(|s| s.rows.len() == 2));
     assert!(on.iter().any(|s| s.arc == 2 && s.rows == [0, 4]));
     assert!(on.iter().filter(|s| s.arc < 2).all(|s| s.rows.len() == 1));
-    assert_eq!(ebcor::stages::stimulus_entries(&on), 3 + 4);
+    assert_eq!(ebcor::score::stimulus_entries(&on), 3 + 4);
 }
 
 #[test]
 fn stimulus_entries_count_one_row_entries_only() {
     eprintln!("stimulus_entries: 8 scores of one row (2 entries), 4 of two rows and 4 off the grid give 2");
-    let scored = |rows: Vec<usize>, kind: usize| ebcor::verify::Scored { arc: 0, rows, kind, error: 0.1, at: String::new() };
+    let scored = |rows: Vec<usize>, kind: usize| ebcor::score::Scored { arc: 0, rows, kind, error: 0.1, at: String::new() };
     let mut on = Vec::new();
     for kind in 0..4 {
         on.push(scored(vec![3], kind));
@@ -189,7 +194,7 @@ fn stimulus_entries_count_one_row_entries_only() {
         on.push(scored(vec![1, 5], kind));
         on.push(scored(Vec::new(), kind));
     }
-    assert_eq!(ebcor::stages::stimulus_entries(&on), 2);
+    assert_eq!(ebcor::score::stimulus_entries(&on), 2);
 }
 
 #[test]

@@ -2,7 +2,7 @@
 
 use ebcor::crossing::{Found, Next, SPAN, Search};
 use ebcor::deck::{Decks, Point, StepRule, Stimulus, arc_entry};
-use ebcor::inversion::{entry_difference, entry_pair};
+use ebcor::stages::inversion::{entry_difference, entry_pair};
 use ebcor::kit::Kit;
 use ebcor::liberty::read_header;
 use ebcor::pool::Pool;

@@ -1,11 +1,13 @@
 // Inversion stage checks
 
 use ebcor::crossing::{Found, SPAN, Sample, Search, Worst};
-use ebcor::deck::{PathCircuit, StepRule, Stimulus};
-use ebcor::inversion::{corner_counts, distinct, distinct_circuits, entry_pair, entry_searches, flags, kind_errors, median, middle_row, offset_mv, outside_training, row_flag, table_sweeps, temp_spread};
+use ebcor::deck::{StepRule, Stimulus};
+use ebcor::path_deck::PathCircuit;
+use ebcor::scaling::{corner_counts, kind_errors, median, temp_spread};
+use ebcor::stages::inversion::{distinct, distinct_circuits, entry_pair, entry_searches, flags, middle_row, offset_mv, outside_training, row_flag, table_sweeps};
 use ebcor::scaling::{ReferenceEntry, ReferenceRuns};
-use ebcor::paths::{PointPaths, TimedCircuit};
-use ebcor::stages::{Model, rows_of};
+use ebcor::stages::paths::{PointPaths, TimedCircuit};
+use ebcor::model::{Model, rows_of};
 use ebcor::table::{Entry, Grid};
 use std::collections::BTreeMap;
 
@@ -315,8 +317,8 @@ fn spread_gives_the_least_and_most_single_entry_factor() {
     assert_eq!(temp_spread(&swapped, &runs).unwrap()[0].least_at, swapped[1].label());
 }
 
-fn sample_run() -> ebcor::flow::Run {
-    ebcor::flow::Run::open(std::path::Path::new("flows/sample.toml"), 1, true).expect("opening the sample flow")
+fn sample_run() -> ebcor::run::Run {
+    ebcor::run::Run::open(std::path::Path::new("flows/sample.toml"), 1, true).expect("opening the sample flow")
 }
 
 #[test]

@@ -1,6 +1,6 @@
 // Netlist parsing and path sensitisation
 
-use ebcor::cells::TruthTable;
+use ebcor::logic::TruthTable;
 use ebcor::netlist::{Netlist, PathPin, Sensitisation, parse_verilog, read_verilog, sensitise, spice_node};
 use std::collections::{BTreeMap, BTreeSet};
 

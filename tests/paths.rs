@@ -1,11 +1,11 @@
 // Chains, timed paths and the path gate
 
-use ebcor::cells::TruthTable;
+use ebcor::logic::TruthTable;
 use ebcor::kit::Kit;
 use ebcor::liberty::{LibArc, LibCell, LibPin, Library, read_header, write_liberty};
-use ebcor::paths::{Chain, Compared, PointPaths, chain_netlist, chains, check_sdf, check_yosys_log, liberty_logic, non_unate_pins, path_gate, path_nets, verilog, worst_path};
+use ebcor::stages::paths::{Chain, Compared, PointPaths, chain_netlist, chains, check_sdf, check_yosys_log, liberty_logic, non_unate_pins, path_gate, path_nets, verilog, worst_path};
 use ebcor::sta::{PathPoint, TimedPath, Timing, time};
-use ebcor::stages::CellInfo;
+use ebcor::stages::cells::CellInfo;
 use ebcor::table::{Grid, Table};
 use std::collections::{BTreeMap, BTreeSet};
 use std::path::Path;
@@ -427,7 +427,7 @@ fn yosys_log_fails_on_errors_and_warnings() {
 
 #[test]
 fn unmapped_adder_needs_its_row() {
-    use ebcor::stages::{Miss, own_keys, pending_faults};
+    use ebcor::pending::{Miss, own_keys, pending_faults};
     println!("an adder miss has no figure, so its row is matched by key alone");
     let miss = Miss { key: "ebcor:sample:adder:verify_1p15V_35C".into(), figure: f64::NAN, reason: "no buffer".into() };
     let own = own_keys("sample", &[]);
@@ -442,7 +442,7 @@ fn unmapped_adder_needs_its_row() {
 
 #[test]
 fn garbled_library_fails_where_an_unmappable_one_is_refused() {
-    use ebcor::paths::adder_library;
+    use ebcor::stages::paths::adder_library;
     let folder = tempfile::tempdir().unwrap();
 
     println!("a library of one inverter is read and refused with both missing roles named");

@@ -1,7 +1,7 @@
 // Points that ebcor predict refuses or flags
 
 use ebcor::deck::Point;
-use ebcor::stages::extrapolation_flag;
+use ebcor::report::extrapolation_flag;
 use std::process::Command;
 
 fn at(vdd: f64, temp: f64) -> Point {

@@ -1,7 +1,7 @@
 // Grid refinement checks of stimuli and default arcs
 
 use ebcor::deck::Stimulus;
-use ebcor::stages::{arc_lists, midpoint_errors, midpoint_requests};
+use ebcor::stages::grid::{arc_lists, midpoint_errors, midpoint_requests};
 use ebcor::table::{Entry, Grid};
 use std::collections::BTreeMap;
 

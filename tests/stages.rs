@@ -1,10 +1,15 @@
 // Flow stage checks
 
 use ebcor::deck::{StepRule, Stimulus};
-use ebcor::stages::{
-    Family, GridResult, Model, Verification, centre_requests, deim_rows, entry_error, full_requests, gate, lookup_entry, misses, mix,
-    Miss, Split, own_keys, pending_faults, pending_rows, rebuild, rows_of, split_axis, step_change_pct, tables_of, when_of, within_share, worst_of,
-};
+use ebcor::logic::when_of;
+use ebcor::lookup::lookup_entry;
+use ebcor::model::{Family, Model, centre_requests, deim_rows, full_requests, rebuild, rows_of};
+use ebcor::pending::{Miss, own_keys, pending_faults, pending_rows};
+use ebcor::score::{entry_error, worst_of};
+use ebcor::stages::grid::{GridResult, Split, split_axis, within_share};
+use ebcor::stages::step::step_change_pct;
+use ebcor::stages::verify::{Verification, gate, misses};
+use ebcor::table::{mix, tables_of};
 use ebcor::table::{Entry, Grid};
 use std::collections::BTreeMap;
 use std::panic::catch_unwind;
@@ -43,8 +48,8 @@ fn slews_split_at_the_midpoint_and_loads_at_the_geometric_mean() {
 
     // (0.0186 + 0.0966) / 2 = 0.0576, against sqrt(0.0186 * 0.0966) = 0.0423882
     close(Split::Arithmetic.point(0.0186, 0.0966), 0.0576, 1e-12);
-    assert_eq!(ebcor::stages::SLEW_SPLIT, Split::Arithmetic);
-    assert_eq!(ebcor::stages::LOAD_SPLIT, Split::Geometric);
+    assert_eq!(ebcor::stages::grid::SLEW_SPLIT, Split::Arithmetic);
+    assert_eq!(ebcor::stages::grid::LOAD_SPLIT, Split::Geometric);
     let (axis, _) = split_axis(&[0.0186, 0.0966, 0.174], &[0.5, 0.1], 13, Split::Arithmetic);
     close_axis(&axis, &[0.0186, 0.0576, 0.0966, 0.174]);
 }

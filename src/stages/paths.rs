@@ -1,13 +1,15 @@
 // Path correlation
 
-use crate::cells::TruthTable;
-use crate::deck::{PathCircuit, Point, StepRule, Stimulus, number};
-use crate::flow::Run;
+use crate::logic::TruthTable;
+use crate::deck::{Point, StepRule, Stimulus};
+use crate::path_deck::PathCircuit;
+use crate::run::Run;
 use crate::mapping::{LibertyCell, evaluate, read_cells, readiness, refusal};
 use crate::netlist::{Instance, Netlist, PathPin, parse_verilog, sensitise, spice_node};
 use crate::pool::Measures;
 use crate::sta::{PathPoint, Timing, TimedPath, time};
-use crate::stages::{CellInfo, Miss, listed_faults};
+use crate::pending::{Miss, listed_faults};
+use crate::stages::cells::CellInfo;
 use anyhow::{Context, Result, bail};
 use serde::{Deserialize, Serialize};
 use std::collections::{BTreeMap, BTreeSet};
@@ -510,59 +512,4 @@ pub fn path_gate(results: &[PointPaths]) -> Result<()> {
     }
     eprintln!("path gate met at {} point(s)", results.len());
     Ok(())
-}
-
-/// The paths report: every path with its OpenSTA and ngspice delay and error.
-pub fn report(run_id: &str, results: &[PointPaths], settings: &crate::flow::PathSettings, depth: usize) -> String {
-    let (title, section) = ("#".repeat(depth), "#".repeat(depth + 1));
-    let mut text = String::new();
-    writeln!(text, "{title} Timed paths\n").unwrap();
-    writeln!(text, "Run: {run_id}\n").unwrap();
-    writeln!(
-        text,
-        "OpenSTA times each path with tcl/time_paths.tcl on the written Liberty, with an input transition of {} ns and a load of {} pF on every output, \
-         and ngspice simulates the same netlist with the kit's subcircuits at the same point. The error is OpenSTA's delay against ngspice's, and the bound is {}%.\n",
-        number(settings.slew),
-        number(settings.load),
-        100.0 * PATH_BOUND
-    )
-    .unwrap();
-    writeln!(text, "| point | paths | worst error | worst path |\n|---|---|---|---|").unwrap();
-    for point in results {
-        match worst_path(&point.compared) {
-            Some(w) => writeln!(text, "| {} | {} | {:+.2}% | {} {} |", point.point, point.compared.len(), 100.0 * w.error(), w.design, w.path).unwrap(),
-            None => writeln!(text, "| {} | 0 | none | none |", point.point).unwrap(),
-        }
-    }
-    for point in results {
-        writeln!(text, "\n{section} {}\n", point.point).unwrap();
-        match &point.unmapped {
-            Some(reason) => writeln!(text, "The adder was not mapped: {reason}\n").unwrap(),
-            None => {
-                let cells: Vec<String> = point.adder_cells.iter().map(|(cell, count)| format!("{count} {cell}")).collect();
-                writeln!(
-                    text,
-                    "ABC mapped the adder to {}. OpenSTA gave {} adder paths, and the first {} that are true were simulated. \
-                     The worst path timed again from the SDF that OpenSTA wrote arrives at {} ns.\n",
-                    cells.join(", "),
-                    point.candidates,
-                    point.compared.iter().filter(|c| c.design == "adder4").count(),
-                    point.sdf_arrival.map(number).unwrap_or_else(|| "none".into())
-                )
-                .unwrap();
-            }
-        }
-        writeln!(text, "| design | side inputs | OpenSTA (ns) | ngspice (ns) | error | path |\n|---|---|---|---|---|---|").unwrap();
-        for c in &point.compared {
-            writeln!(text, "| {} | {} | {:.5} | {:.5} | {:+.2}% | {} |", c.design, c.side, c.sta, c.spice, 100.0 * c.error(), c.path).unwrap();
-        }
-        if !point.false_paths.is_empty() {
-            writeln!(text, "\nFalse adder paths, passed over in falling delay order:\n").unwrap();
-            writeln!(text, "| OpenSTA (ns) | enumeration | path |\n|---|---|---|").unwrap();
-            for f in &point.false_paths {
-                writeln!(text, "| {:.5} | {} | {} |", f.arrival, f.result, f.path).unwrap();
-            }
-        }
-    }
-    text
 }

@@ -1,17 +1,18 @@
 // Inversion stage
 
-use crate::crossing::{COLD, Found, HOT, Next, SPAN, STEP, Sample, Search, Worst, crossings, larger_corner, slope_at, smallest_end, supply, sweep_supplies, worst_corner};
+use crate::crossing::{COLD, Found, HOT, Next, SPAN, STEP, Sample, Search, crossings, slope_at, smallest_end, supply, sweep_supplies};
 use crate::deck::{Decks, Point, StepRule, Stimulus, arc_entry, number};
-use crate::flow::{Brackets, DELAY_KINDS, ROLES, Run, extrapolated, outside_span};
-use crate::paths::{PointPaths, TimedCircuit};
+use crate::flow::{Brackets, DELAY_KINDS, ROLES, extrapolated, outside_span};
+use crate::model::{Model, deim_rows, rebuild, requests_of, stimulus_rows};
 use crate::pool::{Job, Measures, deck_key};
-use crate::scaling::{BASE_TEMP, BASE_VDD, KFactors, ReferenceEntry, ReferenceRuns, TEMP_POINTS, VOLT_POINTS, fit, resolve, scale_entry};
-use crate::stages::{CellInfo, Model, deim_rows, rebuild, requests_of, simulate, stimulus_rows};
-use crate::table::{Entry, KINDS, error_in_bounds};
+use crate::run::{Run, simulate};
+use crate::scaling::{BASE_TEMP, BASE_VDD, CornerCount, KFactors, ReferenceEntry, ReferenceRuns, Spread, TEMP_POINTS, VOLT_POINTS, corner_counts, fit, kind_errors, resolve, scale_entry, temp_spread};
+use crate::stages::cells::CellInfo;
+use crate::stages::paths::{PointPaths, TimedCircuit};
+use crate::table::{Entry, KINDS};
 use anyhow::{Context, Result, bail, ensure};
 use serde::{Deserialize, Serialize};
 use std::collections::BTreeMap;
-use std::fmt::Write;
 
 /// Supply step of the direct sweep that seeds a path's search, in V.
 pub const PATH_STEP: f64 = 0.15;
@@ -79,24 +80,6 @@ pub struct PathBracket {
     pub pairs: usize,
 }
 
-/// Worst-corner counts of one cell and table kind at one flight supply.
-#[derive(Clone, Debug, Serialize, Deserialize)]
-pub struct CornerCount {
-    pub vdd: f64,
-    pub cell: String,
-    pub kind: String,
-    pub entries: usize,
-    pub cold: usize,
-    pub hot: usize,
-    pub both: usize,
-    pub linear_hot: usize,
-    pub linear_cold: usize,
-    pub linear_wrong: usize,
-    pub ebcor_hot: usize,
-    pub ebcor_cold: usize,
-    pub ebcor_wrong: usize,
-}
-
 /// Error of a set of values against the direct tables at one point, in units of the bound.
 #[derive(Clone, Debug, Serialize, Deserialize)]
 pub struct PointError {
@@ -107,16 +90,6 @@ pub struct PointError {
     pub linear_median: f64,
     pub ebcor_worst: f64,
     pub ebcor_median: f64,
-}
-
-/// Per-entry factor of one kind at its smallest and largest, with where each occurs.
-#[derive(Clone, Debug, Serialize, Deserialize)]
-pub struct Spread {
-    pub kind: String,
-    pub least: f64,
-    pub least_at: String,
-    pub most: f64,
-    pub most_at: String,
 }
 
 #[derive(Clone, Debug, Serialize, Deserialize)]
@@ -492,83 +465,6 @@ fn path_brackets(run: &Run, model: &Model, results: &[PointPaths]) -> Result<Vec
     Ok(out)
 }
 
-/// Median of a list, NaN for an empty one or one that holds a NaN.
-pub fn median(values: &[f64]) -> f64 {
-    if values.is_empty() || values.iter().any(|v| v.is_nan()) {
-        return f64::NAN;
-    }
-    let mut sorted = values.to_vec();
-    sorted.sort_by(f64::total_cmp);
-    let n = sorted.len();
-    if n % 2 == 1 { sorted[n / 2] } else { (sorted[n / 2 - 1] + sorted[n / 2]) / 2.0 }
-}
-
-/// Worst-corner counts for every cell and kind at one supply, from direct, linear and DEIM pairs.
-pub fn corner_counts(vdd: f64, cells: &[String], row_cells: &[String], direct: (&[Entry], &[Entry]), linear: (&[Entry], &[Entry]), ebcor: (&[Entry], &[Entry])) -> Result<Vec<CornerCount>> {
-    let rows = row_cells.len();
-    for (name, (cold, hot)) in [("direct", direct), ("linear", linear), ("DEIM", ebcor)] {
-        ensure!(cold.len() == rows && hot.len() == rows, "{name} tables at {vdd} V hold {} and {} entries for {rows} rows", cold.len(), hot.len());
-    }
-    let mut out = Vec::new();
-    for cell in cells {
-        for (kind, name) in KINDS.iter().enumerate() {
-            let mut count = CornerCount { vdd, cell: cell.clone(), kind: name.to_string(), entries: 0, cold: 0, hot: 0, both: 0, linear_hot: 0, linear_cold: 0, linear_wrong: 0, ebcor_hot: 0, ebcor_cold: 0, ebcor_wrong: 0 };
-            for row in (0..rows).filter(|r| row_cells[*r] == *cell) {
-                let truth = worst_corner(direct.1[row].get(kind), direct.0[row].get(kind))?;
-                let linear_pick = larger_corner(linear.1[row].get(kind), linear.0[row].get(kind))?;
-                let ebcor_pick = larger_corner(ebcor.1[row].get(kind), ebcor.0[row].get(kind))?;
-                count.entries += 1;
-                match truth {
-                    Worst::Cold => count.cold += 1,
-                    Worst::Hot => count.hot += 1,
-                    Worst::Both => count.both += 1,
-                }
-                match linear_pick {
-                    Worst::Hot => count.linear_hot += 1,
-                    Worst::Cold => count.linear_cold += 1,
-                    Worst::Both => {}
-                }
-                match ebcor_pick {
-                    Worst::Hot => count.ebcor_hot += 1,
-                    Worst::Cold => count.ebcor_cold += 1,
-                    Worst::Both => {}
-                }
-                count.linear_wrong += truth.disjoint(linear_pick) as usize;
-                count.ebcor_wrong += truth.disjoint(ebcor_pick) as usize;
-            }
-            out.push(count);
-        }
-    }
-    Ok(out)
-}
-
-/// Worst and median error of each kind against direct values, in units of the bound.
-pub fn kind_errors(values: &[Entry], direct: &[Entry]) -> Result<Vec<(f64, f64)>> {
-    ensure!(values.len() == direct.len(), "{} values against {} direct entries", values.len(), direct.len());
-    Ok((0..4)
-        .map(|kind| {
-            let errors: Vec<f64> = values.iter().zip(direct).map(|(v, d)| error_in_bounds(v.get(kind), d.get(kind))).collect();
-            (crate::stages::greatest(errors.iter().copied()), median(&errors))
-        })
-        .collect())
-}
-
-/// Smallest and largest k_temp that one reference entry alone would give, for every kind.
-pub fn temp_spread(references: &[ReferenceEntry], runs: &ReferenceRuns) -> Result<Vec<Spread>> {
-    let mut out = Vec::new();
-    for (kind, name) in KINDS.iter().enumerate() {
-        let mut each = Vec::new();
-        for (i, reference) in references.iter().enumerate() {
-            let alone = ReferenceRuns { base: vec![runs.base[i]], volt: runs.volt.iter().map(|(v, e)| (*v, vec![e[i]])).collect(), temp: runs.temp.iter().map(|(t, e)| (*t, vec![e[i]])).collect() };
-            each.push((fit(&alone, &[reference.label()])?.temp[kind], reference.label()));
-        }
-        let least = each.iter().min_by(|a, b| a.0.total_cmp(&b.0)).context("no reference entries")?;
-        let most = each.iter().max_by(|a, b| a.0.total_cmp(&b.0)).context("no reference entries")?;
-        out.push(Spread { kind: name.to_string(), least: least.0, least_at: least.1.clone(), most: most.0, most_at: most.1.clone() });
-    }
-    Ok(out)
-}
-
 /// The inversion stage: DEIM sweep, direct brackets, worst corners and the linear-scaling baseline.
 pub fn inversion(run: &Run, model: &Model, infos: &[CellInfo], paths: Option<&[PointPaths]>) -> Result<Inversion> {
     let settings = &run.flow.inversion;
@@ -664,181 +560,5 @@ pub fn inversion(run: &Run, model: &Model, infos: &[CellInfo], paths: Option<&[P
         notes,
     };
     run.save("inversion.json", &inversion)?;
-    std::fs::write(run.out.join("inversion.md"), report(run, &inversion, 1))?;
     Ok(inversion)
-}
-
-fn percent(part: usize, whole: usize) -> String {
-    if whole == 0 { "none".to_string() } else { format!("{:.1}%", 100.0 * part as f64 / whole as f64) }
-}
-
-/// The inversion report at a heading depth.
-pub fn report(run: &Run, inversion: &Inversion, depth: usize) -> String {
-    let h = |level: usize| "#".repeat(depth + level - 1);
-    let mut text = String::new();
-    let flag = row_flag(run, &[COLD, HOT]);
-    let _ = writeln!(text, "{} Inversion supply and worst corner\n", h(1));
-    let _ = writeln!(text, "Written by `ebcor inversion` (ebcor {}). Run: {}. Kit digest: {}. Every figure comes from the project's own ngspice decks.\n", env!("CARGO_PKG_VERSION"), inversion.run, run.digest);
-    let _ = writeln!(text, "The difference is delay at {} C minus delay at {} C. Every row uses -55 C, which is model extrapolation, and its flag column says so.", number(HOT), number(COLD));
-    for note in &inversion.notes {
-        let _ = writeln!(text, "Flag: {note}.");
-    }
-    let _ = writeln!(text);
-
-    // Sweep
-    let _ = writeln!(text, "{} DEIM sweep\n", h(2));
-    let _ = writeln!(
-        text,
-        "{} supplies from {} V to {} V in {} mV steps at both temperatures, {} arc decks. A crossing is a sign change between two supplies, placed by linear interpolation.\n",
-        inversion.supplies.len(),
-        number(inversion.supplies[0]),
-        number(*inversion.supplies.last().unwrap()),
-        number(STEP * 1e3),
-        inversion.sweep_decks
-    );
-    let _ = writeln!(text, "| table | entries | one crossing | none | two or more | lowest estimate (V) | at | highest estimate (V) | at | flag |");
-    let _ = writeln!(text, "|---|---|---|---|---|---|---|---|---|---|");
-    let place = |e: Option<&EntrySweep>| e.map_or(("none".to_string(), "-".to_string()), |e| (format!("{:.3}", e.crossings[0]), format!("slew {} load {}", number(e.slew), number(e.load))));
-    for t in &inversion.tables {
-        let (low, low_at) = place(t.extreme(false));
-        let (high, high_at) = place(t.extreme(true));
-        let _ = writeln!(text, "| {} | {} | {} | {} | {} | {low} | {low_at} | {high} | {high_at} | {flag} |", t.name, t.entries.len(), t.count(1), t.count(0), t.several().count());
-    }
-    let _ = writeln!(text);
-    let several: Vec<(&TableSweep, &EntrySweep)> = inversion.tables.iter().flat_map(|t| t.several().map(move |e| (t, e))).collect();
-    if several.is_empty() {
-        let _ = writeln!(text, "No entry shows two or more estimated crossings.\n");
-    } else {
-        let _ = writeln!(text, "Entries with two or more estimated crossings. None of them is given a single crossing.\n");
-        let _ = writeln!(text, "| table | slew | load | estimated crossings (V) | flag |");
-        let _ = writeln!(text, "|---|---|---|---|---|");
-        for (t, e) in several {
-            let list: Vec<String> = e.crossings.iter().map(|c| format!("{c:.3}")).collect();
-            let _ = writeln!(text, "| {} | {} | {} | {} | {flag} |", t.name, number(e.slew), number(e.load), list.join(", "));
-        }
-        let _ = writeln!(text);
-    }
-
-    // Cells
-    let _ = writeln!(text, "Crossings of each cell over its delay tables. The estimates are the DEIM sweep's single crossings; the direct range runs from the lowest to the highest end of the cell's direct brackets.\n");
-    let _ = writeln!(text, "| cell | entries | one crossing | none | two or more | estimates (V) | direct brackets (V) | flag |");
-    let _ = writeln!(text, "|---|---|---|---|---|---|---|---|");
-    let mut cells: Vec<&str> = Vec::new();
-    for t in &inversion.tables {
-        if !cells.contains(&t.cell.as_str()) {
-            cells.push(&t.cell);
-        }
-    }
-    for cell in cells {
-        let tables: Vec<&TableSweep> = inversion.tables.iter().filter(|t| t.cell == cell).collect();
-        let estimates: Vec<f64> = tables.iter().flat_map(|t| t.entries.iter().filter(|e| e.crossings.len() == 1).map(|e| e.crossings[0])).collect();
-        let ends: Vec<f64> = inversion
-            .brackets
-            .iter()
-            .filter(|b| tables.iter().any(|t| t.name == b.table))
-            .flat_map(|b| &b.found)
-            .flat_map(|f| match f {
-                Found::Bracket { low, high } => vec![low.vdd, high.vdd],
-                Found::None { .. } => Vec::new(),
-            })
-            .collect();
-        let range = |values: &[f64], digits: usize| {
-            let least = values.iter().copied().fold(f64::INFINITY, f64::min);
-            let most = values.iter().copied().fold(f64::NEG_INFINITY, f64::max);
-            if values.is_empty() { "none".to_string() } else { format!("{least:.digits$} to {most:.digits$}") }
-        };
-        let sum = |crossings: usize| tables.iter().map(|t| t.count(crossings)).sum::<usize>();
-        let several: usize = tables.iter().map(|t| t.several().count()).sum();
-        let entries: usize = tables.iter().map(|t| t.entries.len()).sum();
-        let _ = writeln!(text, "| {cell} | {entries} | {} | {} | {several} | {} | {} | {flag} |", sum(1), sum(0), range(&estimates, 3), range(&ends, 4));
-    }
-    let _ = writeln!(text);
-
-    // Brackets
-    let _ = writeln!(text, "{} Direct brackets\n", h(2));
-    let _ = writeln!(text, "Paired decks that differ only in their `.temp` line start at the DEIM estimate (or, with no estimated crossing, at the sweep's end where the difference is smallest), step outward in {} mV and bisect to {} mV between {} V and {} V. The offset is the estimate less the bracket's middle. A search that meets the sign change on its first step keeps the estimate as one end of its bracket, so an offset of half the bracket's width (3.1 mV of a 6.25 mV bracket) means that the estimate lies inside the bracket.\n", number(STEP * 1e3), number(crate::crossing::RESOLUTION * 1e3), number(SPAN.0), number(SPAN.1));
-    let _ = writeln!(text, "| table | entry | slew | load | DEIM estimate (V) | start (V) | direct result | offset (mV) | pairs | flag |");
-    let _ = writeln!(text, "|---|---|---|---|---|---|---|---|---|---|");
-    for b in &inversion.brackets {
-        if b.found.is_empty() {
-            let _ = writeln!(text, "| {} | {} | - | - | - | - | no entry of the table has exactly one estimated crossing | - | 0 | {flag} |", b.table, b.role);
-            continue;
-        }
-        let estimates = if b.estimates.is_empty() { "none".to_string() } else { b.estimates.iter().map(|e| format!("{e:.3}")).collect::<Vec<_>>().join(", ") };
-        let starts = b.starts.iter().map(|s| number(*s)).collect::<Vec<_>>().join(", ");
-        let results = b.found.iter().map(found_text).collect::<Vec<_>>().join("; ");
-        let offsets: Vec<String> = b.found.iter().filter_map(|f| b.estimates.iter().map(|e| offset_mv(*e, f)).filter_map(|o| o).min_by(|a, c| a.abs().total_cmp(&c.abs()))).map(|o| format!("{o:+.1}")).collect();
-        let offsets = if offsets.is_empty() { "-".to_string() } else { offsets.join(", ") };
-        let _ = writeln!(text, "| {} | {} | {} | {} | {estimates} | {starts} | {results} | {offsets} | {} | {flag} |", b.table, b.role, number(b.slew), number(b.load), b.pairs);
-    }
-    let _ = writeln!(text);
-
-    // Paths
-    let _ = writeln!(text, "{} Paths\n", h(2));
-    if inversion.paths.is_empty() {
-        let _ = writeln!(text, "This flow brackets no paths.\n");
-    } else {
-        let _ = writeln!(text, "Each distinct path of the paths stage (timed at {}) runs as the paths stage's deck with only the supply and `.temp` changed. A direct sweep in {} mV steps seeds each search, because no DEIM model of a whole path exists.\n", inversion.path_points.join(", "), number(PATH_STEP * 1e3));
-        let _ = writeln!(text, "| path | sweep estimate (V) | direct result | pairs | flag |");
-        let _ = writeln!(text, "|---|---|---|---|---|");
-        for p in &inversion.paths {
-            let estimates = if p.estimates.is_empty() { "none".to_string() } else { p.estimates.iter().map(|e| format!("{e:.3}")).collect::<Vec<_>>().join(", ") };
-            let results = p.found.iter().map(found_text).collect::<Vec<_>>().join("; ");
-            let _ = writeln!(text, "| {} | {estimates} | {results} | {} | {flag} |", p.path, p.pairs);
-        }
-        let _ = writeln!(text);
-    }
-
-    // Worst corners
-    let _ = writeln!(text, "{} Worst corner at the flight supplies\n", h(2));
-    let _ = writeln!(text, "The direct worst corner of every entry comes from direct full tables at -55 C and 125 C. Where the two differ by less than the measurement share (1% of the larger or 0.4 ps) both are worst. Linear scaling and Ebcor's DEIM tables each name their larger corner, and a pick is wrong where it shares no corner with the direct one.\n");
-    let _ = writeln!(text, "| supply (V) | cell | kind | entries | direct cold | direct hot | direct both | linear picks | linear wrong | Ebcor picks | Ebcor wrong | flag |");
-    let _ = writeln!(text, "|---|---|---|---|---|---|---|---|---|---|---|---|");
-    let picks = |cold: usize, hot: usize, entries: usize| match (cold, hot) {
-        (_, 0) if cold == entries => "cold".to_string(),
-        (0, _) if hot == entries => "hot".to_string(),
-        (cold, hot) => format!("cold {cold}, hot {hot}, equal {}", entries - cold - hot),
-    };
-    for c in &inversion.corners {
-        let (linear, ebcor) = (picks(c.linear_cold, c.linear_hot, c.entries), picks(c.ebcor_cold, c.ebcor_hot, c.entries));
-        let _ = writeln!(text, "| {} | {} | {} | {} | {} | {} | {} | {linear} | {} | {ebcor} | {} | {flag} |", number(c.vdd), c.cell, c.kind, c.entries, c.cold, c.hot, c.both, percent(c.linear_wrong, c.entries), percent(c.ebcor_wrong, c.entries));
-    }
-    let _ = writeln!(text);
-    let mut supplies: Vec<f64> = inversion.corners.iter().map(|c| c.vdd).collect();
-    supplies.dedup();
-    for vdd in supplies {
-        let at: Vec<&CornerCount> = inversion.corners.iter().filter(|c| c.vdd == vdd).collect();
-        let total: usize = at.iter().map(|c| c.entries).sum();
-        let _ = writeln!(
-            text,
-            "At {} V over {total} entries and kinds: linear scaling picks a wrong corner at {}, Ebcor at {}; the direct tables give both corners at {}.",
-            number(vdd),
-            percent(at.iter().map(|c| c.linear_wrong).sum(), total),
-            percent(at.iter().map(|c| c.ebcor_wrong).sum(), total),
-            percent(at.iter().map(|c| c.both).sum(), total)
-        );
-    }
-    if !inversion.path_points.is_empty() {
-        let _ = writeln!(text, "\nPaths are timed at {}.", inversion.path_points.join(", "));
-    }
-    let _ = writeln!(text);
-
-    // Baseline
-    let b = &inversion.baseline;
-    let _ = writeln!(text, "{} Linear-scaling baseline\n", h(2));
-    let _ = writeln!(text, "Base tables are direct full tables at {} V and {} C. The factors are least-squares fits over {} reference entries at {} V and at {} C, each value scaled as base x (1 + k_volt dV) x (1 + k_temp dT).\n", number(BASE_VDD), number(BASE_TEMP), b.references, VOLT_POINTS.iter().map(|v| number(*v)).collect::<Vec<_>>().join(", "), TEMP_POINTS.iter().map(|t| number(*t)).collect::<Vec<_>>().join(" and "));
-    let _ = writeln!(text, "| kind | k_volt (1/V) | k_temp (1/C) | least k_temp of one entry | at | most k_temp of one entry | at |");
-    let _ = writeln!(text, "|---|---|---|---|---|---|---|");
-    for (kind, spread) in b.temp_spread.iter().enumerate() {
-        let _ = writeln!(text, "| {} | {:.5} | {:.6} | {:.6} | {} | {:.6} | {} |", spread.kind, b.factors.volt[kind], b.factors.temp[kind], spread.least, spread.least_at, spread.most, spread.most_at);
-    }
-    let _ = writeln!(text);
-    let _ = writeln!(text, "Error against the direct tables over every entry, in units of the bound (max(5%, 2 ps)):\n");
-    let _ = writeln!(text, "| point | kind | linear worst | linear median | Ebcor worst | Ebcor median | flag |");
-    let _ = writeln!(text, "|---|---|---|---|---|---|---|");
-    for e in &b.errors {
-        let _ = writeln!(text, "| {} | {} | {:.3} | {:.3} | {:.3} | {:.3} | {} |", e.point, e.kind, e.linear_worst, e.linear_median, e.ebcor_worst, e.ebcor_median, row_flag(run, &[e.temp]));
-    }
-    let _ = writeln!(text);
-    text
 }

@@ -1,4 +1,4 @@
-// Cell analysis from truth tables
+// Cell logic, arcs and default tables
 
 use crate::deck::{Point, Stimulus};
 use crate::pool::Measures;
@@ -215,6 +215,62 @@ pub fn timing_sense(stimuli: &[&Stimulus]) -> &'static str {
 /// The point at which truth tables are run.
 pub fn truth_point() -> Point {
     Point { process: "tt".into(), vdd: 1.2, temp: 25.0 }
+}
+
+/// One arc as the Liberty writer puts it out: a stimulus of its own, or the default over several.
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
+pub struct WrittenArc {
+    pub cell: String,
+    pub pin: String,
+    pub when: Option<String>,
+    pub sdf_cond: Option<String>,
+    pub members: Vec<usize>,
+}
+
+impl WrittenArc {
+    /// Name of the arc in pending keys: CELL/PIN for a pin's only arc, else CELL/PIN/WHEN or CELL/PIN/default.
+    pub fn key(&self) -> String {
+        match (&self.when, self.members.len()) {
+            (Some(when), _) => format!("{}/{}/{when}", self.cell, self.pin),
+            (None, 1) => format!("{}/{}", self.cell, self.pin),
+            (None, _) => format!("{}/{}/default", self.cell, self.pin),
+        }
+    }
+}
+
+/// Liberty `when` string of a side state.
+pub fn when_of(stimulus: &Stimulus) -> String {
+    stimulus.side.iter().map(|(pin, high)| if *high { pin.clone() } else { format!("!{pin}") }).collect::<Vec<_>>().join("&")
+}
+
+/// SDF condition of a side state, written as the kit writes it (A1 == 1'b1 && A2 == 1'b0).
+pub fn sdf_cond_of(stimulus: &Stimulus) -> String {
+    stimulus.side.iter().map(|(pin, high)| format!("{pin} == 1'b{}", *high as u8)).collect::<Vec<_>>().join(" && ")
+}
+
+/// Arcs of a stimulus list: arc i is stimulus i, and the defaults of pins with several states follow.
+pub fn written_arcs(stimuli: &[Stimulus]) -> Vec<WrittenArc> {
+    let members = |s: &Stimulus| -> Vec<usize> { (0..stimuli.len()).filter(|t| stimuli[*t].cell == s.cell && stimuli[*t].related == s.related).collect() };
+    let mut arcs: Vec<WrittenArc> = stimuli
+        .iter()
+        .enumerate()
+        .map(|(i, s)| {
+            let shared = members(s).len() > 1;
+            WrittenArc { cell: s.cell.clone(), pin: s.related.clone(), when: shared.then(|| when_of(s)), sdf_cond: shared.then(|| sdf_cond_of(s)), members: vec![i] }
+        })
+        .collect();
+    for (i, s) in stimuli.iter().enumerate() {
+        let group = members(s);
+        if group.len() > 1 && group[0] == i {
+            arcs.push(WrittenArc { cell: s.cell.clone(), pin: s.related.clone(), when: None, sdf_cond: None, members: group });
+        }
+    }
+    arcs
+}
+
+/// Name of an arc in reports: its stimulus, or its key marked as a default.
+pub fn arc_label(stimuli: &[Stimulus], arc: &WrittenArc) -> String {
+    if arc.members.len() == 1 { stimuli[arc.members[0]].label() } else { format!("{} [default]", arc.key()) }
 }
 
 #[cfg(test)]

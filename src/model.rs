@@ -1,0 +1,180 @@
+// Trained model and its rebuild
+
+use crate::deck::{Point, StepRule, Stimulus};
+use crate::logic::{WrittenArc, default_table};
+use crate::pod;
+use crate::table::{Entry, Grid, KINDS};
+use anyhow::{Context, Result, ensure};
+use nalgebra::DMatrix;
+use serde::{Deserialize, Serialize};
+use std::collections::{BTreeMap, BTreeSet};
+
+#[derive(Clone, Debug, Serialize, Deserialize)]
+pub struct Row {
+    pub stimulus: usize,
+    pub slew: usize,
+    pub load: usize,
+}
+
+#[derive(Clone, Debug, Serialize, Deserialize)]
+pub struct Family {
+    pub kind: String,
+    pub k: usize,
+    pub met: bool,
+    pub worst_by_k: Vec<f64>,
+    pub energy: f64,
+    pub amplification: f64,
+    pub tolerances: Vec<f64>,
+    pub basis: Vec<Vec<f64>>,
+    pub indices: Vec<usize>,
+}
+
+#[derive(Clone, Debug, Serialize, Deserialize)]
+pub struct Model {
+    pub run: String,
+    pub digest: String,
+    pub step: StepRule,
+    pub stimuli: Vec<Stimulus>,
+    pub grids: Vec<Grid>,
+    pub rows: Vec<Row>,
+    pub training: Vec<Point>,
+    pub reference: usize,
+    pub interior: Vec<usize>,
+    pub families: Vec<Family>,
+    #[serde(default)]
+    pub cell_families: Vec<CellFamily>,
+}
+
+/// One table kind of one cell, reduced on the cell's rows only.
+#[derive(Clone, Debug, Serialize, Deserialize)]
+pub struct CellFamily {
+    pub cell: String,
+    pub kind: String,
+    pub rows: Vec<usize>,
+    pub k: usize,
+    pub met: bool,
+    pub worst_by_k: Vec<f64>,
+    pub energy: f64,
+    pub amplification: f64,
+    pub basis: Vec<Vec<f64>>,
+    pub indices: Vec<usize>,
+}
+
+/// Basis, order and DEIM rows of one kind over a subset of the snapshot rows.
+pub fn cell_family(cell: &str, kind: usize, rows: Vec<usize>, x: &DMatrix<f64>, tolerances: &[f64], interior: &[usize], max_order: usize, share: f64) -> Result<CellFamily> {
+    ensure!(!rows.is_empty(), "{cell} has no rows");
+    let sub = x.select_rows(rows.iter());
+    let tol: Vec<f64> = rows.iter().map(|r| tolerances[*r]).collect();
+    let max_k = max_order.min(x.ncols() - 1);
+    let choice = pod::choose_order(&sub, &tol, interior, max_k, share).with_context(|| format!("order of {cell} {}", KINDS[kind]))?;
+    let svd = pod::svd(&pod::scale_rows(&sub, &tol))?;
+    let basis = svd.u.columns(0, choice.k).into_owned();
+    let indices = pod::deim(&basis)?;
+    Ok(CellFamily {
+        cell: cell.to_string(),
+        kind: KINDS[kind].to_string(),
+        rows,
+        k: choice.k,
+        met: choice.met,
+        worst_by_k: choice.worst_by_k,
+        energy: pod::energy_kept(&svd.singular, choice.k)?,
+        amplification: pod::amplification(&basis, &indices)?,
+        basis: (0..basis.nrows()).map(|r| basis.row(r).iter().copied().collect()).collect(),
+        indices,
+    })
+}
+
+pub fn matrix(rows: &[Vec<f64>]) -> DMatrix<f64> {
+    let columns = rows.first().map_or(0, Vec::len);
+    DMatrix::from_fn(rows.len(), columns, |r, c| rows[r][c])
+}
+
+pub fn rows_of(grids: &[Grid]) -> Vec<Row> {
+    let mut rows = Vec::new();
+    for (stimulus, grid) in grids.iter().enumerate() {
+        for slew in 0..grid.slews.len() {
+            for load in 0..grid.loads.len() {
+                rows.push(Row { stimulus, slew, load });
+            }
+        }
+    }
+    rows
+}
+
+pub fn requests_of(rows: &[Row], stimuli: &[Stimulus], grids: &[Grid]) -> Vec<(Stimulus, f64, f64)> {
+    rows.iter().map(|r| (stimuli[r.stimulus].clone(), grids[r.stimulus].slews[r.slew], grids[r.stimulus].loads[r.load])).collect()
+}
+
+pub fn full_requests(stimulus: &Stimulus, grid: &Grid) -> Vec<(Stimulus, f64, f64)> {
+    let mut out = Vec::new();
+    for slew in &grid.slews {
+        for load in &grid.loads {
+            out.push((stimulus.clone(), *slew, *load));
+        }
+    }
+    out
+}
+
+pub fn centre_requests(stimulus: &Stimulus, grid: &Grid) -> Vec<(Stimulus, f64, f64)> {
+    let mut out = Vec::new();
+    for i in 0..grid.slews.len() - 1 {
+        for j in 0..grid.loads.len() - 1 {
+            out.push((stimulus.clone(), (grid.slews[i] + grid.slews[i + 1]) / 2.0, (grid.loads[j] + grid.loads[j + 1]) / 2.0));
+        }
+    }
+    out
+}
+
+/// Rebuilds every entry from the simulated DEIM rows, keeping those rows as measured.
+pub fn rebuild(model: &Model, measured: &BTreeMap<usize, Entry>) -> Result<Vec<Entry>> {
+    let mut values = vec![[0.0f64; 4]; model.rows.len()];
+    for (kind, family) in model.families.iter().enumerate() {
+        let basis = DMatrix::from_fn(family.basis.len(), family.k, |r, c| family.basis[r][c]);
+        let sampled: Vec<f64> = family.indices.iter().map(|i| measured[i].get(kind) / family.tolerances[*i]).collect();
+        let scaled = pod::reconstruct(&basis, &family.indices, &sampled)?;
+        for row in 0..model.rows.len() {
+            values[row][kind] = scaled[row] * family.tolerances[row];
+        }
+    }
+    Ok(values
+        .iter()
+        .enumerate()
+        .map(|(row, v)| measured.get(&row).copied().unwrap_or(Entry { cell_rise: v[0], cell_fall: v[1], rise_transition: v[2], fall_transition: v[3] }))
+        .collect())
+}
+
+pub fn deim_rows(model: &Model) -> Vec<usize> {
+    model.families.iter().flat_map(|f| f.indices.iter().copied()).collect::<BTreeSet<_>>().into_iter().collect()
+}
+
+/// Model rows of one stimulus, in table order.
+pub fn stimulus_rows(model: &Model, stimulus: usize) -> Vec<usize> {
+    (0..model.rows.len()).filter(|r| model.rows[*r].stimulus == stimulus).collect()
+}
+
+/// Values of an arc at every entry: its own stimulus, or the default over its members.
+pub fn arc_values(model: &Model, arc: &WrittenArc, entries: &[Entry]) -> Result<Vec<Entry>> {
+    let tables: Vec<Vec<Entry>> = arc.members.iter().map(|m| stimulus_rows(model, *m).iter().map(|r| entries[*r]).collect()).collect();
+    let members: Vec<(&Grid, &[Entry])> = arc.members.iter().zip(&tables).map(|(m, values)| (&model.grids[*m], values.as_slice())).collect();
+    default_table(&members).with_context(|| arc.key())
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn cell_family_uses_only_its_rows() {
+        // Rows 0-2 belong to another cell and grow with the column, rows 3-5 are one shape times a
+        // factor, so one mode rebuilds them exactly and the order is 1
+        let x = DMatrix::from_fn(6, 5, |r, c| if r < 3 { (r + 1) as f64 * (c * c + 1) as f64 } else { (r as f64 - 2.0) * 0.1 * (1.0 + 0.2 * c as f64) });
+        let tolerances: Vec<f64> = (0..6).map(|r| crate::table::bound(x[(r, 2)])).collect();
+        let family = cell_family("b", 1, vec![3, 4, 5], &x, &tolerances, &[1, 2, 3], 3, 0.4).unwrap();
+        assert_eq!(family.k, 1);
+        assert!(family.met);
+        assert_eq!(family.basis.len(), 3);
+        assert!(family.indices.len() == 1 && family.indices[0] < 3, "{:?}", family.indices);
+        assert_eq!(family.kind, "cell_fall");
+        assert!(cell_family("b", 1, Vec::new(), &x, &tolerances, &[1], 3, 0.4).is_err());
+    }
+}

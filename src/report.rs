@@ -1,0 +1,426 @@
+// Flow, path and inversion reports
+
+use crate::crossing::{COLD, Found, HOT, SPAN, STEP};
+use crate::deck::{Point, number};
+use crate::flow::{basis_flags, extrapolated};
+use crate::histogram::{add_pairs, histogram_table};
+use crate::model::Model;
+use crate::pending::{Miss, omitted_arcs};
+use crate::run::Run;
+use crate::score::{Worst, worst_kept};
+use crate::stages::grid::GridResult;
+use crate::scaling::{BASE_TEMP, BASE_VDD, CornerCount, TEMP_POINTS, VOLT_POINTS};
+use crate::stages::inversion::{EntrySweep, Inversion, PATH_STEP, TableSweep, found_text, offset_mv, row_flag};
+use crate::stages::paths::{PATH_BOUND, PointPaths, worst_path};
+use crate::stages::predict::Prediction;
+use crate::stages::step::StepStudy;
+use crate::stages::verify::Verification;
+use anyhow::{Context, Result};
+use std::fmt::Write;
+
+/// Extrapolation column of a prediction row: the models' range and the basis span, or "no".
+pub fn extrapolation_flag(training: &[Point], point: &Point) -> String {
+    let mut words = Vec::new();
+    if extrapolated(point.temp) {
+        words.push("model extrapolation, outside -40 C to 125 C".to_string());
+    }
+    words.extend(basis_flags(training, point));
+    if words.is_empty() { "no".to_string() } else { words.join("; ") }
+}
+
+#[allow(clippy::too_many_arguments)]
+pub fn report(run: &Run, model: &Model, grids: &[GridResult], step: &StepStudy, predictions: &[Prediction], verifications: &[Verification], missed: &[Miss], sections: &str, seconds: f64) -> Result<String> {
+    let mut text = String::new();
+    writeln!(text, "# Ebcor {} flow", run.flow.name)?;
+    writeln!(text)?;
+    writeln!(text, "Written by `ebcor flow` (ebcor {}). Every figure below comes from the project's own ngspice decks, run by this flow or taken from its cache (counts at the end).", env!("CARGO_PKG_VERSION"))?;
+    writeln!(text)?;
+    writeln!(text, "Run: {}. Kit digest: {}.", run.run_id, run.digest)?;
+    writeln!(text)?;
+    writeln!(text, "## Time step")?;
+    writeln!(text)?;
+    writeln!(text, "| steps per edge | reltol | entries | worst change (%) | at |")?;
+    writeln!(text, "|---|---|---|---|---|")?;
+    for round in &step.rounds {
+        writeln!(text, "| {} | {:e} | {} | {:.3} | {} |", round.rule.steps_per_edge, round.rule.reltol, round.entries, round.worst_change_pct, round.worst_at)?;
+    }
+    writeln!(text)?;
+    writeln!(text, "## Index grids")?;
+    writeln!(text)?;
+    writeln!(text, "| cell | slews | loads | rounds | worst cell centre (bound) | at | within budget | share met |")?;
+    writeln!(text, "|---|---|---|---|---|---|---|---|")?;
+    for g in grids {
+        writeln!(
+            text,
+            "| {} | {} | {} | {} | {:.3} | {} | {} | {} |",
+            g.cell,
+            g.grid.slews.len(),
+            g.grid.loads.len(),
+            g.rounds,
+            g.worst_centre,
+            g.worst_centre_at,
+            g.within_budget,
+            g.accepted
+        )?;
+    }
+    writeln!(text)?;
+    writeln!(text, "## Families")?;
+    writeln!(text)?;
+    writeln!(text, "{} training points, {} entries for each family.", model.training.len(), model.rows.len())?;
+    writeln!(text)?;
+    writeln!(text, "| family | k | energy kept | amplification | leave-one-out worst (bound) | share met |")?;
+    writeln!(text, "|---|---|---|---|---|---|")?;
+    for f in &model.families {
+        writeln!(text, "| {} | {} | {:.8} | {:.2} | {:.3} | {} |", f.kind, f.k, f.energy, f.amplification, f.worst_by_k[f.k - 1], f.met)?;
+    }
+    writeln!(text)?;
+    writeln!(text, "## Predictions")?;
+    writeln!(text)?;
+    writeln!(text, "| target | V | C | arc and capacitance decks | extrapolation |")?;
+    writeln!(text, "|---|---|---|---|---|")?;
+    for p in predictions {
+        let flag = extrapolation_flag(&model.training, &p.target.point);
+        writeln!(text, "| {} | {} | {} | {} | {} |", p.target.name, number(p.target.point.vdd), number(p.target.point.temp), p.runs, flag)?;
+    }
+    writeln!(text)?;
+    writeln!(text, "## Unseen points")?;
+    writeln!(text)?;
+    writeln!(text, "| target | unseen entries | worst on grid (bound) | at | cell centres | worst off grid (bound) | at | decks for a full point |")?;
+    writeln!(text, "|---|---|---|---|---|---|---|---|")?;
+    for v in verifications {
+        writeln!(text, "| {} | {} | {:.3} | {} | {} | {:.3} | {} | {} |", v.target, v.unseen, v.worst_on_grid, v.worst_on_grid_at, v.centres, v.worst_off_grid, v.worst_off_grid_at, v.full_point_runs)?;
+    }
+    writeln!(text)?;
+    writeln!(text, "## Written arcs")?;
+    writeln!(text)?;
+    writeln!(text, "Worst unseen-point error of each arc over the verified points, in units of the bound. A default arc is checked against the largest value over its side states in the direct runs, delay and transition each on its own.")?;
+    writeln!(text)?;
+    writeln!(text, "| arc | worst on grid | at | worst off grid | at | written |")?;
+    writeln!(text, "|---|---|---|---|---|---|")?;
+    let omitted = omitted_arcs(&run.flow.name, missed);
+    if let Some(first) = verifications.first() {
+        for arc in &first.arcs {
+            let over = Worst::over(arc.name.clone(), verifications.iter().flat_map(|v| v.arcs.iter().filter(|a| a.name == arc.name)));
+            let written = if omitted.contains(&arc.name) { "left out" } else { "yes" };
+            writeln!(text, "| {} | {:.3} | {} | {:.3} | {} | {written} |", over.name, over.on_grid, over.on_grid_at, over.off_grid, over.off_grid_at)?;
+        }
+    }
+    writeln!(text)?;
+    writeln!(text, "Worst unseen-point error of the arcs that the libraries hold, in units of the bound:")?;
+    writeln!(text)?;
+    writeln!(text, "| target | arcs written | worst on grid | at | worst off grid | at |")?;
+    writeln!(text, "|---|---|---|---|---|---|")?;
+    for v in verifications {
+        let kept = worst_kept(&v.arcs, &omitted);
+        writeln!(text, "| {} | {} | {:.3} | {} | {:.3} | {} |", v.target, kept.name, kept.on_grid, kept.on_grid_at, kept.off_grid, kept.off_grid_at)?;
+    }
+    writeln!(text)?;
+    text += &comparison_text(model, verifications, &omitted)?;
+        writeln!(text, "## Shares not met")?;
+    writeln!(text)?;
+    if missed.is_empty() {
+        writeln!(text, "Every grid and family met its share of the bound.")?;
+    } else {
+        writeln!(text, "| pending key | reason |")?;
+        writeln!(text, "|---|---|")?;
+        for miss in missed {
+            writeln!(text, "| {} | {} |", miss.key, miss.reason)?;
+        }
+    }
+    writeln!(text)?;
+    text += sections;
+    writeln!(text)?;
+    writeln!(
+        text,
+        "Decks: {} run, {} from the cache, {} failed. The flow took {:.0} s with {} ngspice workers.",
+        run.pool.runs.load(std::sync::atomic::Ordering::Relaxed),
+        run.pool.hits.load(std::sync::atomic::Ordering::Relaxed),
+        run.pool.failures.load(std::sync::atomic::Ordering::Relaxed),
+        seconds,
+        run.pool.jobs
+    )?;
+    std::fs::write(run.out.join("report.md"), &text)?;
+    Ok(text)
+}
+
+/// DEIM against the uniform subsample and the per-cell families, with the histograms summed over the verified points.
+pub fn comparison_text(model: &Model, verifications: &[Verification], omitted: &[String]) -> Result<String> {
+    let mut text = String::new();
+    writeln!(text, "## DEIM against a uniform subsample")?;
+    writeln!(text)?;
+    writeln!(text, "The uniform subsample places each family's k rows at the centres of k equal blocks of the row order and rebuilds with the same basis, from the direct values at those rows. Both are scored against the direct tables, in units of the bound, over the arcs that the libraries hold ({} left out).", omitted.len())?;
+    writeln!(text)?;
+    writeln!(text, "| target | DEIM rows | DEIM worst on grid | DEIM worst off grid | uniform rows | uniform worst on grid | at | uniform worst off grid | singular |")?;
+    writeln!(text, "|---|---|---|---|---|---|---|---|---|")?;
+    for v in verifications {
+        let u = v.uniform.as_ref().context("verification has no uniform subsample")?;
+        let singular = if u.singular.is_empty() { "none".to_string() } else { u.singular.join("; ") };
+        let (d, w) = (worst_kept(&v.arcs, omitted), worst_kept(&u.arcs, omitted));
+        writeln!(text, "| {} | {} | {:.3} | {:.3} | {} | {:.3} | {} | {:.3} | {singular} |", v.target, v.prediction_runs, d.on_grid, d.off_grid, u.runs, w.on_grid, w.on_grid_at, w.off_grid)?;
+    }
+    writeln!(text)?;
+    let mut sum = Vec::new();
+    for v in verifications {
+        add_pairs(&mut sum, &v.histograms)?;
+    }
+    let compared: usize = verifications.iter().map(|v| v.compared).sum();
+    writeln!(text, "### Histograms")?;
+    writeln!(text)?;
+    writeln!(text, "Unseen-entry errors on the grid, in units of the bound, summed over {} verified point(s). Both selections are counted over the same {compared} entries, those that neither simulated, each entry once for every kind. Bins are closed at their upper edge.", verifications.len())?;
+    writeln!(text)?;
+    text += &histogram_table(&sum);
+    writeln!(text)?;
+    if !model.cell_families.is_empty() {
+        writeln!(text, "## Per-cell families")?;
+        writeln!(text)?;
+        writeln!(text, "One family for each cell and kind, trained on the same snapshots and rebuilt at each verified point from the direct values at its own DEIM rows.")?;
+        writeln!(text)?;
+        writeln!(text, "| cell | kind | k | energy kept | amplification | leave-one-out worst (bound) |")?;
+        writeln!(text, "|---|---|---|---|---|---|")?;
+        for f in &model.cell_families {
+            writeln!(text, "| {} | {} | {} | {:.8} | {:.2} | {:.3} |", f.cell, f.kind, f.k, f.energy, f.amplification, f.worst_by_k[f.k - 1])?;
+        }
+        writeln!(text)?;
+        writeln!(text, "Worst errors over the arcs that the libraries hold, in units of the bound:")?;
+        writeln!(text)?;
+        writeln!(text, "| target | library-wide rows | worst on grid | worst off grid | per-cell rows | worst on grid | at | worst off grid | at |")?;
+        writeln!(text, "|---|---|---|---|---|---|---|---|---|")?;
+        for v in verifications {
+            let c = v.per_cell.as_ref().context("verification has no per-cell study")?;
+            let (d, p) = (worst_kept(&v.arcs, omitted), worst_kept(&c.arcs, omitted));
+            writeln!(text, "| {} | {} | {:.3} | {:.3} | {} | {:.3} | {} | {:.3} | {} |", v.target, v.prediction_runs, d.on_grid, d.off_grid, c.runs, p.on_grid, p.on_grid_at, p.off_grid, p.off_grid_at)?;
+        }
+        writeln!(text)?;
+    }
+    Ok(text)
+}
+
+/// The paths report: every path with its OpenSTA and ngspice delay and error.
+pub fn paths_report(run_id: &str, results: &[PointPaths], settings: &crate::flow::PathSettings, depth: usize) -> String {
+    let (title, section) = ("#".repeat(depth), "#".repeat(depth + 1));
+    let mut text = String::new();
+    writeln!(text, "{title} Timed paths\n").unwrap();
+    writeln!(text, "Run: {run_id}\n").unwrap();
+    writeln!(
+        text,
+        "OpenSTA times each path with tcl/time_paths.tcl on the written Liberty, with an input transition of {} ns and a load of {} pF on every output, \
+         and ngspice simulates the same netlist with the kit's subcircuits at the same point. The error is OpenSTA's delay against ngspice's, and the bound is {}%.\n",
+        number(settings.slew),
+        number(settings.load),
+        100.0 * PATH_BOUND
+    )
+    .unwrap();
+    writeln!(text, "| point | paths | worst error | worst path |\n|---|---|---|---|").unwrap();
+    for point in results {
+        match worst_path(&point.compared) {
+            Some(w) => writeln!(text, "| {} | {} | {:+.2}% | {} {} |", point.point, point.compared.len(), 100.0 * w.error(), w.design, w.path).unwrap(),
+            None => writeln!(text, "| {} | 0 | none | none |", point.point).unwrap(),
+        }
+    }
+    for point in results {
+        writeln!(text, "\n{section} {}\n", point.point).unwrap();
+        match &point.unmapped {
+            Some(reason) => writeln!(text, "The adder was not mapped: {reason}\n").unwrap(),
+            None => {
+                let cells: Vec<String> = point.adder_cells.iter().map(|(cell, count)| format!("{count} {cell}")).collect();
+                writeln!(
+                    text,
+                    "ABC mapped the adder to {}. OpenSTA gave {} adder paths, and the first {} that are true were simulated. \
+                     The worst path timed again from the SDF that OpenSTA wrote arrives at {} ns.\n",
+                    cells.join(", "),
+                    point.candidates,
+                    point.compared.iter().filter(|c| c.design == "adder4").count(),
+                    point.sdf_arrival.map(number).unwrap_or_else(|| "none".into())
+                )
+                .unwrap();
+            }
+        }
+        writeln!(text, "| design | side inputs | OpenSTA (ns) | ngspice (ns) | error | path |\n|---|---|---|---|---|---|").unwrap();
+        for c in &point.compared {
+            writeln!(text, "| {} | {} | {:.5} | {:.5} | {:+.2}% | {} |", c.design, c.side, c.sta, c.spice, 100.0 * c.error(), c.path).unwrap();
+        }
+        if !point.false_paths.is_empty() {
+            writeln!(text, "\nFalse adder paths, passed over in falling delay order:\n").unwrap();
+            writeln!(text, "| OpenSTA (ns) | enumeration | path |\n|---|---|---|").unwrap();
+            for f in &point.false_paths {
+                writeln!(text, "| {:.5} | {} | {} |", f.arrival, f.result, f.path).unwrap();
+            }
+        }
+    }
+    text
+}
+
+/// The inversion report at a heading depth.
+pub fn inversion_report(run: &Run, inversion: &Inversion, depth: usize) -> String {
+    let h = |level: usize| "#".repeat(depth + level - 1);
+    let mut text = String::new();
+    let flag = row_flag(run, &[COLD, HOT]);
+    let _ = writeln!(text, "{} Inversion supply and worst corner\n", h(1));
+    let _ = writeln!(text, "Written by `ebcor inversion` (ebcor {}). Run: {}. Kit digest: {}. Every figure comes from the project's own ngspice decks.\n", env!("CARGO_PKG_VERSION"), inversion.run, run.digest);
+    let _ = writeln!(text, "The difference is delay at {} C minus delay at {} C. Every row uses -55 C, which is model extrapolation, and its flag column says so.", number(HOT), number(COLD));
+    for note in &inversion.notes {
+        let _ = writeln!(text, "Flag: {note}.");
+    }
+    let _ = writeln!(text);
+
+    // Sweep
+    let _ = writeln!(text, "{} DEIM sweep\n", h(2));
+    let _ = writeln!(
+        text,
+        "{} supplies from {} V to {} V in {} mV steps at both temperatures, {} arc decks. A crossing is a sign change between two supplies, placed by linear interpolation.\n",
+        inversion.supplies.len(),
+        number(inversion.supplies[0]),
+        number(*inversion.supplies.last().unwrap()),
+        number(STEP * 1e3),
+        inversion.sweep_decks
+    );
+    let _ = writeln!(text, "| table | entries | one crossing | none | two or more | lowest estimate (V) | at | highest estimate (V) | at | flag |");
+    let _ = writeln!(text, "|---|---|---|---|---|---|---|---|---|---|");
+    let place = |e: Option<&EntrySweep>| e.map_or(("none".to_string(), "-".to_string()), |e| (format!("{:.3}", e.crossings[0]), format!("slew {} load {}", number(e.slew), number(e.load))));
+    for t in &inversion.tables {
+        let (low, low_at) = place(t.extreme(false));
+        let (high, high_at) = place(t.extreme(true));
+        let _ = writeln!(text, "| {} | {} | {} | {} | {} | {low} | {low_at} | {high} | {high_at} | {flag} |", t.name, t.entries.len(), t.count(1), t.count(0), t.several().count());
+    }
+    let _ = writeln!(text);
+    let several: Vec<(&TableSweep, &EntrySweep)> = inversion.tables.iter().flat_map(|t| t.several().map(move |e| (t, e))).collect();
+    if several.is_empty() {
+        let _ = writeln!(text, "No entry shows two or more estimated crossings.\n");
+    } else {
+        let _ = writeln!(text, "Entries with two or more estimated crossings. None of them is given a single crossing.\n");
+        let _ = writeln!(text, "| table | slew | load | estimated crossings (V) | flag |");
+        let _ = writeln!(text, "|---|---|---|---|---|");
+        for (t, e) in several {
+            let list: Vec<String> = e.crossings.iter().map(|c| format!("{c:.3}")).collect();
+            let _ = writeln!(text, "| {} | {} | {} | {} | {flag} |", t.name, number(e.slew), number(e.load), list.join(", "));
+        }
+        let _ = writeln!(text);
+    }
+
+    // Cells
+    let _ = writeln!(text, "Crossings of each cell over its delay tables. The estimates are the DEIM sweep's single crossings; the direct range runs from the lowest to the highest end of the cell's direct brackets.\n");
+    let _ = writeln!(text, "| cell | entries | one crossing | none | two or more | estimates (V) | direct brackets (V) | flag |");
+    let _ = writeln!(text, "|---|---|---|---|---|---|---|---|");
+    let mut cells: Vec<&str> = Vec::new();
+    for t in &inversion.tables {
+        if !cells.contains(&t.cell.as_str()) {
+            cells.push(&t.cell);
+        }
+    }
+    for cell in cells {
+        let tables: Vec<&TableSweep> = inversion.tables.iter().filter(|t| t.cell == cell).collect();
+        let estimates: Vec<f64> = tables.iter().flat_map(|t| t.entries.iter().filter(|e| e.crossings.len() == 1).map(|e| e.crossings[0])).collect();
+        let ends: Vec<f64> = inversion
+            .brackets
+            .iter()
+            .filter(|b| tables.iter().any(|t| t.name == b.table))
+            .flat_map(|b| &b.found)
+            .flat_map(|f| match f {
+                Found::Bracket { low, high } => vec![low.vdd, high.vdd],
+                Found::None { .. } => Vec::new(),
+            })
+            .collect();
+        let range = |values: &[f64], digits: usize| {
+            let least = values.iter().copied().fold(f64::INFINITY, f64::min);
+            let most = values.iter().copied().fold(f64::NEG_INFINITY, f64::max);
+            if values.is_empty() { "none".to_string() } else { format!("{least:.digits$} to {most:.digits$}") }
+        };
+        let sum = |crossings: usize| tables.iter().map(|t| t.count(crossings)).sum::<usize>();
+        let several: usize = tables.iter().map(|t| t.several().count()).sum();
+        let entries: usize = tables.iter().map(|t| t.entries.len()).sum();
+        let _ = writeln!(text, "| {cell} | {entries} | {} | {} | {several} | {} | {} | {flag} |", sum(1), sum(0), range(&estimates, 3), range(&ends, 4));
+    }
+    let _ = writeln!(text);
+
+    // Brackets
+    let _ = writeln!(text, "{} Direct brackets\n", h(2));
+    let _ = writeln!(text, "Paired decks that differ only in their `.temp` line start at the DEIM estimate (or, with no estimated crossing, at the sweep's end where the difference is smallest), step outward in {} mV and bisect to {} mV between {} V and {} V. The offset is the estimate less the bracket's middle. A search that meets the sign change on its first step keeps the estimate as one end of its bracket, so an offset of half the bracket's width (3.1 mV of a 6.25 mV bracket) means that the estimate lies inside the bracket.\n", number(STEP * 1e3), number(crate::crossing::RESOLUTION * 1e3), number(SPAN.0), number(SPAN.1));
+    let _ = writeln!(text, "| table | entry | slew | load | DEIM estimate (V) | start (V) | direct result | offset (mV) | pairs | flag |");
+    let _ = writeln!(text, "|---|---|---|---|---|---|---|---|---|---|");
+    for b in &inversion.brackets {
+        if b.found.is_empty() {
+            let _ = writeln!(text, "| {} | {} | - | - | - | - | no entry of the table has exactly one estimated crossing | - | 0 | {flag} |", b.table, b.role);
+            continue;
+        }
+        let estimates = if b.estimates.is_empty() { "none".to_string() } else { b.estimates.iter().map(|e| format!("{e:.3}")).collect::<Vec<_>>().join(", ") };
+        let starts = b.starts.iter().map(|s| number(*s)).collect::<Vec<_>>().join(", ");
+        let results = b.found.iter().map(found_text).collect::<Vec<_>>().join("; ");
+        let offsets: Vec<String> = b.found.iter().filter_map(|f| b.estimates.iter().map(|e| offset_mv(*e, f)).filter_map(|o| o).min_by(|a, c| a.abs().total_cmp(&c.abs()))).map(|o| format!("{o:+.1}")).collect();
+        let offsets = if offsets.is_empty() { "-".to_string() } else { offsets.join(", ") };
+        let _ = writeln!(text, "| {} | {} | {} | {} | {estimates} | {starts} | {results} | {offsets} | {} | {flag} |", b.table, b.role, number(b.slew), number(b.load), b.pairs);
+    }
+    let _ = writeln!(text);
+
+    // Paths
+    let _ = writeln!(text, "{} Paths\n", h(2));
+    if inversion.paths.is_empty() {
+        let _ = writeln!(text, "This flow brackets no paths.\n");
+    } else {
+        let _ = writeln!(text, "Each distinct path of the paths stage (timed at {}) runs as the paths stage's deck with only the supply and `.temp` changed. A direct sweep in {} mV steps seeds each search, because no DEIM model of a whole path exists.\n", inversion.path_points.join(", "), number(PATH_STEP * 1e3));
+        let _ = writeln!(text, "| path | sweep estimate (V) | direct result | pairs | flag |");
+        let _ = writeln!(text, "|---|---|---|---|---|");
+        for p in &inversion.paths {
+            let estimates = if p.estimates.is_empty() { "none".to_string() } else { p.estimates.iter().map(|e| format!("{e:.3}")).collect::<Vec<_>>().join(", ") };
+            let results = p.found.iter().map(found_text).collect::<Vec<_>>().join("; ");
+            let _ = writeln!(text, "| {} | {estimates} | {results} | {} | {flag} |", p.path, p.pairs);
+        }
+        let _ = writeln!(text);
+    }
+
+    // Worst corners
+    let _ = writeln!(text, "{} Worst corner at the flight supplies\n", h(2));
+    let _ = writeln!(text, "The direct worst corner of every entry comes from direct full tables at -55 C and 125 C. Where the two differ by less than the measurement share (1% of the larger or 0.4 ps) both are worst. Linear scaling and Ebcor's DEIM tables each name their larger corner, and a pick is wrong where it shares no corner with the direct one.\n");
+    let _ = writeln!(text, "| supply (V) | cell | kind | entries | direct cold | direct hot | direct both | linear picks | linear wrong | Ebcor picks | Ebcor wrong | flag |");
+    let _ = writeln!(text, "|---|---|---|---|---|---|---|---|---|---|---|---|");
+    let picks = |cold: usize, hot: usize, entries: usize| match (cold, hot) {
+        (_, 0) if cold == entries => "cold".to_string(),
+        (0, _) if hot == entries => "hot".to_string(),
+        (cold, hot) => format!("cold {cold}, hot {hot}, equal {}", entries - cold - hot),
+    };
+    for c in &inversion.corners {
+        let (linear, ebcor) = (picks(c.linear_cold, c.linear_hot, c.entries), picks(c.ebcor_cold, c.ebcor_hot, c.entries));
+        let _ = writeln!(text, "| {} | {} | {} | {} | {} | {} | {} | {linear} | {} | {ebcor} | {} | {flag} |", number(c.vdd), c.cell, c.kind, c.entries, c.cold, c.hot, c.both, percent(c.linear_wrong, c.entries), percent(c.ebcor_wrong, c.entries));
+    }
+    let _ = writeln!(text);
+    let mut supplies: Vec<f64> = inversion.corners.iter().map(|c| c.vdd).collect();
+    supplies.dedup();
+    for vdd in supplies {
+        let at: Vec<&CornerCount> = inversion.corners.iter().filter(|c| c.vdd == vdd).collect();
+        let total: usize = at.iter().map(|c| c.entries).sum();
+        let _ = writeln!(
+            text,
+            "At {} V over {total} entries and kinds: linear scaling picks a wrong corner at {}, Ebcor at {}; the direct tables give both corners at {}.",
+            number(vdd),
+            percent(at.iter().map(|c| c.linear_wrong).sum(), total),
+            percent(at.iter().map(|c| c.ebcor_wrong).sum(), total),
+            percent(at.iter().map(|c| c.both).sum(), total)
+        );
+    }
+    if !inversion.path_points.is_empty() {
+        let _ = writeln!(text, "\nPaths are timed at {}.", inversion.path_points.join(", "));
+    }
+    let _ = writeln!(text);
+
+    // Baseline
+    let b = &inversion.baseline;
+    let _ = writeln!(text, "{} Linear-scaling baseline\n", h(2));
+    let _ = writeln!(text, "Base tables are direct full tables at {} V and {} C. The factors are least-squares fits over {} reference entries at {} V and at {} C, each value scaled as base x (1 + k_volt dV) x (1 + k_temp dT).\n", number(BASE_VDD), number(BASE_TEMP), b.references, VOLT_POINTS.iter().map(|v| number(*v)).collect::<Vec<_>>().join(", "), TEMP_POINTS.iter().map(|t| number(*t)).collect::<Vec<_>>().join(" and "));
+    let _ = writeln!(text, "| kind | k_volt (1/V) | k_temp (1/C) | least k_temp of one entry | at | most k_temp of one entry | at |");
+    let _ = writeln!(text, "|---|---|---|---|---|---|---|");
+    for (kind, spread) in b.temp_spread.iter().enumerate() {
+        let _ = writeln!(text, "| {} | {:.5} | {:.6} | {:.6} | {} | {:.6} | {} |", spread.kind, b.factors.volt[kind], b.factors.temp[kind], spread.least, spread.least_at, spread.most, spread.most_at);
+    }
+    let _ = writeln!(text);
+    let _ = writeln!(text, "Error against the direct tables over every entry, in units of the bound (max(5%, 2 ps)):\n");
+    let _ = writeln!(text, "| point | kind | linear worst | linear median | Ebcor worst | Ebcor median | flag |");
+    let _ = writeln!(text, "|---|---|---|---|---|---|---|");
+    for e in &b.errors {
+        let _ = writeln!(text, "| {} | {} | {:.3} | {:.3} | {:.3} | {:.3} | {} |", e.point, e.kind, e.linear_worst, e.linear_median, e.ebcor_worst, e.ebcor_median, row_flag(run, &[e.temp]));
+    }
+    let _ = writeln!(text);
+    text
+}
+
+fn percent(part: usize, whole: usize) -> String {
+    if whole == 0 { "none".to_string() } else { format!("{:.1}%", 100.0 * part as f64 / whole as f64) }
+}

@@ -96,6 +96,19 @@ FLOW defaults to flows/sample.toml. `--jobs N` sets the number of ngspice worker
 
 The step rule of a flow (`[step]`) gives the steps per input edge, reltol and trtol. The time-step study halves the maximum step and reltol until delay and transition move by less than 0.3%, and keeps trtol. The sample uses trtol 0.15. The flight flow uses 0.005, because a sharp output edge behind an inner stage (mux2_1 S at 1 fF under a 2.5 ns ramp) otherwise needs a maximum step four times smaller (320 steps per edge against 80 in the flight study).
 
+## Source layout
+
+The crate keeps one concept in each file, and one module for each stage command under src/stages/. A module imports only modules on a lower layer, and a stage imports only the stages that run before it, so no two modules import each other.
+
+| Layer | Modules | Contents |
+|---|---|---|
+| top | main, pipeline, report | the command line, the flow runner (`ebcor flow`) and the writers of report.md, paths.md and inversion.md |
+| stages | stages/cells, step, grid, train, predict, verify, paths, inversion | one module for each stage command |
+| flow | flow, run, pending | the flow file and its targets, the run context with entry simulation, and the reader of signoff/pending with the misses of a run |
+| models | model, score, histogram, logic, scaling, crossing | the trained model and its rebuild, unseen-point scores and baselines, error histograms, truth tables and written arcs, the linear-scaling baseline, the inversion search |
+| decks and tools | deck, path_deck, netlist, mapping, sta | arc, capacitance and truth decks, path decks, the mapped netlist read from Yosys JSON with path sensitisation, the mapping check of a written Liberty, OpenSTA runs |
+| base | kit, table, lookup, liberty, pod, pool | the kit's files, NLDM tables and bilinear lookup, the one Liberty reader and writer with its function parser, POD and DEIM, the ngspice pool and its cache |
+
 ## What the machine needs
 
 | Tool | Use |
