@@ -1,6 +1,7 @@
 // Mapping readiness checks
 
-use ebcor::mapping::{LibertyCell, Readiness, Role, check_mappable, evaluate, read_cells, readiness};
+use ebcor::liberty::evaluate;
+use ebcor::mapping::{LibertyCell, Readiness, Role, check_mappable, read_cells, readiness};
 use std::collections::{BTreeMap, BTreeSet};
 use std::path::{Path, PathBuf};
 

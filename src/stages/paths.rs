@@ -1,14 +1,15 @@
 // Path correlation
 
-use crate::logic::TruthTable;
 use crate::deck::{Point, StepRule, Stimulus};
-use crate::path_deck::PathCircuit;
-use crate::run::Run;
-use crate::mapping::{LibertyCell, evaluate, read_cells, readiness, refusal};
+use crate::liberty::evaluate;
+use crate::logic::TruthTable;
+use crate::mapping::{LibertyCell, read_cells, readiness, refusal};
 use crate::netlist::{Instance, Netlist, PathPin, parse_verilog, sensitise, spice_node};
-use crate::pool::Measures;
-use crate::sta::{PathPoint, Timing, TimedPath, time};
+use crate::path_deck::PathCircuit;
 use crate::pending::{Miss, listed_faults};
+use crate::pool::Measures;
+use crate::run::Run;
+use crate::sta::{PathPoint, Timing, TimedPath, time};
 use crate::stages::cells::CellInfo;
 use anyhow::{Context, Result, bail};
 use serde::{Deserialize, Serialize};
