@@ -4,7 +4,7 @@ use crate::deck::{Point, StepRule, Stimulus};
 use crate::liberty::evaluate;
 use crate::logic::TruthTable;
 use crate::mapping::{LibertyCell, read_cells, readiness, refusal};
-use crate::netlist::{Instance, Netlist, PathPin, parse_verilog, sensitise, spice_node};
+use crate::netlist::{Instance, Netlist, PathPin, read_json, sensitise, spice_node};
 use crate::path_deck::PathCircuit;
 use crate::pending::{Miss, listed_faults};
 use crate::pool::Measures;
@@ -121,6 +121,7 @@ pub fn map_adder(root: &Path, liberty: &Path, folder: &Path) -> Result<PathBuf> 
         .env("EBCOR_LIBERTY", liberty)
         .env("EBCOR_RTL", root.join("yosys/adder4.v"))
         .env("EBCOR_NETLIST", &netlist)
+        .env("EBCOR_JSON", folder.join("adder4.json"))
         .env("TMPDIR", "/tmp")
         .output()
         .context("starting yosys")?;
@@ -339,8 +340,7 @@ pub fn point_paths(run: &Run, infos: &[CellInfo], step: StepRule, name: &str) ->
         }
         None => {
             let mapped = map_adder(&run.root, &liberty, &folder)?;
-            let text = std::fs::read_to_string(&mapped)?;
-            let netlist = parse_verilog(&text).with_context(|| format!("reading {}", mapped.display()))?;
+            let netlist = read_json(&mapped.with_extension("json"))?;
             let sdf = folder.join("adder4.sdf");
             let timing = Timing { liberty: &liberty, netlist: &mapped, top: "adder4", mode: "adder", slew: settings.slew, load: settings.load, paths: CANDIDATES, sdf: Some(&sdf) };
             let reports = time(&script, &timing, &folder.join("sta_adder.log"))?;
