@@ -1,4 +1,4 @@
-// Linear k-factor scaling
+// Linear scaling baseline and worst-corner counts
 
 use crate::crossing::{Worst, larger_corner, worst_corner};
 use crate::deck::Stimulus;

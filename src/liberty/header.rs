@@ -1,10 +1,45 @@
 // Liberty header and grid reading
 
-use anyhow::{Context, Result, anyhow, bail, ensure};
-
-use super::KitHeader;
 use super::reader::{Group, parse_groups};
 use crate::table::{Grid, KINDS};
+use anyhow::{Context, Result, anyhow, bail, ensure};
+use serde::{Deserialize, Serialize};
+
+/// Units, thresholds and slew derate of a Liberty library.
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
+pub struct KitHeader {
+    pub time_unit: String,
+    pub voltage_unit: String,
+    pub current_unit: String,
+    pub leakage_power_unit: String,
+    pub pulling_resistance_unit: String,
+    pub capacitive_load_unit: (f64, String),
+    pub input_threshold_pct_rise: f64,
+    pub input_threshold_pct_fall: f64,
+    pub output_threshold_pct_rise: f64,
+    pub output_threshold_pct_fall: f64,
+    pub slew_lower_threshold_pct_rise: f64,
+    pub slew_lower_threshold_pct_fall: f64,
+    pub slew_upper_threshold_pct_rise: f64,
+    pub slew_upper_threshold_pct_fall: f64,
+    pub slew_derate_from_library: f64,
+}
+
+impl KitHeader {
+    pub(crate) fn thresholds(&self) -> [(&'static str, f64); 9] {
+        [
+            ("input_threshold_pct_rise", self.input_threshold_pct_rise),
+            ("input_threshold_pct_fall", self.input_threshold_pct_fall),
+            ("output_threshold_pct_rise", self.output_threshold_pct_rise),
+            ("output_threshold_pct_fall", self.output_threshold_pct_fall),
+            ("slew_lower_threshold_pct_rise", self.slew_lower_threshold_pct_rise),
+            ("slew_lower_threshold_pct_fall", self.slew_lower_threshold_pct_fall),
+            ("slew_upper_threshold_pct_rise", self.slew_upper_threshold_pct_rise),
+            ("slew_upper_threshold_pct_fall", self.slew_upper_threshold_pct_fall),
+            ("slew_derate_from_library", self.slew_derate_from_library),
+        ]
+    }
+}
 
 // Reading
 

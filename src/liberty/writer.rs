@@ -1,11 +1,9 @@
 // Liberty writing
 
-use std::fmt::Write as _;
-
-use anyhow::{Context, Result, anyhow, bail, ensure};
-
-use super::{LibCell, LibPin, Library};
+use super::library::{LibCell, LibPin, Library};
 use crate::table::{KINDS, Table};
+use anyhow::{Context, Result, anyhow, bail, ensure};
+use std::fmt::Write as _;
 
 /// Formats a number in plain decimal with seven significant digits.
 fn number(x: f64) -> String {

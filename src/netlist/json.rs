@@ -1,6 +1,6 @@
 // Yosys JSON netlists
 
-use super::{HIGH, Instance, LOW, Netlist};
+use super::gates::{HIGH, Instance, LOW, Netlist};
 use anyhow::{Context, Result, bail};
 use serde::de::{self, MapAccess, Visitor};
 use serde::{Deserialize, Deserializer};

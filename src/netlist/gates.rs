@@ -4,10 +4,6 @@ use crate::logic::TruthTable;
 use anyhow::{Context, Result, bail};
 use std::collections::{BTreeMap, BTreeSet, VecDeque};
 
-mod json;
-
-pub use json::{parse_json, read_json};
-
 /// Net name of a pin tied low.
 pub const LOW: &str = "1'b0";
 
