@@ -339,7 +339,6 @@ pub fn capacitance(measures: &Measures, vdd: f64) -> Result<(f64, f64)> {
 #[cfg(test)]
 pub(crate) mod tests {
     use super::*;
-    use crate::logic::{TruthTable, truth_point};
     use crate::kit::Kit;
     use crate::liberty::read_header;
     use crate::pool::Pool;
@@ -463,34 +462,6 @@ pub(crate) mod tests {
 
         // Step of 0.0625 ns over 40
         assert_eq!(line(deck, ".tran"), ".tran 1.562500e-3n 3.29n 0 1.562500e-3n");
-    }
-
-    #[test]
-    fn truth_vectors_put_the_first_input_highest() {
-        let cell = "sg13g2_a21oi_1";
-        let decks = kit_decks(&[cell]);
-        let inputs: Vec<String> = ["A1", "A2", "B1"].iter().map(|s| s.to_string()).collect();
-        let job = decks.truth_job(cell, &inputs, &["Y".to_string()], &truth_point()).unwrap();
-        let deck = &job.attempts[0];
-
-        // Vector 4 is A1 high, vector 2 is A2 high, vector 1 is B1 high
-        for (vector, levels) in [(1, ["0", "0", "1.2"]), (2, ["0", "1.2", "0"]), (4, ["1.2", "0", "0"]), (6, ["1.2", "1.2", "0"])] {
-            for (pin, level) in inputs.iter().zip(levels) {
-                assert_eq!(line(deck, &format!("v{pin}_{vector} ")), format!("v{pin}_{vector} {pin}_{vector} 0 {level}"));
-            }
-        }
-        assert_eq!(line(deck, "x6 "), "x6 Y_6 A1_6 A2_6 B1_6 vdd vss sg13g2_a21oi_1");
-        assert_eq!(line(deck, ".meas tran Y_6 "), ".meas tran Y_6 find v(Y_6) at=1n");
-
-        // Run it: !((A1&A2)|B1) is high at vectors 0, 2 and 4 only
-        let kit = Kit::open("ihp-sg13g2").unwrap();
-        let build = tempfile::tempdir().unwrap();
-        let pool = Pool::new(build.path(), &kit.spiceinit_path(), 1, false).unwrap();
-        eprintln!("simulating {}", job.label);
-        let measures = pool.run_job(&job).unwrap();
-        let table = TruthTable::from_run(&inputs, "Y", &measures, 1.2).unwrap();
-        assert_eq!(table.rows, [true, false, true, false, true, false, false, false]);
-        assert_eq!(table.function(), "(!A1&!B1)|(!A2&!B1)");
     }
 
     fn arc_measures(transition_first: f64, transition_second: f64) -> Measures {

@@ -276,6 +276,9 @@ pub fn arc_label(stimuli: &[Stimulus], arc: &WrittenArc) -> String {
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::deck::tests::{kit_decks, line};
+    use crate::kit::Kit;
+    use crate::pool::Pool;
 
     fn table(inputs: &[&str], rows: &[u8]) -> TruthTable {
         TruthTable { inputs: inputs.iter().map(|s| s.to_string()).collect(), output: "Y".into(), rows: rows.iter().map(|r| *r == 1).collect() }
@@ -436,5 +439,33 @@ mod tests {
         assert_eq!(inputs, ["A"]);
         assert_eq!(outputs, ["Y"]);
         assert!(lef_pins(&lef, "sg13g2_nosuch").is_err());
+    }
+
+    #[test]
+    fn truth_vectors_put_the_first_input_highest() {
+        let cell = "sg13g2_a21oi_1";
+        let decks = kit_decks(&[cell]);
+        let inputs: Vec<String> = ["A1", "A2", "B1"].iter().map(|s| s.to_string()).collect();
+        let job = decks.truth_job(cell, &inputs, &["Y".to_string()], &truth_point()).unwrap();
+        let deck = &job.attempts[0];
+
+        // Vector 4 is A1 high, vector 2 is A2 high, vector 1 is B1 high
+        for (vector, levels) in [(1, ["0", "0", "1.2"]), (2, ["0", "1.2", "0"]), (4, ["1.2", "0", "0"]), (6, ["1.2", "1.2", "0"])] {
+            for (pin, level) in inputs.iter().zip(levels) {
+                assert_eq!(line(deck, &format!("v{pin}_{vector} ")), format!("v{pin}_{vector} {pin}_{vector} 0 {level}"));
+            }
+        }
+        assert_eq!(line(deck, "x6 "), "x6 Y_6 A1_6 A2_6 B1_6 vdd vss sg13g2_a21oi_1");
+        assert_eq!(line(deck, ".meas tran Y_6 "), ".meas tran Y_6 find v(Y_6) at=1n");
+
+        // Run it: !((A1&A2)|B1) is high at vectors 0, 2 and 4 only
+        let kit = Kit::open("ihp-sg13g2").unwrap();
+        let build = tempfile::tempdir().unwrap();
+        let pool = Pool::new(build.path(), &kit.spiceinit_path(), 1, false).unwrap();
+        eprintln!("simulating {}", job.label);
+        let measures = pool.run_job(&job).unwrap();
+        let table = TruthTable::from_run(&inputs, "Y", &measures, 1.2).unwrap();
+        assert_eq!(table.rows, [true, false, true, false, true, false, false, false]);
+        assert_eq!(table.function(), "(!A1&!B1)|(!A2&!B1)");
     }
 }

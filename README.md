@@ -47,7 +47,7 @@ After it writes the libraries, the flow times whole paths with OpenSTA on the wr
 Two kinds of netlist are timed:
 
 - A chain of eight stages for every stimulus of every cell, that is for each input pin under each side state that passes an edge, with the side inputs tied to that state. The chain nand2_1_A_Bh, for example, runs through pin A with B tied high, and xnor2_1 and mux2_1 S get a chain for each sense. Each stage loads the next, and each chain is simulated with both input edges in one deck. OpenSTA still takes the slew at a cell's output from arcs whose `when` condition the tied inputs make false, so tcl/time_paths.tcl disables those arcs. In the chains it also disables each default arc between two pins that have `when` arcs, because a default arc takes the largest value over its side states, and the tied inputs fix which state holds. OpenSTA's switch `sta_cond_default_arcs_enabled` is not used, because it also drops the plain arcs of a cell's other pins (a21oi_1 A1 and A2).
-- A 4-bit ripple adder (yosys/adder4.v), synthesised by Yosys and mapped by ABC to the point's Liberty with yosys/map_adder.tcl. The library must hold an inverter, a two-input NAND and a buffer, each with timing arcs from every input. A library without them is not mapped, and the miss must stand in signoff/pending as `ebcor:NAME:adder:POINT`.
+- A 4-bit ripple adder (yosys/adder4.v), synthesised by Yosys and mapped by ABC to the point's Liberty with yosys/map_adder.tcl. Yosys writes the mapped adder as Verilog, which OpenSTA reads, and as JSON read back from that Verilog, so both name every instance and net alike. Ebcor reads the JSON. The library must hold an inverter, a two-input NAND and a buffer, each with timing arcs from every input. A library without them is not mapped, and the miss must stand in signoff/pending as `ebcor:NAME:adder:POINT`.
 
 tcl/time_paths.tcl reads the Liberty and the netlist, sets the constraints and reports each chain and up to 50 adder paths with their pins, edges and arrival. The adder is timed with OpenSTA's default settings, so the default arcs take part. For the adder it also writes the SDF and reads it back, and the worst path timed from the SDF must be the one timed from the Liberty. OpenSTA's write_sdf gives each output edge of a non_unate arc one delay, taken from one input edge, so where either path passes a non_unate pin (xnor2_1 A and B, mux2_1 S) a difference is a miss under `ebcor:NAME:sdf:POINT`, which must stand in signoff/pending with the arrival difference in ps. Elsewhere a difference fails the flow. The adder paths are taken in falling arrival order. For each one, every vector of the other primary inputs is evaluated on the mapped netlist's logic, and the first vector that switches every net of the path in its reported direction and keeps every side input of the path's cells steady is simulated. A path with no such vector is false and is listed with its enumeration result. The first five true paths are simulated, and fewer than five fails the flow.
 
@@ -98,16 +98,16 @@ The step rule of a flow (`[step]`) gives the steps per input edge, reltol and tr
 
 ## Source layout
 
-The crate keeps one concept in each file, and one module for each stage command under src/stages/. A module imports only modules on a lower layer, and a stage imports only the stages that run before it, so no two modules import each other.
+The crate keeps one concept in each file, and one module for each stage command under src/stages/. The table lists the modules from the top down. A module imports only modules in its own row or in the rows below it, a stage imports only the stages that run before it, and no two modules import each other.
 
 | Layer | Modules | Contents |
 |---|---|---|
-| top | main, pipeline, report | the command line, the flow runner (`ebcor flow`) and the writers of report.md, paths.md and inversion.md |
+| top | main, pipeline, report | the command line, the flow runner (`ebcor flow`), and the writers of report.md, paths.md and inversion.md |
 | stages | stages/cells, step, grid, train, predict, verify, paths, inversion | one module for each stage command |
-| flow | flow, run, pending | the flow file and its targets, the run context with entry simulation, and the reader of signoff/pending with the misses of a run |
-| models | model, score, histogram, logic, scaling, crossing | the trained model and its rebuild, unseen-point scores and baselines, error histograms, truth tables and written arcs, the linear-scaling baseline, the inversion search |
-| decks and tools | deck, path_deck, netlist, mapping, sta | arc, capacitance and truth decks, path decks, the mapped netlist read from Yosys JSON with path sensitisation, the mapping check of a written Liberty, OpenSTA runs |
-| base | kit, table, lookup, liberty, pod, pool | the kit's files, NLDM tables and bilinear lookup, the one Liberty reader and writer with its function parser, POD and DEIM, the ngspice pool and its cache |
+| run | pending, run, flow | the reader of signoff/pending with the misses of a run, the run context with entry simulation, and the flow file with its targets |
+| models | histogram, scaling, score, model | error histograms, the linear-scaling baseline and worst-corner counts, unseen-point scores and subsample baselines, and the trained model with its rebuild |
+| cells and circuits | netlist, logic, path_deck, mapping, deck | the mapped netlist read from Yosys JSON with path sensitisation, truth tables and written arcs, path decks, the mapping check of a written Liberty, and the arc, capacitance and truth decks |
+| base | liberty, pool, pod, lookup, kit, table, crossing, sta | the one Liberty reader and writer with its function parser, the ngspice pool and its cache, POD and DEIM, bilinear lookup, the kit's files, NLDM tables, the inversion search and OpenSTA runs |
 
 ## What the machine needs
 
