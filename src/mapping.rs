@@ -1,11 +1,10 @@
 // Mapping readiness of a written library
 
+use crate::liberty::function::parse;
+use crate::liberty::reader::{Group, parse_groups};
 use anyhow::{Context, Result, anyhow, bail};
 use std::collections::BTreeSet;
 use std::path::Path;
-
-use crate::liberty::function::parse;
-use crate::liberty::reader::{Group, parse_groups};
 
 /// A cell as a technology mapper sees it.
 #[derive(Clone, Debug, Default, PartialEq)]

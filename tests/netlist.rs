@@ -546,7 +546,7 @@ fn garbled_json_fails_with_its_position() {
     println!("read: Verilog text, a bit given as true, pins given as a number, a cell named twice and no modules object fail");
     assert!(read_error("module side(a, b, c, d, y);\n").contains("expected value at line 1 column 1"));
     let message = read_error(&edited(SIDE, r#""B": [3]"#, r#""B": [true]"#));
-    assert!(message.contains("untagged enum Bit at line 12"), "{message}");
+    assert!(message.contains("expected a bit number or a constant \"0\", \"1\", \"x\" or \"z\" at line 12"), "{message}");
     let message = read_error(&edited(SIDE, r#""B": [5]"#, r#""B": 5"#));
     assert!(message.contains("invalid type: integer `5`, expected a sequence at line 14"), "{message}");
     let message = read_error(&edited(SIDE, r#""u4": {"#, r#""u2": {"#));

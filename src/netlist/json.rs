@@ -154,7 +154,7 @@ struct Cell {
 
 /// A signal bit, numbered, or a constant "0", "1", "x" or "z".
 #[derive(Deserialize)]
-#[serde(untagged)]
+#[serde(untagged, expecting = "expected a bit number or a constant \"0\", \"1\", \"x\" or \"z\"")]
 enum Bit {
     Id(u64),
     Constant(String),
