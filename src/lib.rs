@@ -5,6 +5,7 @@ pub mod deck;
 pub mod flow;
 pub mod histogram;
 pub mod kit;
+pub mod lef;
 pub mod liberty;
 pub mod logic;
 pub mod lookup;

@@ -7,37 +7,6 @@ use anyhow::{Context, Result, bail};
 use serde::{Deserialize, Serialize};
 use std::collections::BTreeMap;
 
-/// Input and output pins of a cell, in LEF order.
-pub fn lef_pins(lef: &str, cell: &str) -> Result<(Vec<String>, Vec<String>)> {
-    let mut inside = false;
-    let mut pin: Option<String> = None;
-    let (mut inputs, mut outputs) = (Vec::new(), Vec::new());
-    for line in lef.lines() {
-        let words: Vec<&str> = line.split_whitespace().collect();
-        match words.as_slice() {
-            ["MACRO", name, ..] if *name == cell => inside = true,
-            ["END", name] if inside && *name == cell => {
-                if inputs.is_empty() || outputs.is_empty() {
-                    bail!("LEF macro {cell} has no signal input or output");
-                }
-                return Ok((inputs, outputs));
-            }
-            ["PIN", name, ..] if inside => pin = Some(name.to_string()),
-            ["DIRECTION", direction, ..] if inside => {
-                let name = pin.clone().context("DIRECTION outside a PIN")?;
-                let supply = name == "VDD" || name == "VSS";
-                match *direction {
-                    "INPUT" if !supply => inputs.push(name),
-                    "OUTPUT" if !supply => outputs.push(name),
-                    _ => {}
-                }
-            }
-            _ => {}
-        }
-    }
-    bail!("LEF macro {cell} not found")
-}
-
 /// Output value of every input vector, read from the truth-table run.
 #[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
 pub struct TruthTable {
@@ -308,15 +277,6 @@ mod tests {
     }
 
     #[test]
-    fn supply_pins_are_not_signals() {
-        let lef = "MACRO cell_a\n  PIN A\n    DIRECTION INPUT ;\n  END A\n  PIN VDD\n    DIRECTION INPUT ;\n    USE POWER ;\n  END VDD\n  \
-                   PIN VSS\n    DIRECTION OUTPUT ;\n    USE GROUND ;\n  END VSS\n  PIN Y\n    DIRECTION OUTPUT ;\n  END Y\nEND cell_a\n";
-        let (inputs, outputs) = lef_pins(lef, "cell_a").unwrap();
-        assert_eq!(inputs, ["A"]);
-        assert_eq!(outputs, ["Y"]);
-    }
-
-    #[test]
     fn nand2_has_one_negative_state_each() {
         let stimuli = table(&["A", "B"], &[1, 1, 1, 0]).stimuli("sg13g2_nand2_1");
         assert_eq!(stimuli.len(), 2);
@@ -430,15 +390,6 @@ mod tests {
         assert!(err.contains("side state 1 of a default arc has 2 values where the first has 1"), "{err}");
         let err = largest_each(&[&a[..], &a[..1]]).unwrap_err().to_string();
         assert!(err.contains("side state 1 of a default arc has 1 values where the first has 2"), "{err}");
-    }
-
-    #[test]
-    fn lef_pins_of_inv_2() {
-        let lef = std::fs::read_to_string(crate::kit::Kit::open("ihp-sg13g2").unwrap().lef_path()).unwrap();
-        let (inputs, outputs) = lef_pins(&lef, "sg13g2_inv_2").unwrap();
-        assert_eq!(inputs, ["A"]);
-        assert_eq!(outputs, ["Y"]);
-        assert!(lef_pins(&lef, "sg13g2_nosuch").is_err());
     }
 
     #[test]

@@ -188,43 +188,6 @@ pub fn read_cell_grid(text: &str, cell: &str) -> Result<Grid> {
     Ok(first.clone())
 }
 
-pub fn lef_area(lef: &str, cell: &str) -> Result<f64> {
-    let words: Vec<&str> = lef
-        .lines()
-        .flat_map(|line| line.split('#').next().unwrap_or("").split_whitespace())
-        .collect();
-
-    // macro body
-    let start = words
-        .windows(2)
-        .position(|w| w[0] == "MACRO" && w[1] == cell)
-        .ok_or_else(|| anyhow!("LEF has no MACRO {cell}"))?;
-    let body = &words[start + 2..];
-    let end = body
-        .windows(2)
-        .position(|w| w[0] == "END" && w[1] == cell)
-        .ok_or_else(|| anyhow!("LEF MACRO {cell} has no END {cell}"))?;
-    let body = &body[..end];
-
-    // size statement
-    let at = body
-        .iter()
-        .position(|w| *w == "SIZE")
-        .ok_or_else(|| anyhow!("LEF MACRO {cell} has no SIZE"))?;
-    let [width, "BY", height, ";"] = body.get(at + 1..at + 5).unwrap_or_default() else {
-        bail!("LEF MACRO {cell} has a malformed SIZE statement");
-    };
-    let size = |s: &str| -> Result<f64> {
-        s.parse::<f64>()
-            .ok()
-            .filter(|x| x.is_finite() && *x > 0.0)
-            .ok_or_else(|| {
-                anyhow!("LEF MACRO {cell} has SIZE value '{s}', which is not a positive number")
-            })
-    };
-    Ok(size(width)? * size(height)?)
-}
-
 pub fn check_units(h: &KitHeader) -> Result<()> {
     ensure!(
         h.time_unit == "1ns",
@@ -264,7 +227,6 @@ mod tests {
 
     const STDCELL: &str = "libs.ref/sg13g2_stdcell";
     const TYP: &str = "lib/sg13g2_stdcell_typ_1p20V_25C.lib";
-    const LEF: &str = "lef/sg13g2_stdcell.lef";
 
     fn kit_text(kit: &str, file: &str) -> Result<String> {
         let pdk_root = std::env::var("PDK_ROOT").unwrap_or_else(|_| "/opt/pdk".to_string());
@@ -375,17 +337,6 @@ mod tests {
             message.contains("nokit") && message.contains(TYP),
             "{message}"
         );
-    }
-
-    #[test]
-    fn kit_lef_area() {
-        let lef = kit_text("ihp-sg13g2", LEF).unwrap();
-        let area = lef_area(&lef, "sg13g2_inv_2").unwrap();
-        assert!((area - 1.92 * 3.78).abs() < 1e-12, "{area}");
-        let message = error_of(lef_area(&lef, "sg13g2_nocell_1"));
-        println!("missing macro: {message}");
-        assert!(message.contains("sg13g2_nocell_1"), "{message}");
-        assert!(lef_area("MACRO cell_a\n  CLASS CORE ;\nEND cell_a\n", "cell_a").is_err());
     }
 
     #[test]

@@ -1,8 +1,9 @@
 // Cell analysis
 
 use crate::deck::Stimulus;
-use crate::liberty::{lef_area, read_cell_grid};
-use crate::logic::{TruthTable, lef_pins, truth_point};
+use crate::lef::{lef_area, lef_pins};
+use crate::liberty::read_cell_grid;
+use crate::logic::{TruthTable, truth_point};
 use crate::run::Run;
 use crate::table::Grid;
 use anyhow::{Result, bail};

@@ -107,7 +107,7 @@ The crate keeps one concept in each file, and one module for each stage command 
 | run | pending, run, flow | the reader of signoff/pending with the misses of a run, the run context with entry simulation, and the flow file with its targets |
 | models | histogram, scaling, score, model | error histograms, the linear-scaling baseline and worst-corner counts, unseen-point scores and subsample baselines, and the trained model with its rebuild |
 | cells and circuits | netlist, logic, path_deck, mapping, deck | the mapped netlist read from Yosys JSON with path sensitisation, truth tables and written arcs, path decks, the mapping check of a written Liberty, and the arc, capacitance and truth decks |
-| base | liberty, pool, pod, lookup, kit, table, crossing, sta | the one Liberty reader and writer with its function parser, the ngspice pool and its cache, POD and DEIM, bilinear lookup, the kit's files, NLDM tables, the inversion search and OpenSTA runs |
+| base | liberty, pool, pod, lookup, kit, lef, table, crossing, sta | the one Liberty reader and writer with its function parser, the ngspice pool and its cache, POD and DEIM, bilinear lookup, the kit's files, the pins and area of a cell from the LEF, NLDM tables, the inversion search and OpenSTA runs |
 
 ## What the machine needs
 
