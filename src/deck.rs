@@ -76,6 +76,9 @@ pub struct Decks {
 
 pub const ATTEMPTS: usize = 4;
 
+/// Process corners of the kit's cornerMOSlv.lib, each loaded as `mos_NAME`.
+pub const PROCESSES: [&str; 5] = ["tt", "ss", "ff", "sf", "fs"];
+
 /// Fills every {name} field of a template and fails on any left over.
 pub fn fill(template: &str, fields: &BTreeMap<&str, String>) -> Result<String> {
     let mut out = template.to_string();
@@ -148,7 +151,7 @@ impl Decks {
     }
 
     pub(crate) fn common(&self, cell: &str, point: &Point) -> Result<BTreeMap<&'static str, String>> {
-        if !["tt", "ss", "ff", "sf", "fs"].contains(&point.process.as_str()) {
+        if !PROCESSES.contains(&point.process.as_str()) {
             bail!("unknown process corner {}", point.process);
         }
         let mut fields = BTreeMap::new();

@@ -1,6 +1,6 @@
 // Flow file and targets
 
-use crate::deck::{Point, StepRule};
+use crate::deck::{PROCESSES, Point, StepRule};
 use anyhow::{Context, Result, bail};
 use serde::{Deserialize, Serialize};
 use sha2::{Digest, Sha256};
@@ -34,6 +34,18 @@ pub struct InversionSettings {
     pub flight_supplies: Vec<f64>,
     pub brackets: Brackets,
     pub paths: bool,
+    /// Flight supplies of the joint processes, each with the kit corner that linear scaling starts from
+    #[serde(default)]
+    pub corners: Vec<ProcessSupply>,
+}
+
+/// A flight supply of a joint process, and the corner of that process whose direct tables linear scaling scales.
+#[derive(Clone, Debug, PartialEq, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct ProcessSupply {
+    pub process: String,
+    pub vdd: f64,
+    pub base: String,
 }
 
 /// Every delay table with its lowest, middle and highest entry, or the listed ones.
@@ -98,6 +110,9 @@ pub struct StepCheck {
 pub struct Training {
     pub vdd: Vec<f64>,
     pub temp: Vec<f64>,
+    /// Other processes trained at the same points, whose snapshots join the flow's own in one joint basis
+    #[serde(default)]
+    pub joint: Vec<String>,
 }
 
 #[derive(Clone, Debug, Deserialize)]
@@ -209,12 +224,34 @@ pub fn basis_flags(training: &[Point], point: &Point) -> Vec<String> {
     out
 }
 
+impl FlowFile {
+    /// The flow's own process and then the joint ones, in training order.
+    pub fn processes(&self) -> Vec<String> {
+        std::iter::once(self.process.clone()).chain(self.training.joint.iter().cloned()).collect()
+    }
+}
+
+/// Checks the processes of a flow: each a kit corner, none twice.
+fn check_processes(flow: &FlowFile) -> Result<()> {
+    let processes = flow.processes();
+    for (n, process) in processes.iter().enumerate() {
+        if !PROCESSES.contains(&process.as_str()) {
+            bail!("flow {} names process {process}, which is none of the kit's corners ({})", flow.name, PROCESSES.join(", "));
+        }
+        if processes[..n].contains(process) {
+            bail!("flow {} trains process {process} twice", flow.name);
+        }
+    }
+    Ok(())
+}
+
 pub fn load_flow(path: &Path) -> Result<(FlowFile, String)> {
     let text = std::fs::read_to_string(path).with_context(|| format!("reading flow file {}", path.display()))?;
     let flow: FlowFile = toml::from_str(&text).with_context(|| format!("parsing flow file {}", path.display()))?;
     if flow.cells.is_empty() {
         bail!("flow {} names no cells", flow.name);
     }
+    check_processes(&flow)?;
     if flow.training.vdd.len() < 3 || flow.training.temp.len() < 3 {
         bail!("flow {} needs at least three training supplies and temperatures, so that one column is interior", flow.name);
     }
@@ -272,6 +309,14 @@ fn check_inversion(flow: &FlowFile) -> Result<()> {
             }
         }
     }
+    for corner in &inversion.corners {
+        if !flow.training.joint.contains(&corner.process) {
+            bail!("worst-corner supply {} V names process {}, which the flow does not train jointly ({})", corner.vdd, corner.process, flow.training.joint.join(", "));
+        }
+        if !(low..=high).contains(&corner.vdd) {
+            bail!("worst-corner supply {} V of {} lies outside the inversion span of {low} V to {high} V", corner.vdd, corner.process);
+        }
+    }
     let reference = &flow.baseline.reference;
     if reference.slews.is_empty() || reference.loads.is_empty() {
         bail!("flow {} names no reference entries for the linear-scaling baseline", flow.name);
@@ -298,11 +343,18 @@ pub fn read_targets(path: &Path, verify: &[String]) -> Result<Vec<Target>> {
     Ok(targets)
 }
 
-/// Targets at the flow's process, and the others, which are not predicted. A verification point must be at the flow's process.
+/// Targets at a process that the flow trains, and the others, which are not predicted. A verification point must be at a trained process.
 pub fn split_targets(targets: Vec<Target>, flow: &FlowFile) -> Result<(Vec<Target>, Vec<Target>)> {
-    let (own, other): (Vec<Target>, Vec<Target>) = targets.into_iter().partition(|t| t.point.process == flow.process);
+    let trained = flow.processes();
+    let (own, other): (Vec<Target>, Vec<Target>) = targets.into_iter().partition(|t| trained.contains(&t.point.process));
     if let Some(target) = other.iter().find(|t| flow.verify.contains(&t.name)) {
-        bail!("verification point {} is at process {}, but the flow trains {}", target.name, target.point.process, flow.process);
+        bail!("verification point {} is at process {}, but the flow trains {}", target.name, target.point.process, trained.join(", "));
+    }
+    for corner in &flow.inversion.corners {
+        let base = own.iter().find(|t| t.name == corner.base).with_context(|| format!("worst-corner base {} is no corner that the flow writes", corner.base))?;
+        if base.point.process != corner.process {
+            bail!("worst-corner base {} is at process {}, not {}", corner.base, base.point.process, corner.process);
+        }
     }
     Ok((own, other))
 }
@@ -462,6 +514,54 @@ mod tests {
         assert_eq!(own.iter().map(|t| t.name.as_str()).collect::<Vec<_>>(), ["a", "b"]);
         assert_eq!(other.iter().map(|t| t.name.as_str()).collect::<Vec<_>>(), ["s"]);
         assert!(split_targets(vec![target("a", "ff")], &flow).is_err());
+    }
+
+    #[test]
+    fn joint_processes_are_kit_corners_named_once() {
+        let folder = tempfile::tempdir().unwrap();
+        let path = folder.path().join("f.toml");
+        let rule = "steps_per_edge = 40\nreltol = 1e-4\ntrtol = 0.15";
+        let load = |joint: &str, inversion: &str| {
+            let text = flow_text_with(rule, "", inversion).replace("temp = [0.0, 25.0, 50.0]\n", &format!("temp = [0.0, 25.0, 50.0]\njoint = {joint}\n"));
+            std::fs::write(&path, text).unwrap();
+            load_flow(&path)
+        };
+
+        // The flow's own process first, then the joint ones
+        assert_eq!(load("[\"ss\", \"ff\"]", INVERSION).unwrap().0.processes(), ["tt", "ss", "ff"]);
+        assert_eq!(load("[]", INVERSION).unwrap().0.processes(), ["tt"]);
+
+        // A made-up corner, one named twice, and the flow's own process again
+        assert!(load("[\"nokit\"]", INVERSION).unwrap_err().to_string().contains("nokit"));
+        assert!(load("[\"ss\", \"ss\"]", INVERSION).unwrap_err().to_string().contains("twice"));
+        assert!(load("[\"tt\"]", INVERSION).is_err());
+
+        // A worst-corner supply of a process that is not trained jointly, or outside the span
+        let corner = |process: &str, vdd: &str| INVERSION.replace("paths = false\n", &format!("paths = false\ncorners = [{{ process = \"{process}\", vdd = {vdd}, base = \"s\" }}]\n"));
+        assert_eq!(load("[\"ss\"]", &corner("ss", "1.0")).unwrap().0.inversion.corners[0].base, "s");
+        assert!(load("[\"ss\"]", &corner("ff", "1.0")).unwrap_err().to_string().contains("does not train jointly"));
+        assert!(load("[\"ss\"]", &corner("ss", "1.6501")).is_err());
+    }
+
+    #[test]
+    fn joint_targets_are_predicted_and_their_bases_checked() {
+        let folder = tempfile::tempdir().unwrap();
+        let path = folder.path().join("f.toml");
+        let inversion = INVERSION.replace("paths = false\n", "paths = false\ncorners = [{ process = \"ss\", vdd = 1.0, base = \"s\" }]\n");
+        let text = flow_text_with("steps_per_edge = 40\nreltol = 1e-4\ntrtol = 0.15", "", &inversion).replace("temp = [0.0, 25.0, 50.0]\n", "temp = [0.0, 25.0, 50.0]\njoint = [\"ss\"]\n");
+        std::fs::write(&path, text).unwrap();
+        let (flow, _) = load_flow(&path).unwrap();
+        let target = |name: &str, process: &str| Target { name: name.into(), point: Point { process: process.into(), vdd: 1.2, temp: 25.0 } };
+
+        // ss is written, ff is not
+        let (own, other) = split_targets(vec![target("a", "tt"), target("s", "ss"), target("f", "ff")], &flow).unwrap();
+        assert_eq!(own.iter().map(|t| t.name.as_str()).collect::<Vec<_>>(), ["a", "s"]);
+        assert_eq!(other.iter().map(|t| t.name.as_str()).collect::<Vec<_>>(), ["f"]);
+
+        // A base that is missing, or at another process
+        assert!(split_targets(vec![target("a", "tt")], &flow).unwrap_err().to_string().contains("base s"));
+        let error = split_targets(vec![target("a", "tt"), target("s", "tt")], &flow).unwrap_err().to_string();
+        assert!(error.contains("at process tt, not ss"), "{error}");
     }
 
     #[test]

@@ -2,7 +2,7 @@
 
 use anyhow::Result;
 use clap::{Parser, Subcommand};
-use ebcor::model::Model;
+use ebcor::model::select;
 use ebcor::run::Run;
 use ebcor::stages::cells::CellInfo;
 use ebcor::stages::step::StepStudy;
@@ -43,6 +43,9 @@ enum Command {
         vdd: f64,
         #[arg(long)]
         temp: f64,
+        /// Process corner of the point (default: the flow's own)
+        #[arg(long)]
+        process: Option<String>,
         #[arg(long)]
         name: Option<String>,
     },
@@ -80,24 +83,25 @@ fn run() -> Result<()> {
         Command::Train { flow } => {
             let run = open(flow)?;
             let step: StepStudy = run.load("step.json")?;
-            train::train(&run, &run.load::<Vec<CellInfo>>("cells.json")?, &run.load::<Vec<grid::GridResult>>("grids.json")?, step.rule).map(|_| ())
+            train::train(&run, &run.load::<Vec<CellInfo>>("cells.json")?, &run.load::<Vec<grid::GridResult>>("grids.json")?, &step).map(|_| ())
         }
-        Command::Predict { flow, vdd, temp, name } => {
+        Command::Predict { flow, vdd, temp, process, name } => {
             // Refuse the point before the run folder and its decks are opened
             let mut point = ebcor::flow::command_point("", *vdd, *temp)?;
             let run = open(flow)?;
-            point.process = run.flow.process.clone();
-            let model: Model = run.load("model.json")?;
+            point.process = process.clone().unwrap_or_else(|| run.flow.process.clone());
+            let models = run.models()?;
+            let model = select(&models, &point.process)?;
             let infos: Vec<CellInfo> = run.load("cells.json")?;
             let target = ebcor::flow::Target { name: name.clone().unwrap_or_else(|| point.label()), point };
-            let prediction = predict::predict(&run, &model, &infos, &target)?;
-            predict::liberty(&run, &model, &infos, &prediction, &[]).map(|_| ())
+            let prediction = predict::predict(&run, model, &infos, &target)?;
+            predict::liberty(&run, model, &infos, &prediction, &[]).map(|_| ())
         }
         Command::Paths { flow } => {
             let run = open(flow)?;
             let infos: Vec<CellInfo> = run.load("cells.json")?;
             let step: StepStudy = run.load("step.json")?;
-            let (results, misses) = paths::paths(&run, &infos, step.rule)?;
+            let (results, misses) = paths::paths(&run, &infos, &step)?;
             let text = report::paths_report(&run.run_id, &results, &run.flow.paths, 1);
             std::fs::write(run.out.join("paths.md"), &text)?;
             println!("{text}");
@@ -113,10 +117,10 @@ fn run() -> Result<()> {
         }
         Command::Inversion { flow } => {
             let run = open(flow)?;
-            let model: Model = run.load("model.json")?;
+            let models = run.models()?;
             let infos: Vec<CellInfo> = run.load("cells.json")?;
             let paths: Option<Vec<paths::PointPaths>> = if run.flow.inversion.paths { Some(run.load("paths.json")?) } else { None };
-            let result = inversion::inversion(&run, &model, &infos, paths.as_deref())?;
+            let result = inversion::inversion(&run, &models, &infos, paths.as_deref())?;
             let text = report::inversion_report(&run, &result, 1);
             std::fs::write(run.out.join("inversion.md"), &text)?;
             println!("{text}");
@@ -124,17 +128,25 @@ fn run() -> Result<()> {
         }
         Command::Verify { flow } => {
             let run = open(flow)?;
-            let model: Model = run.load("model.json")?;
+            let models = run.models()?;
             let infos: Vec<CellInfo> = run.load("cells.json")?;
             let mut verifications = Vec::new();
             for name in &run.flow.verify {
                 let target = run.targets.iter().find(|t| &t.name == name).unwrap().clone();
-                let prediction = predict::predict(&run, &model, &infos, &target)?;
-                verifications.push(verify::verify(&run, &model, &prediction)?);
+                let model = select(&models, &target.point.process)?;
+                let prediction = predict::predict(&run, model, &infos, &target)?;
+                verifications.push(verify::verify(&run, model, &prediction, models.first())?);
             }
-            // Arcs past the bound are left out of the written libraries, so compare over the others
-            let omitted: Vec<String> = verify::missed_arcs(&verifications).into_iter().map(|(name, _, _)| name).collect();
-            println!("{}", report::comparison_text(&model, &verifications, &omitted)?);
+            // Arcs past the bound are left out of the written libraries of their process, so compare over the others
+            for model in &models {
+                let at_process: Vec<verify::Verification> = verifications.iter().filter(|v| v.process == model.process).cloned().collect();
+                if at_process.is_empty() {
+                    continue;
+                }
+                let omitted: Vec<String> = verify::missed_arcs(&at_process).into_iter().map(|(name, _, _)| name).collect();
+                println!("Process {}, {} basis:\n", model.process, model.basis_label());
+                println!("{}", report::comparison_text(model, &at_process, &omitted, 2)?);
+            }
             verify::gate(&verifications)
         }
     }

@@ -1,10 +1,10 @@
 // Trained model and its rebuild
 
-use crate::deck::{Point, StepRule, Stimulus};
+use crate::deck::{PROCESSES, Point, StepRule, Stimulus};
 use crate::logic::{WrittenArc, default_table};
 use crate::pod;
 use crate::table::{Entry, Grid, KINDS};
-use anyhow::{Context, Result, ensure};
+use anyhow::{Context, Result, bail, ensure};
 use nalgebra::DMatrix;
 use serde::{Deserialize, Serialize};
 use std::collections::{BTreeMap, BTreeSet};
@@ -33,6 +33,10 @@ pub struct Family {
 pub struct Model {
     pub run: String,
     pub digest: String,
+    /// Process whose targets this basis serves
+    pub process: String,
+    /// Processes whose snapshots built the basis, in column order
+    pub snapshots: Vec<String>,
     pub step: StepRule,
     pub stimuli: Vec<Stimulus>,
     pub grids: Vec<Grid>,
@@ -58,6 +62,52 @@ pub struct CellFamily {
     pub amplification: f64,
     pub basis: Vec<Vec<f64>>,
     pub indices: Vec<usize>,
+}
+
+impl Model {
+    /// Name of the basis: its one process, or joint when several processes built it.
+    pub fn basis(&self) -> String {
+        match self.snapshots.as_slice() {
+            [one] => one.clone(),
+            _ => "joint".to_string(),
+        }
+    }
+
+    /// Basis name with the processes of its snapshots, for reports.
+    pub fn basis_label(&self) -> String {
+        match self.snapshots.as_slice() {
+            [one] => one.clone(),
+            many => format!("joint ({})", many.join(", ")),
+        }
+    }
+}
+
+/// File of the basis that serves one process: model.json for the flow's own, model_PROCESS.json for another.
+pub fn model_file(own: &str, process: &str) -> String {
+    if process == own { "model.json".to_string() } else { format!("model_{process}.json") }
+}
+
+/// Checks that a basis file serves the process that it was loaded for, and that its snapshots are named kit corners.
+pub fn check_basis(model: &Model, process: &str) -> Result<()> {
+    ensure!(PROCESSES.contains(&model.process.as_str()), "basis file names process \"{}\", which is none of the kit's corners ({})", model.process, PROCESSES.join(", "));
+    ensure!(model.process == process, "basis file serves process {}, but was loaded for {process}", model.process);
+    ensure!(!model.snapshots.is_empty(), "basis file for {process} names no snapshot processes");
+    for name in &model.snapshots {
+        ensure!(PROCESSES.contains(&name.as_str()), "basis file for {process} names snapshot process \"{name}\", which is none of the kit's corners");
+    }
+    ensure!(model.snapshots.contains(&model.process), "basis file for {process} holds no snapshot of {process} (only {})", model.snapshots.join(", "));
+    if let Some(point) = model.training.iter().find(|p| !model.snapshots.contains(&p.process)) {
+        bail!("basis file for {process} has a training point at {}, outside its snapshot processes {}", point.process, model.snapshots.join(", "));
+    }
+    Ok(())
+}
+
+/// The basis that serves a process, or an error that names the process and the bases there are.
+pub fn select<'a>(models: &'a [Model], process: &str) -> Result<&'a Model> {
+    models.iter().find(|m| m.process == process).with_context(|| {
+        let served: Vec<&str> = models.iter().map(|m| m.process.as_str()).collect();
+        format!("no basis serves process {process}: the flow has bases for {} only, so a {process} target cannot be predicted", if served.is_empty() { "no process".to_string() } else { served.join(", ") })
+    })
 }
 
 /// Basis, order and DEIM rows of one kind over a subset of the snapshot rows.

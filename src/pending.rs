@@ -22,10 +22,29 @@ pub fn own_keys(flow: &str, cells: &[String]) -> Vec<String> {
     keys
 }
 
-/// Keys of the arcs that a run leaves out.
-pub fn omitted_arcs(flow: &str, missed: &[Miss]) -> Vec<String> {
-    let prefix = format!("ebcor:{flow}:arc:");
-    missed.iter().filter_map(|m| m.key.strip_prefix(&prefix).map(str::to_string)).collect()
+/// Key prefixes that a flow with joint processes owns beside `own_keys`: the arcs of each joint process and the joint families.
+pub fn joint_keys(flow: &str, joint: &[String]) -> Vec<String> {
+    if joint.is_empty() {
+        return Vec::new();
+    }
+    let mut keys: Vec<String> = joint.iter().map(|process| format!("ebcor:{flow}:{process}:arc:")).collect();
+    keys.push(format!("ebcor:{flow}:joint:family:"));
+    keys
+}
+
+/// Key prefix of the arcs left out at one process: ebcor:FLOW:arc: at the flow's own, ebcor:FLOW:PROCESS:arc: at another.
+pub fn arc_prefix(flow: &str, own: &str, process: &str) -> String {
+    if process == own { format!("ebcor:{flow}:arc:") } else { format!("ebcor:{flow}:{process}:arc:") }
+}
+
+/// Key prefix of the families of one basis: ebcor:FLOW:family: for the flow's own, ebcor:FLOW:BASIS:family: for another.
+pub fn family_prefix(flow: &str, basis: &str, own: &str) -> String {
+    if basis == own { format!("ebcor:{flow}:family:") } else { format!("ebcor:{flow}:{basis}:family:") }
+}
+
+/// Keys of the arcs that a run leaves out under one arc prefix.
+pub fn omitted_arcs(prefix: &str, missed: &[Miss]) -> Vec<String> {
+    missed.iter().filter_map(|m| m.key.strip_prefix(prefix).map(str::to_string)).collect()
 }
 
 /// Cells whose every written arc is left out, in the order of the stimuli.
@@ -40,12 +59,12 @@ pub fn omitted_cells(stimuli: &[Stimulus], omitted: &[String]) -> Vec<String> {
     out
 }
 
-/// A miss at every written corner for each cell that the run leaves out, quoting its worst arc figure.
-pub fn cell_misses(flow: &str, stimuli: &[Stimulus], targets: &[Target], missed: &[Miss]) -> Vec<Miss> {
-    let omitted = omitted_arcs(flow, missed);
+/// A miss at every given corner for each cell whose every arc is left out under one arc prefix, quoting its worst arc figure.
+pub fn cell_misses(flow: &str, arc_prefix: &str, stimuli: &[Stimulus], targets: &[Target], missed: &[Miss]) -> Vec<Miss> {
+    let omitted = omitted_arcs(arc_prefix, missed);
     let mut out = Vec::new();
     for cell in omitted_cells(stimuli, &omitted) {
-        let prefix = format!("ebcor:{flow}:arc:{cell}/");
+        let prefix = format!("{arc_prefix}{cell}/");
         let (figure, at) = worst_of(&missed.iter().filter(|m| m.key.starts_with(&prefix)).map(|m| (m.figure, m.key[prefix.len()..].to_string())).collect::<Vec<_>>());
         for target in targets {
             out.push(Miss {
@@ -125,7 +144,9 @@ pub fn check_misses(run: &Run, found: &[Miss]) -> Result<()> {
     for miss in found {
         eprintln!("share missed: {}  {}", miss.key, miss.reason);
     }
-    let mut faults = listed_faults(run, found, &own_keys(&run.flow.name, &run.flow.cells))?;
+    let mut own = own_keys(&run.flow.name, &run.flow.cells);
+    own.extend(joint_keys(&run.flow.name, &run.flow.training.joint));
+    let mut faults = listed_faults(run, found, &own)?;
     faults.extend(corner_faults(&run.flow.name, &run.targets, &run.other_process, &read_pending(run)?));
     if !faults.is_empty() {
         bail!("signoff/pending is out of step with this run:\n  {}", faults.join("\n  "));

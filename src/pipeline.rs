@@ -1,6 +1,8 @@
 // Whole flow
 
-use crate::pending::{cell_misses, check_misses, omitted_arcs, omitted_cells};
+use crate::flow::Target;
+use crate::model::{Model, select};
+use crate::pending::{Miss, arc_prefix, cell_misses, check_misses, omitted_arcs, omitted_cells};
 use crate::report::{inversion_report, paths_report, report};
 use crate::run::Run;
 use crate::stages::cells::cells;
@@ -12,6 +14,25 @@ use crate::stages::step::step_study;
 use crate::stages::train::train;
 use crate::stages::verify::{gate, misses, verify};
 use anyhow::{Context, Result, bail};
+use std::collections::BTreeMap;
+
+/// Arcs and cells left out at each process of a flow, keyed by process, with a cell miss at every
+/// corner of that process for each cell left out there. The first basis is the flow's own.
+pub fn omissions(flow: &str, models: &[Model], targets: &[Target], missed: &mut Vec<Miss>) -> BTreeMap<String, Vec<String>> {
+    let mut out = BTreeMap::new();
+    let Some(own) = models.first() else { return out };
+    let mut cell_rows = Vec::new();
+    for model in models {
+        let prefix = arc_prefix(flow, &own.process, &model.process);
+        let mut omitted = omitted_arcs(&prefix, missed);
+        omitted.extend(omitted_cells(&model.stimuli, &omitted));
+        let at_process: Vec<Target> = targets.iter().filter(|t| t.point.process == model.process).cloned().collect();
+        cell_rows.extend(cell_misses(flow, &prefix, &model.stimuli, &at_process, missed));
+        out.insert(model.process.clone(), omitted);
+    }
+    missed.extend(cell_rows);
+    out
+}
 
 /// Runs every stage in order and fails when a gate is missed or a stage fails.
 pub fn flow(run: &Run) -> Result<()> {
@@ -19,30 +40,30 @@ pub fn flow(run: &Run) -> Result<()> {
     let infos = cells(run)?;
     let step = step_study(run, &infos)?;
     let grids = grids(run, &infos, step.rule)?;
-    let model = train(run, &infos, &grids, step.rule)?;
+    let models = train(run, &infos, &grids, &step)?;
+    let own = &models[0];
     let mut predictions = Vec::new();
     for target in &run.targets {
-        predictions.push(predict(run, &model, &infos, target)?);
+        predictions.push(predict(run, select(&models, &target.point.process)?, &infos, target)?);
     }
     let mut verifications = Vec::new();
     for name in &run.flow.verify {
         let prediction = predictions.iter().find(|p| &p.target.name == name).context("verification point has no prediction")?;
-        verifications.push(verify(run, &model, prediction)?);
+        verifications.push(verify(run, select(&models, &prediction.target.point.process)?, prediction, Some(own))?);
     }
 
-    // Write every library without the arcs that missed
-    let mut missed = misses(&run.flow.name, &grids, &model, &verifications);
-    let mut omitted = omitted_arcs(&run.flow.name, &missed);
-    omitted.extend(omitted_cells(&model.stimuli, &omitted));
-    missed.extend(cell_misses(&run.flow.name, &model.stimuli, &run.targets, &missed));
+    // Write every library without the arcs that missed at its process
+    let mut missed = misses(&run.flow.name, &grids, &models, &verifications);
+    let omitted = omissions(&run.flow.name, &models, &run.targets, &mut missed);
     for prediction in &predictions {
-        liberty(run, &model, &infos, prediction, &omitted)?;
+        let process = &prediction.target.point.process;
+        liberty(run, select(&models, process)?, &infos, prediction, &omitted[process])?;
     }
 
     // Time the paths on the written libraries
-    // Time only the cells that the libraries hold, since OpenSTA cannot link a chain of a left-out cell
-    let written: Vec<_> = infos.iter().filter(|info| !omitted.contains(&info.name)).cloned().collect();
-    let timed = paths(run, &written, step.rule);
+    // Time only the cells that every library holds, since OpenSTA cannot link a chain of a left-out cell
+    let written: Vec<_> = infos.iter().filter(|info| !omitted.values().any(|o| o.contains(&info.name))).cloned().collect();
+    let timed = paths(run, &written, &step);
     let paths_text = |depth: usize| match &timed {
         Ok((results, _)) => paths_report(&run.run_id, results, &run.flow.paths, depth),
         Err(err) => format!("{} Timed paths\n\nThe path stage failed: {err:#}\n", "#".repeat(depth)),
@@ -53,7 +74,7 @@ pub fn flow(run: &Run) -> Result<()> {
     }
 
     // Place the inversion supplies and worst corners
-    let inverted = inversion(run, &model, &infos, timed.as_ref().ok().map(|(results, _)| results.as_slice()));
+    let inverted = inversion(run, &models, &infos, timed.as_ref().ok().map(|(results, _)| results.as_slice()));
     if let Ok(result) = &inverted {
         std::fs::write(run.out.join("inversion.md"), inversion_report(run, result, 1))?;
     }
@@ -63,7 +84,7 @@ pub fn flow(run: &Run) -> Result<()> {
     };
 
     let sections = format!("{}\n{inversion_text}", paths_text(2));
-    let text = report(run, &model, &grids, &step, &predictions, &verifications, &missed, &sections, started.elapsed().as_secs_f64())?;
+    let text = report(run, &models, &grids, &step, &predictions, &verifications, &missed, &sections, started.elapsed().as_secs_f64())?;
     println!("{text}");
     let mut failures = Vec::new();
     if let Err(err) = check_misses(run, &missed) {

@@ -5,9 +5,9 @@ use crate::deck::{Point, number};
 use crate::flow::{basis_flags, extrapolated};
 use crate::histogram::{add_pairs, histogram_table};
 use crate::model::Model;
-use crate::pending::{Miss, omitted_arcs};
+use crate::pending::{Miss, arc_prefix, omitted_arcs};
 use crate::run::Run;
-use crate::score::{Worst, worst_kept};
+use crate::score::{Baseline, Worst, worst_kept};
 use crate::stages::grid::GridResult;
 use crate::scaling::{BASE_TEMP, BASE_VDD, CornerCount, TEMP_POINTS, VOLT_POINTS};
 use crate::stages::inversion::{EntrySweep, Inversion, PATH_STEP, TableSweep, found_text, offset_mv, row_flag};
@@ -29,7 +29,7 @@ pub fn extrapolation_flag(training: &[Point], point: &Point) -> String {
 }
 
 #[allow(clippy::too_many_arguments)]
-pub fn report(run: &Run, model: &Model, grids: &[GridResult], step: &StepStudy, predictions: &[Prediction], verifications: &[Verification], missed: &[Miss], sections: &str, seconds: f64) -> Result<String> {
+pub fn report(run: &Run, models: &[Model], grids: &[GridResult], step: &StepStudy, predictions: &[Prediction], verifications: &[Verification], missed: &[Miss], sections: &str, seconds: f64) -> Result<String> {
     let mut text = String::new();
     writeln!(text, "# Ebcor {} flow", run.flow.name)?;
     writeln!(text)?;
@@ -45,6 +45,16 @@ pub fn report(run: &Run, model: &Model, grids: &[GridResult], step: &StepStudy, 
         writeln!(text, "| {} | {:e} | {} | {:.3} | {} |", round.rule.steps_per_edge, round.rule.reltol, round.entries, round.worst_change_pct, round.worst_at)?;
     }
     writeln!(text)?;
+    for joint in &step.joint {
+        writeln!(text, "At {}, studied at its own extreme training points, the rule settles on {} steps per edge and reltol {:e}:", joint.process, joint.rule.steps_per_edge, joint.rule.reltol)?;
+        writeln!(text)?;
+        writeln!(text, "| steps per edge | reltol | entries | worst change (%) | at |")?;
+        writeln!(text, "|---|---|---|---|---|")?;
+        for round in &joint.rounds {
+            writeln!(text, "| {} | {:e} | {} | {:.3} | {} |", round.rule.steps_per_edge, round.rule.reltol, round.entries, round.worst_change_pct, round.worst_at)?;
+        }
+        writeln!(text)?;
+    }
     writeln!(text, "## Index grids")?;
     writeln!(text)?;
     writeln!(text, "| cell | slews | loads | rounds | worst cell centre (bound) | at | within budget | share met |")?;
@@ -64,59 +74,41 @@ pub fn report(run: &Run, model: &Model, grids: &[GridResult], step: &StepStudy, 
         )?;
     }
     writeln!(text)?;
+    let model = models.first().context("the report was given no basis")?;
+    let own: Vec<Verification> = verifications.iter().filter(|v| v.process == model.process).cloned().collect();
     writeln!(text, "## Families")?;
     writeln!(text)?;
     writeln!(text, "{} training points, {} entries for each family.", model.training.len(), model.rows.len())?;
     writeln!(text)?;
-    writeln!(text, "| family | k | energy kept | amplification | leave-one-out worst (bound) | share met |")?;
-    writeln!(text, "|---|---|---|---|---|---|")?;
-    for f in &model.families {
-        writeln!(text, "| {} | {} | {:.8} | {:.2} | {:.3} | {} |", f.kind, f.k, f.energy, f.amplification, f.worst_by_k[f.k - 1], f.met)?;
-    }
+    text += &family_table(model);
     writeln!(text)?;
     writeln!(text, "## Predictions")?;
     writeln!(text)?;
-    writeln!(text, "| target | V | C | arc and capacitance decks | extrapolation |")?;
-    writeln!(text, "|---|---|---|---|---|")?;
+    writeln!(text, "| target | process | V | C | basis | arc and capacitance decks | extrapolation |")?;
+    writeln!(text, "|---|---|---|---|---|---|---|")?;
     for p in predictions {
+        let basis = models.iter().find(|m| m.process == p.target.point.process).map_or("none".to_string(), Model::basis_label);
         let flag = extrapolation_flag(&model.training, &p.target.point);
-        writeln!(text, "| {} | {} | {} | {} | {} |", p.target.name, number(p.target.point.vdd), number(p.target.point.temp), p.runs, flag)?;
+        writeln!(text, "| {} | {} | {} | {} | {basis} | {} | {} |", p.target.name, p.target.point.process, number(p.target.point.vdd), number(p.target.point.temp), p.runs, flag)?;
     }
     writeln!(text)?;
     writeln!(text, "## Unseen points")?;
     writeln!(text)?;
-    writeln!(text, "| target | unseen entries | worst on grid (bound) | at | cell centres | worst off grid (bound) | at | decks for a full point |")?;
-    writeln!(text, "|---|---|---|---|---|---|---|---|")?;
+    writeln!(text, "| target | process | basis | unseen entries | worst on grid (bound) | at | cell centres | worst off grid (bound) | at | decks for a full point |")?;
+    writeln!(text, "|---|---|---|---|---|---|---|---|---|---|")?;
     for v in verifications {
-        writeln!(text, "| {} | {} | {:.3} | {} | {} | {:.3} | {} | {} |", v.target, v.unseen, v.worst_on_grid, v.worst_on_grid_at, v.centres, v.worst_off_grid, v.worst_off_grid_at, v.full_point_runs)?;
+        writeln!(text, "| {} | {} | {} | {} | {:.3} | {} | {} | {:.3} | {} | {} |", v.target, v.process, v.basis, v.unseen, v.worst_on_grid, v.worst_on_grid_at, v.centres, v.worst_off_grid, v.worst_off_grid_at, v.full_point_runs)?;
     }
     writeln!(text)?;
     writeln!(text, "## Written arcs")?;
     writeln!(text)?;
-    writeln!(text, "Worst unseen-point error of each arc over the verified points, in units of the bound. A default arc is checked against the largest value over its side states in the direct runs, delay and transition each on its own.")?;
-    writeln!(text)?;
-    writeln!(text, "| arc | worst on grid | at | worst off grid | at | written |")?;
-    writeln!(text, "|---|---|---|---|---|---|")?;
-    let omitted = omitted_arcs(&run.flow.name, missed);
-    if let Some(first) = verifications.first() {
-        for arc in &first.arcs {
-            let over = Worst::over(arc.name.clone(), verifications.iter().flat_map(|v| v.arcs.iter().filter(|a| a.name == arc.name)));
-            let written = if omitted.contains(&arc.name) { "left out" } else { "yes" };
-            writeln!(text, "| {} | {:.3} | {} | {:.3} | {} | {written} |", over.name, over.on_grid, over.on_grid_at, over.off_grid, over.off_grid_at)?;
-        }
+    let omitted = omitted_arcs(&arc_prefix(&run.flow.name, &model.process, &model.process), missed);
+    text += &written_arcs_text(&own, &omitted)?;
+    text += &comparison_text(model, &own, &omitted, 2)?;
+    if models.len() > 1 {
+        text += &process_text(run, models, predictions, verifications, missed)?;
     }
-    writeln!(text)?;
-    writeln!(text, "Worst unseen-point error of the arcs that the libraries hold, in units of the bound:")?;
-    writeln!(text)?;
-    writeln!(text, "| target | arcs written | worst on grid | at | worst off grid | at |")?;
-    writeln!(text, "|---|---|---|---|---|---|")?;
-    for v in verifications {
-        let kept = worst_kept(&v.arcs, &omitted);
-        writeln!(text, "| {} | {} | {:.3} | {} | {:.3} | {} |", v.target, kept.name, kept.on_grid, kept.on_grid_at, kept.off_grid, kept.off_grid_at)?;
-    }
-    writeln!(text)?;
-    text += &comparison_text(model, verifications, &omitted)?;
-        writeln!(text, "## Shares not met")?;
+    writeln!(text, "## Shares not met")?;
     writeln!(text)?;
     if missed.is_empty() {
         writeln!(text, "Every grid and family met its share of the bound.")?;
@@ -143,10 +135,113 @@ pub fn report(run: &Run, model: &Model, grids: &[GridResult], step: &StepStudy, 
     Ok(text)
 }
 
-/// DEIM against the uniform subsample and the per-cell families, with the histograms summed over the verified points.
-pub fn comparison_text(model: &Model, verifications: &[Verification], omitted: &[String]) -> Result<String> {
+/// Family table of one basis: order, energy kept, amplification and leave-one-out error of each kind.
+pub fn family_table(model: &Model) -> String {
     let mut text = String::new();
-    writeln!(text, "## DEIM against a uniform subsample")?;
+    let _ = writeln!(text, "| family | k | energy kept | amplification | leave-one-out worst (bound) | share met |");
+    let _ = writeln!(text, "|---|---|---|---|---|---|");
+    for f in &model.families {
+        let _ = writeln!(text, "| {} | {} | {:.8} | {:.2} | {:.3} | {} |", f.kind, f.k, f.energy, f.amplification, f.worst_by_k[f.k - 1], f.met);
+    }
+    text
+}
+
+/// Worst error of each arc over the verified points of one process, and of the arcs that its libraries hold.
+pub fn written_arcs_text(verifications: &[Verification], omitted: &[String]) -> Result<String> {
+    let mut text = String::new();
+    writeln!(text, "Worst unseen-point error of each arc over the verified points, in units of the bound. A default arc is checked against the largest value over its side states in the direct runs, delay and transition each on its own.")?;
+    writeln!(text)?;
+    writeln!(text, "| arc | worst on grid | at | worst off grid | at | written |")?;
+    writeln!(text, "|---|---|---|---|---|---|")?;
+    if let Some(first) = verifications.first() {
+        for arc in &first.arcs {
+            let over = Worst::over(arc.name.clone(), verifications.iter().flat_map(|v| v.arcs.iter().filter(|a| a.name == arc.name)));
+            let written = if omitted.contains(&arc.name) { "left out" } else { "yes" };
+            writeln!(text, "| {} | {:.3} | {} | {:.3} | {} | {written} |", over.name, over.on_grid, over.on_grid_at, over.off_grid, over.off_grid_at)?;
+        }
+    }
+    writeln!(text)?;
+    writeln!(text, "Worst unseen-point error of the arcs that the libraries hold, in units of the bound:")?;
+    writeln!(text)?;
+    writeln!(text, "| target | arcs written | worst on grid | at | worst off grid | at |")?;
+    writeln!(text, "|---|---|---|---|---|---|")?;
+    for v in verifications {
+        let kept = worst_kept(&v.arcs, omitted);
+        writeln!(text, "| {} | {} | {:.3} | {} | {:.3} | {} |", v.target, kept.name, kept.on_grid, kept.on_grid_at, kept.off_grid, kept.off_grid_at)?;
+    }
+    writeln!(text)?;
+    Ok(text)
+}
+
+/// The joint processes: their basis, the decks and errors of each process and basis, and their written arcs.
+pub fn process_text(run: &Run, models: &[Model], predictions: &[Prediction], verifications: &[Verification], missed: &[Miss]) -> Result<String> {
+    let own = models.first().context("the report was given no basis")?;
+    let mut text = String::new();
+    let joint: Vec<&Model> = models.iter().filter(|m| m.process != own.process).collect();
+    let names: Vec<&str> = joint.iter().map(|m| m.process.as_str()).collect();
+    writeln!(text, "## Process corners")?;
+    writeln!(text)?;
+    let first = joint.first().context("no joint basis to report")?;
+    writeln!(
+        text,
+        "The {} targets are predicted from one joint basis of the {} snapshots, {} training points in all, with the same grids and {} entries for each family. Its DEIM entries and the capacitance decks are simulated at the target's own process. The {} basis keeps its own families, so its libraries are those of a flow without joint processes.",
+        names.join(" and "),
+        first.snapshots.join(", "),
+        first.training.len(),
+        first.rows.len(),
+        own.process
+    )?;
+    writeln!(text)?;
+    writeln!(text, "### Joint basis")?;
+    writeln!(text)?;
+    text += &family_table(first);
+    writeln!(text)?;
+
+    // Each process with its own basis and, at a joint process, the own basis alone
+    writeln!(text, "### Bases at each process")?;
+    writeln!(text)?;
+    writeln!(text, "Decks per point are the DEIM entries of the basis plus the capacitance decks, at each target. The {} basis at a joint process is rebuilt from the direct values at its own DEIM entries, and it is reported only. The worst errors are over every written arc at the verified points of the process, in units of the bound.", own.process)?;
+    writeln!(text)?;
+    writeln!(text, "| process | basis | decks per point | verified points | worst on grid | at | worst off grid | at |")?;
+    writeln!(text, "|---|---|---|---|---|---|---|---|")?;
+    for model in models {
+        let at_process: Vec<&Verification> = verifications.iter().filter(|v| v.process == model.process).collect();
+        let capacitance = predictions.iter().find(|p| p.target.point.process == model.process).map_or(0, |p| p.capacitances.len());
+        let omitted = omitted_arcs(&arc_prefix(&run.flow.name, &own.process, &model.process), missed);
+        let kept = Worst::over(model.basis_label(), at_process.iter().map(|v| worst_kept(&v.arcs, &omitted)).collect::<Vec<_>>().iter());
+        let rows = at_process.first().map_or(crate::model::deim_rows(model).len(), |v| v.prediction_runs);
+        writeln!(text, "| {} | {} | {} | {} | {:.3} | {} | {:.3} | {} |", model.process, model.basis_label(), rows + capacitance, at_process.len(), kept.on_grid, kept.on_grid_at, kept.off_grid, kept.off_grid_at)?;
+        if model.process == own.process {
+            continue;
+        }
+        let alone: Vec<&Baseline> = at_process.iter().filter_map(|v| v.own_basis.as_ref()).collect();
+        if alone.len() != at_process.len() {
+            writeln!(text, "| {} | {} alone | - | {} | not rebuilt at every point | - | - | - |", model.process, own.basis_label(), at_process.len())?;
+            continue;
+        }
+        let worst = Worst::over(format!("{} alone", own.basis_label()), alone.iter().map(|b| worst_kept(&b.arcs, &omitted)).collect::<Vec<_>>().iter());
+        let runs = alone.first().map_or(0, |b| b.runs);
+        writeln!(text, "| {} | {} | {} | {} | {:.3} | {} | {:.3} | {} |", model.process, worst.name, runs + capacitance, at_process.len(), worst.on_grid, worst.on_grid_at, worst.off_grid, worst.off_grid_at)?;
+    }
+    writeln!(text)?;
+
+    // Written arcs and the uniform subsample at each joint process
+    for model in &joint {
+        let at_process: Vec<Verification> = verifications.iter().filter(|v| v.process == model.process).cloned().collect();
+        let omitted = omitted_arcs(&arc_prefix(&run.flow.name, &own.process, &model.process), missed);
+        writeln!(text, "### Written arcs at {}", model.process)?;
+        writeln!(text)?;
+        text += &written_arcs_text(&at_process, &omitted)?;
+        text += &comparison_text(model, &at_process, &omitted, 4)?;
+    }
+    Ok(text)
+}
+
+/// DEIM against the uniform subsample and the per-cell families, with the histograms summed over the verified points.
+pub fn comparison_text(model: &Model, verifications: &[Verification], omitted: &[String], depth: usize) -> Result<String> {
+    let (title, section) = ("#".repeat(depth), "#".repeat(depth + 1));
+    let mut text = String::new();
+    writeln!(text, "{title} DEIM against a uniform subsample")?;
     writeln!(text)?;
     writeln!(text, "The uniform subsample places each family's k rows at the centres of k equal blocks of the row order and rebuilds with the same basis, from the direct values at those rows. Both are scored against the direct tables, in units of the bound, over the arcs that the libraries hold ({} left out).", omitted.len())?;
     writeln!(text)?;
@@ -164,14 +259,14 @@ pub fn comparison_text(model: &Model, verifications: &[Verification], omitted: &
         add_pairs(&mut sum, &v.histograms)?;
     }
     let compared: usize = verifications.iter().map(|v| v.compared).sum();
-    writeln!(text, "### Histograms")?;
+    writeln!(text, "{section} Histograms")?;
     writeln!(text)?;
     writeln!(text, "Unseen-entry errors on the grid, in units of the bound, summed over {} verified point(s). Both selections are counted over the same {compared} entries, those that neither simulated, each entry once for every kind. Bins are closed at their upper edge.", verifications.len())?;
     writeln!(text)?;
     text += &histogram_table(&sum);
     writeln!(text)?;
     if !model.cell_families.is_empty() {
-        writeln!(text, "## Per-cell families")?;
+        writeln!(text, "{title} Per-cell families")?;
         writeln!(text)?;
         writeln!(text, "One family for each cell and kind, trained on the same snapshots and rebuilt at each verified point from the direct values at its own DEIM rows.")?;
         writeln!(text)?;
@@ -370,8 +465,14 @@ pub fn inversion_report(run: &Run, inversion: &Inversion, depth: usize) -> Strin
     // Worst corners
     let _ = writeln!(text, "{} Worst corner at the flight supplies\n", h(2));
     let _ = writeln!(text, "The direct worst corner of every entry comes from direct full tables at -55 C and 125 C. Where the two differ by less than the measurement share (1% of the larger or 0.4 ps) both are worst. Linear scaling and Ebcor's DEIM tables each name their larger corner, and a pick is wrong where it shares no corner with the direct one.\n");
-    let _ = writeln!(text, "| supply (V) | cell | kind | entries | direct cold | direct hot | direct both | linear picks | linear wrong | Ebcor picks | Ebcor wrong | flag |");
-    let _ = writeln!(text, "|---|---|---|---|---|---|---|---|---|---|---|---|");
+    for c in &run.flow.inversion.corners {
+        let _ = writeln!(text, "At {} {} V, linear scaling starts from the direct tables of {}, and Ebcor's pick comes from the joint basis.", c.process, number(c.vdd), c.base);
+    }
+    if !run.flow.inversion.corners.is_empty() {
+        let _ = writeln!(text);
+    }
+    let _ = writeln!(text, "| process | supply (V) | cell | kind | entries | direct cold | direct hot | direct both | linear picks | linear wrong | Ebcor picks | Ebcor wrong | flag |");
+    let _ = writeln!(text, "|---|---|---|---|---|---|---|---|---|---|---|---|---|");
     let picks = |cold: usize, hot: usize, entries: usize| match (cold, hot) {
         (_, 0) if cold == entries => "cold".to_string(),
         (0, _) if hot == entries => "hot".to_string(),
@@ -379,17 +480,17 @@ pub fn inversion_report(run: &Run, inversion: &Inversion, depth: usize) -> Strin
     };
     for c in &inversion.corners {
         let (linear, ebcor) = (picks(c.linear_cold, c.linear_hot, c.entries), picks(c.ebcor_cold, c.ebcor_hot, c.entries));
-        let _ = writeln!(text, "| {} | {} | {} | {} | {} | {} | {} | {linear} | {} | {ebcor} | {} | {flag} |", number(c.vdd), c.cell, c.kind, c.entries, c.cold, c.hot, c.both, percent(c.linear_wrong, c.entries), percent(c.ebcor_wrong, c.entries));
+        let _ = writeln!(text, "| {} | {} | {} | {} | {} | {} | {} | {} | {linear} | {} | {ebcor} | {} | {flag} |", c.process, number(c.vdd), c.cell, c.kind, c.entries, c.cold, c.hot, c.both, percent(c.linear_wrong, c.entries), percent(c.ebcor_wrong, c.entries));
     }
     let _ = writeln!(text);
-    let mut supplies: Vec<f64> = inversion.corners.iter().map(|c| c.vdd).collect();
+    let mut supplies: Vec<(String, f64)> = inversion.corners.iter().map(|c| (c.process.clone(), c.vdd)).collect();
     supplies.dedup();
-    for vdd in supplies {
-        let at: Vec<&CornerCount> = inversion.corners.iter().filter(|c| c.vdd == vdd).collect();
+    for (process, vdd) in supplies {
+        let at: Vec<&CornerCount> = inversion.corners.iter().filter(|c| c.process == process && c.vdd == vdd).collect();
         let total: usize = at.iter().map(|c| c.entries).sum();
         let _ = writeln!(
             text,
-            "At {} V over {total} entries and kinds: linear scaling picks a wrong corner at {}, Ebcor at {}; the direct tables give both corners at {}.",
+            "At {process} {} V over {total} entries and kinds: linear scaling picks a wrong corner at {}, Ebcor at {}; the direct tables give both corners at {}.",
             number(vdd),
             percent(at.iter().map(|c| c.linear_wrong).sum(), total),
             percent(at.iter().map(|c| c.ebcor_wrong).sum(), total),

@@ -4,6 +4,7 @@ use crate::deck::{Decks, Point, StepRule, Stimulus, arc_entry};
 use crate::flow::{FlowFile, Target, load_flow, read_targets, split_targets};
 use crate::kit::Kit;
 use crate::liberty::{KitHeader, check_units, read_header};
+use crate::model::{Model, check_basis, model_file};
 use crate::pool::{Job, Pool};
 use crate::table::Entry;
 use anyhow::{Context, Result, bail};
@@ -69,7 +70,7 @@ impl Run {
             for vdd in &flow.training.vdd {
                 for temp in &flow.training.temp {
                     if (vdd - target.point.vdd).abs() < 1e-9 && (temp - target.point.temp).abs() < 1e-9 {
-                        bail!("training point {vdd} V, {temp} C is the target {}", target.name);
+                        bail!("training point {vdd} V, {temp} C is the target {} at {}", target.name, target.point.process);
                     }
                 }
             }
@@ -77,7 +78,7 @@ impl Run {
 
         for name in &flow.paths.points {
             if !targets.iter().any(|t| &t.name == name) {
-                bail!("paths point {name} is no corner that the flow writes (a {} corner of {})", flow.process, flow.targets);
+                bail!("paths point {name} is no corner that the flow writes (a {} corner of {})", flow.processes().join(", "), flow.targets);
             }
         }
 
@@ -91,23 +92,46 @@ impl Run {
         Ok(Run { flow, kit, header, decks, pool, root: root.to_path_buf(), out, run_id, digest, targets, other_process })
     }
 
+    /// Training points of the flow's own process.
     pub fn training_points(&self) -> Vec<Point> {
+        self.training_points_at(&self.flow.process)
+    }
+
+    /// Training points of one process, supply by supply.
+    pub fn training_points_at(&self, process: &str) -> Vec<Point> {
         let mut points = Vec::new();
         for vdd in &self.flow.training.vdd {
             for temp in &self.flow.training.temp {
-                points.push(Point { process: self.flow.process.clone(), vdd: *vdd, temp: *temp });
+                points.push(Point { process: process.to_string(), vdd: *vdd, temp: *temp });
             }
         }
         points
     }
 
-    /// Lowest supply at the coldest temperature, and highest at the hottest.
+    /// Lowest supply at the coldest temperature, and highest at the hottest, of the flow's own process.
     pub fn refinement_points(&self) -> Vec<Point> {
+        self.extreme_points(&self.flow.process)
+    }
+
+    /// Lowest supply at the coldest temperature, and highest at the hottest, of one process.
+    pub fn extreme_points(&self, process: &str) -> Vec<Point> {
         let t = &self.flow.training;
         vec![
-            Point { process: self.flow.process.clone(), vdd: t.vdd[0], temp: t.temp[0] },
-            Point { process: self.flow.process.clone(), vdd: *t.vdd.last().unwrap(), temp: *t.temp.last().unwrap() },
+            Point { process: process.to_string(), vdd: t.vdd[0], temp: t.temp[0] },
+            Point { process: process.to_string(), vdd: *t.vdd.last().unwrap(), temp: *t.temp.last().unwrap() },
         ]
+    }
+
+    /// Every basis of the flow: the own one from model.json, then one for each joint process, each checked against its process.
+    pub fn models(&self) -> Result<Vec<Model>> {
+        let mut out = Vec::new();
+        for process in self.flow.processes() {
+            let file = model_file(&self.flow.process, &process);
+            let model: Model = self.load(&file)?;
+            check_basis(&model, &process).with_context(|| format!("basis file {}", self.out.join(&file).display()))?;
+            out.push(model);
+        }
+        Ok(out)
     }
 
     pub fn save<T: Serialize>(&self, name: &str, value: &T) -> Result<()> {

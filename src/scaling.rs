@@ -116,18 +116,29 @@ pub fn fit(runs: &ReferenceRuns, labels: &[String]) -> Result<KFactors> {
 
 /// A base value scaled to a supply and temperature, as Liberty's k-factors scale it.
 pub fn scale(base: f64, factors: &KFactors, kind: usize, vdd: f64, temp: f64) -> f64 {
-    base * (1.0 + factors.volt[kind] * (vdd - BASE_VDD)) * (1.0 + factors.temp[kind] * (temp - BASE_TEMP))
+    scale_from(base, factors, kind, (BASE_VDD, BASE_TEMP), vdd, temp)
+}
+
+/// A value of a base point (supply, temperature) scaled to another supply and temperature.
+pub fn scale_from(base: f64, factors: &KFactors, kind: usize, from: (f64, f64), vdd: f64, temp: f64) -> f64 {
+    base * (1.0 + factors.volt[kind] * (vdd - from.0)) * (1.0 + factors.temp[kind] * (temp - from.1))
 }
 
 /// Every kind of a base entry scaled to a supply and temperature.
 pub fn scale_entry(base: &Entry, factors: &KFactors, vdd: f64, temp: f64) -> Entry {
-    let at = |kind: usize| scale(base.get(kind), factors, kind, vdd, temp);
+    scale_entry_from(base, factors, (BASE_VDD, BASE_TEMP), vdd, temp)
+}
+
+/// Every kind of an entry of a base point (supply, temperature) scaled to another supply and temperature.
+pub fn scale_entry_from(base: &Entry, factors: &KFactors, from: (f64, f64), vdd: f64, temp: f64) -> Entry {
+    let at = |kind: usize| scale_from(base.get(kind), factors, kind, from, vdd, temp);
     Entry { cell_rise: at(0), cell_fall: at(1), rise_transition: at(2), fall_transition: at(3) }
 }
 
 /// Worst-corner counts of one cell and table kind at one flight supply.
 #[derive(Clone, Debug, Serialize, Deserialize)]
 pub struct CornerCount {
+    pub process: String,
     pub vdd: f64,
     pub cell: String,
     pub kind: String,
@@ -164,8 +175,8 @@ pub fn median(values: &[f64]) -> f64 {
     if n % 2 == 1 { sorted[n / 2] } else { (sorted[n / 2 - 1] + sorted[n / 2]) / 2.0 }
 }
 
-/// Worst-corner counts for every cell and kind at one supply, from direct, linear and DEIM pairs.
-pub fn corner_counts(vdd: f64, cells: &[String], row_cells: &[String], direct: (&[Entry], &[Entry]), linear: (&[Entry], &[Entry]), ebcor: (&[Entry], &[Entry])) -> Result<Vec<CornerCount>> {
+/// Worst-corner counts for every cell and kind at one process and supply, from direct, linear and DEIM pairs.
+pub fn corner_counts(process: &str, vdd: f64, cells: &[String], row_cells: &[String], direct: (&[Entry], &[Entry]), linear: (&[Entry], &[Entry]), ebcor: (&[Entry], &[Entry])) -> Result<Vec<CornerCount>> {
     let rows = row_cells.len();
     for (name, (cold, hot)) in [("direct", direct), ("linear", linear), ("DEIM", ebcor)] {
         ensure!(cold.len() == rows && hot.len() == rows, "{name} tables at {vdd} V hold {} and {} entries for {rows} rows", cold.len(), hot.len());
@@ -173,7 +184,7 @@ pub fn corner_counts(vdd: f64, cells: &[String], row_cells: &[String], direct: (
     let mut out = Vec::new();
     for cell in cells {
         for (kind, name) in KINDS.iter().enumerate() {
-            let mut count = CornerCount { vdd, cell: cell.clone(), kind: name.to_string(), entries: 0, cold: 0, hot: 0, both: 0, linear_hot: 0, linear_cold: 0, linear_wrong: 0, ebcor_hot: 0, ebcor_cold: 0, ebcor_wrong: 0 };
+            let mut count = CornerCount { process: process.to_string(), vdd, cell: cell.clone(), kind: name.to_string(), entries: 0, cold: 0, hot: 0, both: 0, linear_hot: 0, linear_cold: 0, linear_wrong: 0, ebcor_hot: 0, ebcor_cold: 0, ebcor_wrong: 0 };
             for row in (0..rows).filter(|r| row_cells[*r] == *cell) {
                 let truth = worst_corner(direct.1[row].get(kind), direct.0[row].get(kind))?;
                 let linear_pick = larger_corner(linear.1[row].get(kind), linear.0[row].get(kind))?;

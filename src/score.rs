@@ -297,6 +297,19 @@ pub fn uniform_parts(model: &Model) -> Result<Vec<Part>> {
         .collect()
 }
 
+/// Library-wide families with their own DEIM rows, as a prediction with that basis samples them.
+pub fn family_parts(model: &Model) -> Result<Vec<Part>> {
+    model
+        .families
+        .iter()
+        .enumerate()
+        .map(|(kind, f)| {
+            ensure!(f.basis.len() == model.rows.len(), "{} basis has {} rows for {} entries", f.kind, f.basis.len(), model.rows.len());
+            Ok(Part { kind, rows: (0..model.rows.len()).collect(), basis: matrix(&f.basis), tolerances: f.tolerances.clone(), indices: f.indices.clone() })
+        })
+        .collect()
+}
+
 /// One family for each cell and kind, as the per-cell study trained them.
 pub fn cell_parts(model: &Model) -> Result<Vec<Part>> {
     model

@@ -4,7 +4,7 @@ use ebcor::logic::{TruthTable, timing_sense};
 use ebcor::deck::{Point, StepRule, Stimulus};
 use ebcor::flow::Target;
 use ebcor::model::{Family, Model, arc_values, rows_of};
-use ebcor::pending::{Miss, cell_misses, corner_faults, omitted_arcs, omitted_cells, own_keys, pending_faults};
+use ebcor::pending::{Miss, arc_prefix, cell_misses, corner_faults, omitted_arcs, omitted_cells, own_keys, pending_faults};
 use ebcor::score::{cell_parts, score, uniform_parts, unseen_by_both};
 use ebcor::stages::verify::{Verification, misses};
 use ebcor::table::{Entry, Grid};
@@ -37,6 +37,8 @@ fn xnor_model() -> Model {
     Model {
         run: "arcs-test".into(),
         digest: "none".into(),
+        process: "tt".into(),
+        snapshots: vec!["tt".into()],
         step: StepRule { steps_per_edge: 40.0, reltol: 1e-4, trtol: 0.15 },
         stimuli: vec![xnor(false), xnor(true)],
         rows: rows_of(&grids),
@@ -242,6 +244,8 @@ fn worst(name: &str, on_grid: f64, off_grid: f64) -> Worst {
 fn verification(target: &str, arcs: Vec<Worst>) -> Verification {
     Verification {
         target: target.into(),
+        process: "tt".into(),
+        basis: "tt".into(),
         unseen: 0,
         worst_on_grid: 0.0,
         worst_on_grid_at: String::new(),
@@ -255,6 +259,7 @@ fn verification(target: &str, arcs: Vec<Worst>) -> Verification {
         histograms: Vec::new(),
         uniform: None,
         per_cell: None,
+        own_basis: None,
     }
 }
 
@@ -264,15 +269,15 @@ fn an_arc_just_past_the_bound_is_left_out() {
     let first = verification("verify_a", vec![worst("c/A/default", 0.5, 1.0), worst("c/A/B", 0.2, 0.3)]);
     let second = verification("verify_b", vec![worst("c/A/default", 1.001, 0.4), worst("c/A/B", 1.0, 0.9)]);
     for order in [vec![first.clone(), second.clone()], vec![second.clone(), first.clone()]] {
-        let found = misses("sample", &[], &xnor_model(), &order);
+        let found = misses("sample", &[], &[xnor_model()], &order);
         assert_eq!(found.len(), 1, "{found:?}");
         assert_eq!(found[0].key, "ebcor:sample:arc:c/A/default");
         assert_eq!(found[0].figure, 1.001);
         assert!(found[0].reason.contains("1.001 of the bound at verify_b (on)"), "{}", found[0].reason);
-        assert_eq!(omitted_arcs("sample", &found), ["c/A/default"]);
+        assert_eq!(omitted_arcs(&arc_prefix("sample", "tt", "tt"), &found), ["c/A/default"]);
     }
     let garbled = verification("verify_c", vec![worst("c/A/B", f64::NAN, 0.1)]);
-    assert_eq!(misses("sample", &[], &xnor_model(), &[first, garbled]).len(), 1);
+    assert_eq!(misses("sample", &[], &[xnor_model()], &[first, garbled]).len(), 1);
 }
 
 fn target(name: &str, process: &str) -> Target {
@@ -393,14 +398,14 @@ fn a_left_out_cell_gets_a_row_at_every_corner_with_its_worst_arc() {
     let missed: Vec<Miss> = keys.iter().zip(figures).map(|(k, f)| arc_miss(k, f)).collect();
     let targets = [target("verify_a", "tt"), target("flight_b", "tt")];
     for order in [missed.clone(), missed.iter().rev().cloned().collect()] {
-        let found = cell_misses("flight", &stimuli, &targets, &order);
+        let found = cell_misses("flight", "ebcor:flight:arc:", &stimuli, &targets, &order);
         let rows: Vec<&str> = found.iter().map(|m| m.key.as_str()).collect();
         assert_eq!(rows, ["flight:liberty:sg13g2_xnor2_1/verify_a/present", "flight:liberty:sg13g2_xnor2_1/flight_b/present"]);
         assert!(found.iter().all(|m| m.figure == 7.25 && m.reason.contains("7.250") && m.reason.contains("sg13g2_xnor2_1/A/default")), "{found:?}");
     }
 
     // One arc kept keeps the cell, and no row is asked for
-    assert!(cell_misses("flight", &stimuli, &targets, &missed[..2]).is_empty());
+    assert!(cell_misses("flight", "ebcor:flight:arc:", &stimuli, &targets, &missed[..2]).is_empty());
 }
 
 #[test]

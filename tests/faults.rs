@@ -33,6 +33,16 @@ fn open_decks() -> (Kit, Decks) {
     (kit, decks)
 }
 
+/// Corner that the single .lib line of a deck loads from cornerMOSlv.lib.
+fn corner_line(deck: &str) -> String {
+    let lines: Vec<&str> = deck.lines().filter(|line| line.trim_start().to_ascii_lowercase().starts_with(".lib")).collect();
+    assert_eq!(lines.len(), 1, "deck must hold exactly one .lib line, found {lines:?}");
+    let words: Vec<&str> = lines[0].split_whitespace().collect();
+    assert_eq!(words.len(), 3, "garbled .lib line: {}", lines[0]);
+    assert_eq!(words[1], "cornerMOSlv.lib", "the .lib line loads {} instead of the kit's corner library", words[1]);
+    words[2].to_string()
+}
+
 /// Value of the single .temp line of a deck.
 fn temp_line(deck: &str) -> f64 {
     let lines: Vec<&str> = deck.lines().filter(|line| line.trim_start().to_ascii_lowercase().starts_with(".temp")).collect();
@@ -174,4 +184,29 @@ fn temperature_sign_ngspice_pair() {
         cold * 1e3,
         hot * 1e3
     );
+}
+
+// Process corner
+
+#[test]
+fn process_corner_deck_line() {
+    let (_kit, decks) = open_decks();
+    let stimulus = inverter();
+    for process in ["ss", "ff", "tt"] {
+        let at = Point { process: process.to_string(), vdd: 1.08, temp: 125.0 };
+        eprintln!("process_corner: reading the .lib line back at {}", at.label());
+
+        // Read every kind of deck
+        let arc = decks.arc_job(&stimulus, &at, 0.0966, 0.0468).unwrap();
+        let capacitance = decks.capacitance_job(&stimulus, &at, 0.0966, 0.0234).unwrap();
+        let truth = decks.truth_job(CELL, &["A".to_string()], &["Y".to_string()], &at).unwrap();
+        for deck in arc.attempts.iter().chain(&capacitance.attempts).chain(&truth.attempts) {
+            let written = corner_line(deck);
+            assert_eq!(written, format!("mos_{process}"), "process corner swapped: the deck for a {process} target loads {written}");
+        }
+    }
+
+    // A made-up corner is refused before any deck is written
+    let nokit = Point { process: "nokit".to_string(), vdd: 1.08, temp: 125.0 };
+    assert!(decks.arc_job(&stimulus, &nokit, 0.0966, 0.0468).is_err(), "a deck was written for the unknown corner nokit");
 }

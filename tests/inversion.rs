@@ -29,6 +29,8 @@ fn model() -> Model {
     Model {
         run: "inversion-test".into(),
         digest: "none".into(),
+        process: "tt".into(),
+        snapshots: vec!["tt".into()],
         step: StepRule { steps_per_edge: 40.0, reltol: 1e-4, trtol: 0.15 },
         stimuli: vec![stimulus("sg13g2_inv_2")],
         rows: rows_of(&grids),
@@ -208,7 +210,7 @@ fn corners_are_counted_against_the_direct_tables() {
     let linear_hot: Vec<Entry> = direct_cold.iter().map(|_| entry(0.2, 0.31, 0.1, 0.1)).collect();
     let mut deim_hot = direct_hot.clone();
     deim_hot[2].cell_fall = 0.2999;
-    let counts = corner_counts(1.0, &cells, &row_cells, (&direct_cold, &direct_hot), (&linear_cold, &linear_hot), (&direct_cold, &deim_hot)).unwrap();
+    let counts = corner_counts("tt", 1.0, &cells, &row_cells, (&direct_cold, &direct_hot), (&linear_cold, &linear_hot), (&direct_cold, &deim_hot)).unwrap();
     assert_eq!(counts.len(), 8);
     let fall_a = counts.iter().find(|c| c.cell == "a" && c.kind == "cell_fall").unwrap();
     assert_eq!((fall_a.entries, fall_a.cold, fall_a.hot, fall_a.both), (3, 1, 1, 1));
@@ -222,18 +224,18 @@ fn corners_are_counted_against_the_direct_tables() {
     assert_eq!((rise_a.both, rise_a.linear_wrong), (3, 0));
 
     // In the other order linear scaling says cold, and the wrong pick moves to row 1
-    let counts = corner_counts(1.0, &cells, &row_cells, (&direct_cold, &direct_hot), (&linear_hot, &linear_cold), (&direct_cold, &direct_hot)).unwrap();
+    let counts = corner_counts("tt", 1.0, &cells, &row_cells, (&direct_cold, &direct_hot), (&linear_hot, &linear_cold), (&direct_cold, &direct_hot)).unwrap();
     let fall_a = counts.iter().find(|c| c.cell == "a" && c.kind == "cell_fall").unwrap();
     assert_eq!((fall_a.linear_cold, fall_a.linear_wrong), (3, 1));
     let fall_b = counts.iter().find(|c| c.cell == "b" && c.kind == "cell_fall").unwrap();
     assert_eq!(fall_b.linear_wrong, 0);
 
     // A short table fails, cold or hot
-    assert!(corner_counts(1.0, &cells, &row_cells, (&direct_cold[..3], &direct_hot), (&linear_cold, &linear_hot), (&direct_cold, &direct_hot)).is_err());
-    assert!(corner_counts(1.0, &cells, &row_cells, (&direct_cold, &direct_hot[..3]), (&linear_cold, &linear_hot), (&direct_cold, &direct_hot)).is_err());
+    assert!(corner_counts("tt", 1.0, &cells, &row_cells, (&direct_cold[..3], &direct_hot), (&linear_cold, &linear_hot), (&direct_cold, &direct_hot)).is_err());
+    assert!(corner_counts("tt", 1.0, &cells, &row_cells, (&direct_cold, &direct_hot[..3]), (&linear_cold, &linear_hot), (&direct_cold, &direct_hot)).is_err());
     let mut garbled = direct_hot.clone();
     garbled[0].cell_rise = f64::NAN;
-    assert!(corner_counts(1.0, &cells, &row_cells, (&direct_cold, &garbled), (&linear_cold, &linear_hot), (&direct_cold, &direct_hot)).is_err());
+    assert!(corner_counts("tt", 1.0, &cells, &row_cells, (&direct_cold, &garbled), (&linear_cold, &linear_hot), (&direct_cold, &direct_hot)).is_err());
 }
 
 #[test]

@@ -30,7 +30,7 @@ fn inverter_library() -> String {
     let input = LibPin { name: "A".into(), direction: "input".into(), function: None, rise_capacitance: Some(0.002), fall_capacitance: Some(0.003), arcs: Vec::new() };
     let output = LibPin { name: "Y".into(), direction: "output".into(), function: Some("!A".into()), rise_capacitance: None, fall_capacitance: None, arcs: vec![arc] };
     let cell = LibCell { name: "sg13g2_inv_2".into(), area: 7.2576, pins: vec![input, output] };
-    let library = Library { name: "ebcor_hand".into(), comment: vec!["Written by tests/paths.rs".into()], header, process: 1.0, voltage: 1.2, temperature: 25.0, cells: vec![cell] };
+    let library = Library { name: "ebcor_hand".into(), comment: vec!["Written by tests/paths.rs".into()], header, conditions: "tt_1p20V_25C".into(), process: 1.0, voltage: 1.2, temperature: 25.0, cells: vec![cell] };
     write_liberty(&library).unwrap()
 }
 
@@ -115,7 +115,7 @@ fn xnor_library_with(default: bool) -> String {
     }
     let output = LibPin { name: "Y".into(), direction: "output".into(), function: Some("(!A&!B)|(A&B)".into()), rise_capacitance: None, fall_capacitance: None, arcs };
     let cell = LibCell { name: "sg13g2_xnor2_1".into(), area: 1.0, pins: vec![input("A"), input("B"), output] };
-    let library = Library { name: "ebcor_hand".into(), comment: vec!["Written by tests/paths.rs".into()], header, process: 1.0, voltage: 1.2, temperature: 25.0, cells: vec![cell] };
+    let library = Library { name: "ebcor_hand".into(), comment: vec!["Written by tests/paths.rs".into()], header, conditions: "tt_1p20V_25C".into(), process: 1.0, voltage: 1.2, temperature: 25.0, cells: vec![cell] };
     write_liberty(&library).unwrap()
 }
 

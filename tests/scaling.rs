@@ -1,7 +1,7 @@
 // Linear k-factor scaling checks
 
 use ebcor::deck::Stimulus;
-use ebcor::scaling::{BASE_TEMP, BASE_VDD, KFactors, ReferenceRuns, References, fit, resolve, scale, scale_entry};
+use ebcor::scaling::{BASE_TEMP, BASE_VDD, KFactors, ReferenceRuns, References, fit, resolve, scale, scale_entry, scale_entry_from};
 use ebcor::table::{Entry, Grid};
 use std::collections::BTreeMap;
 
@@ -63,6 +63,22 @@ fn scaling_uses_each_kinds_own_factors() {
     close(scaled.cell_fall, 1.04 * 1.1, 1e-12);
     close(scaled.rise_transition, 0.94 * 0.8, 1e-12);
     close(scaled.fall_transition, 1.08 * 1.3, 1e-12);
+}
+
+#[test]
+fn scaling_starts_from_its_own_base_point() {
+    eprintln!("scale_entry_from: 300 ps at 1.08 V and 125 C, k_volt -0.8 /V and k_temp 0.001 /C, to 1.00 V at -55 C and 125 C");
+    let factors = KFactors { volt: [-0.8; 4], temp: [0.001; 4] };
+    let from = (1.08, 125.0);
+
+    // 0.300 * (1 + 0.8 * 0.08) = 0.3192 at 125 C, and 0.3192 * (1 - 0.001 * 180) = 0.261744 at -55 C
+    close(scale_entry_from(&uniform(0.300), &factors, from, 1.0, 125.0).cell_fall, 0.3192, 1e-12);
+    close(scale_entry_from(&uniform(0.300), &factors, from, 1.0, -55.0).cell_rise, 0.261744, 1e-12);
+
+    // At its own base point it gives the base back, and from the typical corner it equals scale_entry
+    close(scale_entry_from(&uniform(0.300), &factors, from, 1.08, 125.0).fall_transition, 0.300, 1e-15);
+    let typical = scale_entry(&uniform(0.300), &factors, 1.0, -55.0);
+    assert_eq!(scale_entry_from(&uniform(0.300), &factors, (BASE_VDD, BASE_TEMP), 1.0, -55.0), typical);
 }
 
 #[test]

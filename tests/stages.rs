@@ -261,6 +261,8 @@ fn worst_of_keeps_nan() {
 fn verification(target: &str, on_grid: f64, off_grid: f64) -> Verification {
     Verification {
         target: target.to_string(),
+        process: "tt".into(),
+        basis: "tt".into(),
         unseen: 40,
         worst_on_grid: on_grid,
         worst_on_grid_at: "on-grid entry".to_string(),
@@ -274,6 +276,7 @@ fn verification(target: &str, on_grid: f64, off_grid: f64) -> Verification {
         histograms: Vec::new(),
         uniform: None,
         per_cell: None,
+        own_basis: None,
     }
 }
 
@@ -348,6 +351,8 @@ fn model(families: Vec<Family>) -> Model {
     Model {
         run: "stages-test".to_string(),
         digest: "none".to_string(),
+        process: "tt".into(),
+        snapshots: vec!["tt".into()],
         step: StepRule { steps_per_edge: 40.0, reltol: 1e-4, trtol: 0.15 },
         stimuli: vec![inverter()],
         rows: rows_of(&grids),
@@ -593,7 +598,7 @@ fn misses_name_each_grid_and_family_past_its_share() {
     unmet.met = false;
 
     // worst_by_k of the test family is (0.9, 0.3), so k = 2 reads 0.300
-    let found = misses("sample", &grids, &model(vec![family("cell_rise", [0.002; 4], [0, 2]), unmet]), &[]);
+    let found = misses("sample", &grids, &[model(vec![family("cell_rise", [0.002; 4], [0, 2]), unmet])], &[]);
     let keys: Vec<&str> = found.iter().map(|miss| miss.key.as_str()).collect();
     assert_eq!(keys, ["ebcor:sample:grid:sg13g2_buf_8", "ebcor:sample:family:cell_fall"]);
     assert_eq!(found[0].figure, 0.405);

@@ -39,6 +39,8 @@ pub struct Library {
     /// Lines of the leading comment.
     pub comment: Vec<String>,
     pub header: KitHeader,
+    /// Name of the operating_conditions group, which names the process corner and the point
+    pub conditions: String,
     pub process: f64,
     pub voltage: f64,
     pub temperature: f64,

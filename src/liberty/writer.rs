@@ -222,6 +222,7 @@ pub fn write_liberty(lib: &Library) -> Result<String> {
 
     // check library
     check_name("library", &lib.name)?;
+    check_name("operating_conditions", &lib.conditions)?;
     for line in &lib.comment {
         ensure!(
             !line.contains("*/") && !line.contains('\n'),
@@ -274,12 +275,12 @@ pub fn write_liberty(lib: &Library) -> Result<String> {
     let _ = writeln!(out, "  nom_process : {};", number(lib.process));
     let _ = writeln!(out, "  nom_voltage : {};", number(lib.voltage));
     let _ = writeln!(out, "  nom_temperature : {};", number(lib.temperature));
-    let _ = writeln!(out, "  operating_conditions ({}) {{", lib.name);
+    let _ = writeln!(out, "  operating_conditions ({}) {{", lib.conditions);
     let _ = writeln!(out, "    process : {};", number(lib.process));
     let _ = writeln!(out, "    voltage : {};", number(lib.voltage));
     let _ = writeln!(out, "    temperature : {};", number(lib.temperature));
     out.push_str("  }\n");
-    let _ = writeln!(out, "  default_operating_conditions : {};", lib.name);
+    let _ = writeln!(out, "  default_operating_conditions : {};", lib.conditions);
 
     // table templates
     let tables = lib
@@ -412,6 +413,7 @@ mod tests {
                 "run sample, flags none".to_string(),
             ],
             header: sample_header(),
+            conditions: "tt_1p20V_25C".to_string(),
             process: 1.0,
             voltage: 1.2,
             temperature: 25.0,
@@ -460,6 +462,11 @@ mod tests {
         assert_eq!(grid, sample_table(0.0, 0.0, 0.0).grid);
         assert!(text.contains("lu_table_template (delay_template_3x3)"));
         assert!(text.contains("capacitance : 0.00274;"));
+
+        // The operating conditions name the process corner and the point, nom_process stays 1 as in the kit's libraries
+        assert!(text.contains("  nom_process : 1;\n"));
+        assert!(text.contains("  operating_conditions (tt_1p20V_25C) {\n    process : 1;\n    voltage : 1.2;\n    temperature : 25;\n  }\n"));
+        assert!(text.contains("  default_operating_conditions : tt_1p20V_25C;\n"));
     }
 
     #[test]
@@ -504,6 +511,8 @@ mod tests {
             ("area is -1", |l| l.cells[0].area = -1.0),
             ("area is NaN", |l| l.cells[0].area = f64::NAN),
             ("voltage is NaN", |l| l.voltage = f64::NAN),
+            ("operating_conditions name", |l| l.conditions = "ss 1p08V".into()),
+            ("operating_conditions name", |l| l.conditions = String::new()),
         ];
         for (expected, change) in cases {
             let mut library = sample_library();

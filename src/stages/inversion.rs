@@ -3,10 +3,10 @@
 use crate::crossing::{COLD, Found, HOT, Next, SPAN, STEP, Sample, Search, crossings, slope_at, smallest_end, supply, sweep_supplies};
 use crate::deck::{Decks, Point, StepRule, Stimulus, arc_entry, number};
 use crate::flow::{Brackets, DELAY_KINDS, ROLES, extrapolated, outside_span};
-use crate::model::{Model, deim_rows, rebuild, requests_of, stimulus_rows};
+use crate::model::{Model, deim_rows, rebuild, requests_of, select, stimulus_rows};
 use crate::pool::{Job, Measures, deck_key};
 use crate::run::{Run, simulate};
-use crate::scaling::{BASE_TEMP, BASE_VDD, CornerCount, KFactors, ReferenceEntry, ReferenceRuns, Spread, TEMP_POINTS, VOLT_POINTS, corner_counts, fit, kind_errors, resolve, scale_entry, temp_spread};
+use crate::scaling::{BASE_TEMP, BASE_VDD, CornerCount, KFactors, ReferenceEntry, ReferenceRuns, Spread, TEMP_POINTS, VOLT_POINTS, corner_counts, fit, kind_errors, resolve, scale_entry, scale_entry_from, temp_spread};
 use crate::stages::cells::CellInfo;
 use crate::stages::paths::{PointPaths, TimedCircuit};
 use crate::table::{Entry, KINDS};
@@ -466,7 +466,10 @@ fn path_brackets(run: &Run, model: &Model, results: &[PointPaths]) -> Result<Vec
 }
 
 /// The inversion stage: DEIM sweep, direct brackets, worst corners and the linear-scaling baseline.
-pub fn inversion(run: &Run, model: &Model, infos: &[CellInfo], paths: Option<&[PointPaths]>) -> Result<Inversion> {
+/// The sweep and the brackets use the flow's own basis (the first model) and the paths of its own process.
+pub fn inversion(run: &Run, models: &[Model], infos: &[CellInfo], paths: Option<&[PointPaths]>) -> Result<Inversion> {
+    let model = models.first().context("the inversion stage was given no basis")?;
+    ensure!(model.process == run.flow.process, "the first basis serves {}, not the flow's own process {}", model.process, run.flow.process);
     let settings = &run.flow.inversion;
     let mut notes = Vec::new();
     for temp in [COLD, HOT] {
@@ -494,7 +497,11 @@ pub fn inversion(run: &Run, model: &Model, infos: &[CellInfo], paths: Option<&[P
     let brackets = entry_brackets(run, model, infos, &tables, &supplies, cold, hot)?;
     let (path_results, path_points) = match (settings.paths, paths) {
         (false, _) => (Vec::new(), Vec::new()),
-        (true, Some(results)) => (path_brackets(run, model, results)?, results.iter().map(|r| r.point.clone()).collect()),
+        (true, Some(results)) => {
+            // Bracket the paths of the own process only, since the brackets run at that process
+            let own: Vec<PointPaths> = results.iter().filter(|r| run.targets.iter().any(|t| t.name == r.point && t.point.process == run.flow.process)).cloned().collect();
+            (path_brackets(run, model, &own)?, own.iter().map(|r| r.point.clone()).collect())
+        }
         (true, None) => bail!("the flow asks for path brackets, but no paths were timed"),
     };
 
@@ -534,7 +541,7 @@ pub fn inversion(run: &Run, model: &Model, infos: &[CellInfo], paths: Option<&[P
         let deim = deim_entries(run, model, &format!("DEIM at {} V", number(*vdd)), &[cold_point.clone(), hot_point.clone()])?;
         let linear_cold: Vec<Entry> = base.iter().map(|b| scale_entry(b, &factors, *vdd, COLD)).collect();
         let linear_hot: Vec<Entry> = base.iter().map(|b| scale_entry(b, &factors, *vdd, HOT)).collect();
-        corners.extend(corner_counts(*vdd, &cells, &row_cells, (&direct_cold, &direct_hot), (&linear_cold, &linear_hot), (&deim[0], &deim[1]))?);
+        corners.extend(corner_counts(&run.flow.process, *vdd, &cells, &row_cells, (&direct_cold, &direct_hot), (&linear_cold, &linear_hot), (&deim[0], &deim[1]))?);
         for (p, linear, ebcor, direct) in [(&cold_point, &linear_cold, &deim[0], &direct_cold), (&hot_point, &linear_hot, &deim[1], &direct_hot)] {
             let linear_errors = kind_errors(linear, direct)?;
             let ebcor_errors = kind_errors(ebcor, direct)?;
@@ -545,6 +552,33 @@ pub fn inversion(run: &Run, model: &Model, infos: &[CellInfo], paths: Option<&[P
         let total: usize = corners.iter().filter(|c| c.vdd == *vdd).map(|c| c.entries).sum();
         let wrong: usize = corners.iter().filter(|c| c.vdd == *vdd).map(|c| c.linear_wrong).sum();
         eprintln!("worst corner at {} V: linear scaling picks a wrong corner at {wrong} of {total} entries [{}]", number(*vdd), row_flag(run, &[COLD, HOT]));
+    }
+
+    // Worst corners at the flight supplies of the joint processes, linear scaling from their kit corners
+    for corner in &settings.corners {
+        let joint = select(models, &corner.process)?;
+        let base = run.targets.iter().find(|t| t.name == corner.base).with_context(|| format!("worst-corner base {} is no corner that the flow writes", corner.base))?;
+        let at = |temp: f64| Point { process: corner.process.clone(), vdd: supply(corner.vdd), temp };
+        let (cold_point, hot_point) = (at(COLD), at(HOT));
+        let base_tables = simulate(run, &format!("direct tables {}", base.point.label()), &base.point, &requests, joint.step)?;
+        let direct_cold = simulate(run, &format!("direct tables {}", cold_point.label()), &cold_point, &requests, joint.step)?;
+        let direct_hot = simulate(run, &format!("direct tables {}", hot_point.label()), &hot_point, &requests, joint.step)?;
+        let deim = deim_entries(run, joint, &format!("DEIM at {} {} V", corner.process, number(corner.vdd)), &[cold_point.clone(), hot_point.clone()])?;
+        let from = (base.point.vdd, base.point.temp);
+        let linear_cold: Vec<Entry> = base_tables.iter().map(|b| scale_entry_from(b, &factors, from, corner.vdd, COLD)).collect();
+        let linear_hot: Vec<Entry> = base_tables.iter().map(|b| scale_entry_from(b, &factors, from, corner.vdd, HOT)).collect();
+        let counts = corner_counts(&corner.process, corner.vdd, &cells, &row_cells, (&direct_cold, &direct_hot), (&linear_cold, &linear_hot), (&deim[0], &deim[1]))?;
+        let total: usize = counts.iter().map(|c| c.entries).sum();
+        let wrong: usize = counts.iter().map(|c| c.linear_wrong).sum();
+        eprintln!("worst corner at {} {} V: linear scaling from {} picks a wrong corner at {wrong} of {total} entries [{}]", corner.process, number(corner.vdd), corner.base, row_flag(run, &[COLD, HOT]));
+        corners.extend(counts);
+        for (p, linear, ebcor, direct) in [(&cold_point, &linear_cold, &deim[0], &direct_cold), (&hot_point, &linear_hot, &deim[1], &direct_hot)] {
+            let linear_errors = kind_errors(linear, direct)?;
+            let ebcor_errors = kind_errors(ebcor, direct)?;
+            for (kind, name) in KINDS.iter().enumerate() {
+                errors.push(PointError { point: p.label(), temp: p.temp, kind: name.to_string(), linear_worst: linear_errors[kind].0, linear_median: linear_errors[kind].1, ebcor_worst: ebcor_errors[kind].0, ebcor_median: ebcor_errors[kind].1 });
+            }
+        }
     }
 
     let inversion = Inversion {

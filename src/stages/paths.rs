@@ -11,6 +11,7 @@ use crate::pool::Measures;
 use crate::run::Run;
 use crate::sta::{PathPoint, Timing, TimedPath, time};
 use crate::stages::cells::CellInfo;
+use crate::stages::step::StepStudy;
 use anyhow::{Context, Result, bail};
 use serde::{Deserialize, Serialize};
 use std::collections::{BTreeMap, BTreeSet};
@@ -469,11 +470,12 @@ pub fn check_sdf(worst: &TimedPath, from_sdf: &TimedPath, non_unate: &BTreeSet<S
     Ok(Some((figure, format!("{text}, {figure:.3} ps apart; the paths pass the non_unate pins {}, and write_sdf gives each output edge of such a pin one delay for both input edges", passed.join(", ")))))
 }
 
-/// Runs every paths point of the flow, and returns the results and the mapping misses.
-pub fn paths(run: &Run, infos: &[CellInfo], step: StepRule) -> Result<(Vec<PointPaths>, Vec<Miss>)> {
+/// Runs every paths point of the flow, each with the step rule of its process, and returns the results and the mapping misses.
+pub fn paths(run: &Run, infos: &[CellInfo], study: &StepStudy) -> Result<(Vec<PointPaths>, Vec<Miss>)> {
     let mut all = Vec::new();
     let mut misses = Vec::new();
     for name in &run.flow.paths.points {
+        let step = study.rule_at(&run.flow.process, &point_of(run, name)?.process)?;
         let result = point_paths(run, infos, step, name)?;
         if let Some(reason) = &result.unmapped {
             misses.push(Miss { key: format!("ebcor:{}:adder:{name}", run.flow.name), figure: f64::NAN, reason: format!("the adder is not mapped at {name}: {reason}") });

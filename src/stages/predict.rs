@@ -8,7 +8,7 @@ use crate::model::{Model, Row, arc_values, deim_rows, rebuild, requests_of};
 use crate::run::{Run, simulate};
 use crate::stages::cells::CellInfo;
 use crate::table::{Entry, tables_of};
-use anyhow::{Context, Result};
+use anyhow::{Context, Result, ensure};
 use serde::{Deserialize, Serialize};
 use std::collections::BTreeMap;
 
@@ -23,6 +23,7 @@ pub struct Prediction {
 
 pub fn predict(run: &Run, model: &Model, infos: &[CellInfo], target: &Target) -> Result<Prediction> {
     check_point(&target.point).with_context(|| format!("target {}", target.name))?;
+    ensure!(model.process == target.point.process, "target {} is at process {}, but the basis given serves {}", target.name, target.point.process, model.process);
     if extrapolated(target.point.temp) {
         eprintln!("warning: {} at {} C is outside -40 C to 125 C, the models' validated range (model extrapolation)", target.name, target.point.temp);
     }
@@ -52,7 +53,7 @@ pub fn predict(run: &Run, model: &Model, infos: &[CellInfo], target: &Target) ->
         capacitances.insert(name, capacitance(&measures, target.point.vdd)?);
     }
     let runs = run.pool.runs.load(std::sync::atomic::Ordering::Relaxed) + run.pool.hits.load(std::sync::atomic::Ordering::Relaxed) - runs_before;
-    eprintln!("{}: {} arc decks and {} capacitance decks", target.name, requests.len(), jobs.len());
+    eprintln!("{}: {} arc decks and {} capacitance decks at {} from the {} basis", target.name, requests.len(), jobs.len(), target.point.process, model.basis_label());
     let prediction = Prediction { target: target.clone(), entries, simulated: rows, capacitances, runs };
     run.save(&format!("predict_{}.json", target.name), &prediction)?;
     Ok(prediction)
@@ -66,6 +67,7 @@ pub fn liberty(run: &Run, model: &Model, infos: &[CellInfo], prediction: &Predic
         format!("Run: {}", run.run_id),
         format!("Kit digest: {}", run.digest),
         format!("Point: {} V, {} C, process {}", number(target.point.vdd), number(target.point.temp), target.point.process),
+        format!("Basis: {}, with DEIM runs at process {}", model.basis_label(), target.point.process),
     ];
     if extrapolated(target.point.temp) {
         comment.push(format!("Model extrapolation: {} C lies outside the models' validated range of -40 C to 125 C", number(target.point.temp)));
@@ -108,6 +110,7 @@ pub fn liberty(run: &Run, model: &Model, infos: &[CellInfo], prediction: &Predic
         name: format!("ebcor_{}", target.name),
         comment,
         header: run.header.clone(),
+        conditions: target.point.label(),
         process: 1.0,
         voltage: target.point.vdd,
         temperature: target.point.temp,

@@ -8,10 +8,31 @@ use crate::table::Entry;
 use anyhow::{Context, Result, bail};
 use serde::{Deserialize, Serialize};
 
+/// Time-step rule of the flow's own process with its rounds, and the rule of each joint process.
 #[derive(Clone, Debug, Serialize, Deserialize)]
 pub struct StepStudy {
     pub rule: StepRule,
     pub rounds: Vec<StepRound>,
+    #[serde(default)]
+    pub joint: Vec<ProcessStep>,
+}
+
+/// The study of one joint process, at its own extreme training points.
+#[derive(Clone, Debug, Serialize, Deserialize)]
+pub struct ProcessStep {
+    pub process: String,
+    pub rule: StepRule,
+    pub rounds: Vec<StepRound>,
+}
+
+impl StepStudy {
+    /// Rule of a process: the own rule, or the one that its own study settled on.
+    pub fn rule_at(&self, own: &str, process: &str) -> Result<StepRule> {
+        if process == own {
+            return Ok(self.rule);
+        }
+        self.joint.iter().find(|p| p.process == process).map(|p| p.rule).with_context(|| format!("the time-step study has no rule for process {process} (run ebcor step again)"))
+    }
 }
 
 #[derive(Clone, Debug, Serialize, Deserialize)]
@@ -31,6 +52,8 @@ pub const STEP_LIMIT_PCT: f64 = 0.3;
 
 pub const STEP_ROUNDS: usize = 3;
 
+/// Studies the flow's own process and then each joint process, each at its own extreme training points.
+/// The named entries of the flow file join the own process's study.
 pub fn step_study(run: &Run, infos: &[CellInfo]) -> Result<StepStudy> {
     let mut requests = Vec::new();
     for info in infos {
@@ -51,12 +74,27 @@ pub fn step_study(run: &Run, infos: &[CellInfo]) -> Result<StepStudy> {
         let point = Point { process: run.flow.process.clone(), vdd: check.vdd, temp: check.temp };
         sets.push((point, info.stimuli.iter().map(|s| (s.clone(), check.slew, check.load)).collect()));
     }
+    let (rule, rounds) = converge(run, &sets)?;
 
+    // Each joint process settles its own rule, so that the own decks keep theirs
+    let mut joint = Vec::new();
+    for process in &run.flow.training.joint {
+        let sets: Vec<(Point, Vec<(Stimulus, f64, f64)>)> = run.extreme_points(process).into_iter().map(|p| (p, requests.clone())).collect();
+        let (rule, rounds) = converge(run, &sets).with_context(|| format!("time-step study at {process}"))?;
+        joint.push(ProcessStep { process: process.clone(), rule, rounds });
+    }
+    let study = StepStudy { rule, rounds, joint };
+    run.save("step.json", &study)?;
+    Ok(study)
+}
+
+/// Halves the maximum step and reltol from the flow's rule until every entry of the sets moves by less than the limit.
+fn converge(run: &Run, sets: &[(Point, Vec<(Stimulus, f64, f64)>)]) -> Result<(StepRule, Vec<StepRound>)> {
     let mut rule = run.flow.step;
     let mut rounds = Vec::new();
     for round in 0..=STEP_ROUNDS {
         let mut worst = (0.0, String::new());
-        for (point, requests) in &sets {
+        for (point, requests) in sets {
             let coarse = simulate(run, "time-step study", point, requests, rule)?;
             let fine = simulate(run, "time-step study (halved)", point, requests, rule.refined())?;
             for ((request, c), f) in requests.iter().zip(&coarse).zip(&fine) {
@@ -70,9 +108,7 @@ pub fn step_study(run: &Run, infos: &[CellInfo]) -> Result<StepStudy> {
         let entries = sets.iter().map(|(_, r)| r.len()).sum();
         rounds.push(StepRound { rule, entries, worst_change_pct: worst.0, worst_at: worst.1 });
         if worst.0 < STEP_LIMIT_PCT {
-            let study = StepStudy { rule, rounds };
-            run.save("step.json", &study)?;
-            return Ok(study);
+            return Ok((rule, rounds));
         }
         if round == STEP_ROUNDS {
             break;
@@ -80,4 +116,33 @@ pub fn step_study(run: &Run, infos: &[CellInfo]) -> Result<StepStudy> {
         rule = rule.refined();
     }
     bail!("time-step study did not converge to {STEP_LIMIT_PCT}% after {STEP_ROUNDS} halvings")
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn rule(steps: f64) -> StepRule {
+        StepRule { steps_per_edge: steps, reltol: 1e-4 * 40.0 / steps, trtol: 0.005 }
+    }
+
+    #[test]
+    fn each_process_takes_its_own_rule() {
+        let study = StepStudy {
+            rule: rule(80.0),
+            rounds: Vec::new(),
+            joint: vec![ProcessStep { process: "ss".into(), rule: rule(160.0), rounds: Vec::new() }, ProcessStep { process: "ff".into(), rule: rule(320.0), rounds: Vec::new() }],
+        };
+        assert_eq!(study.rule_at("tt", "tt").unwrap().steps_per_edge, 80.0);
+        assert_eq!(study.rule_at("tt", "ss").unwrap().steps_per_edge, 160.0);
+        assert_eq!(study.rule_at("tt", "ff").unwrap().steps_per_edge, 320.0);
+
+        // A process that the study left out fails with its name
+        let error = study.rule_at("tt", "fs").unwrap_err().to_string();
+        assert!(error.contains("no rule for process fs"), "{error}");
+
+        // A study written before joint processes existed reads as one with none
+        let old: StepStudy = serde_json::from_str(r#"{"rule":{"steps_per_edge":80.0,"reltol":5e-5,"trtol":0.005},"rounds":[]}"#).unwrap();
+        assert!(old.joint.is_empty() && old.rule_at("tt", "ss").is_err());
+    }
 }

@@ -1,16 +1,60 @@
 // Snapshots, POD basis and DEIM
 
-use crate::deck::StepRule;
-use crate::model::{Family, Model, cell_family, requests_of, rows_of};
+use crate::model::{Family, Model, cell_family, model_file, requests_of, rows_of};
 use crate::pod;
 use crate::run::{Run, simulate};
 use crate::stages::cells::CellInfo;
 use crate::stages::grid::GridResult;
-use crate::table::{KINDS, SHARE};
-use anyhow::{Context, Result};
+use crate::stages::step::StepStudy;
+use crate::table::{Entry, KINDS, SHARE};
+use anyhow::{Context, Result, ensure};
 use nalgebra::DMatrix;
 
-pub fn train(run: &Run, infos: &[CellInfo], grid_results: &[GridResult], step: StepRule) -> Result<Model> {
+/// Snapshot matrix of one kind: a row for every entry, a column for every training point.
+pub fn snapshot_matrix(columns: &[Vec<Entry>], rows: usize, kind: usize) -> DMatrix<f64> {
+    DMatrix::from_fn(rows, columns.len(), |r, c| columns[c][r].get(kind))
+}
+
+/// Interior columns of one block of training points, supplies outer and temperatures inner.
+pub fn interior_columns(supplies: usize, temps: usize, offset: usize) -> Vec<usize> {
+    (1..supplies.saturating_sub(1)).flat_map(|v| (1..temps.saturating_sub(1)).map(move |c| offset + v * temps + c)).collect()
+}
+
+/// Order, basis, DEIM rows and amplification of one kind from its snapshots, printed under a label.
+pub fn family(label: &str, kind: &str, x: &DMatrix<f64>, tolerances: Vec<f64>, interior: &[usize], max_order: usize) -> Result<Family> {
+    ensure!(x.ncols() >= 2, "{label} has {} snapshot columns, and at least 2 are needed", x.ncols());
+    let max_k = max_order.min(x.ncols() - 1);
+    let choice = pod::choose_order(x, &tolerances, interior, max_k, SHARE).with_context(|| format!("order of {label}"))?;
+    let svd = pod::svd(&pod::scale_rows(x, &tolerances))?;
+    let basis = svd.u.columns(0, choice.k).into_owned();
+    let indices = pod::deim(&basis)?;
+    let amplification = pod::amplification(&basis, &indices)?;
+    let energy = pod::energy_kept(&svd.singular, choice.k)?;
+    eprintln!(
+        "{label}: k = {}, energy kept {:.6}, amplification {:.2}, leave-one-out worst {:.3} of the bound{}",
+        choice.k,
+        energy,
+        amplification,
+        choice.worst_by_k[choice.k - 1],
+        if choice.met { "" } else { " (share not met at any order)" }
+    );
+    Ok(Family {
+        kind: kind.to_string(),
+        k: choice.k,
+        met: choice.met,
+        worst_by_k: choice.worst_by_k,
+        energy,
+        amplification,
+        tolerances,
+        basis: (0..basis.nrows()).map(|r| basis.row(r).iter().copied().collect()).collect(),
+        indices,
+    })
+}
+
+/// Trains the flow's own basis, and the joint basis of every process that the flow trains jointly.
+/// The own basis comes first, and then one copy of the joint basis for each joint process.
+pub fn train(run: &Run, infos: &[CellInfo], grid_results: &[GridResult], study: &StepStudy) -> Result<Vec<Model>> {
+    let step = study.rule;
     let mut stimuli = Vec::new();
     let mut grids = Vec::new();
     for info in infos {
@@ -30,40 +74,14 @@ pub fn train(run: &Run, infos: &[CellInfo], grid_results: &[GridResult], step: S
     }
 
     let t = &run.flow.training;
-    let at = |vdd: usize, temp: usize| vdd * t.temp.len() + temp;
-    let reference = at(t.vdd.len() / 2, t.temp.len() / 2);
-    let interior: Vec<usize> = (1..t.vdd.len() - 1).flat_map(|v| (1..t.temp.len() - 1).map(move |c| (v, c))).map(|(v, c)| at(v, c)).collect();
+    let reference = t.vdd.len() / 2 * t.temp.len() + t.temp.len() / 2;
+    let interior = interior_columns(t.vdd.len(), t.temp.len(), 0);
 
+    // Own basis
     let mut families = Vec::new();
     for (kind, name) in KINDS.iter().enumerate() {
-        let x = DMatrix::from_fn(rows.len(), training.len(), |r, c| columns[c][r].get(kind));
-        let tolerances = pod::tolerances(&x, reference);
-        let max_k = run.flow.model.max_order.min(training.len() - 1);
-        let choice = pod::choose_order(&x, &tolerances, &interior, max_k, SHARE)?;
-        let svd = pod::svd(&pod::scale_rows(&x, &tolerances))?;
-        let basis = svd.u.columns(0, choice.k).into_owned();
-        let indices = pod::deim(&basis)?;
-        let amplification = pod::amplification(&basis, &indices)?;
-        let energy = pod::energy_kept(&svd.singular, choice.k)?;
-        eprintln!(
-            "{name}: k = {}, energy kept {:.6}, amplification {:.2}, leave-one-out worst {:.3} of the bound{}",
-            choice.k,
-            energy,
-            amplification,
-            choice.worst_by_k[choice.k - 1],
-            if choice.met { "" } else { " (share not met at any order)" }
-        );
-        families.push(Family {
-            kind: name.to_string(),
-            k: choice.k,
-            met: choice.met,
-            worst_by_k: choice.worst_by_k,
-            energy,
-            amplification,
-            tolerances,
-            basis: (0..basis.nrows()).map(|r| basis.row(r).iter().copied().collect()).collect(),
-            indices,
-        });
+        let x = snapshot_matrix(&columns, rows.len(), kind);
+        families.push(family(name, name, &x, pod::tolerances(&x, reference), &interior, run.flow.model.max_order)?);
     }
 
     // Per-cell study on the same snapshots, reported beside the library-wide families
@@ -72,14 +90,89 @@ pub fn train(run: &Run, infos: &[CellInfo], grid_results: &[GridResult], step: S
         for info in infos {
             let cell_rows: Vec<usize> = (0..rows.len()).filter(|r| stimuli[rows[*r].stimulus].cell == info.name).collect();
             for (kind, family) in families.iter().enumerate() {
-                let x = DMatrix::from_fn(rows.len(), training.len(), |r, c| columns[c][r].get(kind));
+                let x = snapshot_matrix(&columns, rows.len(), kind);
                 let f = cell_family(&info.name, kind, cell_rows.clone(), &x, &family.tolerances, &interior, run.flow.model.max_order, SHARE)?;
                 eprintln!("per-cell {} {}: k = {}, amplification {:.2}, leave-one-out worst {:.3} of the bound", f.cell, f.kind, f.k, f.amplification, f.worst_by_k[f.k - 1]);
                 cell_families.push(f);
             }
         }
     }
-    let model = Model { run: run.run_id.clone(), digest: run.digest.clone(), step, stimuli, grids, rows, training, reference, interior, families, cell_families };
-    run.save("model.json", &model)?;
-    Ok(model)
+    let own = Model {
+        run: run.run_id.clone(),
+        digest: run.digest.clone(),
+        process: run.flow.process.clone(),
+        snapshots: vec![run.flow.process.clone()],
+        step,
+        stimuli: stimuli.clone(),
+        grids: grids.clone(),
+        rows: rows.clone(),
+        training: training.clone(),
+        reference,
+        interior: interior.clone(),
+        families,
+        cell_families,
+    };
+    run.save("model.json", &own)?;
+    let mut models = vec![own];
+    if t.joint.is_empty() {
+        return Ok(models);
+    }
+
+    // Joint basis: the own snapshots, then each joint process at the same points
+    let mut all_points = training.clone();
+    let mut all_columns = columns;
+    let mut all_interior = interior;
+    for process in &t.joint {
+        let points = run.training_points_at(process);
+        let rule = study.rule_at(&run.flow.process, process)?;
+        all_interior.extend(interior_columns(t.vdd.len(), t.temp.len(), all_points.len()));
+        for (n, point) in points.iter().enumerate() {
+            eprintln!("training point {}/{} at {process}: {}", n + 1, points.len(), point.label());
+            all_columns.push(simulate(run, &format!("training {}", point.label()), point, &requests, rule)?);
+        }
+        all_points.extend(points);
+    }
+
+    // Keep the own basis's tolerances, so that both bases scale every row alike
+    let mut joint_families = Vec::new();
+    for (kind, name) in KINDS.iter().enumerate() {
+        let x = snapshot_matrix(&all_columns, rows.len(), kind);
+        let tolerances = models[0].families[kind].tolerances.clone();
+        joint_families.push(family(&format!("joint {name}"), name, &x, tolerances, &all_interior, run.flow.model.max_order)?);
+    }
+    let snapshots = run.flow.processes();
+    for process in &t.joint {
+        let joint = Model {
+            run: run.run_id.clone(),
+            digest: run.digest.clone(),
+            process: process.clone(),
+            snapshots: snapshots.clone(),
+            step: study.rule_at(&run.flow.process, process)?,
+            stimuli: stimuli.clone(),
+            grids: grids.clone(),
+            rows: rows.clone(),
+            training: all_points.clone(),
+            reference,
+            interior: all_interior.clone(),
+            families: joint_families.clone(),
+            cell_families: Vec::new(),
+        };
+        run.save(&model_file(&run.flow.process, process), &joint)?;
+        models.push(joint);
+    }
+    Ok(models)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn interior_columns_leave_out_the_edges_of_each_block() {
+        // 5 supplies by 4 temperatures: supplies 1-3 and temperatures 1-2 are interior
+        assert_eq!(interior_columns(5, 4, 0), vec![5, 6, 9, 10, 13, 14]);
+        assert_eq!(interior_columns(5, 4, 20), vec![25, 26, 29, 30, 33, 34]);
+        assert_eq!(interior_columns(3, 3, 0), vec![4]);
+        assert!(interior_columns(2, 4, 0).is_empty());
+    }
 }

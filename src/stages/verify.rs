@@ -4,19 +4,22 @@ use crate::deck::Stimulus;
 use crate::histogram::{HistogramPair, histogram_pairs};
 use crate::logic::written_arcs;
 use crate::model::{Model, centre_requests, requests_of};
-use crate::pending::Miss;
+use crate::pending::{Miss, arc_prefix, family_prefix};
 use crate::run::{Run, simulate};
-use crate::score::{Baseline, Centres, Scored, Worst, arc_worst, baseline, cell_parts, rebuild_parts, score, stimulus_entries, uniform_parts, unseen_by_both, worst_scored};
+use crate::score::{Baseline, Centres, Scored, Worst, arc_worst, baseline, cell_parts, family_parts, rebuild_parts, score, stimulus_entries, uniform_parts, unseen_by_both, worst_scored};
 use crate::stages::grid::GridResult;
 use crate::stages::predict::Prediction;
 use crate::table::SHARE;
-use anyhow::{Result, bail};
+use anyhow::{Result, bail, ensure};
 use serde::{Deserialize, Serialize};
 use std::collections::BTreeSet;
 
 #[derive(Clone, Debug, Serialize, Deserialize)]
 pub struct Verification {
     pub target: String,
+    /// Process of the target, and the basis that predicted it
+    pub process: String,
+    pub basis: String,
     pub unseen: usize,
     pub worst_on_grid: f64,
     pub worst_on_grid_at: String,
@@ -36,10 +39,16 @@ pub struct Verification {
     pub uniform: Option<Baseline>,
     #[serde(default)]
     pub per_cell: Option<Baseline>,
+    /// The flow's own basis at a target of another process, rebuilt from the direct values at its own DEIM rows
+    #[serde(default)]
+    pub own_basis: Option<Baseline>,
 }
 
-pub fn verify(run: &Run, model: &Model, prediction: &Prediction) -> Result<Verification> {
+/// Direct tables and cell centres at one target, scored against its prediction. At a target of
+/// another process, `own` is the flow's own basis, which is also rebuilt there for comparison.
+pub fn verify(run: &Run, model: &Model, prediction: &Prediction, own: Option<&Model>) -> Result<Verification> {
     let target = &prediction.target;
+    ensure!(model.process == target.point.process, "{} is at process {}, but the basis given serves {}", target.name, target.point.process, model.process);
     let requests = requests_of(&model.rows, &model.stimuli, &model.grids);
     let direct = simulate(run, &format!("direct tables {}", target.name), &target.point, &requests, model.step)?;
 
@@ -90,8 +99,22 @@ pub fn verify(run: &Run, model: &Model, prediction: &Prediction) -> Result<Verif
         Some(summary)
     };
 
+    // The own basis alone, at a target of another process
+    let own_basis = match own.filter(|o| o.process != model.process) {
+        None => None,
+        Some(own) => {
+            ensure!(own.grids == model.grids && own.stimuli == model.stimuli, "the {} basis and the {} basis cover different grids or stimuli", own.basis(), model.basis());
+            let rebuilt = rebuild_parts(&family_parts(own)?, &direct)?;
+            let (summary, _) = baseline(&format!("{} basis", own.basis()), own, &cells, &arcs, &rebuilt, &direct, &centres)?;
+            eprintln!("{}: {} basis alone with {} rows, worst {:.3} on the grid and {:.3} off it", target.name, own.basis(), summary.runs, summary.worst_on_grid, summary.worst_off_grid);
+            Some(summary)
+        }
+    };
+
     let verification = Verification {
         target: target.name.clone(),
+        process: target.point.process.clone(),
+        basis: model.basis(),
         unseen: stimulus_entries(&on),
         worst_on_grid: worst_on,
         worst_on_grid_at: on_at,
@@ -105,13 +128,15 @@ pub fn verify(run: &Run, model: &Model, prediction: &Prediction) -> Result<Verif
         histograms,
         uniform: Some(uniform_summary),
         per_cell,
+        own_basis,
     };
     run.save(&format!("verify_{}.json", target.name), &verification)?;
     Ok(verification)
 }
 
 /// Grids and families that miss their share of the bound, and arcs that miss the bound at a verified point.
-pub fn misses(flow: &str, grids: &[GridResult], model: &Model, verifications: &[Verification]) -> Vec<Miss> {
+/// Each basis lists its families once, and each process its arcs, over the verified points of that process.
+pub fn misses(flow: &str, grids: &[GridResult], models: &[Model], verifications: &[Verification]) -> Vec<Miss> {
     let mut out = Vec::new();
     for g in grids.iter().filter(|g| !g.accepted) {
         out.push(Miss {
@@ -126,21 +151,33 @@ pub fn misses(flow: &str, grids: &[GridResult], model: &Model, verifications: &[
             ),
         });
     }
-    for f in model.families.iter().filter(|f| !f.met) {
-        let figure = f.worst_by_k[f.k - 1];
-        out.push(Miss {
-            key: format!("ebcor:{flow}:family:{}", f.kind),
-            figure,
-            reason: format!("leave-one-out error {figure:.3} of the bound (share {SHARE:.2}) at k = {}", f.k),
-        });
+    let Some(own) = models.first() else { return out };
+    let mut bases: Vec<String> = Vec::new();
+    for model in models {
+        if bases.contains(&model.basis()) {
+            continue;
+        }
+        bases.push(model.basis());
+        for f in model.families.iter().filter(|f| !f.met) {
+            let figure = f.worst_by_k[f.k - 1];
+            out.push(Miss {
+                key: format!("{}{}", family_prefix(flow, &model.basis(), &own.basis()), f.kind),
+                figure,
+                reason: format!("leave-one-out error {figure:.3} of the bound (share {SHARE:.2}) at k = {}", f.k),
+            });
+        }
     }
 
-    for (name, figure, at) in missed_arcs(verifications) {
-        out.push(Miss {
-            key: format!("ebcor:{flow}:arc:{name}"),
-            figure,
-            reason: format!("left out of every library of the run: unseen-point error {figure:.3} of the bound at {at}"),
-        });
+    for model in models {
+        let at_process: Vec<Verification> = verifications.iter().filter(|v| v.process == model.process).cloned().collect();
+        let libraries = if model.process == own.process { "every library of the run".to_string() } else { format!("every {} library of the run", model.process) };
+        for (name, figure, at) in missed_arcs(&at_process) {
+            out.push(Miss {
+                key: format!("{}{name}", arc_prefix(flow, &own.process, &model.process)),
+                figure,
+                reason: format!("left out of {libraries}: unseen-point error {figure:.3} of the bound at {at}"),
+            });
+        }
     }
     out
 }

@@ -22,15 +22,30 @@ A default arc (a pin with several side states and no `when`) takes, at every tab
 
 The flow writes build/sample/report.md with the time-step study, the grid sizes and their cell-centre errors, the order, energy kept and error amplification of each table family, the decks that each prediction ran, and the unseen-point errors on and off the grid for every written arc. The report also compares DEIM with a uniform subsample: each family's k rows are placed at the centres of k equal blocks of the row order and rebuilt with the same basis from the direct tables. Error histograms for each family and each cell, in units of the bound, give DEIM and uniform side by side over the entries that neither simulated. reports/sample.md is a committed copy from one named run.
 
-A grid whose cell-centre interpolation misses its share (2% or 0.8 ps), a family whose leave-one-out error misses its share, and an arc that misses the bound at a verified point are written to build/NAME/misses.txt under the keys `ebcor:NAME:grid:CELL`, `ebcor:NAME:family:KIND` and `ebcor:NAME:arc:CELL/PIN/WHEN`. An arc that misses is left out of every Liberty file of the run, and the flow still exits non-zero because the unseen-point gate was missed. A cell whose every arc misses is not written at all, and needs a row `NAME:liberty:CELL/CORNER/present` at each corner that quotes its worst arc figure. The paths stage then builds no chains of that cell. The flow fails unless signoff/pending holds a row with each key that quotes the measured figure to three decimals, and it also fails on such a row that stands for no miss of the run. A corner of the limits file at another process than the flow's is not predicted, and needs a row `NAME:liberty:CORNER/present` that says that no training at that process exists.
+A grid whose cell-centre interpolation misses its share (2% or 0.8 ps), a family whose leave-one-out error misses its share, and an arc that misses the bound at a verified point are written to build/NAME/misses.txt under the keys `ebcor:NAME:grid:CELL`, `ebcor:NAME:family:KIND` and `ebcor:NAME:arc:CELL/PIN/WHEN`. An arc that misses is left out of every Liberty file of the run, and the flow still exits non-zero because the unseen-point gate was missed. A cell whose every arc misses is not written at all, and needs a row `NAME:liberty:CELL/CORNER/present` at each corner that quotes its worst arc figure. The paths stage then builds no chains of that cell. The flow fails unless signoff/pending holds a row with each key that quotes the measured figure to three decimals, and it also fails on such a row that stands for no miss of the run. A corner of the limits file at a process that the flow does not train is not predicted, and needs a row `NAME:liberty:CORNER/present` that says that no training at that process exists.
 
 ## Flight flow
 
-flows/flight.toml characterises the seven cells of the mission (sg13g2_inv_2, sg13g2_nand2_1, sg13g2_nand3_1, sg13g2_a21oi_1, sg13g2_xnor2_1, sg13g2_mux2_1 and sg13g2_buf_8, 22 stimuli) over 20 training points, predicts the nine tt corners of signoff/flight.limits.toml and runs direct full tables and cell centres at the three verification and four flight points:
+flows/flight.toml characterises the seven cells of the mission (sg13g2_inv_2, sg13g2_nand2_1, sg13g2_nand3_1, sg13g2_a21oi_1, sg13g2_xnor2_1, sg13g2_mux2_1 and sg13g2_buf_8, 22 stimuli) over 20 training points at each of tt, ss and ff, predicts all 17 corners of signoff/flight.limits.toml, and runs direct full tables and cell centres at the three tt verification points, the four tt flight points and all eight ss and ff points:
 
     cargo run --release -- flow flows/flight.toml
 
-It runs on a developer's machine with its cache kept, because it needs over 100,000 decks. It can be stopped and started again, and finished decks are taken from build/cache. Its Liberty files are committed to lib/flight and its report to reports/flight-tt.md, both from a run on a clean commit, and CI signs the committed files off again with `signoff run signoff/flight.toml`. That configuration stays open on the ss and ff corners only, which have no training yet.
+It runs on a developer's machine with its cache kept, because it needs over 300,000 decks. It can be stopped and started again, and finished decks are taken from build/cache. Its Liberty files are committed to lib/flight and its report to reports/flight.md, both from a run on a clean commit, and CI signs the committed files off again with `signoff run signoff/flight.toml`, which must end in SIGNOFF PASS.
+
+## Process corners
+
+The tt libraries come from the tt basis alone. The slow and fast corners come from one joint basis, trained on the tt snapshots and on the snapshots of every process named under `[training] joint`, each at the flow's own supplies and temperatures. Its rows are scaled by the same tolerances as the tt basis, and its order is chosen by leave-one-out over the interior training points of every process. At an ss or ff target only the joint basis's DEIM entries and the capacitance decks are simulated, at the target's own process (`.lib cornerMOSlv.lib mos_ss` or `mos_ff`).
+
+| Key | Meaning |
+|---|---|
+| `[training] joint` | processes trained beside the flow's own, in one joint basis (`["ss", "ff"]` in the flight flow) |
+| `[inversion] corners` | a flight supply of each joint process, with the corner of that process whose direct tables linear scaling starts from |
+
+`ebcor train` writes one basis file for each process: model.json for the flow's own and model_PROCESS.json for each joint process. Each file names the process that it serves, and a target takes the file of its own process. A target at a process without a basis file is refused with an error that names the process. Every written Liberty names its point in its operating_conditions group (for example ss_1p08V_125C) and its basis in its leading comment. nom_process and process stay 1, as in every one of the kit's own libraries, so no tool derates the tables by process.
+
+Every ss and ff point is verified like a tt point, on and off the grid, under the same gate. The report also rebuilds each of them from the tt basis alone, with the direct values at the tt basis's DEIM entries, and gives the decks per point and the worst errors of each process and basis side by side. An arc that misses at a verified point is left out of every library of that process only, under the key `ebcor:NAME:arc:CELL/PIN/WHEN` at the flow's own process and `ebcor:NAME:PROCESS:arc:CELL/PIN/WHEN` at a joint one. A family of the joint basis that misses its share is listed as `ebcor:NAME:joint:family:KIND`.
+
+The time-step study settles one rule for each trained process, each at that process's own extreme training points, so the tt decks keep the rule of a flow without joint processes. In the flight flow tt settles on 80 steps per edge and ss and ff on 160. The index grids are refined at tt only, and the ss and ff interpolation error is checked by the cell centres of the verification. The worst corner of every entry at each `[inversion] corners` supply comes from the direct tables at -55 C and 125 C, beside Ebcor's DEIM pick and linear scaling from the named corner with the k-factors fitted at tt. The inversion brackets stay at the flow's own process.
 
 The flight flow also trains one family for each cell and kind (`per_cell_study = true` under `[model]`) and reports it beside the library-wide families, rebuilt from the direct tables at its own DEIM rows. `[[step_check]]` entries add a named entry to the time-step study at its own point, for every stimulus of its cell.
 
@@ -84,11 +99,11 @@ The sample flow brackets inv_2's cell_fall at its middle and lowest entries and 
 | `ebcor cells FLOW` | kit netlists and LEF | cells.json (truth tables, functions, arcs, side states, area) |
 | `ebcor step FLOW` | cells.json | step.json (the time-step rule and its convergence study) |
 | `ebcor grid FLOW` | cells.json, step.json, kit Liberty grids | grids.json (refined index_1 and index_2 for each cell) |
-| `ebcor train FLOW` | cells.json, step.json, grids.json | model.json (POD basis, order and DEIM indices of each family) |
-| `ebcor predict FLOW --vdd V --temp T [--name NAME]` | model.json, cells.json | predict_NAME.json and ebcor_NAME.lib |
-| `ebcor verify FLOW` | model.json, cells.json | predict_NAME.json and verify_NAME.json for each verification point |
+| `ebcor train FLOW` | cells.json, step.json, grids.json | model.json (POD basis, order and DEIM indices of each family), and model_PROCESS.json for each joint process |
+| `ebcor predict FLOW --vdd V --temp T [--process P] [--name NAME]` | the basis file of the process (default the flow's own), cells.json | predict_NAME.json and ebcor_NAME.lib |
+| `ebcor verify FLOW` | every basis file, cells.json | predict_NAME.json and verify_NAME.json for each verification point |
 | `ebcor paths FLOW` | cells.json, ebcor_POINT.lib at each paths point | paths/POINT/ (netlists, SDF, OpenSTA and Yosys logs), paths.json and paths.md |
-| `ebcor inversion FLOW` | model.json, cells.json, paths.json when paths are bracketed | inversion.json and inversion.md |
+| `ebcor inversion FLOW` | every basis file, cells.json, paths.json when paths are bracketed | inversion.json and inversion.md |
 
 `ebcor predict` refuses a supply at or below zero, and a supply or temperature that is not a number, before any deck is written. A point outside the span of the training supplies or temperatures is predicted, but it is flagged as basis extrapolation in the Liberty comment, in the report's prediction table and on the terminal, because no unseen-point proof holds there. A temperature outside -40 C to 125 C is also flagged as model extrapolation.
 
