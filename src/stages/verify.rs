@@ -170,7 +170,7 @@ pub fn misses(flow: &str, grids: &[GridResult], models: &[Model], verifications:
 
     for model in models {
         let at_process: Vec<Verification> = verifications.iter().filter(|v| v.process == model.process).cloned().collect();
-        let libraries = if model.process == own.process { "every library of the run".to_string() } else { format!("every {} library of the run", model.process) };
+        let libraries = format!("every {} library of the run", model.process);
         for (name, figure, at) in missed_arcs(&at_process) {
             out.push(Miss {
                 key: format!("{}{name}", arc_prefix(flow, &own.process, &model.process)),
@@ -182,8 +182,8 @@ pub fn misses(flow: &str, grids: &[GridResult], models: &[Model], verifications:
     out
 }
 
-/// Arcs past the bound at any verified point, each with its worst figure and where it was measured.
-/// Such an arc is left out of every library of the run.
+/// Arcs past the bound at any of the verified points given, each with its worst figure and where it was measured.
+/// Given the points of one process, such an arc is left out of every library of that process.
 pub fn missed_arcs(verifications: &[Verification]) -> Vec<(String, f64, String)> {
     let names: BTreeSet<String> = verifications.iter().flat_map(|v| v.arcs.iter().map(|a| a.name.clone())).collect();
     let mut out = Vec::new();
