@@ -541,6 +541,12 @@ mod tests {
         assert_eq!(load("[\"ss\"]", &corner("ss", "1.0")).unwrap().0.inversion.corners[0].base, "s");
         assert!(load("[\"ss\"]", &corner("ff", "1.0")).unwrap_err().to_string().contains("does not train jointly"));
         assert!(load("[\"ss\"]", &corner("ss", "1.6501")).is_err());
+
+        // Both ends of the span hold, and the flow's own process is no joint corner
+        assert!(load("[\"ss\"]", &corner("ss", "1.65")).is_ok());
+        assert!(load("[\"ss\"]", &corner("ss", "0.9")).is_ok());
+        assert!(load("[\"ss\"]", &corner("ss", "0.8999")).is_err());
+        assert!(load("[\"ss\"]", &corner("tt", "1.0")).unwrap_err().to_string().contains("does not train jointly"));
     }
 
     #[test]

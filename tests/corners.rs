@@ -55,6 +55,9 @@ fn a_target_at_ss_uses_the_joint_basis() {
     assert_eq!(ss.basis_label(), "joint (tt, ss, ff)");
     assert_eq!(select(&models, "tt").unwrap().basis(), "tt");
 
+    // A basis of one process is labelled by that process alone
+    assert_eq!(select(&models, "tt").unwrap().basis_label(), "tt");
+
     // A process without a basis
     let error = select(&models, "ff").unwrap_err().to_string();
     assert!(error.contains("no basis serves process ff") && error.contains("tt, ss"), "{error}");
@@ -86,6 +89,10 @@ fn a_basis_file_with_a_garbled_process_fails() {
     let mut stray = model("ss", &["tt", "ss"], Vec::new());
     stray.training.push(Point { process: "ff".into(), vdd: 1.2, temp: 25.0 });
     assert!(check_basis(&stray, "ss").unwrap_err().to_string().contains("outside its snapshot processes"));
+
+    // A snapshot process that is no kit corner, even with training points of its own
+    let garbled = check_basis(&model("ss", &["tt", "ss", "nokit"], Vec::new()), "ss").unwrap_err().to_string();
+    assert!(garbled.contains("snapshot process \"nokit\""), "{garbled}");
 }
 
 // joint basis
@@ -145,6 +152,63 @@ fn the_joint_basis_rebuilds_either_process_and_the_own_basis_does_not() {
     let own_ss = rebuild_error(&own, &ss_unseen);
     eprintln!("own basis at ss: worst error {own_ss:.3} of the bound");
     assert!(own_ss > 1.0, "the tt basis rebuilt an ss column within {own_ss} of the bound");
+}
+
+#[test]
+fn each_kind_takes_its_own_snapshot_values() {
+    eprintln!("snapshot_matrix: two columns whose four kinds differ, read back kind by kind");
+
+    // Column c, row r holds 1 + r + 10 c in cell_rise, then 100, 200 and 300 more in the other kinds
+    let columns: Vec<Vec<Entry>> = (0..2)
+        .map(|c| (0..3).map(|r| { let v = 1.0 + r as f64 + 10.0 * c as f64; Entry { cell_rise: v, cell_fall: v + 100.0, rise_transition: v + 200.0, fall_transition: v + 300.0 } }).collect())
+        .collect();
+    for kind in 0..4 {
+        let x = snapshot_matrix(&columns, 3, kind);
+        assert_eq!(x.shape(), (3, 2));
+
+        // Row 2 of column 1 is 1 + 2 + 10 = 13, plus 100 for each kind past cell_rise
+        assert_eq!(x[(2, 1)], 13.0 + 100.0 * kind as f64, "kind {kind}");
+        assert_eq!(x[(0, 0)], 1.0 + 100.0 * kind as f64, "kind {kind}");
+    }
+}
+
+#[test]
+fn a_family_needs_two_snapshot_columns() {
+    eprintln!("family: two tt columns give order 1, one column is refused");
+    let two: Vec<Vec<Entry>> = [0.0, 1.0].iter().map(|f| column(&TT_SHAPE, *f)).collect();
+    let x = snapshot_matrix(&two, 6, 0);
+    let f = family("two columns", "cell_rise", &x, pod::tolerances(&x, 0), &[1], 16).unwrap();
+    assert_eq!(f.k, 1);
+    let x = snapshot_matrix(&two[..1], 6, 0);
+    let error = family("one column", "cell_rise", &x, pod::tolerances(&x, 0), &[0], 16).unwrap_err().to_string();
+    assert!(error.contains("1 snapshot columns"), "{error}");
+}
+
+#[test]
+fn the_family_parts_rebuild_with_their_own_deim_rows() {
+    eprintln!("family_parts: the joint basis of order 3 rebuilds an unseen ss column from its 3 DEIM rows");
+    let tt: Vec<Vec<Entry>> = [0.0, 1.0, 2.0].iter().map(|f| column(&TT_SHAPE, *f)).collect();
+    let ss: Vec<Vec<Entry>> = [0.0, 1.0, 2.0].iter().map(|f| column(&SS_SHAPE, *f)).collect();
+    let all: Vec<Vec<Entry>> = tt.iter().chain(&ss).cloned().collect();
+    let joint = model("ss", &["tt", "ss"], families(&all, &[1, 4]));
+    let parts = ebcor::score::family_parts(&joint).unwrap();
+    assert_eq!(parts.len(), 4);
+    assert!(parts.iter().all(|p| p.indices == joint.families[p.kind].indices && p.rows == [0, 1, 2, 3, 4, 5]));
+
+    // Three modes, so three sampled rows rebuild the column exactly
+    let truth = column(&SS_SHAPE, 1.5);
+    let rebuilt = ebcor::score::rebuild_parts(&parts, &truth).unwrap();
+    assert!(rebuilt.singular.is_empty(), "{:?}", rebuilt.singular);
+    assert_eq!(rebuilt.simulated.iter().copied().collect::<Vec<_>>(), ebcor::model::deim_rows(&joint));
+    assert_eq!(rebuilt.simulated.len(), 3);
+    for (value, reference) in rebuilt.entries.iter().zip(&truth) {
+        assert!((0..4).all(|k| (value.get(k) - reference.get(k)).abs() < 1e-12), "{value:?} against {reference:?}");
+    }
+
+    // A basis whose rows do not match the entries
+    let mut short = joint.clone();
+    short.families[1].basis.pop();
+    assert!(ebcor::score::family_parts(&short).unwrap_err().to_string().contains("cell_fall basis has 5 rows for 6 entries"));
 }
 
 #[test]
@@ -256,4 +320,169 @@ fn a_cell_left_out_at_ff_gets_rows_at_the_ff_corners_only() {
     let rows: Vec<&str> = missed[1..].iter().map(|m| m.key.as_str()).collect();
     assert_eq!(rows, ["flight:liberty:sg13g2_inv_2/fast_a/present", "flight:liberty:sg13g2_inv_2/fast_b/present"]);
     assert!(missed[1..].iter().all(|m| m.figure == 1.5));
+}
+
+// stages on a one-inverter flow
+
+/// Own rule, and a different rule at each joint process, so that the decks of each process differ.
+fn rules() -> (StepRule, StepRule, StepRule) {
+    let tt = StepRule { steps_per_edge: 40.0, reltol: 1e-4, trtol: 0.15 };
+    (tt, StepRule { steps_per_edge: 80.0, ..tt }, StepRule { steps_per_edge: 160.0, ..tt })
+}
+
+/// A flow of sg13g2_inv_2 alone in its own folder, tt trained at 3 by 3 points with ss and ff joint.
+fn one_inverter_run(folder: &std::path::Path, paths: &str, corners: &str) -> ebcor::run::Run {
+    std::fs::create_dir_all(folder.join("flows")).unwrap();
+    std::fs::create_dir_all(folder.join("signoff")).unwrap();
+    std::os::unix::fs::symlink(std::path::Path::new(env!("CARGO_MANIFEST_DIR")).join("decks"), folder.join("decks")).unwrap();
+    let flow = format!(
+        "name = \"one\"\nkit = \"ihp-sg13g2\"\nprocess = \"tt\"\ncells = [\"sg13g2_inv_2\"]\ntargets = \"signoff/one.limits.toml\"\nverify = [\"typical\", \"slow\"]\n\
+         [training]\nvdd = [0.9, 1.0, 1.1]\ntemp = [0.0, 25.0, 50.0]\njoint = [\"ss\", \"ff\"]\n[grid]\nbudget = 13\nrounds = 3\n[model]\nmax_order = 16\n\
+         [step]\nsteps_per_edge = 40\nreltol = 1e-4\ntrtol = 0.15\n[capacitance]\nslew = 0.1\nload = 0.02\n[paths]\nslew = 0.1\nload = 0.01\npoints = {paths}\n\
+         [inversion]\nflight_supplies = [1.0]\nbrackets = [{{ cell = \"sg13g2_inv_2\", pin = \"A\", kind = \"cell_fall\", entry = \"middle\" }}]\npaths = false\n{corners}[baseline]\nreference = {{ slews = [0], loads = [0] }}\n"
+    );
+    std::fs::write(folder.join("flows/one.toml"), flow).unwrap();
+    let corner = |name: &str, process: &str, vdd: f64, temp: f64| format!("[[corner]]\nname = \"{name}\"\nprocess = \"{process}\"\nvdd = {vdd}\ntemp = {temp}\n");
+    let limits = format!("kind = \"models\"\nkit = \"ihp-sg13g2\"\n{}{}{}{}", corner("typical", "tt", 1.05, 35.0), corner("slow", "ss", 1.05, 35.0), corner("fast", "ff", 1.05, 35.0), corner("slowbase", "ss", 1.0, -55.0));
+    std::fs::write(folder.join("signoff/one.limits.toml"), limits).unwrap();
+    ebcor::run::Run::open(&folder.join("flows/one.toml"), 4, true).expect("opening the one-inverter flow")
+}
+
+fn inverter_info() -> ebcor::stages::cells::CellInfo {
+    ebcor::stages::cells::CellInfo { name: "sg13g2_inv_2".into(), inputs: vec!["A".into()], output: "Y".into(), function: "!A".into(), area: 1.0, kit_grid: grid(), stimuli: vec![inverter()] }
+}
+
+fn inverter_grid() -> ebcor::stages::grid::GridResult {
+    ebcor::stages::grid::GridResult { cell: "sg13g2_inv_2".into(), grid: grid(), rounds: 0, worst_centre: 0.0, worst_centre_at: String::new(), within_budget: true, accepted: true }
+}
+
+fn study() -> ebcor::stages::step::StepStudy {
+    use ebcor::stages::step::{ProcessStep, StepStudy};
+    let (tt, ss, ff) = rules();
+    StepStudy { rule: tt, rounds: Vec::new(), joint: vec![ProcessStep { process: "ss".into(), rule: ss, rounds: Vec::new() }, ProcessStep { process: "ff".into(), rule: ff, rounds: Vec::new() }] }
+}
+
+#[test]
+fn the_joint_training_takes_each_process_at_its_own_rule_and_block() {
+    eprintln!("train: inv_2 on six entries at 3 by 3 points of tt, ss and ff, 162 decks");
+    let folder = tempfile::tempdir().unwrap();
+    let run = one_inverter_run(folder.path(), "[\"typical\"]", "");
+    let models = ebcor::stages::train::train(&run, &[inverter_info()], &[inverter_grid()], &study()).unwrap();
+    let (tt, ss, ff) = rules();
+
+    // One basis for each process, the joint ones built from all 27 points
+    let served: Vec<(&str, String, usize)> = models.iter().map(|m| (m.process.as_str(), m.basis(), m.training.len())).collect();
+    assert_eq!(served, [("tt", "tt".to_string(), 9), ("ss", "joint".to_string(), 27), ("ff", "joint".to_string(), 27)]);
+    assert_eq!((models[0].step, models[1].step, models[2].step), (tt, ss, ff));
+
+    // Each block of 9 columns has its one interior column at 1 * 3 + 1 = 4, so 4, 13 and 22
+    assert_eq!(models[0].interior, [4]);
+    assert_eq!(models[1].interior, [4, 13, 22]);
+
+    // Each ss training deck was written with the ss rule, so running them again only hits the cache
+    let requests = ebcor::model::requests_of(&models[0].rows, &models[0].stimuli, &models[0].grids);
+    let runs = run.pool.runs.load(std::sync::atomic::Ordering::Relaxed);
+    for point in run.training_points_at("ss") {
+        ebcor::run::simulate(&run, "ss training again", &point, &requests, ss).unwrap();
+    }
+    assert_eq!(run.pool.runs.load(std::sync::atomic::Ordering::Relaxed), runs, "an ss training deck was not written with the ss rule");
+}
+
+#[test]
+fn the_own_basis_is_rebuilt_alone_at_a_joint_target_only() {
+    eprintln!("verify: at slow the tt basis of order 2 is rebuilt from its own 2 DEIM rows beside the joint one of order 3; at typical it is not");
+    let folder = tempfile::tempdir().unwrap();
+    let run = one_inverter_run(folder.path(), "[\"typical\"]", "");
+    let tt: Vec<Vec<Entry>> = [0.0, 1.0, 2.0].iter().map(|f| column(&TT_SHAPE, *f)).collect();
+    let ss: Vec<Vec<Entry>> = [0.0, 1.0, 2.0].iter().map(|f| column(&SS_SHAPE, *f)).collect();
+    let all: Vec<Vec<Entry>> = tt.iter().chain(&ss).cloned().collect();
+    let own = model("tt", &["tt"], families(&tt, &[1]));
+    let joint = model("ss", &["tt", "ss"], families(&all, &[1, 4]));
+    assert_eq!((ebcor::model::deim_rows(&own).len(), ebcor::model::deim_rows(&joint).len()), (2, 3));
+    let prediction = |name: &str, basis: &Model| {
+        let target = run.targets.iter().find(|t| t.name == name).unwrap().clone();
+        ebcor::stages::predict::Prediction { target, entries: vec![same(0.1); 6], simulated: ebcor::model::deim_rows(basis), capacitances: BTreeMap::new(), runs: 0 }
+    };
+
+    // At slow the own basis is rebuilt with its own rows
+    let slow = ebcor::stages::verify::verify(&run, &joint, &prediction("slow", &joint), Some(&own)).unwrap();
+    let alone = slow.own_basis.expect("no own-basis comparison at slow");
+    assert_eq!((alone.name.as_str(), alone.runs), ("tt basis", 2));
+
+    // At typical the target's basis is the own one, so there is nothing to compare
+    let typical = ebcor::stages::verify::verify(&run, &own, &prediction("typical", &own), Some(&own)).unwrap();
+    assert!(typical.own_basis.is_none());
+
+    // An own basis over other stimuli cannot be compared
+    let mut other = own.clone();
+    other.stimuli[0].positive = true;
+    let error = ebcor::stages::verify::verify(&run, &joint, &prediction("slow", &joint), Some(&other)).unwrap_err().to_string();
+    assert!(error.contains("cover different grids or stimuli"), "{error}");
+}
+
+#[test]
+fn each_joint_process_studies_its_step_at_its_own_extreme_points() {
+    eprintln!("step_study: the ss study runs at ss 0.9 V 0 C and 1.1 V 50 C, the ff one at ff");
+    let folder = tempfile::tempdir().unwrap();
+    let run = one_inverter_run(folder.path(), "[\"typical\"]", "");
+    let study = ebcor::stages::step::step_study(&run, &[inverter_info()]).unwrap();
+    assert_eq!(study.joint.iter().map(|p| p.process.as_str()).collect::<Vec<_>>(), ["ss", "ff"]);
+    for (process, joint) in [("tt", None), ("ss", Some(&study.joint[0])), ("ff", Some(&study.joint[1]))] {
+        let rounds = joint.map_or(&study.rounds, |p| &p.rounds);
+        let ends = [format!(" at {process}_0p90V_0C "), format!(" at {process}_1p10V_50C ")];
+        assert!(!rounds.is_empty() && rounds.iter().all(|r| ends.iter().any(|end| r.worst_at.contains(end.as_str()))), "{process}: {:?}", rounds.iter().map(|r| &r.worst_at).collect::<Vec<_>>());
+    }
+}
+
+#[test]
+fn a_paths_point_takes_the_rule_of_its_process() {
+    eprintln!("paths: an ss paths point with no ss rule in the study fails before any deck");
+    let folder = tempfile::tempdir().unwrap();
+    let run = one_inverter_run(folder.path(), "[\"slow\", \"typical\"]", "");
+    let mut without_ss = study();
+    without_ss.joint.retain(|p| p.process != "ss");
+    let error = ebcor::stages::paths::paths(&run, &[inverter_info()], &without_ss).unwrap_err().to_string();
+    assert!(error.contains("no rule for process ss"), "{error}");
+}
+
+#[test]
+fn the_ss_worst_corner_scales_from_its_base_with_the_joint_basis() {
+    eprintln!("inversion: the ss corner at 1.0 V scales from slowbase at ss 1.0 V -55 C, with the joint basis and the ss rule");
+    let folder = tempfile::tempdir().unwrap();
+    let mut run = one_inverter_run(folder.path(), "[\"typical\"]", "corners = [{ process = \"ss\", vdd = 1.0, base = \"slowbase\" }]\n");
+    let infos = [inverter_info()];
+    let models = ebcor::stages::train::train(&run, &infos, &[inverter_grid()], &study()).unwrap();
+    let result = ebcor::stages::inversion::inversion(&run, &models, &infos, None).unwrap();
+    assert!(result.corners.iter().any(|c| c.process == "ss" && c.vdd == 1.0 && c.entries == 6), "{:?}", result.corners);
+
+    // At -55 C the supply and temperature are the base's own, so the factor is (1 + k_volt * 0) * (1 + k_temp * 0) = 1
+    let cold: Vec<(f64, f64)> = result.baseline.errors.iter().filter(|e| e.point == "ss_1p00V_m55C").map(|e| (e.linear_worst, e.linear_median)).collect();
+    assert_eq!(cold, [(0.0, 0.0); 4]);
+
+    // The ss corner ran at the ss rule, so its hot tables run again only hit the cache
+    let (_, ss, _) = rules();
+    let requests = ebcor::model::requests_of(&models[1].rows, &models[1].stimuli, &models[1].grids);
+    let runs = run.pool.runs.load(std::sync::atomic::Ordering::Relaxed);
+    ebcor::run::simulate(&run, "ss corner again", &Point { process: "ss".into(), vdd: 1.0, temp: 125.0 }, &requests, ss).unwrap();
+    assert_eq!(run.pool.runs.load(std::sync::atomic::Ordering::Relaxed), runs, "the ss corner did not run at the ss rule");
+
+    // Paths of the ss point are not bracketed, since the brackets run at tt
+    let circuit = ebcor::path_deck::PathCircuit {
+        name: "chain".into(),
+        path: "in ^ s1/A ^ s1/Y v".into(),
+        cells: vec!["sg13g2_inv_2".into()],
+        instances: vec!["xs1 n1 in vdd vss sg13g2_inv_2".into()],
+        levels: Vec::new(),
+        loads: vec![("n1".into(), 0.01)],
+        nets: vec![("in".into(), true), ("n1".into(), false)],
+        both_edges: true,
+    };
+    let timed = ebcor::stages::paths::TimedCircuit { circuit, expected: 0.05, fastest: 0.02, edges: vec![("delay_first".into(), "chain delay_first".into())] };
+    let paths = [
+        ebcor::stages::paths::PointPaths { point: "slowbase".into(), circuits: vec![timed], ..Default::default() },
+        ebcor::stages::paths::PointPaths { point: "typical".into(), ..Default::default() },
+    ];
+    run.flow.inversion.paths = true;
+    let error = ebcor::stages::inversion::inversion(&run, &models, &infos, Some(&paths)).unwrap_err().to_string();
+    assert!(error.contains("recorded no path circuits"), "{error}");
 }

@@ -236,6 +236,10 @@ fn corners_are_counted_against_the_direct_tables() {
     let mut garbled = direct_hot.clone();
     garbled[0].cell_rise = f64::NAN;
     assert!(corner_counts("tt", 1.0, &cells, &row_cells, (&direct_cold, &garbled), (&linear_cold, &linear_hot), (&direct_cold, &direct_hot)).is_err());
+
+    // Each count names the process it was taken at
+    let counts = corner_counts("ss", 1.0, &cells, &row_cells, (&direct_cold, &direct_hot), (&linear_cold, &linear_hot), (&direct_cold, &direct_hot)).unwrap();
+    assert!(counts.iter().all(|c| c.process == "ss"), "{:?}", counts.iter().map(|c| c.process.as_str()).collect::<Vec<_>>());
 }
 
 #[test]

@@ -88,6 +88,11 @@ pub fn step_study(run: &Run, infos: &[CellInfo]) -> Result<StepStudy> {
     Ok(study)
 }
 
+/// Whether the worst change of a round is below the limit, so that its rule stands. NaN never is.
+pub fn settled(worst_change_pct: f64) -> bool {
+    worst_change_pct < STEP_LIMIT_PCT
+}
+
 /// Halves the maximum step and reltol from the flow's rule until every entry of the sets moves by less than the limit.
 fn converge(run: &Run, sets: &[(Point, Vec<(Stimulus, f64, f64)>)]) -> Result<(StepRule, Vec<StepRound>)> {
     let mut rule = run.flow.step;
@@ -107,7 +112,7 @@ fn converge(run: &Run, sets: &[(Point, Vec<(Stimulus, f64, f64)>)]) -> Result<(S
         eprintln!("time-step study: {} steps per edge, reltol {:e}: worst change {:.3}% at {}", rule.steps_per_edge, rule.reltol, worst.0, worst.1);
         let entries = sets.iter().map(|(_, r)| r.len()).sum();
         rounds.push(StepRound { rule, entries, worst_change_pct: worst.0, worst_at: worst.1 });
-        if worst.0 < STEP_LIMIT_PCT {
+        if settled(worst.0) {
             return Ok((rule, rounds));
         }
         if round == STEP_ROUNDS {
@@ -144,5 +149,14 @@ mod tests {
         // A study written before joint processes existed reads as one with none
         let old: StepStudy = serde_json::from_str(r#"{"rule":{"steps_per_edge":80.0,"reltol":5e-5,"trtol":0.005},"rounds":[]}"#).unwrap();
         assert!(old.joint.is_empty() && old.rule_at("tt", "ss").is_err());
+    }
+
+    #[test]
+    fn a_round_settles_only_below_the_limit() {
+        eprintln!("settled: 0.2999 % settles, 0.3 % exactly and 0.3001 % do not, and NaN never does");
+        assert!(settled(0.2999));
+        assert!(!settled(0.3));
+        assert!(!settled(0.3001));
+        assert!(!settled(f64::NAN));
     }
 }
