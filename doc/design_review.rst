@@ -373,3 +373,72 @@ Two faults were found when the flight flow first ran with the default arcs writt
 - OpenSTA's write_sdf gives a non_unate arc one delay for each output edge, taken from one of the two input edges, so the adder's SDF round trip at flight_1p00V_m55C read 1.08894 ns against 1.08816 ns, with the other edge at the start pin. A difference on a path through a non_unate pin is now a miss that must stand in signoff/pending with its figure in ps (``ebcor:flight:sdf:POINT``), and a difference elsewhere still fails the flow. Tests ``sdf_difference_through_a_non_unate_pin_is_a_listed_miss`` and ``sdf_miss_is_found_on_either_path_and_is_unsigned``.
 
 A mutant probe of the new code (67 hand-made mutants in src/cells.rs, src/stages.rs, src/flow.rs, src/paths.rs and src/main.rs, drawn by a helper on a copy) left 24 survivors. Four were judged equivalent, for example taking the largest over all members rather than over the members after the first. The helper's list of the four was lost when the machine stopped, and three were found again by reading the code: ``largest`` now folds over every member, ``unseen_by_both`` no longer tests for an empty row list that ``all`` already covers, and ``stimulus_entries_count_one_row_entries_only`` kills a count that takes entries with no rows too. The fourth is not known again (pending row ``ebcor:review:default_arc_mutants``). Tests from hand calculations were added for the others: the order of the midpoint requests, the length checks of ``largest_each`` and ``default_table`` in both orders, the label of a stimulus arc, the full extrapolation flag, the own ``sdf`` and cell keys, a cell left out beside a kept one, an infinite supply, the SDF figure on either path and under a hierarchy, and -0 C on the command line, which is now written as 0 C by ``command_point``. The histogram predicate was lifted out of the verification into ``unseen_by_both`` and is tested on its own. The probe also pointed at an empty grid axis, which now fails with an error, and at an empty training set, whose flag now says so in words.
+
+Review of the slow and fast corners
+-----------------------------------
+
+Rows 17 and 18 of the design's own review are why ss and ff are trained from the start and why all 17 libraries are to be committed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 56
+
+   * - #
+     - Finding
+     - The part that covers it, and the run
+   * - 17
+     - The ff kit corner lies outside every tt snapshot. inv_2 at ff, 1.65 V, -40 C pulls down 1,360 uA at half supply against 1,197 uA at the fastest tt column (1.65 V, -55 C).
+     - ``ebcor train`` trains ss and ff at the 20 points of the flow's own grid and joins their snapshots to the tt ones in one joint basis, which serves every ss and ff target (tests ``the_joint_training_takes_each_process_at_its_own_rule_and_block`` and ``the_joint_basis_rebuilds_either_process_and_the_own_basis_does_not`` in tests/corners.rs). The verification at the eight ss and ff points and the tt-basis comparison are built, but no flight run with ss and ff has finished yet, so no figure of the joint basis is measured (pending rows ``flight:liberty:CORNER/present`` of the eight ss and ff corners).
+   * - 18
+     - Only the nine tt libraries were to be committed, so OpenSTA never reads the ss and ff files in CI.
+     - signoff/flight.toml is to list all 17 corners with their files. Until the ss and ff files are committed, their corners stand in signoff/pending and CI accepts a flight verdict of SIGNOFF OPEN only on those eight rows.
+
+A review of the plan, made before the corners were built by a reviewer with the issue and the design, reported four findings. Its record was lost when the machine stopped before they were written here, and they are not known again. The built code was therefore given to a second reviewer, below.
+
+The time-step study of the flight flow, in the run "flight flow c574aad19d1d commit 3c6712fbdcea", settled on a rule for each process at its own extreme training points. tt settled on 80 steps per edge (reltol 5e-5), where halving the step moved the worst entry by 0.105%. ss and ff each needed 160 steps per edge (reltol 2.5e-5). At ss, going from 80 to 160 steps moved a21oi_1 B1 (A1 high, A2 low) by 0.367% at 1.65 V, 150 C, 2.5074 ns and 1 fF, and going from 160 to 320 steps moved it by 0.142%. At ff the move from 80 to 160 steps was 0.314% at nand3_1 B (A and C high), 1.65 V, 150 C, 1.263 ns and 1 fF, and from 160 to 320 steps it was 0.096%. Each limit is 0.3%. Every ss and ff deck therefore runs at twice the steps of a tt deck.
+
+Review of the built process corners
+-----------------------------------
+
+The built code at commit 3c6712f was given, with the issue and the design, to a reviewer who had no part in it. The reviewer read the model, training, prediction, verification, time-step, flow, pipeline, report, deck and Liberty code, the flight flow file, the sign-off configuration, the pending list and tests/corners.rs. It ran 7 short ngspice decks of its own and the ``signoff validate`` and ``signoff run --only liberty`` commands on a copy. It did not build or test the code. The figures in the second column are the reviewer's runs or hand calculations.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 54
+
+   * - #
+     - Finding and failing case
+     - Severity
+     - What was done
+   * - 1
+     - signoff/flight.toml named eight ss and ff files that lib/flight does not hold, and the eight ``flight:liberty:CORNER/present`` rows had been removed before the files existed. ``signoff run signoff/flight.toml --only liberty`` printed "there is no file lib/flight/ebcor_slow_1p08V_125C.lib" and ended in SIGNOFF FAIL.
+     - high
+     - Accepted. The eight corners carry no file in signoff/flight.toml and stand in signoff/pending again, and CI accepts SIGNOFF OPEN for the flight libraries only while no other flight row stands. The rows and the files change together in the commit that adds the files.
+   * - 2
+     - The worst corner at ff 1.20 V took the larger value, as for setup, while ff and the highest supply are where hold is signed off, and hold is worst at the faster corner. inv_2 cell_fall at 96.6 ps and 23.4 fF, ff 1.20 V, read 68.89 ps at -55 C and 66.04 ps at 125 C, so the report named cold where hold needs hot.
+     - medium
+     - Accepted. Each ``[inversion] corners`` entry names its check (``setup`` or ``hold``), ff 1.20 V is a hold check in flows/flight.toml, and a hold check takes the smaller value as worst for the direct tables, linear scaling and Ebcor's pick alike. The flow's own flight supplies stay setup checks. Test ``a_hold_check_takes_the_faster_corner_as_worst`` (tests/inversion.rs) uses the reviewer's two values in both orders, and a missing or unknown check fails to load.
+   * - 3
+     - The joint basis scales every row by the tt tolerances, so one scaled unit is 0.46 of the bound at ss (0.90 V, -55 C) and 1.63 of the bound at ff (1.65 V, -55 C) for the same inv_2 entry, and the SVD weighs an ff error about 12.6 times less than an ss one. No failure was shown.
+     - low
+     - Not changed. The verification at the eight ss and ff points measures each process against its own bound, and an arc that misses there is left out of that process's libraries. A weighting of each process's block is not built (pending row ``ebcor:rule:joint_process_weighting``).
+   * - 4
+     - A stale joint basis was accepted. Training saved model.json before the ss and ff training and the joint files only at the end, so a training stopped in between left a new own basis beside old joint ones, which the stage commands then used. A basis file whose step rule differed from the study was also accepted.
+     - medium
+     - Accepted. Training removes every basis file of the flow before it starts. ``Run::models`` requires each joint basis to come from the same training run, kit digest, stimuli and grids as the own basis, and the stage commands check each basis's rule against step.json. Tests ``a_stopped_training_leaves_no_old_joint_basis``, ``the_run_loads_only_bases_of_one_training`` and ``a_basis_at_another_step_rule_fails`` (tests/corners.rs).
+   * - 5
+     - No test went through ``Run::models``, so deleting its ``check_basis`` call left every test green.
+     - low
+     - Accepted. ``the_run_loads_only_bases_of_one_training`` writes a model_ss.json that serves ff into a run folder and expects the load to fail and name the file.
+   * - 6
+     - Capacitance decks take the flow file's step rule (40 steps per edge, reltol 1e-4) at every process, while arc decks take the studied rule of their process. No error was shown.
+     - low
+     - Not changed, because the tt capacitance decks would change with it and the tt libraries are to stay as they are. Pending row ``ebcor:rule:capacitance_step_rule``.
+   * - 7
+     - The report gave no DEIM indices of the joint basis, and the xnor2_1 B default row said "left out of every library", which per-process omission has made untrue.
+     - low
+     - Accepted. The family table lists each family's DEIM entries by stimulus, slew and load, in the order of their choice (test ``the_family_table_names_each_deim_entry``). The row now says that the arc is left out of the tt libraries.
+
+The reviewer also checked and found sound the selection of a basis and of the deck corner by the target's process, the order of the snapshot columns and the interior offsets of the joint basis, the tt-basis comparison, the omission of arcs and cells for each process, the operating_conditions and nom_process of the Liberty header (process 1, as in all six of the kit's libraries), the worst corner at ss 1.00 V, and the time-step rule of every stage. Its runs of the flow's nand3_1 check entry at ff, 1.05 V, 60 C moved by at most 0.019% between 40 and 80 steps per edge.
+
+A mutant probe of the change at commit 6d9db55, drawn by a helper on a copy, gave the tests of commit 3c6712f: the joint training on a one-inverter flow, the tt-basis comparison at a joint target only, the step study of each process at its own extreme points, the step rule of a paths point, and the ss worst corner scaled from its base with the joint basis. One survivor was judged equivalent. The helper's list of mutants was lost when the machine stopped, so their number and the equivalent one are not known again.

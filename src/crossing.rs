@@ -212,6 +212,31 @@ impl Worst {
     }
 }
 
+/// Timing check that a worst corner serves: setup takes the larger delay, hold the smaller.
+#[derive(Clone, Copy, Debug, PartialEq, Eq, Serialize, Deserialize)]
+#[serde(rename_all = "lowercase")]
+pub enum Check {
+    Setup,
+    Hold,
+}
+
+impl Check {
+    pub fn label(self) -> &'static str {
+        match self {
+            Check::Setup => "setup",
+            Check::Hold => "hold",
+        }
+    }
+
+    /// Sign that turns the worst value of the check into the larger one.
+    pub fn sign(self) -> f64 {
+        match self {
+            Check::Setup => 1.0,
+            Check::Hold => -1.0,
+        }
+    }
+}
+
 /// Measurement share of the bound for a pair, from the larger of the two, in ns.
 pub fn measurement_share(hot: f64, cold: f64) -> f64 {
     (SHARE_FRACTION * hot.abs().max(cold.abs())).max(SHARE_FLOOR)

@@ -1,5 +1,6 @@
 // Flow file and targets
 
+use crate::crossing::Check;
 use crate::deck::{PROCESSES, Point, StepRule};
 use anyhow::{Context, Result, bail};
 use serde::{Deserialize, Serialize};
@@ -39,13 +40,14 @@ pub struct InversionSettings {
     pub corners: Vec<ProcessSupply>,
 }
 
-/// A flight supply of a joint process, and the corner of that process whose direct tables linear scaling scales.
+/// A flight supply of a joint process, the corner of that process whose direct tables linear scaling scales, and the check whose worst corner is sought.
 #[derive(Clone, Debug, PartialEq, Deserialize)]
 #[serde(deny_unknown_fields)]
 pub struct ProcessSupply {
     pub process: String,
     pub vdd: f64,
     pub base: String,
+    pub check: Check,
 }
 
 /// Every delay table with its lowest, middle and highest entry, or the listed ones.
@@ -537,7 +539,7 @@ mod tests {
         assert!(load("[\"tt\"]", INVERSION).is_err());
 
         // A worst-corner supply of a process that is not trained jointly, or outside the span
-        let corner = |process: &str, vdd: &str| INVERSION.replace("paths = false\n", &format!("paths = false\ncorners = [{{ process = \"{process}\", vdd = {vdd}, base = \"s\" }}]\n"));
+        let corner = |process: &str, vdd: &str| INVERSION.replace("paths = false\n", &format!("paths = false\ncorners = [{{ process = \"{process}\", vdd = {vdd}, base = \"s\", check = \"setup\" }}]\n"));
         assert_eq!(load("[\"ss\"]", &corner("ss", "1.0")).unwrap().0.inversion.corners[0].base, "s");
         assert!(load("[\"ss\"]", &corner("ff", "1.0")).unwrap_err().to_string().contains("does not train jointly"));
         assert!(load("[\"ss\"]", &corner("ss", "1.6501")).is_err());
@@ -547,13 +549,20 @@ mod tests {
         assert!(load("[\"ss\"]", &corner("ss", "0.9")).is_ok());
         assert!(load("[\"ss\"]", &corner("ss", "0.8999")).is_err());
         assert!(load("[\"ss\"]", &corner("tt", "1.0")).unwrap_err().to_string().contains("does not train jointly"));
+
+        // The check is read, and a missing or made-up one fails
+        let hold = corner("ss", "1.0").replace("\"setup\"", "\"hold\"");
+        assert_eq!(load("[\"ss\"]", &hold).unwrap().0.inversion.corners[0].check, Check::Hold);
+        assert_eq!(load("[\"ss\"]", &corner("ss", "1.0")).unwrap().0.inversion.corners[0].check, Check::Setup);
+        assert!(load("[\"ss\"]", &corner("ss", "1.0").replace(", check = \"setup\"", "")).is_err());
+        assert!(load("[\"ss\"]", &corner("ss", "1.0").replace("\"setup\"", "\"recovery\"")).is_err());
     }
 
     #[test]
     fn joint_targets_are_predicted_and_their_bases_checked() {
         let folder = tempfile::tempdir().unwrap();
         let path = folder.path().join("f.toml");
-        let inversion = INVERSION.replace("paths = false\n", "paths = false\ncorners = [{ process = \"ss\", vdd = 1.0, base = \"s\" }]\n");
+        let inversion = INVERSION.replace("paths = false\n", "paths = false\ncorners = [{ process = \"ss\", vdd = 1.0, base = \"s\", check = \"setup\" }]\n");
         let text = flow_text_with("steps_per_edge = 40\nreltol = 1e-4\ntrtol = 0.15", "", &inversion).replace("temp = [0.0, 25.0, 50.0]\n", "temp = [0.0, 25.0, 50.0]\njoint = [\"ss\"]\n");
         std::fs::write(&path, text).unwrap();
         let (flow, _) = load_flow(&path).unwrap();

@@ -57,6 +57,13 @@ enum Command {
     Inversion { #[arg(default_value = "flows/sample.toml")] flow: PathBuf },
 }
 
+/// Every basis of the run, each checked against the time-step rule of its process.
+fn bases(run: &Run) -> Result<Vec<ebcor::model::Model>> {
+    let models = run.models()?;
+    step::check_rules(&run.load("step.json")?, &run.flow.process, &models)?;
+    Ok(models)
+}
+
 fn main() {
     if let Err(err) = run() {
         eprintln!("error: {err:#}");
@@ -90,7 +97,7 @@ fn run() -> Result<()> {
             let mut point = ebcor::flow::command_point("", *vdd, *temp)?;
             let run = open(flow)?;
             point.process = process.clone().unwrap_or_else(|| run.flow.process.clone());
-            let models = run.models()?;
+            let models = bases(&run)?;
             let model = select(&models, &point.process)?;
             let infos: Vec<CellInfo> = run.load("cells.json")?;
             let target = ebcor::flow::Target { name: name.clone().unwrap_or_else(|| point.label()), point };
@@ -117,7 +124,7 @@ fn run() -> Result<()> {
         }
         Command::Inversion { flow } => {
             let run = open(flow)?;
-            let models = run.models()?;
+            let models = bases(&run)?;
             let infos: Vec<CellInfo> = run.load("cells.json")?;
             let paths: Option<Vec<paths::PointPaths>> = if run.flow.inversion.paths { Some(run.load("paths.json")?) } else { None };
             let result = inversion::inversion(&run, &models, &infos, paths.as_deref())?;
@@ -128,7 +135,7 @@ fn run() -> Result<()> {
         }
         Command::Verify { flow } => {
             let run = open(flow)?;
-            let models = run.models()?;
+            let models = bases(&run)?;
             let infos: Vec<CellInfo> = run.load("cells.json")?;
             let mut verifications = Vec::new();
             for name in &run.flow.verify {

@@ -102,6 +102,16 @@ pub fn check_basis(model: &Model, process: &str) -> Result<()> {
     Ok(())
 }
 
+/// Checks that a joint basis comes from the same training run, kit, grids and stimuli as the own basis.
+pub fn check_joint(own: &Model, joint: &Model) -> Result<()> {
+    let process = &joint.process;
+    ensure!(joint.run == own.run, "basis for {process} comes from run \"{}\", but the basis for {} from run \"{}\" (run ebcor train again)", joint.run, own.process, own.run);
+    ensure!(joint.digest == own.digest, "basis for {process} was trained on kit digest {}, but the basis for {} on {}", joint.digest, own.process, own.digest);
+    ensure!(joint.stimuli == own.stimuli, "basis for {process} holds {} stimuli that differ from the {} of the basis for {}", joint.stimuli.len(), own.stimuli.len(), own.process);
+    ensure!(joint.grids == own.grids, "basis for {process} has other grids than the basis for {}", own.process);
+    Ok(())
+}
+
 /// The basis that serves a process, or an error that names the process and the bases there are.
 pub fn select<'a>(models: &'a [Model], process: &str) -> Result<&'a Model> {
     models.iter().find(|m| m.process == process).with_context(|| {

@@ -143,7 +143,21 @@ pub fn family_table(model: &Model) -> String {
     for f in &model.families {
         let _ = writeln!(text, "| {} | {} | {:.8} | {:.2} | {:.3} | {} |", f.kind, f.k, f.energy, f.amplification, f.worst_by_k[f.k - 1], f.met);
     }
+    let _ = writeln!(text, "\nDEIM entries of each family (slew in ns, load in pF), in the order of their choice:\n");
+    for f in &model.families {
+        let entries: Vec<String> = f.indices.iter().map(|i| deim_entry(model, *i)).collect();
+        let _ = writeln!(text, "- {}: {}", f.kind, entries.join("; "));
+    }
     text
+}
+
+/// One DEIM entry as its stimulus, slew and load, or the bare row where the basis file has no such row.
+fn deim_entry(model: &Model, index: usize) -> String {
+    let Some(row) = model.rows.get(index) else { return format!("row {index}, which the basis does not hold") };
+    match (model.stimuli.get(row.stimulus), model.grids.get(row.stimulus)) {
+        (Some(stimulus), Some(grid)) => format!("{} slew {} load {}", stimulus.label(), grid.slews[row.slew], grid.loads[row.load]),
+        _ => format!("row {index}, whose stimulus the basis does not hold"),
+    }
 }
 
 /// Worst error of each arc over the verified points of one process, and of the arcs that its libraries hold.
@@ -464,15 +478,15 @@ pub fn inversion_report(run: &Run, inversion: &Inversion, depth: usize) -> Strin
 
     // Worst corners
     let _ = writeln!(text, "{} Worst corner at the flight supplies\n", h(2));
-    let _ = writeln!(text, "The direct worst corner of every entry comes from direct full tables at -55 C and 125 C. Where the two differ by less than the measurement share (1% of the larger or 0.4 ps) both are worst. Linear scaling and Ebcor's DEIM tables each name their larger corner, and a pick is wrong where it shares no corner with the direct one.\n");
+    let _ = writeln!(text, "The direct worst corner of every entry comes from direct full tables at -55 C and 125 C. A setup check takes the larger value as worst and a hold check the smaller. Where the two differ by less than the measurement share (1% of the larger or 0.4 ps) both are worst. Linear scaling and Ebcor's DEIM tables each name their worst corner under the same check, and a pick is wrong where it shares no corner with the direct one. The flow's own flight supplies are setup checks.\n");
     for c in &run.flow.inversion.corners {
-        let _ = writeln!(text, "At {} {} V, linear scaling starts from the direct tables of {}, and Ebcor's pick comes from the joint basis.", c.process, number(c.vdd), c.base);
+        let _ = writeln!(text, "At {} {} V ({} check), linear scaling starts from the direct tables of {}, and Ebcor's pick comes from the joint basis.", c.process, number(c.vdd), c.check.label(), c.base);
     }
     if !run.flow.inversion.corners.is_empty() {
         let _ = writeln!(text);
     }
-    let _ = writeln!(text, "| process | supply (V) | cell | kind | entries | direct cold | direct hot | direct both | linear picks | linear wrong | Ebcor picks | Ebcor wrong | flag |");
-    let _ = writeln!(text, "|---|---|---|---|---|---|---|---|---|---|---|---|---|");
+    let _ = writeln!(text, "| process | supply (V) | check | cell | kind | entries | direct cold | direct hot | direct both | linear picks | linear wrong | Ebcor picks | Ebcor wrong | flag |");
+    let _ = writeln!(text, "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|");
     let picks = |cold: usize, hot: usize, entries: usize| match (cold, hot) {
         (_, 0) if cold == entries => "cold".to_string(),
         (0, _) if hot == entries => "hot".to_string(),
@@ -480,7 +494,7 @@ pub fn inversion_report(run: &Run, inversion: &Inversion, depth: usize) -> Strin
     };
     for c in &inversion.corners {
         let (linear, ebcor) = (picks(c.linear_cold, c.linear_hot, c.entries), picks(c.ebcor_cold, c.ebcor_hot, c.entries));
-        let _ = writeln!(text, "| {} | {} | {} | {} | {} | {} | {} | {} | {linear} | {} | {ebcor} | {} | {flag} |", c.process, number(c.vdd), c.cell, c.kind, c.entries, c.cold, c.hot, c.both, percent(c.linear_wrong, c.entries), percent(c.ebcor_wrong, c.entries));
+        let _ = writeln!(text, "| {} | {} | {} | {} | {} | {} | {} | {} | {} | {linear} | {} | {ebcor} | {} | {flag} |", c.process, number(c.vdd), c.check.label(), c.cell, c.kind, c.entries, c.cold, c.hot, c.both, percent(c.linear_wrong, c.entries), percent(c.ebcor_wrong, c.entries));
     }
     let _ = writeln!(text);
     let mut supplies: Vec<(String, f64)> = inversion.corners.iter().map(|c| (c.process.clone(), c.vdd)).collect();
@@ -490,8 +504,9 @@ pub fn inversion_report(run: &Run, inversion: &Inversion, depth: usize) -> Strin
         let total: usize = at.iter().map(|c| c.entries).sum();
         let _ = writeln!(
             text,
-            "At {process} {} V over {total} entries and kinds: linear scaling picks a wrong corner at {}, Ebcor at {}; the direct tables give both corners at {}.",
+            "At {process} {} V ({} check) over {total} entries and kinds: linear scaling picks a wrong corner at {}, Ebcor at {}; the direct tables give both corners at {}.",
             number(vdd),
+            at[0].check.label(),
             percent(at.iter().map(|c| c.linear_wrong).sum(), total),
             percent(at.iter().map(|c| c.ebcor_wrong).sum(), total),
             percent(at.iter().map(|c| c.both).sum(), total)

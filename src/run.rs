@@ -4,7 +4,7 @@ use crate::deck::{Decks, Point, StepRule, Stimulus, arc_entry};
 use crate::flow::{FlowFile, Target, load_flow, read_targets, split_targets};
 use crate::kit::Kit;
 use crate::liberty::{KitHeader, check_units, read_header};
-use crate::model::{Model, check_basis, model_file};
+use crate::model::{Model, check_basis, check_joint, model_file};
 use crate::pool::{Job, Pool};
 use crate::table::Entry;
 use anyhow::{Context, Result, bail};
@@ -129,6 +129,9 @@ impl Run {
             let file = model_file(&self.flow.process, &process);
             let model: Model = self.load(&file)?;
             check_basis(&model, &process).with_context(|| format!("basis file {}", self.out.join(&file).display()))?;
+            if let Some(own) = out.first() {
+                check_joint(own, &model).with_context(|| format!("basis file {}", self.out.join(&file).display()))?;
+            }
             out.push(model);
         }
         Ok(out)

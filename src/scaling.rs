@@ -1,6 +1,6 @@
 // Linear scaling baseline and worst-corner counts
 
-use crate::crossing::{Worst, larger_corner, worst_corner};
+use crate::crossing::{Check, Worst, larger_corner, worst_corner};
 use crate::deck::Stimulus;
 use crate::table::{Entry, Grid, KINDS, error_in_bounds};
 use anyhow::{Context, Result, bail, ensure};
@@ -140,6 +140,7 @@ pub fn scale_entry_from(base: &Entry, factors: &KFactors, from: (f64, f64), vdd:
 pub struct CornerCount {
     pub process: String,
     pub vdd: f64,
+    pub check: Check,
     pub cell: String,
     pub kind: String,
     pub entries: usize,
@@ -176,7 +177,9 @@ pub fn median(values: &[f64]) -> f64 {
 }
 
 /// Worst-corner counts for every cell and kind at one process and supply, from direct, linear and DEIM pairs.
-pub fn corner_counts(process: &str, vdd: f64, cells: &[String], row_cells: &[String], direct: (&[Entry], &[Entry]), linear: (&[Entry], &[Entry]), ebcor: (&[Entry], &[Entry])) -> Result<Vec<CornerCount>> {
+///
+/// A hold check takes the smaller value as worst, so every value is negated before the larger one is picked.
+pub fn corner_counts(process: &str, vdd: f64, check: Check, cells: &[String], row_cells: &[String], direct: (&[Entry], &[Entry]), linear: (&[Entry], &[Entry]), ebcor: (&[Entry], &[Entry])) -> Result<Vec<CornerCount>> {
     let rows = row_cells.len();
     for (name, (cold, hot)) in [("direct", direct), ("linear", linear), ("DEIM", ebcor)] {
         ensure!(cold.len() == rows && hot.len() == rows, "{name} tables at {vdd} V hold {} and {} entries for {rows} rows", cold.len(), hot.len());
@@ -184,11 +187,12 @@ pub fn corner_counts(process: &str, vdd: f64, cells: &[String], row_cells: &[Str
     let mut out = Vec::new();
     for cell in cells {
         for (kind, name) in KINDS.iter().enumerate() {
-            let mut count = CornerCount { process: process.to_string(), vdd, cell: cell.clone(), kind: name.to_string(), entries: 0, cold: 0, hot: 0, both: 0, linear_hot: 0, linear_cold: 0, linear_wrong: 0, ebcor_hot: 0, ebcor_cold: 0, ebcor_wrong: 0 };
+            let sign = check.sign();
+            let mut count = CornerCount { process: process.to_string(), vdd, check, cell: cell.clone(), kind: name.to_string(), entries: 0, cold: 0, hot: 0, both: 0, linear_hot: 0, linear_cold: 0, linear_wrong: 0, ebcor_hot: 0, ebcor_cold: 0, ebcor_wrong: 0 };
             for row in (0..rows).filter(|r| row_cells[*r] == *cell) {
-                let truth = worst_corner(direct.1[row].get(kind), direct.0[row].get(kind))?;
-                let linear_pick = larger_corner(linear.1[row].get(kind), linear.0[row].get(kind))?;
-                let ebcor_pick = larger_corner(ebcor.1[row].get(kind), ebcor.0[row].get(kind))?;
+                let truth = worst_corner(sign * direct.1[row].get(kind), sign * direct.0[row].get(kind))?;
+                let linear_pick = larger_corner(sign * linear.1[row].get(kind), sign * linear.0[row].get(kind))?;
+                let ebcor_pick = larger_corner(sign * ebcor.1[row].get(kind), sign * ebcor.0[row].get(kind))?;
                 count.entries += 1;
                 match truth {
                     Worst::Cold => count.cold += 1,

@@ -449,7 +449,7 @@ fn a_paths_point_takes_the_rule_of_its_process() {
 fn the_ss_worst_corner_scales_from_its_base_with_the_joint_basis() {
     eprintln!("inversion: the ss corner at 1.0 V scales from slowbase at ss 1.0 V -55 C, with the joint basis and the ss rule");
     let folder = tempfile::tempdir().unwrap();
-    let mut run = one_inverter_run(folder.path(), "[\"typical\"]", "corners = [{ process = \"ss\", vdd = 1.0, base = \"slowbase\" }]\n");
+    let mut run = one_inverter_run(folder.path(), "[\"typical\"]", "corners = [{ process = \"ss\", vdd = 1.0, base = \"slowbase\", check = \"setup\" }]\n");
     let infos = [inverter_info()];
     let models = ebcor::stages::train::train(&run, &infos, &[inverter_grid()], &study()).unwrap();
     let result = ebcor::stages::inversion::inversion(&run, &models, &infos, None).unwrap();
@@ -485,4 +485,103 @@ fn the_ss_worst_corner_scales_from_its_base_with_the_joint_basis() {
     run.flow.inversion.paths = true;
     let error = ebcor::stages::inversion::inversion(&run, &models, &infos, Some(&paths)).unwrap_err().to_string();
     assert!(error.contains("recorded no path circuits"), "{error}");
+}
+
+#[test]
+fn the_run_loads_only_bases_of_one_training() {
+    eprintln!("Run::models: three bases of one training load; a wrong process, another run, another grid or a missing file fails");
+    let folder = tempfile::tempdir().unwrap();
+    let run = one_inverter_run(folder.path(), "[\"typical\"]", "");
+    std::fs::create_dir_all(&run.out).unwrap();
+    let write = |ss: &Model| {
+        run.save("model.json", &model("tt", &["tt"], Vec::new())).unwrap();
+        run.save("model_ss.json", ss).unwrap();
+        run.save("model_ff.json", &model("ff", &["tt", "ss", "ff"], Vec::new())).unwrap();
+    };
+    let joint = model("ss", &["tt", "ss", "ff"], Vec::new());
+    write(&joint);
+    let served: Vec<String> = run.models().unwrap().iter().map(|m| m.process.clone()).collect();
+    assert_eq!(served, ["tt", "ss", "ff"]);
+
+    // model_ss.json that serves ff
+    write(&model("ff", &["tt", "ss", "ff"], Vec::new()));
+    let error = format!("{:#}", run.models().unwrap_err());
+    assert!(error.contains("model_ss.json") && error.contains("loaded for ss"), "{error}");
+
+    // A joint basis of another training run
+    let mut older = joint.clone();
+    older.run = "an earlier run".into();
+    write(&older);
+    let error = format!("{:#}", run.models().unwrap_err());
+    assert!(error.contains("an earlier run") && error.contains("train again"), "{error}");
+
+    // A joint basis on another grid or another kit
+    let mut regridded = joint.clone();
+    regridded.grids[0].loads[2] = 0.2;
+    write(&regridded);
+    assert!(format!("{:#}", run.models().unwrap_err()).contains("other grids"));
+    let mut rekitted = joint.clone();
+    rekitted.digest = "other".into();
+    write(&rekitted);
+    assert!(format!("{:#}", run.models().unwrap_err()).contains("kit digest"));
+
+    // A missing joint file
+    write(&joint);
+    std::fs::remove_file(run.out.join("model_ff.json")).unwrap();
+    assert!(format!("{:#}", run.models().unwrap_err()).contains("model_ff.json"));
+}
+
+#[test]
+fn the_family_table_names_each_deim_entry() {
+    eprintln!("family_table: rows 4 and 0 of a 2 by 3 grid are slew 0.4851 at load 0.0234, then slew 0.0186 at load 0.001");
+    let family = |indices: Vec<usize>| Family { kind: "cell_fall".into(), k: 2, met: true, worst_by_k: vec![0.5, 0.2], energy: 0.99, amplification: 3.0, tolerances: Vec::new(), basis: Vec::new(), indices };
+    let text = ebcor::report::family_table(&model("ss", &["tt", "ss"], vec![family(vec![4, 0])]));
+    assert!(text.contains("- cell_fall: sg13g2_inv_2/A->Y [none] slew 0.4851 load 0.0234; sg13g2_inv_2/A->Y [none] slew 0.0186 load 0.001\n"), "{text}");
+
+    // Row 5 is the last of the six, row 6 lies past them
+    let text = ebcor::report::family_table(&model("ss", &["tt", "ss"], vec![family(vec![5, 6])]));
+    assert!(text.contains("slew 0.4851 load 0.1872; row 6, which the basis does not hold"), "{text}");
+}
+
+#[test]
+fn a_stopped_training_leaves_no_old_joint_basis() {
+    eprintln!("train: old bases are removed before training, so a training stopped before ss leaves only the new tt basis (54 decks)");
+    let folder = tempfile::tempdir().unwrap();
+    let run = one_inverter_run(folder.path(), "[\"typical\"]", "");
+    std::fs::create_dir_all(&run.out).unwrap();
+    for (file, process) in [("model.json", "tt"), ("model_ss.json", "ss"), ("model_ff.json", "ff")] {
+        run.save(file, &model(process, &["tt", "ss", "ff"], Vec::new())).unwrap();
+    }
+
+    // A study with no ss rule stops the training after the tt basis is saved
+    let mut partial = study();
+    partial.joint.retain(|p| p.process != "ss");
+    let error = ebcor::stages::train::train(&run, &[inverter_info()], &[inverter_grid()], &partial).unwrap_err().to_string();
+    assert!(error.contains("no rule for process ss"), "{error}");
+    assert!(!run.out.join("model_ss.json").exists() && !run.out.join("model_ff.json").exists());
+    let own: Model = run.load("model.json").unwrap();
+    assert_eq!(own.run, run.run_id);
+    assert!(format!("{:#}", run.models().unwrap_err()).contains("model_ss.json"));
+}
+
+#[test]
+fn a_basis_at_another_step_rule_fails() {
+    eprintln!("check_rules: tt at 40 and ss at 80 steps per edge pass; an ss basis at 40, or a process the study left out, fails");
+    let (tt, ss, _) = rules();
+    let with_step = |process: &str, step: StepRule| Model { step, ..model(process, &["tt", "ss"], Vec::new()) };
+    let check = |models: &[Model]| ebcor::stages::step::check_rules(&study(), "tt", models);
+    assert!(check(&[with_step("tt", tt), with_step("ss", ss)]).is_ok());
+
+    // The ss basis at the tt rule, and the tt basis at the ss rule
+    let error = check(&[with_step("tt", tt), with_step("ss", tt)]).unwrap_err().to_string();
+    assert!(error.contains("basis for ss was trained at 40") && error.contains("settled on 80"), "{error}");
+    assert!(check(&[with_step("tt", ss), with_step("ss", ss)]).is_err());
+
+    // A reltol that differs alone
+    assert!(check(&[with_step("ss", StepRule { reltol: ss.reltol * 2.0, ..ss })]).is_err());
+
+    // A process with no rule in the study
+    let mut partial = study();
+    partial.joint.clear();
+    assert!(ebcor::stages::step::check_rules(&partial, "tt", &[with_step("ss", ss)]).unwrap_err().to_string().contains("no rule for process ss"));
 }

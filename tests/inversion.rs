@@ -1,6 +1,6 @@
 // Inversion stage checks
 
-use ebcor::crossing::{Found, SPAN, Sample, Search, Worst};
+use ebcor::crossing::{Check, Found, SPAN, Sample, Search, Worst};
 use ebcor::deck::{StepRule, Stimulus};
 use ebcor::path_deck::PathCircuit;
 use ebcor::scaling::{corner_counts, kind_errors, median, temp_spread};
@@ -210,7 +210,7 @@ fn corners_are_counted_against_the_direct_tables() {
     let linear_hot: Vec<Entry> = direct_cold.iter().map(|_| entry(0.2, 0.31, 0.1, 0.1)).collect();
     let mut deim_hot = direct_hot.clone();
     deim_hot[2].cell_fall = 0.2999;
-    let counts = corner_counts("tt", 1.0, &cells, &row_cells, (&direct_cold, &direct_hot), (&linear_cold, &linear_hot), (&direct_cold, &deim_hot)).unwrap();
+    let counts = corner_counts("tt", 1.0, Check::Setup, &cells, &row_cells, (&direct_cold, &direct_hot), (&linear_cold, &linear_hot), (&direct_cold, &deim_hot)).unwrap();
     assert_eq!(counts.len(), 8);
     let fall_a = counts.iter().find(|c| c.cell == "a" && c.kind == "cell_fall").unwrap();
     assert_eq!((fall_a.entries, fall_a.cold, fall_a.hot, fall_a.both), (3, 1, 1, 1));
@@ -224,22 +224,57 @@ fn corners_are_counted_against_the_direct_tables() {
     assert_eq!((rise_a.both, rise_a.linear_wrong), (3, 0));
 
     // In the other order linear scaling says cold, and the wrong pick moves to row 1
-    let counts = corner_counts("tt", 1.0, &cells, &row_cells, (&direct_cold, &direct_hot), (&linear_hot, &linear_cold), (&direct_cold, &direct_hot)).unwrap();
+    let counts = corner_counts("tt", 1.0, Check::Setup, &cells, &row_cells, (&direct_cold, &direct_hot), (&linear_hot, &linear_cold), (&direct_cold, &direct_hot)).unwrap();
     let fall_a = counts.iter().find(|c| c.cell == "a" && c.kind == "cell_fall").unwrap();
     assert_eq!((fall_a.linear_cold, fall_a.linear_wrong), (3, 1));
     let fall_b = counts.iter().find(|c| c.cell == "b" && c.kind == "cell_fall").unwrap();
     assert_eq!(fall_b.linear_wrong, 0);
 
     // A short table fails, cold or hot
-    assert!(corner_counts("tt", 1.0, &cells, &row_cells, (&direct_cold[..3], &direct_hot), (&linear_cold, &linear_hot), (&direct_cold, &direct_hot)).is_err());
-    assert!(corner_counts("tt", 1.0, &cells, &row_cells, (&direct_cold, &direct_hot[..3]), (&linear_cold, &linear_hot), (&direct_cold, &direct_hot)).is_err());
+    assert!(corner_counts("tt", 1.0, Check::Setup, &cells, &row_cells, (&direct_cold[..3], &direct_hot), (&linear_cold, &linear_hot), (&direct_cold, &direct_hot)).is_err());
+    assert!(corner_counts("tt", 1.0, Check::Setup, &cells, &row_cells, (&direct_cold, &direct_hot[..3]), (&linear_cold, &linear_hot), (&direct_cold, &direct_hot)).is_err());
     let mut garbled = direct_hot.clone();
     garbled[0].cell_rise = f64::NAN;
-    assert!(corner_counts("tt", 1.0, &cells, &row_cells, (&direct_cold, &garbled), (&linear_cold, &linear_hot), (&direct_cold, &direct_hot)).is_err());
+    assert!(corner_counts("tt", 1.0, Check::Setup, &cells, &row_cells, (&direct_cold, &garbled), (&linear_cold, &linear_hot), (&direct_cold, &direct_hot)).is_err());
 
     // Each count names the process it was taken at
-    let counts = corner_counts("ss", 1.0, &cells, &row_cells, (&direct_cold, &direct_hot), (&linear_cold, &linear_hot), (&direct_cold, &direct_hot)).unwrap();
+    let counts = corner_counts("ss", 1.0, Check::Setup, &cells, &row_cells, (&direct_cold, &direct_hot), (&linear_cold, &linear_hot), (&direct_cold, &direct_hot)).unwrap();
     assert!(counts.iter().all(|c| c.process == "ss"), "{:?}", counts.iter().map(|c| c.process.as_str()).collect::<Vec<_>>());
+}
+
+#[test]
+fn a_hold_check_takes_the_faster_corner_as_worst() {
+    eprintln!("corner_counts: a hold check names the smaller value, in both orders");
+    let cells = vec!["a".to_string()];
+    let row_cells = vec!["a".to_string(), "a".to_string(), "a".to_string()];
+
+    // cell_fall at ff: row 0 cold 68.89 ps against hot 66.04 ps, row 1 the other way round, row 2 within the 0.69 ps share
+    let direct_cold = vec![entry(0.2, 0.06889, 0.1, 0.1), entry(0.2, 0.06604, 0.1, 0.1), entry(0.2, 0.0660, 0.1, 0.1)];
+    let direct_hot = vec![entry(0.2, 0.06604, 0.1, 0.1), entry(0.2, 0.06889, 0.1, 0.1), entry(0.2, 0.0665, 0.1, 0.1)];
+
+    // Linear scaling makes hot the slower everywhere, so it is the faster corner nowhere
+    let linear_cold: Vec<Entry> = direct_cold.iter().map(|_| entry(0.2, 0.060, 0.1, 0.1)).collect();
+    let linear_hot: Vec<Entry> = direct_cold.iter().map(|_| entry(0.2, 0.070, 0.1, 0.1)).collect();
+    let hold = corner_counts("ff", 1.2, Check::Hold, &cells, &row_cells, (&direct_cold, &direct_hot), (&linear_cold, &linear_hot), (&direct_cold, &direct_hot)).unwrap();
+    let fall = hold.iter().find(|c| c.kind == "cell_fall").unwrap();
+    assert_eq!(fall.check, Check::Hold);
+    assert_eq!((fall.cold, fall.hot, fall.both), (1, 1, 1));
+    assert_eq!((fall.linear_cold, fall.linear_hot, fall.linear_wrong), (3, 0, 1));
+    // DEIM equal to the direct values breaks the tie of row 2 toward the faster cold side
+    assert_eq!((fall.ebcor_cold, fall.ebcor_hot, fall.ebcor_wrong), (2, 1, 0));
+
+    // The same tables under a setup check swap cold and hot, and the wrong linear pick moves to row 1
+    let setup = corner_counts("ff", 1.2, Check::Setup, &cells, &row_cells, (&direct_cold, &direct_hot), (&linear_cold, &linear_hot), (&direct_cold, &direct_hot)).unwrap();
+    let fall = setup.iter().find(|c| c.kind == "cell_fall").unwrap();
+    assert_eq!((fall.cold, fall.hot, fall.both), (1, 1, 1));
+    assert_eq!((fall.linear_cold, fall.linear_hot, fall.linear_wrong), (0, 3, 1));
+    assert_eq!((fall.ebcor_cold, fall.ebcor_hot), (1, 2));
+
+    // Row 0 alone: hold says hot and setup says cold
+    let one = |check| corner_counts("ff", 1.2, check, &cells, &row_cells[..1], (&direct_cold[..1], &direct_hot[..1]), (&linear_cold[..1], &linear_hot[..1]), (&direct_cold[..1], &direct_hot[..1])).unwrap();
+    let pick = |counts: Vec<ebcor::scaling::CornerCount>| counts.into_iter().find(|c| c.kind == "cell_fall").map(|c| (c.cold, c.hot)).unwrap();
+    assert_eq!(pick(one(Check::Hold)), (0, 1));
+    assert_eq!(pick(one(Check::Setup)), (1, 0));
 }
 
 #[test]

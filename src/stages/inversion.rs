@@ -1,6 +1,6 @@
 // Inversion stage
 
-use crate::crossing::{COLD, Found, HOT, Next, SPAN, STEP, Sample, Search, crossings, slope_at, smallest_end, supply, sweep_supplies};
+use crate::crossing::{COLD, Check, Found, HOT, Next, SPAN, STEP, Sample, Search, crossings, slope_at, smallest_end, supply, sweep_supplies};
 use crate::deck::{Decks, Point, StepRule, Stimulus, arc_entry, number};
 use crate::flow::{Brackets, DELAY_KINDS, ROLES, extrapolated, outside_span};
 use crate::model::{Model, deim_rows, rebuild, requests_of, select, stimulus_rows};
@@ -541,7 +541,7 @@ pub fn inversion(run: &Run, models: &[Model], infos: &[CellInfo], paths: Option<
         let deim = deim_entries(run, model, &format!("DEIM at {} V", number(*vdd)), &[cold_point.clone(), hot_point.clone()])?;
         let linear_cold: Vec<Entry> = base.iter().map(|b| scale_entry(b, &factors, *vdd, COLD)).collect();
         let linear_hot: Vec<Entry> = base.iter().map(|b| scale_entry(b, &factors, *vdd, HOT)).collect();
-        corners.extend(corner_counts(&run.flow.process, *vdd, &cells, &row_cells, (&direct_cold, &direct_hot), (&linear_cold, &linear_hot), (&deim[0], &deim[1]))?);
+        corners.extend(corner_counts(&run.flow.process, *vdd, Check::Setup, &cells, &row_cells, (&direct_cold, &direct_hot), (&linear_cold, &linear_hot), (&deim[0], &deim[1]))?);
         for (p, linear, ebcor, direct) in [(&cold_point, &linear_cold, &deim[0], &direct_cold), (&hot_point, &linear_hot, &deim[1], &direct_hot)] {
             let linear_errors = kind_errors(linear, direct)?;
             let ebcor_errors = kind_errors(ebcor, direct)?;
@@ -567,10 +567,10 @@ pub fn inversion(run: &Run, models: &[Model], infos: &[CellInfo], paths: Option<
         let from = (base.point.vdd, base.point.temp);
         let linear_cold: Vec<Entry> = base_tables.iter().map(|b| scale_entry_from(b, &factors, from, corner.vdd, COLD)).collect();
         let linear_hot: Vec<Entry> = base_tables.iter().map(|b| scale_entry_from(b, &factors, from, corner.vdd, HOT)).collect();
-        let counts = corner_counts(&corner.process, corner.vdd, &cells, &row_cells, (&direct_cold, &direct_hot), (&linear_cold, &linear_hot), (&deim[0], &deim[1]))?;
+        let counts = corner_counts(&corner.process, corner.vdd, corner.check, &cells, &row_cells, (&direct_cold, &direct_hot), (&linear_cold, &linear_hot), (&deim[0], &deim[1]))?;
         let total: usize = counts.iter().map(|c| c.entries).sum();
         let wrong: usize = counts.iter().map(|c| c.linear_wrong).sum();
-        eprintln!("worst corner at {} {} V: linear scaling from {} picks a wrong corner at {wrong} of {total} entries [{}]", corner.process, number(corner.vdd), corner.base, row_flag(run, &[COLD, HOT]));
+        eprintln!("worst {} corner at {} {} V: linear scaling from {} picks a wrong corner at {wrong} of {total} entries [{}]", corner.check.label(), corner.process, number(corner.vdd), corner.base, row_flag(run, &[COLD, HOT]));
         corners.extend(counts);
         for (p, linear, ebcor, direct) in [(&cold_point, &linear_cold, &deim[0], &direct_cold), (&hot_point, &linear_hot, &deim[1], &direct_hot)] {
             let linear_errors = kind_errors(linear, direct)?;

@@ -1,11 +1,12 @@
 // Time-step study
 
 use crate::deck::{Point, StepRule, Stimulus, number};
+use crate::model::Model;
 use crate::run::{Run, simulate};
 use crate::score::greatest;
 use crate::stages::cells::CellInfo;
 use crate::table::Entry;
-use anyhow::{Context, Result, bail};
+use anyhow::{Context, Result, bail, ensure};
 use serde::{Deserialize, Serialize};
 
 /// Time-step rule of the flow's own process with its rounds, and the rule of each joint process.
@@ -33,6 +34,15 @@ impl StepStudy {
         }
         self.joint.iter().find(|p| p.process == process).map(|p| p.rule).with_context(|| format!("the time-step study has no rule for process {process} (run ebcor step again)"))
     }
+}
+
+/// Checks that every basis was trained at the rule that the study settled on for its process.
+pub fn check_rules(study: &StepStudy, own: &str, models: &[Model]) -> Result<()> {
+    for model in models {
+        let rule = study.rule_at(own, &model.process)?;
+        ensure!(model.step == rule, "basis for {} was trained at {} steps per edge and reltol {:e}, but the time-step study settled on {} and {:e} (run ebcor train again)", model.process, model.step.steps_per_edge, model.step.reltol, rule.steps_per_edge, rule.reltol);
+    }
+    Ok(())
 }
 
 #[derive(Clone, Debug, Serialize, Deserialize)]

@@ -66,6 +66,15 @@ pub fn train(run: &Run, infos: &[CellInfo], grid_results: &[GridResult], study: 
     }
     let rows = rows_of(&grids);
     let requests = requests_of(&rows, &stimuli, &grids);
+
+    // Remove the bases of an earlier training first, so that a stopped run leaves none to mix with new ones
+    for process in run.flow.processes() {
+        let path = run.out.join(model_file(&run.flow.process, &process));
+        if path.exists() {
+            std::fs::remove_file(&path).with_context(|| format!("removing the old basis {}", path.display()))?;
+        }
+    }
+
     let training = run.training_points();
     let mut columns = Vec::new();
     for (n, point) in training.iter().enumerate() {

@@ -30,7 +30,9 @@ flows/flight.toml characterises the seven cells of the mission (sg13g2_inv_2, sg
 
     cargo run --release -- flow flows/flight.toml
 
-It runs on a developer's machine with its cache kept, because it needs over 300,000 decks. It can be stopped and started again, and finished decks are taken from build/cache. Its Liberty files are committed to lib/flight and its report to reports/flight.md, both from a run on a clean commit, and CI signs the committed files off again with `signoff run signoff/flight.toml`, which must end in SIGNOFF PASS.
+It runs on a developer's machine with its cache kept, because it needs over 300,000 decks. It can be stopped and started again, and finished decks are taken from build/cache. Its Liberty files are committed to lib/flight and its report to reports/flight-tt.md, both from a run on a clean commit, and CI signs the committed files off again with `signoff run signoff/flight.toml`.
+
+The nine tt libraries are committed. The eight ss and ff libraries are not, because no flight run with ss and ff has finished yet: from an empty cache it needs about 9 h on 8 cores, mostly for the ss and ff decks at 160 steps per edge. In the run "flight flow c574aad19d1d commit 3c6712fbdcea" with 8 workers, a training point of 3,155 decks took 3.3 min at tt and 6.8 min at ss, and the run was stopped at the third ss point. Their corners stand in signoff/pending as `flight:liberty:CORNER/present`, and CI accepts a flight verdict of SIGNOFF OPEN only while no other flight row stands.
 
 ## Process corners
 
@@ -39,13 +41,13 @@ The tt libraries come from the tt basis alone. The slow and fast corners come fr
 | Key | Meaning |
 |---|---|
 | `[training] joint` | processes trained beside the flow's own, in one joint basis (`["ss", "ff"]` in the flight flow) |
-| `[inversion] corners` | a flight supply of each joint process, with the corner of that process whose direct tables linear scaling starts from |
+| `[inversion] corners` | a flight supply of each joint process, with the corner of that process whose direct tables linear scaling starts from, and its check (`setup` takes the larger value as worst, `hold` the smaller) |
 
 `ebcor train` writes one basis file for each process: model.json for the flow's own and model_PROCESS.json for each joint process. Each file names the process that it serves, and a target takes the file of its own process. A target at a process without a basis file is refused with an error that names the process. Every written Liberty names its point in its operating_conditions group (for example ss_1p08V_125C) and its basis in its leading comment. nom_process and process stay 1, as in every one of the kit's own libraries, so no tool derates the tables by process.
 
 Every ss and ff point is verified like a tt point, on and off the grid, under the same gate. The report also rebuilds each of them from the tt basis alone, with the direct values at the tt basis's DEIM entries, and gives the decks per point and the worst errors of each process and basis side by side. An arc that misses at a verified point is left out of every library of that process only, under the key `ebcor:NAME:arc:CELL/PIN/WHEN` at the flow's own process and `ebcor:NAME:PROCESS:arc:CELL/PIN/WHEN` at a joint one. A family of the joint basis that misses its share is listed as `ebcor:NAME:joint:family:KIND`.
 
-The time-step study settles one rule for each trained process, each at that process's own extreme training points, so the tt decks keep the rule of a flow without joint processes. In the flight flow tt settles on 80 steps per edge and ss and ff on 160. The index grids are refined at tt only, and the ss and ff interpolation error is checked by the cell centres of the verification. The worst corner of every entry at each `[inversion] corners` supply comes from the direct tables at -55 C and 125 C, beside Ebcor's DEIM pick and linear scaling from the named corner with the k-factors fitted at tt. The inversion brackets stay at the flow's own process.
+The time-step study settles one rule for each trained process, each at that process's own extreme training points, so the tt decks keep the rule of a flow without joint processes. In the flight flow tt settles on 80 steps per edge and ss and ff on 160. The index grids are refined at tt only, and the ss and ff interpolation error is checked by the cell centres of the verification. The worst corner of every entry at each `[inversion] corners` supply comes from the direct tables at -55 C and 125 C, beside Ebcor's DEIM pick and linear scaling from the named corner with the k-factors fitted at tt. In the flight flow ss 1.00 V is a setup check and ff 1.20 V a hold check, whose worst corner is the faster one. The inversion brackets stay at the flow's own process.
 
 The flight flow also trains one family for each cell and kind (`per_cell_study = true` under `[model]`) and reports it beside the library-wide families, rebuilt from the direct tables at its own DEIM rows. `[[step_check]]` entries add a named entry to the time-step study at its own point, for every stimulus of its cell.
 
