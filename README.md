@@ -16,7 +16,16 @@ The library is then judged by `signoff`, a tool that the project needs on the ma
 
     signoff run signoff/sample.toml
 
-Only a last line of `SIGNOFF PASS` is signed off. Rows that are not met or not built yet stand in signoff/pending with their reasons. .ci/run performs every step above on an empty cache, prints the pending list and the time of each step, and fails when an accuracy gate stands on the list.
+Only a last line of `SIGNOFF PASS` is signed off. Rows that are not met or not built yet stand in signoff/pending with their reasons. .ci/run performs every step above on an empty cache, prints the pending list and the time of each step, and fails when an accuracy gate stands on the list. It must end within 60 minutes on 2 cores. A run on a clean clone at commit c092d67, held to 2 cores with taskset, took these times:
+
+| Step | Time on 2 cores |
+|---|---|
+| build | 72 s |
+| tests | 102 s |
+| sample flow with an empty cache | 957 s |
+| `signoff run signoff/sample.toml` | 96 s |
+| `signoff run signoff/flight.toml` | 74 s |
+| whole run | 1,301 s |
 
 A default arc (a pin with several side states and no `when`) takes, at every table entry, the largest value over its side states, delay and transition each on its own. The same rule gives the direct reference that the arc is scored against, at every grid entry and at every cell centre, and grid refinement checks each default arc at the midpoints and cell centres as it checks the stimuli.
 
