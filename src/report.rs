@@ -154,9 +154,10 @@ pub fn family_table(model: &Model) -> String {
 /// One DEIM entry as its stimulus, slew and load, or the bare row where the basis file has no such row.
 fn deim_entry(model: &Model, index: usize) -> String {
     let Some(row) = model.rows.get(index) else { return format!("row {index}, which the basis does not hold") };
-    match (model.stimuli.get(row.stimulus), model.grids.get(row.stimulus)) {
-        (Some(stimulus), Some(grid)) => format!("{} slew {} load {}", stimulus.label(), grid.slews[row.slew], grid.loads[row.load]),
-        _ => format!("row {index}, whose stimulus the basis does not hold"),
+    let grid = model.grids.get(row.stimulus);
+    match (model.stimuli.get(row.stimulus), grid.and_then(|g| g.slews.get(row.slew)), grid.and_then(|g| g.loads.get(row.load))) {
+        (Some(stimulus), Some(slew), Some(load)) => format!("{} slew {slew} load {load}", stimulus.label()),
+        _ => format!("row {index}, whose stimulus or grid point the basis does not hold"),
     }
 }
 

@@ -541,6 +541,12 @@ fn the_family_table_names_each_deim_entry() {
     // Row 5 is the last of the six, row 6 lies past them
     let text = ebcor::report::family_table(&model("ss", &["tt", "ss"], vec![family(vec![5, 6])]));
     assert!(text.contains("slew 0.4851 load 0.1872; row 6, which the basis does not hold"), "{text}");
+
+    // A garbled row that points past its grid is named, not read
+    let mut garbled = model("ss", &["tt", "ss"], vec![family(vec![0])]);
+    garbled.rows[0].load = 3;
+    let text = ebcor::report::family_table(&garbled);
+    assert!(text.contains("- cell_fall: row 0, whose stimulus or grid point the basis does not hold"), "{text}");
 }
 
 #[test]
