@@ -1,5 +1,6 @@
 // Ebcor library
 
+pub mod bend;
 pub mod crossing;
 pub mod deck;
 pub mod flow;

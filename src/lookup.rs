@@ -70,7 +70,7 @@ fn check_axis(name: &str, axis: &[f64]) -> Result<()> {
 }
 
 /// Lower index of the interval holding a value, the first or last interval outside the axis.
-fn interval(axis: &[f64], value: f64) -> usize {
+pub fn interval(axis: &[f64], value: f64) -> usize {
     let last = axis.len() - 2;
     if value <= axis[0] {
         return 0;

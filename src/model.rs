@@ -1,9 +1,10 @@
 // Trained model and its rebuild
 
+use crate::bend::{Bent, bend_table};
 use crate::deck::{PROCESSES, Point, StepRule, Stimulus};
 use crate::logic::{WrittenArc, default_table};
 use crate::pod;
-use crate::table::{Entry, Grid, KINDS};
+use crate::table::{Entry, Grid, KINDS, Table, tables_of};
 use anyhow::{Context, Result, bail, ensure};
 use nalgebra::DMatrix;
 use serde::{Deserialize, Serialize};
@@ -217,6 +218,19 @@ pub fn arc_values(model: &Model, arc: &WrittenArc, entries: &[Entry]) -> Result<
     let tables: Vec<Vec<Entry>> = arc.members.iter().map(|m| stimulus_rows(model, *m).iter().map(|r| entries[*r]).collect()).collect();
     let members: Vec<(&Grid, &[Entry])> = arc.members.iter().zip(&tables).map(|(m, values)| (&model.grids[*m], values.as_slice())).collect();
     default_table(&members).with_context(|| arc.key())
+}
+
+/// Tables of an arc as the Liberty writer puts them out, in KINDS order: its own stimulus's, or
+/// the default over its members with the index points that its bends need (src/bend.rs).
+pub fn arc_tables(model: &Model, arc: &WrittenArc, entries: &[Entry]) -> Result<Vec<Bent>> {
+    if arc.members.len() == 1 {
+        let values = arc_values(model, arc, entries)?;
+        return Ok(tables_of(&model.grids[arc.members[0]], &values).into_iter().map(|table| Bent { table, added: (0, 0), before: 0.0, after: 0.0 }).collect());
+    }
+    let members: Vec<Vec<Table>> = arc.members.iter().map(|m| tables_of(&model.grids[*m], &stimulus_rows(model, *m).iter().map(|r| entries[*r]).collect::<Vec<_>>())).collect();
+    (0..KINDS.len())
+        .map(|kind| bend_table(&members.iter().map(|tables| &tables[kind]).collect::<Vec<_>>()).with_context(|| format!("{} {}", arc.key(), KINDS[kind])))
+        .collect()
 }
 
 #[cfg(test)]

@@ -414,6 +414,19 @@ mod tests {
     }
 
     #[test]
+    fn a_singular_value_at_the_rounding_limit_is_zero_and_one_just_above_it_is_not() {
+        // Two sampled rows of a diagonal basis have singular values 1 and d. The limit is
+        // 1 * 2 rows * epsilon, so d = 2 epsilon is singular and d = 3 epsilon gives 1 / d.
+        let eps = f64::EPSILON;
+        let at = DMatrix::from_row_slice(2, 2, &[1.0, 0.0, 0.0, 2.0 * eps]);
+        let err = amplification(&at, &[0, 1]).unwrap_err().to_string();
+        assert!(err.contains("singular"), "{err}");
+        let above = DMatrix::from_row_slice(2, 2, &[1.0, 0.0, 0.0, 3.0 * eps]);
+        let value = amplification(&above, &[0, 1]).unwrap();
+        assert!((value * 3.0 * eps - 1.0).abs() < 1e-12, "{value}");
+    }
+
+    #[test]
     fn amplification_rejects_singular_rows() {
         let u = DMatrix::from_row_slice(3, 2, &[1.0, 2.0, 2.0, 4.0, 0.0, 3.0]);
         assert!(amplification(&u, &[0, 1]).is_err());

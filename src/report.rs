@@ -11,11 +11,11 @@ use crate::score::{Baseline, Worst, worst_kept};
 use crate::stages::grid::GridResult;
 use crate::scaling::{BASE_TEMP, BASE_VDD, CornerCount, TEMP_POINTS, VOLT_POINTS};
 use crate::stages::inversion::{EntrySweep, Inversion, PATH_STEP, TableSweep, found_text, offset_mv, row_flag};
-use crate::stages::paths::{PATH_BOUND, PointPaths, worst_path};
-use crate::stages::predict::Prediction;
+use crate::stages::paths::{PATH_BOUND, PointPaths, worst_case_path, worst_path};
+use crate::stages::predict::{Prediction, bends};
 use crate::stages::step::StepStudy;
 use crate::stages::verify::Verification;
-use anyhow::{Context, Result};
+use anyhow::{Context, Result, bail};
 use std::fmt::Write;
 
 /// Extrapolation column of a prediction row: the models' range and the basis span, or "no".
@@ -84,13 +84,39 @@ pub fn report(run: &Run, models: &[Model], grids: &[GridResult], step: &StepStud
     writeln!(text)?;
     writeln!(text, "## Predictions")?;
     writeln!(text)?;
-    writeln!(text, "| target | process | V | C | basis | arc and capacitance decks | extrapolation |")?;
-    writeln!(text, "|---|---|---|---|---|---|---|")?;
+    writeln!(text, "| target | process | V | C | basis | arc and capacitance decks | extrapolation | default tables with bend points | worst bend before (share) | worst bend written (share) |")?;
+    writeln!(text, "|---|---|---|---|---|---|---|---|---|---|")?;
     for p in predictions {
-        let basis = models.iter().find(|m| m.process == p.target.point.process).map_or("none".to_string(), Model::basis_label);
+        let served = models.iter().find(|m| m.process == p.target.point.process);
+        let basis = served.map_or("none".to_string(), Model::basis_label);
         let flag = extrapolation_flag(&model.training, &p.target.point);
-        writeln!(text, "| {} | {} | {} | {} | {basis} | {} | {} |", p.target.name, p.target.point.process, number(p.target.point.vdd), number(p.target.point.temp), p.runs, flag)?;
+        let bent = match served {
+            Some(m) => bends(m, &p.entries)?,
+            None => bail!("no basis serves prediction {} at process {}", p.target.name, p.target.point.process),
+        };
+        writeln!(
+            text,
+            "| {} | {} | {} | {} | {basis} | {} | {} | {} of {} ({} points) | {:.3} at {} | {:.3} at {} |",
+            p.target.name,
+            p.target.point.process,
+            number(p.target.point.vdd),
+            number(p.target.point.temp),
+            p.runs,
+            flag,
+            bent.gained,
+            bent.tables,
+            bent.points,
+            bent.worst_before,
+            bent.worst_before_at,
+            bent.worst_after,
+            bent.worst_after_at
+        )?;
     }
+    writeln!(text)?;
+    writeln!(
+        text,
+        "A default table is checked on an 8 by 8 sub-grid of every grid cell: its bilinear lookup against the largest of its side states' lookups, in units of the interpolation share (2% or 0.8 ps). Where a bend exceeds the share, the table gains index points at the crossings of its side states, each value the largest of their lookups there, and no deck is run for it."
+    )?;
     writeln!(text)?;
     writeln!(text, "## Unseen points")?;
     writeln!(text)?;
@@ -320,11 +346,21 @@ pub fn paths_report(run_id: &str, results: &[PointPaths], settings: &crate::flow
         100.0 * PATH_BOUND
     )
     .unwrap();
-    writeln!(text, "| point | paths | worst error | worst path |\n|---|---|---|---|").unwrap();
+    writeln!(
+        text,
+        "Each simulated adder path is also timed under its own vector: set_case_analysis sets every other primary input, so that OpenSTA disables the arcs whose `when` is false and the default arc of each pin whose side inputs are then constant. \
+         OpenSTA's default timing takes the largest arc over the side states at such a pin, while the simulation holds one vector, so the first error holds that spread and the second does not. Both are held to the bound.\n"
+    )
+    .unwrap();
+    writeln!(text, "| point | paths | worst error | worst path | worst adder error under its vector | that path |\n|---|---|---|---|---|---|").unwrap();
     for point in results {
+        let case = match worst_case_path(&point.compared) {
+            Some(w) => format!("{:+.2}% | {} {}", 100.0 * w.case_error().unwrap_or(f64::NAN), w.design, w.path),
+            None => "none | none".to_string(),
+        };
         match worst_path(&point.compared) {
-            Some(w) => writeln!(text, "| {} | {} | {:+.2}% | {} {} |", point.point, point.compared.len(), 100.0 * w.error(), w.design, w.path).unwrap(),
-            None => writeln!(text, "| {} | 0 | none | none |", point.point).unwrap(),
+            Some(w) => writeln!(text, "| {} | {} | {:+.2}% | {} {} | {case} |", point.point, point.compared.len(), 100.0 * w.error(), w.design, w.path).unwrap(),
+            None => writeln!(text, "| {} | 0 | none | none | {case} |", point.point).unwrap(),
         }
     }
     for point in results {
@@ -345,9 +381,13 @@ pub fn paths_report(run_id: &str, results: &[PointPaths], settings: &crate::flow
                 .unwrap();
             }
         }
-        writeln!(text, "| design | side inputs | OpenSTA (ns) | ngspice (ns) | error | path |\n|---|---|---|---|---|---|").unwrap();
+        writeln!(text, "| design | side inputs | OpenSTA (ns) | OpenSTA under the vector (ns) | ngspice (ns) | error | error under the vector | path |\n|---|---|---|---|---|---|---|---|").unwrap();
         for c in &point.compared {
-            writeln!(text, "| {} | {} | {:.5} | {:.5} | {:+.2}% | {} |", c.design, c.side, c.sta, c.spice, 100.0 * c.error(), c.path).unwrap();
+            let (case, case_error) = match (c.case_sta, c.case_error()) {
+                (Some(sta), Some(error)) => (format!("{sta:.5}"), format!("{:+.2}%", 100.0 * error)),
+                _ => ("not timed (sides tied)".to_string(), "none".to_string()),
+            };
+            writeln!(text, "| {} | {} | {:.5} | {case} | {:.5} | {:+.2}% | {case_error} | {} |", c.design, c.side, c.sta, c.spice, 100.0 * c.error(), c.path).unwrap();
         }
         if !point.false_paths.is_empty() {
             writeln!(text, "\nFalse adder paths, passed over in falling delay order:\n").unwrap();

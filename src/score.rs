@@ -3,7 +3,7 @@
 use crate::deck::{Stimulus, number};
 use crate::logic::{WrittenArc, arc_label, largest};
 use crate::lookup::lookup_entry;
-use crate::model::{Model, arc_values, matrix, stimulus_rows};
+use crate::model::{Model, arc_tables, arc_values, matrix, stimulus_rows};
 use crate::pod;
 use crate::table::{Entry, KINDS, error_in_bounds, tables_of};
 use anyhow::{Context, Result, bail, ensure};
@@ -233,7 +233,10 @@ pub fn score(model: &Model, arcs: &[WrittenArc], entries: &[Entry], simulated: &
         }
 
         // Off the grid, the default's direct value is the largest over its members at the centre
-        let tables = tables_of(grid, &written);
+        // The default's tables carry the index points of its bends, as written; a rebuild that
+        // left values that are no number is looked up on the plain grid, where they give NaN errors
+        let finite = written.iter().all(|e| (0..4).all(|k| e.get(k).is_finite()));
+        let tables = if finite { arc_tables(model, arc, entries)?.into_iter().map(|b| b.table).collect() } else { tables_of(grid, &written) };
         for c in 0..centres[first].len() {
             let (_, slew, load) = centres[first][c].0;
             let direct_centre = largest(&arc.members.iter().map(|m| centres[*m][c].1).collect::<Vec<_>>())?;
@@ -454,5 +457,58 @@ mod tests {
         // A tie keeps the position on the grid
         let tie = Worst { name: "tie".into(), on_grid: 0.5, on_grid_at: "on".into(), off_grid: 0.5, off_grid_at: "off".into() };
         assert_eq!(tie.worst_at(), "on");
+    }
+
+    /// xnor2_1 A with B low and with B high on one 2 by 2 grid; the first rises from 0.10 to
+    /// 0.30 ns over the slews in every kind, the second stays at 0.20 ns.
+    fn crossing_model() -> (crate::model::Model, Vec<Entry>) {
+        use crate::deck::{Point, StepRule};
+        use crate::table::Grid;
+        let side = |high: bool| Stimulus { cell: "x".into(), output: "Y".into(), related: "A".into(), side: [("B".to_string(), high)].into(), positive: !high };
+        let grid = Grid { slews: vec![0.1, 0.3], loads: vec![0.01, 0.02] };
+        let grids = vec![grid.clone(), grid];
+        let model = crate::model::Model {
+            run: "score-test".into(),
+            digest: "none".into(),
+            process: "tt".into(),
+            snapshots: vec!["tt".into()],
+            step: StepRule { steps_per_edge: 40.0, reltol: 1e-4, trtol: 0.15 },
+            stimuli: vec![side(false), side(true)],
+            rows: crate::model::rows_of(&grids),
+            grids,
+            training: vec![Point { process: "tt".into(), vdd: 1.2, temp: 25.0 }],
+            reference: 0,
+            interior: Vec::new(),
+            families: Vec::new(),
+            cell_families: Vec::new(),
+        };
+        let same = |v: f64| Entry { cell_rise: v, cell_fall: v, rise_transition: v, fall_transition: v };
+        // Rows in slew-major order: stimulus 0 at (0.1, 0.01), (0.1, 0.02), (0.3, 0.01), (0.3, 0.02), then stimulus 1
+        let entries = [0.10, 0.10, 0.30, 0.30, 0.20, 0.20, 0.20, 0.20].map(same).to_vec();
+        (model, entries)
+    }
+
+    #[test]
+    fn the_default_arc_is_scored_at_cell_centres_on_its_written_bend_points() {
+        // At the centre (0.2 ns, 0.015 pF) both states read 0.20 ns, and so does the direct largest.
+        // The plain default table would read (0.20 + 0.30) / 2 = 0.25 there, 0.05 / (5% of 0.20) = 5 bounds
+        // off; with its bend point at 0.2 ns it reads 0.20.
+        let (model, entries) = crossing_model();
+        let arcs = written_arcs(&model.stimuli);
+        assert_eq!(arcs.len(), 3);
+        let same = |v: f64| Entry { cell_rise: v, cell_fall: v, rise_transition: v, fall_transition: v };
+        let centres: Vec<Centres> = model.stimuli.iter().zip(&model.grids).map(|(s, g)| crate::model::centre_requests(s, g).into_iter().map(|r| (r, same(0.20))).collect()).collect();
+        let simulated: BTreeSet<usize> = (0..8).collect();
+        let (_, off) = score(&model, &arcs, &entries, &simulated, &entries, &centres).unwrap();
+        let default: Vec<&Scored> = off.iter().filter(|s| s.arc == 2).collect();
+        assert_eq!(default.len(), 4);
+        assert!(default.iter().all(|s| s.error < 1e-9), "{default:?}");
+
+        // A rebuild with a value that is no number scores NaN on the plain grid instead of failing
+        let mut broken = entries.clone();
+        broken[5].cell_fall = f64::NAN;
+        let (_, off) = score(&model, &arcs, &broken, &simulated, &entries, &centres).unwrap();
+        assert!(off.iter().any(|s| s.arc == 2 && s.kind == 1 && s.error.is_nan()));
+        assert!(off.iter().filter(|s| s.arc == 2 && s.kind == 0).all(|s| (s.error - 5.0).abs() < 1e-9));
     }
 }

@@ -49,6 +49,14 @@ pub struct Timing<'a> {
     pub load: f64,
     pub paths: usize,
     pub sdf: Option<&'a Path>,
+    /// Mode "case": the path to time again under its own vector
+    pub case: Option<Case<'a>>,
+}
+
+/// A path timed again under its own vector: the constant of every other primary input, and the path.
+pub struct Case<'a> {
+    pub constants: &'a [(String, bool)],
+    pub path: &'a TimedPath,
 }
 
 /// Runs OpenSTA on the script, keeps its output as LOG and returns the reports by name.
@@ -69,6 +77,11 @@ pub fn time(script: &Path, timing: &Timing, log: &Path) -> Result<BTreeMap<Strin
         .env("EBCOR_PATHS", timing.paths.to_string());
     if let Some(sdf) = timing.sdf {
         command.env("EBCOR_SDF", sdf);
+    }
+    if let Some(case) = &timing.case {
+        let constants: Vec<String> = case.constants.iter().map(|(port, high)| format!("{port} {}", *high as u8)).collect();
+        let points: Vec<String> = case.path.points.iter().map(|p| format!("{} {}", p.pin, if p.rise { "rise" } else { "fall" })).collect();
+        command.env("EBCOR_CASE", constants.join(" ")).env("EBCOR_THROUGH", points.join(" "));
     }
     let output = command.output().context("starting sta (OpenSTA)")?;
     let text = format!("{}{}", String::from_utf8_lossy(&output.stdout), String::from_utf8_lossy(&output.stderr));
@@ -310,7 +323,7 @@ Path Type: max
         println!("a Liberty file that does not exist");
         let folder = tempfile::tempdir().unwrap();
         let missing = folder.path().join("ebcor_none.lib");
-        let timing = Timing { liberty: &missing, netlist: &missing, top: "t", mode: "chains", slew: 0.1, load: 0.01, paths: 1, sdf: None };
+        let timing = Timing { liberty: &missing, netlist: &missing, top: "t", mode: "chains", slew: 0.1, load: 0.01, paths: 1, sdf: None, case: None };
         let error = format!("{:#}", time(Path::new("tcl/time_paths.tcl"), &timing, &folder.path().join("sta.log")).unwrap_err());
         assert!(error.contains("ebcor_none.lib does not exist"), "{error}");
     }

@@ -24,6 +24,19 @@ set_output_delay 0 -clock virtual [all_outputs]
 set_input_transition $::env(EBCOR_SLEW) [all_inputs]
 set_load $::env(EBCOR_LOAD) [all_outputs]
 
+# Under a path's own vector every other primary input is a constant, so that
+# OpenSTA propagates it and disables the arcs whose when is false.
+if {$mode == "case"} {
+  foreach name {EBCOR_CASE EBCOR_THROUGH} {
+    if {![info exists ::env($name)]} {
+      error "time_paths.tcl: $name is not set"
+    }
+  }
+  foreach {port value} $::env(EBCOR_CASE) {
+    set_case_analysis $value [get_ports $port]
+  }
+}
+
 # Leave the default arcs of a pin with when arcs out of the chains. Their side
 # inputs are tied, so the when arc that holds is known, and a default arc takes
 # the largest value over its side states instead of the tied one. OpenSTA's own switch,
@@ -69,6 +82,22 @@ foreach line [split $disabled "\n"] {
   }
 }
 
+# Under a vector, OpenSTA also lists as disabled by a constant the default arc of
+# a pin whose side inputs are constant, and each arc from a constant input, with
+# no when, and still takes the slew at their output from them (a constant B of
+# xnor2_1 would give Y the slew of its B arc). Each such edge is disabled by name.
+if {$mode == "case"} {
+  foreach line [split $disabled "\n"] {
+    if {[regexp {^(\S+) (\S+) (\S+) constant} $line -> instance from to]} {
+      foreach edge [get_timing_edges -from [get_pins $instance/$from] -to [get_pins $instance/$to]] {
+        if {[regexp {^\S+ -> \S+ \S+$} [get_property $edge full_name]]} {
+          set_disable_timing $edge
+        }
+      }
+    }
+  }
+}
+
 proc report_one {name args} {
   puts "ebcor report begin $name"
   report_checks -path_delay max -format full -fields {slew cap input_pins} -digits $::digits {*}$args
@@ -95,6 +124,23 @@ if {$mode == "chains"} {
   write_sdf -digits $digits $::env(EBCOR_SDF)
   read_sdf $::env(EBCOR_SDF)
   report_one "adder sdf" -group_path_count 1
+} elseif {$mode == "case"} {
+  # The one path, pin by pin with its edges, from its start port to its end port
+  set points $::env(EBCOR_THROUGH)
+  set last [expr {[llength $points] - 2}]
+  set args {}
+  for {set k 0} {$k <= $last} {incr k 2} {
+    set name [lindex $points $k]
+    set edge [lindex $points [expr {$k + 1}]]
+    if {$k == 0} {
+      lappend args -${edge}_from [get_ports $name]
+    } elseif {$k == $last} {
+      lappend args -${edge}_to [get_ports $name]
+    } else {
+      lappend args -${edge}_through [get_pins $name]
+    }
+  }
+  report_one "case" {*}$args
 } else {
   error "time_paths.tcl: unknown mode $mode"
 }

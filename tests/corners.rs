@@ -591,3 +591,26 @@ fn a_basis_at_another_step_rule_fails() {
     partial.joint.clear();
     assert!(ebcor::stages::step::check_rules(&partial, "tt", &[with_step("ss", ss)]).unwrap_err().to_string().contains("no rule for process ss"));
 }
+
+#[test]
+fn a_prediction_counts_each_deck_it_asks_for_from_an_empty_and_a_warm_cache() {
+    eprintln!("predict: inv_2 at typical from a basis of 2 DEIM rows asks for 2 arc decks and 1 capacitance deck, run or cached");
+    let folder = tempfile::tempdir().unwrap();
+    let run = one_inverter_run(folder.path(), "[\"typical\"]", "");
+    let tt: Vec<Vec<Entry>> = [0.0, 1.0, 2.0].iter().map(|f| column(&TT_SHAPE, *f)).collect();
+    let own = model("tt", &["tt"], families(&tt, &[1]));
+    assert_eq!(ebcor::model::deim_rows(&own).len(), 2);
+    let target = run.targets.iter().find(|t| t.name == "typical").unwrap().clone();
+    let count = |what: &str| {
+        let prediction = ebcor::stages::predict::predict(&run, &own, &[inverter_info()], &target).unwrap();
+        let runs = run.pool.runs.load(std::sync::atomic::Ordering::Relaxed);
+        let hits = run.pool.hits.load(std::sync::atomic::Ordering::Relaxed);
+        eprintln!("{what}: the prediction reports {} decks; the pool has run {runs} and taken {hits} from the cache", prediction.runs);
+        (prediction.runs, runs, hits)
+    };
+    // From an empty cache all three run; twice again, all three come from the cache, so that a
+    // count that mixes up runs and hits is off once the pool has hits before a prediction starts
+    assert_eq!(count("empty cache"), (3, 3, 0));
+    assert_eq!(count("warm cache"), (3, 3, 3));
+    assert_eq!(count("warm cache again"), (3, 3, 6));
+}

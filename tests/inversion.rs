@@ -140,6 +140,16 @@ fn middle_row_is_the_kit_grids_middle() {
     let other = Grid { slews: vec![0.0186, 0.174, 2.5074], loads: vec![0.001, 0.1296, 0.6] };
     assert!(middle_row(&model, 0, &other).is_err());
 
+    // The kit's value is matched to 1e-12 ns and pF: half of that off is the same point, twice that off is none
+    let near = Grid { slews: vec![0.0186, 0.3294 + 0.5e-12, 2.5074], loads: vec![0.001, 0.1296 - 0.5e-12, 0.6] };
+    assert_eq!(middle_row(&model, 0, &near).unwrap(), 3);
+    for far in [
+        Grid { slews: vec![0.0186, 0.3294 + 2e-12, 2.5074], loads: vec![0.001, 0.1296, 0.6] },
+        Grid { slews: vec![0.0186, 0.3294, 2.5074], loads: vec![0.001, 0.1296 - 2e-12, 0.6] },
+    ] {
+        assert!(middle_row(&model, 0, &far).is_err(), "{far:?}");
+    }
+
     // Of an even axis the upper middle is taken: index 4 / 2 = 2 of four slews
     let even = Grid { slews: vec![0.0186, 0.1, 0.3294, 2.5074], loads: vec![0.001, 0.1296, 0.6] };
     assert_eq!(middle_row(&model, 0, &even).unwrap(), 3);

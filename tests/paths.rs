@@ -3,8 +3,8 @@
 use ebcor::logic::TruthTable;
 use ebcor::kit::Kit;
 use ebcor::liberty::{LibArc, LibCell, LibPin, Library, read_header, write_liberty};
-use ebcor::stages::paths::{Chain, Compared, PointPaths, chain_netlist, chains, check_sdf, check_yosys_log, liberty_logic, non_unate_pins, path_gate, path_nets, verilog, worst_path};
-use ebcor::sta::{PathPoint, TimedPath, Timing, time};
+use ebcor::stages::paths::{Chain, Compared, PointPaths, case_constants, chain_netlist, chains, check_sdf, check_yosys_log, liberty_logic, non_unate_pins, path_gate, path_nets, time_under_vector, verilog, worst_case_path, worst_path};
+use ebcor::sta::{Case, PathPoint, TimedPath, Timing, time};
 use ebcor::stages::cells::CellInfo;
 use ebcor::table::{Grid, Table};
 use std::collections::{BTreeMap, BTreeSet};
@@ -66,7 +66,7 @@ fn time_chain(library: &str, chain: &Chain) -> BTreeMap<String, Vec<TimedPath>> 
     let netlist = folder.path().join("chains.v");
     std::fs::write(&netlist, verilog("chains", &[chain_netlist(chain, 2)])).unwrap();
     let script = Path::new(env!("CARGO_MANIFEST_DIR")).join("tcl/time_paths.tcl");
-    let timing = Timing { liberty: &liberty, netlist: &netlist, top: "chains", mode: "chains", slew: 0.1, load: 0.01, paths: 1, sdf: None };
+    let timing = Timing { liberty: &liberty, netlist: &netlist, top: "chains", mode: "chains", slew: 0.1, load: 0.01, paths: 1, sdf: None, case: None };
     time(&script, &timing, &folder.path().join("sta.log")).unwrap()
 }
 
@@ -162,7 +162,7 @@ fn missing_liberty_fails_clearly() {
     std::fs::write(&netlist, verilog("chains", &[chain_netlist(&chains(&[inverter_info()])[0], 2)])).unwrap();
     let liberty = folder.path().join("ebcor_missing.lib");
     let script = Path::new(env!("CARGO_MANIFEST_DIR")).join("tcl/time_paths.tcl");
-    let timing = Timing { liberty: &liberty, netlist: &netlist, top: "chains", mode: "chains", slew: 0.1, load: 0.01, paths: 1, sdf: None };
+    let timing = Timing { liberty: &liberty, netlist: &netlist, top: "chains", mode: "chains", slew: 0.1, load: 0.01, paths: 1, sdf: None, case: None };
     let error = format!("{:#}", time(&script, &timing, &folder.path().join("sta.log")).unwrap_err());
     assert!(error.contains("ebcor_missing.lib does not exist"), "{error}");
 }
@@ -343,7 +343,7 @@ fn non_unate_pins_are_those_with_both_senses() {
 }
 
 fn compared(design: &str, sta: f64, spice: f64) -> Compared {
-    Compared { point: "p".into(), design: design.into(), path: "x".into(), side: "none".into(), sta, spice }
+    Compared { point: "p".into(), design: design.into(), path: "x".into(), side: "none".into(), sta, spice, case_sta: None }
 }
 
 #[test]
@@ -464,4 +464,142 @@ fn garbled_library_fails_where_an_unmappable_one_is_refused() {
     let flight = Path::new(env!("CARGO_MANIFEST_DIR")).join("lib/flight/ebcor_flight_1p00V_m55C.lib");
     let (cells, refused) = adder_library(&flight).unwrap();
     assert_eq!((cells.len(), refused), (7, None));
+}
+
+// adder paths timed under their own vector
+
+/// An inverter into xnor2_1 A, with the inverter of `inverter_library` and an xnor whose arc with
+/// B high is faster than its arc with B low at every entry, and whose default arc is the slower (B low) one, as Ebcor writes it.
+fn pair_library() -> String {
+    let kit = Kit::open("ihp-sg13g2").unwrap();
+    let header = read_header(&std::fs::read_to_string(kit.liberty_path("typ_1p20V_25C")).unwrap()).unwrap();
+    let input = |name: &str| LibPin { name: name.into(), direction: "input".into(), function: None, rise_capacitance: Some(0.002), fall_capacitance: Some(0.003), arcs: Vec::new() };
+    let inverter_tables = vec![linear(0.020, 0.30, 4.0), linear(0.010, 0.20, 3.0), linear(0.010, 0.10, 6.0), linear(0.005, 0.05, 5.0)];
+    let inverter_arc = LibArc { related_pin: "A".into(), timing_sense: "negative_unate".into(), when: None, sdf_cond: None, tables: inverter_tables };
+    let inverter_out = LibPin { name: "Y".into(), direction: "output".into(), function: Some("!A".into()), rise_capacitance: None, fall_capacitance: None, arcs: vec![inverter_arc] };
+    let inverter = LibCell { name: "sg13g2_inv_2".into(), area: 7.2576, pins: vec![input("A"), inverter_out] };
+
+    let high = vec![linear(0.020, 0.30, 4.0), linear(0.010, 0.20, 3.0), linear(0.010, 0.10, 6.0), linear(0.005, 0.05, 5.0)];
+    let low = vec![linear(0.030, 0.30, 4.0), linear(0.020, 0.20, 3.0), linear(0.050, 0.20, 10.0), linear(0.040, 0.20, 10.0)];
+    let arc = |pin: &str, sense: &str, when: Option<&str>, cond: Option<&str>, tables: &Vec<Table>| LibArc {
+        related_pin: pin.into(),
+        timing_sense: sense.into(),
+        when: when.map(str::to_string),
+        sdf_cond: cond.map(str::to_string),
+        tables: tables.clone(),
+    };
+    let arcs = vec![
+        arc("A", "negative_unate", Some("!B"), Some("B == 1'b0"), &low),
+        arc("A", "positive_unate", Some("B"), Some("B == 1'b1"), &high),
+        arc("A", "non_unate", None, None, &low),
+        arc("B", "non_unate", None, None, &low),
+    ];
+    let xnor_out = LibPin { name: "Y".into(), direction: "output".into(), function: Some("(!A&!B)|(A&B)".into()), rise_capacitance: None, fall_capacitance: None, arcs };
+    let xnor = LibCell { name: "sg13g2_xnor2_1".into(), area: 1.0, pins: vec![input("A"), input("B"), xnor_out] };
+    let library = Library { name: "ebcor_hand".into(), comment: vec!["Written by tests/paths.rs".into()], header, conditions: "tt_1p20V_25C".into(), process: 1.0, voltage: 1.2, temperature: 25.0, cells: vec![inverter, xnor] };
+    write_liberty(&library).unwrap()
+}
+
+const PAIR: &str = "module pair (a, b, y);\n  input a;\n  input b;\n  output y;\n  wire n1;\n  wire n2;\n  sg13g2_inv_2 u1 (.A(a), .Y(n1));\n  sg13g2_xnor2_1 u2 (.A(n1), .B(b), .Y(n2));\n  sg13g2_inv_2 u3 (.A(n2), .Y(y));\nendmodule\n";
+
+/// The path a rise through u1, u2 A and u3, with the edge given at the xnor's output.
+fn pair_path(rise_out: bool) -> TimedPath {
+    let points = vec![
+        point("a", "in", true, 0.0),
+        point("u1/A", "sg13g2_inv_2", true, 0.0),
+        point("u1/Y", "sg13g2_inv_2", false, 0.0),
+        point("u2/A", "sg13g2_xnor2_1", false, 0.0),
+        point("u2/Y", "sg13g2_xnor2_1", rise_out, 0.0),
+        point("u3/A", "sg13g2_inv_2", rise_out, 0.0),
+        point("u3/Y", "sg13g2_inv_2", !rise_out, 0.0),
+        point("y", "out", !rise_out, 0.0),
+    ];
+    TimedPath { start: "a".into(), end: "y".into(), points, arrival: 0.0 }
+}
+
+/// OpenSTA's arrival of the path with the given constants, at 0.1 ns and 0.01 pF.
+fn time_pair(constants: &[(String, bool)], path: &TimedPath) -> anyhow::Result<f64> {
+    let folder = tempfile::tempdir().unwrap();
+    let liberty = folder.path().join("ebcor_hand.lib");
+    std::fs::write(&liberty, pair_library()).unwrap();
+    let netlist = folder.path().join("pair.v");
+    std::fs::write(&netlist, PAIR).unwrap();
+    let script = Path::new(env!("CARGO_MANIFEST_DIR")).join("tcl/time_paths.tcl");
+    let timing = Timing { liberty: &liberty, netlist: &netlist, top: "pair", mode: "case", slew: 0.1, load: 0.01, paths: 1, sdf: None, case: Some(Case { constants, path }) };
+    time_under_vector(&script, timing, &folder.path().join("sta.log"))
+}
+
+#[test]
+fn under_its_vector_a_path_takes_its_when_arc_and_by_default_the_larger_state() {
+    println!("OpenSTA on inv_2, xnor2_1 A and inv_2: B constant takes the when arc, no constant the default arc");
+    // Stage 1, a rising: inv_2 falls into the xnor's A fall capacitance of 0.003 pF
+    //   cell_fall = 0.010 + 0.20 * 0.1 + 3.0 * 0.003 = 0.039, fall_transition = 0.005 + 0.05 * 0.1 + 5.0 * 0.003 = 0.025
+    // Stage 2 at 0.025 ns into the last inverter's fall capacitance, 0.003 pF, A falling:
+    //   B high: cell_fall = 0.010 + 0.20 * 0.025 + 3.0 * 0.003 = 0.024, fall_transition = 0.005 + 0.05 * 0.025 + 5.0 * 0.003 = 0.02125
+    //   default (the B-low tables): cell_fall = 0.020 + 0.005 + 0.009 = 0.034, fall_transition = 0.040 + 0.20 * 0.025 + 10.0 * 0.003 = 0.075
+    // Stage 3 rises into 0.01 pF: cell_rise = 0.020 + 0.30 * slew + 4.0 * 0.01
+    //   under B high: 0.039 + 0.024 + (0.020 + 0.006375 + 0.04) = 0.129375 ns
+    //   by default, the larger arc's delay, and the largest slew at Y over every arc, B's plain arc
+    //   from its own 0.1 ns ramp included (0.040 + 0.20 * 0.1 + 10.0 * 0.003 = 0.09):
+    //   0.039 + 0.034 + (0.020 + 0.30 * 0.09 + 0.04) = 0.16 ns
+    // Under B high, the slew of B's arc reaching stage 3 would give 0.063 + 0.087 = 0.15 ns
+    let high = [("b".to_string(), true)];
+    let low = [("b".to_string(), false)];
+    close(time_pair(&high, &pair_path(false)).unwrap(), 0.129375, 1e-5);
+    close(time_pair(&[], &pair_path(false)).unwrap(), 0.16, 1e-5);
+
+    // B low, the xnor's output rising into the rise capacitance of 0.002 pF:
+    //   cell_rise = 0.030 + 0.30 * 0.025 + 4.0 * 0.002 = 0.0455, rise_transition = 0.050 + 0.20 * 0.025 + 10.0 * 0.002 = 0.075
+    //   stage 3 falls: cell_fall = 0.010 + 0.20 * 0.075 + 3.0 * 0.01 = 0.055, arrival 0.039 + 0.0455 + 0.055 = 0.1395 ns
+    close(time_pair(&low, &pair_path(true)).unwrap(), 0.1395, 1e-5);
+
+    // The edge that the vector does not carry has no path under it
+    let err = format!("{:#}", time_pair(&high, &pair_path(true)).unwrap_err());
+    assert!(err.contains("No paths found"), "{err}");
+}
+
+#[test]
+fn a_vector_must_set_every_other_primary_input() {
+    println!("case_constants: the inputs but the start in netlist order; an unset input or a stray one fails by name");
+    let inputs: Vec<String> = ["a[0]", "b[0]", "a[1]", "cin"].iter().map(|s| s.to_string()).collect();
+    let vector = BTreeMap::from([("cin".to_string(), true), ("a[1]".to_string(), false), ("b[0]".to_string(), true)]);
+    let constants = case_constants(&inputs, "a[0]", &vector).unwrap();
+    assert_eq!(constants, [("b[0]".to_string(), true), ("a[1]".to_string(), false), ("cin".to_string(), true)]);
+
+    let mut short = vector.clone();
+    short.remove("a[1]");
+    let err = format!("{:#}", case_constants(&inputs, "a[0]", &short).unwrap_err());
+    assert!(err.contains("leaves primary input a[1] unset"), "{err}");
+    let mut stray = vector.clone();
+    stray.insert("a[0]".to_string(), true);
+    assert!(format!("{:#}", case_constants(&inputs, "a[0]", &stray).unwrap_err()).contains("sets a[0]"));
+    stray.remove("a[0]");
+    stray.insert("d".to_string(), true);
+    assert!(format!("{:#}", case_constants(&inputs, "a[0]", &stray).unwrap_err()).contains("sets d"));
+    assert!(case_constants(&inputs, "x", &vector).is_err());
+}
+
+fn adder(sta: f64, case_sta: Option<f64>, spice: f64) -> Compared {
+    Compared { point: "p".into(), design: "adder4".into(), path: format!("{sta} {case_sta:?}"), side: "cin=1".into(), sta, spice, case_sta }
+}
+
+#[test]
+fn path_gate_holds_the_bound_under_the_vector_too() {
+    let at = |compared: Vec<Compared>| PointPaths { point: "p".into(), compared, ..Default::default() };
+
+    println!("default timing +9.9% and under the vector +10.1% misses; +9.9% under both meets; either order");
+    assert!(path_gate(&[at(vec![adder(1.099, Some(1.099), 1.0), adder(1.0, Some(1.0), 1.0)])]).is_ok());
+    assert!(path_gate(&[at(vec![adder(1.099, Some(1.101), 1.0), adder(1.0, Some(1.0), 1.0)])]).is_err());
+    assert!(path_gate(&[at(vec![adder(1.0, Some(1.0), 1.0), adder(1.099, Some(0.899), 1.0)])]).is_err());
+    assert!(path_gate(&[at(vec![adder(1.0, Some(f64::NAN), 1.0)])]).is_err());
+
+    println!("an adder path that was not timed under its vector leaves the gate undecided");
+    let err = path_gate(&[at(vec![adder(1.0, None, 1.0)])]).unwrap_err().to_string();
+    assert!(err.contains("not timed under its own vector"), "{err}");
+
+    println!("the worst path under the vector is the larger error in size, in both orders");
+    let (small, large) = (adder(1.0, Some(1.02), 1.0), adder(1.0, Some(0.95), 1.0));
+    assert_eq!(worst_case_path(&[small.clone(), large.clone()]).unwrap().case_sta, Some(0.95));
+    assert_eq!(worst_case_path(&[large, small]).unwrap().case_sta, Some(0.95));
+    assert!(worst_case_path(&[compared("chain", 1.0, 1.0)]).is_none());
 }

@@ -292,6 +292,24 @@ mod tests {
     }
 
     #[test]
+    fn a_slash_or_a_star_outside_a_comment_stays_in_its_word() {
+        // x : a*b/c ; y : /d ; is eight tokens on one line: only a slash followed by a star opens a comment
+        println!("tokenize: a*b/c and /d are words, and /* */ around them is a comment");
+        let Tokens { list: tokens, .. } = tokenize("x : a*b/c ; y : /d ; /* a*b */").unwrap();
+        let expected = vec![
+            (word("x"), 1),
+            (Token::Mark(':'), 1),
+            (word("a*b/c"), 1),
+            (Token::Mark(';'), 1),
+            (word("y"), 1),
+            (Token::Mark(':'), 1),
+            (word("/d"), 1),
+            (Token::Mark(';'), 1),
+        ];
+        assert_eq!(tokens, expected);
+    }
+
+    #[test]
     fn escaped_quote_stays_in_its_string() {
         // when : "A\"B"; is four tokens, and the string keeps the backslash and the quote
         println!("tokenize: an escaped quote neither ends the string nor loses its backslash");

@@ -9,7 +9,7 @@ use crate::path_deck::PathCircuit;
 use crate::pending::{Miss, listed_faults};
 use crate::pool::Measures;
 use crate::run::Run;
-use crate::sta::{PathPoint, Timing, TimedPath, time};
+use crate::sta::{Case, PathPoint, Timing, TimedPath, time};
 use crate::stages::cells::CellInfo;
 use crate::stages::step::StepStudy;
 use anyhow::{Context, Result, bail};
@@ -30,6 +30,9 @@ pub const TRUE_PATHS: usize = 5;
 
 /// Stages of every chain.
 pub const STAGES: usize = 8;
+
+/// Design name of the adder in compared paths.
+pub const ADDER: &str = "adder4";
 
 // chains
 
@@ -214,6 +217,9 @@ pub struct Compared {
     pub side: String,
     pub sta: f64,
     pub spice: f64,
+    /// OpenSTA's delay of an adder path under its own vector (set_case_analysis on every other primary input)
+    #[serde(default)]
+    pub case_sta: Option<f64>,
 }
 
 impl Compared {
@@ -221,15 +227,59 @@ impl Compared {
     pub fn error(&self) -> f64 {
         (self.sta - self.spice) / self.spice
     }
+
+    /// Signed error of OpenSTA under the path's own vector against ngspice.
+    pub fn case_error(&self) -> Option<f64> {
+        self.case_sta.map(|sta| (sta - self.spice) / self.spice)
+    }
 }
 
 /// The compared path with the largest error in size, the first of equals. An error that is not a number is the worst.
 pub fn worst_path(compared: &[Compared]) -> Option<&Compared> {
-    let size = |c: &Compared| if c.error().is_nan() { f64::INFINITY } else { c.error().abs() };
-    compared.iter().fold(None, |worst: Option<&Compared>, c| match worst {
+    worst_by(compared.iter(), Compared::error)
+}
+
+/// The path timed under its own vector with the largest error in size, the first of equals, a NaN the worst.
+pub fn worst_case_path(compared: &[Compared]) -> Option<&Compared> {
+    worst_by(compared.iter().filter(|c| c.case_sta.is_some()), |c| c.case_error().unwrap_or(f64::NAN))
+}
+
+fn worst_by<'a>(compared: impl Iterator<Item = &'a Compared>, error: impl Fn(&Compared) -> f64) -> Option<&'a Compared> {
+    let size = |c: &Compared| if error(c).is_nan() { f64::INFINITY } else { error(c).abs() };
+    compared.fold(None, |worst: Option<&Compared>, c| match worst {
         Some(w) if size(c) <= size(w) => Some(w),
         _ => Some(c),
     })
+}
+
+/// The constant of every primary input but the path's start, from the path's vector, in the
+/// netlist's input order. An input that the vector leaves unset, or a vector entry that is no
+/// other primary input, fails with its name.
+pub fn case_constants(inputs: &[String], start: &str, vector: &BTreeMap<String, bool>) -> Result<Vec<(String, bool)>> {
+    if !inputs.iter().any(|i| i == start) {
+        bail!("path start {start} is not a primary input");
+    }
+    if let Some(extra) = vector.keys().find(|k| *k == start || !inputs.contains(k)) {
+        bail!("the vector sets {extra}, which is not another primary input of the path's module");
+    }
+    inputs
+        .iter()
+        .filter(|i| *i != start)
+        .map(|i| vector.get(i).map(|high| (i.clone(), *high)).with_context(|| format!("the vector leaves primary input {i} unset, so the path cannot be timed under it")))
+        .collect()
+}
+
+/// Times one path again with OpenSTA under its own vector and returns its arrival in ns.
+/// OpenSTA must report that very path, pin for pin and edge for edge.
+pub fn time_under_vector(script: &Path, timing: Timing, log: &Path) -> Result<f64> {
+    let case = timing.case.as_ref().context("no path and vector were given to time under")?;
+    let wanted = case.path.text();
+    let reports = time(script, &timing, log)?;
+    let path = only_path(&reports, "case")?;
+    if path.text() != wanted {
+        bail!("under its vector OpenSTA timed {} where {wanted} was asked for (log {})", path.text(), log.display());
+    }
+    Ok(path.arrival)
 }
 
 /// An adder path that no vector of the other inputs sensitises with its side inputs steady.
@@ -303,7 +353,7 @@ pub fn point_paths(run: &Run, infos: &[CellInfo], step: StepRule, name: &str) ->
     let netlists: Vec<Netlist> = chain_list.iter().map(|c| chain_netlist(c, STAGES)).collect();
     let chains_file = folder.join("chains.v");
     std::fs::write(&chains_file, verilog("chains", &netlists))?;
-    let timing = Timing { liberty: &liberty, netlist: &chains_file, top: "chains", mode: "chains", slew: settings.slew, load: settings.load, paths: 1, sdf: None };
+    let timing = Timing { liberty: &liberty, netlist: &chains_file, top: "chains", mode: "chains", slew: settings.slew, load: settings.load, paths: 1, sdf: None, case: None };
     let reports = time(&script, &timing, &folder.join("sta_chains.log"))?;
 
     // Simulate each chain with both edges in one deck
@@ -343,7 +393,7 @@ pub fn point_paths(run: &Run, infos: &[CellInfo], step: StepRule, name: &str) ->
             let mapped = map_adder(&run.root, &liberty, &folder)?;
             let netlist = read_json(&mapped.with_extension("json"))?;
             let sdf = folder.join("adder4.sdf");
-            let timing = Timing { liberty: &liberty, netlist: &mapped, top: "adder4", mode: "adder", slew: settings.slew, load: settings.load, paths: CANDIDATES, sdf: Some(&sdf) };
+            let timing = Timing { liberty: &liberty, netlist: &mapped, top: "adder4", mode: "adder", slew: settings.slew, load: settings.load, paths: CANDIDATES, sdf: Some(&sdf), case: None };
             let reports = time(&script, &timing, &folder.join("sta_adder.log"))?;
             let mut paths = reports.get("adder").context("OpenSTA gave no adder report")?.clone();
             let sdf_path = only_path(&reports, "adder sdf")?;
@@ -355,13 +405,13 @@ pub fn point_paths(run: &Run, infos: &[CellInfo], step: StepRule, name: &str) ->
                 *result.adder_cells.entry(instance.cell.clone()).or_default() += 1;
             }
             let instances = spice_instances(run, &netlist)?;
-            adder = Some((netlist, instances, paths, liberty_logic(&cells)?));
+            adder = Some((netlist, instances, paths, liberty_logic(&cells)?, mapped));
         }
     }
 
     // Sensitise the adder paths in falling delay order
     let mut adder_timed = Vec::new();
-    if let Some((netlist, instances, paths, logic)) = &adder {
+    if let Some((netlist, instances, paths, logic, mapped_file)) = &adder {
         for path in paths {
             if adder_timed.len() == TRUE_PATHS {
                 break;
@@ -388,7 +438,13 @@ pub fn point_paths(run: &Run, infos: &[CellInfo], step: StepRule, name: &str) ->
             jobs.push(run.decks.path_job(&circuit, &point, settings.slew, path.arrival, fastest, step)?);
             let edges = vec![("delay_first".to_string(), format!("adder4 {} with {}", path.text(), side_text(&vector)))];
             result.circuits.push(TimedCircuit { circuit, expected: path.arrival, fastest, edges });
-            adder_timed.push((path.clone(), side_text(&vector)));
+
+            // The same path timed again under its own vector
+            let constants = case_constants(&netlist.inputs, &path.start, &vector).with_context(|| format!("timing {} under its vector", path.text()))?;
+            let log = folder.join(format!("sta_case{}.log", adder_timed.len()));
+            let timing = Timing { liberty: &liberty, netlist: mapped_file, top: "adder4", mode: "case", slew: settings.slew, load: settings.load, paths: 1, sdf: None, case: Some(Case { constants: &constants, path }) };
+            let case_sta = time_under_vector(&script, timing, &log)?;
+            adder_timed.push((path.clone(), side_text(&vector), case_sta));
         }
         if adder_timed.len() < TRUE_PATHS {
             bail!(
@@ -413,12 +469,14 @@ pub fn point_paths(run: &Run, infos: &[CellInfo], step: StepRule, name: &str) ->
         let measures = results.next().unwrap();
         let side = chain.stimulus.state().replace(',', " ");
         for (path, measure) in [(first, "delay_first"), (second, "delay_second")] {
-            result.compared.push(Compared { point: name.to_string(), design: format!("chain {}", chain.name), path: path.ends(), side: side.clone(), sta: path.arrival, spice: delay(measures, measure)? });
+            result.compared.push(Compared { point: name.to_string(), design: format!("chain {}", chain.name), path: path.ends(), side: side.clone(), sta: path.arrival, spice: delay(measures, measure)?, case_sta: None });
         }
     }
-    for (path, side) in &adder_timed {
+    for (n, (path, side, case_sta)) in adder_timed.iter().enumerate() {
         let measures = results.next().unwrap();
-        result.compared.push(Compared { point: name.to_string(), design: "adder4".into(), path: path.text(), side: side.clone(), sta: path.arrival, spice: delay(measures, "delay_first")? });
+        let spice = delay(measures, "delay_first")?;
+        result.compared.push(Compared { point: name.to_string(), design: ADDER.into(), path: path.text(), side: side.clone(), sta: path.arrival, spice, case_sta: Some(*case_sta) });
+        eprintln!("paths at {name}: adder path {n} under its own vector: OpenSTA {case_sta:.5} ns, {:+.2}%", 100.0 * (case_sta - spice) / spice);
     }
     for c in &result.compared {
         eprintln!("paths at {name}: {}: OpenSTA {:.5} ns, ngspice {:.5} ns, {:+.2}%", c.design, c.sta, c.spice, 100.0 * c.error());
@@ -508,6 +566,23 @@ pub fn path_gate(results: &[PointPaths]) -> Result<()> {
         let Some(worst) = worst_path(&point.compared) else { bail!("no path was compared at {}", point.point) };
         if !(worst.error().abs() <= PATH_BOUND) {
             misses.push(format!("{}: {} {} is {:+.2}% (OpenSTA {:.5} ns, ngspice {:.5} ns)", point.point, worst.design, worst.path, 100.0 * worst.error(), worst.sta, worst.spice));
+        }
+        if let Some(untimed) = point.compared.iter().find(|c| c.design == ADDER && c.case_sta.is_none()) {
+            bail!("adder path {} at {} was not timed under its own vector, so the path gate is undecided", untimed.path, point.point);
+        }
+        if let Some(worst) = worst_case_path(&point.compared) {
+            let error = worst.case_error().unwrap_or(f64::NAN);
+            if !(error.abs() <= PATH_BOUND) {
+                misses.push(format!(
+                    "{}: {} {} under its own vector is {:+.2}% (OpenSTA {:.5} ns, ngspice {:.5} ns)",
+                    point.point,
+                    worst.design,
+                    worst.path,
+                    100.0 * error,
+                    worst.case_sta.unwrap_or(f64::NAN),
+                    worst.spice
+                ));
+            }
         }
     }
     if !misses.is_empty() {

@@ -4,10 +4,10 @@ use crate::deck::{Stimulus, capacitance, number};
 use crate::flow::{Target, basis_flags, check_point, extrapolated};
 use crate::liberty::{LibArc, LibCell, LibPin, Library, write_liberty};
 use crate::logic::{timing_sense, written_arcs};
-use crate::model::{Model, Row, arc_values, deim_rows, rebuild, requests_of};
+use crate::model::{Model, Row, arc_tables, deim_rows, rebuild, requests_of};
 use crate::run::{Run, simulate};
 use crate::stages::cells::CellInfo;
-use crate::table::{Entry, tables_of};
+use crate::table::{Entry, KINDS};
 use anyhow::{Context, Result, ensure};
 use serde::{Deserialize, Serialize};
 use std::collections::BTreeMap;
@@ -59,6 +59,44 @@ pub fn predict(run: &Run, model: &Model, infos: &[CellInfo], target: &Target) ->
     Ok(prediction)
 }
 
+/// Puts the arcs of each input together in the order of the cell's inputs, keeping the order of the arcs of one input.
+pub fn in_input_order(inputs: &[String], arcs: &mut [LibArc]) {
+    arcs.sort_by_key(|a| inputs.iter().position(|p| *p == a.related_pin));
+}
+
+/// Default tables of one prediction, and those that gained index points at their bends, with the
+/// points added and the worst bend (in units of the interpolation share) before and after.
+#[derive(Clone, Debug, Default, PartialEq, Serialize, Deserialize)]
+pub struct Bends {
+    pub tables: usize,
+    pub gained: usize,
+    pub points: usize,
+    pub worst_before: f64,
+    pub worst_before_at: String,
+    pub worst_after: f64,
+    pub worst_after_at: String,
+}
+
+/// Bend check of every default arc of a prediction's tables, the left-out ones included.
+pub fn bends(model: &Model, entries: &[Entry]) -> Result<Bends> {
+    let mut out = Bends::default();
+    for arc in written_arcs(&model.stimuli).iter().filter(|a| a.members.len() > 1) {
+        for (kind, bent) in arc_tables(model, arc, entries)?.iter().enumerate() {
+            let at = format!("{} {}", arc.key(), KINDS[kind]);
+            out.tables += 1;
+            out.gained += bent.gained() as usize;
+            out.points += bent.added.0 + bent.added.1;
+            if bent.before.is_nan() || bent.before > out.worst_before {
+                (out.worst_before, out.worst_before_at) = (bent.before, at.clone());
+            }
+            if bent.after.is_nan() || bent.after > out.worst_after {
+                (out.worst_after, out.worst_after_at) = (bent.after, at);
+            }
+        }
+    }
+    Ok(out)
+}
+
 /// Writes the Liberty file of one prediction, leaving out the arcs named by key.
 pub fn liberty(run: &Run, model: &Model, infos: &[CellInfo], prediction: &Prediction, omitted: &[String]) -> Result<String> {
     let target = &prediction.target;
@@ -92,17 +130,16 @@ pub fn liberty(run: &Run, model: &Model, infos: &[CellInfo], prediction: &Predic
                 continue;
             }
             let stimuli: Vec<&Stimulus> = arc.members.iter().map(|m| &model.stimuli[*m]).collect();
-            let values = arc_values(model, arc, &prediction.entries)?;
+            let tables = arc_tables(model, arc, &prediction.entries)?;
             arcs.push(LibArc {
                 related_pin: arc.pin.clone(),
                 timing_sense: timing_sense(&stimuli).into(),
                 when: arc.when.clone(),
                 sdf_cond: arc.sdf_cond.clone(),
-                tables: tables_of(&model.grids[arc.members[0]], &values),
+                tables: tables.into_iter().map(|b| b.table).collect(),
             });
         }
-        // Keep pin order: arcs of each input in the order of the cell's inputs
-        arcs.sort_by_key(|a| info.inputs.iter().position(|p| *p == a.related_pin));
+        in_input_order(&info.inputs, &mut arcs);
         pins.push(LibPin { name: info.output.clone(), direction: "output".into(), function: Some(info.function.clone()), rise_capacitance: None, fall_capacitance: None, arcs });
         cells.push(LibCell { name: info.name.clone(), area: info.area, pins });
     }
@@ -121,4 +158,27 @@ pub fn liberty(run: &Run, model: &Model, infos: &[CellInfo], prediction: &Predic
     std::fs::write(&path, &text)?;
     eprintln!("wrote {}", path.display());
     Ok(text)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::table::{Grid, Table};
+
+    fn arc(pin: &str, when: Option<&str>) -> LibArc {
+        let table = Table { grid: Grid { slews: vec![0.1], loads: vec![0.01] }, values: vec![vec![0.1]] };
+        LibArc { related_pin: pin.into(), timing_sense: "non_unate".into(), when: when.map(str::to_string), sdf_cond: None, tables: vec![table; 4] }
+    }
+
+    #[test]
+    fn arcs_follow_the_cells_input_order() {
+        // Arcs listed B first, then A with two states and its default: A's three arcs come first
+        // in their own order, then B's, for inputs in the order A, B; and B first for B, A
+        let mut arcs = vec![arc("B", None), arc("A", Some("B")), arc("A", Some("!B")), arc("A", None)];
+        let order = |arcs: &[LibArc]| arcs.iter().map(|a| format!("{}{}", a.related_pin, a.when.as_deref().unwrap_or(""))).collect::<Vec<_>>();
+        in_input_order(&["A".to_string(), "B".to_string()], &mut arcs);
+        assert_eq!(order(&arcs), ["AB", "A!B", "A", "B"]);
+        in_input_order(&["B".to_string(), "A".to_string()], &mut arcs);
+        assert_eq!(order(&arcs), ["B", "AB", "A!B", "A"]);
+    }
 }

@@ -29,6 +29,8 @@ Only a last line of `SIGNOFF PASS` is signed off. Rows that are not met or not b
 
 A default arc (a pin with several side states and no `when`) takes, at every table entry, the largest value over its side states, delay and transition each on its own. The same rule gives the direct reference that the arc is scored against, at every grid entry and at every cell centre, and grid refinement checks each default arc at the midpoints and cell centres as it checks the stimuli.
 
+Between entries, a default arc's bilinear lookup cuts the corner where two of its side states cross, and the crossing moves with the operating point, so no fixed grid point follows it. Each written library therefore bounds the bend without decks (src/bend.rs): on an 8 by 8 sub-grid of every grid cell (the eighths of each interval on both axes, edges included), the lookup of each default table is compared with the largest of its side states' lookups. Where the difference exceeds the interpolation share (2% or 0.8 ps), the table gains index points at the crossings of its side states along the axis that leaves the smaller bend, each value the largest of the side states' lookups there, until the worst bend is within the share or 8 points were added on each axis. The side states' tables and the cell's grid stay as they are. A table with points of its own is written with the template of its own size, and the unseen-point gate looks up the default arc on the tables as written. The Predictions table of the report gives, at each point, the default tables that gained points and the worst bend before and after.
+
 The flow writes build/sample/report.md with the time-step study, the grid sizes and their cell-centre errors, the order, energy kept and error amplification of each table family, the decks that each prediction ran, and the unseen-point errors on and off the grid for every written arc. The report also compares DEIM with a uniform subsample: each family's k rows are placed at the centres of k equal blocks of the row order and rebuilt with the same basis from the direct tables. Error histograms for each family and each cell, in units of the bound, give DEIM and uniform side by side over the entries that neither simulated. reports/sample.md is a committed copy from one named run.
 
 A grid whose cell-centre interpolation misses its share (2% or 0.8 ps), a family whose leave-one-out error misses its share, and an arc that misses the bound at a verified point are written to build/NAME/misses.txt under the keys `ebcor:NAME:grid:CELL`, `ebcor:NAME:family:KIND` and `ebcor:NAME:arc:CELL/PIN/WHEN`. An arc that misses is left out of every Liberty file of the run, and the flow still exits non-zero because the unseen-point gate was missed. A cell whose every arc misses is not written at all, and needs a row `NAME:liberty:CELL/CORNER/present` at each corner that quotes its worst arc figure. The paths stage then builds no chains of that cell. The flow fails unless signoff/pending holds a row with each key that quotes the measured figure to three decimals, and it also fails on such a row that stands for no miss of the run. A corner of the limits file at a process that the flow does not train is not predicted, and needs a row `NAME:liberty:CORNER/present` that says that no training at that process exists.
@@ -75,7 +77,7 @@ Two kinds of netlist are timed:
 - A chain of eight stages for every stimulus of every cell, that is for each input pin under each side state that passes an edge, with the side inputs tied to that state. The chain nand2_1_A_Bh, for example, runs through pin A with B tied high, and xnor2_1 and mux2_1 S get a chain for each sense. Each stage loads the next, and each chain is simulated with both input edges in one deck. OpenSTA still takes the slew at a cell's output from arcs whose `when` condition the tied inputs make false, so tcl/time_paths.tcl disables those arcs. In the chains it also disables each default arc between two pins that have `when` arcs, because a default arc takes the largest value over its side states, and the tied inputs fix which state holds. OpenSTA's switch `sta_cond_default_arcs_enabled` is not used, because it also drops the plain arcs of a cell's other pins (a21oi_1 A1 and A2).
 - A 4-bit ripple adder (yosys/adder4.v), synthesised by Yosys and mapped by ABC to the point's Liberty with yosys/map_adder.tcl. Yosys writes the mapped adder as Verilog, which OpenSTA reads, and as JSON read back from that Verilog, so both name every instance and net alike. Ebcor reads the JSON. The library must hold an inverter, a two-input NAND and a buffer, each with timing arcs from every input. A library without them is not mapped, and the miss must stand in signoff/pending as `ebcor:NAME:adder:POINT`.
 
-tcl/time_paths.tcl reads the Liberty and the netlist, sets the constraints and reports each chain and up to 50 adder paths with their pins, edges and arrival. The adder is timed with OpenSTA's default settings, so the default arcs take part. For the adder it also writes the SDF and reads it back, and the worst path timed from the SDF must be the one timed from the Liberty. OpenSTA's write_sdf gives each output edge of a non_unate arc one delay, taken from one input edge, so where either path passes a non_unate pin (xnor2_1 A and B, mux2_1 S) a difference is a miss under `ebcor:NAME:sdf:POINT`, which must stand in signoff/pending with the arrival difference in ps. Elsewhere a difference fails the flow. The adder paths are taken in falling arrival order. For each one, every vector of the other primary inputs is evaluated on the mapped netlist's logic, and the first vector that switches every net of the path in its reported direction and keeps every side input of the path's cells steady is simulated. A path with no such vector is false and is listed with its enumeration result. The first five true paths are simulated, and fewer than five fails the flow.
+tcl/time_paths.tcl reads the Liberty and the netlist, sets the constraints and reports each chain and up to 50 adder paths with their pins, edges and arrival. The adder is timed with OpenSTA's default settings, so the default arcs take part, and OpenSTA takes at each such pin the largest arc over its side states, while the simulation holds one vector. Each simulated adder path is therefore timed a second time under its own vector (mode `case`): `set_case_analysis` sets every other primary input, and `report_checks` follows the path pin by pin with its edges. OpenSTA then lists as disabled by a constant every arc whose `when` is false, the default arc of each pin whose side inputs are constant, and the arcs of constant inputs, and the script disables each of them by name, because OpenSTA still takes the slew at an output from such arcs. Both timings are reported beside the ngspice delay, and both are held to the 10% bound; a vector that leaves an input unset, or an OpenSTA report of another path, fails the flow. For the adder it also writes the SDF and reads it back, and the worst path timed from the SDF must be the one timed from the Liberty. OpenSTA's write_sdf gives each output edge of a non_unate arc one delay, taken from one input edge, so where either path passes a non_unate pin (xnor2_1 A and B, mux2_1 S) a difference is a miss under `ebcor:NAME:sdf:POINT`, which must stand in signoff/pending with the arrival difference in ps. Elsewhere a difference fails the flow. The adder paths are taken in falling arrival order. For each one, every vector of the other primary inputs is evaluated on the mapped netlist's logic, and the first vector that switches every net of the path in its reported direction and keeps every side input of the path's cells steady is simulated. A path with no such vector is false and is listed with its enumeration result. The first five true paths are simulated, and fewer than five fails the flow.
 
 ngspice measures each path from its start pin to its end pin at the library's thresholds (decks/path.sp), with the kit's subcircuits and one instance line for each cell of the netlist. The error of a path is OpenSTA's delay against ngspice's, and the flow fails when the worst error at a point is over 10%. The flow writes build/NAME/paths.md with every path, and the same section is part of report.md. reports/paths.md is a committed copy from one named flight run.
 
@@ -132,7 +134,7 @@ The crate keeps one concept in each file, and one module for each stage command 
 | stages | stages/cells, step, grid, train, predict, verify, paths, inversion | one module for each stage command |
 | run | pending, run, flow | the reader of signoff/pending with the misses of a run, the run context with entry simulation, and the flow file with its targets |
 | models | histogram, scaling, score, model | error histograms, the linear-scaling baseline and worst-corner counts, unseen-point scores and subsample baselines, and the trained model with its rebuild |
-| cells and circuits | netlist, logic, path_deck, mapping, deck | the mapped netlist read from Yosys JSON with path sensitisation, truth tables and written arcs, path decks, the mapping check of a written Liberty, and the arc, capacitance and truth decks |
+| cells and circuits | netlist, logic, bend, path_deck, mapping, deck | the mapped netlist read from Yosys JSON with path sensitisation, truth tables and written arcs, the bend check of default tables, path decks, the mapping check of a written Liberty, and the arc, capacitance and truth decks |
 | base | liberty, pool, pod, lookup, kit, lef, table, crossing, sta | the one Liberty reader and writer with its function parser, the ngspice pool and its cache, POD and DEIM, bilinear lookup, the kit's files, the pins and area of a cell from the LEF, NLDM tables, the inversion search and OpenSTA runs |
 
 ## What the machine needs
