@@ -285,6 +285,8 @@ mod tests {
         }
         // A flat line under the crossing is not on the envelope there
         assert_eq!(envelope_breaks(0.0, 1.0, &[(1.0, 0.0), (0.4, 0.4), (0.0, 1.0)]), [0.5]);
+        // Three lines through one point give one break
+        assert_eq!(envelope_breaks(0.0, 1.0, &[(1.0, 0.0), (0.5, 0.5), (0.0, 1.0)]), [0.5]);
     }
 
     #[test]
@@ -301,5 +303,92 @@ mod tests {
         other.grid.slews[1] = 0.4;
         assert!(bend_table(&[&a, &other]).unwrap_err().to_string().contains("grid where the first"));
         assert!(bend_table(&[]).is_err());
+        let single = Table { grid: Grid { slews: vec![0.1], loads: vec![0.01, 0.02] }, values: vec![vec![0.1, 0.2]] };
+        assert!(bend_table(&[&single, &single]).unwrap_err().to_string().contains("at least 2 points"));
+    }
+
+    #[test]
+    fn the_sub_grid_is_eighths_of_each_interval() {
+        // a = 0.2 + 0.016 (t - 3/8) over t = 0 to 1 along the slews crosses b = 0.2 at t = 3/8, a sub-grid
+        // point of eighths. There the default reads 0.2 + 0.016 * 5/8 * 3/8 = 0.2 + 0.00375 against 0.2,
+        // 0.9375 of the 4 ps share; a sub-grid of quarters would see at most 0.743 of it (at t = 1/2).
+        let a = along_slew(0.2 - 0.016 * 3.0 / 8.0, 0.2 + 0.016 * 5.0 / 8.0);
+        let bent = bend_table(&[&a, &along_slew(0.2, 0.2)]).unwrap();
+        assert!((bent.before - 0.9375).abs() < 1e-9, "{}", bent.before);
+    }
+
+    #[test]
+    fn states_that_cross_on_the_diagonal_gain_points_at_the_bend() {
+        // a is 0.3 at two opposite corners and 0.1 at the others, b is 0.2: along either axis through
+        // the centre both read 0.2, so no crossing is seen there, and the bend's own position is added
+        let a = Table { grid: Grid { slews: vec![0.1, 0.3], loads: vec![0.01, 0.02] }, values: vec![vec![0.3, 0.1], vec![0.1, 0.3]] };
+        let b = along_slew(0.2, 0.2);
+        let bent = bend_table(&[&a, &b]).unwrap();
+        // The default reads 0.25 at the centre against 0.2: 12.5 shares
+        assert!((bent.before - 12.5).abs() < 1e-9, "{}", bent.before);
+        assert!(bent.gained() && bent.after < bent.before, "{bent:?}");
+        assert!(holds(&bent.table.grid.slews, 0.2) || holds(&bent.table.grid.loads, 0.015), "{:?}", bent.table.grid);
+    }
+
+    #[test]
+    fn no_axis_gains_more_than_its_limit() {
+        // a zigzag from 0.1 to 0.3 over 13 slews crosses b = 0.2 in each of its 12 intervals, 12.5
+        // shares each. After 8 slew points the slew axis is full, the load axis, along which nothing
+        // crosses, gains only the bend's own load, and the search stops with the bend still over
+        let slews: Vec<f64> = (0..13).map(|i| 0.1 * (i + 1) as f64).collect();
+        let zigzag: Vec<Vec<f64>> = (0..13).map(|i| vec![if i % 2 == 0 { 0.1 } else { 0.3 }; 2]).collect();
+        let a = Table { grid: Grid { slews: slews.clone(), loads: vec![0.01, 0.02] }, values: zigzag };
+        let b = Table { grid: a.grid.clone(), values: vec![vec![0.2; 2]; 13] };
+        let bent = bend_table(&[&a, &b]).unwrap();
+        assert_eq!(bent.added, (8, 1), "{bent:?}");
+        assert!(bent.after > 1.0, "{}", bent.after);
+        assert_eq!(bent.table.grid.slews.len(), 21);
+    }
+
+    #[test]
+    fn bends_on_the_outer_edges_of_the_grid_are_seen() {
+        // Along the last slew, a runs from 0.1 to 0.3 over the loads and crosses b = 0.2 at 0.015 pF;
+        // along the first load, c runs from 0.1 to 0.3 over the slews and crosses b at 0.2 ns. Each
+        // bend is 0.05 ns on the grid's edge, 12.5 shares, and inside the grid it is smaller.
+        let b = along_slew(0.2, 0.2);
+        let a = Table { values: vec![vec![0.2, 0.2], vec![0.1, 0.3]], ..b.clone() };
+        let c = Table { values: vec![vec![0.1, 0.2], vec![0.3, 0.2]], ..b.clone() };
+        for member in [&a, &c] {
+            let bent = bend_table(&[member, &b]).unwrap();
+            assert!((bent.before - 12.5).abs() < 1e-9, "{}", bent.before);
+        }
+    }
+
+    #[test]
+    fn the_worst_bend_keeps_the_first_of_equal_ones() {
+        // The load crossing of a_crossing_on_the_load_axis_gains_a_load_point bends 12.5 shares at
+        // 0.015 pF on every slew; the first sub-grid point, at 0.1 ns, is the one reported
+        let a = Table { grid: Grid { slews: vec![0.1, 0.3], loads: vec![0.01, 0.02] }, values: vec![vec![0.10, 0.30], vec![0.10, 0.30]] };
+        let b = along_slew(0.2, 0.2);
+        let default = default_on(&[&a, &b], &a.grid.slews, &a.grid.loads).unwrap();
+        let (bend, slew, load) = worst_bend(&default, &[&a, &b]).unwrap();
+        assert!((bend - 12.5).abs() < 1e-9 && slew == 0.1 && (load - 0.015).abs() < 1e-15, "{bend} {slew} {load}");
+    }
+
+    #[test]
+    fn points_within_a_billionth_are_one() {
+        assert!(holds(&[0.3], 0.3 * (1.0 + 0.5e-9)));
+        assert!(!holds(&[0.3], 0.3 * (1.0 + 2e-9)));
+        assert_eq!(merged(&[0.1, 0.3], &[0.3 * (1.0 + 0.5e-9), 0.2]), [0.1, 0.2, 0.3]);
+    }
+
+    #[test]
+    fn a_crossing_on_the_anti_diagonal_fills_the_sub_grid() {
+        // a = 0.1 at the first corner, 0.2 at the two next to it and 0.3 at the far one, linear in
+        // both axes, crosses b = 0.2 on the anti-diagonal. At the centre the default reads
+        // (0.2 + 0.2 + 0.2 + 0.3) / 4 = 0.225 against 0.2, 6.25 shares. No axis line follows a
+        // diagonal crossing, so the table gains every eighth on both axes, 7 points each, before the
+        // sub-grid sees no bend; between the sub-grid points the bend is not checked.
+        let a = Table { grid: Grid { slews: vec![0.1, 0.3], loads: vec![0.01, 0.02] }, values: vec![vec![0.1, 0.2], vec![0.2, 0.3]] };
+        let b = along_slew(0.2, 0.2);
+        let bent = bend_table(&[&a, &b]).unwrap();
+        assert!((bent.before - 6.25).abs() < 1e-9, "{}", bent.before);
+        assert_eq!(bent.added, (7, 7));
+        assert!(bent.after < 1e-9, "{}", bent.after);
     }
 }
