@@ -317,7 +317,7 @@ Before the default arcs were changed to the entrywise largest value, the plan (o
    * - 5
      - The axis midpoints and cell centres see only part of the bend where two states cross. In one dimension a 2.48% peak reads 1.28% at the midpoint.
      - medium
-     - Not built. The flight flow run at commit afe6819 (reports/flight-tt.md) shows the case: xnor2_1 B default reads 1.137 of the bound at a cell centre at flight_1p20V_125C, where its two states read at most 0.289 there. The arc is left out (pending rows ``ebcor:flight:arc:sg13g2_xnor2_1/B/default`` and ``ebcor:rule:default_bend_between_checks``).
+     - Not built. The flight flow run at commit afe6819 (reports/flight-tt.md) shows the case: xnor2_1 B default reads 1.137 of the bound at a cell centre at flight_1p20V_125C, where its two states read at most 0.289 there. The arc was left out (pending rows ``ebcor:flight:arc:sg13g2_xnor2_1/B/default`` and ``ebcor:rule:default_bend_between_checks``) until the bend check was built; both rows are removed, see the section on default-arc bends below.
    * - 6
      - The crossing of two states moves with supply and temperature, and refinement looks at two points only.
      - low
@@ -369,7 +369,7 @@ Before the default arcs were changed to the entrywise largest value, the plan (o
 
 Two faults were found when the flight flow first ran with the default arcs written, in runs on the change before it was committed (the same model code as commit afe6819, with the older tcl/time_paths.tcl and SDF check). No reviewer took part.
 
-- The chains tie their side inputs, but OpenSTA still timed each stage with the default arc beside the `when` arc that holds, so a chain took the slowest side state. The a21oi_1 B1 chain with A1 and A2 low read +15.74% at verify_1p55V_110C, and the xnor2_1 A chain with B high read +11.78% at verify_0p95V_m30C. tcl/time_paths.tcl now disables, in the chains, each edge without a condition between two pins that also have conditional edges. OpenSTA's own switch ``sta_cond_default_arcs_enabled`` was tried first, but it also dropped the plain arcs of a21oi_1 A1 and A2, whose chains then found no path. Test ``a_chain_with_tied_side_inputs_leaves_the_default_arc_out`` times a hand-made xnor chain whose default arc is 0.1 ns slower, and a chain through a pin that has only a plain arc. The adder keeps OpenSTA's default settings, so its figures hold the spread between xnor2_1 side states (pending row ``ebcor:rule:path_side_states``).
+- The chains tie their side inputs, but OpenSTA still timed each stage with the default arc beside the `when` arc that holds, so a chain took the slowest side state. The a21oi_1 B1 chain with A1 and A2 low read +15.74% at verify_1p55V_110C, and the xnor2_1 A chain with B high read +11.78% at verify_0p95V_m30C. tcl/time_paths.tcl now disables, in the chains, each edge without a condition between two pins that also have conditional edges. OpenSTA's own switch ``sta_cond_default_arcs_enabled`` was tried first, but it also dropped the plain arcs of a21oi_1 A1 and A2, whose chains then found no path. Test ``a_chain_with_tied_side_inputs_leaves_the_default_arc_out`` times a hand-made xnor chain whose default arc is 0.1 ns slower, and a chain through a pin that has only a plain arc. The adder keeps OpenSTA's default settings, so its figures hold the spread between xnor2_1 side states. Each adder path is now also timed under its own vector, and the pending row ``ebcor:rule:path_side_states`` is removed (section on default-arc bends below).
 - OpenSTA's write_sdf gives a non_unate arc one delay for each output edge, taken from one of the two input edges, so the adder's SDF round trip at flight_1p00V_m55C read 1.08894 ns against 1.08816 ns, with the other edge at the start pin. A difference on a path through a non_unate pin is now a miss that must stand in signoff/pending with its figure in ps (``ebcor:flight:sdf:POINT``), and a difference elsewhere still fails the flow. Tests ``sdf_difference_through_a_non_unate_pin_is_a_listed_miss`` and ``sdf_miss_is_found_on_either_path_and_is_unsigned``.
 
 A mutant probe of the new code (67 hand-made mutants in src/cells.rs, src/stages.rs, src/flow.rs, src/paths.rs and src/main.rs, drawn by a helper on a copy) left 24 survivors. Four were judged equivalent, for example taking the largest over all members rather than over the members after the first. The helper's list of the four was lost when the machine stopped, and three were found again by reading the code: ``largest`` now folds over every member, ``unseen_by_both`` no longer tests for an empty row list that ``all`` already covers, and ``stimulus_entries_count_one_row_entries_only`` kills a count that takes entries with no rows too. The fourth is not known again (pending row ``ebcor:review:default_arc_mutants``). Tests from hand calculations were added for the others: the order of the midpoint requests, the length checks of ``largest_each`` and ``default_table`` in both orders, the label of a stimulus arc, the full extrapolation flag, the own ``sdf`` and cell keys, a cell left out beside a kept one, an infinite supply, the SDF figure on either path and under a hierarchy, and -0 C on the command line, which is now written as 0 C by ``command_point``. The histogram predicate was lifted out of the verification into ``unseen_by_both`` and is tested on its own. The probe also pointed at an empty grid axis, which now fails with an error, and at an empty training set, whose flag now says so in words.
@@ -442,3 +442,36 @@ The built code at commit 3c6712f was given, with the issue and the design, to a 
 The reviewer also checked and found sound the selection of a basis and of the deck corner by the target's process, the order of the snapshot columns and the interior offsets of the joint basis, the tt-basis comparison, the omission of arcs and cells for each process, the operating_conditions and nom_process of the Liberty header (process 1, as in all six of the kit's libraries), the worst corner at ss 1.00 V, and the time-step rule of every stage. Its runs of the flow's nand3_1 check entry at ff, 1.05 V, 60 C moved by at most 0.019% between 40 and 80 steps per edge.
 
 A mutant probe of the change at commit 6d9db55, drawn by a helper on a copy, gave the tests of commit 3c6712f: the joint training on a one-inverter flow, the tt-basis comparison at a joint target only, the step study of each process at its own extreme points, the step rule of a paths point, and the ss worst corner scaled from its base with the joint basis. One survivor was judged equivalent. The helper's list of mutants was lost when the machine stopped, so their number and the equivalent one are not known again.
+
+Default-arc bends and adder paths under their own vector
+--------------------------------------------------------
+
+Row 23 of the design's own review is why every default table is checked for bends in every written library, at the library's own point.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 56
+
+   * - #
+     - Finding
+     - The part that covers it, and the run
+   * - 23
+     - A bend check at the refinement points misses the bend that motivated it. xnor2_1 B default at 1.6 fF: its two states cross between 38 and 97 ps of slew at 1.65 V, 150 C, between 135 and 174 ps at 1.20 V, 125 C, and not below 329 ps at 0.90 V, -55 C.
+     - The bend check of src/bend.rs, which the Liberty writer and the unseen-point score apply to every default table at the point of the library, verification points included (tests in src/bend.rs, and ``the_default_arc_is_scored_at_cell_centres_on_its_written_bend_points`` in src/score.rs). RUN_SENTENCE_PLACEHOLDER The eight ss and ff libraries wait for a flight run with ss and ff (pending rows ``flight:liberty:CORNER/present``).
+
+The check compares the lookups on the eighths of each grid interval, edges included, and adds the crossings of the side states along the axis that leaves the smaller bend, at most 8 points on each axis. A crossing on a diagonal of a grid cell is followed by no axis line, and fills the sub-grid with 7 points on each axis (pending row ``ebcor:rule:bend_between_sub_grid_points``). The grid stage is unchanged: it still checks each default arc at the midpoints and cell centres of the refinement points, so that the grids, and with them every cached deck, stay as they were.
+
+A table that gains points is written with a template of its own size, which is the writer's rule for every table. A probe on this machine also wrote the 14-point index_1 of a flight library's xnor2_1 A default cell_fall under its 13 by 12 template, by hand; OpenSTA 3.1.0 and Yosys 0.69 read that file with no warning.
+
+One fault was found while the timing under each vector was built, before it was committed, and no reviewer took part. Under ``set_case_analysis``, OpenSTA 3.1.0 lists as disabled by a constant the default arc of a pin whose side inputs are constant and the arcs of a constant input, each with no ``when``, and it still takes the slew at their output from them. In a hand-made inv_2, xnor2_1 A and inv_2 path with B high, the last stage took the slew of B's arc from its own 0.1 ns ramp, and the path read 0.15 ns where the tables give 0.129375 ns. tcl/time_paths.tcl now disables, in this mode, every edge that report_disabled_edges lists as constant, as it already did for the edges with a false ``when``. The test ``under_its_vector_a_path_takes_its_when_arc_and_by_default_the_larger_state`` (tests/paths.rs) holds both hand values and the default timing of 0.16 ns.
+
+The random mutant draw of the review after issues 9, 14 and 15 (seed 20261224, 30 mutants) left six survivors, each now handled:
+
+- ``runs + hits`` in the deck count of a prediction: ``a_prediction_counts_each_deck_it_asks_for_from_an_empty_and_a_warm_cache`` (tests/corners.rs) predicts inv_2 three times and expects 3 decks each time, run or cached, which kills the mutant on either line.
+- ``&&`` to ``||`` in the Liberty comment opener: ``a_slash_or_a_star_outside_a_comment_stays_in_its_word``.
+- ``==`` to ``!=`` in the arc order: the sort is ``in_input_order``, tested by ``arcs_follow_the_cells_input_order``.
+- ``>`` to ``>=`` in the singular-value limit of the sampled basis: ``a_singular_value_at_the_rounding_limit_is_zero_and_one_just_above_it_is_not`` on a diagonal basis at exactly 2 epsilon and at 3 epsilon.
+- Inverted bits in the mapping's tabulation: equivalent. The table is a list of input vectors with the function's value, and the role check holds for every pair in any order, so inverting the bits of the loop counter runs the same vectors in another order.
+- The 1e-12 tolerance of ``middle_row``: a grid value 0.5e-12 off the kit's middle is the same point and one 2e-12 off is none (``middle_row_is_the_kit_grids_middle``), which kills a tolerance ten times larger or smaller. ``<=`` against ``<`` is judged equivalent, because no grid value lies exactly 1e-12 from the kit's.
+
+A hand draw of 28 mutants of src/bend.rs left 11 survivors at first. Tests from hand calculations were added (the sub-grid of eighths, bends on both outer edges, the tie of the worst bend, the limit of points on an axis, three lines through one point, a one-point axis, points within a billionth), and 4 survive. Three are judged equivalent: a bend is never negative, because bilinear weights inside a cell are not negative, so dropping ``abs`` changes nothing; two lines that touch at an end give a break at a point that the axis already holds; and no constructed case lands exactly on 1.0 share. The fourth takes the load axis on a tie of the two axes, and gave the same tables in every case constructed, the symmetric anti-diagonal one included (pending row ``mutant:src/bend.rs:184``).

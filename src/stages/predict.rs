@@ -66,7 +66,7 @@ pub fn in_input_order(inputs: &[String], arcs: &mut [LibArc]) {
 
 /// Default tables of one prediction, and those that gained index points at their bends, with the
 /// points added and the worst bend (in units of the interpolation share) before and after.
-#[derive(Clone, Debug, Default, PartialEq, Serialize, Deserialize)]
+#[derive(Clone, Debug, Default, PartialEq)]
 pub struct Bends {
     pub tables: usize,
     pub gained: usize,

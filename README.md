@@ -45,6 +45,12 @@ It runs on a developer's machine with its cache kept, because it needs over 300,
 
 The nine tt libraries are committed. The eight ss and ff libraries are not, because no flight run with ss and ff has finished yet: from an empty cache it needs about 9 h on 8 cores, mostly for the ss and ff decks at 160 steps per edge. In the run "flight flow c574aad19d1d commit 3c6712fbdcea" with 8 workers, a training point of 3,155 decks took 3.3 min at tt and 6.8 min at ss, and the run was stopped at the third ss point. Their corners stand in signoff/pending as `flight:liberty:CORNER/present`, and CI accepts a flight verdict of SIGNOFF OPEN only while no other flight row stands.
 
+Until such a run finishes, the nine tt libraries, reports/flight-tt.md, reports/paths.md and reports/inversion.md come from flows/flight-tt.toml, which is flows/flight.toml without the joint processes and their points:
+
+    cargo run --release -- flow flows/flight-tt.toml
+
+Its basis is trained on the tt snapshots alone, so its tt libraries differ from those that the joint basis of flows/flight.toml will write. It shares the flight flow's name, build folder, cache and pending rows. From a cache that holds its training, it ran in RUNTIME_PLACEHOLDER.
+
 ## Process corners
 
 The tt libraries come from the tt basis alone. The slow and fast corners come from one joint basis, trained on the tt snapshots and on the snapshots of every process named under `[training] joint`, each at the flow's own supplies and temperatures. Its rows are scaled by the same tolerances as the tt basis, and its order is chosen by leave-one-out over the interior training points of every process. At an ss or ff target only the joint basis's DEIM entries and the capacitance decks are simulated, at the target's own process (`.lib cornerMOSlv.lib mos_ss` or `mos_ff`).
