@@ -1,6 +1,6 @@
 # Inversion supply and worst corner
 
-Written by `ebcor inversion` (ebcor 0.1.0). Run: flight flow e4d86be449f8 commit afe681956268. Kit digest: 47f31b0c8a8da935f97dbbc575fc770b8605407a05a3e1a7c1a85ac0f0ba449c. Every figure comes from the project's own ngspice decks.
+Written by `ebcor inversion` (ebcor 0.1.0). Run: flight flow ce32460bb7c7 commit 4ffc7de1d683. Kit digest: 47f31b0c8a8da935f97dbbc575fc770b8605407a05a3e1a7c1a85ac0f0ba449c. Every figure comes from the project's own ngspice decks.
 
 The difference is delay at 125 C minus delay at -55 C. Every row uses -55 C, which is model extrapolation, and its flag column says so.
 Flag: -55 C is outside -40 C to 125 C (model extrapolation).
@@ -265,69 +265,69 @@ Each distinct path of the paths stage (timed at flight_1p00V_m55C, flight_1p00V_
 
 ## Worst corner at the flight supplies
 
-The direct worst corner of every entry comes from direct full tables at -55 C and 125 C. Where the two differ by less than the measurement share (1% of the larger or 0.4 ps) both are worst. Linear scaling and Ebcor's DEIM tables each name their larger corner, and a pick is wrong where it shares no corner with the direct one.
+The direct worst corner of every entry comes from direct full tables at -55 C and 125 C. A setup check takes the larger value as worst and a hold check the smaller. Where the two differ by less than the measurement share (1% of the larger or 0.4 ps) both are worst. Linear scaling and Ebcor's DEIM tables each name their worst corner under the same check, and a pick is wrong where it shares no corner with the direct one. The flow's own flight supplies are setup checks.
 
-| supply (V) | cell | kind | entries | direct cold | direct hot | direct both | linear picks | linear wrong | Ebcor picks | Ebcor wrong | flag |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| 1 | sg13g2_inv_2 | cell_rise | 156 | 139 | 0 | 17 | cold | 0.0% | cold 149, hot 7, equal 0 | 0.0% | model extrapolation at -55 C |
-| 1 | sg13g2_inv_2 | cell_fall | 156 | 156 | 0 | 0 | cold | 0.0% | cold | 0.0% | model extrapolation at -55 C |
-| 1 | sg13g2_inv_2 | rise_transition | 156 | 16 | 138 | 2 | hot | 10.3% | cold 16, hot 140, equal 0 | 0.0% | model extrapolation at -55 C |
-| 1 | sg13g2_inv_2 | fall_transition | 156 | 16 | 81 | 59 | hot | 10.3% | cold 16, hot 140, equal 0 | 0.0% | model extrapolation at -55 C |
-| 1 | sg13g2_nand2_1 | cell_rise | 312 | 273 | 0 | 39 | cold | 0.0% | cold 297, hot 15, equal 0 | 0.0% | model extrapolation at -55 C |
-| 1 | sg13g2_nand2_1 | cell_fall | 312 | 312 | 0 | 0 | cold | 0.0% | cold | 0.0% | model extrapolation at -55 C |
-| 1 | sg13g2_nand2_1 | rise_transition | 312 | 16 | 289 | 7 | hot | 5.1% | cold 19, hot 293, equal 0 | 0.0% | model extrapolation at -55 C |
-| 1 | sg13g2_nand2_1 | fall_transition | 312 | 128 | 133 | 51 | hot | 41.0% | cold 159, hot 153, equal 0 | 0.0% | model extrapolation at -55 C |
-| 1 | sg13g2_nand3_1 | cell_rise | 468 | 421 | 0 | 47 | cold | 0.0% | cold 447, hot 21, equal 0 | 0.0% | model extrapolation at -55 C |
-| 1 | sg13g2_nand3_1 | cell_fall | 468 | 468 | 0 | 0 | cold | 0.0% | cold | 0.0% | model extrapolation at -55 C |
-| 1 | sg13g2_nand3_1 | rise_transition | 468 | 7 | 451 | 10 | hot | 1.5% | cold 12, hot 456, equal 0 | 0.0% | model extrapolation at -55 C |
-| 1 | sg13g2_nand3_1 | fall_transition | 468 | 203 | 201 | 64 | hot | 43.4% | cold 248, hot 220, equal 0 | 0.0% | model extrapolation at -55 C |
-| 1 | sg13g2_a21oi_1 | cell_rise | 845 | 840 | 0 | 5 | cold | 0.0% | cold 843, hot 2, equal 0 | 0.0% | model extrapolation at -55 C |
-| 1 | sg13g2_a21oi_1 | cell_fall | 845 | 845 | 0 | 0 | cold | 0.0% | cold | 0.0% | model extrapolation at -55 C |
-| 1 | sg13g2_a21oi_1 | rise_transition | 845 | 43 | 530 | 272 | hot | 5.1% | cold 64, hot 781, equal 0 | 0.0% | model extrapolation at -55 C |
-| 1 | sg13g2_a21oi_1 | fall_transition | 845 | 82 | 542 | 221 | hot | 9.7% | cold 142, hot 703, equal 0 | 0.0% | model extrapolation at -55 C |
-| 1 | sg13g2_xnor2_1 | cell_rise | 624 | 613 | 0 | 11 | cold | 0.0% | cold 623, hot 1, equal 0 | 0.0% | model extrapolation at -55 C |
-| 1 | sg13g2_xnor2_1 | cell_fall | 624 | 624 | 0 | 0 | cold | 0.0% | cold | 0.0% | model extrapolation at -55 C |
-| 1 | sg13g2_xnor2_1 | rise_transition | 624 | 6 | 530 | 88 | hot | 1.0% | cold 8, hot 616, equal 0 | 0.0% | model extrapolation at -55 C |
-| 1 | sg13g2_xnor2_1 | fall_transition | 624 | 201 | 297 | 126 | hot | 32.2% | cold 289, hot 335, equal 0 | 0.0% | model extrapolation at -55 C |
-| 1 | sg13g2_mux2_1 | cell_rise | 660 | 629 | 0 | 31 | cold | 0.0% | cold 657, hot 3, equal 0 | 0.0% | model extrapolation at -55 C |
-| 1 | sg13g2_mux2_1 | cell_fall | 660 | 660 | 0 | 0 | cold | 0.0% | cold | 0.0% | model extrapolation at -55 C |
-| 1 | sg13g2_mux2_1 | rise_transition | 660 | 8 | 650 | 2 | hot | 1.2% | cold 8, hot 652, equal 0 | 0.0% | model extrapolation at -55 C |
-| 1 | sg13g2_mux2_1 | fall_transition | 660 | 4 | 391 | 265 | hot | 0.6% | cold 4, hot 656, equal 0 | 0.0% | model extrapolation at -55 C |
-| 1 | sg13g2_buf_8 | cell_rise | 90 | 84 | 0 | 6 | cold | 0.0% | cold 89, hot 1, equal 0 | 0.0% | model extrapolation at -55 C |
-| 1 | sg13g2_buf_8 | cell_fall | 90 | 90 | 0 | 0 | cold | 0.0% | cold | 0.0% | model extrapolation at -55 C |
-| 1 | sg13g2_buf_8 | rise_transition | 90 | 2 | 88 | 0 | hot | 2.2% | cold 2, hot 88, equal 0 | 0.0% | model extrapolation at -55 C |
-| 1 | sg13g2_buf_8 | fall_transition | 90 | 2 | 27 | 61 | hot | 2.2% | cold 16, hot 74, equal 0 | 0.0% | model extrapolation at -55 C |
-| 1.2 | sg13g2_inv_2 | cell_rise | 156 | 94 | 52 | 10 | cold | 33.3% | cold 99, hot 57, equal 0 | 0.0% | model extrapolation at -55 C |
-| 1.2 | sg13g2_inv_2 | cell_fall | 156 | 100 | 48 | 8 | cold | 30.8% | cold 104, hot 52, equal 0 | 0.0% | model extrapolation at -55 C |
-| 1.2 | sg13g2_inv_2 | rise_transition | 156 | 0 | 152 | 4 | hot | 0.0% | hot | 0.0% | model extrapolation at -55 C |
-| 1.2 | sg13g2_inv_2 | fall_transition | 156 | 0 | 156 | 0 | hot | 0.0% | hot | 0.0% | model extrapolation at -55 C |
-| 1.2 | sg13g2_nand2_1 | cell_rise | 312 | 182 | 112 | 18 | cold | 35.9% | cold 189, hot 123, equal 0 | 0.0% | model extrapolation at -55 C |
-| 1.2 | sg13g2_nand2_1 | cell_fall | 312 | 176 | 119 | 17 | cold | 38.1% | cold 186, hot 126, equal 0 | 0.0% | model extrapolation at -55 C |
-| 1.2 | sg13g2_nand2_1 | rise_transition | 312 | 0 | 312 | 0 | hot | 0.0% | hot | 0.0% | model extrapolation at -55 C |
-| 1.2 | sg13g2_nand2_1 | fall_transition | 312 | 0 | 312 | 0 | hot | 0.0% | hot | 0.0% | model extrapolation at -55 C |
-| 1.2 | sg13g2_nand3_1 | cell_rise | 468 | 290 | 147 | 31 | cold | 31.4% | cold 303, hot 165, equal 0 | 0.0% | model extrapolation at -55 C |
-| 1.2 | sg13g2_nand3_1 | cell_fall | 468 | 259 | 180 | 29 | cold | 38.5% | cold 273, hot 195, equal 0 | 0.0% | model extrapolation at -55 C |
-| 1.2 | sg13g2_nand3_1 | rise_transition | 468 | 0 | 468 | 0 | hot | 0.0% | hot | 0.0% | model extrapolation at -55 C |
-| 1.2 | sg13g2_nand3_1 | fall_transition | 468 | 0 | 468 | 0 | hot | 0.0% | hot | 0.0% | model extrapolation at -55 C |
-| 1.2 | sg13g2_a21oi_1 | cell_rise | 845 | 494 | 291 | 60 | cold | 34.4% | cold 523, hot 322, equal 0 | 0.0% | model extrapolation at -55 C |
-| 1.2 | sg13g2_a21oi_1 | cell_fall | 845 | 558 | 243 | 44 | cold | 28.8% | cold 577, hot 268, equal 0 | 0.0% | model extrapolation at -55 C |
-| 1.2 | sg13g2_a21oi_1 | rise_transition | 845 | 0 | 821 | 24 | hot | 0.0% | cold 1, hot 844, equal 0 | 0.0% | model extrapolation at -55 C |
-| 1.2 | sg13g2_a21oi_1 | fall_transition | 845 | 0 | 845 | 0 | hot | 0.0% | hot | 0.0% | model extrapolation at -55 C |
-| 1.2 | sg13g2_xnor2_1 | cell_rise | 624 | 371 | 211 | 42 | cold | 33.8% | cold 395, hot 229, equal 0 | 0.0% | model extrapolation at -55 C |
-| 1.2 | sg13g2_xnor2_1 | cell_fall | 624 | 368 | 220 | 36 | cold | 35.3% | cold 387, hot 237, equal 0 | 0.0% | model extrapolation at -55 C |
-| 1.2 | sg13g2_xnor2_1 | rise_transition | 624 | 0 | 624 | 0 | hot | 0.0% | hot | 0.0% | model extrapolation at -55 C |
-| 1.2 | sg13g2_xnor2_1 | fall_transition | 624 | 0 | 624 | 0 | hot | 0.0% | hot | 0.0% | model extrapolation at -55 C |
-| 1.2 | sg13g2_mux2_1 | cell_rise | 660 | 360 | 255 | 45 | cold | 38.6% | cold 376, hot 284, equal 0 | 0.0% | model extrapolation at -55 C |
-| 1.2 | sg13g2_mux2_1 | cell_fall | 660 | 330 | 273 | 57 | cold | 41.4% | cold 369, hot 291, equal 0 | 0.0% | model extrapolation at -55 C |
-| 1.2 | sg13g2_mux2_1 | rise_transition | 660 | 10 | 646 | 4 | hot | 1.5% | cold 14, hot 646, equal 0 | 0.0% | model extrapolation at -55 C |
-| 1.2 | sg13g2_mux2_1 | fall_transition | 660 | 2 | 652 | 6 | hot | 0.3% | cold 2, hot 658, equal 0 | 0.0% | model extrapolation at -55 C |
-| 1.2 | sg13g2_buf_8 | cell_rise | 90 | 49 | 37 | 4 | cold | 41.1% | cold 51, hot 39, equal 0 | 0.0% | model extrapolation at -55 C |
-| 1.2 | sg13g2_buf_8 | cell_fall | 90 | 47 | 36 | 7 | cold | 40.0% | cold 50, hot 40, equal 0 | 0.0% | model extrapolation at -55 C |
-| 1.2 | sg13g2_buf_8 | rise_transition | 90 | 0 | 89 | 1 | hot | 0.0% | hot | 0.0% | model extrapolation at -55 C |
-| 1.2 | sg13g2_buf_8 | fall_transition | 90 | 0 | 90 | 0 | hot | 0.0% | hot | 0.0% | model extrapolation at -55 C |
+| process | supply (V) | check | cell | kind | entries | direct cold | direct hot | direct both | linear picks | linear wrong | Ebcor picks | Ebcor wrong | flag |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 1 | setup | sg13g2_inv_2 | cell_rise | 156 | 139 | 0 | 17 | cold | 0.0% | cold 149, hot 7, equal 0 | 0.0% | model extrapolation at -55 C |
+| tt | 1 | setup | sg13g2_inv_2 | cell_fall | 156 | 156 | 0 | 0 | cold | 0.0% | cold | 0.0% | model extrapolation at -55 C |
+| tt | 1 | setup | sg13g2_inv_2 | rise_transition | 156 | 16 | 138 | 2 | hot | 10.3% | cold 16, hot 140, equal 0 | 0.0% | model extrapolation at -55 C |
+| tt | 1 | setup | sg13g2_inv_2 | fall_transition | 156 | 16 | 81 | 59 | hot | 10.3% | cold 16, hot 140, equal 0 | 0.0% | model extrapolation at -55 C |
+| tt | 1 | setup | sg13g2_nand2_1 | cell_rise | 312 | 273 | 0 | 39 | cold | 0.0% | cold 297, hot 15, equal 0 | 0.0% | model extrapolation at -55 C |
+| tt | 1 | setup | sg13g2_nand2_1 | cell_fall | 312 | 312 | 0 | 0 | cold | 0.0% | cold | 0.0% | model extrapolation at -55 C |
+| tt | 1 | setup | sg13g2_nand2_1 | rise_transition | 312 | 16 | 289 | 7 | hot | 5.1% | cold 19, hot 293, equal 0 | 0.0% | model extrapolation at -55 C |
+| tt | 1 | setup | sg13g2_nand2_1 | fall_transition | 312 | 128 | 133 | 51 | hot | 41.0% | cold 159, hot 153, equal 0 | 0.0% | model extrapolation at -55 C |
+| tt | 1 | setup | sg13g2_nand3_1 | cell_rise | 468 | 421 | 0 | 47 | cold | 0.0% | cold 447, hot 21, equal 0 | 0.0% | model extrapolation at -55 C |
+| tt | 1 | setup | sg13g2_nand3_1 | cell_fall | 468 | 468 | 0 | 0 | cold | 0.0% | cold | 0.0% | model extrapolation at -55 C |
+| tt | 1 | setup | sg13g2_nand3_1 | rise_transition | 468 | 7 | 451 | 10 | hot | 1.5% | cold 12, hot 456, equal 0 | 0.0% | model extrapolation at -55 C |
+| tt | 1 | setup | sg13g2_nand3_1 | fall_transition | 468 | 203 | 201 | 64 | hot | 43.4% | cold 248, hot 220, equal 0 | 0.0% | model extrapolation at -55 C |
+| tt | 1 | setup | sg13g2_a21oi_1 | cell_rise | 845 | 840 | 0 | 5 | cold | 0.0% | cold 843, hot 2, equal 0 | 0.0% | model extrapolation at -55 C |
+| tt | 1 | setup | sg13g2_a21oi_1 | cell_fall | 845 | 845 | 0 | 0 | cold | 0.0% | cold | 0.0% | model extrapolation at -55 C |
+| tt | 1 | setup | sg13g2_a21oi_1 | rise_transition | 845 | 43 | 530 | 272 | hot | 5.1% | cold 64, hot 781, equal 0 | 0.0% | model extrapolation at -55 C |
+| tt | 1 | setup | sg13g2_a21oi_1 | fall_transition | 845 | 82 | 542 | 221 | hot | 9.7% | cold 142, hot 703, equal 0 | 0.0% | model extrapolation at -55 C |
+| tt | 1 | setup | sg13g2_xnor2_1 | cell_rise | 624 | 613 | 0 | 11 | cold | 0.0% | cold 623, hot 1, equal 0 | 0.0% | model extrapolation at -55 C |
+| tt | 1 | setup | sg13g2_xnor2_1 | cell_fall | 624 | 624 | 0 | 0 | cold | 0.0% | cold | 0.0% | model extrapolation at -55 C |
+| tt | 1 | setup | sg13g2_xnor2_1 | rise_transition | 624 | 6 | 530 | 88 | hot | 1.0% | cold 8, hot 616, equal 0 | 0.0% | model extrapolation at -55 C |
+| tt | 1 | setup | sg13g2_xnor2_1 | fall_transition | 624 | 201 | 297 | 126 | hot | 32.2% | cold 289, hot 335, equal 0 | 0.0% | model extrapolation at -55 C |
+| tt | 1 | setup | sg13g2_mux2_1 | cell_rise | 660 | 629 | 0 | 31 | cold | 0.0% | cold 657, hot 3, equal 0 | 0.0% | model extrapolation at -55 C |
+| tt | 1 | setup | sg13g2_mux2_1 | cell_fall | 660 | 660 | 0 | 0 | cold | 0.0% | cold | 0.0% | model extrapolation at -55 C |
+| tt | 1 | setup | sg13g2_mux2_1 | rise_transition | 660 | 8 | 650 | 2 | hot | 1.2% | cold 8, hot 652, equal 0 | 0.0% | model extrapolation at -55 C |
+| tt | 1 | setup | sg13g2_mux2_1 | fall_transition | 660 | 4 | 391 | 265 | hot | 0.6% | cold 4, hot 656, equal 0 | 0.0% | model extrapolation at -55 C |
+| tt | 1 | setup | sg13g2_buf_8 | cell_rise | 90 | 84 | 0 | 6 | cold | 0.0% | cold 89, hot 1, equal 0 | 0.0% | model extrapolation at -55 C |
+| tt | 1 | setup | sg13g2_buf_8 | cell_fall | 90 | 90 | 0 | 0 | cold | 0.0% | cold | 0.0% | model extrapolation at -55 C |
+| tt | 1 | setup | sg13g2_buf_8 | rise_transition | 90 | 2 | 88 | 0 | hot | 2.2% | cold 2, hot 88, equal 0 | 0.0% | model extrapolation at -55 C |
+| tt | 1 | setup | sg13g2_buf_8 | fall_transition | 90 | 2 | 27 | 61 | hot | 2.2% | cold 16, hot 74, equal 0 | 0.0% | model extrapolation at -55 C |
+| tt | 1.2 | setup | sg13g2_inv_2 | cell_rise | 156 | 94 | 52 | 10 | cold | 33.3% | cold 99, hot 57, equal 0 | 0.0% | model extrapolation at -55 C |
+| tt | 1.2 | setup | sg13g2_inv_2 | cell_fall | 156 | 100 | 48 | 8 | cold | 30.8% | cold 104, hot 52, equal 0 | 0.0% | model extrapolation at -55 C |
+| tt | 1.2 | setup | sg13g2_inv_2 | rise_transition | 156 | 0 | 152 | 4 | hot | 0.0% | hot | 0.0% | model extrapolation at -55 C |
+| tt | 1.2 | setup | sg13g2_inv_2 | fall_transition | 156 | 0 | 156 | 0 | hot | 0.0% | hot | 0.0% | model extrapolation at -55 C |
+| tt | 1.2 | setup | sg13g2_nand2_1 | cell_rise | 312 | 182 | 112 | 18 | cold | 35.9% | cold 189, hot 123, equal 0 | 0.0% | model extrapolation at -55 C |
+| tt | 1.2 | setup | sg13g2_nand2_1 | cell_fall | 312 | 176 | 119 | 17 | cold | 38.1% | cold 186, hot 126, equal 0 | 0.0% | model extrapolation at -55 C |
+| tt | 1.2 | setup | sg13g2_nand2_1 | rise_transition | 312 | 0 | 312 | 0 | hot | 0.0% | hot | 0.0% | model extrapolation at -55 C |
+| tt | 1.2 | setup | sg13g2_nand2_1 | fall_transition | 312 | 0 | 312 | 0 | hot | 0.0% | hot | 0.0% | model extrapolation at -55 C |
+| tt | 1.2 | setup | sg13g2_nand3_1 | cell_rise | 468 | 290 | 147 | 31 | cold | 31.4% | cold 303, hot 165, equal 0 | 0.0% | model extrapolation at -55 C |
+| tt | 1.2 | setup | sg13g2_nand3_1 | cell_fall | 468 | 259 | 180 | 29 | cold | 38.5% | cold 273, hot 195, equal 0 | 0.0% | model extrapolation at -55 C |
+| tt | 1.2 | setup | sg13g2_nand3_1 | rise_transition | 468 | 0 | 468 | 0 | hot | 0.0% | hot | 0.0% | model extrapolation at -55 C |
+| tt | 1.2 | setup | sg13g2_nand3_1 | fall_transition | 468 | 0 | 468 | 0 | hot | 0.0% | hot | 0.0% | model extrapolation at -55 C |
+| tt | 1.2 | setup | sg13g2_a21oi_1 | cell_rise | 845 | 494 | 291 | 60 | cold | 34.4% | cold 523, hot 322, equal 0 | 0.0% | model extrapolation at -55 C |
+| tt | 1.2 | setup | sg13g2_a21oi_1 | cell_fall | 845 | 558 | 243 | 44 | cold | 28.8% | cold 577, hot 268, equal 0 | 0.0% | model extrapolation at -55 C |
+| tt | 1.2 | setup | sg13g2_a21oi_1 | rise_transition | 845 | 0 | 821 | 24 | hot | 0.0% | cold 1, hot 844, equal 0 | 0.0% | model extrapolation at -55 C |
+| tt | 1.2 | setup | sg13g2_a21oi_1 | fall_transition | 845 | 0 | 845 | 0 | hot | 0.0% | hot | 0.0% | model extrapolation at -55 C |
+| tt | 1.2 | setup | sg13g2_xnor2_1 | cell_rise | 624 | 371 | 211 | 42 | cold | 33.8% | cold 395, hot 229, equal 0 | 0.0% | model extrapolation at -55 C |
+| tt | 1.2 | setup | sg13g2_xnor2_1 | cell_fall | 624 | 368 | 220 | 36 | cold | 35.3% | cold 387, hot 237, equal 0 | 0.0% | model extrapolation at -55 C |
+| tt | 1.2 | setup | sg13g2_xnor2_1 | rise_transition | 624 | 0 | 624 | 0 | hot | 0.0% | hot | 0.0% | model extrapolation at -55 C |
+| tt | 1.2 | setup | sg13g2_xnor2_1 | fall_transition | 624 | 0 | 624 | 0 | hot | 0.0% | hot | 0.0% | model extrapolation at -55 C |
+| tt | 1.2 | setup | sg13g2_mux2_1 | cell_rise | 660 | 360 | 255 | 45 | cold | 38.6% | cold 376, hot 284, equal 0 | 0.0% | model extrapolation at -55 C |
+| tt | 1.2 | setup | sg13g2_mux2_1 | cell_fall | 660 | 330 | 273 | 57 | cold | 41.4% | cold 369, hot 291, equal 0 | 0.0% | model extrapolation at -55 C |
+| tt | 1.2 | setup | sg13g2_mux2_1 | rise_transition | 660 | 10 | 646 | 4 | hot | 1.5% | cold 14, hot 646, equal 0 | 0.0% | model extrapolation at -55 C |
+| tt | 1.2 | setup | sg13g2_mux2_1 | fall_transition | 660 | 2 | 652 | 6 | hot | 0.3% | cold 2, hot 658, equal 0 | 0.0% | model extrapolation at -55 C |
+| tt | 1.2 | setup | sg13g2_buf_8 | cell_rise | 90 | 49 | 37 | 4 | cold | 41.1% | cold 51, hot 39, equal 0 | 0.0% | model extrapolation at -55 C |
+| tt | 1.2 | setup | sg13g2_buf_8 | cell_fall | 90 | 47 | 36 | 7 | cold | 40.0% | cold 50, hot 40, equal 0 | 0.0% | model extrapolation at -55 C |
+| tt | 1.2 | setup | sg13g2_buf_8 | rise_transition | 90 | 0 | 89 | 1 | hot | 0.0% | hot | 0.0% | model extrapolation at -55 C |
+| tt | 1.2 | setup | sg13g2_buf_8 | fall_transition | 90 | 0 | 90 | 0 | hot | 0.0% | hot | 0.0% | model extrapolation at -55 C |
 
-At 1 V over 12620 entries and kinds: linear scaling picks a wrong corner at 5.8%, Ebcor at 0.0%; the direct tables give both corners at 11.0%.
-At 1.2 V over 12620 entries and kinds: linear scaling picks a wrong corner at 17.7%, Ebcor at 0.0%; the direct tables give both corners at 3.5%.
+At tt 1 V (setup check) over 12620 entries and kinds: linear scaling picks a wrong corner at 5.8%, Ebcor at 0.0%; the direct tables give both corners at 11.0%.
+At tt 1.2 V (setup check) over 12620 entries and kinds: linear scaling picks a wrong corner at 17.7%, Ebcor at 0.0%; the direct tables give both corners at 3.5%.
 
 Paths are timed at flight_1p00V_m55C, flight_1p00V_125C, flight_1p20V_m55C, flight_1p20V_125C, verify_1p15V_35C, verify_0p95V_m30C, verify_1p55V_110C.
 
