@@ -461,7 +461,7 @@ Row 23 of the design's own review is why every default table is checked for bend
 
 The check compares the lookups on the eighths of each grid interval, edges included, and adds the crossings of the side states along the axis that leaves the smaller bend, at most 8 points on each axis. A crossing on a diagonal of a grid cell is followed by no axis line, and fills the sub-grid with 7 points on each axis (pending row ``ebcor:rule:bend_between_sub_grid_points``). The grid stage is unchanged: it still checks each default arc at the midpoints and cell centres of the refinement points, so that the grids, and with them every cached deck, stay as they were.
 
-A table that gains points is written with a template of its own size, which is the writer's rule for every table. A probe on this machine also wrote the 14-point index_1 of a flight library's xnor2_1 A default cell_fall under its 13 by 12 template, by hand; OpenSTA 3.1.0 and Yosys 0.69 read that file with no warning.
+A table that gains points is written with a template of its own size, which is the writer's rule for every table. A probe on this machine also gave a committed flight library's xnor2_1 A default cell_fall a 14-point index_1 under its 13 by 12 template, with a script that inserted one interpolated row; OpenSTA 3.1.0 and Yosys 0.69 read that file with no warning.
 
 One fault was found while the timing under each vector was built, before it was committed, and no reviewer took part. Under ``set_case_analysis``, OpenSTA 3.1.0 lists as disabled by a constant the default arc of a pin whose side inputs are constant and the arcs of a constant input, each with no ``when``, and it still takes the slew at their output from them. In a hand-made inv_2, xnor2_1 A and inv_2 path with B high, the last stage took the slew of B's arc from its own 0.1 ns ramp, and the path read 0.15 ns where the tables give 0.129375 ns. tcl/time_paths.tcl now disables, in this mode, every edge that report_disabled_edges lists as constant, as it already did for the edges with a false ``when``. The test ``under_its_vector_a_path_takes_its_when_arc_and_by_default_the_larger_state`` (tests/paths.rs) holds both hand values and the default timing of 0.16 ns.
 
