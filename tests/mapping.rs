@@ -373,33 +373,41 @@ fn truncated_file() {
     let lines: Vec<&str> = text.lines().collect();
     let directory = tempfile::tempdir().unwrap();
 
-    // Cut after line 158, inside pin A of nand2_1 whose cell opens at line 153
+    // The cell of nand2_1 opens at index n (line n + 1), wherever the templates above it end
+    let n = lines.iter().position(|l| l.trim() == "cell (sg13g2_nand2_1) {").expect("the flight library holds nand2_1");
+    let line = |index: usize| index + 1;
+
+    // Cut after index n + 5, inside pin A of nand2_1, which opens at index n + 2 and closes at n + 7
     println!("check_mappable: a file cut inside pin A of nand2_1 names the open groups");
-    assert_eq!(lines[154].trim(), "pin (A) {");
-    assert_eq!(lines[159].trim(), "}");
-    let path = write_temporary(&directory, "cut_pin.lib", &lines[..158].join("\n"));
+    assert_eq!(lines[n + 2].trim(), "pin (A) {");
+    assert_eq!(lines[n + 7].trim(), "}");
+    let path = write_temporary(&directory, "cut_pin.lib", &lines[..n + 6].join("\n"));
     let message = error_of(check_mappable(&path));
     println!("  {message}");
     assert!(message.contains("cut_pin.lib"), "{message}");
-    assert!(message.contains("pin (A) at line 155") && message.contains("cell (sg13g2_nand2_1) at line 153"), "{message}");
+    let open = format!("pin (A) at line {}", line(n + 2));
+    let cell = format!("cell (sg13g2_nand2_1) at line {}", line(n));
+    assert!(message.contains(&open) && message.contains(&cell), "{message}");
 
-    // Cut after line 200, inside the values of the first nand2_1 arc and right after a backslash
+    // Cut after index n + 47, inside the values of the first nand2_1 arc and right after a backslash
     println!("check_mappable: a file cut inside a values table of nand2_1 names the table and the cell");
-    assert!(lines[199].ends_with('\\'));
-    let path = write_temporary(&directory, "cut_values.lib", &lines[..200].join("\n"));
+    assert!(lines[n + 47].ends_with('\\'), "{}", lines[n + 47]);
+    let path = write_temporary(&directory, "cut_values.lib", &lines[..n + 48].join("\n"));
     let message = error_of(check_mappable(&path));
     println!("  {message}");
-    assert!(message.contains("cut_values.lib") && message.contains("values") && message.contains("cell (sg13g2_nand2_1) at line 153"), "{message}");
+    assert!(message.contains("cut_values.lib") && message.contains("values") && message.contains(&cell), "{message}");
 
-    // Cut in the middle of the string on line 198
+    // Cut in the middle of the quoted row at index n + 45
     println!("check_mappable: a file cut inside a quoted row names the line of the open string");
-    let mut cut = lines[..197].join("\n");
+    assert!(lines[n + 45].trim_start().starts_with('"'), "{}", lines[n + 45]);
+    let mut cut = lines[..n + 45].join("\n");
     cut += "\n";
-    cut += &lines[197][..30];
+    cut += &lines[n + 45][..30];
     let path = write_temporary(&directory, "cut_string.lib", &cut);
     let message = error_of(check_mappable(&path));
     println!("  {message}");
-    assert!(message.contains("cut_string.lib") && message.contains("string opened at line 198 is never closed"), "{message}");
+    let string = format!("string opened at line {} is never closed", line(n + 45));
+    assert!(message.contains("cut_string.lib") && message.contains(&string), "{message}");
 }
 
 #[test]
