@@ -348,7 +348,7 @@ pub fn paths_report(run_id: &str, results: &[PointPaths], settings: &crate::flow
     .unwrap();
     writeln!(
         text,
-        "Each simulated adder path is also timed under its own vector: set_case_analysis sets every other primary input, so that OpenSTA disables the arcs whose `when` is false and the default arc of each pin whose side inputs are then constant. \
+        "Each simulated adder path is also timed under its own vector: set_case_analysis sets every other primary input, and tcl/time_paths.tcl disables every arc that OpenSTA then lists as disabled by a constant: each arc whose `when` is false, the default arc of each pin whose side inputs are constant, and the arcs of constant inputs. \
          OpenSTA's default timing takes the largest arc over the side states at such a pin, while the simulation holds one vector, so the first error holds that spread and the second does not. Both are held to the bound.\n"
     )
     .unwrap();

@@ -233,10 +233,10 @@ pub fn score(model: &Model, arcs: &[WrittenArc], entries: &[Entry], simulated: &
         }
 
         // Off the grid, the default's direct value is the largest over its members at the centre
-        // The default's tables carry the index points of its bends, as written; a rebuild that
-        // left values that are no number is looked up on the plain grid, where they give NaN errors
+        // A default's tables carry the index points of its bends, as written; a rebuild that left
+        // values that are no number is looked up on the plain grid, where they give NaN errors
         let finite = written.iter().all(|e| (0..4).all(|k| e.get(k).is_finite()));
-        let tables = if finite { arc_tables(model, arc, entries)?.into_iter().map(|b| b.table).collect() } else { tables_of(grid, &written) };
+        let tables = if arc.members.len() > 1 && finite { arc_tables(model, arc, entries)?.into_iter().map(|b| b.table).collect() } else { tables_of(grid, &written) };
         for c in 0..centres[first].len() {
             let (_, slew, load) = centres[first][c].0;
             let direct_centre = largest(&arc.members.iter().map(|m| centres[*m][c].1).collect::<Vec<_>>())?;
