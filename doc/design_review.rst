@@ -457,7 +457,7 @@ Row 23 of the design's own review is why every default table is checked for bend
      - The part that covers it, and the run
    * - 23
      - A bend check at the refinement points misses the bend that motivated it. xnor2_1 B default at 1.6 fF: its two states cross between 38 and 97 ps of slew at 1.65 V, 150 C, between 135 and 174 ps at 1.20 V, 125 C, and not below 329 ps at 0.90 V, -55 C.
-     - The bend check of src/bend.rs, which the Liberty writer applies to every default table that it writes, at the point of the library, verification points included, and which the unseen-point score applies to every default arc whose values are all numbers (a subsample rebuild with a singular basis leaves values that are no number, and is scored on the plain grid) (tests in src/bend.rs, and ``the_default_arc_is_scored_at_cell_centres_on_its_written_bend_points`` in src/score.rs). In the run "flight flow ce32460bb7c7 commit 4ffc7de1d683" of flows/flight-tt.toml (reports/flight-tt.md), 3 to 5 of the 24 default tables of each of the nine tt libraries gained index points, 3 to 7 points a library, and the worst bend written is 0.995 of the share (xnor2_1 B default fall_transition at typ_1p20V_25C), where it was up to 3.162 before. xnor2_1 B default reads at most 0.668 of the bound at a cell centre over the seven verified tt points, against 1.137 at flight_1p20V_125C in the run at commit afe6819, all 28 arcs are written at every tt point, and signoff's arcs check of the nine libraries passes 2151 items, 72 more than with the libraries before. The eight ss and ff libraries wait for a flight run with ss and ff (pending rows ``flight:liberty:CORNER/present``).
+     - The bend check of src/bend.rs, which the Liberty writer applies to every default table that it writes, at the point of the library, verification points included, and which the unseen-point score applies to every default arc whose values are all numbers (a subsample rebuild with a singular basis leaves values that are no number, and is scored on the plain grid) (tests in src/bend.rs, and ``the_default_arc_is_scored_at_cell_centres_on_its_written_bend_points`` in src/score.rs). In the run "flight flow ce32460bb7c7 commit dae246e32bd5" of flows/flight-tt.toml (reports/flight-tt.md), 3 to 5 of the 24 default tables of each of the nine tt libraries gained index points, 3 to 7 points a library, and the worst bend written is 0.995 of the share (xnor2_1 B default fall_transition at typ_1p20V_25C), where it was up to 3.162 before. xnor2_1 B default reads at most 0.668 of the bound at a cell centre over the seven verified tt points, against 1.137 at flight_1p20V_125C in the run at commit afe6819, all 28 arcs are written at every tt point, and signoff's arcs check of the nine libraries passes 2151 items, 72 more than with the libraries before. The eight ss and ff libraries wait for a flight run with ss and ff (pending rows ``flight:liberty:CORNER/present``).
 
 The check compares the lookups on the eighths of each grid interval, edges included, and adds the crossings of the side states along the axis that leaves the smaller bend, at most 8 points on each axis. A crossing on a diagonal of a grid cell is followed by no axis line, and fills the sub-grid with 7 points on each axis (pending row ``ebcor:rule:bend_between_sub_grid_points``). The grid stage is unchanged: it still checks each default arc at the midpoints and cell centres of the refinement points, so that the grids, and with them every cached deck, stay as they were.
 

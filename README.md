@@ -49,7 +49,7 @@ Until such a run finishes, the nine tt libraries, reports/flight-tt.md, reports/
 
     cargo run --release -- flow flows/flight-tt.toml
 
-Its basis is trained on the tt snapshots alone, so its tt libraries differ from those that the joint basis of flows/flight.toml will write. It shares the flight flow's name, build folder, cache and pending rows. The committed files come from its run "flight flow ce32460bb7c7 commit 4ffc7de1d683", which took 48 s with all 172,670 decks in the cache. Those decks were run by earlier starts of the same flow and of a probe at tt that differed in its inversion brackets only, over about 2 h with 6 to 8 workers, on the cached training of an earlier flight run.
+Its basis is trained on the tt snapshots alone, so its tt libraries differ from those that the joint basis of flows/flight.toml will write. It shares the flight flow's name, build folder, cache and pending rows. The committed files come from its run "flight flow ce32460bb7c7 commit dae246e32bd5", which took 34 s with all 172,670 decks in the cache. Those decks were run by earlier starts of the same flow and of a probe at tt that differed in its inversion brackets only, over about 2 h with 6 to 8 workers, on the cached training of an earlier flight run.
 
 ## Process corners
 

@@ -2,7 +2,7 @@
 
 Written by `ebcor flow` (ebcor 0.1.0). Every figure below comes from the project's own ngspice decks, run by this flow or taken from its cache (counts at the end).
 
-Run: flight flow ce32460bb7c7 commit 4ffc7de1d683. Kit digest: 47f31b0c8a8da935f97dbbc575fc770b8605407a05a3e1a7c1a85ac0f0ba449c.
+Run: flight flow ce32460bb7c7 commit dae246e32bd5. Kit digest: 47f31b0c8a8da935f97dbbc575fc770b8605407a05a3e1a7c1a85ac0f0ba449c.
 
 ## Time step
 
@@ -220,11 +220,11 @@ Worst errors over the arcs that the libraries hold, in units of the bound:
 
 ## Timed paths
 
-Run: flight flow ce32460bb7c7 commit 4ffc7de1d683
+Run: flight flow ce32460bb7c7 commit dae246e32bd5
 
 OpenSTA times each path with tcl/time_paths.tcl on the written Liberty, with an input transition of 0.1 ns and a load of 0.01 pF on every output, and ngspice simulates the same netlist with the kit's subcircuits at the same point. The error is OpenSTA's delay against ngspice's, and the bound is 10%.
 
-Each simulated adder path is also timed under its own vector: set_case_analysis sets every other primary input, so that OpenSTA disables the arcs whose `when` is false and the default arc of each pin whose side inputs are then constant. OpenSTA's default timing takes the largest arc over the side states at such a pin, while the simulation holds one vector, so the first error holds that spread and the second does not. Both are held to the bound.
+Each simulated adder path is also timed under its own vector: set_case_analysis sets every other primary input, and tcl/time_paths.tcl disables every arc that OpenSTA then lists as disabled by a constant: each arc whose `when` is false, the default arc of each pin whose side inputs are constant, and the arcs of constant inputs. OpenSTA's default timing takes the largest arc over the side states at such a pin, while the simulation holds one vector, so the first error holds that spread and the second does not. Both are held to the bound.
 
 | point | paths | worst error | worst path | worst adder error under its vector | that path |
 |---|---|---|---|---|---|
@@ -709,7 +709,7 @@ False adder paths, passed over in falling delay order:
 
 ## Inversion supply and worst corner
 
-Written by `ebcor inversion` (ebcor 0.1.0). Run: flight flow ce32460bb7c7 commit 4ffc7de1d683. Kit digest: 47f31b0c8a8da935f97dbbc575fc770b8605407a05a3e1a7c1a85ac0f0ba449c. Every figure comes from the project's own ngspice decks.
+Written by `ebcor inversion` (ebcor 0.1.0). Run: flight flow ce32460bb7c7 commit dae246e32bd5. Kit digest: 47f31b0c8a8da935f97dbbc575fc770b8605407a05a3e1a7c1a85ac0f0ba449c. Every figure comes from the project's own ngspice decks.
 
 The difference is delay at 125 C minus delay at -55 C. Every row uses -55 C, which is model extrapolation, and its flag column says so.
 Flag: -55 C is outside -40 C to 125 C (model extrapolation).
@@ -1073,4 +1073,4 @@ Error against the direct tables over every entry, in units of the bound (max(5%,
 | tt_1p20V_125C | fall_transition | 2.058 | 0.446 | 0.099 | 0.014 | no |
 
 
-Decks: 0 run, 172670 from the cache, 0 failed. The flow took 48 s with 8 ngspice workers.
+Decks: 0 run, 172670 from the cache, 0 failed. The flow took 34 s with 8 ngspice workers.

@@ -1,6 +1,6 @@
 # Inversion supply and worst corner
 
-Written by `ebcor inversion` (ebcor 0.1.0). Run: flight flow ce32460bb7c7 commit 4ffc7de1d683. Kit digest: 47f31b0c8a8da935f97dbbc575fc770b8605407a05a3e1a7c1a85ac0f0ba449c. Every figure comes from the project's own ngspice decks.
+Written by `ebcor inversion` (ebcor 0.1.0). Run: flight flow ce32460bb7c7 commit dae246e32bd5. Kit digest: 47f31b0c8a8da935f97dbbc575fc770b8605407a05a3e1a7c1a85ac0f0ba449c. Every figure comes from the project's own ngspice decks.
 
 The difference is delay at 125 C minus delay at -55 C. Every row uses -55 C, which is model extrapolation, and its flag column says so.
 Flag: -55 C is outside -40 C to 125 C (model extrapolation).

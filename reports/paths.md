@@ -1,10 +1,10 @@
 # Timed paths
 
-Run: flight flow ce32460bb7c7 commit 4ffc7de1d683
+Run: flight flow ce32460bb7c7 commit dae246e32bd5
 
 OpenSTA times each path with tcl/time_paths.tcl on the written Liberty, with an input transition of 0.1 ns and a load of 0.01 pF on every output, and ngspice simulates the same netlist with the kit's subcircuits at the same point. The error is OpenSTA's delay against ngspice's, and the bound is 10%.
 
-Each simulated adder path is also timed under its own vector: set_case_analysis sets every other primary input, so that OpenSTA disables the arcs whose `when` is false and the default arc of each pin whose side inputs are then constant. OpenSTA's default timing takes the largest arc over the side states at such a pin, while the simulation holds one vector, so the first error holds that spread and the second does not. Both are held to the bound.
+Each simulated adder path is also timed under its own vector: set_case_analysis sets every other primary input, and tcl/time_paths.tcl disables every arc that OpenSTA then lists as disabled by a constant: each arc whose `when` is false, the default arc of each pin whose side inputs are constant, and the arcs of constant inputs. OpenSTA's default timing takes the largest arc over the side states at such a pin, while the simulation holds one vector, so the first error holds that spread and the second does not. Both are held to the bound.
 
 | point | paths | worst error | worst path | worst adder error under its vector | that path |
 |---|---|---|---|---|---|
