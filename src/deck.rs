@@ -3,6 +3,7 @@
 use crate::kit::subckt_ports;
 use crate::liberty::KitHeader;
 use crate::pool::{Job, Measures, Settle};
+pub use crate::spice::{fill, number};
 use crate::table::Entry;
 use anyhow::{Context, Result, bail};
 use serde::{Deserialize, Serialize};
@@ -79,20 +80,6 @@ pub const ATTEMPTS: usize = 4;
 /// Process corners of the kit's cornerMOSlv.lib, each loaded as `mos_NAME`.
 pub const PROCESSES: [&str; 5] = ["tt", "ss", "ff", "sf", "fs"];
 
-/// Fills every {name} field of a template and fails on any left over.
-pub fn fill(template: &str, fields: &BTreeMap<&str, String>) -> Result<String> {
-    let mut out = template.to_string();
-    for (name, value) in fields {
-        out = out.replace(&format!("{{{name}}}"), value);
-    }
-    if let Some(start) = out.find('{') {
-        let rest = &out[start..];
-        let end = rest.find('}').map(|e| e + 1).unwrap_or(rest.len().min(20));
-        bail!("template field {} has no value", &rest[..end]);
-    }
-    Ok(out)
-}
-
 /// Time scale of an output settling into a load, generous for weak cells at cold low supply.
 fn settle_scale(load: f64) -> f64 {
     0.05 + 8.0 * load
@@ -131,13 +118,6 @@ impl Pulse {
             number(self.second_edge() + self.ramp)
         )
     }
-}
-
-/// Formats a number for a deck, never as an expression.
-pub fn number(value: f64) -> String {
-    let text = format!("{value:.6}");
-    let text = text.trim_end_matches('0').trim_end_matches('.').to_string();
-    if text == "-0" { "0".to_string() } else { text }
 }
 
 impl Decks {
@@ -248,7 +228,7 @@ impl Decks {
             Settle { name: "settle_second".into(), target: rail(second), tolerance: 0.02 * vdd },
         ];
         let label = format!("{} at {} slew {} load {}", stimulus.label(), point.label(), number(slew), number(load));
-        Ok(Job { label, attempts, settle })
+        Ok(Job { label, attempts, settle, group: true })
     }
 
     /// Input capacitance deck of one pin, rising and falling.
@@ -282,7 +262,7 @@ impl Decks {
             attempts.push(fill(&self.capacitance, &fields)?);
         }
         let label = format!("capacitance {} at {}", stimulus.label(), point.label());
-        Ok(Job { label, attempts, settle: Vec::new() })
+        Ok(Job { label, attempts, settle: Vec::new(), group: true })
     }
 
     /// DC deck that holds one copy of the cell for every input vector.
@@ -309,7 +289,7 @@ impl Decks {
         fields.insert("instances", instances.join("\n"));
         fields.insert("measures", measures.join("\n"));
         let deck = fill(&self.truth, &fields)?;
-        Ok(Job { label: format!("truth table {cell} at {}", point.label()), attempts: vec![deck], settle: Vec::new() })
+        Ok(Job { label: format!("truth table {cell} at {}", point.label()), attempts: vec![deck], settle: Vec::new(), group: true })
     }
 }
 

@@ -142,7 +142,7 @@ impl Decks {
         if circuit.both_edges {
             settle.push(Settle { name: "settle_second".into(), target: rail(!end_rise), tolerance: 0.02 * vdd });
         }
-        Ok(Job { label: format!("{} at {}", circuit.name, point.label()), attempts, settle })
+        Ok(Job { label: format!("{} at {}", circuit.name, point.label()), attempts, settle, group: false })
     }
 }
 

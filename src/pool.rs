@@ -1,15 +1,16 @@
 // ngspice job pool and result cache
 
-use anyhow::{Context, Result, anyhow, bail};
+use anyhow::{Context, Result, anyhow, bail, ensure};
 use rayon::prelude::*;
 use sha2::{Digest, Sha256};
-use std::collections::BTreeMap;
+use crate::group::{GroupDeck, Parts, Templates, group_deck, read_log, split_sizes};
+use std::collections::HashMap;
 use std::path::{Path, PathBuf};
 use std::process::Command;
 use std::sync::Mutex;
 use std::sync::atomic::{AtomicUsize, Ordering};
 
-pub type Measures = BTreeMap<String, f64>;
+pub type Measures = crate::group::Values;
 
 /// A measured value that must lie near a rail before the run counts.
 #[derive(Clone, Debug)]
@@ -20,11 +21,14 @@ pub struct Settle {
 }
 
 /// One point to simulate, as deck texts for each attempt.
+///
+/// The first attempt of a job marked `group` can run as an entry of a group deck.
 #[derive(Clone, Debug)]
 pub struct Job {
     pub label: String,
     pub attempts: Vec<String>,
     pub settle: Vec<Settle>,
+    pub group: bool,
 }
 
 pub struct Pool {
@@ -34,9 +38,14 @@ pub struct Pool {
     pub jobs: usize,
     pub use_cache: bool,
     threads: rayon::ThreadPool,
+    groups: Option<Templates>,
+    fresh: Mutex<HashMap<String, Measures>>,
     pub runs: AtomicUsize,
     pub hits: AtomicUsize,
     pub failures: AtomicUsize,
+    pub group_runs: AtomicUsize,
+    pub grouped: AtomicUsize,
+    pub alone: AtomicUsize,
 }
 
 pub fn deck_key(text: &str) -> String {
@@ -117,10 +126,21 @@ impl Pool {
             jobs,
             use_cache,
             threads,
+            groups: None,
+            fresh: Mutex::new(HashMap::new()),
             runs: AtomicUsize::new(0),
             hits: AtomicUsize::new(0),
             failures: AtomicUsize::new(0),
+            group_runs: AtomicUsize::new(0),
+            grouped: AtomicUsize::new(0),
+            alone: AtomicUsize::new(0),
         })
+    }
+
+    /// Runs the first attempts of grouped jobs as group decks written from the templates in a folder.
+    pub fn with_groups(mut self, folder: &Path) -> Result<Pool> {
+        self.groups = Some(Templates::load(folder)?);
+        Ok(self)
     }
 
     fn cache_path(&self, key: &str) -> PathBuf {
@@ -146,27 +166,17 @@ impl Pool {
 
     /// Runs one deck text in this worker's folder, or takes it from the cache.
     pub fn run_deck(&self, deck: &str, label: &str) -> Result<Measures> {
+        if let Some(measures) = self.fresh.lock().unwrap().get(&deck_key(deck)) {
+            return Ok(measures.clone());
+        }
         if let Some(measures) = self.lookup(deck) {
             self.hits.fetch_add(1, Ordering::Relaxed);
             return Ok(measures);
         }
-        let worker = rayon::current_thread_index().unwrap_or(0);
-        // Keep each process to its own folders, so that two flows on one build never share a worker's deck
-        let folder = self.build.join("runs").join(format!("p{}-w{worker}", std::process::id()));
-        std::fs::create_dir_all(&folder)?;
-        std::fs::copy(&self.spiceinit, folder.join(".spiceinit")).context("copying .spiceinit")?;
+        self.pdk_root.as_ref().with_context(|| format!("{} is not PDK_ROOT/NAME/libs.tech/ngspice/.spiceinit", self.spiceinit.display()))?;
+        let folder = self.worker_folder()?;
         std::fs::write(folder.join("deck.sp"), deck)?;
-        let pdk_root = self.pdk_root.as_ref().with_context(|| format!("{} is not PDK_ROOT/NAME/libs.tech/ngspice/.spiceinit", self.spiceinit.display()))?;
-
-        let output = Command::new("ngspice")
-            .arg("-b")
-            .arg("deck.sp")
-            .current_dir(&folder)
-            .env("PDK", "ihp-sg13g2")
-            .env("PDK_ROOT", pdk_root)
-            .env("OMP_NUM_THREADS", "1")
-            .output()
-            .context("starting ngspice")?;
+        let output = self.ngspice(&folder).arg("deck.sp").output().context("starting ngspice")?;
         self.runs.fetch_add(1, Ordering::Relaxed);
         let log = format!("{}\n{}", String::from_utf8_lossy(&output.stdout), String::from_utf8_lossy(&output.stderr));
 
@@ -184,6 +194,163 @@ impl Pool {
                 let kept = self.keep_failed(deck, &log, label)?;
                 Err(err.context(format!("{label}: run failed, deck kept as {}", kept.display())))
             }
+        }
+    }
+
+    /// This worker's run folder, with the kit's .spiceinit beside the decks.
+    fn worker_folder(&self) -> Result<PathBuf> {
+        let worker = rayon::current_thread_index().unwrap_or(0);
+        // Keep each process to its own folders, so that two flows on one build never share a worker's deck
+        let folder = self.build.join("runs").join(format!("p{}-w{worker}", std::process::id()));
+        std::fs::create_dir_all(&folder)?;
+        std::fs::copy(&self.spiceinit, folder.join(".spiceinit")).context("copying .spiceinit")?;
+        Ok(folder)
+    }
+
+    /// An ngspice command in batch mode on one thread, in a run folder.
+    fn ngspice(&self, folder: &Path) -> Command {
+        let mut command = Command::new("ngspice");
+        command.arg("-b").current_dir(folder).env("PDK", "ihp-sg13g2").env("OMP_NUM_THREADS", "1");
+        if let Some(root) = &self.pdk_root {
+            command.env("PDK_ROOT", root);
+        }
+        command
+    }
+
+    /// Runs a group deck with its log in one file, so that errors stay in order with the entry markers.
+    ///
+    /// Anything that ngspice still writes to its standard output or error is read as lying
+    /// outside every entry, so that it fails the group when it reports an error.
+    pub fn run_group(&self, group: &GroupDeck) -> Result<Vec<Result<Measures>>> {
+        self.pdk_root.as_ref().with_context(|| format!("{} is not PDK_ROOT/NAME/libs.tech/ngspice/.spiceinit", self.spiceinit.display()))?;
+        let folder = self.worker_folder()?;
+        let log_path = folder.join("group.log");
+        let _ = std::fs::remove_file(&log_path);
+        std::fs::write(folder.join("group.sp"), &group.text)?;
+        let output = self.ngspice(&folder).arg("-o").arg("group.log").arg("group.sp").output().context("starting ngspice")?;
+        self.group_runs.fetch_add(1, Ordering::Relaxed);
+        let log = std::fs::read_to_string(&log_path).context("ngspice wrote no group log")?;
+        let log = format!("{log}\n{}\n{}", String::from_utf8_lossy(&output.stdout), String::from_utf8_lossy(&output.stderr));
+        ensure!(output.status.success(), "ngspice exited with {}", output.status);
+        read_log(&log, &group.expects).map_err(|err| err.context("the group's log"))
+    }
+
+    /// Runs the first attempt of every grouped job that the cache does not hold, in groups of one circuit.
+    ///
+    /// Each entry's values are stored under its own single deck's key and held for the jobs
+    /// of this batch. An entry that fails in its group is left to run alone. Returns the keys held.
+    fn run_groups(&self, stage: &str, jobs: &[&Job], report: &(dyn Fn(String) + Sync)) -> Vec<String> {
+        let Some(templates) = &self.groups else { return Vec::new() };
+
+        // Gather the decks by their common text
+        let mut seen = std::collections::HashSet::new();
+        let mut buckets: Vec<(String, Vec<(&str, &str, Parts)>)> = Vec::new();
+        let mut index: HashMap<String, usize> = HashMap::new();
+        for job in jobs.iter().filter(|job| job.group) {
+            let Some(deck) = job.attempts.first() else { continue };
+            if !seen.insert(deck_key(deck)) || self.lookup(deck).is_some() {
+                continue;
+            }
+            let Ok(parts) = Parts::of(deck) else { continue };
+            let common = parts.common();
+            let slot = *index.entry(common.clone()).or_insert_with(|| {
+                buckets.push((common, Vec::new()));
+                buckets.len() - 1
+            });
+            buckets[slot].1.push((job.label.as_str(), deck.as_str(), parts));
+        }
+
+        // Split the buckets so that every worker has work
+        let total: usize = buckets.iter().map(|b| b.1.len()).filter(|n| *n > 1).sum();
+        if total == 0 {
+            return Vec::new();
+        }
+        let size = total.div_ceil(self.jobs).clamp(2, crate::group::MOST_ENTRIES);
+        let mut groups: Vec<&[(&str, &str, Parts)]> = Vec::new();
+        for (_, entries) in &buckets {
+            let mut rest = entries.as_slice();
+            for count in split_sizes(entries.len(), size) {
+                let (group, after) = rest.split_at(count);
+                if count > 1 {
+                    groups.push(group);
+                }
+                rest = after;
+            }
+        }
+        let total: usize = groups.iter().map(|g| g.len()).sum();
+        report(format!("{stage}: {total} decks in {} groups", groups.len()));
+
+        let done = AtomicUsize::new(0);
+        let step = (groups.len() / 10).max(1);
+        let held: Vec<Vec<String>> = self.threads.install(|| {
+            groups
+                .par_iter()
+                .map(|group| {
+                    let keys = self.run_one_group(templates, group);
+                    let count = done.fetch_add(1, Ordering::Relaxed) + 1;
+                    if count == groups.len() || count % step == 0 {
+                        report(format!("{stage}: {count}/{} groups done", groups.len()));
+                    }
+                    keys
+                })
+                .collect()
+        });
+        held.concat()
+    }
+
+    /// Runs one group, stores and holds every entry that it settled, and reports the others.
+    fn run_one_group(&self, templates: &Templates, group: &[(&str, &str, Parts)]) -> Vec<String> {
+        let entries: Vec<(&str, &Parts)> = group.iter().map(|(label, _, parts)| (*label, parts)).collect();
+        let outcome = group_deck(templates, &entries).and_then(|deck| {
+            let results = self.run_group(&deck);
+            Ok((deck, results))
+        });
+        let (deck, results) = match outcome {
+            Ok((deck, Ok(results))) => (Some(deck), results),
+            Ok((deck, Err(err))) => (Some(deck), group.iter().map(|_| Err(anyhow!("{err:#}"))).collect()),
+            Err(err) => (None, group.iter().map(|_| Err(anyhow!("{err:#}"))).collect()),
+        };
+
+        let mut held = Vec::new();
+        let mut misses = Vec::new();
+        for ((label, single, _), result) in group.iter().zip(results) {
+            match result.and_then(|measures| self.store(single, &measures).map(|_| measures)) {
+                Ok(measures) => {
+                    let key = deck_key(single);
+                    self.fresh.lock().unwrap().insert(key.clone(), measures);
+                    held.push(key);
+                    self.runs.fetch_add(1, Ordering::Relaxed);
+                    self.grouped.fetch_add(1, Ordering::Relaxed);
+                }
+                Err(err) => misses.push(format!("{label}: {err:#}")),
+            }
+        }
+        if !misses.is_empty() {
+            self.alone.fetch_add(misses.len(), Ordering::Relaxed);
+            let kept = deck.as_ref().and_then(|d| self.keep_group(d).ok()).map_or("no group deck".to_string(), |p| format!("group deck kept as {}", p.display()));
+            eprintln!("{} of {} grouped entries run again alone ({kept}):\n  {}", misses.len(), group.len(), misses.join("\n  "));
+        }
+        held
+    }
+
+    /// Keeps a group deck that failed, with its log, for inspection.
+    fn keep_group(&self, group: &GroupDeck) -> Result<PathBuf> {
+        let folder = self.build.join("failed");
+        std::fs::create_dir_all(&folder)?;
+        let path = folder.join(format!("group_{}.sp", &deck_key(&group.text)[..8]));
+        std::fs::write(&path, &group.text)?;
+        let worker_log = self.worker_folder()?.join("group.log");
+        if worker_log.exists() {
+            std::fs::copy(worker_log, path.with_extension("log"))?;
+        }
+        Ok(path)
+    }
+
+    /// Lets go of the values held for one batch.
+    fn release(&self, keys: &[String]) {
+        let mut fresh = self.fresh.lock().unwrap();
+        for key in keys {
+            fresh.remove(key);
         }
     }
 
@@ -272,6 +439,8 @@ impl Pool {
 
     /// Runs every pair in parallel, failing on the first failed pair and naming every failure.
     pub fn run_pairs_ok(&self, stage: &str, pairs: &[(Job, Job)]) -> Result<Vec<(Measures, Measures)>> {
+        let members: Vec<&Job> = pairs.iter().flat_map(|(first, second)| [first, second]).collect();
+        let held = self.run_groups(stage, &members, &|line| eprintln!("{line}"));
         let total = pairs.len();
         let done = AtomicUsize::new(0);
         let step = (total / 10).max(1);
@@ -291,6 +460,7 @@ impl Pool {
                 })
                 .collect()
         });
+        self.release(&held);
         all_ok(stage, "pairs", results)
     }
 
@@ -301,6 +471,7 @@ impl Pool {
 
     /// Runs every job in parallel and hands each progress line to report.
     fn run_all_reporting(&self, stage: &str, jobs: &[Job], report: &(dyn Fn(String) + Sync)) -> Vec<Result<Measures>> {
+        let held = self.run_groups(stage, &jobs.iter().collect::<Vec<_>>(), report);
         let total = jobs.len();
         let done = AtomicUsize::new(0);
         let failed = AtomicUsize::new(0);
@@ -329,6 +500,7 @@ impl Pool {
                 })
                 .collect()
         });
+        self.release(&held);
         results
     }
 
@@ -417,7 +589,7 @@ mod tests {
 
     /// A cold and a hot job of two attempts each, settling to 0 V within 24 mV.
     fn pair(tag: &str) -> (Job, Job) {
-        let job = |side: &str| Job { label: format!("{tag} {side}"), attempts: vec![format!("{tag} {side} 1\n"), format!("{tag} {side} 2\n")], settle: settle_first(0.0) };
+        let job = |side: &str| Job { label: format!("{tag} {side}"), attempts: vec![format!("{tag} {side} 1\n"), format!("{tag} {side} 2\n")], settle: settle_first(0.0), group: false };
         (job("cold"), job("hot"))
     }
 
@@ -466,7 +638,7 @@ mod tests {
 
     #[test]
     fn one_failed_pair_fails_the_batch() {
-        let empty = Job { label: "empty".into(), attempts: Vec::new(), settle: Vec::new() };
+        let empty = Job { label: "empty".into(), attempts: Vec::new(), settle: Vec::new(), group: false };
         let (cold, hot) = pair("g");
         let values: &[(&str, f64)] = &[("settle_first", 0.001)];
         let (_build, pool) = cached_pool(&[(&cold.attempts[0], values), (&hot.attempts[0], values)]);
@@ -481,7 +653,7 @@ mod tests {
         for (target, value, settled) in cases {
             let deck = format!("settle at {value} V\n");
             let (_build, pool) = cached_pool(&[(&deck, &[("settle_first", value)])]);
-            let job = Job { label: format!("rail {target} V"), attempts: vec![deck.clone()], settle: settle_first(target) };
+            let job = Job { label: format!("rail {target} V"), attempts: vec![deck.clone()], settle: settle_first(target), group: false };
             let result = pool.run_job(&job);
             println!("rail {target} V, settle_first {value} V: {:?}", result.as_ref().map_err(|e| e.to_string()));
             assert_eq!(result.is_ok(), settled, "rail {target} V, settle_first {value} V");
@@ -494,11 +666,11 @@ mod tests {
         let (_build, pool) = cached_pool(&[(first, &[("settle_first", 0.3), ("delay_first", 1.0)]), (second, &[("settle_first", 0.001), ("delay_first", 2.0)])]);
 
         // Take the second attempt's values
-        let job = Job { label: "retried".into(), attempts: vec![first.into(), second.into()], settle: settle_first(0.0) };
+        let job = Job { label: "retried".into(), attempts: vec![first.into(), second.into()], settle: settle_first(0.0), group: false };
         assert_eq!(pool.run_job(&job).unwrap()["delay_first"], 2.0);
 
         // Fail when the last attempt is still unsettled
-        let job = Job { label: "unsettled".into(), attempts: vec![first.into(), first.into()], settle: settle_first(0.0) };
+        let job = Job { label: "unsettled".into(), attempts: vec![first.into(), first.into()], settle: settle_first(0.0), group: false };
         let message = pool.run_job(&job).unwrap_err().to_string();
         assert!(message.contains("attempt 2: settle_first = 0.3000 V"), "{message}");
     }
@@ -507,7 +679,7 @@ mod tests {
     fn progress_counts_every_job() {
         let build = tempfile::tempdir().unwrap();
         let pool = Pool::new(build.path(), Path::new("unused.spiceinit"), 1, false).unwrap();
-        let jobs: Vec<Job> = (0..25).map(|i| Job { label: format!("empty {i}"), attempts: Vec::new(), settle: Vec::new() }).collect();
+        let jobs: Vec<Job> = (0..25).map(|i| Job { label: format!("empty {i}"), attempts: Vec::new(), settle: Vec::new(), group: false }).collect();
         let lines = Mutex::new(Vec::new());
         let results = pool.run_all_reporting("check", &jobs, &|line| lines.lock().unwrap().push(line));
         assert!(results.iter().all(|r| r.is_err()));

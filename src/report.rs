@@ -148,14 +148,19 @@ pub fn report(run: &Run, models: &[Model], grids: &[GridResult], step: &StepStud
     writeln!(text)?;
     text += sections;
     writeln!(text)?;
+    let count = |counter: &std::sync::atomic::AtomicUsize| counter.load(std::sync::atomic::Ordering::Relaxed);
+    let pool = &run.pool;
     writeln!(
         text,
-        "Decks: {} run, {} from the cache, {} failed. The flow took {:.0} s with {} ngspice workers.",
-        run.pool.runs.load(std::sync::atomic::Ordering::Relaxed),
-        run.pool.hits.load(std::sync::atomic::Ordering::Relaxed),
-        run.pool.failures.load(std::sync::atomic::Ordering::Relaxed),
+        "Decks: {} run, {} from the cache, {} failed. Of the decks run, {} ran as entries of {} grouped ngspice runs, and {} entries that failed in their group ran again alone. The flow took {:.0} s with {} ngspice workers.",
+        count(&pool.runs),
+        count(&pool.hits),
+        count(&pool.failures),
+        count(&pool.grouped),
+        count(&pool.group_runs),
+        count(&pool.alone),
         seconds,
-        run.pool.jobs
+        pool.jobs
     )?;
     std::fs::write(run.out.join("report.md"), &text)?;
     Ok(text)

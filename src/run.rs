@@ -85,7 +85,7 @@ impl Run {
         let build = root.join("build");
         let out = build.join(&flow.name);
         std::fs::create_dir_all(&out)?;
-        let pool = Pool::new(&build, &kit.spiceinit_path(), jobs, use_cache)?;
+        let pool = Pool::new(&build, &kit.spiceinit_path(), jobs, use_cache)?.with_groups(&root.join("decks"))?;
         let run_id = format!("{} flow {} commit {}", flow.name, hash, commit());
         eprintln!("run: {run_id}");
         eprintln!("kit digest: {digest}");
