@@ -15,6 +15,7 @@ pub const MOST_ENTRIES: usize = 32;
 pub const INPUT_SLEW: &str = "ebcor_input_slew";
 pub const INPUT_EDGE: &str = "ebcor_input_edge";
 pub const LOAD_OFFSET: &str = "ebcor_load_offset";
+pub const INPUT_RETURN: &str = "ebcor_input_return";
 
 /// Relative tolerance of an entry's input slew, first-edge time and load against its own deck.
 pub const MATCH: f64 = 1e-4;
@@ -57,6 +58,7 @@ struct Source {
     to: f64,
     start: f64,
     end: f64,
+    back: Option<f64>,
 }
 
 impl Source {
@@ -108,9 +110,21 @@ fn source_of(line: &str) -> Result<Source> {
 
     // Find the first edge
     let points: Vec<(f64, f64)> = values.chunks(2).map(|pair| (pair[0], pair[1])).collect();
-    let edge = points.windows(2).find(|pair| pair[0].1 != pair[1].1).with_context(|| format!("source line '{line}' never changes"))?;
+    let mut edges = points.windows(2).filter(|pair| pair[0].1 != pair[1].1);
+    let edge = edges.next().with_context(|| format!("source line '{line}' never changes"))?;
     ensure!(edge[1].0 > edge[0].0, "source line '{line}' has a step, not a ramp");
-    Ok(Source { line: line.to_string(), name: words[0].to_string(), node: words[1].to_string(), corners, from: edge[0].1, to: edge[1].1, start: edge[0].0, end: edge[1].0 })
+
+    // Find the edge back, which must return across the middle of the first
+    let middle = 0.5 * (edge[0].1 + edge[1].1);
+    let back = match edges.next() {
+        None => None,
+        Some(pair) => {
+            let (from, to) = (pair[0].1, pair[1].1);
+            ensure!(pair[1].0 > pair[0].0 && (to < from) == (edge[1].1 > edge[0].1) && (from - middle) * (to - middle) < 0.0, "source line '{line}' is no pulse whose second edge returns across the middle of its first");
+            Some(pair[0].0 + (middle - from) / (to - from) * (pair[1].0 - pair[0].0))
+        }
+    };
+    Ok(Source { line: line.to_string(), name: words[0].to_string(), node: words[1].to_string(), corners, from: edge[0].1, to: edge[1].1, start: edge[0].0, end: edge[1].0, back })
 }
 
 impl Parts {
@@ -150,7 +164,7 @@ impl Parts {
         sorted.sort();
         sorted.dedup();
         ensure!(sorted.len() == names.len(), "the deck measures one name twice");
-        for reserved in [INPUT_SLEW, INPUT_EDGE, LOAD_OFFSET] {
+        for reserved in [INPUT_SLEW, INPUT_EDGE, INPUT_RETURN, LOAD_OFFSET] {
             ensure!(!names.iter().any(|n| n == reserved), "the deck measures {reserved}, which the group uses for its checks");
         }
         Ok(Parts { common, load, source, tran, measures, names })
@@ -167,6 +181,7 @@ impl Parts {
             names: self.names.clone(),
             slew: self.source.as_ref().map(Source::slew),
             edge: self.source.as_ref().map(Source::edge),
+            back: self.source.as_ref().and_then(|s| s.back),
             load: self.load.as_ref().map(|l| (format!("@{}[capacitance]", l.name.to_ascii_lowercase()), l.farads)),
         }
     }
@@ -178,6 +193,7 @@ pub struct Expect {
     pub names: Vec<String>,
     pub slew: Option<f64>,
     pub edge: Option<f64>,
+    pub back: Option<f64>,
     pub load: Option<(String, f64)>,
 }
 
@@ -225,6 +241,10 @@ pub fn group_deck(templates: &Templates, entries: &[(&str, &Parts)]) -> Result<G
             let (node, sense) = (&source.node, source.sense());
             checks.push(format!("meas tran {INPUT_SLEW} trig v({node}) val={} {sense}=1 targ v({node}) val={} {sense}=1", number(source.level(0.2)), number(source.level(0.8))));
             checks.push(format!("meas tran {INPUT_EDGE} when v({node})={} {sense}=1", number(source.level(0.5))));
+            if source.back.is_some() {
+                let back = if sense == "rise" { "fall" } else { "rise" };
+                checks.push(format!("meas tran {INPUT_RETURN} when v({node})={} {back}=1", number(source.level(0.5))));
+            }
         }
         if let Some(load) = &parts.load {
             checks.push(format!("print @{}[capacitance]", load.name));
@@ -279,7 +299,7 @@ fn read_section(lines: &[&str], expect: &Expect) -> Result<Values> {
         bail!("ngspice reported: {}", line.trim());
     }
     let mut wanted: Vec<String> = expect.names.clone();
-    wanted.extend([INPUT_SLEW.to_string(), INPUT_EDGE.to_string()]);
+    wanted.extend([INPUT_SLEW.to_string(), INPUT_EDGE.to_string(), INPUT_RETURN.to_string()]);
     wanted.extend(expect.load.iter().flat_map(|(name, _)| [name.clone(), LOAD_OFFSET.to_string()]));
     let mut found = Values::new();
     for line in lines {
@@ -299,7 +319,7 @@ fn read_section(lines: &[&str], expect: &Expect) -> Result<Values> {
     }
 
     // Check that the entry ran on its own ramp and load
-    let checks = [(INPUT_SLEW, expect.slew, "input slew"), (INPUT_EDGE, expect.edge, "first-edge time")];
+    let checks = [(INPUT_SLEW, expect.slew, "input slew"), (INPUT_EDGE, expect.edge, "first-edge time"), (INPUT_RETURN, expect.back, "second-edge time")];
     for (name, target, what) in checks {
         let Some(target) = target else { continue };
         let value = found.get(name).copied().with_context(|| format!("{name} is missing"))?;
@@ -449,34 +469,48 @@ mod tests {
         // 20% and 80% of 1.2 V are 0.24 V and 0.96 V, 50% is 0.6 V
         assert_eq!(lines_starting(text, "meas tran ebcor_input_slew")[1], "meas tran ebcor_input_slew trig v(A) val=0.24 rise=1 targ v(A) val=0.96 rise=1");
         assert_eq!(lines_starting(text, "meas tran ebcor_input_edge")[1], "meas tran ebcor_input_edge when v(A)=0.6 rise=1");
+        assert_eq!(lines_starting(text, "meas tran ebcor_input_return")[1], "meas tran ebcor_input_return when v(A)=0.6 fall=1");
         assert_eq!(lines_starting(text, "echo ebcor entry"), ["echo ebcor entry 1 begin", "echo ebcor entry 1 end", "echo ebcor entry 2 begin", "echo ebcor entry 2 end"]);
         assert!(text.ends_with("quit\n.endc\n.end\n"), "{text}");
 
         // A 0.25 ns ramp from 0.05 ns has a 0.15 ns slew and crosses 50% at 0.175 ns, into 50 fF
         let expect = &group.expects[1];
         assert!((expect.slew.unwrap() - 0.15e-9).abs() < 1e-21 && (expect.edge.unwrap() - 0.175e-9).abs() < 1e-21);
+
+        // The ramp back from 1.67 ns to 2.17 ns crosses 0.6 V at 1.92 ns
+        assert!((expect.back.unwrap() - 1.92e-9).abs() < 1e-21);
         assert_eq!(expect.load.as_ref().unwrap().0, "@cload[capacitance]");
         assert!((expect.load.as_ref().unwrap().1 - 50e-15).abs() < 1e-27);
     }
 
     #[test]
     fn a_falling_first_edge_is_checked_falling() {
-        let text = deck("0.01", "0.55", "3.29", "25").replace("pwl(0 0 0.05n 0 0.55n 1.2 1.67n 1.2 2.17n 0)", "pwl(0 1.2 0.05n 1.2 0.55n 0)");
+        let text = deck("0.01", "0.55", "3.29", "25").replace("pwl(0 0 0.05n 0 0.55n 1.2 1.67n 1.2 2.17n 0)", "pwl(0 1.2 0.05n 1.2 0.55n 0 1n 0 1.2n 0.9)");
         let parts = Parts::of(&text).unwrap();
         let group = group_deck(&templates(), &[("a", &parts)]).unwrap();
         assert_eq!(lines_starting(&group.text, "meas tran ebcor_input_slew"), ["meas tran ebcor_input_slew trig v(A) val=0.96 fall=1 targ v(A) val=0.24 fall=1"]);
+        assert_eq!(lines_starting(&group.text, "meas tran ebcor_input_return"), ["meas tran ebcor_input_return when v(A)=0.6 rise=1"]);
         assert!((group.expects[0].slew.unwrap() - 0.3e-9).abs() < 1e-21);
+
+        // Back from 0 V at 1 ns to 0.9 V at 1.2 ns crosses 0.6 V two thirds of the way, at 1.1333 ns
+        assert!((group.expects[0].back.unwrap() - 1.0e-9 - 0.2e-9 * 2.0 / 3.0).abs() < 1e-21);
+
+        // A second edge that does not come back across the middle is no pulse
+        for corners in ["pwl(0 1.2 0.05n 1.2 0.55n 0 1n 0 1.2n 0.5)", "pwl(0 1.2 0.05n 1.2 0.55n 0.3 1n 0.3 1.2n 0)"] {
+            let text = deck("0.01", "0.55", "3.29", "25").replace("pwl(0 0 0.05n 0 0.55n 1.2 1.67n 1.2 2.17n 0)", corners);
+            assert!(Parts::of(&text).is_err(), "{corners}");
+        }
     }
 
     /// What an entry at a 0.3 ns slew, first edge at 0.3 ns and 10 fF must show.
     fn expect() -> Expect {
-        Expect { names: vec!["delay_first".into(), "settle_first".into()], slew: Some(0.3e-9), edge: Some(0.3e-9), load: Some(("@cload[capacitance]".into(), 10e-15)) }
+        Expect { names: vec!["delay_first".into(), "settle_first".into()], slew: Some(0.3e-9), edge: Some(0.3e-9), back: Some(1.9e-9), load: Some(("@cload[capacitance]".into(), 10e-15)) }
     }
 
     /// One entry's section with a delay, a slew and a load.
     fn section(index: usize, delay: &str, slew: &str, load: &str) -> String {
         format!(
-            "ebcor entry {index} begin\nDoing analysis at TEMP = 25.000000\ndelay_first         =  {delay} targ=  1e-10 trig=  2e-10\nsettle_first        =  1.0e-05\nebcor_input_slew    =  {slew} targ= 1 trig= 1\nebcor_input_edge    =  3.000000e-10\n@cload[capacitance] = {load}\nebcor_load_offset = 0.000000e+00\nebcor entry {index} end\n"
+            "ebcor entry {index} begin\nDoing analysis at TEMP = 25.000000\ndelay_first         =  {delay} targ=  1e-10 trig=  2e-10\nsettle_first        =  1.0e-05\nebcor_input_slew    =  {slew} targ= 1 trig= 1\nebcor_input_edge    =  3.000000e-10\nebcor_input_return  =  1.900000e-09\n@cload[capacitance] = {load}\nebcor_load_offset = 0.000000e+00\nebcor entry {index} end\n"
         )
     }
 
@@ -507,7 +541,11 @@ mod tests {
             (section(1, "1e-10", "3.000000e-10", "0.999890e-14"), false),
         ];
         let offset = section(1, "1e-10", "3.000000e-10", "1.000000e-14").replace("ebcor_load_offset = 0.000000e+00", "ebcor_load_offset = -3.155444e-30");
-        for (log, passes) in cases.into_iter().chain([(offset, false)]) {
+        let back = |value: &str| section(1, "1e-10", "3.000000e-10", "1.000000e-14").replace("ebcor_input_return  =  1.900000e-09", &format!("ebcor_input_return  =  {value}"));
+
+        // 1e-4 of 1.9 ns is 0.19 ps
+        let extra = [(offset, false), (back("1.900180e-09"), true), (back("1.900200e-09"), false), (back("1.899800e-09"), false)];
+        for (log, passes) in cases.into_iter().chain(extra) {
             let result = &read_log(&log, &[expect()]).unwrap()[0];
             println!("{:?}", result.as_ref().map_err(|e| format!("{e:#}")));
             assert_eq!(result.is_ok(), passes, "{log}");
