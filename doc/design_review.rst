@@ -475,3 +475,68 @@ The random mutant draw of the review after issues 9, 14 and 15 (seed 20261224, 3
 - The 1e-12 tolerance of ``middle_row``: a grid value 0.5e-12 off the kit's middle is the same point and one 2e-12 off is none (``middle_row_is_the_kit_grids_middle``), which kills a tolerance ten times larger or smaller. ``<=`` against ``<`` is judged equivalent, because no grid value lies exactly 1e-12 from the kit's.
 
 A hand draw of 28 mutants of src/bend.rs left 11 survivors at first. Tests from hand calculations were added (the sub-grid of eighths, bends on both outer edges, the tie of the worst bend, the limit of points on an axis, three lines through one point, a one-point axis, points within a billionth), and 4 survive. Three are judged equivalent: a bend is never negative, because bilinear weights inside a cell are not negative, so dropping ``abs`` changes nothing; two lines that touch at an end give a break at a point that the axis already holds; and no constructed case lands exactly on 1.0 share. The fourth takes the load axis on a tie of the two axes, and gave the same tables in every case constructed, the symmetric anti-diagonal one included (pending row ``mutant:src/bend.rs:184``).
+
+Grouped ngspice runs
+--------------------
+
+Rows 26 to 30 of the design's own review concern the groups, in which the decks of one circuit run as entries of one ngspice process.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 56
+
+   * - #
+     - Finding
+     - The part that covers it, and the test
+   * - 26
+     - An ``alter`` of a wrong source name keeps the previous ramp.
+     - Every entry sets its load and its ramp, naming the source of its own deck (``alter @vA[pwl]``), and measures its own input slew, first-edge and second-edge times and prints its load back. ``an_alter_of_a_missing_source_fails_its_entries`` (tests/groups.rs) alters ``vin`` in a group of two slews. Both entries fail on the error line in their own sections, and with the error lines taken out of the log the second entry still fails on its slew (18.6 ps, not its own 300 ps). ``grouped_entries_equal_their_single_decks_in_both_orders`` holds two slews whose delays differ.
+   * - 27
+     - An aborted ``tran`` leaves the previous plot for ``meas``.
+     - ``destroy all`` before every entry, and a begin marker before it. ``failed_and_unsettled_entries_run_again_alone`` gives one entry a stop time that ngspice refuses (``TSTOP is invalid``). That entry fails alone and gets no value, and the other entries keep values equal to their single decks.
+   * - 28
+     - The pool cannot tell which entry failed.
+     - Every group runs with ``-o`` into one log, read section by section between the markers. Values come from the ``meas`` lines. The tests in src/group.rs read hand-made logs: an error in one section fails that entry alone, a truncated or missing section fails its entries, and an error outside every section, a skipped, nested or stray marker, or a section past the last entry fails the group.
+   * - 29
+     - Leftover ``.tran`` and ``.meas`` lines, and no ``quit``.
+     - The group deck holds no ``.tran`` or ``.meas`` line and ends its block with ``quit`` (``group_deck_sets_each_entry_and_quits``), and a name printed twice in one section fails the entry (``garbled_sections_fail_their_entries``). The equality test runs five inv_2 entries with three loads, two slews, two stop times and two maximum steps as one group in two orders, and every measurement equals that of its single deck.
+   * - 30
+     - The group deck is never hashed, and no planted fault runs it.
+     - Groups are built from the entries' own single decks, whose text apart from the load, pwl source, ``.tran`` and ``.meas`` lines must be byte-identical, and each value is stored under its own single deck's key. ``decks_that_differ_in_temp_are_refused`` names the differing ``.temp`` lines in both orders. ``temperature_pair_runs_as_two_groups`` runs the sign-flip pair at 0.90 V (inv_2 cell_fall at 96.6 ps and 46.8 fF) with a second load, as one group at each temperature. It reads 185.747 ps at -55 C and 165.403 ps at +55 C, equal to the single decks. Both lie 0.13% above the 185.5 ps and 165.2 ps of the design, and the test holds them to the step rule's 0.3%. The sample flow in CI runs grouped, and signoff's planted faults run on its libraries.
+
+A reviewer was given only the issue, the design's section "Deck writer and job pool", one arc deck and the style rules, and probed ngspice 45 on this machine. It found that five entries in two orders, twelve random entries in three orders and an entry after an aborted one all matched their single decks on every printed digit, that ``alter @vA[pwl]`` gave the netlist's numbers for all 409 values tried, and that ``destroy all`` also clears measurement vectors. Its six findings were accepted:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 48
+
+   * - #
+     - Finding
+     - Severity
+     - What was done
+   * - R1
+     - With the marker echoed after the alter lines, as the design orders them, an alter error falls in the previous entry's section. That entry then fails, and the entry itself returns the previous entry's values with no error line, caught only by the slew check, which does not see the pulse width.
+     - high
+     - The begin marker is echoed before ``destroy all`` and an end marker after the printed load, and text between sections counts as outside every entry. Each entry also measures the time of its second input edge (``ramp_and_load_limits_are_relative``, ``a_falling_first_edge_is_checked_falling``).
+   * - R2
+     - ``alter cload`` reads a number that can lie one bit from the parser's value of the same text. 80 of 201 random loads differed, and 2 of 160 grouped entries changed a printed digit of ``settle_first``. A probe of 300 loads of six decimals in pF gave 215 that differ, 18.374 fF among them, by -3.2e-30 F.
+     - medium
+     - The group deck holds one reference capacitor for each entry's load (``cref1 0 0 0.018374p``), read by the netlist parser, and the entry sets ``alter cload = @cref1[capacitance]``. Each entry prints the difference of the two, which must be exactly zero. The equality test includes 18.374 fF, and with the load altered from its text it fails.
+   * - R3
+     - An aborted transient says only ``Timestep too small`` and ``tran simulation(s) aborted``, and the measurements after it read its own partial plot.
+     - medium
+     - A line with ``Timestep too small`` or ``aborted`` fails the entry (``garbled_sections_fail_their_entries``).
+   * - R4
+     - An exact comparison of the input slew and load with the index fails entries needlessly (19.3 ps read as 1.930002e-11 s).
+     - low
+     - The slew, both edge times and the load are compared to 1e-4 of the value, with cases just inside and just past it in both directions.
+   * - R5
+     - The design does not say what a killed group gives. A killed log ends on a line boundary with no closing line, and the exit status is 137.
+     - low
+     - A non-zero exit fails the whole group, and every entry runs again alone. A missing or truncated section fails its entry.
+   * - R6
+     - A warning on stderr lies in the previous entry's section, and the design does not say whether a group failure counts as an attempt.
+     - low
+     - Single runs and group sections treat warnings alike, as no failure. A group failure is no attempt: the entry runs its first attempt again alone, and an entry that does not settle in its group goes on to its second attempt alone.
+
+The reviewer did not probe capacitance or truth decks, path decks, groups of 32 entries or any timing.

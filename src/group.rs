@@ -382,6 +382,11 @@ pub fn read_log(log: &str, expects: &[Expect]) -> Result<Vec<Result<Values>>> {
         .collect())
 }
 
+/// Entries of a group, so that every worker has a group while there are entries enough.
+pub fn group_size(entries: usize, workers: usize) -> usize {
+    entries.div_ceil(workers.max(1)).clamp(2, MOST_ENTRIES)
+}
+
 /// Splits a bucket of entries into the fewest groups of at most `size`, as equal as they can be.
 pub fn split_sizes(count: usize, size: usize) -> Vec<usize> {
     let size = size.clamp(1, MOST_ENTRIES);
@@ -603,6 +608,17 @@ mod tests {
         }
         let beyond = format!("{}{}", good(1), good(2));
         assert!(read_log(&beyond, &[expect()]).is_err(), "a section past the last entry must fail the group");
+    }
+
+    #[test]
+    fn groups_give_every_worker_work() {
+        assert_eq!(group_size(200, 2), 32);
+        assert_eq!(group_size(64, 2), 32);
+        assert_eq!(group_size(65, 2), 32);
+        assert_eq!(group_size(40, 2), 20);
+        assert_eq!(group_size(5, 2), 3);
+        assert_eq!(group_size(3, 8), 2);
+        assert_eq!(group_size(7, 0), 7);
     }
 
     #[test]

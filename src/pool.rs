@@ -3,7 +3,7 @@
 use anyhow::{Context, Result, anyhow, bail, ensure};
 use rayon::prelude::*;
 use sha2::{Digest, Sha256};
-use crate::group::{GroupDeck, Parts, Templates, group_deck, read_log, split_sizes};
+use crate::group::{GroupDeck, Parts, Templates, group_deck, group_size, read_log, split_sizes};
 use std::collections::HashMap;
 use std::path::{Path, PathBuf};
 use std::process::Command;
@@ -265,7 +265,7 @@ impl Pool {
         if total == 0 {
             return Vec::new();
         }
-        let size = total.div_ceil(self.jobs).clamp(2, crate::group::MOST_ENTRIES);
+        let size = group_size(total, self.jobs);
         let mut groups: Vec<&[(&str, &str, Parts)]> = Vec::new();
         for (_, entries) in &buckets {
             let mut rest = entries.as_slice();

@@ -208,3 +208,20 @@ fn temperature_pair_runs_as_two_groups() {
     assert!((at_cold / 185.5 - 1.0).abs() < 0.003, "{at_cold} ps at -55 C");
     assert!((at_hot / 165.2 - 1.0).abs() < 0.003, "{at_hot} ps at +55 C");
 }
+
+#[test]
+fn cached_entries_are_not_grouped_again() {
+    let (kit, decks) = open_decks();
+    let jobs: Vec<Job> = [0.0012, 0.0049, 0.0184].iter().map(|load| decks.arc_job(&inverter(), &point(1.2, 25.0), 0.0186, *load).unwrap()).collect();
+    let build = tempfile::tempdir().unwrap();
+    let pool = Pool::new(build.path(), &kit.spiceinit_path(), 2, true).unwrap().with_groups(Path::new("decks")).unwrap();
+
+    // Three entries on two workers make groups of two and one, and the one runs alone
+    let first = pool.run_all_ok("first batch", &jobs).unwrap();
+    assert_eq!((pool.group_runs.load(Ordering::Relaxed), pool.grouped.load(Ordering::Relaxed), pool.runs.load(Ordering::Relaxed)), (1, 2, 3));
+
+    // Every deck is then in the cache under its own key
+    let second = pool.run_all_ok("second batch", &jobs).unwrap();
+    assert_eq!(first, second);
+    assert_eq!((pool.group_runs.load(Ordering::Relaxed), pool.runs.load(Ordering::Relaxed), pool.hits.load(Ordering::Relaxed)), (1, 3, 3));
+}
