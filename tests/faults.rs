@@ -1,37 +1,14 @@
 // Planted fault checks
 
-use ebcor::deck::{Decks, Point, StepRule, Stimulus, arc_entry};
-use ebcor::kit::Kit;
-use ebcor::liberty::read_header;
+use ebcor::deck::{Point, arc_entry};
 use ebcor::pod::reconstruct;
 use ebcor::pool::{Measures, Pool};
 use nalgebra::DMatrix;
-use std::collections::BTreeMap;
-use std::path::Path;
 use std::sync::atomic::Ordering;
 
-const CELL: &str = "sg13g2_inv_2";
+mod common;
 
-fn inverter() -> Stimulus {
-    Stimulus { cell: CELL.to_string(), output: "Y".to_string(), related: "A".to_string(), side: BTreeMap::new(), positive: false }
-}
-
-fn point(vdd: f64, temp: f64) -> Point {
-    Point { process: "tt".to_string(), vdd, temp }
-}
-
-/// Deck writer for inv_2 with the kit's header and the sample flow's step rule.
-fn open_decks() -> (Kit, Decks) {
-    let kit = Kit::open("ihp-sg13g2").expect("opening the ihp-sg13g2 kit");
-    let liberty = std::fs::read_to_string(kit.liberty_path("typ_1p20V_25C")).expect("reading the kit's Liberty");
-    let header = read_header(&liberty).expect("reading the kit's Liberty header");
-    let digest = kit.digest().expect("computing the kit digest");
-    let mut subckts = BTreeMap::new();
-    subckts.insert(CELL.to_string(), kit.subckt(CELL).expect("reading the inv_2 subcircuit"));
-    let step = StepRule { steps_per_edge: 40.0, reltol: 1e-4, trtol: 0.15 };
-    let decks = Decks::load(Path::new("decks"), digest, header, subckts, step).expect("loading the deck templates");
-    (kit, decks)
-}
+use common::{CELL, inverter, open_decks, point};
 
 /// Corner that the single .lib line of a deck loads from cornerMOSlv.lib.
 fn corner_line(deck: &str) -> String {

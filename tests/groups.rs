@@ -1,35 +1,15 @@
 // Grouped ngspice runs against single decks
 
-use ebcor::deck::{Decks, Point, StepRule, Stimulus, arc_entry};
+use ebcor::deck::arc_entry;
 use ebcor::group::{Parts, Templates, group_deck};
 use ebcor::kit::Kit;
-use ebcor::liberty::read_header;
 use ebcor::pool::{Job, Measures, Pool};
-use std::collections::BTreeMap;
 use std::path::Path;
 use std::sync::atomic::Ordering;
 
-const CELL: &str = "sg13g2_inv_2";
+mod common;
 
-fn inverter() -> Stimulus {
-    Stimulus { cell: CELL.to_string(), output: "Y".to_string(), related: "A".to_string(), side: BTreeMap::new(), positive: false }
-}
-
-fn point(vdd: f64, temp: f64) -> Point {
-    Point { process: "tt".to_string(), vdd, temp }
-}
-
-/// Deck writer for inv_2 with the kit's header and the sample flow's step rule.
-fn open_decks() -> (Kit, Decks) {
-    let kit = Kit::open("ihp-sg13g2").expect("opening the ihp-sg13g2 kit");
-    let liberty = std::fs::read_to_string(kit.liberty_path("typ_1p20V_25C")).expect("reading the kit's Liberty");
-    let header = read_header(&liberty).expect("reading the kit's Liberty header");
-    let mut subckts = BTreeMap::new();
-    subckts.insert(CELL.to_string(), kit.subckt(CELL).expect("reading the inv_2 subcircuit"));
-    let step = StepRule { steps_per_edge: 40.0, reltol: 1e-4, trtol: 0.15 };
-    let decks = Decks::load(Path::new("decks"), kit.digest().expect("computing the kit digest"), header, subckts, step).expect("loading the deck templates");
-    (kit, decks)
-}
+use common::{inverter, open_decks, point};
 
 fn templates() -> Templates {
     Templates::load(Path::new("decks")).expect("loading the group templates")
