@@ -106,7 +106,7 @@ fn source_of(line: &str) -> Result<Source> {
     let close = line.rfind(')').filter(|c| *c > open).with_context(|| format!("source line '{line}' does not close its pwl"))?;
     let corners = line[open + 4..close].trim().to_string();
     let values: Vec<f64> = corners.split_whitespace().map(spice_number).collect::<Result<_>>().with_context(|| format!("source line '{line}'"))?;
-    ensure!(values.len() >= 4 && values.len() % 2 == 0, "source line '{line}' does not hold time and value pairs");
+    ensure!(values.len() >= 4 && values.len().is_multiple_of(2), "source line '{line}' does not hold time and value pairs");
 
     // Find the first edge
     let points: Vec<(f64, f64)> = values.chunks(2).map(|pair| (pair[0], pair[1])).collect();

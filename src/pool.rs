@@ -12,6 +12,9 @@ use std::sync::atomic::{AtomicUsize, Ordering};
 
 pub type Measures = crate::group::Values;
 
+/// Decks of one common text, each with its label and parts.
+type Bucket<'a> = Vec<(&'a str, &'a str, Parts)>;
+
 /// A measured value that must lie near a rail before the run counts.
 #[derive(Clone, Debug)]
 pub struct Settle {
@@ -244,7 +247,7 @@ impl Pool {
 
         // Gather the decks by their common text
         let mut seen = std::collections::HashSet::new();
-        let mut buckets: Vec<(String, Vec<(&str, &str, Parts)>)> = Vec::new();
+        let mut buckets: Vec<(String, Bucket)> = Vec::new();
         let mut index: HashMap<String, usize> = HashMap::new();
         for job in jobs.iter().filter(|job| job.group) {
             let Some(deck) = job.attempts.first() else { continue };
@@ -301,9 +304,9 @@ impl Pool {
     /// Runs one group, stores and holds every entry that it settled, and reports the others.
     fn run_one_group(&self, templates: &Templates, group: &[(&str, &str, Parts)]) -> Vec<String> {
         let entries: Vec<(&str, &Parts)> = group.iter().map(|(label, _, parts)| (*label, parts)).collect();
-        let outcome = group_deck(templates, &entries).and_then(|deck| {
+        let outcome = group_deck(templates, &entries).map(|deck| {
             let results = self.run_group(&deck);
-            Ok((deck, results))
+            (deck, results)
         });
         let (deck, results) = match outcome {
             Ok((deck, Ok(results))) => (Some(deck), results),
