@@ -540,3 +540,5 @@ A reviewer was given only the issue, the design's section "Deck writer and job p
      - Single runs and group sections treat warnings alike, as no failure. A group failure is no attempt: the entry runs its first attempt again alone, and an entry that does not settle in its group goes on to its second attempt alone.
 
 The reviewer did not probe capacitance or truth decks, path decks, groups of 32 entries or any timing.
+
+A helper drew 25 mutants of the group code (src/group.rs, ``spice_number`` and the group functions of src/pool.rs, seed 2023) at commit 7b776fa and ran the unit tests and tests/groups.rs on each. 16 were killed and 9 survived. Tests were then added for six of the survivors: a load of 0 F or -10 fF, a ``.meas`` line without a name, a deck with one more shared line than the first entry's (9 against 8), a measurement printed as ``nan`` (``decks_that_cannot_be_entries_are_refused``, ``a_deck_with_one_more_shared_line_is_refused``, ``garbled_sections_fail_their_entries``), and a complete log from a run that exits 1 (tests/group_exit.rs, with a stand-in for ngspice on PATH). The progress rule moved into a function of its own and is tested at 21 groups (lines at 2, 4 ... 20 and 21), and ``split_sizes`` is tested down to groups of one. The mutants were not drawn again after these tests. One survivor is judged equivalent: the log is removed before each run, but ``ngspice -o`` starts its log afresh, which the tests show by running two groups in one folder.

@@ -444,12 +444,35 @@ mod tests {
         let step = good.replace("pwl(0 0 0.05n 0 0.55n 1.2", "pwl(0 0 0.05n 0 0.05n 1.2");
         let flat = good.replace("0.55n 1.2 1.67n 1.2 2.17n 0", "0.55n 0");
         let twice = good.replace(".meas tran settle_first", ".meas tran delay_first");
-        for (what, text) in [("two loads", two_loads), ("no .tran", no_tran), ("no .end", no_end), ("a step", step), ("a flat source", flat), ("a name twice", twice)] {
+        let zero_load = good.replace("cload Y 0 0.01p", "cload Y 0 0p");
+        let negative_load = good.replace("cload Y 0 0.01p", "cload Y 0 -0.01p");
+        let unnamed = good.replace(".meas tran settle_first find v(Y) at=1.67n", ".meas tran");
+        let cases = [
+            ("two loads", two_loads),
+            ("no .tran", no_tran),
+            ("no .end", no_end),
+            ("a step", step),
+            ("a flat source", flat),
+            ("a name twice", twice),
+            ("a load of 0 F", zero_load),
+            ("a load of -10 fF", negative_load),
+            ("a .meas line without a name", unnamed),
+        ];
+        for (what, text) in cases {
             let result = Parts::of(&text);
             println!("{what}: {:?}", result.as_ref().err().map(|e| e.to_string()));
             assert!(result.is_err(), "{what} must be refused");
         }
         assert!(group_deck(&templates(), &[]).is_err());
+    }
+
+    #[test]
+    fn a_deck_with_one_more_shared_line_is_refused() {
+        // Title, digest, .temp, vdd, source, x1, load, .save: 8 shared lines against 9
+        let a = Parts::of(&deck("0.01", "0.55", "3.29", "25")).unwrap();
+        let b = Parts::of(&deck("0.01", "0.55", "3.29", "25").replace(".end\n", ".option reltol=1e-4\n.end\n")).unwrap();
+        let message = group_deck(&templates(), &[("a", &a), ("b", &b)]).unwrap_err().to_string();
+        assert!(message.contains("9 shared lines, not 8"), "{message}");
     }
 
     #[test]
@@ -590,6 +613,9 @@ mod tests {
         assert!(messages[1].contains("settle_first is printed twice"));
         assert!(messages[2].contains("settle_first is missing"));
         assert!(messages[3].contains("failed"));
+        let log = good(1).replace("delay_first         =  1.234567e-10", "delay_first         =  nan");
+        let message = format!("{:#}", read_log(&log, &[expect()]).unwrap()[0].as_ref().unwrap_err());
+        assert!(message.contains("delay_first is not finite"), "{message}");
         assert!(messages[4].contains("ebcor_input_slew is missing"));
         assert!(messages[5].contains("ends inside its section"));
         assert!(messages[6].contains("no section"));
@@ -629,5 +655,9 @@ mod tests {
         assert_eq!(split_sizes(5, 2), [2, 2, 1]);
         assert_eq!(split_sizes(70, 100), [24, 23, 23]);
         assert!(split_sizes(0, 4).is_empty());
+
+        // No group is larger than asked, down to one entry
+        assert_eq!(split_sizes(3, 1), [1, 1, 1]);
+        assert_eq!(split_sizes(2, 0), [1, 1]);
     }
 }

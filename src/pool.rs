@@ -284,14 +284,13 @@ impl Pool {
         report(format!("{stage}: {total} decks in {} groups", groups.len()));
 
         let done = AtomicUsize::new(0);
-        let step = (groups.len() / 10).max(1);
         let held: Vec<Vec<String>> = self.threads.install(|| {
             groups
                 .par_iter()
                 .map(|group| {
                     let keys = self.run_one_group(templates, group);
                     let count = done.fetch_add(1, Ordering::Relaxed) + 1;
-                    if count == groups.len() || count % step == 0 {
+                    if tenth(count, groups.len()) {
                         report(format!("{stage}: {count}/{} groups done", groups.len()));
                     }
                     keys
@@ -513,6 +512,11 @@ impl Pool {
     }
 }
 
+/// Whether a count of done items is due for a progress line, about every tenth of the total and at the last.
+fn tenth(count: usize, total: usize) -> bool {
+    count == total || count.is_multiple_of((total / 10).max(1))
+}
+
 /// Every result of a batch, or one error that names each failure.
 fn all_ok<T>(stage: &str, noun: &str, results: Vec<Result<T>>) -> Result<Vec<T>> {
     let errors: Vec<String> = results.iter().filter_map(|r| r.as_ref().err().map(|e| format!("{e:#}"))).collect();
@@ -628,6 +632,15 @@ mod tests {
         assert!(message.contains("k_hot_") && !message.contains("k_cold_"), "{message}");
         let kept: Vec<String> = std::fs::read_dir(build.path().join("failed")).unwrap().map(|e| e.unwrap().file_name().to_string_lossy().to_string()).collect();
         assert!(kept.iter().any(|name| name.starts_with("k_hot_") && name.ends_with(".sp")), "{kept:?}");
+    }
+
+    #[test]
+    fn group_progress_comes_every_tenth_and_at_the_last() {
+        // 21 groups give a step of 2, so lines at 2, 4 ... 20 and 21
+        let due: Vec<usize> = (1..=21).filter(|count| tenth(*count, 21)).collect();
+        assert_eq!(due, [2, 4, 6, 8, 10, 12, 14, 16, 18, 20, 21]);
+        let due: Vec<usize> = (1..=3).filter(|count| tenth(*count, 3)).collect();
+        assert_eq!(due, [1, 2, 3]);
     }
 
     #[test]
