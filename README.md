@@ -128,7 +128,7 @@ The sample flow brackets inv_2's cell_fall at its middle and lowest entries and 
 
 FLOW defaults to flows/sample.toml. `--jobs N` sets the number of ngspice workers (the default is the number of cores), and `--no-cache` runs every deck again. Results are cached in build/cache, keyed by the SHA-256 of the full deck text, and each worker runs in its own folder under build/runs, named by its process and worker number, so two flows can share one build folder. `ebcor verify` also prints the uniform-subsample comparison and the histograms.
 
-Starting ngspice and parsing the kit's models costs most of a small deck's time, so the pool runs the arc, capacitance and truth decks of one circuit as entries of one ngspice process. The pool takes each deck's load line, pwl source line, `.tran` line and `.meas` lines out, and groups the decks whose remaining text is byte-identical, so decks that differ in `.temp`, the supply, the corner, the cell, the side state or the step rule never share a process. A group holds at most 32 entries, fewer when the workers would otherwise run out of groups. Path decks always run alone. The group deck is written from decks/group.sp and decks/group_entry.sp. It holds the common netlist with the first entry's lines, one reference capacitor for each entry's load, and a `.control` block. For each entry the block echoes a begin marker, runs `destroy all`, sets the load from its reference capacitor and the ramp with `alter @vA[pwl]` (the deck's own source), runs the entry's `tran` and `meas` commands, measures its own input slew and both input edges, prints its load back and echoes an end marker.
+Starting ngspice and parsing the kit's models costs most of a small deck's time, so the pool runs the arc, capacitance and truth decks of one circuit as entries of one ngspice process. The pool takes each deck's load line, pwl source line, `.tran` line and `.meas` lines out, and groups the decks whose remaining text is byte-identical, so decks that differ in `.temp`, the supply, the corner, the cell, the side state or the step rule never share a process. A group holds at most 32 entries, fewer when the workers would otherwise run out of groups. Path decks always run alone. At one point each capacitance and truth deck has a circuit of its own, so in practice these run alone too, and the groups are made of arc decks. The group deck is written from decks/group.sp and decks/group_entry.sp. It holds the common netlist with the first entry's lines, one reference capacitor for each entry's load, and a `.control` block. For each entry the block echoes a begin marker, runs `destroy all`, sets the load from its reference capacitor and the ramp with `alter @vA[pwl]` (the deck's own source), runs the entry's `tran` and `meas` commands, measures its own input slew and both input edges, prints its load back and echoes an end marker.
 
 Each group runs as `ngspice -b -o group.log`, so errors stay in order with the markers. An entry fails when its section reports an error, a failed measurement or an aborted transient, when a measurement is missing or printed twice, when the section is truncated or missing, or when its input slew, first-edge time, second-edge time or load differs from its own deck's by more than 1e-4 of the value. An error outside every section, markers out of order or a non-zero exit fail the whole group. Each value is stored under the SHA-256 of the entry's own single deck, as a run alone would store it, so the cache and the committed reports keep their keys. An entry that fails in its group runs again alone under the usual attempt rules, and one that does not settle goes on to its next attempt alone. The group deck and its log are then kept in build/failed. The last line of report.md counts the decks run in groups, the grouped runs and the entries that ran again alone.
 
