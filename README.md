@@ -16,16 +16,18 @@ The library is then judged by `signoff`, a tool that the project needs on the ma
 
     signoff run signoff/sample.toml
 
-Only a last line of `SIGNOFF PASS` is signed off. Rows that are not met or not built yet stand in signoff/pending with their reasons. .ci/run performs every step above on an empty cache, prints the pending list and the time of each step, and fails when an accuracy gate stands on the list. It must end within 60 minutes on 2 cores. A run on a clean clone at commit c092d67, held to 2 cores with taskset, took these times:
+Only a last line of `SIGNOFF PASS` is signed off. Rows that are not met or not built yet stand in signoff/pending with their reasons. .ci/run performs every step above on an empty cache, prints the pending list and the time of each step, and fails when an accuracy gate stands on the list. It must end within 60 minutes on 2 cores. A run on a clean clone at commit c22781d, held to 2 cores with taskset while a flight flow ran on four other cores, took these times:
 
 | Step | Time on 2 cores |
 |---|---|
-| build | 72 s |
-| tests | 102 s |
-| sample flow with an empty cache | 957 s |
-| `signoff run signoff/sample.toml` | 96 s |
-| `signoff run signoff/flight.toml` | 74 s |
-| whole run | 1,301 s |
+| build | 70 s |
+| tests | 91 s |
+| sample flow with an empty cache | 537 s |
+| `signoff run signoff/sample.toml` | 153 s |
+| `signoff run signoff/flight.toml` | 109 s |
+| whole run | 960 s |
+
+The sample flow runs its decks in groups (see "Stage commands"). A run made the same way at commit 0951183, before the groups, while a benchmark ran on two other cores, took 1,291 s, of which the sample flow took 940 s.
 
 A default arc (a pin with several side states and no `when`) takes, at every table entry, the largest value over its side states, delay and transition each on its own. The same rule gives the direct reference that the arc is scored against, at every grid entry and at every cell centre, and grid refinement checks each default arc at the midpoints and cell centres as it checks the stimuli.
 
@@ -43,7 +45,7 @@ flows/flight.toml characterises the seven cells of the mission (sg13g2_inv_2, sg
 
 It runs on a developer's machine with its cache kept, because it needs over 300,000 decks. It can be stopped and started again, and finished decks are taken from build/cache. Its Liberty files are committed to lib/flight and its report to reports/flight-tt.md, both from a run on a clean commit, and CI signs the committed files off again with `signoff run signoff/flight.toml`.
 
-The nine tt libraries are committed. The eight ss and ff libraries are not, because no flight run with ss and ff has finished yet: from an empty cache it needs about 9 h on 8 cores, mostly for the ss and ff decks at 160 steps per edge. In the run "flight flow c574aad19d1d commit 3c6712fbdcea" with 8 workers, a training point of 3,155 decks took 3.3 min at tt and 6.8 min at ss, and the run was stopped at the third ss point. Their corners stand in signoff/pending as `flight:liberty:CORNER/present`, and CI accepts a flight verdict of SIGNOFF OPEN only while no other flight row stands.
+The nine tt libraries are committed. The eight ss and ff libraries are not, because no flight run with ss and ff has finished yet: from an empty cache it needs about 9 h on 8 cores, mostly for the ss and ff decks at 160 steps per edge. In the run "flight flow c574aad19d1d commit 3c6712fbdcea" with 8 workers, a training point of 3,155 decks took 3.3 min at tt and 6.8 min at ss, and the run was stopped at the third ss point. With the decks run in groups, the ss point ss_1p25V_70C took 12.0 min on 4 workers in the run "flight flow a89ffac3b56d commit 24ba357d762a", so grouping saves only about a tenth of the ss and ff time, where each deck's simulation outweighs the start of ngspice. Their corners stand in signoff/pending as `flight:liberty:CORNER/present`, and CI accepts a flight verdict of SIGNOFF OPEN only while no other flight row stands.
 
 Until such a run finishes, the nine tt libraries, reports/flight-tt.md, reports/paths.md and reports/inversion.md come from flows/flight-tt.toml, which is flows/flight.toml without the joint processes and their points:
 
