@@ -176,10 +176,9 @@ impl Pool {
             self.hits.fetch_add(1, Ordering::Relaxed);
             return Ok(measures);
         }
-        self.pdk_root.as_ref().with_context(|| format!("{} is not PDK_ROOT/NAME/libs.tech/ngspice/.spiceinit", self.spiceinit.display()))?;
         let folder = self.worker_folder()?;
         std::fs::write(folder.join("deck.sp"), deck)?;
-        let output = self.ngspice(&folder).arg("deck.sp").output().context("starting ngspice")?;
+        let output = self.ngspice(&folder)?.arg("deck.sp").output().context("starting ngspice")?;
         self.runs.fetch_add(1, Ordering::Relaxed);
         let log = format!("{}\n{}", String::from_utf8_lossy(&output.stdout), String::from_utf8_lossy(&output.stderr));
 
@@ -210,14 +209,12 @@ impl Pool {
         Ok(folder)
     }
 
-    /// An ngspice command in batch mode on one thread, in a run folder.
-    fn ngspice(&self, folder: &Path) -> Command {
+    /// An ngspice command in batch mode on one thread, in a run folder, with the kit's PDK_ROOT.
+    fn ngspice(&self, folder: &Path) -> Result<Command> {
+        let root = self.pdk_root.as_ref().with_context(|| format!("{} is not PDK_ROOT/NAME/libs.tech/ngspice/.spiceinit", self.spiceinit.display()))?;
         let mut command = Command::new("ngspice");
-        command.arg("-b").current_dir(folder).env("PDK", "ihp-sg13g2").env("OMP_NUM_THREADS", "1");
-        if let Some(root) = &self.pdk_root {
-            command.env("PDK_ROOT", root);
-        }
-        command
+        command.arg("-b").current_dir(folder).env("PDK", "ihp-sg13g2").env("PDK_ROOT", root).env("OMP_NUM_THREADS", "1");
+        Ok(command)
     }
 
     /// Runs a group deck with its log in one file, so that errors stay in order with the entry markers.
@@ -225,12 +222,11 @@ impl Pool {
     /// Anything that ngspice still writes to its standard output or error is read as lying
     /// outside every entry, so that it fails the group when it reports an error.
     pub fn run_group(&self, group: &GroupDeck) -> Result<Vec<Result<Measures>>> {
-        self.pdk_root.as_ref().with_context(|| format!("{} is not PDK_ROOT/NAME/libs.tech/ngspice/.spiceinit", self.spiceinit.display()))?;
         let folder = self.worker_folder()?;
         let log_path = folder.join("group.log");
         let _ = std::fs::remove_file(&log_path);
         std::fs::write(folder.join("group.sp"), &group.text)?;
-        let output = self.ngspice(&folder).arg("-o").arg("group.log").arg("group.sp").output().context("starting ngspice")?;
+        let output = self.ngspice(&folder)?.arg("-o").arg("group.log").arg("group.sp").output().context("starting ngspice")?;
         self.group_runs.fetch_add(1, Ordering::Relaxed);
         let log = std::fs::read_to_string(&log_path).context("ngspice wrote no group log")?;
         let log = format!("{log}\n{}\n{}", String::from_utf8_lossy(&output.stdout), String::from_utf8_lossy(&output.stderr));
