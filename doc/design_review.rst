@@ -542,3 +542,16 @@ A reviewer was given only the issue, the design's section "Deck writer and job p
 The reviewer did not probe capacitance or truth decks, path decks, groups of 32 entries or any timing.
 
 A helper drew 25 mutants of the group code (src/group.rs, ``spice_number`` and the group functions of src/pool.rs, seed 2023) at commit 7b776fa and ran the unit tests and tests/groups.rs on each. 16 were killed and 9 survived. Tests were then added for six of the survivors: a load of 0 F or -10 fF, a ``.meas`` line without a name, a deck with one more shared line than the first entry's (9 against 8), a measurement printed as ``nan`` (``decks_that_cannot_be_entries_are_refused``, ``a_deck_with_one_more_shared_line_is_refused``, ``garbled_sections_fail_their_entries``), and a complete log from a run that exits 1 (tests/group_exit.rs, with a stand-in for ngspice on PATH). The progress rule moved into a function of its own and is tested at 21 groups (lines at 2, 4 ... 20 and 21), and ``split_sizes`` is tested down to groups of one. The mutants were not drawn again after these tests. One survivor is judged equivalent: the log is removed before each run, but ``ngspice -o`` starts its log afresh, which the tests show by running two groups in one folder.
+
+Distinct adder paths
+--------------------
+
+OpenSTA lists one pin path once for each arc that it can take through a cell with conditional or default arcs. In reports/paths.md of the run "flight flow ce32460bb7c7 commit dae246e32bd5", the 35 adder rows of the seven flight points held three distinct paths, so each point's five simulated paths were fewer than five. The paths stage now merges OpenSTA's rows by their pins and edges, keeps each path's largest arrival as OpenSTA's default timing with the arrivals of its other rows beside it, and simulates the first five distinct true paths. It asks OpenSTA for the 200 slowest rows. On the committed flight libraries the five distinct true paths and the false paths before them took 32 to 36 rows at each point, of which 22 to 25 repeated an earlier path. The path gate also fails a point whose compared adder paths are not five distinct ones. Tests ``a_pin_path_through_two_arcs_of_one_cell_counts_once_with_its_larger_arrival`` (rows in both orders), ``five_distinct_true_paths_are_taken_past_repeats_and_false_paths``, ``four_distinct_true_paths_fail_with_their_names`` and ``path_gate_needs_five_distinct_adder_paths`` in tests/paths.rs. This is a repair of the paths stage. The design was not changed, so no reviewer was asked.
+
+The survivors of the random mutant draw with seed 20261226 (30 mutants, 25 killed) each have a test that kills it. Each test was run with the mutant applied to a copy of the file and failed:
+
+- ``c * supplies.len() + i`` to ``c / supplies.len() + i`` in the path sweep of the inversion stage. The indexing moved into ``path_sweep`` unchanged, and ``each_swept_path_keeps_its_own_differences`` (tests/inversion.rs) sweeps two paths whose hot-minus-cold differences are +1, +2, +3 ps and -5, -6, -7 ps, in both orders.
+- ``a.cell == info.name`` to ``!=`` in the Liberty writer of a prediction: ``each_written_cell_holds_only_its_own_arcs`` (tests/corners.rs) writes inv_2 and buf_8, each with one arc from A, at 0.11 ns and 0.22 ns, and each cell must hold one timing group with its own values only.
+- ``chars.get(k + 1)`` to ``chars.get(k - 1)`` in the Liberty tokenizer: ``a_word_ends_where_a_comment_follows_it_directly`` reads ``abc/*x*/ ;`` as the word abc and a semicolon. Under the mutant the tokenizer no longer ends, and the test process is killed.
+- The '-' in the decks column of a basis that was not rebuilt at every point: ``a_joint_process_not_rebuilt_from_the_own_basis_at_every_point_says_so`` (tests/corners.rs) requires the row's whole text.
+- ``after > 1.0`` to ``>=`` in the bend check, which the bend issue judged equivalent: ``a_bend_of_exactly_the_share_gains_no_point`` builds two side states that cross at 0.5 ns with dyadic values, so that the bend is exactly 1 ns against a share of exactly 1 ns (0.4 times 5% of 50 ns). The table keeps its grid, and one more nanosecond of spread gains the crossing.

@@ -201,6 +201,30 @@ mod tests {
     }
 
     #[test]
+    fn a_bend_of_exactly_the_share_gains_no_point() {
+        // Two side states cross at slew 0.5 ns: 49 to 51 ns and 51 to 49 ns from 0.25 to 0.75 ns,
+        // the same at both loads. Both read 50 ns at 0.5 ns, where the default reads 51 ns, so the
+        // bend is 1 ns against 0.4 * 0.05 * 50 = 1 ns, exactly the share. Every other eighth bends less.
+        println!("bend_table: a bend of exactly 1.000 share keeps the table as it is");
+        let grid = Grid { slews: vec![0.25, 0.75], loads: vec![0.01, 0.02] };
+        let rising = Table { grid: grid.clone(), values: vec![vec![49.0, 49.0], vec![51.0, 51.0]] };
+        let falling = Table { grid, values: vec![vec![51.0, 51.0], vec![49.0, 49.0]] };
+        let bent = bend_table(&[&rising, &falling]).unwrap();
+        assert_eq!(bent.before, 1.0);
+        assert_eq!(bent.after, 1.0);
+        assert_eq!(bent.added, (0, 0));
+        assert_eq!(bent.table.grid.slews, [0.25, 0.75]);
+
+        // One more nanosecond of spread gives 2 ns against 1 ns, which gains the crossing
+        let rising = Table { values: vec![vec![48.0, 48.0], vec![52.0, 52.0]], ..rising };
+        let falling = Table { values: vec![vec![52.0, 52.0], vec![48.0, 48.0]], ..falling };
+        let bent = bend_table(&[&rising, &falling]).unwrap();
+        assert_eq!(bent.before, 2.0);
+        assert_eq!(bent.added, (1, 0));
+        assert_eq!(bent.table.grid.slews, [0.25, 0.5, 0.75]);
+    }
+
+    #[test]
     fn crossing_members_gain_a_point_at_the_crossing() {
         // a rises from 0.10 to 0.30 ns, b stays at 0.20 ns: they cross at 0.2 ns of slew. The
         // default corners are 0.20 and 0.30, so its lookup at 0.2 ns is 0.25 where the larger

@@ -11,7 +11,7 @@ use crate::score::{Baseline, Worst, worst_kept};
 use crate::stages::grid::GridResult;
 use crate::scaling::{BASE_TEMP, BASE_VDD, CornerCount, TEMP_POINTS, VOLT_POINTS};
 use crate::stages::inversion::{EntrySweep, Inversion, PATH_STEP, TableSweep, found_text, offset_mv, row_flag};
-use crate::stages::paths::{PATH_BOUND, PointPaths, worst_case_path, worst_path};
+use crate::stages::paths::{ADDER, Compared, PATH_BOUND, PointPaths, worst_case_path, worst_path};
 use crate::stages::predict::{Prediction, bends};
 use crate::stages::step::StepStudy;
 use crate::stages::verify::Verification;
@@ -374,16 +374,33 @@ pub fn paths_report(run_id: &str, results: &[PointPaths], settings: &crate::flow
             Some(reason) => writeln!(text, "The adder was not mapped: {reason}\n").unwrap(),
             None => {
                 let cells: Vec<String> = point.adder_cells.iter().map(|(cell, count)| format!("{count} {cell}")).collect();
+                let adder: Vec<&Compared> = point.compared.iter().filter(|c| c.design == ADDER).collect();
+                let rows: usize = adder.iter().map(|c| 1 + c.repeats.len()).sum::<usize>() + point.false_paths.iter().map(|f| 1 + f.repeats.len()).sum::<usize>();
                 writeln!(
                     text,
-                    "ABC mapped the adder to {}. OpenSTA gave {} adder paths, and the first {} that are true were simulated. \
+                    "ABC mapped the adder to {}. OpenSTA gave {} adder rows, which hold {} distinct paths (pins and edges). \
+                     In falling delay order, the first {} distinct true paths and the false ones before them take {rows} rows, {} of which repeat an earlier path through another arc of a cell. \
                      The worst path timed again from the SDF that OpenSTA wrote arrives at {} ns.\n",
                     cells.join(", "),
                     point.candidates,
-                    point.compared.iter().filter(|c| c.design == "adder4").count(),
+                    point.distinct,
+                    adder.len(),
+                    rows - adder.len() - point.false_paths.len(),
                     point.sdf_arrival.map(number).unwrap_or_else(|| "none".into())
                 )
                 .unwrap();
+                writeln!(text, "| adder path | start | end | OpenSTA rows | OpenSTA (ns) | arrivals of its repeats (ns) | under the vector (ns) | ngspice (ns) | error | error under the vector |\n|---|---|---|---|---|---|---|---|---|---|").unwrap();
+                for (n, c) in adder.iter().enumerate() {
+                    let ends: Vec<&str> = c.path.split_whitespace().collect();
+                    let (start, end) = (format!("{} {}", ends[0], ends[1]), format!("{} {}", ends[ends.len() - 2], ends[ends.len() - 1]));
+                    let repeats = if c.repeats.is_empty() { "none".to_string() } else { c.repeats.iter().map(|a| format!("{a:.5}")).collect::<Vec<_>>().join(", ") };
+                    let (case, case_error) = match (c.case_sta, c.case_error()) {
+                        (Some(sta), Some(error)) => (format!("{sta:.5}"), format!("{:+.2}%", 100.0 * error)),
+                        _ => ("none".to_string(), "none".to_string()),
+                    };
+                    writeln!(text, "| {} | {start} | {end} | {} | {:.5} | {repeats} | {case} | {:.5} | {:+.2}% | {case_error} |", n + 1, 1 + c.repeats.len(), c.sta, c.spice, 100.0 * c.error()).unwrap();
+                }
+                writeln!(text).unwrap();
             }
         }
         writeln!(text, "| design | side inputs | OpenSTA (ns) | OpenSTA under the vector (ns) | ngspice (ns) | error | error under the vector | path |\n|---|---|---|---|---|---|---|---|").unwrap();
@@ -396,9 +413,9 @@ pub fn paths_report(run_id: &str, results: &[PointPaths], settings: &crate::flow
         }
         if !point.false_paths.is_empty() {
             writeln!(text, "\nFalse adder paths, passed over in falling delay order:\n").unwrap();
-            writeln!(text, "| OpenSTA (ns) | enumeration | path |\n|---|---|---|").unwrap();
+            writeln!(text, "| OpenSTA (ns) | OpenSTA rows | enumeration | path |\n|---|---|---|---|").unwrap();
             for f in &point.false_paths {
-                writeln!(text, "| {:.5} | {} | {} |", f.arrival, f.result, f.path).unwrap();
+                writeln!(text, "| {:.5} | {} | {} | {} |", f.arrival, 1 + f.repeats.len(), f.result, f.path).unwrap();
             }
         }
     }

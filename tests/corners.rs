@@ -614,3 +614,69 @@ fn a_prediction_counts_each_deck_it_asks_for_from_an_empty_and_a_warm_cache() {
     assert_eq!(count("warm cache"), (3, 3, 3));
     assert_eq!(count("warm cache again"), (3, 3, 6));
 }
+
+#[test]
+fn each_written_cell_holds_only_its_own_arcs() {
+    eprintln!("liberty: inv_2 and buf_8, each with one arc from A, written with every inv_2 entry at 0.11 ns and every buf_8 entry at 0.22 ns");
+    let folder = tempfile::tempdir().unwrap();
+    let run = one_inverter_run(folder.path(), "[\"typical\"]", "");
+    let buffer = Stimulus { cell: "sg13g2_buf_8".into(), output: "X".into(), related: "A".into(), side: BTreeMap::new(), positive: true };
+    let mut basis = model("tt", &["tt"], Vec::new());
+    basis.stimuli.push(buffer.clone());
+    basis.grids.push(grid());
+    basis.rows = rows_of(&basis.grids);
+    let buffer_info = ebcor::stages::cells::CellInfo { name: "sg13g2_buf_8".into(), inputs: vec!["A".into()], output: "X".into(), function: "A".into(), area: 2.0, kit_grid: grid(), stimuli: vec![buffer] };
+    let infos = [inverter_info(), buffer_info];
+    let target = run.targets.iter().find(|t| t.name == "typical").unwrap().clone();
+    let mut entries = vec![same(0.11); 6];
+    entries.extend(vec![same(0.22); 6]);
+    let capacitances = BTreeMap::from([("sg13g2_inv_2/A".to_string(), (0.003, 0.004)), ("sg13g2_buf_8/A".to_string(), (0.002, 0.001))]);
+    let prediction = ebcor::stages::predict::Prediction { target, entries, simulated: Vec::new(), capacitances, runs: 0 };
+    let text = ebcor::stages::predict::liberty(&run, &basis, &infos, &prediction, &[]).unwrap();
+
+    // Each cell's text holds one timing group, with its own values only
+    let cell_text = |name: &str| -> String {
+        let start = text.find(&format!("cell (\"{name}\")")).or_else(|| text.find(&format!("cell ({name})"))).unwrap_or_else(|| panic!("no cell {name} in\n{text}"));
+        let rest = &text[start + 5..];
+        rest[..rest.find("\n  cell (").unwrap_or(rest.len())].to_string()
+    };
+    for (name, own, other) in [("sg13g2_inv_2", "0.11", "0.22"), ("sg13g2_buf_8", "0.22", "0.11")] {
+        let cell = cell_text(name);
+        assert_eq!(cell.matches("timing ()").count(), 1, "{name}:\n{cell}");
+        assert!(cell.contains(own), "{name} lacks {own}:\n{cell}");
+        assert!(!cell.contains(other), "{name} holds the other cell's {other}:\n{cell}");
+    }
+}
+
+#[test]
+fn a_joint_process_not_rebuilt_from_the_own_basis_at_every_point_says_so() {
+    eprintln!("process report: two ss points, one of them without the tt-basis rebuild");
+    let folder = tempfile::tempdir().unwrap();
+    let run = one_inverter_run(folder.path(), "[\"typical\"]", "");
+    let tt: Vec<Vec<Entry>> = [0.0, 1.0, 2.0].iter().map(|f| column(&TT_SHAPE, *f)).collect();
+    let ss: Vec<Vec<Entry>> = [0.0, 1.0, 2.0].iter().map(|f| column(&SS_SHAPE, *f)).collect();
+    let all: Vec<Vec<Entry>> = tt.iter().chain(&ss).cloned().collect();
+    let models = [model("tt", &["tt"], families(&tt, &[1])), model("ss", &["tt", "ss"], families(&all, &[1, 4]))];
+    let arc = "sg13g2_inv_2/A";
+    let baseline = |name: &str, runs: usize, figure: f64| ebcor::score::Baseline {
+        name: name.into(),
+        runs,
+        unseen: 4,
+        worst_on_grid: figure,
+        worst_on_grid_at: "on".into(),
+        worst_off_grid: 0.1,
+        worst_off_grid_at: "off".into(),
+        cells: Vec::new(),
+        singular: Vec::new(),
+        arcs: vec![worst(arc, figure)],
+    };
+    let mut rebuilt = verification("slow_a", "ss", vec![worst(arc, 0.3)]);
+    rebuilt.own_basis = Some(baseline("tt basis", 2, 1.7));
+    let mut other = verification("slow_b", "ss", vec![worst(arc, 0.2)]);
+    for v in [&mut rebuilt, &mut other] {
+        v.uniform = Some(baseline("uniform", 3, 2.5));
+    }
+    let verifications = [rebuilt, other];
+    let text = ebcor::report::process_text(&run, &models, &[], &verifications, &[]).unwrap();
+    assert!(text.contains("\n| ss | tt alone | - | 2 | not rebuilt at every point | - | - | - |\n"), "{text}");
+}

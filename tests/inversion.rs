@@ -415,3 +415,33 @@ fn a_search_with_a_sweep_bisects_the_nearest_change() {
     }
     assert_eq!(ebcor::crossing::worst_corner(0.310, 0.300).unwrap(), Worst::Hot);
 }
+
+#[test]
+fn each_swept_path_keeps_its_own_differences() {
+    use ebcor::pool::Measures;
+    use ebcor::stages::inversion::path_sweep;
+    println!("two paths over 1.00, 1.10 and 1.20 V: one hot slower by 1, 2, 3 ps, the other cold slower by 5, 6, 7 ps, in both orders");
+    let supplies = [1.0, 1.1, 1.2];
+    let pair = |cold_ns: f64, hot_ns: f64| -> (Measures, Measures) {
+        let measure = |ns: f64| Measures::from([("delay_first".to_string(), ns * 1e-9)]);
+        (measure(cold_ns), measure(hot_ns))
+    };
+    let slower_hot: Vec<(Measures, Measures)> = [0.001, 0.002, 0.003].iter().map(|d| pair(0.5, 0.5 + d)).collect();
+    let slower_cold: Vec<(Measures, Measures)> = [0.005, 0.006, 0.007].iter().map(|d| pair(0.8 + d, 0.8)).collect();
+    let differences = |swept: &[(Measures, Measures)], c: usize| -> Vec<f64> {
+        path_sweep(swept, c, &supplies, "delay_first").unwrap().iter().map(|s| (s.difference * 1e6).round() / 1e6).collect()
+    };
+    for (first, second) in [(&slower_hot, &slower_cold), (&slower_cold, &slower_hot)] {
+        let swept: Vec<(Measures, Measures)> = first.iter().chain(second.iter()).cloned().collect();
+        assert_eq!(differences(&swept, 0), differences(first, 0));
+        assert_eq!(differences(&swept, 1), differences(second, 0));
+        let supplies_of: Vec<f64> = path_sweep(&swept, 1, &supplies, "delay_first").unwrap().iter().map(|s| s.vdd).collect();
+        assert_eq!(supplies_of, supplies);
+    }
+    assert_eq!(differences(&slower_hot, 0), [0.001, 0.002, 0.003]);
+    assert_eq!(differences(&slower_cold, 0), [-0.005, -0.006, -0.007]);
+
+    println!("a third path that was not swept, and a missing measurement, fail");
+    assert!(path_sweep(&slower_hot, 1, &supplies, "delay_first").is_err());
+    assert!(path_sweep(&slower_hot, 0, &supplies, "delay_second").is_err());
+}

@@ -3,7 +3,8 @@
 use ebcor::logic::TruthTable;
 use ebcor::kit::Kit;
 use ebcor::liberty::{LibArc, LibCell, LibPin, Library, read_header, write_liberty};
-use ebcor::stages::paths::{Chain, Compared, PointPaths, case_constants, chain_netlist, chains, check_sdf, check_yosys_log, liberty_logic, non_unate_pins, path_gate, path_nets, time_under_vector, verilog, worst_case_path, worst_path};
+use ebcor::stages::paths::{Chain, Compared, PointPaths, case_constants, distinct_paths, select_true, chain_netlist, chains, check_sdf, check_yosys_log, liberty_logic, non_unate_pins, path_gate, path_nets, time_under_vector, verilog, worst_case_path, worst_path};
+use ebcor::netlist::Sensitisation;
 use ebcor::sta::{Case, PathPoint, TimedPath, Timing, time};
 use ebcor::stages::cells::CellInfo;
 use ebcor::table::{Grid, Table};
@@ -343,7 +344,7 @@ fn non_unate_pins_are_those_with_both_senses() {
 }
 
 fn compared(design: &str, sta: f64, spice: f64) -> Compared {
-    Compared { point: "p".into(), design: design.into(), path: "x".into(), side: "none".into(), sta, spice, case_sta: None }
+    Compared { point: "p".into(), design: design.into(), path: "x".into(), side: "none".into(), sta, spice, case_sta: None, repeats: Vec::new() }
 }
 
 #[test]
@@ -385,7 +386,7 @@ fn worst_path_keeps_the_first_of_equal_errors() {
 
 #[test]
 fn path_gate_holds_the_ten_percent_bound() {
-    let at = |errors: &[(f64, f64)]| PointPaths { point: "p".into(), compared: errors.iter().map(|(s, n)| compared("a", *s, *n)).collect(), ..Default::default() };
+    let at = |errors: &[(f64, f64)]| adder_point(errors.iter().map(|(s, n)| compared("a", *s, *n)).collect());
 
     println!("9.9% meets the bound and 10.1% misses it, either sign");
     assert!(path_gate(&[at(&[(1.099, 1.0), (0.95, 1.0)])]).is_ok());
@@ -393,7 +394,7 @@ fn path_gate_holds_the_ten_percent_bound() {
     assert!(path_gate(&[at(&[(0.899, 1.0)])]).is_err());
 
     println!("a point with no compared path, no point at all, and a NaN delay fail");
-    assert!(path_gate(&[at(&[])]).is_err());
+    assert!(path_gate(&[PointPaths { point: "p".into(), ..Default::default() }]).is_err());
     assert!(path_gate(&[]).is_err());
     assert!(path_gate(&[at(&[(f64::NAN, 1.0)])]).is_err());
 }
@@ -402,7 +403,7 @@ fn path_gate_holds_the_ten_percent_bound() {
 fn path_gate_meets_an_error_of_exactly_ten_percent() {
     println!("errors of exactly +10% and -10% meet the bound");
     // (11 - 10) / 10 = 0.1 and (9 - 10) / 10 = -0.1, both rounded to the double of PATH_BOUND
-    let at = PointPaths { point: "p".into(), compared: vec![compared("a", 11.0, 10.0), compared("b", 9.0, 10.0)], ..Default::default() };
+    let at = adder_point(vec![compared("a", 11.0, 10.0), compared("b", 9.0, 10.0)]);
     assert!(path_gate(&[at]).is_ok());
 }
 
@@ -580,12 +581,24 @@ fn a_vector_must_set_every_other_primary_input() {
 }
 
 fn adder(sta: f64, case_sta: Option<f64>, spice: f64) -> Compared {
-    Compared { point: "p".into(), design: "adder4".into(), path: format!("{sta} {case_sta:?}"), side: "cin=1".into(), sta, spice, case_sta }
+    Compared { point: "p".into(), design: "adder4".into(), path: format!("{sta} {case_sta:?}"), side: "cin=1".into(), sta, spice, case_sta, repeats: Vec::new() }
+}
+
+/// An adder path of no error with a path text of its own.
+fn exact_adder(n: usize) -> Compared {
+    Compared { path: format!("exact {n}"), ..adder(1.0, Some(1.0), 1.0) }
+}
+
+/// A point whose adder compares the given paths and enough exact ones for five in all.
+fn adder_point(mut compared: Vec<Compared>) -> PointPaths {
+    let given = compared.iter().filter(|c| c.design == "adder4").count();
+    compared.extend((given..5).map(exact_adder));
+    PointPaths { point: "p".into(), compared, ..Default::default() }
 }
 
 #[test]
 fn path_gate_holds_the_bound_under_the_vector_too() {
-    let at = |compared: Vec<Compared>| PointPaths { point: "p".into(), compared, ..Default::default() };
+    let at = adder_point;
 
     println!("default timing +9.9% and under the vector +10.1% misses; +9.9% under both meets; either order");
     assert!(path_gate(&[at(vec![adder(1.099, Some(1.099), 1.0), adder(1.0, Some(1.0), 1.0)])]).is_ok());
@@ -602,4 +615,125 @@ fn path_gate_holds_the_bound_under_the_vector_too() {
     assert_eq!(worst_case_path(&[small.clone(), large.clone()]).unwrap().case_sta, Some(0.95));
     assert_eq!(worst_case_path(&[large, small]).unwrap().case_sta, Some(0.95));
     assert!(worst_case_path(&[compared("chain", 1.0, 1.0)]).is_none());
+}
+
+/// OpenSTA's report of a path from a through one xnor2_1 to y, arriving at the given time.
+fn xnor_row(start: &str, instance: &str, rise: bool, arrival: f64) -> String {
+    let (edge, out) = if rise { ("^", "v") } else { ("v", "^") };
+    format!(
+        "Startpoint: {start} (input port clocked by virtual)
+Endpoint: y (output port clocked by virtual)
+Path Group: virtual
+Path Type: max
+
+       Cap       Slew      Delay       Time   Description
+-----------------------------------------------------------------------------------
+              0.00000    0.00000    0.00000   clock virtual (rise edge)
+                         0.00000    0.00000   clock network delay (ideal)
+                         0.00000    0.00000 {edge} input external delay
+   0.00300    0.10000    0.00000    0.00000 {edge} {start} (in)
+              0.10000    0.00000    0.00000 {edge} {instance}/A (sg13g2_xnor2_1)
+   0.01000    0.05000 {arrival:10.5} {arrival:10.5} {out} {instance}/Y (sg13g2_xnor2_1)
+              0.05000    0.00000 {arrival:10.5} {out} y (out)
+                                 {arrival:10.5}   data arrival time
+
+              0.00000 1000.00000 1000.00000   clock virtual (rise edge)
+                                 1000.00000   data required time
+-----------------------------------------------------------------------------------
+                                  999.90000   slack (MET)
+
+"
+    )
+}
+
+fn adder_report(rows: &[String]) -> Vec<TimedPath> {
+    let text = format!("ebcor report begin adder\n{}ebcor report end adder\nebcor time_paths done\n", rows.concat());
+    ebcor::sta::parse_output(&text).unwrap().remove("adder").unwrap()
+}
+
+#[test]
+fn a_pin_path_through_two_arcs_of_one_cell_counts_once_with_its_larger_arrival() {
+    println!("a ^ x1/A ^ x1/Y v y v through the arcs of B low (0.08100 ns) and B high (0.07300 ns), in both orders, and a v at 0.07500 ns");
+    let high_first = [xnor_row("a", "x1", true, 0.081), xnor_row("a", "x1", true, 0.073), xnor_row("a", "x1", false, 0.075)];
+    let low_first = [xnor_row("a", "x1", true, 0.073), xnor_row("a", "x1", false, 0.075), xnor_row("a", "x1", true, 0.081)];
+    for rows in [&high_first, &low_first] {
+        let distinct = distinct_paths(&adder_report(rows));
+        assert_eq!(distinct.len(), 2);
+        assert_eq!(distinct[0].path.text(), "a ^ x1/A ^ x1/Y v y v");
+        assert_eq!(distinct[0].path.arrival, 0.081);
+        assert_eq!(distinct[0].repeats, [0.073]);
+        assert_eq!(distinct[0].rows(), 2);
+        assert_eq!(distinct[1].path.text(), "a v x1/A v x1/Y ^ y ^");
+        assert_eq!(distinct[1].path.arrival, 0.075);
+        assert!(distinct[1].repeats.is_empty());
+    }
+
+    println!("the same pins with another edge at the output are another path");
+    let distinct = distinct_paths(&adder_report(&[xnor_row("a", "x1", true, 0.081), xnor_row("b", "x1", true, 0.081)]));
+    assert_eq!(distinct.len(), 2);
+}
+
+/// A sensitisation that finds a vector for every path whose start is not listed as false.
+fn by_start<'a>(false_starts: &'a [&'a str]) -> impl FnMut(&TimedPath) -> anyhow::Result<Sensitisation> + 'a {
+    move |path: &TimedPath| {
+        let vector = (!false_starts.contains(&path.start.as_str())).then(|| BTreeMap::from([("cin".to_string(), true)]));
+        Ok(Sensitisation { vector, tried: 1, switching: 0, steady: 0 })
+    }
+}
+
+#[test]
+fn five_distinct_true_paths_are_taken_past_repeats_and_false_paths() {
+    println!("rows: a1 twice, f false, then a2..a5; repeats and the false path are not counted");
+    let rows: Vec<String> = [("a1", 0.09), ("a1", 0.089), ("f", 0.088), ("a2", 0.087), ("a3", 0.086), ("a2", 0.0855), ("a4", 0.085), ("a5", 0.084), ("a6", 0.083)]
+        .iter()
+        .map(|(start, arrival)| xnor_row(start, "x1", true, *arrival))
+        .collect();
+    let distinct = distinct_paths(&adder_report(&rows));
+    assert_eq!(distinct.len(), 7);
+    let selection = select_true(&distinct, 5, by_start(&["f"])).unwrap();
+    let starts: Vec<&str> = selection.chosen.iter().map(|(p, _)| p.path.start.as_str()).collect();
+    assert_eq!(starts, ["a1", "a2", "a3", "a4", "a5"]);
+    assert_eq!(selection.chosen[0].0.repeats, [0.089]);
+    assert_eq!(selection.chosen[1].0.repeats, [0.0855]);
+    assert_eq!(selection.false_paths.len(), 1);
+    assert_eq!(selection.false_paths[0].0.path.start, "f");
+}
+
+#[test]
+fn four_distinct_true_paths_fail_with_their_names() {
+    println!("a1..a4 true, a1 repeated twice more, f false: four distinct true paths in seven rows");
+    let rows: Vec<String> = [("a1", 0.09), ("a1", 0.089), ("a2", 0.088), ("a1", 0.087), ("f", 0.086), ("a3", 0.085), ("a4", 0.084)]
+        .iter()
+        .map(|(start, arrival)| xnor_row(start, "x1", true, *arrival))
+        .collect();
+    let distinct = distinct_paths(&adder_report(&rows));
+    let error = format!("{:#}", select_true(&distinct, 5, by_start(&["f"])).unwrap_err());
+    assert!(error.contains("only 4 of the 5 distinct paths in OpenSTA's 7 rows are true"), "{error}");
+    for start in ["a1", "a2", "a3", "a4"] {
+        assert!(error.contains(&format!("{start} ^ x1/A ^ x1/Y v y v")), "{error}");
+    }
+    assert!(error.contains("false: f ^ x1/A ^ x1/Y v y v (1 vector tried"), "{error}");
+
+    println!("a sensitisation that fails names its path");
+    let error = format!("{:#}", select_true(&distinct, 5, |_: &TimedPath| -> anyhow::Result<Sensitisation> { anyhow::bail!("no net") }).unwrap_err());
+    assert!(error.contains("sensitising a1 ^ x1/A ^ x1/Y v y v"), "{error}");
+}
+
+#[test]
+fn path_gate_needs_five_distinct_adder_paths() {
+    println!("five adder rows of which two are the same path leave the gate undecided");
+    let mut repeated = adder_point(Vec::new());
+    repeated.compared[4].path = repeated.compared[3].path.clone();
+    let error = path_gate(&[repeated]).unwrap_err().to_string();
+    assert!(error.contains("5 adder paths of which 4 are distinct"), "{error}");
+
+    println!("four distinct adder paths leave it undecided, five meet it");
+    let mut four = adder_point(Vec::new());
+    four.compared.pop();
+    assert!(path_gate(&[four]).is_err());
+    assert!(path_gate(&[adder_point(Vec::new())]).is_ok());
+
+    println!("a point whose adder was not mapped is judged on its chains");
+    let unmapped = PointPaths { point: "p".into(), compared: vec![compared("chain a", 1.0, 1.0)], unmapped: Some("no buffer".into()), ..Default::default() };
+    assert!(path_gate(&[unmapped]).is_ok());
 }

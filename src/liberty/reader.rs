@@ -310,6 +310,18 @@ mod tests {
     }
 
     #[test]
+    fn a_word_ends_where_a_comment_follows_it_directly() {
+        // abc/*x*/ ; is the word abc and a semicolon: the slash that opens the comment ends the word
+        println!("tokenize: abc/*x*/ ends its word before the comment");
+        let Tokens { list: tokens, .. } = tokenize("abc/*x*/ ;").unwrap();
+        assert_eq!(tokens, vec![(word("abc"), 1), (Token::Mark(';'), 1)]);
+
+        // A slash after a star is no comment, so a*/d stays one word
+        let Tokens { list: tokens, .. } = tokenize("a*/d ;").unwrap();
+        assert_eq!(tokens, vec![(word("a*/d"), 1), (Token::Mark(';'), 1)]);
+    }
+
+    #[test]
     fn escaped_quote_stays_in_its_string() {
         // when : "A\"B"; is four tokens, and the string keeps the backslash and the quote
         println!("tokenize: an escaped quote neither ends the string nor loses its backslash");

@@ -380,6 +380,18 @@ fn final_result(search: &Search) -> Result<Found> {
     }
 }
 
+/// Hot-minus-cold sweep in ns of one edge of circuit c, from the pairs of every circuit in
+/// circuit order, each over every supply.
+pub fn path_sweep(swept: &[(Measures, Measures)], c: usize, supplies: &[f64], measure: &str) -> Result<Vec<Sample>> {
+    let delay = |m: &Measures| -> Result<f64> { Ok(m.get(measure).copied().with_context(|| format!("path measurement {measure} is missing"))? * 1e9) };
+    let mut sweep = Vec::new();
+    for (i, vdd) in supplies.iter().enumerate() {
+        let (cold, hot) = swept.get(c * supplies.len() + i).with_context(|| format!("no swept pair of path {c} at {vdd} V"))?;
+        sweep.push(Sample { vdd: *vdd, difference: delay(hot)? - delay(cold)? });
+    }
+    Ok(sweep)
+}
+
 /// Timed circuits of every paths point, each once, with the largest expected delay and smallest slew over its points.
 pub fn distinct_circuits(results: &[PointPaths]) -> Vec<TimedCircuit> {
     let mut out: Vec<TimedCircuit> = Vec::new();
@@ -427,11 +439,7 @@ fn path_brackets(run: &Run, model: &Model, results: &[PointPaths]) -> Result<Vec
     let mut owners = Vec::new();
     for (c, timed) in circuits.iter().enumerate() {
         for (measure, name) in &timed.edges {
-            let mut sweep = Vec::new();
-            for (i, vdd) in supplies.iter().enumerate() {
-                let (cold, hot) = &swept[c * supplies.len() + i];
-                sweep.push(Sample { vdd: *vdd, difference: delay(hot, measure)? - delay(cold, measure)? });
-            }
+            let sweep = path_sweep(&swept, c, &supplies, measure)?;
             let estimates = crossings(&sweep).with_context(|| format!("sweep of {name}"))?;
             let mut mine = Vec::new();
             for estimate in &estimates {

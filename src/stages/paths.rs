@@ -4,7 +4,7 @@ use crate::deck::{Point, StepRule, Stimulus};
 use crate::liberty::evaluate;
 use crate::logic::TruthTable;
 use crate::mapping::{LibertyCell, read_cells, readiness, refusal};
-use crate::netlist::{Instance, Netlist, PathPin, read_json, sensitise, spice_node};
+use crate::netlist::{Instance, Netlist, PathPin, Sensitisation, read_json, sensitise, spice_node};
 use crate::path_deck::PathCircuit;
 use crate::pending::{Miss, listed_faults};
 use crate::pool::Measures;
@@ -22,10 +22,10 @@ use std::process::Command;
 /// Bound on the error of a timed path against ngspice at the same point.
 pub const PATH_BOUND: f64 = 0.10;
 
-/// Adder paths taken from OpenSTA, in falling delay order.
-pub const CANDIDATES: usize = 50;
+/// Adder rows asked of OpenSTA in all and for each endpoint, taken in falling delay order.
+pub const CANDIDATES: usize = 200;
 
-/// True adder paths simulated at each point.
+/// Distinct true adder paths simulated at each point.
 pub const TRUE_PATHS: usize = 5;
 
 /// Stages of every chain.
@@ -220,6 +220,9 @@ pub struct Compared {
     /// OpenSTA's delay of an adder path under its own vector (set_case_analysis on every other primary input)
     #[serde(default)]
     pub case_sta: Option<f64>,
+    /// OpenSTA's arrivals of the other rows with the same pins and edges, through other arcs of a cell
+    #[serde(default)]
+    pub repeats: Vec<f64>,
 }
 
 impl Compared {
@@ -289,6 +292,82 @@ pub struct FalsePath {
     pub path: String,
     pub arrival: f64,
     pub result: String,
+    /// Arrivals of the other rows with the same pins and edges
+    #[serde(default)]
+    pub repeats: Vec<f64>,
+}
+
+/// One pin path of OpenSTA's report with the rows that repeat it.
+#[derive(Clone, Debug, PartialEq)]
+pub struct DistinctPath {
+    /// The row with the largest arrival, which is OpenSTA's default timing of the path
+    pub path: TimedPath,
+    /// Arrivals of the other rows, largest first
+    pub repeats: Vec<f64>,
+}
+
+impl DistinctPath {
+    /// OpenSTA rows that the path stands for.
+    pub fn rows(&self) -> usize {
+        1 + self.repeats.len()
+    }
+}
+
+/// Merges the rows of one pin path into one path, in falling order of arrival.
+///
+/// OpenSTA lists a pin path once for each arc that it can take through a cell with conditional
+/// arcs, with the same pins and edges and other arrivals, so paths are told apart by their pins
+/// and edges alone. Each path keeps the largest arrival of its rows, whatever their order.
+pub fn distinct_paths(rows: &[TimedPath]) -> Vec<DistinctPath> {
+    let mut sorted: Vec<&TimedPath> = rows.iter().collect();
+    sorted.sort_by(|a, b| b.arrival.total_cmp(&a.arrival));
+    let mut out: Vec<DistinctPath> = Vec::new();
+    let mut index: BTreeMap<String, usize> = BTreeMap::new();
+    for row in sorted {
+        match index.get(&row.text()) {
+            Some(&i) => out[i].repeats.push(row.arrival),
+            None => {
+                index.insert(row.text(), out.len());
+                out.push(DistinctPath { path: row.clone(), repeats: Vec::new() });
+            }
+        }
+    }
+    out
+}
+
+/// Distinct paths taken for simulation with their vectors, and the false ones passed over before them.
+#[derive(Clone, Debug)]
+pub struct Selection {
+    pub chosen: Vec<(DistinctPath, BTreeMap<String, bool>)>,
+    pub false_paths: Vec<(DistinctPath, String)>,
+}
+
+/// Takes the first `wanted` distinct paths that a vector sensitises, in falling delay order.
+/// Fewer fails, with the true paths found and the false ones named.
+pub fn select_true(distinct: &[DistinctPath], wanted: usize, mut sensitise: impl FnMut(&TimedPath) -> Result<Sensitisation>) -> Result<Selection> {
+    let mut selection = Selection { chosen: Vec::new(), false_paths: Vec::new() };
+    for path in distinct {
+        if selection.chosen.len() == wanted {
+            break;
+        }
+        let found = sensitise(&path.path).with_context(|| format!("sensitising {}", path.path.text()))?;
+        match found.vector {
+            Some(vector) => selection.chosen.push((path.clone(), vector)),
+            None => selection.false_paths.push((path.clone(), found.summary())),
+        }
+    }
+    if selection.chosen.len() < wanted {
+        let rows: usize = distinct.iter().map(DistinctPath::rows).sum();
+        let named = |paths: Vec<String>| if paths.is_empty() { "none".to_string() } else { paths.join("; ") };
+        bail!(
+            "only {} of the {} distinct paths in OpenSTA's {rows} rows are true, fewer than the {wanted} that must be simulated (true: {}; false: {})",
+            selection.chosen.len(),
+            distinct.len(),
+            named(selection.chosen.iter().map(|(p, _)| p.path.text()).collect()),
+            named(selection.false_paths.iter().map(|(p, result)| format!("{} ({result})", p.path.text())).collect())
+        );
+    }
+    Ok(selection)
 }
 
 /// A simulated path netlist with the OpenSTA figures that set its deck, and the compared delays that it measures.
@@ -309,7 +388,11 @@ pub struct PointPaths {
     #[serde(default)]
     pub circuits: Vec<TimedCircuit>,
     pub false_paths: Vec<FalsePath>,
+    /// OpenSTA's adder rows
     pub candidates: usize,
+    /// Distinct pin paths among those rows
+    #[serde(default)]
+    pub distinct: usize,
     pub adder_cells: BTreeMap<String, usize>,
     pub sdf_arrival: Option<f64>,
     /// Arrival difference in ps and the reason, where the SDF round trip passes a non_unate pin and differs
@@ -409,24 +492,26 @@ pub fn point_paths(run: &Run, infos: &[CellInfo], step: StepRule, name: &str) ->
         }
     }
 
-    // Sensitise the adder paths in falling delay order
+    // Sensitise the distinct adder paths in falling delay order
     let mut adder_timed = Vec::new();
     if let Some((netlist, instances, paths, logic, mapped_file)) = &adder {
-        for path in paths {
-            if adder_timed.len() == TRUE_PATHS {
-                break;
-            }
+        let distinct = distinct_paths(paths);
+        result.distinct = distinct.len();
+        let selection = select_true(&distinct, TRUE_PATHS, |path| {
             let pins: Vec<PathPin> = path.points.iter().map(|p| PathPin { pin: p.pin.clone(), rise: p.rise }).collect();
-            let found = sensitise(netlist, logic, &pins).with_context(|| format!("sensitising {}", path.text()))?;
-            let Some(vector) = found.vector.clone() else {
-                result.false_paths.push(FalsePath { point: name.to_string(), path: path.text(), arrival: path.arrival, result: found.summary() });
-                continue;
-            };
+            sensitise(netlist, logic, &pins)
+        })
+        .with_context(|| format!("paths at {name}"))?;
+        for (path, result_text) in &selection.false_paths {
+            result.false_paths.push(FalsePath { point: name.to_string(), path: path.path.text(), arrival: path.path.arrival, result: result_text.clone(), repeats: path.repeats.clone() });
+        }
+        for (distinct_path, vector) in &selection.chosen {
+            let path = &distinct_path.path;
             let nets = path_nets(netlist, path)?;
             let cells: Vec<String> = netlist.instances.iter().map(|i| i.cell.clone()).collect();
             let circuit = PathCircuit {
                 name: format!("adder {} to {}", path.start, path.end),
-                path: format!("{} with {}", path.text(), side_text(&vector)),
+                path: format!("{} with {}", path.text(), side_text(vector)),
                 cells,
                 instances: instances.clone(),
                 levels: vector.iter().map(|(input, high)| (spice_node(input), *high)).collect(),
@@ -436,23 +521,15 @@ pub fn point_paths(run: &Run, infos: &[CellInfo], step: StepRule, name: &str) ->
             };
             let fastest = path.points.iter().map(|p| p.slew).fold(f64::INFINITY, f64::min);
             jobs.push(run.decks.path_job(&circuit, &point, settings.slew, path.arrival, fastest, step)?);
-            let edges = vec![("delay_first".to_string(), format!("adder4 {} with {}", path.text(), side_text(&vector)))];
+            let edges = vec![("delay_first".to_string(), format!("adder4 {} with {}", path.text(), side_text(vector)))];
             result.circuits.push(TimedCircuit { circuit, expected: path.arrival, fastest, edges });
 
             // The same path timed again under its own vector
-            let constants = case_constants(&netlist.inputs, &path.start, &vector).with_context(|| format!("timing {} under its vector", path.text()))?;
+            let constants = case_constants(&netlist.inputs, &path.start, vector).with_context(|| format!("timing {} under its vector", path.text()))?;
             let log = folder.join(format!("sta_case{}.log", adder_timed.len()));
             let timing = Timing { liberty: &liberty, netlist: mapped_file, top: "adder4", mode: "case", slew: settings.slew, load: settings.load, paths: 1, sdf: None, case: Some(Case { constants: &constants, path }) };
             let case_sta = time_under_vector(&script, timing, &log)?;
-            adder_timed.push((path.clone(), side_text(&vector), case_sta));
-        }
-        if adder_timed.len() < TRUE_PATHS {
-            bail!(
-                "paths at {name}: only {} of the {} adder paths from OpenSTA are true, fewer than the {TRUE_PATHS} that must be simulated (false: {})",
-                adder_timed.len(),
-                paths.len(),
-                result.false_paths.iter().map(|f| format!("{} ({})", f.path, f.result)).collect::<Vec<_>>().join("; ")
-            );
+            adder_timed.push((distinct_path.clone(), side_text(vector), case_sta));
         }
     }
 
@@ -469,13 +546,32 @@ pub fn point_paths(run: &Run, infos: &[CellInfo], step: StepRule, name: &str) ->
         let measures = results.next().unwrap();
         let side = chain.stimulus.state().replace(',', " ");
         for (path, measure) in [(first, "delay_first"), (second, "delay_second")] {
-            result.compared.push(Compared { point: name.to_string(), design: format!("chain {}", chain.name), path: path.ends(), side: side.clone(), sta: path.arrival, spice: delay(measures, measure)?, case_sta: None });
+            result.compared.push(Compared {
+                point: name.to_string(),
+                design: format!("chain {}", chain.name),
+                path: path.ends(),
+                side: side.clone(),
+                sta: path.arrival,
+                spice: delay(measures, measure)?,
+                case_sta: None,
+                repeats: Vec::new(),
+            });
         }
     }
-    for (n, (path, side, case_sta)) in adder_timed.iter().enumerate() {
+    for (n, (distinct_path, side, case_sta)) in adder_timed.iter().enumerate() {
         let measures = results.next().unwrap();
         let spice = delay(measures, "delay_first")?;
-        result.compared.push(Compared { point: name.to_string(), design: ADDER.into(), path: path.text(), side: side.clone(), sta: path.arrival, spice, case_sta: Some(*case_sta) });
+        let path = &distinct_path.path;
+        result.compared.push(Compared {
+            point: name.to_string(),
+            design: ADDER.into(),
+            path: path.text(),
+            side: side.clone(),
+            sta: path.arrival,
+            spice,
+            case_sta: Some(*case_sta),
+            repeats: distinct_path.repeats.clone(),
+        });
         eprintln!("paths at {name}: adder path {n} under its own vector: OpenSTA {case_sta:.5} ns, {:+.2}%", 100.0 * (case_sta - spice) / spice);
     }
     for c in &result.compared {
@@ -566,6 +662,17 @@ pub fn path_gate(results: &[PointPaths]) -> Result<()> {
         let Some(worst) = worst_path(&point.compared) else { bail!("no path was compared at {}", point.point) };
         if !(worst.error().abs() <= PATH_BOUND) {
             misses.push(format!("{}: {} {} is {:+.2}% (OpenSTA {:.5} ns, ngspice {:.5} ns)", point.point, worst.design, worst.path, 100.0 * worst.error(), worst.sta, worst.spice));
+        }
+        if point.unmapped.is_none() {
+            let adder: BTreeSet<&str> = point.compared.iter().filter(|c| c.design == ADDER).map(|c| c.path.as_str()).collect();
+            let rows = point.compared.iter().filter(|c| c.design == ADDER).count();
+            if adder.len() < TRUE_PATHS || rows != adder.len() {
+                bail!(
+                    "{} compares {rows} adder paths of which {} are distinct, where {TRUE_PATHS} distinct paths must be, so the path gate is undecided",
+                    point.point,
+                    adder.len()
+                );
+            }
         }
         if let Some(untimed) = point.compared.iter().find(|c| c.design == ADDER && c.case_sta.is_none()) {
             bail!("adder path {} at {} was not timed under its own vector, so the path gate is undecided", untimed.path, point.point);

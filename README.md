@@ -85,7 +85,7 @@ Two kinds of netlist are timed:
 - A chain of eight stages for every stimulus of every cell, that is for each input pin under each side state that passes an edge, with the side inputs tied to that state. The chain nand2_1_A_Bh, for example, runs through pin A with B tied high, and xnor2_1 and mux2_1 S get a chain for each sense. Each stage loads the next, and each chain is simulated with both input edges in one deck. OpenSTA still takes the slew at a cell's output from arcs whose `when` condition the tied inputs make false, so tcl/time_paths.tcl disables those arcs. In the chains it also disables each default arc between two pins that have `when` arcs, because a default arc takes the largest value over its side states, and the tied inputs fix which state holds. OpenSTA's switch `sta_cond_default_arcs_enabled` is not used, because it also drops the plain arcs of a cell's other pins (a21oi_1 A1 and A2).
 - A 4-bit ripple adder (yosys/adder4.v), synthesised by Yosys and mapped by ABC to the point's Liberty with yosys/map_adder.tcl. Yosys writes the mapped adder as Verilog, which OpenSTA reads, and as JSON read back from that Verilog, so both name every instance and net alike. Ebcor reads the JSON. The library must hold an inverter, a two-input NAND and a buffer, each with timing arcs from every input. A library without them is not mapped, and the miss must stand in signoff/pending as `ebcor:NAME:adder:POINT`.
 
-tcl/time_paths.tcl reads the Liberty and the netlist, sets the constraints and reports each chain and up to 50 adder paths with their pins, edges and arrival. The adder is timed with OpenSTA's default settings, so the default arcs take part, and OpenSTA takes at each such pin the largest arc over its side states, while the simulation holds one vector. Each simulated adder path is therefore timed a second time under its own vector (mode `case`): `set_case_analysis` sets every other primary input, and `report_checks` follows the path pin by pin with its edges. OpenSTA then lists as disabled by a constant every arc whose `when` is false, the default arc of each pin whose side inputs are constant, and the arcs of constant inputs, and the script disables each of them by name, because OpenSTA still takes the slew at an output from such arcs. Both timings are reported beside the ngspice delay, and both are held to the 10% bound; a vector that leaves an input unset, or an OpenSTA report of another path, fails the flow. For the adder it also writes the SDF and reads it back, and the worst path timed from the SDF must be the one timed from the Liberty. OpenSTA's write_sdf gives each output edge of a non_unate arc one delay, taken from one input edge, so where either path passes a non_unate pin (xnor2_1 A and B, mux2_1 S) a difference is a miss under `ebcor:NAME:sdf:POINT`, which must stand in signoff/pending with the arrival difference in ps. Elsewhere a difference fails the flow. The adder paths are taken in falling arrival order. For each one, every vector of the other primary inputs is evaluated on the mapped netlist's logic, and the first vector that switches every net of the path in its reported direction and keeps every side input of the path's cells steady is simulated. A path with no such vector is false and is listed with its enumeration result. The first five true paths are simulated, and fewer than five fails the flow.
+tcl/time_paths.tcl reads the Liberty and the netlist, sets the constraints and reports each chain and the adder's 200 slowest rows (`report_checks -group_path_count 200 -endpoint_path_count 200`) with their pins, edges and arrival. The adder is timed with OpenSTA's default settings, so the default arcs take part, and OpenSTA takes at each such pin the largest arc over its side states, while the simulation holds one vector. Each simulated adder path is therefore timed a second time under its own vector (mode `case`): `set_case_analysis` sets every other primary input, and `report_checks` follows the path pin by pin with its edges. OpenSTA then lists as disabled by a constant every arc whose `when` is false, the default arc of each pin whose side inputs are constant, and the arcs of constant inputs, and the script disables each of them by name, because OpenSTA still takes the slew at an output from such arcs. Both timings are reported beside the ngspice delay, and both are held to the 10% bound; a vector that leaves an input unset, or an OpenSTA report of another path, fails the flow. For the adder it also writes the SDF and reads it back, and the worst path timed from the SDF must be the one timed from the Liberty. OpenSTA's write_sdf gives each output edge of a non_unate arc one delay, taken from one input edge, so where either path passes a non_unate pin (xnor2_1 A and B, mux2_1 S) a difference is a miss under `ebcor:NAME:sdf:POINT`, which must stand in signoff/pending with the arrival difference in ps. Elsewhere a difference fails the flow. OpenSTA lists one pin path once for each arc that it can take through a cell with conditional or default arcs, with the same pins and edges and other arrivals, so the rows are merged into distinct paths by their pins and edges. Each distinct path keeps its largest arrival as OpenSTA's default timing, and the arrivals of its other rows are reported beside it and neither counted nor simulated again. The distinct adder paths are taken in falling arrival order. For each one, every vector of the other primary inputs is evaluated on the mapped netlist's logic, and the first vector that switches every net of the path in its reported direction and keeps every side input of the path's cells steady is simulated. A path with no such vector is false and is listed with its enumeration result. The first five distinct true paths are simulated, and fewer than five among the 200 rows fails the flow with the true and false paths named. The paths report gives, for each point, the five distinct paths with their start and end pins, both timings and the number of OpenSTA rows that each stands for, and the path gate also fails a point whose compared adder paths are not five distinct ones. On the committed flight libraries the five distinct true paths and the false ones before them took 32 to 36 of the 200 rows at each point (run named in reports/paths.md).
 
 ngspice measures each path from its start pin to its end pin at the library's thresholds (decks/path.sp), with the kit's subcircuits and one instance line for each cell of the netlist. The error of a path is OpenSTA's delay against ngspice's, and the flow fails when the worst error at a point is over 10%. The flow writes build/NAME/paths.md with every path, and the same section is part of report.md. reports/paths.md is a committed copy from one named flight run.
 
