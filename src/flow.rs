@@ -26,6 +26,19 @@ pub struct FlowFile {
     pub paths: PathSettings,
     pub inversion: InversionSettings,
     pub baseline: BaselineSettings,
+    /// Points that the flow predicts and may verify beside the corners of its limits file, whose libraries signoff does not read
+    #[serde(default)]
+    pub point: Vec<FlowPoint>,
+}
+
+/// A point named in the flow file itself.
+#[derive(Clone, Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct FlowPoint {
+    pub name: String,
+    pub process: String,
+    pub vdd: f64,
+    pub temp: f64,
 }
 
 /// Supplies of the worst-corner step, the delay tables that get direct brackets, and whether paths get them.
@@ -326,20 +339,32 @@ fn check_inversion(flow: &FlowFile) -> Result<()> {
     Ok(())
 }
 
-pub fn read_targets(path: &Path, verify: &[String]) -> Result<Vec<Target>> {
+/// Corners of the limits file, then the points of the flow file, each name once; every verification point must be one of them.
+pub fn read_targets(path: &Path, points: &[FlowPoint], verify: &[String]) -> Result<Vec<Target>> {
     let text = std::fs::read_to_string(path).with_context(|| format!("reading corners from {}", path.display()))?;
     let limits: LimitsFile = toml::from_str(&text).with_context(|| format!("parsing {}", path.display()))?;
     if limits.corner.is_empty() {
         bail!("{} holds no corners", path.display());
     }
-    let targets: Vec<Target> = limits
+    let mut targets: Vec<Target> = limits
         .corner
         .into_iter()
         .map(|c| Target { name: c.name, point: Point { process: c.process, vdd: c.vdd, temp: c.temp } })
         .collect();
+    for p in points {
+        if targets.iter().any(|t| t.name == p.name) {
+            bail!("flow point {} is named twice, or is also a corner of {}", p.name, path.display());
+        }
+        if !PROCESSES.contains(&p.process.as_str()) {
+            bail!("flow point {} names process {}, which is none of the kit's corners ({})", p.name, p.process, PROCESSES.join(", "));
+        }
+        let point = Point { process: p.process.clone(), vdd: p.vdd, temp: p.temp };
+        check_point(&point).with_context(|| format!("flow point {}", p.name))?;
+        targets.push(Target { name: p.name.clone(), point });
+    }
     for name in verify {
         if !targets.iter().any(|t| &t.name == name) {
-            bail!("verification point {name} is not a corner of {}", path.display());
+            bail!("verification point {name} is neither a corner of {} nor a point of the flow file", path.display());
         }
     }
     Ok(targets)
@@ -584,7 +609,34 @@ mod tests {
         let folder = tempfile::tempdir().unwrap();
         let path = folder.path().join("limits.toml");
         std::fs::write(&path, "[[corner]]\nname = \"a\"\nprocess = \"tt\"\nvdd = 1.2\ntemp = 25\n").unwrap();
-        assert_eq!(read_targets(&path, &["a".into()]).unwrap().len(), 1);
-        assert!(read_targets(&path, &["b".into()]).is_err());
+        assert_eq!(read_targets(&path, &[], &["a".into()]).unwrap().len(), 1);
+        assert!(read_targets(&path, &[], &["b".into()]).is_err());
+    }
+}
+
+#[cfg(test)]
+mod point_tests {
+    use super::*;
+
+    fn flow_point(name: &str, process: &str, vdd: f64) -> FlowPoint {
+        FlowPoint { name: name.into(), process: process.into(), vdd, temp: -55.0 }
+    }
+
+    #[test]
+    fn flow_points_join_the_corners_and_may_be_verified() {
+        let folder = tempfile::tempdir().unwrap();
+        let path = folder.path().join("limits.toml");
+        std::fs::write(&path, "[[corner]]\nname = \"a\"\nprocess = \"tt\"\nvdd = 1.2\ntemp = 25\n").unwrap();
+
+        println!("read_targets: slow_1p00V_m55C from the flow file is predicted and verified beside corner a");
+        let targets = read_targets(&path, &[flow_point("slow_1p00V_m55C", "ss", 1.0)], &["slow_1p00V_m55C".into()]).unwrap();
+        assert_eq!(targets.len(), 2);
+        assert_eq!((targets[1].point.process.as_str(), targets[1].point.vdd, targets[1].point.temp), ("ss", 1.0, -55.0));
+
+        println!("read_targets: a point that repeats a corner's name, a made-up process and a supply of zero fail");
+        assert!(read_targets(&path, &[flow_point("a", "ss", 1.0)], &[]).unwrap_err().to_string().contains("named twice"));
+        assert!(read_targets(&path, &[flow_point("p", "ss", 1.0), flow_point("p", "ss", 1.1)], &[]).is_err());
+        assert!(read_targets(&path, &[flow_point("p", "nokit", 1.0)], &[]).unwrap_err().to_string().contains("nokit"));
+        assert!(read_targets(&path, &[flow_point("p", "ss", 0.0)], &[]).is_err());
     }
 }

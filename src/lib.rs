@@ -4,6 +4,7 @@ pub mod bend;
 pub mod crossing;
 pub mod deck;
 pub mod flow;
+pub mod greedy;
 pub mod group;
 pub mod histogram;
 pub mod kit;

@@ -22,14 +22,9 @@ pub fn own_keys(flow: &str, cells: &[String]) -> Vec<String> {
     keys
 }
 
-/// Key prefixes that a flow with joint processes owns beside `own_keys`: the arcs of each joint process and the joint families.
+/// Key prefixes that a flow with joint processes owns beside `own_keys`: the arcs and the families of each joint process.
 pub fn joint_keys(flow: &str, joint: &[String]) -> Vec<String> {
-    if joint.is_empty() {
-        return Vec::new();
-    }
-    let mut keys: Vec<String> = joint.iter().map(|process| format!("ebcor:{flow}:{process}:arc:")).collect();
-    keys.push(format!("ebcor:{flow}:joint:family:"));
-    keys
+    joint.iter().flat_map(|process| [format!("ebcor:{flow}:{process}:arc:"), format!("ebcor:{flow}:{process}:family:")]).collect()
 }
 
 /// Key prefix of the arcs left out at one process: ebcor:FLOW:arc: at the flow's own, ebcor:FLOW:PROCESS:arc: at another.
@@ -37,9 +32,9 @@ pub fn arc_prefix(flow: &str, own: &str, process: &str) -> String {
     if process == own { format!("ebcor:{flow}:arc:") } else { format!("ebcor:{flow}:{process}:arc:") }
 }
 
-/// Key prefix of the families of one basis: ebcor:FLOW:family: for the flow's own, ebcor:FLOW:BASIS:family: for another.
-pub fn family_prefix(flow: &str, basis: &str, own: &str) -> String {
-    if basis == own { format!("ebcor:{flow}:family:") } else { format!("ebcor:{flow}:{basis}:family:") }
+/// Key prefix of the families of the basis of one process: ebcor:FLOW:family: for the flow's own, ebcor:FLOW:PROCESS:family: for a joint one.
+pub fn family_prefix(flow: &str, process: &str, own: &str) -> String {
+    if process == own { format!("ebcor:{flow}:family:") } else { format!("ebcor:{flow}:{process}:family:") }
 }
 
 /// Keys of the arcs that a run leaves out under one arc prefix.

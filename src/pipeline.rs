@@ -12,7 +12,7 @@ use crate::stages::paths::{path_gate, paths};
 use crate::stages::predict::{liberty, predict};
 use crate::stages::step::step_study;
 use crate::stages::train::train;
-use crate::stages::verify::{gate, misses, verify};
+use crate::stages::verify::{gate, misses, process_grid_misses, verify};
 use anyhow::{Context, Result, bail};
 use std::collections::BTreeMap;
 
@@ -54,6 +54,10 @@ pub fn flow(run: &Run) -> Result<()> {
 
     // Write every library without the arcs that missed at its process
     let mut missed = misses(&run.flow.name, &grids, &models, &verifications);
+    for process in &run.flow.training.joint {
+        let accepted: Vec<crate::stages::grid::GridResult> = run.load(&format!("grids_{process}.json"))?;
+        missed.extend(process_grid_misses(&run.flow.name, process, &accepted));
+    }
     let omitted = omissions(&run.flow.name, &models, &run.targets, &mut missed);
     for prediction in &predictions {
         let process = &prediction.target.point.process;

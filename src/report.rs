@@ -3,12 +3,15 @@
 use crate::crossing::{COLD, Found, HOT, SPAN, STEP};
 use crate::deck::{Point, number};
 use crate::flow::{basis_flags, extrapolated};
+use crate::greedy::{Greedy, LEAST_UNCHOSEN, MOST_SNAPSHOTS, Round, Stop};
 use crate::histogram::{add_pairs, histogram_table};
 use crate::model::Model;
 use crate::pending::{Miss, arc_prefix, omitted_arcs};
 use crate::run::Run;
 use crate::score::{Baseline, Worst, worst_kept};
 use crate::stages::grid::GridResult;
+use crate::stages::train::greedy_file;
+use crate::table::{KINDS, SHARE};
 use crate::scaling::{BASE_TEMP, BASE_VDD, CornerCount, TEMP_POINTS, VOLT_POINTS};
 use crate::stages::inversion::{EntrySweep, Inversion, PATH_STEP, TableSweep, found_text, offset_mv, row_flag};
 use crate::stages::paths::{ADDER, Compared, PATH_BOUND, PointPaths, worst_case_path, worst_path};
@@ -227,21 +230,20 @@ pub fn process_text(run: &Run, models: &[Model], predictions: &[Prediction], ver
     let names: Vec<&str> = joint.iter().map(|m| m.process.as_str()).collect();
     writeln!(text, "## Process corners")?;
     writeln!(text)?;
-    let first = joint.first().context("no joint basis to report")?;
     writeln!(
         text,
-        "The {} targets are predicted from one joint basis of the {} snapshots, {} training points in all, with the same grids and {} entries for each family. Its DEIM entries and the capacitance decks are simulated at the target's own process. The {} basis keeps its own families, so its libraries are those of a flow without joint processes.",
+        "The {} targets are each predicted from a joint basis of their own process, which starts from the {} {} snapshots and gains full tables of its own process by greedy selection. All bases share the grids and the {} entries of each family, and their rows are scaled by the tolerances of the {} basis. DEIM entries and capacitance decks are simulated at the target's own process. The {} basis keeps its own families, so its libraries are those of a flow without joint processes.",
         names.join(" and "),
-        first.snapshots.join(", "),
-        first.training.len(),
-        first.rows.len(),
+        own.training.len(),
+        own.process,
+        own.rows.len(),
+        own.process,
         own.process
     )?;
     writeln!(text)?;
-    writeln!(text, "### Joint basis")?;
-    writeln!(text)?;
-    text += &family_table(first);
-    writeln!(text)?;
+    for model in &joint {
+        text += &greedy_text(run, model, own)?;
+    }
 
     // Each process with its own basis and, at a joint process, the own basis alone
     writeln!(text, "### Bases at each process")?;
@@ -281,6 +283,90 @@ pub fn process_text(run: &Run, models: &[Model], predictions: &[Prediction], ver
         text += &comparison_text(model, &at_process, &omitted, 4)?;
     }
     Ok(text)
+}
+
+/// Grid acceptance, greedy rounds and families of the joint basis of one process.
+fn greedy_text(run: &Run, model: &Model, own: &Model) -> Result<String> {
+    let process = &model.process;
+    let greedy: Greedy = run.load(&greedy_file(process))?;
+    let accepted: Vec<GridResult> = run.load(&format!("grids_{process}.json"))?;
+    let mut text = String::new();
+    writeln!(text, "### Joint basis at {process}")?;
+    writeln!(text)?;
+    writeln!(text, "The grids were refined at {}. Before the greedy training, the centre of every grid cell of every arc was simulated at the extreme {process} training points and compared with bilinear interpolation of the direct tables there, in units of the bound (share {SHARE:.2}):", own.process)?;
+    writeln!(text)?;
+    writeln!(text, "| cell | worst cell centre (bound) | at | share met |")?;
+    writeln!(text, "|---|---|---|---|")?;
+    for g in &accepted {
+        writeln!(text, "| {} | {:.3} | {} | {} |", g.cell, g.worst_centre, g.worst_centre_at, g.accepted)?;
+    }
+    writeln!(text)?;
+    let (decks, full) = greedy.decks();
+    writeln!(
+        text,
+        "The candidates are the flow's {} training points at {process}. In every round the DEIM rows of the current basis at its largest order and {} check rows (the four corners and the middle of every stimulus's table, and every 16th row) were simulated at every candidate that was not taken. A check error is the worst error of a candidate's check rows that are not DEIM rows, rebuilt from its own DEIM values, in units of each entry's own bound. The order of each family is chosen in every round at every candidate, a snapshot over all its rows. The loop stopped with {} snapshot(s) after {} round(s): {}. It ran {decks} decks at the candidates, against {full} for full tables at all {} candidates.",
+        greedy.candidates.len(),
+        greedy.check_rows.len(),
+        greedy.chosen.len(),
+        greedy.rounds.len(),
+        match greedy.stop {
+            Stop::Met => "every family meets the share at every candidate".to_string(),
+            Stop::Floor => "every family that misses the share stopped at its floor, where a snapshot lowered the others' worst check error by less than a fifth".to_string(),
+            Stop::Snapshots => format!("the process has its most snapshots ({MOST_SNAPSHOTS})"),
+            Stop::Candidates => format!("another snapshot would leave fewer than {LEAST_UNCHOSEN} candidates unchosen"),
+        },
+        greedy.candidates.len()
+    )?;
+    writeln!(text)?;
+    writeln!(text, "| round | orders ({}) | worst check error (bound) | at | snapshot taken | check decks | DEIM decks | snapshot decks | stopped at the floor |", KINDS.join(", "))?;
+    writeln!(text, "|---|---|---|---|---|---|---|---|---|")?;
+    for round in &greedy.rounds {
+        let orders: Vec<String> = round.scores.iter().map(|s| s.k.to_string()).collect();
+        let worst = (0..greedy.candidates.len()).filter_map(|c| round_check(round, c).map(|e| (e, c))).fold(None, |w: Option<(f64, usize)>, (e, c)| if w.is_none_or(|(b, _)| e > b || e.is_nan()) { Some((e, c)) } else { w });
+        let (worst, at) = worst.map_or(("none".to_string(), "-".to_string()), |(e, c)| (format!("{e:.3}"), greedy.candidates[c].label.clone()));
+        let taken = round.taken.map_or("none".to_string(), |c| greedy.candidates[c].label.clone());
+        let floored = if round.floored.is_empty() { "none".to_string() } else { round.floored.join(", ") };
+        writeln!(text, "| {} | {} | {worst} | {at} | {taken} | {} | {} | {} | {floored} |", round.round, orders.join(", "), round.decks.checks, round.decks.deim, round.decks.snapshot)?;
+    }
+    writeln!(text)?;
+    writeln!(text, "Check error of every candidate in each round, the worst over the four families at their orders, in units of the bound (taken: its full tables joined the snapshots at the end of that round):")?;
+    writeln!(text)?;
+    let heads: Vec<String> = greedy.rounds.iter().map(|r| format!("round {}", r.round)).collect();
+    writeln!(text, "| candidate | {} |", heads.join(" | "))?;
+    writeln!(text, "|---|{}", "---|".repeat(heads.len()))?;
+    for (c, candidate) in greedy.candidates.iter().enumerate() {
+        let cells: Vec<String> = greedy
+            .rounds
+            .iter()
+            .map(|r| match (round_check(r, c), r.taken == Some(c)) {
+                (Some(e), true) => format!("{e:.3} taken"),
+                (Some(e), false) => format!("{e:.3}"),
+                (None, _) => "snapshot".to_string(),
+            })
+            .collect();
+        writeln!(text, "| {} | {} |", candidate.label, cells.join(" | "))?;
+    }
+    writeln!(text)?;
+    writeln!(text, "Families of the joint basis as written, from the last round. The worst error is over every candidate at the written order, a snapshot over all its rows. The {} leave-one-out error of the same kind is the floor that truncation and amplification set.", own.process)?;
+    writeln!(text)?;
+    writeln!(text, "| family | k | energy kept | amplification | worst error (bound) | worst unchosen candidate | {} leave-one-out floor | share met |", own.process)?;
+    writeln!(text, "|---|---|---|---|---|---|---|---|")?;
+    for (kind, f) in model.families.iter().enumerate() {
+        let at = greedy.last_worst(kind).map_or("none".to_string(), |(e, c)| format!("{e:.3} at {}", greedy.candidates[c].label));
+        let floor = greedy.floors.get(kind).map_or("none".to_string(), |v| format!("{v:.3}"));
+        writeln!(text, "| {} | {} | {:.8} | {:.2} | {:.3} | {at} | {floor} | {} |", f.kind, f.k, f.energy, f.amplification, f.worst_by_k[f.k - 1], f.met)?;
+    }
+    writeln!(text)?;
+    Ok(text)
+}
+
+/// Check error of one candidate in one round, the worst over the families, none for a snapshot.
+fn round_check(round: &Round, candidate: usize) -> Option<f64> {
+    let errors: Vec<f64> = round.scores.iter().filter_map(|s| s.checks.get(candidate).copied().flatten()).collect();
+    if errors.is_empty() {
+        return None;
+    }
+    Some(errors.iter().fold(0.0, |a: f64, b| if a.is_nan() || b.is_nan() { f64::NAN } else { a.max(*b) }))
 }
 
 /// DEIM against the uniform subsample and the per-cell families, with the histograms summed over the verified points.

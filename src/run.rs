@@ -62,7 +62,7 @@ impl Run {
         }
         let root = flow_path.parent().and_then(|p| p.parent()).unwrap_or(Path::new("."));
         let decks = Decks::load(&root.join("decks"), digest.clone(), header.clone(), subckts, flow.step)?;
-        let (targets, other_process) = split_targets(read_targets(&root.join(&flow.targets), &flow.verify)?, &flow)?;
+        let (targets, other_process) = split_targets(read_targets(&root.join(&flow.targets), &flow.point, &flow.verify)?, &flow)?;
         for target in &other_process {
             eprintln!("not predicted: {} is at process {}, and the flow trains only {}", target.name, target.point.process, flow.process);
         }

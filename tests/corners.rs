@@ -273,20 +273,21 @@ fn an_arc_that_misses_at_ss_is_left_out_at_ss_only() {
 }
 
 #[test]
-fn a_joint_family_is_listed_once() {
-    eprintln!("misses: the joint basis serves ss and ff, and an unmet family of it gives one joint row");
+fn each_joint_family_is_listed_under_its_process() {
+    eprintln!("misses: ss and ff each have a basis of their own, and an unmet family of each gives a row of its process");
     let mut unmet = Family { kind: "cell_fall".into(), k: 16, met: false, worst_by_k: vec![0.5; 16], energy: 0.99, amplification: 3.0, tolerances: Vec::new(), basis: Vec::new(), indices: Vec::new() };
     let mut models = three_bases();
     models[1].families.push(unmet.clone());
     models[2].families.push(unmet.clone());
     let found = misses("flight", &[], &models, &[]);
-    assert_eq!(found.iter().map(|m| m.key.as_str()).collect::<Vec<_>>(), ["ebcor:flight:joint:family:cell_fall"]);
+    assert_eq!(found.iter().map(|m| m.key.as_str()).collect::<Vec<_>>(), ["ebcor:flight:ss:family:cell_fall", "ebcor:flight:ff:family:cell_fall"]);
+    assert!(found[0].reason.contains("check error 0.500") && found[0].reason.contains("greedy"), "{}", found[0].reason);
 
     // An unmet family of the own basis keeps its own key
     unmet.kind = "cell_rise".into();
     models[0].families.push(unmet);
     let keys: Vec<String> = misses("flight", &[], &models, &[]).into_iter().map(|m| m.key).collect();
-    assert_eq!(keys, ["ebcor:flight:family:cell_rise", "ebcor:flight:joint:family:cell_fall"]);
+    assert_eq!(keys, ["ebcor:flight:family:cell_rise", "ebcor:flight:ss:family:cell_fall", "ebcor:flight:ff:family:cell_fall"]);
 }
 
 #[test]
@@ -298,7 +299,7 @@ fn joint_rows_are_owned_by_the_flow() {
     assert_eq!(pending_faults(&[], row, &own), ["ebcor:flight:ss:arc:sg13g2_inv_2/A stands for no miss of this run"]);
     let miss = Miss { key: "ebcor:flight:ss:arc:sg13g2_inv_2/A".into(), figure: 1.001, reason: String::new() };
     assert!(pending_faults(std::slice::from_ref(&miss), row, &own).is_empty());
-    assert_eq!(pending_faults(&[], "ebcor:flight:joint:family:cell_fall  0.500\n", &own).len(), 1);
+    assert_eq!(pending_faults(&[], "ebcor:flight:ff:family:cell_fall  0.500\n", &own).len(), 1);
 
     // Without joint processes the flow owns no such rows
     assert!(joint_keys("sample", &[]).is_empty());
@@ -362,30 +363,87 @@ fn study() -> ebcor::stages::step::StepStudy {
     StepStudy { rule: tt, rounds: Vec::new(), joint: vec![ProcessStep { process: "ss".into(), rule: ss, rounds: Vec::new() }, ProcessStep { process: "ff".into(), rule: ff, rounds: Vec::new() }] }
 }
 
+/// Solves a small square system by Gaussian elimination with partial pivoting.
+fn solve(mut a: Vec<Vec<f64>>, mut b: Vec<f64>) -> Vec<f64> {
+    let n = b.len();
+    for col in 0..n {
+        let pivot = (col..n).max_by(|x, y| a[*x][col].abs().total_cmp(&a[*y][col].abs())).unwrap();
+        a.swap(col, pivot);
+        b.swap(col, pivot);
+        for row in col + 1..n {
+            let factor = a[row][col] / a[col][col];
+            for k in col..n {
+                a[row][k] -= factor * a[col][k];
+            }
+            b[row] -= factor * b[col];
+        }
+    }
+    let mut x = vec![0.0; n];
+    for row in (0..n).rev() {
+        let rest: f64 = (row + 1..n).map(|k| a[row][k] * x[k]).sum();
+        x[row] = (b[row] - rest) / a[row][row];
+    }
+    x
+}
+
 #[test]
-fn the_joint_training_takes_each_process_at_its_own_rule_and_block() {
-    eprintln!("train: inv_2 on six entries at 3 by 3 points of tt, ss and ff, 162 decks");
+fn the_joint_training_takes_each_process_greedily_at_its_own_rule() {
+    eprintln!("train: inv_2 on six entries at 3 by 3 points of tt, then greedy snapshots of ss and of ff, orders up to 2");
     let folder = tempfile::tempdir().unwrap();
-    let run = one_inverter_run(folder.path(), "[\"typical\"]", "");
+    one_inverter_run(folder.path(), "[\"typical\"]", "");
+    let flow = folder.path().join("flows/one.toml");
+    std::fs::write(&flow, std::fs::read_to_string(&flow).unwrap().replace("max_order = 16", "max_order = 2")).unwrap();
+    let run = ebcor::run::Run::open(&flow, 4, true).unwrap();
     let models = ebcor::stages::train::train(&run, &[inverter_info()], &[inverter_grid()], &study()).unwrap();
     let (tt, ss, ff) = rules();
 
-    // One basis for each process, the joint ones built from all 27 points
-    let served: Vec<(&str, String, usize)> = models.iter().map(|m| (m.process.as_str(), m.basis(), m.training.len())).collect();
-    assert_eq!(served, [("tt", "tt".to_string(), 9), ("ss", "joint".to_string(), 27), ("ff", "joint".to_string(), 27)]);
+    // One basis for each process, each joint one of the tt points and its own snapshots
+    let greedy_ss: ebcor::greedy::Greedy = run.load("greedy_ss.json").unwrap();
+    let greedy_ff: ebcor::greedy::Greedy = run.load("greedy_ff.json").unwrap();
+    let served: Vec<(&str, String, usize)> = models.iter().map(|m| (m.process.as_str(), m.basis_label(), m.training.len())).collect();
+    assert_eq!(
+        served,
+        [("tt", "tt".to_string(), 9), ("ss", "joint (tt, ss)".to_string(), 9 + greedy_ss.chosen.len()), ("ff", "joint (tt, ff)".to_string(), 9 + greedy_ff.chosen.len())]
+    );
+    assert!(greedy_ss.chosen.len() <= 5 && greedy_ff.chosen.len() <= 5);
     assert_eq!((models[0].step, models[1].step, models[2].step), (tt, ss, ff));
+    assert!(models[1].training[9..].iter().all(|p| p.process == "ss"));
 
-    // Each block of 9 columns has its one interior column at 1 * 3 + 1 = 4, so 4, 13 and 22
-    assert_eq!(models[0].interior, [4]);
-    assert_eq!(models[1].interior, [4, 13, 22]);
-
-    // Each ss training deck was written with the ss rule, so running them again only hits the cache
+    // Each ss deck was written with the ss rule, so running it again only hits the cache
     let requests = ebcor::model::requests_of(&models[0].rows, &models[0].stimuli, &models[0].grids);
     let runs = run.pool.runs.load(std::sync::atomic::Ordering::Relaxed);
-    for point in run.training_points_at("ss") {
-        ebcor::run::simulate(&run, "ss training again", &point, &requests, ss).unwrap();
+    for (point, candidate) in run.training_points_at("ss").iter().zip(&greedy_ss.candidates) {
+        let asked: Vec<_> = candidate.known.keys().map(|r| requests[*r].clone()).collect();
+        let values = ebcor::run::simulate(&run, "ss again", point, &asked, ss).unwrap();
+        // JSON may move a value by one unit in the last place
+        let near = |a: f64, b: f64| (a - b).abs() <= 1e-12 * a.abs();
+        assert!(values.iter().zip(candidate.known.values()).all(|(a, b)| near(a.cell_rise, b.cell_rise) && near(a.fall_transition, b.fall_transition)));
     }
-    assert_eq!(run.pool.runs.load(std::sync::atomic::Ordering::Relaxed), runs, "an ss training deck was not written with the ss rule");
+    assert_eq!(run.pool.runs.load(std::sync::atomic::Ordering::Relaxed), runs, "an ss deck was not written with the ss rule");
+
+    // The reported check error of one row, worked by hand from the stored basis, the DEIM values and the direct value
+    let kind = 1;
+    let family = &models[1].families[kind];
+    let last = greedy_ss.rounds.last().unwrap();
+    let (c, row, reported) = (0..greedy_ss.candidates.len())
+        .find_map(|c| Some((c, last.scores[kind].worst_rows[c]?, last.scores[kind].checks[c]?)))
+        .expect("no unchosen candidate has a scored check row");
+    let candidate = &greedy_ss.candidates[c];
+    let tol = &family.tolerances;
+    let square: Vec<Vec<f64>> = family.indices.iter().map(|i| family.basis[*i].clone()).collect();
+    let sampled: Vec<f64> = family.indices.iter().map(|i| candidate.known[i].cell_fall / tol[*i]).collect();
+    let coefficients = solve(square, sampled);
+    let estimate: f64 = family.basis[row].iter().zip(&coefficients).map(|(u, c)| u * c).sum::<f64>() * tol[row];
+    let direct = candidate.known[&row].cell_fall;
+    let by_hand = (estimate - direct).abs() / (0.05 * direct.abs()).max(0.002);
+    eprintln!("  {} row {row}: rebuilt {estimate:.6} ns, direct {direct:.6} ns, {by_hand:.6} bounds by hand, {reported:.6} reported", candidate.label);
+    assert!((by_hand - reported).abs() <= 1e-9 * by_hand.max(1e-3), "by hand {by_hand}, reported {reported}");
+
+    // The bound is that of the ss value there: the tt value at the same point gives another figure
+    let tt_point = ebcor::deck::Point { process: "tt".into(), ..run.training_points_at("ss")[c].clone() };
+    let tt_value = ebcor::run::simulate(&run, "tt again", &tt_point, &[requests[row].clone()], tt).unwrap()[0].cell_fall;
+    let tt_bound = (estimate - direct).abs() / (0.05 * tt_value.abs()).max(0.002);
+    assert!((tt_bound - reported).abs() > 1e-3 * reported, "a tt bound gives {tt_bound} against {reported}");
 }
 
 #[test]
@@ -677,6 +735,9 @@ fn a_joint_process_not_rebuilt_from_the_own_basis_at_every_point_says_so() {
         v.uniform = Some(baseline("uniform", 3, 2.5));
     }
     let verifications = [rebuilt, other];
+    let greedy = ebcor::greedy::Greedy { process: "ss".into(), rows: 6, check_rows: vec![0, 5], candidates: Vec::new(), rounds: Vec::new(), chosen: Vec::new(), stop: ebcor::greedy::Stop::Met, floors: vec![0.1; 4], families: Vec::new() };
+    run.save("greedy_ss.json", &greedy).unwrap();
+    run.save("grids_ss.json", &[inverter_grid()]).unwrap();
     let text = ebcor::report::process_text(&run, &models, &[], &verifications, &[]).unwrap();
     assert!(text.contains("\n| ss | tt alone | - | 2 | not rebuilt at every point | - | - | - |\n"), "{text}");
 }

@@ -1,6 +1,6 @@
 // Index grid refinement
 
-use crate::deck::{StepRule, Stimulus, number};
+use crate::deck::{Point, StepRule, Stimulus, number};
 use crate::logic::{arc_label, largest_each, written_arcs};
 use crate::lookup::lookup_entry;
 use crate::model::{centre_requests, full_requests};
@@ -183,24 +183,7 @@ pub fn grids(run: &Run, infos: &[CellInfo], step: StepRule) -> Result<Vec<GridRe
             }
         }
 
-        // cell-centre acceptance
-        let mut worst = (0.0, String::new());
-        for point in run.refinement_points() {
-            let full: Vec<_> = info.stimuli.iter().map(|s| full_requests(s, &grid)).collect();
-            let centre_lists: Vec<_> = info.stimuli.iter().map(|s| centre_requests(s, &grid)).collect();
-            let tables = simulate_each(run, &format!("grid check {}", info.name), &point, &full, step)?;
-            let centres = simulate_each(run, &format!("grid centres {}", info.name), &point, &centre_lists, step)?;
-            let requests = &centre_lists[0];
-            for ((label, arc_table), (_, arc_centres)) in arc_lists(&info.stimuli, &tables)?.into_iter().zip(arc_lists(&info.stimuli, &centres)?) {
-                let table = tables_of(&grid, &arc_table);
-                for (request, direct) in requests.iter().zip(&arc_centres) {
-                    let error = entry_error(&lookup_entry(&table, request.1, request.2)?, direct);
-                    if error.is_nan() || error > worst.0 {
-                        worst = (error, format!("{label} at {} slew {} load {}", point.label(), number(request.1), number(request.2)));
-                    }
-                }
-            }
-        }
+        let worst = centre_acceptance(run, info, &grid, &run.refinement_points(), step)?;
         let accepted = within_share(worst.0);
         eprintln!(
             "grid {}: {}x{} after {rounds} rounds, worst cell centre {:.2} of the bound at {}{}",
@@ -215,4 +198,42 @@ pub fn grids(run: &Run, infos: &[CellInfo], step: StepRule) -> Result<Vec<GridRe
     }
     run.save("grids.json", &results)?;
     Ok(results)
+}
+
+/// Worst error of bilinear interpolation at the centre of every grid cell of every arc of a cell,
+/// against direct runs at the given points, in units of the bound, with where it lies.
+pub fn centre_acceptance(run: &Run, info: &CellInfo, grid: &Grid, points: &[Point], step: StepRule) -> Result<(f64, String)> {
+    let mut worst = (0.0, String::new());
+    for point in points {
+        let full: Vec<_> = info.stimuli.iter().map(|s| full_requests(s, grid)).collect();
+        let centre_lists: Vec<_> = info.stimuli.iter().map(|s| centre_requests(s, grid)).collect();
+        let tables = simulate_each(run, &format!("grid check {} at {}", info.name, point.label()), point, &full, step)?;
+        let centres = simulate_each(run, &format!("grid centres {} at {}", info.name, point.label()), point, &centre_lists, step)?;
+        let requests = &centre_lists[0];
+        for ((label, arc_table), (_, arc_centres)) in arc_lists(&info.stimuli, &tables)?.into_iter().zip(arc_lists(&info.stimuli, &centres)?) {
+            let table = tables_of(grid, &arc_table);
+            for (request, direct) in requests.iter().zip(&arc_centres) {
+                let error = entry_error(&lookup_entry(&table, request.1, request.2)?, direct);
+                if error.is_nan() || error > worst.0 {
+                    worst = (error, format!("{label} at {} slew {} load {}", point.label(), number(request.1), number(request.2)));
+                }
+            }
+        }
+    }
+    Ok(worst)
+}
+
+/// The cell-centre acceptance of the fixed grids at the extreme training points of a joint process.
+/// The grids were refined at the flow's own process, so a cell that misses here keeps its grid and is listed.
+pub fn process_acceptance(run: &Run, infos: &[CellInfo], grids: &[GridResult], process: &str, step: StepRule) -> Result<Vec<GridResult>> {
+    let mut out = Vec::new();
+    for info in infos {
+        let own = grids.iter().find(|g| g.cell == info.name).with_context(|| format!("cell {} has no grid", info.name))?;
+        let worst = centre_acceptance(run, info, &own.grid, &run.extreme_points(process), step)?;
+        let accepted = within_share(worst.0);
+        eprintln!("grid {} at {process}: worst cell centre {:.2} of the bound at {}{}", info.name, worst.0, worst.1, if accepted { "" } else { " (misses the interpolation share)" });
+        out.push(GridResult { cell: info.name.clone(), grid: own.grid.clone(), rounds: 0, worst_centre: worst.0, worst_centre_at: worst.1, within_budget: own.within_budget, accepted });
+    }
+    run.save(&format!("grids_{process}.json"), &out)?;
+    Ok(out)
 }

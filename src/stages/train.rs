@@ -1,6 +1,9 @@
 // Snapshots, POD basis and DEIM
 
+use crate::deck::{Point, StepRule, arc_entry};
+use crate::greedy::{Greedy, Start, check_rows, greedy};
 use crate::model::{Family, Model, cell_family, model_file, requests_of, rows_of};
+use crate::stages::grid::process_acceptance;
 use crate::pod;
 use crate::run::{Run, simulate};
 use crate::stages::cells::CellInfo;
@@ -127,49 +130,83 @@ pub fn train(run: &Run, infos: &[CellInfo], grid_results: &[GridResult], study: 
         return Ok(models);
     }
 
-    // Joint basis: the own snapshots, then each joint process at the same points
-    let mut all_points = training.clone();
-    let mut all_columns = columns;
-    let mut all_interior = interior;
+    // One joint basis for each joint process, from the own snapshots and its own greedy ones
     for process in &t.joint {
-        let points = run.training_points_at(process);
         let rule = study.rule_at(&run.flow.process, process)?;
-        all_interior.extend(interior_columns(t.vdd.len(), t.temp.len(), all_points.len()));
-        for (n, point) in points.iter().enumerate() {
-            eprintln!("training point {}/{} at {process}: {}", n + 1, points.len(), point.label());
-            all_columns.push(simulate(run, &format!("training {}", point.label()), point, &requests, rule)?);
+        let accepted = process_acceptance(run, infos, grid_results, process, rule)?;
+        let missed: Vec<&str> = accepted.iter().filter(|g| !g.accepted).map(|g| g.cell.as_str()).collect();
+        if !missed.is_empty() {
+            eprintln!("warning: the grids of {} miss the interpolation share at the extreme {process} points, and the {process} verification decides", missed.join(", "));
         }
-        all_points.extend(points);
-    }
-
-    // Keep the own basis's tolerances, so that both bases scale every row alike
-    let mut joint_families = Vec::new();
-    for (kind, name) in KINDS.iter().enumerate() {
-        let x = snapshot_matrix(&all_columns, rows.len(), kind);
-        let tolerances = models[0].families[kind].tolerances.clone();
-        joint_families.push(family(&format!("joint {name}"), name, &x, tolerances, &all_interior, run.flow.model.max_order)?);
-    }
-    let snapshots = run.flow.processes();
-    for process in &t.joint {
+        let greedy = joint_greedy(run, process, rule, &models[0], &columns, &requests)?;
+        let mut points = training.clone();
+        let candidates = run.training_points_at(process);
+        points.extend(greedy.chosen.iter().map(|c| candidates[*c].clone()));
         let joint = Model {
             run: run.run_id.clone(),
             digest: run.digest.clone(),
             process: process.clone(),
-            snapshots: snapshots.clone(),
-            step: study.rule_at(&run.flow.process, process)?,
+            snapshots: vec![run.flow.process.clone(), process.clone()],
+            step: rule,
             stimuli: stimuli.clone(),
             grids: grids.clone(),
             rows: rows.clone(),
-            training: all_points.clone(),
+            training: points,
             reference,
-            interior: all_interior.clone(),
-            families: joint_families.clone(),
+            interior: models[0].interior.clone(),
+            families: greedy.families.clone(),
             cell_families: Vec::new(),
         };
+        run.save(&greedy_file(process), &greedy)?;
         run.save(&model_file(&run.flow.process, process), &joint)?;
         models.push(joint);
     }
     Ok(models)
+}
+
+/// File of the greedy training of one joint process.
+pub fn greedy_file(process: &str) -> String {
+    format!("greedy_{process}.json")
+}
+
+/// Greedy snapshots of one joint process at the flow's training points, starting from the own snapshots.
+fn joint_greedy(run: &Run, process: &str, rule: StepRule, own: &Model, columns: &[Vec<Entry>], requests: &[(crate::deck::Stimulus, f64, f64)]) -> Result<Greedy> {
+    let points = run.training_points_at(process);
+    let sizes: Vec<(usize, usize)> = own.grids.iter().map(|g| (g.slews.len(), g.loads.len())).collect();
+    let start = Start {
+        process,
+        base: columns,
+        tolerances: &own.families.iter().map(|f| f.tolerances.clone()).collect::<Vec<_>>(),
+        labels: points.iter().map(Point::label).collect(),
+        check_rows: check_rows(&sizes),
+        max_order: run.flow.model.max_order,
+        share: SHARE,
+        floors: own.families.iter().map(|f| f.worst_by_k[f.k - 1]).collect(),
+    };
+    eprintln!("greedy training at {process}: {} candidates, {} check rows of {}", points.len(), start.check_rows.len(), own.rows.len());
+    let mut round = 0;
+    greedy(&start, |asked| {
+        round += 1;
+        let mut jobs = Vec::new();
+        for (candidate, rows) in asked {
+            for row in rows {
+                let (stimulus, slew, load) = &requests[*row];
+                jobs.push(run.decks.arc_job_with(stimulus, &points[*candidate], *slew, *load, rule)?);
+            }
+        }
+        let results = run.pool.run_all_ok(&format!("greedy {process} batch {round}"), &jobs)?;
+        let mut results = results.iter();
+        let mut out = Vec::new();
+        for (candidate, rows) in asked {
+            let mut values = Vec::new();
+            for row in rows {
+                let measures = results.next().context("fewer results than decks")?;
+                values.push(arc_entry(&requests[*row].0, measures).with_context(|| format!("{} row {row}", points[*candidate].label()))?);
+            }
+            out.push(values);
+        }
+        Ok(out)
+    })
 }
 
 #[cfg(test)]

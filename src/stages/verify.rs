@@ -152,19 +152,15 @@ pub fn misses(flow: &str, grids: &[GridResult], models: &[Model], verifications:
         });
     }
     let Some(own) = models.first() else { return out };
-    let mut bases: Vec<String> = Vec::new();
     for model in models {
-        if bases.contains(&model.basis()) {
-            continue;
-        }
-        bases.push(model.basis());
         for f in model.families.iter().filter(|f| !f.met) {
             let figure = f.worst_by_k[f.k - 1];
-            out.push(Miss {
-                key: format!("{}{}", family_prefix(flow, &model.basis(), &own.basis()), f.kind),
-                figure,
-                reason: format!("leave-one-out error {figure:.3} of the bound (share {SHARE:.2}) at k = {}", f.k),
-            });
+            let reason = if model.process == own.process {
+                format!("leave-one-out error {figure:.3} of the bound (share {SHARE:.2}) at k = {}", f.k)
+            } else {
+                format!("check error {figure:.3} of the bound (share {SHARE:.2}) at k = {} over the {} candidates of the greedy training, where the {} verification decides", f.k, model.process, model.process)
+            };
+            out.push(Miss { key: format!("{}{}", family_prefix(flow, &model.process, &own.process), f.kind), figure, reason });
         }
     }
 
@@ -180,6 +176,25 @@ pub fn misses(flow: &str, grids: &[GridResult], models: &[Model], verifications:
         }
     }
     out
+}
+
+/// Cells whose fixed grid misses the interpolation share at the extreme training points of a joint process.
+pub fn process_grid_misses(flow: &str, process: &str, grids: &[GridResult]) -> Vec<Miss> {
+    grids
+        .iter()
+        .filter(|g| !g.accepted)
+        .map(|g| Miss {
+            key: format!("ebcor:{flow}:grid:{process}:{}", g.cell),
+            figure: g.worst_centre,
+            reason: format!(
+                "bilinear interpolation at the cell centres reaches {:.3} of the bound (share {SHARE:.2}) at {} on the {}x{} grid refined at the flow's own process, so the {process} verification decides",
+                g.worst_centre,
+                g.worst_centre_at,
+                g.grid.slews.len(),
+                g.grid.loads.len()
+            ),
+        })
+        .collect()
 }
 
 /// Arcs past the bound at any of the verified points given, each with its worst figure and where it was measured.
