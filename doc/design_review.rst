@@ -555,3 +555,45 @@ The survivors of the random mutant draw with seed 20261226 (30 mutants, 25 kille
 - ``chars.get(k + 1)`` to ``chars.get(k - 1)`` in the Liberty tokenizer: ``a_word_ends_where_a_comment_follows_it_directly`` reads ``abc/*x*/ ;`` as the word abc and a semicolon. Under the mutant the tokenizer no longer ends, and the test process is killed.
 - The '-' in the decks column of a basis that was not rebuilt at every point: ``a_joint_process_not_rebuilt_from_the_own_basis_at_every_point_says_so`` (tests/corners.rs) requires the row's whole text.
 - ``after > 1.0`` to ``>=`` in the bend check, which the bend issue judged equivalent: ``a_bend_of_exactly_the_share_gains_no_point`` builds two side states that cross at 0.5 ns with dyadic values, so that the bend is exactly 1 ns against a share of exactly 1 ns (0.4 times 5% of 50 ns). The table keeps its grid, and one more nanosecond of spread gains the crossing.
+
+Greedy ss and ff snapshots
+--------------------------
+
+Rows 31 to 35 of the design's own review (its sixth review) came with the sections on greedy snapshots, runs of one process and the leakage merge. Each row is given here with what covers it in this project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 28 32
+
+   * - #
+     - Finding
+     - Severity
+     - Fix in the plan
+     - Covered by
+   * - 31
+     - The order choice can cut a snapshot's own direction when it is judged at the unchosen candidates only.
+     - high
+     - The order is judged in every round at every candidate, a snapshot over all its rows, rebuilt from its own DEIM values. At most 8 snapshots, and never fewer than four unchosen candidates.
+     - ``a_snapshot_outside_the_span_keeps_its_own_direction`` (tests/greedy.rs): judged at the unchosen candidates alone the order is 2 and cuts the snapshot, judged at the snapshot too it is 3. ``the_count_limit_stops_at_eight_snapshots_and_names_the_worst`` and ``at_least_four_candidates_stay_unchosen``.
+   * - 32
+     - A family at its floor runs the loop to the cap.
+     - medium
+     - The loop stops for a family when a snapshot lowers the others' worst check error by less than a fifth, and the tt leave-one-out error is reported beside it as the floor.
+     - ``noise_at_every_candidate_stops_after_one_snapshot`` and ``a_snapshot_must_lower_the_others_worst_by_a_fifth`` (0.799 and 0.801 of the earlier worst). In the sample flow the ss training stopped at the floor of cell_rise and rise_transition after three snapshots (report, section Process corners).
+   * - 33
+     - The ss and ff budgets were counted at the tt rate and without the later rounds.
+     - medium
+     - Budget rows corrected, a run of one process stated as 2.5 to 3.2 h on 8 cores from an empty cache, and the flight sign-off step timed on 2 cores before the corners land.
+     - The sample's ss decks and CI step time in the README. A flight run of one process has not finished here (pending rows ``flight:liberty:CORNER/present``).
+   * - 34
+     - The grid is accepted at tt only.
+     - medium
+     - A run of one process starts with the cell-centre acceptance at that process's extreme points. A miss stands in pending as a grid row of that process, and the verification gate decides.
+     - ``process_acceptance`` in src/stages/grid.rs, run by ``ebcor train`` before each greedy training. In the sample flow all three cells miss at ss (rows ``ebcor:sample:grid:ss:CELL``), and the unseen-point gate at slow_1p00V_m55C is met on and off the grid.
+   * - 35
+     - The leakage merge is not idempotent and hides its gaps.
+     - medium
+     - The merge replaces the leakage groups and the leakage-run line; series at every pair of process and supply of the libraries; a library not covered stands in pending.
+     - Not built: the moment expansion and the merge come with issue 34 (pending row ``ebcor:release:moment_expansion``).
+
+No reviewer was asked for this change, because it builds sections of the design that its own sixth review already covered. The hand calculation of a check error (``the_joint_training_takes_each_process_greedily_at_its_own_rule`` in tests/corners.rs) runs on a one-inverter flow with ngspice at ss, orders up to 2, and not on a candidate of the sample flow, because the tests run before the sample flow in CI. It solves the DEIM system by Gaussian elimination written in the test, from the stored basis, the candidate's DEIM values and its direct value, and requires the reported figure within 1e-9. The same row's error with the bound of the tt value at that point differs from it by more than 0.1%.

@@ -8,7 +8,7 @@ You run the sample flow from the top of the repository:
 
     cargo run --release -- flow flows/sample.toml
 
-It characterises sg13g2_inv_2, sg13g2_nand2_1 and sg13g2_buf_8, writes one Liberty file for each sample corner under build/sample/, times chains and a mapped adder on two of them, brackets the inversion supply of inv_2's cell_fall and decides the worst corner of every entry at 1.00 V, and exits non-zero when a prediction at the verification point misses its bound or a timed path misses the path bound. You run the tests with:
+It characterises sg13g2_inv_2, sg13g2_nand2_1 and sg13g2_buf_8, writes one Liberty file for each sample corner under build/sample/, trains ss greedily beside tt and verifies the ss point slow_1p00V_m55C (1.00 V, -55 C), which the flow file names itself, times chains and a mapped adder on two of them, brackets the inversion supply of inv_2's cell_fall and decides the worst corner of every entry at 1.00 V, and exits non-zero when a prediction at a verification point misses its bound or a timed path misses the path bound. You run the tests with:
 
     cargo test --release
 
@@ -39,13 +39,20 @@ A grid whose cell-centre interpolation misses its share (2% or 0.8 ps), a family
 
 ## Flight flow
 
-flows/flight.toml characterises the seven cells of the mission (sg13g2_inv_2, sg13g2_nand2_1, sg13g2_nand3_1, sg13g2_a21oi_1, sg13g2_xnor2_1, sg13g2_mux2_1 and sg13g2_buf_8, 22 stimuli) over 20 training points at each of tt, ss and ff, predicts all 17 corners of signoff/flight.limits.toml, and runs direct full tables and cell centres at the three tt verification points, the four tt flight points and all eight ss and ff points:
+flows/flight.toml characterises the seven cells of the mission (sg13g2_inv_2, sg13g2_nand2_1, sg13g2_nand3_1, sg13g2_a21oi_1, sg13g2_xnor2_1, sg13g2_mux2_1 and sg13g2_buf_8, 22 stimuli) over 20 training points at tt, trains ss and ff greedily at the same points (see "Process corners"), predicts all 17 corners of signoff/flight.limits.toml, and runs direct full tables and cell centres at the three tt verification points, the four tt flight points and all eight ss and ff points:
 
     cargo run --release -- flow flows/flight.toml
 
-It runs on a developer's machine with its cache kept, because it needs over 300,000 decks. It can be stopped and started again, and finished decks are taken from build/cache. Its Liberty files are committed to lib/flight and its report to reports/flight-tt.md, both from a run on a clean commit, and CI signs the committed files off again with `signoff run signoff/flight.toml`.
+It runs on a developer's machine with its cache kept. It can be stopped and started again, and finished decks are taken from build/cache. Its Liberty files are committed to lib/flight and its report to reports/flight-tt.md, both from a run on a clean commit, and CI signs the committed files off again with `signoff run signoff/flight.toml`.
 
-The nine tt libraries are committed. The eight ss and ff libraries are not, because no flight run with ss and ff has finished yet: from an empty cache it needs about 9 h on 8 cores, mostly for the ss and ff decks at 160 steps per edge. In the run "flight flow c574aad19d1d commit 3c6712fbdcea" with 8 workers, a training point of 3,155 decks took 3.3 min at tt and 6.8 min at ss, and the run was stopped at the third ss point. With the decks run in groups, the ss point ss_1p25V_70C took 12.0 min on 4 workers in the run "flight flow a89ffac3b56d commit 24ba357d762a", so grouping saves only about a tenth of the ss and ff time, where each deck's simulation outweighs the start of ngspice. Their corners stand in signoff/pending as `flight:liberty:CORNER/present`, and CI accepts a flight verdict of SIGNOFF OPEN only while no other flight row stands.
+The processes are run one at a time, each from a flow file of its own:
+
+    cargo run --release -- flow flows/flight-ss.toml
+    cargo run --release -- flow flows/flight-ff.toml
+
+Each is flows/flight.toml with one joint process, and with the verification and path points of that process only. It shares the flight flow's name, build folder, cache and pending rows, trains tt (which its basis starts from) and then its process greedily, and only the libraries of its own process are committed from it. The corners of the other joint process keep their `flight:liberty:CORNER/present` rows and are not predicted. A run of both in one build folder shares the tt part through the cache.
+
+The nine tt libraries are committed. The eight ss and ff libraries are not, because no flight run at ss or ff has finished yet. Their corners stand in signoff/pending as `flight:liberty:CORNER/present`, and CI accepts a flight verdict of SIGNOFF OPEN only while no other flight row stands. Without grouping and greedy training, a training point of 3,155 decks took 3.3 min at tt and 6.8 min at ss with 8 workers (run "flight flow c574aad19d1d commit 3c6712fbdcea"), and with grouping the ss point ss_1p25V_70C took 12.0 min on 4 workers (run "flight flow a89ffac3b56d commit 24ba357d762a").
 
 Until such a run finishes, the nine tt libraries, reports/flight-tt.md, reports/paths.md and reports/inversion.md come from flows/flight-tt.toml, which is flows/flight.toml without the joint processes and their points:
 
@@ -55,18 +62,25 @@ Its basis is trained on the tt snapshots alone, so its tt libraries differ from 
 
 ## Process corners
 
-The tt libraries come from the tt basis alone. The slow and fast corners come from one joint basis, trained on the tt snapshots and on the snapshots of every process named under `[training] joint`, each at the flow's own supplies and temperatures. Its rows are scaled by the same tolerances as the tt basis, and its order is chosen by leave-one-out over the interior training points of every process. At an ss or ff target only the joint basis's DEIM entries and the capacitance decks are simulated, at the target's own process (`.lib cornerMOSlv.lib mos_ss` or `mos_ff`).
+The tt libraries come from the tt basis alone. Each process named under `[training] joint` gets a joint basis of its own, made of the tt snapshots and full tables of its own process that a greedy training selects among the flow's training points at that process, its candidates. Its rows are scaled by the tolerances of the tt basis. At an ss or ff target only the DEIM entries of that process's basis and the capacitance decks are simulated, at the target's own process (`.lib cornerMOSlv.lib mos_ss` or `mos_ff`).
+
+The greedy training of a process runs in rounds. In each round the POD basis of every family is computed from the tt snapshots and the ones taken so far, and at every candidate not taken yet the DEIM rows of that basis at its largest order (at most 16) and a fixed set of check rows are simulated: the four corners and the middle of every stimulus's table, and every 16th row. A candidate is rebuilt from its own values at the DEIM rows, and its check error is the worst error of its check rows that are not DEIM rows, in units of each entry's own bound (5% or 2 ps of the direct value there). The order of each family is chosen in every round at every candidate, a snapshot over all its rows: it is the smallest order at which every candidate meets the DEIM share (0.40 of the bound), or, where none does, the order with the least worst error. While any candidate's check error exceeds the share, the full tables of the worst candidate join the snapshots. The loop stops at 8 snapshots, where another would leave fewer than 4 candidates unchosen, or for a family when a snapshot lowers the worst check error of the other candidates by less than a fifth, because that family has reached the floor that truncation and amplification set. The written order is that of the last round.
+
+Before its greedy training, each joint process checks the fixed grids by the cell-centre acceptance at its own extreme training points, because the grids were refined at tt. A cell that misses there keeps its grid and stands in signoff/pending as `ebcor:NAME:grid:PROCESS:CELL`, and the verification at that process decides.
 
 | Key | Meaning |
 |---|---|
-| `[training] joint` | processes trained beside the flow's own, in one joint basis (`["ss", "ff"]` in the flight flow) |
+| `[training] joint` | processes trained beside the flow's own, each in a joint basis of its own (`["ss", "ff"]` in the flight flow) |
 | `[inversion] corners` | a flight supply of each joint process, with the corner of that process whose direct tables linear scaling starts from, and its check (`setup` takes the larger value as worst, `hold` the smaller) |
+| `[[point]]` | a point with `name`, `process`, `vdd` and `temp` that the flow predicts beside the corners of its limits file, and may verify, but whose library signoff does not read |
 
-`ebcor train` writes one basis file for each process: model.json for the flow's own and model_PROCESS.json for each joint process. Each file names the process that it serves, and a target takes the file of its own process. A target at a process without a basis file is refused with an error that names the process. Every written Liberty names its point in its operating_conditions group (for example ss_1p08V_125C) and its basis in its leading comment. nom_process and process stay 1, as in every one of the kit's own libraries, so no tool derates the tables by process.
+`ebcor train` writes one basis file for each process: model.json for the flow's own and model_PROCESS.json for each joint process, with greedy_PROCESS.json (every round, candidate and simulated value) and grids_PROCESS.json (the acceptance). Each file names the process that it serves, and a target takes the file of its own process. A target at a process without a basis file is refused with an error that names the process. Every written Liberty names its point in its operating_conditions group (for example ss_1p08V_125C) and its basis in its leading comment. nom_process and process stay 1, as in every one of the kit's own libraries, so no tool derates the tables by process.
 
-Every ss and ff point is verified like a tt point, on and off the grid, under the same gate. The report also rebuilds each of them from the tt basis alone, with the direct values at the tt basis's DEIM entries, and gives the decks per point and the worst errors of each process and basis side by side. An arc that misses at a verified point is left out of every library of that process only, under the key `ebcor:NAME:arc:CELL/PIN/WHEN` at the flow's own process and `ebcor:NAME:PROCESS:arc:CELL/PIN/WHEN` at a joint one. A family of the joint basis that misses its share is listed as `ebcor:NAME:joint:family:KIND`.
+The report gives, for each joint process, the grid acceptance, every round with its orders, worst check error, snapshot taken and decks (checks, DEIM rows, snapshot), every candidate's check error in every round, and the families as written with the tt leave-one-out error beside them as their floor. Every ss and ff point is verified like a tt point, on and off the grid, under the same gate. The report also rebuilds each of them from the tt basis alone, with the direct values at the tt basis's DEIM entries, and gives the decks per point and the worst errors of each process and basis side by side. An arc that misses at a verified point is left out of every library of that process only, under the key `ebcor:NAME:arc:CELL/PIN/WHEN` at the flow's own process and `ebcor:NAME:PROCESS:arc:CELL/PIN/WHEN` at a joint one. A family of a joint basis whose worst error over the candidates misses the share is listed as `ebcor:NAME:PROCESS:family:KIND`.
 
-The time-step study settles one rule for each trained process, each at that process's own extreme training points, so the tt decks keep the rule of a flow without joint processes. In the flight flow tt settles on 80 steps per edge and ss and ff on 160. The index grids are refined at tt only, and the ss and ff interpolation error is checked by the cell centres of the verification. The worst corner of every entry at each `[inversion] corners` supply comes from the direct tables at -55 C and 125 C, beside Ebcor's DEIM pick and linear scaling from the named corner with the k-factors fitted at tt. In the flight flow ss 1.00 V is a setup check and ff 1.20 V a hold check, whose worst corner is the faster one. The inversion brackets stay at the flow's own process.
+In the sample flow, ss took three snapshots in four rounds (ss_0p90V_m55C, ss_1p25V_70C and ss_1p05V_m55C) and stopped at the floor of cell_rise and rise_transition, whose check errors stayed at 0.615 and 0.771 of the bound. It ran 2,052 decks at its nine candidates against 4,374 for nine full ss points. At slow_1p00V_m55C the joint basis's worst unseen error was 0.303 of the bound on the grid and 0.615 off it, where the tt basis alone gave 1.077 and 1.296 (run named in reports/sample.md).
+
+The time-step study settles one rule for each trained process, each at that process's own extreme training points, so the tt decks keep the rule of a flow without joint processes. In the flight flow tt settles on 80 steps per edge and ss and ff on 160. The worst corner of every entry at each `[inversion] corners` supply comes from the direct tables at -55 C and 125 C, beside Ebcor's DEIM pick and linear scaling from the named corner with the k-factors fitted at tt. In the flight flow ss 1.00 V is a setup check and ff 1.20 V a hold check, whose worst corner is the faster one. The inversion brackets stay at the flow's own process.
 
 The flight flow also trains one family for each cell and kind (`per_cell_study = true` under `[model]`) and reports it beside the library-wide families, rebuilt from the direct tables at its own DEIM rows. `[[step_check]]` entries add a named entry to the time-step study at its own point, for every stimulus of its cell.
 
@@ -145,7 +159,7 @@ The crate keeps one concept in each file, and one module for each stage command 
 | top | main, pipeline, report | the command line, the flow runner (`ebcor flow`), and the writers of report.md, paths.md and inversion.md |
 | stages | stages/cells, step, grid, train, predict, verify, paths, inversion | one module for each stage command |
 | run | pending, run, flow | the reader of signoff/pending with the misses of a run, the run context with entry simulation, and the flow file with its targets |
-| models | histogram, scaling, score, model | error histograms, the linear-scaling baseline and worst-corner counts, unseen-point scores and subsample baselines, and the trained model with its rebuild |
+| models | histogram, scaling, score, model, greedy | error histograms, the linear-scaling baseline and worst-corner counts, unseen-point scores and subsample baselines, the trained model with its rebuild, and the greedy snapshots of a joint process |
 | cells and circuits | netlist, logic, bend, path_deck, mapping, deck | the mapped netlist read from Yosys JSON with path sensitisation, truth tables and written arcs, the bend check of default tables, path decks, the mapping check of a written Liberty, and the arc, capacitance and truth decks |
 | base | liberty, pool, group, spice, pod, lookup, kit, lef, table, crossing, sta | the one Liberty reader and writer with its function parser, the ngspice pool and its cache, the group decks with their log reader, template filling and SPICE numbers, POD and DEIM, bilinear lookup, the kit's files, the pins and area of a cell from the LEF, NLDM tables, the inversion search and OpenSTA runs |
 

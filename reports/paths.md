@@ -1,6 +1,6 @@
 # Timed paths
 
-Run: flight flow ce32460bb7c7 commit dae246e32bd5
+Run: flight flow ce32460bb7c7 commit 6e6d6eeed33f
 
 OpenSTA times each path with tcl/time_paths.tcl on the written Liberty, with an input transition of 0.1 ns and a load of 0.01 pF on every output, and ngspice simulates the same netlist with the kit's subcircuits at the same point. The error is OpenSTA's delay against ngspice's, and the bound is 10%.
 
@@ -18,7 +18,15 @@ Each simulated adder path is also timed under its own vector: set_case_analysis 
 
 ## flight_1p00V_m55C
 
-ABC mapped the adder to 5 sg13g2_inv_2, 12 sg13g2_nand2_1, 9 sg13g2_xnor2_1. OpenSTA gave 50 adder paths, and the first 5 that are true were simulated. The worst path timed again from the SDF that OpenSTA wrote arrives at 1.08894 ns.
+ABC mapped the adder to 5 sg13g2_inv_2, 12 sg13g2_nand2_1, 9 sg13g2_xnor2_1. OpenSTA gave 200 adder rows, which hold 69 distinct paths (pins and edges). In falling delay order, the first 5 distinct true paths and the false ones before them take 32 rows, 22 of which repeat an earlier path through another arc of a cell. The worst path timed again from the SDF that OpenSTA wrote arrives at 1.08894 ns.
+
+| adder path | start | end | OpenSTA rows | OpenSTA (ns) | arrivals of its repeats (ns) | under the vector (ns) | ngspice (ns) | error | error under the vector |
+|---|---|---|---|---|---|---|---|---|---|
+| 1 | a[0] v | s[3] v | 4 | 1.08816 | 1.08816, 1.05382, 1.05382 | 1.05366 | 1.03636 | +5.00% | +1.67% |
+| 2 | a[0] v | cout v | 2 | 1.08393 | 1.04958 | 1.04943 | 1.04322 | +3.90% | +0.60% |
+| 3 | a[0] v | s[3] ^ | 4 | 1.07324 | 1.06400, 1.03889, 1.02965 | 1.02950 | 1.03040 | +4.16% | -0.09% |
+| 4 | b[0] v | s[3] v | 4 | 1.04274 | 1.04274, 1.04274, 1.04274 | 1.04274 | 1.03342 | +0.90% | +0.90% |
+| 5 | b[0] v | cout v | 2 | 1.03851 | 1.03851 | 1.03851 | 1.04028 | -0.17% | -0.17% |
 
 | design | side inputs | OpenSTA (ns) | OpenSTA under the vector (ns) | ngspice (ns) | error | error under the vector | path |
 |---|---|---|---|---|---|---|---|
@@ -67,27 +75,32 @@ ABC mapped the adder to 5 sg13g2_inv_2, 12 sg13g2_nand2_1, 9 sg13g2_xnor2_1. Ope
 | chain buf_8_A | none | 0.65529 | not timed (sides tied) | 0.68006 | -3.64% | none | in_buf_8_A ^ to out_buf_8_A ^ through 8 cells |
 | chain buf_8_A | none | 0.73616 | not timed (sides tied) | 0.74320 | -0.95% | none | in_buf_8_A v to out_buf_8_A v through 8 cells |
 | adder4 | a[1]=0 a[2]=0 a[3]=0 b[0]=0 b[1]=1 b[2]=1 b[3]=0 cin=1 | 1.08816 | 1.05366 | 1.03636 | +5.00% | +1.67% | a[0] v _21_/A v _21_/Y ^ _27_/A ^ _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y v s[3] v |
-| adder4 | a[1]=0 a[2]=0 a[3]=0 b[0]=0 b[1]=1 b[2]=1 b[3]=0 cin=1 | 1.08816 | 1.05366 | 1.03636 | +5.00% | +1.67% | a[0] v _21_/A v _21_/Y ^ _27_/A ^ _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y v s[3] v |
 | adder4 | a[1]=0 a[2]=0 a[3]=0 b[0]=0 b[1]=1 b[2]=1 b[3]=1 cin=1 | 1.08393 | 1.04943 | 1.04322 | +3.90% | +0.60% | a[0] v _21_/A v _21_/Y ^ _27_/A ^ _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _41_/A v _41_/Y ^ _43_/B ^ _43_/Y v cout v |
 | adder4 | a[1]=0 a[2]=0 a[3]=0 b[0]=0 b[1]=1 b[2]=1 b[3]=1 cin=1 | 1.07324 | 1.02950 | 1.03040 | +4.16% | -0.09% | a[0] v _21_/A v _21_/Y ^ _27_/A ^ _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y ^ s[3] ^ |
-| adder4 | a[1]=0 a[2]=0 a[3]=0 b[0]=0 b[1]=1 b[2]=1 b[3]=1 cin=1 | 1.06400 | 1.02950 | 1.03040 | +3.26% | -0.09% | a[0] v _21_/A v _21_/Y ^ _27_/A ^ _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y ^ s[3] ^ |
+| adder4 | a[0]=0 a[1]=0 a[2]=0 a[3]=0 b[1]=1 b[2]=1 b[3]=0 cin=1 | 1.04274 | 1.04274 | 1.03342 | +0.90% | +0.90% | b[0] v _27_/B v _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y v s[3] v |
+| adder4 | a[0]=0 a[1]=0 a[2]=0 a[3]=0 b[1]=1 b[2]=1 b[3]=1 cin=1 | 1.03851 | 1.03851 | 1.04028 | -0.17% | -0.17% | b[0] v _27_/B v _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _41_/A v _41_/Y ^ _43_/B ^ _43_/Y v cout v |
 
 False adder paths, passed over in falling delay order:
 
-| OpenSTA (ns) | enumeration | path |
-|---|---|---|
-| 1.08629 | 256 vectors tried, 0 switch the path, 0 keep its side inputs steady | a[0] ^ _21_/A ^ _21_/Y v _27_/A v _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y v s[3] v |
-| 1.08629 | 256 vectors tried, 0 switch the path, 0 keep its side inputs steady | a[0] ^ _21_/A ^ _21_/Y v _27_/A v _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y v s[3] v |
-| 1.08629 | 256 vectors tried, 0 switch the path, 0 keep its side inputs steady | a[0] ^ _21_/A ^ _21_/Y v _27_/A v _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y v s[3] v |
-| 1.08629 | 256 vectors tried, 0 switch the path, 0 keep its side inputs steady | a[0] ^ _21_/A ^ _21_/Y v _27_/A v _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y v s[3] v |
-| 1.08205 | 256 vectors tried, 0 switch the path, 0 keep its side inputs steady | a[0] ^ _21_/A ^ _21_/Y v _27_/A v _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _41_/A v _41_/Y ^ _43_/B ^ _43_/Y v cout v |
-| 1.08205 | 256 vectors tried, 0 switch the path, 0 keep its side inputs steady | a[0] ^ _21_/A ^ _21_/Y v _27_/A v _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _41_/A v _41_/Y ^ _43_/B ^ _43_/Y v cout v |
-| 1.07137 | 256 vectors tried, 0 switch the path, 0 keep its side inputs steady | a[0] ^ _21_/A ^ _21_/Y v _27_/A v _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y ^ s[3] ^ |
-| 1.07137 | 256 vectors tried, 0 switch the path, 0 keep its side inputs steady | a[0] ^ _21_/A ^ _21_/Y v _27_/A v _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y ^ s[3] ^ |
+| OpenSTA (ns) | OpenSTA rows | enumeration | path |
+|---|---|---|---|
+| 1.08629 | 4 | 256 vectors tried, 0 switch the path, 0 keep its side inputs steady | a[0] ^ _21_/A ^ _21_/Y v _27_/A v _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y v s[3] v |
+| 1.08205 | 2 | 256 vectors tried, 0 switch the path, 0 keep its side inputs steady | a[0] ^ _21_/A ^ _21_/Y v _27_/A v _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _41_/A v _41_/Y ^ _43_/B ^ _43_/Y v cout v |
+| 1.07137 | 4 | 256 vectors tried, 0 switch the path, 0 keep its side inputs steady | a[0] ^ _21_/A ^ _21_/Y v _27_/A v _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y ^ s[3] ^ |
+| 1.04274 | 4 | 256 vectors tried, 0 switch the path, 0 keep its side inputs steady | b[0] ^ _27_/B ^ _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y v s[3] v |
+| 1.03851 | 2 | 256 vectors tried, 0 switch the path, 0 keep its side inputs steady | b[0] ^ _27_/B ^ _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _41_/A v _41_/Y ^ _43_/B ^ _43_/Y v cout v |
 
 ## flight_1p00V_125C
 
-ABC mapped the adder to 5 sg13g2_inv_2, 12 sg13g2_nand2_1, 9 sg13g2_xnor2_1. OpenSTA gave 50 adder paths, and the first 5 that are true were simulated. The worst path timed again from the SDF that OpenSTA wrote arrives at 1.01418 ns.
+ABC mapped the adder to 5 sg13g2_inv_2, 12 sg13g2_nand2_1, 9 sg13g2_xnor2_1. OpenSTA gave 200 adder rows, which hold 69 distinct paths (pins and edges). In falling delay order, the first 5 distinct true paths and the false ones before them take 32 rows, 22 of which repeat an earlier path through another arc of a cell. The worst path timed again from the SDF that OpenSTA wrote arrives at 1.01418 ns.
+
+| adder path | start | end | OpenSTA rows | OpenSTA (ns) | arrivals of its repeats (ns) | under the vector (ns) | ngspice (ns) | error | error under the vector |
+|---|---|---|---|---|---|---|---|---|---|
+| 1 | a[0] v | s[3] v | 4 | 1.01417 | 1.01417, 0.98108, 0.98108 | 0.98078 | 0.94828 | +6.95% | +3.43% |
+| 2 | a[0] v | cout v | 2 | 1.00982 | 0.97674 | 0.97644 | 0.95157 | +6.12% | +2.61% |
+| 3 | a[0] v | s[3] ^ | 4 | 0.99757 | 0.99465, 0.96448, 0.96157 | 0.96127 | 0.94550 | +5.51% | +1.67% |
+| 4 | b[0] v | s[3] v | 4 | 0.97201 | 0.97201, 0.97201, 0.97201 | 0.97196 | 0.94694 | +2.65% | +2.64% |
+| 5 | b[0] v | cout v | 2 | 0.96766 | 0.96766 | 0.96762 | 0.95024 | +1.83% | +1.83% |
 
 | design | side inputs | OpenSTA (ns) | OpenSTA under the vector (ns) | ngspice (ns) | error | error under the vector | path |
 |---|---|---|---|---|---|---|---|
@@ -136,27 +149,32 @@ ABC mapped the adder to 5 sg13g2_inv_2, 12 sg13g2_nand2_1, 9 sg13g2_xnor2_1. Ope
 | chain buf_8_A | none | 0.60293 | not timed (sides tied) | 0.62100 | -2.91% | none | in_buf_8_A ^ to out_buf_8_A ^ through 8 cells |
 | chain buf_8_A | none | 0.67106 | not timed (sides tied) | 0.67570 | -0.69% | none | in_buf_8_A v to out_buf_8_A v through 8 cells |
 | adder4 | a[1]=0 a[2]=0 a[3]=0 b[0]=0 b[1]=1 b[2]=1 b[3]=0 cin=1 | 1.01417 | 0.98078 | 0.94828 | +6.95% | +3.43% | a[0] v _21_/A v _21_/Y ^ _27_/A ^ _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y v s[3] v |
-| adder4 | a[1]=0 a[2]=0 a[3]=0 b[0]=0 b[1]=1 b[2]=1 b[3]=0 cin=1 | 1.01417 | 0.98078 | 0.94828 | +6.95% | +3.43% | a[0] v _21_/A v _21_/Y ^ _27_/A ^ _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y v s[3] v |
 | adder4 | a[1]=0 a[2]=0 a[3]=0 b[0]=0 b[1]=1 b[2]=1 b[3]=1 cin=1 | 1.00982 | 0.97644 | 0.95157 | +6.12% | +2.61% | a[0] v _21_/A v _21_/Y ^ _27_/A ^ _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _41_/A v _41_/Y ^ _43_/B ^ _43_/Y v cout v |
 | adder4 | a[1]=0 a[2]=0 a[3]=0 b[0]=0 b[1]=1 b[2]=1 b[3]=1 cin=1 | 0.99757 | 0.96127 | 0.94550 | +5.51% | +1.67% | a[0] v _21_/A v _21_/Y ^ _27_/A ^ _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y ^ s[3] ^ |
-| adder4 | a[1]=0 a[2]=0 a[3]=0 b[0]=0 b[1]=1 b[2]=1 b[3]=1 cin=1 | 0.99465 | 0.96127 | 0.94550 | +5.20% | +1.67% | a[0] v _21_/A v _21_/Y ^ _27_/A ^ _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y ^ s[3] ^ |
+| adder4 | a[0]=0 a[1]=0 a[2]=0 a[3]=0 b[1]=1 b[2]=1 b[3]=0 cin=1 | 0.97201 | 0.97196 | 0.94694 | +2.65% | +2.64% | b[0] v _27_/B v _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y v s[3] v |
+| adder4 | a[0]=0 a[1]=0 a[2]=0 a[3]=0 b[1]=1 b[2]=1 b[3]=1 cin=1 | 0.96766 | 0.96762 | 0.95024 | +1.83% | +1.83% | b[0] v _27_/B v _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _41_/A v _41_/Y ^ _43_/B ^ _43_/Y v cout v |
 
 False adder paths, passed over in falling delay order:
 
-| OpenSTA (ns) | enumeration | path |
-|---|---|---|
-| 1.01157 | 256 vectors tried, 0 switch the path, 0 keep its side inputs steady | a[0] ^ _21_/A ^ _21_/Y v _27_/A v _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y v s[3] v |
-| 1.01157 | 256 vectors tried, 0 switch the path, 0 keep its side inputs steady | a[0] ^ _21_/A ^ _21_/Y v _27_/A v _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y v s[3] v |
-| 1.01157 | 256 vectors tried, 0 switch the path, 0 keep its side inputs steady | a[0] ^ _21_/A ^ _21_/Y v _27_/A v _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y v s[3] v |
-| 1.01157 | 256 vectors tried, 0 switch the path, 0 keep its side inputs steady | a[0] ^ _21_/A ^ _21_/Y v _27_/A v _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y v s[3] v |
-| 1.00723 | 256 vectors tried, 0 switch the path, 0 keep its side inputs steady | a[0] ^ _21_/A ^ _21_/Y v _27_/A v _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _41_/A v _41_/Y ^ _43_/B ^ _43_/Y v cout v |
-| 1.00723 | 256 vectors tried, 0 switch the path, 0 keep its side inputs steady | a[0] ^ _21_/A ^ _21_/Y v _27_/A v _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _41_/A v _41_/Y ^ _43_/B ^ _43_/Y v cout v |
-| 0.99498 | 256 vectors tried, 0 switch the path, 0 keep its side inputs steady | a[0] ^ _21_/A ^ _21_/Y v _27_/A v _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y ^ s[3] ^ |
-| 0.99498 | 256 vectors tried, 0 switch the path, 0 keep its side inputs steady | a[0] ^ _21_/A ^ _21_/Y v _27_/A v _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y ^ s[3] ^ |
+| OpenSTA (ns) | OpenSTA rows | enumeration | path |
+|---|---|---|---|
+| 1.01157 | 4 | 256 vectors tried, 0 switch the path, 0 keep its side inputs steady | a[0] ^ _21_/A ^ _21_/Y v _27_/A v _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y v s[3] v |
+| 1.00723 | 2 | 256 vectors tried, 0 switch the path, 0 keep its side inputs steady | a[0] ^ _21_/A ^ _21_/Y v _27_/A v _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _41_/A v _41_/Y ^ _43_/B ^ _43_/Y v cout v |
+| 0.99498 | 4 | 256 vectors tried, 0 switch the path, 0 keep its side inputs steady | a[0] ^ _21_/A ^ _21_/Y v _27_/A v _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y ^ s[3] ^ |
+| 0.97201 | 4 | 256 vectors tried, 0 switch the path, 0 keep its side inputs steady | b[0] ^ _27_/B ^ _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y v s[3] v |
+| 0.96766 | 2 | 256 vectors tried, 0 switch the path, 0 keep its side inputs steady | b[0] ^ _27_/B ^ _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _41_/A v _41_/Y ^ _43_/B ^ _43_/Y v cout v |
 
 ## flight_1p20V_m55C
 
-ABC mapped the adder to 5 sg13g2_inv_2, 12 sg13g2_nand2_1, 9 sg13g2_xnor2_1. OpenSTA gave 50 adder paths, and the first 5 that are true were simulated. The worst path timed again from the SDF that OpenSTA wrote arrives at 0.67166 ns.
+ABC mapped the adder to 5 sg13g2_inv_2, 12 sg13g2_nand2_1, 9 sg13g2_xnor2_1. OpenSTA gave 200 adder rows, which hold 68 distinct paths (pins and edges). In falling delay order, the first 5 distinct true paths and the false ones before them take 32 rows, 22 of which repeat an earlier path through another arc of a cell. The worst path timed again from the SDF that OpenSTA wrote arrives at 0.67166 ns.
+
+| adder path | start | end | OpenSTA rows | OpenSTA (ns) | arrivals of its repeats (ns) | under the vector (ns) | ngspice (ns) | error | error under the vector |
+|---|---|---|---|---|---|---|---|---|---|
+| 1 | a[0] v | s[3] v | 4 | 0.67115 | 0.67115, 0.64746, 0.64746 | 0.64517 | 0.62889 | +6.72% | +2.59% |
+| 2 | a[0] v | cout v | 2 | 0.66726 | 0.64357 | 0.64127 | 0.63118 | +5.72% | +1.60% |
+| 3 | a[0] v | s[3] ^ | 4 | 0.66241 | 0.66157, 0.63872, 0.63788 | 0.63559 | 0.63003 | +5.14% | +0.88% |
+| 4 | b[0] v | s[3] v | 4 | 0.64362 | 0.64362, 0.64362, 0.64362 | 0.64159 | 0.63015 | +2.14% | +1.82% |
+| 5 | b[0] v | cout v | 2 | 0.63973 | 0.63973 | 0.63770 | 0.63245 | +1.15% | +0.83% |
 
 | design | side inputs | OpenSTA (ns) | OpenSTA under the vector (ns) | ngspice (ns) | error | error under the vector | path |
 |---|---|---|---|---|---|---|---|
@@ -205,25 +223,32 @@ ABC mapped the adder to 5 sg13g2_inv_2, 12 sg13g2_nand2_1, 9 sg13g2_xnor2_1. Ope
 | chain buf_8_A | none | 0.41647 | not timed (sides tied) | 0.42988 | -3.12% | none | in_buf_8_A ^ to out_buf_8_A ^ through 8 cells |
 | chain buf_8_A | none | 0.47446 | not timed (sides tied) | 0.47725 | -0.58% | none | in_buf_8_A v to out_buf_8_A v through 8 cells |
 | adder4 | a[1]=0 a[2]=0 a[3]=0 b[0]=0 b[1]=1 b[2]=1 b[3]=0 cin=1 | 0.67115 | 0.64517 | 0.62889 | +6.72% | +2.59% | a[0] v _21_/A v _21_/Y ^ _27_/A ^ _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y v s[3] v |
-| adder4 | a[1]=0 a[2]=0 a[3]=0 b[0]=0 b[1]=1 b[2]=1 b[3]=0 cin=1 | 0.67115 | 0.64517 | 0.62889 | +6.72% | +2.59% | a[0] v _21_/A v _21_/Y ^ _27_/A ^ _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y v s[3] v |
 | adder4 | a[1]=0 a[2]=0 a[3]=0 b[0]=0 b[1]=1 b[2]=1 b[3]=1 cin=1 | 0.66726 | 0.64127 | 0.63118 | +5.72% | +1.60% | a[0] v _21_/A v _21_/Y ^ _27_/A ^ _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _41_/A v _41_/Y ^ _43_/B ^ _43_/Y v cout v |
 | adder4 | a[1]=0 a[2]=0 a[3]=0 b[0]=0 b[1]=1 b[2]=1 b[3]=1 cin=1 | 0.66241 | 0.63559 | 0.63003 | +5.14% | +0.88% | a[0] v _21_/A v _21_/Y ^ _27_/A ^ _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y ^ s[3] ^ |
-| adder4 | a[1]=0 a[2]=0 a[3]=0 b[0]=0 b[1]=1 b[2]=1 b[3]=1 cin=1 | 0.66157 | 0.63559 | 0.63003 | +5.01% | +0.88% | a[0] v _21_/A v _21_/Y ^ _27_/A ^ _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y ^ s[3] ^ |
+| adder4 | a[0]=0 a[1]=0 a[2]=0 a[3]=0 b[1]=1 b[2]=1 b[3]=0 cin=1 | 0.64362 | 0.64159 | 0.63015 | +2.14% | +1.82% | b[0] v _27_/B v _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y v s[3] v |
+| adder4 | a[0]=0 a[1]=0 a[2]=0 a[3]=0 b[1]=1 b[2]=1 b[3]=1 cin=1 | 0.63973 | 0.63770 | 0.63245 | +1.15% | +0.83% | b[0] v _27_/B v _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _41_/A v _41_/Y ^ _43_/B ^ _43_/Y v cout v |
 
 False adder paths, passed over in falling delay order:
 
-| OpenSTA (ns) | enumeration | path |
-|---|---|---|
-| 0.66961 | 256 vectors tried, 0 switch the path, 0 keep its side inputs steady | a[0] ^ _21_/A ^ _21_/Y v _27_/A v _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y v s[3] v |
-| 0.66961 | 256 vectors tried, 0 switch the path, 0 keep its side inputs steady | a[0] ^ _21_/A ^ _21_/Y v _27_/A v _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y v s[3] v |
-| 0.66961 | 256 vectors tried, 0 switch the path, 0 keep its side inputs steady | a[0] ^ _21_/A ^ _21_/Y v _27_/A v _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y v s[3] v |
-| 0.66961 | 256 vectors tried, 0 switch the path, 0 keep its side inputs steady | a[0] ^ _21_/A ^ _21_/Y v _27_/A v _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y v s[3] v |
-| 0.66572 | 256 vectors tried, 0 switch the path, 0 keep its side inputs steady | a[0] ^ _21_/A ^ _21_/Y v _27_/A v _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _41_/A v _41_/Y ^ _43_/B ^ _43_/Y v cout v |
-| 0.66572 | 256 vectors tried, 0 switch the path, 0 keep its side inputs steady | a[0] ^ _21_/A ^ _21_/Y v _27_/A v _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _41_/A v _41_/Y ^ _43_/B ^ _43_/Y v cout v |
+| OpenSTA (ns) | OpenSTA rows | enumeration | path |
+|---|---|---|---|
+| 0.66961 | 4 | 256 vectors tried, 0 switch the path, 0 keep its side inputs steady | a[0] ^ _21_/A ^ _21_/Y v _27_/A v _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y v s[3] v |
+| 0.66572 | 2 | 256 vectors tried, 0 switch the path, 0 keep its side inputs steady | a[0] ^ _21_/A ^ _21_/Y v _27_/A v _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _41_/A v _41_/Y ^ _43_/B ^ _43_/Y v cout v |
+| 0.66087 | 4 | 256 vectors tried, 0 switch the path, 0 keep its side inputs steady | a[0] ^ _21_/A ^ _21_/Y v _27_/A v _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y ^ s[3] ^ |
+| 0.64362 | 4 | 256 vectors tried, 0 switch the path, 0 keep its side inputs steady | b[0] ^ _27_/B ^ _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y v s[3] v |
+| 0.63973 | 2 | 256 vectors tried, 0 switch the path, 0 keep its side inputs steady | b[0] ^ _27_/B ^ _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _41_/A v _41_/Y ^ _43_/B ^ _43_/Y v cout v |
 
 ## flight_1p20V_125C
 
-ABC mapped the adder to 5 sg13g2_inv_2, 12 sg13g2_nand2_1, 9 sg13g2_xnor2_1. OpenSTA gave 50 adder paths, and the first 5 that are true were simulated. The worst path timed again from the SDF that OpenSTA wrote arrives at 0.70603 ns.
+ABC mapped the adder to 5 sg13g2_inv_2, 12 sg13g2_nand2_1, 9 sg13g2_xnor2_1. OpenSTA gave 200 adder rows, which hold 68 distinct paths (pins and edges). In falling delay order, the first 5 distinct true paths and the false ones before them take 32 rows, 22 of which repeat an earlier path through another arc of a cell. The worst path timed again from the SDF that OpenSTA wrote arrives at 0.70603 ns.
+
+| adder path | start | end | OpenSTA rows | OpenSTA (ns) | arrivals of its repeats (ns) | under the vector (ns) | ngspice (ns) | error | error under the vector |
+|---|---|---|---|---|---|---|---|---|---|
+| 1 | a[0] v | s[3] v | 4 | 0.70601 | 0.70601, 0.68073, 0.68073 | 0.68002 | 0.65383 | +7.98% | +4.01% |
+| 2 | a[0] v | cout v | 2 | 0.70150 | 0.67622 | 0.67551 | 0.65458 | +7.17% | +3.20% |
+| 3 | a[0] v | s[3] ^ | 4 | 0.69576 | 0.69521, 0.67048, 0.66993 | 0.66922 | 0.65463 | +6.28% | +2.23% |
+| 4 | b[0] v | s[3] v | 4 | 0.67736 | 0.67736, 0.67736, 0.67736 | 0.67704 | 0.65550 | +3.33% | +3.29% |
+| 5 | b[0] v | cout v | 2 | 0.67285 | 0.67285 | 0.67253 | 0.65625 | +2.53% | +2.48% |
 
 | design | side inputs | OpenSTA (ns) | OpenSTA under the vector (ns) | ngspice (ns) | error | error under the vector | path |
 |---|---|---|---|---|---|---|---|
@@ -272,25 +297,32 @@ ABC mapped the adder to 5 sg13g2_inv_2, 12 sg13g2_nand2_1, 9 sg13g2_xnor2_1. Ope
 | chain buf_8_A | none | 0.43277 | not timed (sides tied) | 0.44360 | -2.44% | none | in_buf_8_A ^ to out_buf_8_A ^ through 8 cells |
 | chain buf_8_A | none | 0.48183 | not timed (sides tied) | 0.48342 | -0.33% | none | in_buf_8_A v to out_buf_8_A v through 8 cells |
 | adder4 | a[1]=0 a[2]=0 a[3]=0 b[0]=0 b[1]=1 b[2]=1 b[3]=0 cin=1 | 0.70601 | 0.68002 | 0.65383 | +7.98% | +4.01% | a[0] v _21_/A v _21_/Y ^ _27_/A ^ _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y v s[3] v |
-| adder4 | a[1]=0 a[2]=0 a[3]=0 b[0]=0 b[1]=1 b[2]=1 b[3]=0 cin=1 | 0.70601 | 0.68002 | 0.65383 | +7.98% | +4.01% | a[0] v _21_/A v _21_/Y ^ _27_/A ^ _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y v s[3] v |
 | adder4 | a[1]=0 a[2]=0 a[3]=0 b[0]=0 b[1]=1 b[2]=1 b[3]=1 cin=1 | 0.70150 | 0.67551 | 0.65458 | +7.17% | +3.20% | a[0] v _21_/A v _21_/Y ^ _27_/A ^ _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _41_/A v _41_/Y ^ _43_/B ^ _43_/Y v cout v |
 | adder4 | a[1]=0 a[2]=0 a[3]=0 b[0]=0 b[1]=1 b[2]=1 b[3]=1 cin=1 | 0.69576 | 0.66922 | 0.65463 | +6.28% | +2.23% | a[0] v _21_/A v _21_/Y ^ _27_/A ^ _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y ^ s[3] ^ |
-| adder4 | a[1]=0 a[2]=0 a[3]=0 b[0]=0 b[1]=1 b[2]=1 b[3]=1 cin=1 | 0.69521 | 0.66922 | 0.65463 | +6.20% | +2.23% | a[0] v _21_/A v _21_/Y ^ _27_/A ^ _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y ^ s[3] ^ |
+| adder4 | a[0]=0 a[1]=0 a[2]=0 a[3]=0 b[1]=1 b[2]=1 b[3]=0 cin=1 | 0.67736 | 0.67704 | 0.65550 | +3.33% | +3.29% | b[0] v _27_/B v _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y v s[3] v |
+| adder4 | a[0]=0 a[1]=0 a[2]=0 a[3]=0 b[1]=1 b[2]=1 b[3]=1 cin=1 | 0.67285 | 0.67253 | 0.65625 | +2.53% | +2.48% | b[0] v _27_/B v _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _41_/A v _41_/Y ^ _43_/B ^ _43_/Y v cout v |
 
 False adder paths, passed over in falling delay order:
 
-| OpenSTA (ns) | enumeration | path |
-|---|---|---|
-| 0.70325 | 256 vectors tried, 0 switch the path, 0 keep its side inputs steady | a[0] ^ _21_/A ^ _21_/Y v _27_/A v _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y v s[3] v |
-| 0.70325 | 256 vectors tried, 0 switch the path, 0 keep its side inputs steady | a[0] ^ _21_/A ^ _21_/Y v _27_/A v _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y v s[3] v |
-| 0.70325 | 256 vectors tried, 0 switch the path, 0 keep its side inputs steady | a[0] ^ _21_/A ^ _21_/Y v _27_/A v _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y v s[3] v |
-| 0.70325 | 256 vectors tried, 0 switch the path, 0 keep its side inputs steady | a[0] ^ _21_/A ^ _21_/Y v _27_/A v _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y v s[3] v |
-| 0.69874 | 256 vectors tried, 0 switch the path, 0 keep its side inputs steady | a[0] ^ _21_/A ^ _21_/Y v _27_/A v _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _41_/A v _41_/Y ^ _43_/B ^ _43_/Y v cout v |
-| 0.69874 | 256 vectors tried, 0 switch the path, 0 keep its side inputs steady | a[0] ^ _21_/A ^ _21_/Y v _27_/A v _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _41_/A v _41_/Y ^ _43_/B ^ _43_/Y v cout v |
+| OpenSTA (ns) | OpenSTA rows | enumeration | path |
+|---|---|---|---|
+| 0.70325 | 4 | 256 vectors tried, 0 switch the path, 0 keep its side inputs steady | a[0] ^ _21_/A ^ _21_/Y v _27_/A v _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y v s[3] v |
+| 0.69874 | 2 | 256 vectors tried, 0 switch the path, 0 keep its side inputs steady | a[0] ^ _21_/A ^ _21_/Y v _27_/A v _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _41_/A v _41_/Y ^ _43_/B ^ _43_/Y v cout v |
+| 0.69300 | 4 | 256 vectors tried, 0 switch the path, 0 keep its side inputs steady | a[0] ^ _21_/A ^ _21_/Y v _27_/A v _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y ^ s[3] ^ |
+| 0.67736 | 4 | 256 vectors tried, 0 switch the path, 0 keep its side inputs steady | b[0] ^ _27_/B ^ _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y v s[3] v |
+| 0.67285 | 2 | 256 vectors tried, 0 switch the path, 0 keep its side inputs steady | b[0] ^ _27_/B ^ _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _41_/A v _41_/Y ^ _43_/B ^ _43_/Y v cout v |
 
 ## verify_1p15V_35C
 
-ABC mapped the adder to 5 sg13g2_inv_2, 12 sg13g2_nand2_1, 9 sg13g2_xnor2_1. OpenSTA gave 50 adder paths, and the first 5 that are true were simulated. The worst path timed again from the SDF that OpenSTA wrote arrives at 0.74193 ns.
+ABC mapped the adder to 5 sg13g2_inv_2, 12 sg13g2_nand2_1, 9 sg13g2_xnor2_1. OpenSTA gave 200 adder rows, which hold 67 distinct paths (pins and edges). In falling delay order, the first 5 distinct true paths and the false ones before them take 32 rows, 22 of which repeat an earlier path through another arc of a cell. The worst path timed again from the SDF that OpenSTA wrote arrives at 0.74193 ns.
+
+| adder path | start | end | OpenSTA rows | OpenSTA (ns) | arrivals of its repeats (ns) | under the vector (ns) | ngspice (ns) | error | error under the vector |
+|---|---|---|---|---|---|---|---|---|---|
+| 1 | a[0] v | s[3] v | 4 | 0.74192 | 0.74192, 0.71415, 0.71415 | 0.71294 | 0.69352 | +6.98% | +2.80% |
+| 2 | a[0] v | cout v | 2 | 0.73724 | 0.70947 | 0.70825 | 0.69518 | +6.05% | +1.88% |
+| 3 | a[0] v | s[3] ^ | 4 | 0.73460 | 0.73448, 0.70683, 0.70671 | 0.70550 | 0.69802 | +5.24% | +1.07% |
+| 4 | b[0] v | s[3] v | 4 | 0.70964 | 0.70964, 0.70964, 0.70964 | 0.70883 | 0.69482 | +2.13% | +2.02% |
+| 5 | b[0] v | cout v | 2 | 0.70495 | 0.70495 | 0.70414 | 0.69648 | +1.22% | +1.10% |
 
 | design | side inputs | OpenSTA (ns) | OpenSTA under the vector (ns) | ngspice (ns) | error | error under the vector | path |
 |---|---|---|---|---|---|---|---|
@@ -339,23 +371,32 @@ ABC mapped the adder to 5 sg13g2_inv_2, 12 sg13g2_nand2_1, 9 sg13g2_xnor2_1. Ope
 | chain buf_8_A | none | 0.45558 | not timed (sides tied) | 0.46899 | -2.86% | none | in_buf_8_A ^ to out_buf_8_A ^ through 8 cells |
 | chain buf_8_A | none | 0.52236 | not timed (sides tied) | 0.52536 | -0.57% | none | in_buf_8_A v to out_buf_8_A v through 8 cells |
 | adder4 | a[1]=0 a[2]=0 a[3]=0 b[0]=0 b[1]=1 b[2]=1 b[3]=0 cin=1 | 0.74192 | 0.71294 | 0.69352 | +6.98% | +2.80% | a[0] v _21_/A v _21_/Y ^ _27_/A ^ _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y v s[3] v |
-| adder4 | a[1]=0 a[2]=0 a[3]=0 b[0]=0 b[1]=1 b[2]=1 b[3]=0 cin=1 | 0.74192 | 0.71294 | 0.69352 | +6.98% | +2.80% | a[0] v _21_/A v _21_/Y ^ _27_/A ^ _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y v s[3] v |
 | adder4 | a[1]=0 a[2]=0 a[3]=0 b[0]=0 b[1]=1 b[2]=1 b[3]=1 cin=1 | 0.73724 | 0.70825 | 0.69518 | +6.05% | +1.88% | a[0] v _21_/A v _21_/Y ^ _27_/A ^ _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _41_/A v _41_/Y ^ _43_/B ^ _43_/Y v cout v |
 | adder4 | a[1]=0 a[2]=0 a[3]=0 b[0]=0 b[1]=1 b[2]=1 b[3]=1 cin=1 | 0.73460 | 0.70550 | 0.69802 | +5.24% | +1.07% | a[0] v _21_/A v _21_/Y ^ _27_/A ^ _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y ^ s[3] ^ |
-| adder4 | a[1]=0 a[2]=0 a[3]=0 b[0]=0 b[1]=1 b[2]=1 b[3]=1 cin=1 | 0.73448 | 0.70550 | 0.69802 | +5.22% | +1.07% | a[0] v _21_/A v _21_/Y ^ _27_/A ^ _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y ^ s[3] ^ |
+| adder4 | a[0]=0 a[1]=0 a[2]=0 a[3]=0 b[1]=1 b[2]=1 b[3]=0 cin=1 | 0.70964 | 0.70883 | 0.69482 | +2.13% | +2.02% | b[0] v _27_/B v _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y v s[3] v |
+| adder4 | a[0]=0 a[1]=0 a[2]=0 a[3]=0 b[1]=1 b[2]=1 b[3]=1 cin=1 | 0.70495 | 0.70414 | 0.69648 | +1.22% | +1.10% | b[0] v _27_/B v _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _41_/A v _41_/Y ^ _43_/B ^ _43_/Y v cout v |
 
 False adder paths, passed over in falling delay order:
 
-| OpenSTA (ns) | enumeration | path |
-|---|---|---|
-| 0.73753 | 256 vectors tried, 0 switch the path, 0 keep its side inputs steady | a[0] ^ _21_/A ^ _21_/Y v _27_/A v _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y v s[3] v |
-| 0.73753 | 256 vectors tried, 0 switch the path, 0 keep its side inputs steady | a[0] ^ _21_/A ^ _21_/Y v _27_/A v _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y v s[3] v |
-| 0.73753 | 256 vectors tried, 0 switch the path, 0 keep its side inputs steady | a[0] ^ _21_/A ^ _21_/Y v _27_/A v _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y v s[3] v |
-| 0.73753 | 256 vectors tried, 0 switch the path, 0 keep its side inputs steady | a[0] ^ _21_/A ^ _21_/Y v _27_/A v _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y v s[3] v |
+| OpenSTA (ns) | OpenSTA rows | enumeration | path |
+|---|---|---|---|
+| 0.73753 | 4 | 256 vectors tried, 0 switch the path, 0 keep its side inputs steady | a[0] ^ _21_/A ^ _21_/Y v _27_/A v _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y v s[3] v |
+| 0.73285 | 2 | 256 vectors tried, 0 switch the path, 0 keep its side inputs steady | a[0] ^ _21_/A ^ _21_/Y v _27_/A v _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _41_/A v _41_/Y ^ _43_/B ^ _43_/Y v cout v |
+| 0.73021 | 4 | 256 vectors tried, 0 switch the path, 0 keep its side inputs steady | a[0] ^ _21_/A ^ _21_/Y v _27_/A v _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y ^ s[3] ^ |
+| 0.70964 | 4 | 256 vectors tried, 0 switch the path, 0 keep its side inputs steady | b[0] ^ _27_/B ^ _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y v s[3] v |
+| 0.70495 | 2 | 256 vectors tried, 0 switch the path, 0 keep its side inputs steady | b[0] ^ _27_/B ^ _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _41_/A v _41_/Y ^ _43_/B ^ _43_/Y v cout v |
 
 ## verify_0p95V_m30C
 
-ABC mapped the adder to 5 sg13g2_inv_2, 12 sg13g2_nand2_1, 9 sg13g2_xnor2_1. OpenSTA gave 50 adder paths, and the first 5 that are true were simulated. The worst path timed again from the SDF that OpenSTA wrote arrives at 1.24118 ns.
+ABC mapped the adder to 5 sg13g2_inv_2, 12 sg13g2_nand2_1, 9 sg13g2_xnor2_1. OpenSTA gave 200 adder rows, which hold 69 distinct paths (pins and edges). In falling delay order, the first 5 distinct true paths and the false ones before them take 32 rows, 22 of which repeat an earlier path through another arc of a cell. The worst path timed again from the SDF that OpenSTA wrote arrives at 1.24118 ns.
+
+| adder path | start | end | OpenSTA rows | OpenSTA (ns) | arrivals of its repeats (ns) | under the vector (ns) | ngspice (ns) | error | error under the vector |
+|---|---|---|---|---|---|---|---|---|---|
+| 1 | a[0] v | s[3] v | 4 | 1.24118 | 1.24118, 1.20086, 1.20086 | 1.20070 | 1.18520 | +4.72% | +1.31% |
+| 2 | a[0] v | cout v | 2 | 1.23616 | 1.19583 | 1.19568 | 1.19324 | +3.60% | +0.20% |
+| 3 | a[0] v | s[3] ^ | 4 | 1.22472 | 1.21518, 1.18440, 1.17485 | 1.17470 | 1.18024 | +3.77% | -0.47% |
+| 4 | b[0] v | s[3] v | 4 | 1.18850 | 1.18850, 1.18850, 1.18850 | 1.18850 | 1.18211 | +0.54% | +0.54% |
+| 5 | b[0] v | cout v | 2 | 1.18348 | 1.18348 | 1.18348 | 1.19015 | -0.56% | -0.56% |
 
 | design | side inputs | OpenSTA (ns) | OpenSTA under the vector (ns) | ngspice (ns) | error | error under the vector | path |
 |---|---|---|---|---|---|---|---|
@@ -404,27 +445,32 @@ ABC mapped the adder to 5 sg13g2_inv_2, 12 sg13g2_nand2_1, 9 sg13g2_xnor2_1. Ope
 | chain buf_8_A | none | 0.74256 | not timed (sides tied) | 0.77074 | -3.66% | none | in_buf_8_A ^ to out_buf_8_A ^ through 8 cells |
 | chain buf_8_A | none | 0.83950 | not timed (sides tied) | 0.84844 | -1.05% | none | in_buf_8_A v to out_buf_8_A v through 8 cells |
 | adder4 | a[1]=0 a[2]=0 a[3]=0 b[0]=0 b[1]=1 b[2]=1 b[3]=0 cin=1 | 1.24118 | 1.20070 | 1.18520 | +4.72% | +1.31% | a[0] v _21_/A v _21_/Y ^ _27_/A ^ _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y v s[3] v |
-| adder4 | a[1]=0 a[2]=0 a[3]=0 b[0]=0 b[1]=1 b[2]=1 b[3]=0 cin=1 | 1.24118 | 1.20070 | 1.18520 | +4.72% | +1.31% | a[0] v _21_/A v _21_/Y ^ _27_/A ^ _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y v s[3] v |
 | adder4 | a[1]=0 a[2]=0 a[3]=0 b[0]=0 b[1]=1 b[2]=1 b[3]=1 cin=1 | 1.23616 | 1.19568 | 1.19324 | +3.60% | +0.20% | a[0] v _21_/A v _21_/Y ^ _27_/A ^ _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _41_/A v _41_/Y ^ _43_/B ^ _43_/Y v cout v |
 | adder4 | a[1]=0 a[2]=0 a[3]=0 b[0]=0 b[1]=1 b[2]=1 b[3]=1 cin=1 | 1.22472 | 1.17470 | 1.18024 | +3.77% | -0.47% | a[0] v _21_/A v _21_/Y ^ _27_/A ^ _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y ^ s[3] ^ |
-| adder4 | a[1]=0 a[2]=0 a[3]=0 b[0]=0 b[1]=1 b[2]=1 b[3]=1 cin=1 | 1.21518 | 1.17470 | 1.18024 | +2.96% | -0.47% | a[0] v _21_/A v _21_/Y ^ _27_/A ^ _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y ^ s[3] ^ |
+| adder4 | a[0]=0 a[1]=0 a[2]=0 a[3]=0 b[1]=1 b[2]=1 b[3]=0 cin=1 | 1.18850 | 1.18850 | 1.18211 | +0.54% | +0.54% | b[0] v _27_/B v _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y v s[3] v |
+| adder4 | a[0]=0 a[1]=0 a[2]=0 a[3]=0 b[1]=1 b[2]=1 b[3]=1 cin=1 | 1.18348 | 1.18348 | 1.19015 | -0.56% | -0.56% | b[0] v _27_/B v _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _41_/A v _41_/Y ^ _43_/B ^ _43_/Y v cout v |
 
 False adder paths, passed over in falling delay order:
 
-| OpenSTA (ns) | enumeration | path |
-|---|---|---|
-| 1.23770 | 256 vectors tried, 0 switch the path, 0 keep its side inputs steady | a[0] ^ _21_/A ^ _21_/Y v _27_/A v _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y v s[3] v |
-| 1.23770 | 256 vectors tried, 0 switch the path, 0 keep its side inputs steady | a[0] ^ _21_/A ^ _21_/Y v _27_/A v _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y v s[3] v |
-| 1.23770 | 256 vectors tried, 0 switch the path, 0 keep its side inputs steady | a[0] ^ _21_/A ^ _21_/Y v _27_/A v _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y v s[3] v |
-| 1.23770 | 256 vectors tried, 0 switch the path, 0 keep its side inputs steady | a[0] ^ _21_/A ^ _21_/Y v _27_/A v _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y v s[3] v |
-| 1.23267 | 256 vectors tried, 0 switch the path, 0 keep its side inputs steady | a[0] ^ _21_/A ^ _21_/Y v _27_/A v _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _41_/A v _41_/Y ^ _43_/B ^ _43_/Y v cout v |
-| 1.23267 | 256 vectors tried, 0 switch the path, 0 keep its side inputs steady | a[0] ^ _21_/A ^ _21_/Y v _27_/A v _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _41_/A v _41_/Y ^ _43_/B ^ _43_/Y v cout v |
-| 1.22124 | 256 vectors tried, 0 switch the path, 0 keep its side inputs steady | a[0] ^ _21_/A ^ _21_/Y v _27_/A v _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y ^ s[3] ^ |
-| 1.22124 | 256 vectors tried, 0 switch the path, 0 keep its side inputs steady | a[0] ^ _21_/A ^ _21_/Y v _27_/A v _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y ^ s[3] ^ |
+| OpenSTA (ns) | OpenSTA rows | enumeration | path |
+|---|---|---|---|
+| 1.23770 | 4 | 256 vectors tried, 0 switch the path, 0 keep its side inputs steady | a[0] ^ _21_/A ^ _21_/Y v _27_/A v _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y v s[3] v |
+| 1.23267 | 2 | 256 vectors tried, 0 switch the path, 0 keep its side inputs steady | a[0] ^ _21_/A ^ _21_/Y v _27_/A v _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _41_/A v _41_/Y ^ _43_/B ^ _43_/Y v cout v |
+| 1.22124 | 4 | 256 vectors tried, 0 switch the path, 0 keep its side inputs steady | a[0] ^ _21_/A ^ _21_/Y v _27_/A v _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y ^ s[3] ^ |
+| 1.18850 | 4 | 256 vectors tried, 0 switch the path, 0 keep its side inputs steady | b[0] ^ _27_/B ^ _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y v s[3] v |
+| 1.18348 | 2 | 256 vectors tried, 0 switch the path, 0 keep its side inputs steady | b[0] ^ _27_/B ^ _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _41_/A v _41_/Y ^ _43_/B ^ _43_/Y v cout v |
 
 ## verify_1p55V_110C
 
-ABC mapped the adder to 5 sg13g2_inv_2, 12 sg13g2_nand2_1, 9 sg13g2_xnor2_1. OpenSTA gave 50 adder paths, and the first 5 that are true were simulated. The worst path timed again from the SDF that OpenSTA wrote arrives at 0.47077 ns.
+ABC mapped the adder to 5 sg13g2_inv_2, 12 sg13g2_nand2_1, 9 sg13g2_xnor2_1. OpenSTA gave 200 adder rows, which hold 68 distinct paths (pins and edges). In falling delay order, the first 5 distinct true paths and the false ones before them take 36 rows, 25 of which repeat an earlier path through another arc of a cell. The worst path timed again from the SDF that OpenSTA wrote arrives at 0.47077 ns.
+
+| adder path | start | end | OpenSTA rows | OpenSTA (ns) | arrivals of its repeats (ns) | under the vector (ns) | ngspice (ns) | error | error under the vector |
+|---|---|---|---|---|---|---|---|---|---|
+| 1 | a[0] v | s[3] v | 4 | 0.47079 | 0.47079, 0.45212, 0.45212 | 0.45012 | 0.42940 | +9.64% | +4.83% |
+| 2 | a[0] v | cout v | 2 | 0.46672 | 0.44804 | 0.44606 | 0.42870 | +8.87% | +4.05% |
+| 3 | a[0] v | s[3] ^ | 4 | 0.46496 | 0.46484, 0.44629, 0.44616 | 0.44422 | 0.43111 | +7.85% | +3.04% |
+| 4 | b[0] v | s[3] v | 4 | 0.45200 | 0.45200, 0.45200, 0.45200 | 0.45014 | 0.43232 | +4.55% | +4.12% |
+| 5 | b[0] v | cout v | 2 | 0.44792 | 0.44792 | 0.44608 | 0.43162 | +3.78% | +3.35% |
 
 | design | side inputs | OpenSTA (ns) | OpenSTA under the vector (ns) | ngspice (ns) | error | error under the vector | path |
 |---|---|---|---|---|---|---|---|
@@ -473,16 +519,18 @@ ABC mapped the adder to 5 sg13g2_inv_2, 12 sg13g2_nand2_1, 9 sg13g2_xnor2_1. Ope
 | chain buf_8_A | none | 0.29912 | not timed (sides tied) | 0.30467 | -1.82% | none | in_buf_8_A ^ to out_buf_8_A ^ through 8 cells |
 | chain buf_8_A | none | 0.33027 | not timed (sides tied) | 0.32990 | +0.11% | none | in_buf_8_A v to out_buf_8_A v through 8 cells |
 | adder4 | a[1]=0 a[2]=0 a[3]=0 b[0]=0 b[1]=1 b[2]=1 b[3]=0 cin=1 | 0.47079 | 0.45012 | 0.42940 | +9.64% | +4.83% | a[0] v _21_/A v _21_/Y ^ _27_/A ^ _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y v s[3] v |
-| adder4 | a[1]=0 a[2]=0 a[3]=0 b[0]=0 b[1]=1 b[2]=1 b[3]=0 cin=1 | 0.47079 | 0.45012 | 0.42940 | +9.64% | +4.83% | a[0] v _21_/A v _21_/Y ^ _27_/A ^ _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y v s[3] v |
 | adder4 | a[1]=0 a[2]=0 a[3]=0 b[0]=0 b[1]=1 b[2]=1 b[3]=1 cin=1 | 0.46672 | 0.44606 | 0.42870 | +8.87% | +4.05% | a[0] v _21_/A v _21_/Y ^ _27_/A ^ _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _41_/A v _41_/Y ^ _43_/B ^ _43_/Y v cout v |
 | adder4 | a[1]=0 a[2]=0 a[3]=0 b[0]=0 b[1]=1 b[2]=1 b[3]=1 cin=1 | 0.46496 | 0.44422 | 0.43111 | +7.85% | +3.04% | a[0] v _21_/A v _21_/Y ^ _27_/A ^ _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y ^ s[3] ^ |
-| adder4 | a[1]=0 a[2]=0 a[3]=0 b[0]=0 b[1]=1 b[2]=1 b[3]=1 cin=1 | 0.46484 | 0.44422 | 0.43111 | +7.82% | +3.04% | a[0] v _21_/A v _21_/Y ^ _27_/A ^ _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y ^ s[3] ^ |
+| adder4 | a[0]=0 a[1]=0 a[2]=0 a[3]=0 b[1]=1 b[2]=1 b[3]=0 cin=1 | 0.45200 | 0.45014 | 0.43232 | +4.55% | +4.12% | b[0] v _27_/B v _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y v s[3] v |
+| adder4 | a[0]=0 a[1]=0 a[2]=0 a[3]=0 b[1]=1 b[2]=1 b[3]=1 cin=1 | 0.44792 | 0.44608 | 0.43162 | +3.78% | +3.35% | b[0] v _27_/B v _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _41_/A v _41_/Y ^ _43_/B ^ _43_/Y v cout v |
 
 False adder paths, passed over in falling delay order:
 
-| OpenSTA (ns) | enumeration | path |
-|---|---|---|
-| 0.46689 | 256 vectors tried, 0 switch the path, 0 keep its side inputs steady | a[0] ^ _21_/A ^ _21_/Y v _27_/A v _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y v s[3] v |
-| 0.46689 | 256 vectors tried, 0 switch the path, 0 keep its side inputs steady | a[0] ^ _21_/A ^ _21_/Y v _27_/A v _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y v s[3] v |
-| 0.46689 | 256 vectors tried, 0 switch the path, 0 keep its side inputs steady | a[0] ^ _21_/A ^ _21_/Y v _27_/A v _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y v s[3] v |
-| 0.46689 | 256 vectors tried, 0 switch the path, 0 keep its side inputs steady | a[0] ^ _21_/A ^ _21_/Y v _27_/A v _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y v s[3] v |
+| OpenSTA (ns) | OpenSTA rows | enumeration | path |
+|---|---|---|---|
+| 0.46689 | 4 | 256 vectors tried, 0 switch the path, 0 keep its side inputs steady | a[0] ^ _21_/A ^ _21_/Y v _27_/A v _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y v s[3] v |
+| 0.46282 | 2 | 256 vectors tried, 0 switch the path, 0 keep its side inputs steady | a[0] ^ _21_/A ^ _21_/Y v _27_/A v _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _41_/A v _41_/Y ^ _43_/B ^ _43_/Y v cout v |
+| 0.46107 | 4 | 256 vectors tried, 0 switch the path, 0 keep its side inputs steady | a[0] ^ _21_/A ^ _21_/Y v _27_/A v _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y ^ s[3] ^ |
+| 0.45200 | 4 | 256 vectors tried, 0 switch the path, 0 keep its side inputs steady | b[0] ^ _27_/B ^ _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _42_/A v _42_/Y v s[3] v |
+| 0.44861 | 4 | 256 vectors tried, 0 switch the path, 0 keep its side inputs steady | a[0] v _21_/A v _21_/Y ^ _27_/A ^ _27_/Y ^ _28_/B ^ _28_/Y v _29_/B v _29_/Y ^ _32_/A ^ _32_/Y v _33_/B v _33_/Y ^ _36_/A ^ _36_/Y v _37_/B v _37_/Y ^ _42_/A ^ _42_/Y v s[3] v |
+| 0.44792 | 2 | 256 vectors tried, 0 switch the path, 0 keep its side inputs steady | b[0] ^ _27_/B ^ _27_/Y v _28_/B v _28_/Y ^ _29_/B ^ _29_/Y v _32_/A v _32_/Y ^ _33_/B ^ _33_/Y v _36_/A v _36_/Y ^ _37_/B ^ _37_/Y v _41_/A v _41_/Y ^ _43_/B ^ _43_/Y v cout v |
