@@ -212,10 +212,10 @@ impl Greedy {
 pub fn worst_candidate(checks: &[Option<f64>]) -> Option<(f64, usize)> {
     let mut worst: Option<(f64, usize)> = None;
     for (n, error) in checks.iter().enumerate() {
-        if let Some(error) = error {
-            if worst.is_none_or(|(w, _)| size(*error) > size(w)) {
-                worst = Some((*error, n));
-            }
+        if let Some(error) = error
+            && worst.is_none_or(|(w, _)| size(*error) > size(w))
+        {
+            worst = Some((*error, n));
         }
     }
     worst
@@ -234,6 +234,9 @@ pub struct Start<'a> {
     pub share: f64,
     pub floors: Vec<f64>,
 }
+
+/// Runs (candidate, rows) requests and returns the values of each in the same order.
+type Simulate<'a> = dyn FnMut(&[(usize, Vec<usize>)]) -> Result<Vec<Vec<Entry>>> + 'a;
 
 /// Takes in simulated values of a candidate, which must be finite and one for each row asked.
 fn take_values(candidate: &mut Candidate, rows: &[usize], values: Vec<Entry>) -> Result<()> {
@@ -265,7 +268,7 @@ pub fn greedy(start: &Start, mut simulate: impl FnMut(&[(usize, Vec<usize>)]) ->
     let mut chosen: Vec<usize> = Vec::new();
     let mut rounds: Vec<Round> = Vec::new();
     let mut floored = vec![false; KINDS.len()];
-    let run = |requests: Vec<(usize, Vec<usize>)>, candidates: &mut Vec<Candidate>, simulate: &mut dyn FnMut(&[(usize, Vec<usize>)]) -> Result<Vec<Vec<Entry>>>| -> Result<()> {
+    let run = |requests: Vec<(usize, Vec<usize>)>, candidates: &mut Vec<Candidate>, simulate: &mut Simulate| -> Result<()> {
         let requests: Vec<(usize, Vec<usize>)> = requests.into_iter().filter(|(_, r)| !r.is_empty()).collect();
         if requests.is_empty() {
             return Ok(());
@@ -311,7 +314,7 @@ pub fn greedy(start: &Start, mut simulate: impl FnMut(&[(usize, Vec<usize>)]) ->
                 let before: Vec<f64> = last.scores[kind].checks.iter().zip(&candidates).filter(|(_, c)| !c.chosen).filter_map(|(e, _)| *e).collect();
                 let was = worst_of(before);
                 let now = worst_of(scores[kind].checks.iter().flatten().copied());
-                if !floored[kind] && size(was) > start.share && size(now) > start.share && !(size(now) <= FLOOR_RATIO * size(was)) {
+                if !floored[kind] && size(was) > start.share && size(now) > start.share && size(now) > FLOOR_RATIO * size(was) {
                     floored[kind] = true;
                     floored_now.push(KINDS[kind].to_string());
                 }
