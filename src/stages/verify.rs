@@ -137,20 +137,7 @@ pub fn verify(run: &Run, model: &Model, prediction: &Prediction, own: Option<&Mo
 /// Grids and families that miss their share of the bound, and arcs that miss the bound at a verified point.
 /// Each basis lists its families once, and each process its arcs, over the verified points of that process.
 pub fn misses(flow: &str, grids: &[GridResult], models: &[Model], verifications: &[Verification]) -> Vec<Miss> {
-    let mut out = Vec::new();
-    for g in grids.iter().filter(|g| !g.accepted) {
-        out.push(Miss {
-            key: format!("ebcor:{flow}:grid:{}", g.cell),
-            figure: g.worst_centre,
-            reason: format!(
-                "bilinear interpolation at the cell centres reaches {:.3} of the bound (share {SHARE:.2}) at {} with a {}x{} grid",
-                g.worst_centre,
-                g.worst_centre_at,
-                g.grid.slews.len(),
-                g.grid.loads.len()
-            ),
-        });
-    }
+    let mut out: Vec<Miss> = grids.iter().filter(|g| !g.accepted).map(|g| grid_miss(format!("ebcor:{flow}:grid:{}", g.cell), g, "with a", "grid")).collect();
     let Some(own) = models.first() else { return out };
     for model in models {
         for f in model.families.iter().filter(|f| !f.met) {
@@ -180,21 +167,23 @@ pub fn misses(flow: &str, grids: &[GridResult], models: &[Model], verifications:
 
 /// Cells whose fixed grid misses the interpolation share at the extreme training points of a joint process.
 pub fn process_grid_misses(flow: &str, process: &str, grids: &[GridResult]) -> Vec<Miss> {
-    grids
-        .iter()
-        .filter(|g| !g.accepted)
-        .map(|g| Miss {
-            key: format!("ebcor:{flow}:grid:{process}:{}", g.cell),
-            figure: g.worst_centre,
-            reason: format!(
-                "bilinear interpolation at the cell centres reaches {:.3} of the bound (share {SHARE:.2}) at {} on the {}x{} grid refined at the flow's own process, so the {process} verification decides",
-                g.worst_centre,
-                g.worst_centre_at,
-                g.grid.slews.len(),
-                g.grid.loads.len()
-            ),
-        })
-        .collect()
+    let tail = format!("grid refined at the flow's own process, so the {process} verification decides");
+    grids.iter().filter(|g| !g.accepted).map(|g| grid_miss(format!("ebcor:{flow}:grid:{process}:{}", g.cell), g, "on the", &tail)).collect()
+}
+
+/// The miss of a grid whose cell centres miss the interpolation share, with the grid's size between the two words given.
+fn grid_miss(key: String, g: &GridResult, before: &str, after: &str) -> Miss {
+    Miss {
+        key,
+        figure: g.worst_centre,
+        reason: format!(
+            "bilinear interpolation at the cell centres reaches {:.3} of the bound (share {SHARE:.2}) at {} {before} {}x{} {after}",
+            g.worst_centre,
+            g.worst_centre_at,
+            g.grid.slews.len(),
+            g.grid.loads.len()
+        ),
+    }
 }
 
 /// Arcs past the bound at any of the verified points given, each with its worst figure and where it was measured.

@@ -16,18 +16,18 @@ The library is then judged by `signoff`, a tool that the project needs on the ma
 
     signoff run signoff/sample.toml
 
-Only a last line of `SIGNOFF PASS` is signed off. Rows that are not met or not built yet stand in signoff/pending with their reasons. .ci/run performs every step above on an empty cache, prints the pending list and the time of each step, and fails when an accuracy gate stands on the list. It must end within 60 minutes on 2 cores. A run on a clean clone at commit c22781d, held to 2 cores with taskset while a flight flow ran on four other cores, took these times:
+Only a last line of `SIGNOFF PASS` is signed off. Rows that are not met or not built yet stand in signoff/pending with their reasons. .ci/run performs every step above on an empty cache, prints the pending list and the time of each step, and fails when an accuracy gate stands on the list. It must end within 60 minutes on 2 cores. A run on a clean clone at commit c71ca93, held to 2 cores with taskset while a flight flow ran on five other cores, took these times:
 
 | Step | Time on 2 cores |
 |---|---|
-| build | 70 s |
-| tests | 91 s |
-| sample flow with an empty cache | 537 s |
-| `signoff run signoff/sample.toml` | 153 s |
+| build | 92 s |
+| tests | 115 s |
+| sample flow with an empty cache | 791 s |
+| `signoff run signoff/sample.toml` | 147 s |
 | `signoff run signoff/flight.toml` | 109 s |
-| whole run | 960 s |
+| whole run | 1,254 s |
 
-The sample flow runs its decks in groups (see "Stage commands"). A run made the same way at commit 0951183, before the groups, while a benchmark ran on two other cores, took 1,291 s, of which the sample flow took 940 s.
+The greedy ss training and the ss point added about 215 s to the sample flow: its step took 576 s at commit 29c7706, run the same way, before ss was trained. Of the sample's 13,668 decks run in that CI run, about 3,900 were at ss, at twice the cost of a tt deck or less (the sample's ss study settled on the same 40 steps per edge as tt). The sample flow runs its decks in groups (see "Stage commands"), which took it from 940 s at commit 0951183 to 537 s at commit c22781d.
 
 A default arc (a pin with several side states and no `when`) takes, at every table entry, the largest value over its side states, delay and transition each on its own. The same rule gives the direct reference that the arc is scored against, at every grid entry and at every cell centre, and grid refinement checks each default arc at the midpoints and cell centres as it checks the stimuli.
 
