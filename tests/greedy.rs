@@ -1,6 +1,6 @@
 // Greedy snapshots on hand-made snapshot matrices
 
-use ebcor::greedy::{Candidate, Greedy, LEAST_UNCHOSEN, MOST_SNAPSHOTS, Start, Stop, greedy, kind_basis, rebuild_errors, score_kind};
+use ebcor::greedy::{Candidate, FLOOR_RATIO, Greedy, LEAST_UNCHOSEN, MOST_SNAPSHOTS, Start, Stop, greedy, kind_basis, rebuild_errors, score_kind};
 use ebcor::table::{Entry, KINDS};
 
 const ROWS: usize = 24;
@@ -46,6 +46,10 @@ fn fillers(count: usize) -> Vec<Vec<f64>> {
 }
 
 fn run_greedy(truth: &[Vec<f64>], check_rows: Vec<usize>) -> anyhow::Result<Greedy> {
+    run_greedy_at(truth, check_rows, 0.4)
+}
+
+fn run_greedy_at(truth: &[Vec<f64>], check_rows: Vec<usize>, share: f64) -> anyhow::Result<Greedy> {
     let tolerances = vec![vec![0.01; ROWS]; KINDS.len()];
     let base = base();
     let start = Start {
@@ -55,7 +59,7 @@ fn run_greedy(truth: &[Vec<f64>], check_rows: Vec<usize>) -> anyhow::Result<Gree
         labels: (0..truth.len()).map(|n| format!("c{n}")).collect(),
         check_rows,
         max_order: 16,
-        share: 0.4,
+        share,
         floors: vec![0.1; KINDS.len()],
     };
     greedy(&start, |requests| Ok(requests.iter().map(|(c, rows)| rows.iter().map(|r| same(truth[*c][*r])).collect()).collect()))
@@ -290,4 +294,47 @@ fn a_garbled_or_missing_value_fails_with_the_candidate_named() {
 
     println!("greedy: a failed simulation fails the training");
     assert!(greedy(&start(labels), |_| anyhow::bail!("ngspice failed at ss_0p90V_m55C")).is_err());
+}
+
+#[test]
+fn the_decks_are_counted_against_full_tables_at_every_candidate() {
+    println!("greedy: six candidates in the span, checked at rows 0, 5, 10, 15 and 20 of 24");
+    let result = run_greedy(&fillers(6), vec![0, 5, 10, 15, 20]).unwrap();
+    let round = &result.rounds[0];
+    assert_eq!(round.decks.checks, 6 * 5);
+    assert_eq!(result.decks(), (round.decks.checks + round.decks.deim, 6 * ROWS));
+    assert!(round.decks.deim > 0 && round.decks.deim % 6 == 0, "{:?}", round.decks);
+}
+
+#[test]
+fn a_check_error_equal_to_the_share_meets_it() {
+    println!("greedy: one candidate 0.4 bounds off at row 11, with the share set to its own check error");
+    let mut truth = fillers(5);
+    truth.push(outside(1.5, 0.5, 11, 0.4));
+    let error = run_greedy(&truth, all_rows()).unwrap().rounds[0].scores[0].checks[5].unwrap();
+    let result = run_greedy_at(&truth, all_rows(), error).unwrap();
+    assert!(result.chosen.is_empty());
+    assert_eq!(result.stop, Stop::Met);
+}
+
+#[test]
+fn a_drop_of_exactly_a_fifth_is_enough() {
+    // The setup of a_snapshot_must_lower_the_others_worst_by_a_fifth, with q at row 5 and x at row 15
+    // moved by a few ulps so that x's check error after the snapshot is exactly 0.8 times q's before
+    // it. The two values were found by a search over ulps. The test checks the equality first, so
+    // that a change of rounding elsewhere shows as a failed precondition and not as a pass.
+    println!("greedy: the others' worst falls from q's error to exactly 0.8 of it");
+    let p = outside(1.0, 1.0, 5, 1.0);
+    let mut q = in_span(1.3, 1.0);
+    q[5] = 3.6381578947361812;
+    let mut x = in_span(0.8, 1.2);
+    x[15] = 3.3813114262130353;
+    let mut truth = vec![p, q, x];
+    truth.extend(fillers(3));
+    let result = run_greedy(&truth, all_rows()).unwrap();
+    let was = result.rounds[0].scores[0].checks[1].unwrap().max(result.rounds[0].scores[0].checks[2].unwrap());
+    let now = result.rounds[1].scores[0].checks.iter().flatten().copied().fold(0.0, f64::max);
+    assert_eq!(now, FLOOR_RATIO * was, "was {was:?}, now {now:?}");
+    assert_eq!(result.chosen, [0, 2]);
+    assert_eq!(result.stop, Stop::Met);
 }
