@@ -421,7 +421,7 @@ fn the_joint_training_takes_each_process_greedily_at_its_own_rule() {
     }
     assert_eq!(run.pool.runs.load(std::sync::atomic::Ordering::Relaxed), runs, "an ss deck was not written with the ss rule");
 
-    // The reported check error of one row, worked by hand from the stored basis, the DEIM values and the direct value
+    // The reported check error of one row against the test's own solve of the DEIM system from the stored basis, the DEIM values and the direct value
     let kind = 1;
     let family = &models[1].families[kind];
     let last = greedy_ss.rounds.last().unwrap();
@@ -436,8 +436,8 @@ fn the_joint_training_takes_each_process_greedily_at_its_own_rule() {
     let estimate: f64 = family.basis[row].iter().zip(&coefficients).map(|(u, c)| u * c).sum::<f64>() * tol[row];
     let direct = candidate.known[&row].cell_fall;
     let by_hand = (estimate - direct).abs() / (0.05 * direct.abs()).max(0.002);
-    eprintln!("  {} row {row}: rebuilt {estimate:.6} ns, direct {direct:.6} ns, {by_hand:.6} bounds by hand, {reported:.6} reported", candidate.label);
-    assert!((by_hand - reported).abs() <= 1e-9 * by_hand.max(1e-3), "by hand {by_hand}, reported {reported}");
+    eprintln!("  {} row {row}: rebuilt {estimate:.6} ns, direct {direct:.6} ns, {by_hand:.6} bounds by the test's solve, {reported:.6} reported", candidate.label);
+    assert!((by_hand - reported).abs() <= 1e-9 * by_hand.max(1e-3), "the test's solve gives {by_hand}, the report {reported}");
 
     // The bound is that of the ss value there: the tt value at the same point gives another figure
     let tt_point = ebcor::deck::Point { process: "tt".into(), ..run.training_points_at("ss")[c].clone() };
