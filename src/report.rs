@@ -132,8 +132,14 @@ pub fn report(run: &Run, models: &[Model], grids: &[GridResult], step: &StepStud
     writeln!(text, "## Written arcs")?;
     writeln!(text)?;
     let omitted = omitted_arcs(&arc_prefix(&run.flow.name, &model.process, &model.process), missed);
-    text += &written_arcs_text(&own, &omitted)?;
-    text += &comparison_text(model, &own, &omitted, 2)?;
+    if own.is_empty() {
+        // A run of one joint process verifies no point of the own process
+        writeln!(text, "No {} point is verified by this flow, so no {} arc is scored here and no uniform subsample or histogram of the {} basis is given.", model.process, model.process, model.process)?;
+        writeln!(text)?;
+    } else {
+        text += &written_arcs_text(&own, &omitted)?;
+        text += &comparison_text(model, &own, &omitted, 2)?;
+    }
     if models.len() > 1 {
         text += &process_text(run, models, predictions, verifications, missed)?;
     }

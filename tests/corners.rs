@@ -741,3 +741,13 @@ fn a_joint_process_not_rebuilt_from_the_own_basis_at_every_point_says_so() {
     let text = ebcor::report::process_text(&run, &models, &[], &verifications, &[]).unwrap();
     assert!(text.contains("\n| ss | tt alone | - | 2 | not rebuilt at every point | - | - | - |\n"), "{text}");
 }
+
+#[test]
+fn a_report_with_no_verified_point_of_the_own_process_says_so() {
+    eprintln!("report: a flow whose verified points are all at a joint process gives no empty tt tables");
+    let folder = tempfile::tempdir().unwrap();
+    let run = one_inverter_run(folder.path(), "[\"typical\"]", "");
+    let text = ebcor::report::report(&run, &[model("tt", &["tt"], Vec::new())], &[], &study(), &[], &[], &[], "", 0.0).unwrap();
+    assert!(text.contains("No tt point is verified by this flow"), "{text}");
+    assert!(!text.contains("### Histograms"), "{text}");
+}
