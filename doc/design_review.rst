@@ -595,6 +595,11 @@ Rows 31 to 35 of the design's own review (its sixth review) came with the sectio
      - medium
      - The merge replaces the leakage groups and the leakage-run line; series at every pair of process and supply of the libraries; a library not covered stands in pending.
      - Not built: the moment expansion and the merge come with issue 34 (pending row ``ebcor:release:moment_expansion``).
+   * - 36
+     - The libraries carry no design-rule attributes, and no timed chain has a net of more than one input.
+     - medium
+     - The README states the kit's limits that a user must keep.
+     - README, section Flight flow; pending row ``ebcor:rule:design_rule_attributes``.
 
 No reviewer was asked for this change, because it builds sections of the design that its own sixth review already covered. The hand calculation of a check error (``the_joint_training_takes_each_process_greedily_at_its_own_rule`` in tests/corners.rs) runs on a one-inverter flow with ngspice at ss, orders up to 2, and not on a candidate of the sample flow, because the tests run before the sample flow in CI. It solves the DEIM system by Gaussian elimination written in the test, from the stored basis, the candidate's DEIM values and its direct value, and requires the reported figure within 1e-9. The same row's error with the bound of the tt value at that point differs from it by more than 0.1%.
 

@@ -52,7 +52,9 @@ The processes are run one at a time, each from a flow file of its own:
 
 Each is flows/flight.toml with one joint process, and with the verification and path points of that process only. It shares the flight flow's name, build folder, cache and pending rows, trains tt (which its basis starts from) and then its process greedily, and only the libraries of its own process are committed from it. The corners of the other joint process keep their `flight:liberty:CORNER/present` rows and are not predicted. A run of both in one build folder shares the tt part through the cache.
 
-The nine tt libraries are committed. The eight ss and ff libraries are not, because no flight run at ss or ff has finished yet. Their corners stand in signoff/pending as `flight:liberty:CORNER/present`, and CI accepts a flight verdict of SIGNOFF OPEN only while no other flight row stands. The run "flight flow 83910c0147e9 commit c71ca9351c0b" of flows/flight-ss.toml ran from an empty cache in about 3.5 h with 5 to 8 workers, while other work shared the machine. Its tt part was begun by the cells, step, grid and train stages of flows/flight-tt.toml, whose decks are the same, and it was started seven times in all with its cache kept. Its ss training took three snapshots (ss_0p90V_m55C, ss_1p65V_m55C and ss_1p05V_m55C) in four rounds and stopped at the floor rule, running 15,942 decks at its 20 candidates against 63,100 for 20 full ss points. The unseen-point gate was met at slow_1p08V_125C, slow_1p00V_m55C and slow_1p00V_125C and missed at slow_1p35V_125C, off the grid on seven arcs (worst 1.156 of the bound), so no ss library is committed yet (see the `flight:liberty:slow_*` rows of signoff/pending). Its path stage failed on a chain deck at ss, 1.00 V, -55 C ("timestep too small"), so its inversion stage had no paths to bracket. Its report is reports/flight-ss.md.
+The nine tt libraries are committed. They carry none of the kit's design-rule attributes, so you must keep the kit's limits yourself: at most eight inputs on a net (the kit's default_max_fanout), and loads and input transitions within the last index of each table (the kit's max_capacitance and max_transition). The timed paths of the flow are chains, in which every net drives one input, and the mapped adder (see "Timed paths"). A chain of eight sg13g2_inv_2 whose inner nets each drive sixteen inv_2 inputs, with the input ramp and output load of flows/flight-tt.toml, times more than 10% fast in OpenSTA against ngspice at 1.00 V and -55 C. That figure comes from a probe outside the flow, not from a run of any flow file here.
+
+The eight ss and ff libraries are not committed, because no flight run at ss or ff has finished yet. Their corners stand in signoff/pending as `flight:liberty:CORNER/present`, and CI accepts a flight verdict of SIGNOFF OPEN only while no other flight row stands. The run "flight flow 83910c0147e9 commit c71ca9351c0b" of flows/flight-ss.toml ran from an empty cache in about 3.5 h with 5 to 8 workers, while other work shared the machine. Its tt part was begun by the cells, step, grid and train stages of flows/flight-tt.toml, whose decks are the same, and it was started seven times in all with its cache kept. Its ss training took three snapshots (ss_0p90V_m55C, ss_1p65V_m55C and ss_1p05V_m55C) in four rounds and stopped at the floor rule, running 15,942 decks at its 20 candidates against 63,100 for 20 full ss points. The unseen-point gate was met at slow_1p08V_125C, slow_1p00V_m55C and slow_1p00V_125C and missed at slow_1p35V_125C, off the grid on seven arcs (worst 1.156 of the bound), so no ss library is committed yet (see the `flight:liberty:slow_*` rows of signoff/pending). Its path stage failed on a chain deck at ss, 1.00 V, -55 C ("timestep too small"), so its inversion stage had no paths to bracket. Its report is reports/flight-ss.md.
 
 Without grouping and greedy training, a training point of 3,155 decks took 3.3 min at tt and 6.8 min at ss with 8 workers (run "flight flow c574aad19d1d commit 3c6712fbdcea"), and with grouping the ss point ss_1p25V_70C took 12.0 min on 4 workers (run "flight flow a89ffac3b56d commit 24ba357d762a").
 
