@@ -595,12 +595,12 @@ Rows 31 to 35 of the design's own review (its sixth review) came with the sectio
      - medium
      - The merge replaces the leakage groups and the leakage-run line; series at every pair of process and supply of the libraries; a library not covered stands in pending.
      - Not built: the moment expansion and the merge come with issue 34 (pending row ``ebcor:release:moment_expansion``).
-   * - 36
-     - The libraries carry no design-rule attributes, and no timed chain has a net of more than one input.
-     - medium
-     - The README states the kit's limits that a user must keep.
-     - README, section Flight flow; pending row ``ebcor:rule:design_rule_attributes``.
 
 No reviewer was asked for this change, because it builds sections of the design that its own sixth review already covered. The hand calculation of a check error (``the_joint_training_takes_each_process_greedily_at_its_own_rule`` in tests/corners.rs) runs on a one-inverter flow with ngspice at ss, orders up to 2, and not on a candidate of the sample flow, because the tests run before the sample flow in CI. It solves the DEIM system by Gaussian elimination written in the test, from the stored basis, the candidate's DEIM values and its direct value, and requires the reported figure within 1e-9. The same row's error with the bound of the tt value at that point differs from it by more than 0.1%.
 
 A helper drew 20 mutants of src/greedy.rs (seed 20261225, from 91 sites that it listed by reading the file) at commit c71ca93 and ran tests/greedy.rs, the unit tests and the ngspice tests of the joint training in tests/corners.rs on each. 17 were killed. Three survived, and none is equivalent, so each now has a test that the helper's input or this project's run showed to fail on it: the count of decks for full tables at every candidate (``the_decks_are_counted_against_full_tables_at_every_candidate``), a check error exactly equal to the share (``a_check_error_equal_to_the_share_meets_it``), and a drop of exactly a fifth in the others' worst check error (``a_drop_of_exactly_a_fifth_is_enough``, whose two values were found by a search over units in the last place and are checked for the equality first). The mutants were not drawn again after these tests.
+
+Design-rule limits
+------------------
+
+The flight libraries carry none of the kit's design-rule attributes, and no timed chain has a net of more than one input. The README, section Flight flow, states the kit's limits; pending row ``ebcor:rule:design_rule_attributes``.
